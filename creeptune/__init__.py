@@ -1,0 +1,1 @@
+"""creeptune: quiet delay cells for IHP SG13G2."""

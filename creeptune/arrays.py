@@ -1,0 +1,162 @@
+"""DRC context layouts: a cell between taps, and the abutment array.
+
+Both are built from the cells' own GDS files in ``build/gds`` as instances
+(nothing is flattened or redrawn), so the checked geometry is the library's.
+
+* :func:`between_taps`: ``tap | fill.. | CELL | fill.. | tap`` with the taps
+  ``template.TAP_PITCH`` apart (centre to centre), the farthest a tapless cell
+  will ever be from a tie in a row, as the LEF/OpenROAD flow promises.
+* :func:`abutment_array`: every ordered pair of cells (a, b), a != b and
+  a == b, sits side by side at least once; every row is wrapped in taps and
+  is at most ``TAP_PITCH`` wide; each chunk of pairs is placed in an N row and
+  an FS row, stacked so that neighbouring rows share VDD or VSS.
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import template as T
+from .kit import DBU
+from .sticks import write_gds
+
+TAP = "ct_tap"
+
+
+def _load(layout: kdb.Layout, gds_dir: Path, name: str) -> kdb.Cell:
+    c = layout.cell(name)
+    if c is not None:
+        return c
+    src = kdb.Layout()
+    src.read(str(Path(gds_dir) / f"{name}.gds"))
+    sc = src.cell(name)
+    if sc is None:
+        raise FileNotFoundError(f"{name}: drc-context: no cell {name} in {gds_dir}/{name}.gds")
+    dst = layout.create_cell(name)
+    dst.copy_tree(sc)
+    return dst
+
+
+def _width(cell: kdb.Cell) -> float:
+    return round(cell.dbbox().width(), 4) if False else _boundary_w(cell)
+
+
+def _boundary_w(cell: kdb.Cell) -> float:
+    from .kit import LAYERS
+    li = cell.layout().find_layer(*LAYERS["prBoundary"])
+    return round(cell.dbbox_per_layer(li).width(), 4)
+
+
+def _place_row(top: kdb.Cell, cells: list[kdb.Cell], y: float, flip: bool):
+    x = 0.0
+    for c in cells:
+        if flip:  # FS: mirrored about the x axis, origin shifted up by one row
+            t = kdb.DCplxTrans(1, 0, True, kdb.DVector(x, y + T.HEIGHT))
+        else:
+            t = kdb.DCplxTrans(1, 0, False, kdb.DVector(x, y))
+        top.insert(kdb.DCellInstArray(c.cell_index(), t))
+        x = round(x + _boundary_w(c), 4)
+    return x
+
+
+def _fills(layout, gds_dir, width: float) -> list[kdb.Cell]:
+    sites = int(round(width / T.SITE_W))
+    out = []
+    for n in (4, 2, 1):
+        while sites >= n:
+            out.append(_load(layout, gds_dir, f"ct_fill_{n}"))
+            sites -= n
+    return out
+
+
+def between_taps(name: str, gds_dir: Path, out: Path) -> Path:
+    """``tap | fill | CELL | fill | tap``, taps TAP_PITCH apart."""
+    ly = kdb.Layout()
+    ly.dbu = DBU
+    top = ly.create_cell(f"{name}_taps")
+    tap = _load(ly, gds_dir, TAP)
+    cell = _load(ly, gds_dir, name)
+    tw, cw = _boundary_w(tap), _boundary_w(cell)
+    pitch_sites = int(math.floor(T.TAP_PITCH / T.SITE_W))
+    inner = pitch_sites * T.SITE_W - tw  # between the two taps
+    gap = inner - cw
+    if gap < 0:
+        raise ValueError(f"{name}: drc-context: wider than the tap pitch")
+    left = math.floor(gap / T.SITE_W / 2) * T.SITE_W
+    right = round(gap - left, 4)
+    row = [tap] + _fills(ly, gds_dir, left) + [cell] + _fills(ly, gds_dir, right) + [tap]
+    _place_row(top, row, 0.0, False)
+    return write_gds(ly, out)
+
+
+def pair_sequence(names: list[str]) -> list[str]:
+    """An Eulerian circuit of the complete digraph with loops on ``names``:
+    every ordered pair (a, b) appears as neighbours exactly once."""
+    n = len(names)
+    nxt = {a: list(range(n)) for a in range(n)}  # outgoing edges, taken in order
+    stack, path = [0], []
+    while stack:
+        v = stack[-1]
+        if nxt[v]:
+            stack.append(nxt[v].pop(0))
+        else:
+            path.append(stack.pop())
+    path.reverse()
+    return [names[i] for i in path]
+
+
+def abutment_array(names: list[str], gds_dir: Path, out: Path, top_name="ct_abut") -> Path:
+    ly = kdb.Layout()
+    ly.dbu = DBU
+    top = ly.create_cell(top_name)
+    tap = _load(ly, gds_dir, TAP)
+    cells = {n: _load(ly, gds_dir, n) for n in names}
+    seq = pair_sequence(sorted(names))
+    tw = _boundary_w(tap)
+    limit = T.TAP_PITCH - tw  # row span between the two taps' centres
+    chunks, cur, w = [], [], 0.0
+    for name in seq:
+        cw = _boundary_w(cells[name])
+        if cur and w + cw > limit:
+            chunks.append(cur)
+            cur, w = [cur[-1]], _boundary_w(cells[cur[-1]])  # keep the pair across the cut
+        cur.append(name)
+        w += cw
+    if len(cur) > 1 or not chunks:
+        chunks.append(cur)
+    y = 0.0
+    for chunk in chunks:
+        row = [tap] + [cells[n] for n in chunk] + [tap]
+        for flip in (False, True):
+            _place_row(top, row, y, flip)
+            y = round(y + T.HEIGHT, 4)
+    return write_gds(ly, out)
+
+
+def lvs_context(name: str, gds_dir: Path, out: Path) -> Path:
+    """The between-taps row flattened into one cell named ``name``.
+
+    Our logic cells are tapless: alone, their nMOS bulk (substrate) and pMOS
+    bulk (NWell) float and cannot match VSS / VDD.  LVS therefore checks each
+    cell as it is used: between two taps, with fill cells, flattened.  The
+    taps and fills are compared too (they must add no device and no short).
+    """
+    tmp = Path(out).with_suffix(".row.gds")
+    between_taps(name, gds_dir, tmp)
+    ly = kdb.Layout()
+    ly.read(str(tmp))
+    top = ly.cell(f"{name}_taps")
+    top.flatten(-1, True)
+    for c in list(ly.each_cell()):
+        if c.cell_index() != top.cell_index():
+            pass
+    ly2 = kdb.Layout()
+    ly2.dbu = ly.dbu
+    dst = ly2.create_cell(name)
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        dst.shapes(ly2.layer(info)).insert(top.shapes(li))
+    tmp.unlink()
+    return write_gds(ly2, out)

@@ -1,0 +1,88 @@
+"""The cell library: one module per cell family, plain data only.
+
+Each cell is a :class:`Cell`: its pins, its kind, its Verilog function and its
+sizes.  Sizes are in micrometres and live in ``sizes.json`` beside this file
+(the sizing loop writes them back there).  The stick diagram (layout) and the
+hdl21 schematic of a family sit together in the family's module.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+PREFIX = "ct_"
+SIZES_FILE = Path(__file__).with_name("sizes.json")
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str  # input | output | inout
+    use: str = "signal"  # signal | power | ground | bias
+
+
+@dataclass
+class Cell:
+    name: str
+    family: str  # module name in creeptune.cells
+    kind: str  # logic | tie | tap | fill
+    pins: list[Pin]
+    sites: int | None = None  # fixed width (fill), else computed by the stick compiler
+    # Verilog expressions of each output, in terms of input pin names
+    function: dict[str, str] = field(default_factory=dict)
+    params: dict[str, float] = field(default_factory=dict)
+
+    def pin(self, name: str) -> Pin:
+        for p in self.pins:
+            if p.name == name:
+                return p
+        raise KeyError(f"{self.name}: no pin {name}")
+
+    @property
+    def inputs(self) -> list[str]:
+        return [p.name for p in self.pins if p.direction == "input" and p.use == "signal"]
+
+    @property
+    def outputs(self) -> list[str]:
+        return [p.name for p in self.pins if p.direction == "output"]
+
+
+SUPPLY = [Pin("VDD", "inout", "power"), Pin("VSS", "inout", "ground")]
+BIAS = [Pin("VBN", "input", "bias"), Pin("VBP", "input", "bias")]
+
+
+def load_sizes() -> dict[str, dict[str, float]]:
+    return json.loads(SIZES_FILE.read_text())
+
+
+def all_cells() -> dict[str, Cell]:
+    """Every cell of the library, by name, with its committed sizes."""
+    sizes = load_sizes()
+    cells: list[Cell] = []
+    for x in (1,):
+        cells.append(Cell(
+            f"{PREFIX}csinv_x{x}", "csinv", "logic",
+            [Pin("A", "input"), Pin("AN", "input"), Pin("Z", "output"), Pin("ZN", "output")]
+            + BIAS + SUPPLY,
+            function={"Z": "~AN", "ZN": "~A"}))
+    cells.append(Cell(f"{PREFIX}tieh", "tie", "tie", [Pin("Z", "output")] + BIAS + SUPPLY,
+                      function={"Z": "1'b1"}))
+    cells.append(Cell(f"{PREFIX}tiel", "tie", "tie", [Pin("Z", "output")] + BIAS + SUPPLY,
+                      function={"Z": "1'b0"}))
+    cells.append(Cell(f"{PREFIX}tap", "tap", "tap", BIAS + SUPPLY, sites=2))
+    for n in (1, 2, 4):
+        cells.append(Cell(f"{PREFIX}fill_{n}", "fill", "fill", BIAS + SUPPLY, sites=n))
+    out = {}
+    for c in cells:
+        if c.name in sizes:
+            c.params = dict(sizes[c.name])
+        out[c.name] = c
+    return out
+
+
+def get_cell(name: str) -> Cell:
+    cells = all_cells()
+    if name not in cells:
+        raise KeyError(f"unknown cell '{name}' (known: {', '.join(sorted(cells))})")
+    return cells[name]

@@ -1,0 +1,29 @@
+"""Differential current-starved inverter stage.
+
+Two independent starved inverters: A -> ZN and AN -> Z (so Z follows A
+differentially).  Each half: pMOS starve (gate VBP) + pMOS, nMOS + nMOS starve
+(gate VBN).  The two halves share the supply diffusion in the middle.
+
+Stick (columns left to right, nMOS row / pMOS row):
+
+    ZN | A | n1 p1 | VBN/VBP | VSS VDD | VBN/VBP | n2 p2 | AN | Z
+"""
+from __future__ import annotations
+
+from ..sticks import Diff, Gate, Stick, Wire
+
+SIZE_PARAMS = ("wn", "wp", "wns", "wps", "l", "ls")
+
+
+def stick(cell) -> Stick:
+    p = cell.params
+    inv_a = Gate("A", "A", wn=p["wn"], wp=p["wp"], l=p["l"])
+    inv_b = Gate("AN", "AN", wn=p["wn"], wp=p["wp"], l=p["l"])
+    starve = Gate("VBN", "VBP", wn=p["wns"], wp=p["wps"], l=p["ls"])
+    cols = [
+        Diff("ZN", "ZN"), inv_a, Diff("n1", "p1", cn=False, cp=False), starve,
+        Diff("VSS", "VDD"), starve, Diff("n2", "p2", cn=False, cp=False), inv_b,
+        Diff("Z", "Z"),
+    ]
+    wires = [Wire("LN", "VBN", 3, 5), Wire("LP", "VBP", 3, 5)]
+    return Stick(cell.name, cols, wires, pins=["A", "AN", "Z", "ZN"])

@@ -1,0 +1,241 @@
+"""Hand-written hdl21 schematics of the creeptune cells, one generator per family.
+
+Every generator takes a :class:`~creeptune.cells.Cell` and a device
+:class:`Flavour` and returns an ``h.Module`` named exactly ``cell.name`` whose
+ports are exactly the cell's pins, in the cell's pin order (bias pins included,
+even where no device uses them).  Sizes come from ``cell.params`` in
+micrometres and are always given to hdl21 with a unit (``w * µ``): a bare
+float would be netlisted as metres.
+
+Two device flavours exist, and one netlist never mixes them:
+
+* ``CDL``   -- ``h.ExternalModule`` with ``spicetype=SpiceType.MOS``: netlists
+  as ``M`` lines, which the kit KLayout LVS turns into devices.
+* ``SPICE`` -- the ``ihp_hdl21.primitives`` devices: netlist as ``X`` lines
+  (the kit's ngspice models are subcircuits).
+
+The schematics are written by hand per family; they are never derived from
+the layout.
+"""
+from __future__ import annotations
+
+import math
+from copy import deepcopy
+from enum import Enum
+from typing import Callable
+
+import hdl21 as h
+from hdl21.external_module import SpiceType
+from hdl21.prefix import µ
+from ihp_hdl21.pdk_data import IhpMosParams
+from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
+
+from .cells import Cell
+
+__all__ = [
+    "Flavour",
+    "devices",
+    "NetlistError",
+    "FAMILIES",
+    "REQUIRED_PARAMS",
+    "schematic",
+    "csinv",
+    "tie",
+    "tap",
+    "fill",
+]
+
+STEP = "netlist"
+
+
+class NetlistError(Exception):
+    """A cell cannot be turned into a schematic/netlist."""
+
+    def __init__(self, cell: str, msg: str):
+        self.cell = cell
+        self.step = STEP
+        super().__init__(f"cell '{cell}': step '{STEP}': {msg}")
+
+
+class Flavour(str, Enum):
+    CDL = "cdl"  # M lines, for LVS
+    SPICE = "spice"  # X lines (ihp_hdl21 primitives), for ngspice
+
+
+def _mos_decl(model: str) -> h.ExternalModule:
+    return h.ExternalModule(
+        domain="creeptune_cdl",
+        name=model,
+        desc=f"{model} as a SPICE MOS device (M line) for LVS",
+        port_list=deepcopy(h.Mos.port_list),  # d g s b
+        paramtype=IhpMosParams,
+        spicetype=SpiceType.MOS,
+    )
+
+
+_CDL_NMOS = _mos_decl("sg13_lv_nmos")
+_CDL_PMOS = _mos_decl("sg13_lv_pmos")
+
+_DEVICES = {
+    Flavour.CDL: (_CDL_NMOS, _CDL_PMOS),
+    Flavour.SPICE: (LV_NMOS, LV_PMOS),
+}
+
+# Size parameters (um) each family needs.
+REQUIRED_PARAMS: dict[str, tuple[str, ...]] = {
+    "csinv": ("wn", "wp", "wns", "wps", "l", "ls"),
+    "tie": ("wn", "wp", "l"),
+    "tap": (),
+    "fill": (),
+}
+
+
+# ---------------------------------------------------------------- helpers
+def devices(flavour: Flavour | str) -> tuple[h.ExternalModule, h.ExternalModule]:
+    """(nmos, pmos) device modules of a flavour: both take ``IhpMosParams`` with units."""
+    try:
+        return _DEVICES[Flavour(flavour)]
+    except ValueError:
+        raise ValueError(f"unknown device flavour {flavour!r} (cdl | spice)") from None
+
+
+def _size(cell: Cell, key: str) -> float:
+    if key not in cell.params:
+        raise NetlistError(cell.name, f"missing size param '{key}' (family '{cell.family}')")
+    v = cell.params[key]
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+        raise NetlistError(cell.name, f"size param '{key}'={v!r} is not a positive number (um)")
+    if v > 1000:
+        raise NetlistError(cell.name, f"size param '{key}'={v!r} um is absurd (units are um)")
+    return float(v)
+
+
+def _count(cell: Cell, key: str) -> int:
+    """Optional integer multiplicity (``m``) or finger count (``nf``/``ng``), default 1."""
+    v = cell.params.get(key, 1)
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or v != int(v) or v < 1:
+        raise NetlistError(cell.name, f"param '{key}'={v!r} must be an integer >= 1")
+    return int(v)
+
+
+def _um(v: float):
+    """um float -> hdl21 value with a unit (float noise rounded off at 1e-6 um)."""
+    return round(v, 6) * µ
+
+
+def _mos_params(cell: Cell, w: str, l: str) -> IhpMosParams:
+    ng = _count(cell, "nf") if "nf" in cell.params else _count(cell, "ng")
+    return IhpMosParams(w=_um(_size(cell, w)), l=_um(_size(cell, l)), ng=ng, m=_count(cell, "m"))
+
+
+def _check(cell: Cell, family: str) -> None:
+    if cell.family != family:
+        raise NetlistError(cell.name, f"family is '{cell.family}', not '{family}'")
+    for k in REQUIRED_PARAMS[family]:
+        _size(cell, k)
+
+
+def _module(cell: Cell) -> tuple[h.Module, dict[str, h.Signal]]:
+    """Empty module named ``cell.name`` with one port per pin, in pin order."""
+    m = h.Module(name=cell.name)
+    sig: dict[str, h.Signal] = {}
+    for p in cell.pins:
+        if p.direction == "input":
+            s = h.Input(name=p.name)
+        elif p.direction == "output":
+            s = h.Output(name=p.name)
+        else:
+            s = h.Inout(name=p.name)
+        sig[p.name] = m.add(s)
+    return m, sig
+
+
+def _need_pins(cell: Cell, sig: dict, names) -> None:
+    missing = [n for n in names if n not in sig]
+    if missing:
+        raise NetlistError(cell.name, f"family '{cell.family}' needs pins {missing}")
+
+
+def _wire(m: h.Module, name: str) -> h.Signal:
+    return m.add(h.Signal(name=name))
+
+
+# ---------------------------------------------------------------- families
+def csinv(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
+    """Differential current-starved inverter stage: two independent starved inverters.
+
+    Half 1: A -> ZN (internal n1, p1); half 2: AN -> Z (internal n2, p2).
+    """
+    _check(cell, "csinv")
+    N, P = devices(flavour)
+    m, s = _module(cell)
+    _need_pins(cell, s, ("A", "AN", "Z", "ZN", "VBN", "VBP", "VDD", "VSS"))
+    pn = _mos_params(cell, "wn", "l")
+    pp = _mos_params(cell, "wp", "l")
+    pns = _mos_params(cell, "wns", "ls")
+    pps = _mos_params(cell, "wps", "ls")
+    vdd, vss, vbn, vbp = s["VDD"], s["VSS"], s["VBN"], s["VBP"]
+    for k, inp, out in ((1, s["A"], s["ZN"]), (2, s["AN"], s["Z"])):
+        nk, pk = _wire(m, f"n{k}"), _wire(m, f"p{k}")
+        m.add(N(pn)(d=out, g=inp, s=nk, b=vss), name=f"MN{k}")
+        m.add(N(pns)(d=nk, g=vbn, s=vss, b=vss), name=f"MNS{k}")
+        m.add(P(pp)(d=out, g=inp, s=pk, b=vdd), name=f"MP{k}")
+        m.add(P(pps)(d=pk, g=vbp, s=vdd, b=vdd), name=f"MPS{k}")
+    return m
+
+
+def tie(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
+    """Tie-high (``Z`` = 1) or tie-low (``Z`` = 0), chosen from ``cell.function['Z']``."""
+    _check(cell, "tie")
+    N, P = devices(flavour)
+    m, s = _module(cell)
+    _need_pins(cell, s, ("Z", "VDD", "VSS"))
+    fz = cell.function.get("Z", "").replace(" ", "")
+    pn = _mos_params(cell, "wn", "l")
+    pp = _mos_params(cell, "wp", "l")
+    vdd, vss, z = s["VDD"], s["VSS"], s["Z"]
+    if fz in ("1'b1", "1"):
+        x = _wire(m, "x")
+        m.add(N(pn)(d=x, g=x, s=vss, b=vss), name="MN")  # x held low
+        m.add(P(pp)(d=z, g=x, s=vdd, b=vdd), name="MP")  # Z pulled high
+    elif fz in ("1'b0", "0"):
+        y = _wire(m, "y")
+        m.add(P(pp)(d=y, g=y, s=vdd, b=vdd), name="MP")  # y held high
+        m.add(N(pn)(d=z, g=y, s=vss, b=vss), name="MN")  # Z pulled low
+    else:
+        raise NetlistError(cell.name, f"tie cell function Z={fz!r} is neither 1'b1 nor 1'b0")
+    return m
+
+
+def tap(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
+    """Well/substrate tap: ports only, no devices."""
+    _check(cell, "tap")
+    devices(flavour)
+    return _module(cell)[0]
+
+
+def fill(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
+    """Filler: ports only, no devices."""
+    _check(cell, "fill")
+    devices(flavour)
+    return _module(cell)[0]
+
+
+FAMILIES: dict[str, Callable[..., h.Module]] = {
+    "csinv": csinv,
+    "tie": tie,
+    "tap": tap,
+    "fill": fill,
+}
+
+
+def schematic(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
+    """The schematic of any cell, dispatched on ``cell.family``."""
+    gen = FAMILIES.get(cell.family)
+    if gen is None:
+        raise NetlistError(
+            cell.name, f"unknown family '{cell.family}' (known: {', '.join(sorted(FAMILIES))})"
+        )
+    m = gen(cell, flavour)
+    m.name = cell.name
+    return m

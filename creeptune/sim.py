@@ -1,0 +1,807 @@
+"""ngspice benches for creeptune cells (IHP SG13G2, ngspice 45 + kit PSP models).
+
+Every bench writes a deck into a caller-given work folder (under ``build/`` or a
+tmp folder), copies the kit ``.spiceinit`` beside it, runs ``ngspice -b`` there
+with ``PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk OMP_NUM_THREADS=1`` and reads the results
+from ``wrdata`` text files (never from .raw).  Any failure of the simulator
+(missing binary, non-zero exit, timeout, fatal message in the log, missing or
+empty data) raises :class:`SimError`; nothing passes silently.
+
+Pins are mapped by NAME: the instance line follows the port order of the
+``.SUBCKT`` line of the netlist under test (kit, kpex and Magic netlists order
+ports differently), and every port must be a pin of the :class:`Cell` and back.
+
+Benches:
+
+* :func:`logic_check` - static logic over all 2^n input vectors (DC operating
+  point per vector), each output within 10 % of VDD of the expected rail.
+* :func:`dc_tie_check` - tie output within 5 % of VDD of its rail.
+* :func:`leakage_check` - VDD supply current with every pin at DC; pass < 1 nA.
+* :func:`delay` - 50 % propagation delay, 20-80 % output transition, energy
+  from VDD per edge, peak |I| on VDD and VSS, max |dI/dt|.
+"""
+from __future__ import annotations
+
+import itertools
+import os
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from creeptune.cells import Cell
+
+PDK_ROOT = "/opt/pdk"
+PDK = "ihp-sg13g2"
+KIT = Path(PDK_ROOT) / PDK
+MODEL_LIB = KIT / "libs.tech/ngspice/models/cornerMOSlv.lib"
+SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
+KIT_STDCELL_SPICE = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+NGSPICE = "ngspice"
+
+#: corner -> (model section, VDD [V], temperature [C]); the kit Liberty corners.
+CORNERS: dict[str, tuple[str, float, float]] = {
+    "typ": ("mos_tt", 1.20, 25),
+    "slow": ("mos_ss", 1.08, 125),
+    "fast": ("mos_ff", 1.32, -40),
+}
+
+#: bias voltages per corner for the current-starve devices: VBN drives the nMOS
+#: starve device (fully on at VDD), VBP the pMOS one (fully on at 0 V).
+#: Default is fully on; every bench takes a ``bias`` dict to override.
+BIAS: dict[str, dict[str, float]] = {
+    "typ": {"VBN": 1.20, "VBP": 0.0},
+    "slow": {"VBN": 1.08, "VBP": 0.0},
+    "fast": {"VBN": 1.32, "VBP": 0.0},
+}
+
+LOGIC_TOL = 0.10  # fraction of VDD: logic output must be this close to its rail
+TIE_TOL = 0.05  # fraction of VDD: tie output must be this close to its rail
+LEAK_LIMIT_A = 1e-9  # tap/fill supply leakage limit
+DEFAULT_TIMEOUT_S = 600.0
+
+# messages in the ngspice log that mean the run is not to be trusted
+_FATAL = re.compile(
+    r"Unknown model type|could not find a valid modelname|unknown subckt|"
+    r"^\s*Error\b|^\s*ERROR\b|Timestep too small|simulation\(s\) aborted|"
+    r"doAnalyses:|Simulation interrupted|no such vector|singular matrix|"
+    r"incomplete or empty netlist",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimError(RuntimeError):
+    """A bench could not produce trustworthy data (names the cell and step)."""
+
+    def __init__(self, cell: str, step: str, msg: str):
+        self.cell = cell
+        self.step = step
+        super().__init__(f"{cell}: {step}: {msg}")
+
+
+# --------------------------------------------------------------------------- corners
+def corner_params(corner: str) -> tuple[str, float, float]:
+    """(model section, VDD, temperature) of a corner; ValueError if unknown."""
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
+    return CORNERS[corner]
+
+
+def bias_for(corner: str, bias: dict[str, float] | None = None) -> dict[str, float]:
+    corner_params(corner)
+    b = dict(BIAS.get(corner, {}))
+    if bias:
+        b.update(bias)
+    return b
+
+
+# --------------------------------------------------------------------------- runner
+def sim_env() -> dict[str, str]:
+    env = dict(os.environ)
+    env.update(PDK=PDK, PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
+    return env
+
+
+def run_deck(deck: str, workdir: Path | str, name: str, *, cell: str, step: str,
+             outputs: list[str], timeout: float = DEFAULT_TIMEOUT_S) -> str:
+    """Write ``name.sp`` into *workdir*, run ngspice there, return its log.
+
+    Raises SimError when ngspice is missing, exits non-zero, times out, prints a
+    fatal message, or any of *outputs* (wrdata files) is missing or has no data.
+    """
+    wd = Path(workdir)
+    wd.mkdir(parents=True, exist_ok=True)
+    init = wd / ".spiceinit"
+    if not init.exists() or init.read_bytes() != SPICEINIT.read_bytes():
+        shutil.copyfile(SPICEINIT, init)
+    deck_path = wd / f"{name}.sp"
+    deck_path.write_text(deck)
+    for o in outputs:
+        (wd / o).unlink(missing_ok=True)
+    exe = shutil.which(NGSPICE)
+    if exe is None:
+        raise SimError(cell, step, f"'{NGSPICE}' not found on PATH")
+    try:
+        p = subprocess.run([exe, "-b", deck_path.name], cwd=wd, env=sim_env(),
+                           capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise SimError(cell, step, f"ngspice timed out after {timeout:.0f} s "
+                                   f"({deck_path})") from e
+    except OSError as e:
+        raise SimError(cell, step, f"cannot run ngspice: {e}") from e
+    log = (p.stdout or "") + (p.stderr or "")
+    (wd / f"{name}.log").write_text(log)
+    tail = "\n".join(log.strip().splitlines()[-15:])
+    if p.returncode != 0:
+        raise SimError(cell, step, f"ngspice exited {p.returncode} ({deck_path}):\n{tail}")
+    m = _FATAL.search(log)
+    if m:
+        raise SimError(cell, step, f"ngspice reported '{m.group(0).strip()}' "
+                                   f"({deck_path}):\n{tail}")
+    for o in outputs:
+        f = wd / o
+        if not f.exists() or f.stat().st_size == 0:
+            raise SimError(cell, step, f"ngspice wrote no data to {f}:\n{tail}")
+    return log
+
+
+def read_wrdata(path: Path | str, ncols: int, *, cell: str, step: str) -> np.ndarray:
+    """Read a ``wrdata`` file written with wr_singlescale + wr_vecnames.
+
+    Returns an array (rows, 1 + ncols): scale column then the vectors in the
+    order they were asked for.
+    """
+    path = Path(path)
+    rows = []
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        if not parts:
+            continue
+        try:
+            rows.append([float(x) for x in parts])
+        except ValueError:
+            continue  # header line
+    if not rows:
+        raise SimError(cell, step, f"no data rows in {path}")
+    a = np.array(rows, dtype=float)
+    if a.ndim != 2 or a.shape[1] != ncols + 1:
+        raise SimError(cell, step, f"{path}: expected {ncols + 1} columns, got {a.shape}")
+    if not np.all(np.isfinite(a)):
+        raise SimError(cell, step, f"{path}: non-finite values")
+    return a
+
+
+# --------------------------------------------------------------------------- netlists
+def _logical_lines(text: str) -> list[str]:
+    """Join '+' continuation lines; drop comments and inline '$'/';' comments."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        line = re.split(r"\s[$;]", " " + line, maxsplit=1)[0].strip()
+        if line.startswith("+"):
+            if out:
+                out[-1] += " " + line[1:].strip()
+            continue
+        out.append(line)
+    return out
+
+
+def subckt_pins(netlist_path: Path | str, cell: str) -> list[str]:
+    """Port names of ``.SUBCKT cell`` in *netlist_path*, in port order.
+
+    Case-insensitive on the keyword and the cell name; follows '+' continuations;
+    drops parameters (``name=value``, ``params:``).  SimError if absent.
+    """
+    text = Path(netlist_path).read_text()
+    for line in _logical_lines(text):
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == cell.lower():
+            pins = []
+            for t in tok[2:]:
+                if t.lower() == "params:" or "=" in t:
+                    break
+                pins.append(t)
+            return pins
+    raise SimError(cell, "netlist", f"no .SUBCKT {cell} in {netlist_path}")
+
+
+def slice_subckt(netlist_path: Path | str, cell: str, rename: str | None = None) -> str:
+    """The text of ``.SUBCKT cell ... .ENDS`` (optionally renamed)."""
+    lines = Path(netlist_path).read_text().splitlines()
+    out, inside = [], False
+    for line in lines:
+        tok = line.split()
+        if not inside and len(tok) >= 2 and tok[0].lower() == ".subckt" \
+                and tok[1].lower() == cell.lower():
+            inside = True
+            if rename:
+                line = re.sub(re.escape(tok[1]), rename, line, count=1)
+        if inside:
+            out.append(line)
+            if tok and tok[0].lower().startswith(".ends"):
+                return "\n".join(out) + "\n"
+    raise SimError(cell, "netlist", f"no complete .SUBCKT {cell} in {netlist_path}")
+
+
+def _net(pin: str) -> str:
+    return pin.lower()
+
+
+def instance_line(netlist_path: Path | str, cell: Cell, inst: str = "Xdut") -> str:
+    """``Xdut <nets in the subckt's port order> cell``, each net named after its pin."""
+    ports = subckt_pins(netlist_path, cell.name)
+    cell_pins = {p.name.lower(): p.name for p in cell.pins}
+    port_set = {p.lower() for p in ports}
+    extra = [p for p in ports if p.lower() not in cell_pins]
+    missing = [p for lp, p in cell_pins.items() if lp not in port_set]
+    if extra or missing or len(port_set) != len(ports):
+        raise SimError(cell.name, "netlist",
+                       f"port mismatch in {netlist_path}: subckt ports {ports}, "
+                       f"cell pins {[p.name for p in cell.pins]}"
+                       f" (not in cell: {extra}, not in subckt: {missing})")
+    return f"{inst} " + " ".join(_net(cell_pins[p.lower()]) for p in ports) + f" {cell.name}"
+
+
+# --------------------------------------------------------------------------- Verilog
+_TOKEN = re.compile(r"\s*(?:(\d+'[bB][01]|\d+'[hHdD][0-9a-fA-F]+)|([A-Za-z_][A-Za-z0-9_]*)"
+                    r"|(~\^|\^~|[~!&|^()])|(\d+))")
+
+
+def _tokenize(expr: str) -> list[str]:
+    toks, pos = [], 0
+    expr = expr.strip()
+    while pos < len(expr):
+        m = _TOKEN.match(expr, pos)
+        if not m or m.end() == pos:
+            raise ValueError(f"bad Verilog expression '{expr}' at '{expr[pos:]}'")
+        toks.append(m.group(0).strip())
+        pos = m.end()
+        while pos < len(expr) and expr[pos].isspace():
+            pos += 1
+    return toks
+
+
+def eval_verilog(expr: str, values: dict[str, int]) -> int:
+    """Evaluate a 1-bit Verilog expression: ~ ! & ^ ~^ | ( ) 1'b0 1'b1 0 1.
+
+    Precedence as in Verilog: unary, then &, then ^/~^, then |.  Unknown names
+    raise ValueError.
+    """
+    toks = _tokenize(expr)
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def primary() -> int:
+        t = peek()
+        if t is None:
+            raise ValueError(f"unexpected end of '{expr}'")
+        if t in ("~", "!"):
+            take()
+            return 1 - primary()
+        if t == "(":
+            take()
+            v = or_()
+            if take_if() != ")":
+                raise ValueError(f"missing ')' in '{expr}'")
+            return v
+        take()
+        if "'" in t:
+            base, digits = t.split("'")[1][0].lower(), t.split("'")[1][1:]
+            v = int(digits, {"b": 2, "h": 16, "d": 10}[base])
+            if v not in (0, 1):
+                raise ValueError(f"constant {t} is not one bit in '{expr}'")
+            return v
+        if t.isdigit():
+            if int(t) not in (0, 1):
+                raise ValueError(f"constant {t} is not one bit in '{expr}'")
+            return int(t)
+        if re.fullmatch(r"[A-Za-z_]\w*", t):
+            if t not in values:
+                raise ValueError(f"unknown name '{t}' in '{expr}'")
+            return 1 if values[t] else 0
+        raise ValueError(f"unexpected '{t}' in '{expr}'")
+
+    def take_if():
+        return take() if peek() is not None else None
+
+    def and_() -> int:
+        v = primary()
+        while peek() == "&":
+            take()
+            v &= primary()
+        return v
+
+    def xor_() -> int:
+        v = and_()
+        while peek() in ("^", "~^", "^~"):
+            op = take()
+            r = and_()
+            v = (v ^ r) if op == "^" else 1 - (v ^ r)
+        return v
+
+    def or_() -> int:
+        v = xor_()
+        while peek() == "|":
+            take()
+            v |= xor_()
+        return v
+
+    v = or_()
+    if pos != len(toks):
+        raise ValueError(f"trailing '{' '.join(toks[pos:])}' in '{expr}'")
+    return v
+
+
+# --------------------------------------------------------------------------- deck parts
+def _header(cell: Cell, corner: str, title: str) -> tuple[list[str], float]:
+    section, vdd, temp = corner_params(corner)
+    return [f"* creeptune {title}: {cell.name} @ {corner}",
+            f".lib {MODEL_LIB} {section}",
+            f".temp {temp}"], vdd
+
+
+def _supplies_and_bias(cell: Cell, vdd: float, bias: dict[str, float]) -> list[str]:
+    lines = []
+    for p in cell.pins:
+        if p.use == "power":
+            lines.append(f"Vsup_{p.name} {_net(p.name)} 0 DC {vdd}")
+        elif p.use == "ground":
+            lines.append(f"Vsup_{p.name} {_net(p.name)} 0 DC 0")
+        elif p.use == "bias":
+            if p.name not in bias:
+                raise SimError(cell.name, "bias", f"no bias voltage for pin {p.name}")
+            lines.append(f"Vbias_{p.name} {_net(p.name)} 0 DC {bias[p.name]}")
+    return lines
+
+
+def _rail_pins(cell: Cell) -> tuple[str, str]:
+    pw = [p.name for p in cell.pins if p.use == "power"]
+    gn = [p.name for p in cell.pins if p.use == "ground"]
+    if len(pw) != 1 or len(gn) != 1:
+        raise SimError(cell.name, "pins", f"need one power and one ground pin, got {pw}, {gn}")
+    return pw[0], gn[0]
+
+
+def _control(body: list[str]) -> list[str]:
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            "option numdgt=9", *body, "quit", ".endc", ".end"]
+
+
+def _safe(s: str) -> str:
+    return re.sub(r"[^A-Za-z0-9_.-]", "_", s)
+
+
+# --------------------------------------------------------------------------- logic
+@dataclass
+class VectorRow:
+    inputs: dict[str, int]
+    expected: dict[str, int]
+    measured: dict[str, float]  # volts
+    ok: dict[str, bool]
+
+
+@dataclass
+class LogicResult:
+    cell: str
+    corner: str
+    vdd: float
+    tol: float
+    passed: bool
+    rows: list[VectorRow]
+    runtime_s: float
+
+    def table(self) -> str:
+        if not self.rows:
+            return "(no vectors)"
+        ins = list(self.rows[0].inputs)
+        outs = list(self.rows[0].expected)
+        head = " ".join(f"{n:>4}" for n in ins) + " | " + " ".join(
+            f"{o + ' exp/V':>14}" for o in outs) + " | ok"
+        lines = [head]
+        for r in self.rows:
+            lines.append(" ".join(f"{r.inputs[n]:>4}" for n in ins) + " | " + " ".join(
+                f"{r.expected[o]:>4}/{r.measured[o]:8.4f} V" for o in outs)
+                + " | " + ("ok" if all(r.ok.values()) else "FAIL"))
+        return "\n".join(lines)
+
+
+def _dc_vectors(netlist, cell: Cell, corner: str, workdir, step: str,
+                vectors: list[dict[str, int]], probes: list[str], bias, timeout):
+    """Operating point per input vector; returns (vdd, [values per vector])."""
+    netlist = Path(netlist).resolve()
+    hdr, vdd = _header(cell, corner, step)
+    lines = hdr + [f".include {netlist}"]
+    lines += _supplies_and_bias(cell, vdd, bias_for(corner, bias))
+    for i in cell.inputs:
+        lines.append(f"Vin_{i} {_net(i)} 0 DC 0")
+    lines.append(instance_line(netlist, cell))
+    name = _safe(f"{cell.name}_{step}_{corner}")
+    files, body = [], []
+    for k, vec in enumerate(vectors):
+        for i in cell.inputs:
+            body.append(f"alter Vin_{i} dc={vdd if vec.get(i, 0) else 0}")
+        body.append("op")
+        f = f"{name}_v{k}.txt"
+        files.append(f)
+        body.append(f"wrdata {f} " + " ".join(probes))
+    deck = "\n".join(lines + _control(body)) + "\n"
+    run_deck(deck, workdir, name, cell=cell.name, step=step, outputs=files,
+             timeout=timeout)
+    vals = []
+    for f in files:
+        a = read_wrdata(Path(workdir) / f, len(probes), cell=cell.name, step=step)
+        vals.append(a[-1, 1:])
+    return vdd, vals
+
+
+def logic_check(netlist, cell: Cell, corner: str, workdir, *, bias=None,
+                tol: float = LOGIC_TOL, timeout: float = DEFAULT_TIMEOUT_S) -> LogicResult:
+    """Static logic test over all 2^n vectors of the cell's signal inputs.
+
+    Complementary pairs (A/AN) are driven independently, so the complementary
+    vectors are among the 2^n.  Each vector is a DC operating point.  Pass iff
+    every output is within ``tol`` (10 %) of VDD of the rail the Verilog function
+    expects, for every vector.
+    """
+    corner_params(corner)
+    t0 = time.monotonic()
+    ins, outs = cell.inputs, cell.outputs
+    if not outs:
+        raise SimError(cell.name, "logic", "cell has no outputs")
+    missing = [o for o in outs if o not in cell.function]
+    if missing:
+        raise SimError(cell.name, "logic", f"no function for outputs {missing}")
+    vectors = [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]
+    vdd, vals = _dc_vectors(netlist, cell, corner, workdir, "logic", vectors,
+                            [f"v({_net(o)})" for o in outs], bias, timeout)
+    rows = []
+    for vec, v in zip(vectors, vals):
+        exp = {o: eval_verilog(cell.function[o], vec) for o in outs}
+        meas = {o: float(x) for o, x in zip(outs, v)}
+        ok = {o: abs(meas[o] - (vdd if exp[o] else 0.0)) <= tol * vdd for o in outs}
+        rows.append(VectorRow(vec, exp, meas, ok))
+    passed = all(all(r.ok.values()) for r in rows)
+    return LogicResult(cell.name, corner, vdd, tol, passed, rows, time.monotonic() - t0)
+
+
+# --------------------------------------------------------------------------- tie / leakage
+@dataclass
+class TieResult:
+    cell: str
+    corner: str
+    vdd: float
+    passed: bool
+    expected: dict[str, int]
+    measured: dict[str, float]
+    runtime_s: float
+
+
+def dc_tie_check(netlist, cell: Cell, corner: str, workdir, *, bias=None,
+                 timeout: float = DEFAULT_TIMEOUT_S) -> TieResult:
+    """Tie cell DC check: pass iff each tie output is within 5 % of VDD of its rail
+    (1'b1 -> V >= 0.95 VDD, 1'b0 -> V <= 0.05 VDD), unloaded, at the corner."""
+    corner_params(corner)
+    t0 = time.monotonic()
+    outs = cell.outputs
+    if not outs or any(o not in cell.function for o in outs):
+        raise SimError(cell.name, "tie", "tie cell needs outputs with a function")
+    vec = {i: 0 for i in cell.inputs}
+    vdd, vals = _dc_vectors(netlist, cell, corner, workdir, "tie", [vec],
+                            [f"v({_net(o)})" for o in outs], bias, timeout)
+    exp = {o: eval_verilog(cell.function[o], vec) for o in outs}
+    meas = {o: float(x) for o, x in zip(outs, vals[0])}
+    passed = all(abs(meas[o] - (vdd if exp[o] else 0.0)) <= TIE_TOL * vdd for o in outs)
+    return TieResult(cell.name, corner, vdd, passed, exp, meas, time.monotonic() - t0)
+
+
+@dataclass
+class LeakageResult:
+    cell: str
+    corner: str
+    vdd: float
+    passed: bool
+    i_vdd_A: float  # current drawn from the VDD supply (positive = into the cell)
+    i_vss_A: float  # current out of the cell into the VSS supply
+    i_bias_A: dict[str, float]
+    limit_A: float
+    runtime_s: float
+
+    @property
+    def leakage_A(self) -> float:
+        return self.i_vdd_A
+
+
+def leakage_check(netlist, cell: Cell, corner: str, workdir, *, bias=None,
+                  limit_A: float = LEAK_LIMIT_A,
+                  timeout: float = DEFAULT_TIMEOUT_S) -> LeakageResult:
+    """Static supply current of a tap/fill (no devices or no DC path).
+
+    Every pin at DC (VDD, VSS=0, bias pins from BIAS, signal inputs at 0);
+    returns the current drawn from VDD.  Pass iff |I(VDD)| < 1 nA.
+    """
+    corner_params(corner)
+    t0 = time.monotonic()
+    pw, gn = _rail_pins(cell)
+    bias_pins = [p.name for p in cell.pins if p.use == "bias"]
+    probes = [f"i(vsup_{pw.lower()})", f"i(vsup_{gn.lower()})"] + \
+             [f"i(vbias_{b.lower()})" for b in bias_pins]
+    vdd, vals = _dc_vectors(netlist, cell, corner, workdir, "leakage",
+                            [{i: 0 for i in cell.inputs}], probes, bias, timeout)
+    v = vals[0]
+    i_vdd = -float(v[0])  # ngspice: source current flows + -> -, so supplying is negative
+    i_vss = float(v[1])
+    i_bias = {b: -float(x) for b, x in zip(bias_pins, v[2:])}
+    return LeakageResult(cell.name, corner, vdd, abs(i_vdd) < limit_A, i_vdd, i_vss,
+                         i_bias, limit_A, time.monotonic() - t0)
+
+
+# --------------------------------------------------------------------------- delay
+@dataclass
+class EdgeMeasure:
+    input_edge: str  # "rise" | "fall" (of the driven input)
+    output_edge: str
+    t_in50_ps: float
+    t_out50_ps: float
+    tpd_ps: float
+    in_slew_ps: float  # 20-80 % at the cell input
+    out_slew_ps: float  # 20-80 % at the output
+    energy_vdd_fJ: float  # VDD * integral of the VDD supply current over the window
+    ipeak_vdd_uA: float
+    ipeak_vss_uA: float
+    didt_vdd_mA_per_ns: float
+    didt_vss_mA_per_ns: float
+
+
+@dataclass
+class DelayResult:
+    cell: str
+    corner: str
+    inp: str
+    out: str
+    complement: str | None
+    side_inputs: dict[str, int]
+    sense: str  # positive | negative
+    load_fF: float
+    slew_ps: float
+    driver: str
+    vdd: float
+    tpd_rise_ps: float  # output rising
+    tpd_fall_ps: float  # output falling
+    trans_rise_ps: float
+    trans_fall_ps: float
+    energy_rise_fJ: float
+    energy_fall_fJ: float
+    ipeak_vdd_uA: float
+    ipeak_vss_uA: float
+    didt_vdd_mA_per_ns: float
+    didt_vss_mA_per_ns: float
+    edges: list[EdgeMeasure]
+    window_ps: float
+    tstep_ps: float
+    runtime_s: float
+    runs: int
+
+
+def complement_of(cell: Cell, inp: str) -> str | None:
+    """The differential partner of *inp* (A <-> AN) among the signal inputs."""
+    ins = cell.inputs
+    if inp + "N" in ins:
+        return inp + "N"
+    if inp.endswith("N") and inp[:-1] in ins:
+        return inp[:-1]
+    return None
+
+
+def _sensitize(cell: Cell, inp: str, out: str, comp: str | None) -> tuple[dict[str, int], str]:
+    side = [i for i in cell.inputs if i not in (inp, comp)]
+    for bits in itertools.product((0, 1), repeat=len(side)):
+        vec = dict(zip(side, bits))
+
+        def f(x):
+            v = dict(vec, **{inp: x})
+            if comp:
+                v[comp] = 1 - x
+            return eval_verilog(cell.function[out], v)
+        lo, hi = f(0), f(1)
+        if lo != hi:
+            return vec, "positive" if hi == 1 else "negative"
+    raise ValueError(f"{cell.name}: output {out} does not depend on {inp}")
+
+
+def _crossings(t, v, level, rising: bool):
+    """Times where v crosses level in the given direction (linear interpolation)."""
+    d = v - level
+    if rising:
+        idx = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((d[:-1] > 0) & (d[1:] <= 0))[0]
+    return [t[i] + (t[i + 1] - t[i]) * (-d[i]) / (d[i + 1] - d[i]) for i in idx]
+
+
+def _first_cross(t, v, level, rising, t_from):
+    for c in _crossings(t, v, level, rising):
+        if c >= t_from:
+            return c
+    return None
+
+
+def _integrate(t, y, a, b):
+    m = (t >= a) & (t <= b)
+    tt, yy = t[m], y[m]
+    if len(tt) < 2:
+        return 0.0
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
+
+
+def _max_didt(t, i, a, b, dt, tau):
+    """max |I(t+tau) - I(t)| / tau over [a, b], sampled on a grid of dt."""
+    grid = np.arange(a, b - tau, dt)
+    if len(grid) < 2:
+        return 0.0
+    y0, y1 = np.interp(grid, t, i), np.interp(grid + tau, t, i)
+    return float(np.max(np.abs(y1 - y0)) / tau)
+
+
+def _pwl(points: list[tuple[float, float]]) -> str:
+    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def delay(netlist, cell: Cell, corner: str, workdir, inp: str, out: str, *,
+          load_fF: float = 10.0, slew_ps: float = 50.0, driver: str = "ideal",
+          bias=None, tstep_ps: float | None = None, window_ps: float | None = None,
+          max_window_ps: float = 500_000.0, didt_ps: float = 2.0, settle_tol: float = 0.02,
+          timeout: float = DEFAULT_TIMEOUT_S) -> DelayResult:
+    """Transient bench from *inp* to *out* with a *load_fF* capacitor on *out*.
+
+    The input rises, then falls, one window apart; a differential partner (AN of
+    A) is driven with the complement; other inputs are held at the first values
+    that make *out* depend on *inp*.  ``driver='ideal'``: a linear ramp with
+    20-80 % slew *slew_ps* (0-100 % in slew/0.6).  ``driver='inv'``: that ramp,
+    inverted, drives a kit ``sg13g2_inv_1`` (own supply, not counted) whose
+    output drives the cell; the delay is then measured from the cell's input.
+
+    Measures per edge: 50 %-50 % delay, 20-80 % transitions, energy from VDD
+    (VDD * integral of the VDD supply current over the edge's window; includes
+    leakage over the window), peak |I| on the VDD and VSS supplies, max |dI/dt|
+    (on a uniform grid of the time step).  Rise/fall name the OUTPUT edge.
+
+    Time step: ``tstep_ps`` (max step) defaults to 0.25 ps (needed for peak
+    current); for windows over 4 ns it becomes window/16000.  The window
+    (half period) starts at ``window_ps`` (default from the slew) and grows x4
+    until the output settles within ``settle_tol`` of VDD of its rail before the
+    next edge, so edges always pair correctly; SimError past ``max_window_ps``.
+    """
+    section, vdd, temp = corner_params(corner)
+    if driver not in ("ideal", "inv"):
+        raise ValueError(f"driver must be 'ideal' or 'inv', not '{driver}'")
+    if inp not in cell.inputs:
+        raise ValueError(f"{cell.name}: '{inp}' is not a signal input ({cell.inputs})")
+    if out not in cell.outputs or out not in cell.function:
+        raise ValueError(f"{cell.name}: '{out}' is not an output with a function")
+    comp = complement_of(cell, inp)
+    side, sense = _sensitize(cell, inp, out, comp)
+    netlist = Path(netlist).resolve()
+    pw, gn = _rail_pins(cell)
+    t_start = time.monotonic()
+    ramp = slew_ps / 0.6 * 1e-12
+    W = (window_ps * 1e-12) if window_ps else max(400e-12, 10 * ramp + 200e-12)
+    runs = 0
+    drv_text = slice_subckt(KIT_STDCELL_SPICE, "sg13g2_inv_1", "ct_sim_drv_inv") \
+        if driver == "inv" else ""
+    if driver == "inv":
+        drv_ports = subckt_pins(KIT_STDCELL_SPICE, "sg13g2_inv_1")
+    while True:
+        runs += 1
+        dt = (tstep_ps * 1e-12) if tstep_ps else (0.25e-12 if W <= 4e-9 else W / 16000)
+        t1 = 20e-12 + (50e-12 if driver == "inv" else 0.0)
+        t2 = t1 + W
+        tstop = t2 + W
+
+        def wave(rising_first: bool) -> str:
+            lo, hi = (0.0, vdd) if rising_first else (vdd, 0.0)
+            return _pwl([(0, lo), (t1, lo), (t1 + ramp, hi), (t2, hi), (t2 + ramp, lo)])
+
+        hdr, _ = _header(cell, corner, "delay")
+        lines = hdr + [f".include {netlist}"]
+        if drv_text:
+            lines.append(drv_text)
+            lines.append(f"Vdrv_sup drv_vdd 0 DC {vdd}")
+        lines += _supplies_and_bias(cell, vdd, bias_for(corner, bias))
+        driven = [(inp, True)] + ([(comp, False)] if comp else [])
+        for name, rising in driven:
+            if driver == "ideal":
+                lines.append(f"Vin_{name} {_net(name)} 0 {wave(rising)}")
+            else:
+                src = f"drv_in_{_net(name)}"
+                lines.append(f"Vin_{name} {src} 0 {wave(not rising)}")
+                nets = {"y": _net(name), "a": src, "vdd": "drv_vdd", "vss": "0"}
+                lines.append(f"Xdrv_{name} " + " ".join(nets[p.lower()] for p in drv_ports)
+                             + " ct_sim_drv_inv")
+        for name, val in side.items():
+            lines.append(f"Vin_{name} {_net(name)} 0 DC {vdd if val else 0}")
+        lines.append(f"Cload {_net(out)} 0 {load_fF}f")
+        lines.append(instance_line(netlist, cell))
+        name = _safe(f"{cell.name}_delay_{inp}_{out}_{corner}_{driver}")
+        f = f"{name}.txt"
+        probes = [f"v({_net(inp)})", f"v({_net(out)})",
+                  f"i(vsup_{pw.lower()})", f"i(vsup_{gn.lower()})"]
+        body = [f"tran {dt:.4e} {tstop:.6e} 0 {dt:.4e}", f"wrdata {f} " + " ".join(probes)]
+        deck = "\n".join(lines + _control(body)) + "\n"
+        run_deck(deck, workdir, name, cell=cell.name, step="delay", outputs=[f],
+                 timeout=timeout)
+        a = read_wrdata(Path(workdir) / f, len(probes), cell=cell.name, step="delay")
+        t, vin, vout = a[:, 0], a[:, 1], a[:, 2]
+        i_vdd, i_vss = -a[:, 3], a[:, 4]
+        if t[-1] < tstop * 0.999:
+            raise SimError(cell.name, "delay", f"transient stopped at {t[-1]:.3e} s "
+                                               f"of {tstop:.3e} s")
+        # does the output settle at its rail before each next edge?
+        out_first = vdd if sense == "positive" else 0.0
+        out_second = vdd - out_first
+        settled = all(abs(np.interp(te, t, vout) - rail) <= settle_tol * vdd
+                      for te, rail in ((t1, out_second), (t2, out_first),
+                                       (tstop, out_second)))
+        if settled:
+            break
+        if W * 4 > max_window_ps * 1e-12:
+            raise SimError(cell.name, "delay",
+                           f"{inp}->{out} output did not settle within "
+                           f"{W * 1e12:.0f} ps windows (max {max_window_ps:.0f} ps)")
+        W *= 4
+
+    tau = max(didt_ps * 1e-12, dt)
+    edges = []
+    for k, (ws, we, in_rise) in enumerate(((t1, t2, True), (t2, tstop, False))):
+        out_rise = in_rise == (sense == "positive")
+        ti = _first_cross(t, vin, 0.5 * vdd, in_rise, ws)
+        to = _first_cross(t, vout, 0.5 * vdd, out_rise, ti if ti is not None else ws)
+        if ti is None or to is None or to > we or ti > we:
+            raise SimError(cell.name, "delay", f"no 50% crossing for the "
+                                               f"{'rise' if in_rise else 'fall'} input edge")
+
+        def slew(v, rising):
+            a20 = _first_cross(t, v, 0.2 * vdd if rising else 0.8 * vdd, rising, ws)
+            a80 = _first_cross(t, v, 0.8 * vdd if rising else 0.2 * vdd, rising, ws)
+            if a20 is None or a80 is None or a80 > we:
+                raise SimError(cell.name, "delay", "no 20-80% crossing")
+            return float(a80 - a20) * 1e12
+
+        m = (t >= ws) & (t <= we)
+        edges.append(EdgeMeasure(
+            input_edge="rise" if in_rise else "fall",
+            output_edge="rise" if out_rise else "fall",
+            t_in50_ps=float(ti) * 1e12, t_out50_ps=float(to) * 1e12, tpd_ps=float(to - ti) * 1e12,
+            in_slew_ps=slew(vin, in_rise), out_slew_ps=slew(vout, out_rise),
+            energy_vdd_fJ=vdd * _integrate(t, i_vdd, ws, we) * 1e15,
+            ipeak_vdd_uA=float(np.max(np.abs(i_vdd[m]))) * 1e6,
+            ipeak_vss_uA=float(np.max(np.abs(i_vss[m]))) * 1e6,
+            didt_vdd_mA_per_ns=_max_didt(t, i_vdd, ws, we, dt, tau) * 1e-6,
+            didt_vss_mA_per_ns=_max_didt(t, i_vss, ws, we, dt, tau) * 1e-6,
+        ))
+    er = next(e for e in edges if e.output_edge == "rise")
+    ef = next(e for e in edges if e.output_edge == "fall")
+    return DelayResult(
+        cell=cell.name, corner=corner, inp=inp, out=out, complement=comp,
+        side_inputs=side, sense=sense, load_fF=load_fF, slew_ps=slew_ps, driver=driver,
+        vdd=vdd, tpd_rise_ps=er.tpd_ps, tpd_fall_ps=ef.tpd_ps,
+        trans_rise_ps=er.out_slew_ps, trans_fall_ps=ef.out_slew_ps,
+        energy_rise_fJ=er.energy_vdd_fJ, energy_fall_fJ=ef.energy_vdd_fJ,
+        ipeak_vdd_uA=max(e.ipeak_vdd_uA for e in edges),
+        ipeak_vss_uA=max(e.ipeak_vss_uA for e in edges),
+        didt_vdd_mA_per_ns=max(e.didt_vdd_mA_per_ns for e in edges),
+        didt_vss_mA_per_ns=max(e.didt_vss_mA_per_ns for e in edges),
+        edges=edges, window_ps=W * 1e12, tstep_ps=dt * 1e12,
+        runtime_s=time.monotonic() - t_start, runs=runs)

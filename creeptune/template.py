@@ -1,0 +1,77 @@
+"""The creeptune differential delay-cell template: every dimension, in one place.
+
+All cells sit on SITE ``ct_site`` and carry, across their full width:
+
+* Metal1 rails VSS (bottom) and VDD (top), ``RAIL_W`` wide, centred on the
+  cell edges so that rows flipped about a rail (N / FS) share it;
+* two bias tracks on Metal2, VBN and VBP, each ``BIAS_W`` wide at fixed y,
+  ``BIAS_PITCH`` apart, away from the rails; they join by abutment like rails;
+* NWell and pSD from ``WELL_Y`` to the top edge.
+
+Units are micrometres.  Heights are multiples of the Metal1/Metal3 track pitch
+0.42 and widths multiples of the Metal2 pitch 0.48 (the kit's tech LEF).
+"""
+from __future__ import annotations
+
+from .kit import rule
+
+SITE = "ct_site"
+TRACK_H = 0.42  # Metal1 / Metal3 horizontal track pitch
+SITE_W = 0.48  # Metal2 vertical track pitch
+TRACKS = 12
+HEIGHT = round(TRACKS * TRACK_H, 3)  # 5.04
+
+RAIL_W = 0.48  # Metal1 rail width, centred on the cell edge (0.24 inside)
+RAIL_IN = RAIL_W / 2
+
+# Middle routing levels (y of centre lines).  LN and LP carry the bias tracks
+# (Metal2) and the pads of the nMOS / pMOS starving gates below them; LI the
+# input gate pads (signal pins).  All three lie on Metal1/Metal3 tracks.
+LN = round(5 * TRACK_H, 3)  # 2.10  VBN track
+LI = round(6 * TRACK_H, 3)  # 2.52  input pins, NWell/pSD edge
+LP = round(7 * TRACK_H, 3)  # 2.94  VBP track
+LEVELS = {"LN": LN, "LI": LI, "LP": LP}
+BIAS_TRACKS = {"VBN": LN, "VBP": LP}
+BIAS_PITCH = round(LP - LN, 3)  # 0.84, two M3 tracks
+BIAS_W = 0.20  # Metal2 width of a bias track (Mn.a); Via1 0.19 sits inside
+
+WELL_Y = LI  # NWell and pSD lower edge (both run to the top edge)
+
+# Device rows.  The nMOS Activ tops are aligned just below the LN gate pads,
+# the pMOS Activ bottoms just above the LP gate pads.
+PAD = rule("Cnt.a") + 2 * rule("Cnt.d")  # 0.30 poly pad under a gate contact
+N_TOP = round(LN - rule("Cnt.a") / 2 - rule("Cnt.e"), 3)  # 1.88
+P_BOT = round(LP + rule("Cnt.a") / 2 + rule("Cnt.e"), 3)  # 3.16
+# Lowest nMOS Activ: clear of a tap cell's pSD (pSD.d) across the cell edge.
+TAP_PSD_TOP = 0.435
+N_BOT_MIN = round(TAP_PSD_TOP + rule("pSD.d"), 3)  # 0.615
+# Highest pMOS Activ: its Metal1 straps keep M1.b from the VDD rail.
+P_TOP_MAX = round(HEIGHT - RAIL_IN - rule("M1.b") - rule("M1.c1") - rule("Cnt.c"), 3)  # 4.50
+WN_MAX = round(N_TOP - N_BOT_MIN, 3)
+WP_MAX = round(P_TOP_MAX - P_BOT, 3)
+
+# Pins: signal pins are vertical Metal1 shapes between these y (M1 tracks
+# 0.42k inside this band are access points); bias pins are the Metal2 tracks.
+PIN_Y = (N_BOT_MIN, P_TOP_MAX)
+
+# Edge margins: Activ half of Act.b, Metal1 half of M1.b from the boundary.
+ACT_EDGE = rule("Act.b") / 2
+M1_EDGE = rule("M1.b") / 2
+
+# Tap cell: substrate tie under VSS, NWell tie under VDD.  Taps are placed at
+# most TAP_PITCH apart (centre to centre) in every row; LU.a / LU.b allow 20 um
+# from any device to a tie, so every device is within TAP_PITCH/2 + 1 um.
+TAP_SITES = 2
+TAP_PITCH = 30.0
+TIE_ACT_W = 0.30  # height of a tie's Activ strip (Cont + 2 Cnt.c + margin)
+
+
+def describe() -> dict[str, float | str]:
+    """The template numbers as stated in the README and the LEF."""
+    return {
+        "site": SITE, "site_w": SITE_W, "height": HEIGHT, "rail_w": RAIL_W,
+        "VBN_y": LN, "VBP_y": LP, "bias_w": BIAS_W, "bias_pitch": BIAS_PITCH,
+        "input_pin_y": LI, "nwell_y": WELL_Y, "psd_y": WELL_Y,
+        "n_top": N_TOP, "p_bot": P_BOT, "wn_max": WN_MAX, "wp_max": WP_MAX,
+        "tap_pitch": TAP_PITCH,
+    }

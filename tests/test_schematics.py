@@ -1,0 +1,180 @@
+"""Schematics and netlist export (run under the hdl21 venv).
+
+    PYTHONPATH=. /tmp/venvtest/nl/bin/python -m unittest discover -s tests -p "test_schematics.py" -v
+
+(plain unittest, so pytest also collects it).
+"""
+from __future__ import annotations
+
+import dataclasses
+import io
+import re
+import tempfile
+import unittest
+from contextlib import redirect_stderr
+from pathlib import Path
+
+from creeptune.cells import all_cells, get_cell
+from creeptune.netlist_export import cdl_text, export_all, main, spice_text
+from creeptune.schematics import NetlistError, schematic
+
+MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+
+# Expected device table per family: name -> (model, d, g, s, b, w-param, l-param)
+EXPECTED = {
+    "csinv": {
+        "MN1": ("sg13_lv_nmos", "ZN", "A", "n1", "VSS", "wn", "l"),
+        "MNS1": ("sg13_lv_nmos", "n1", "VBN", "VSS", "VSS", "wns", "ls"),
+        "MP1": ("sg13_lv_pmos", "ZN", "A", "p1", "VDD", "wp", "l"),
+        "MPS1": ("sg13_lv_pmos", "p1", "VBP", "VDD", "VDD", "wps", "ls"),
+        "MN2": ("sg13_lv_nmos", "Z", "AN", "n2", "VSS", "wn", "l"),
+        "MNS2": ("sg13_lv_nmos", "n2", "VBN", "VSS", "VSS", "wns", "ls"),
+        "MP2": ("sg13_lv_pmos", "Z", "AN", "p2", "VDD", "wp", "l"),
+        "MPS2": ("sg13_lv_pmos", "p2", "VBP", "VDD", "VDD", "wps", "ls"),
+    },
+    "ct_tieh": {
+        "MN": ("sg13_lv_nmos", "x", "x", "VSS", "VSS", "wn", "l"),
+        "MP": ("sg13_lv_pmos", "Z", "x", "VDD", "VDD", "wp", "l"),
+    },
+    "ct_tiel": {
+        "MP": ("sg13_lv_pmos", "y", "y", "VDD", "VDD", "wp", "l"),
+        "MN": ("sg13_lv_nmos", "Z", "y", "VSS", "VSS", "wn", "l"),
+    },
+    "tap": {},
+    "fill": {},
+}
+
+
+def expected(cell):
+    return EXPECTED.get(cell.name, EXPECTED.get(cell.family))
+
+
+def um(text: str) -> float:
+    m = re.fullmatch(r"([0-9.]+)u", text)
+    assert m, f"value {text!r} is not in um"
+    return float(m.group(1))
+
+
+def parse(text: str):
+    """-> (subckt header tokens, {instance: (tokens, params)}, all non-comment lines)."""
+    lines = [ln for ln in text.splitlines() if ln.strip() and not ln.startswith("*")]
+    head = lines[0].split()
+    devs = {}
+    for ln in lines[1:-1]:
+        t = ln.split()
+        devs[t[0]] = ([x for x in t if "=" not in x], dict(x.split("=", 1) for x in t if "=" in x))
+    return head, devs, lines
+
+
+class TestSchematics(unittest.TestCase):
+    def setUp(self):
+        self.cells = all_cells()
+
+    def test_modules_named_and_ported_like_cells(self):
+        for cell in self.cells.values():
+            for flavour in ("cdl", "spice"):
+                m = schematic(cell, flavour)
+                self.assertEqual(m.name, cell.name)
+                self.assertEqual(list(m.ports), [p.name for p in cell.pins])
+                self.assertEqual(len(m.instances), len(expected(cell)), cell.name)
+
+    def test_every_cell_exports(self):
+        with tempfile.TemporaryDirectory() as d:
+            names = export_all(Path(d))
+            self.assertEqual(names, sorted(self.cells))
+            for n in names:
+                for sub, ext in (("cdl", "cdl"), ("spice", "spice")):
+                    f = Path(d) / sub / f"{n}.{ext}"
+                    self.assertTrue(f.is_file(), f)
+                    head, _, lines = parse(f.read_text())
+                    self.assertEqual(head, [".SUBCKT", n] + [p.name for p in self.cells[n].pins])
+                    self.assertEqual(lines[-1], ".ENDS")
+                    self.assertEqual(sum(ln.upper().startswith(".SUBCKT") for ln in lines), 1)
+
+    def test_cdl_devices(self):
+        for cell in self.cells.values():
+            _, devs, _ = parse(cdl_text(cell))
+            exp = expected(cell)
+            self.assertEqual(set(devs), set(exp), cell.name)
+            for name, (model, d, g, s, b, wk, lk) in exp.items():
+                toks, par = devs[name]
+                self.assertTrue(name.startswith("M"))
+                self.assertEqual(toks[1:], [d, g, s, b, model], f"{cell.name} {name}")
+                self.assertIn(toks[-1], MODELS)
+                self.assertAlmostEqual(um(par["W"]), cell.params[wk], places=6)
+                self.assertAlmostEqual(um(par["L"]), cell.params[lk], places=6)
+                self.assertEqual(par.get("m", "1"), "1")
+
+    def test_spice_devices(self):
+        for cell in self.cells.values():
+            _, devs, lines = parse(spice_text(cell))
+            exp = expected(cell)
+            self.assertEqual(set(devs), {"X" + n for n in exp}, cell.name)
+            self.assertFalse(any(ln[0] in "mM" for ln in lines[1:-1]))
+            for name, (model, d, g, s, b, wk, lk) in exp.items():
+                toks, par = devs["X" + name]
+                self.assertEqual(toks[1:], [d, g, s, b, model])
+                self.assertAlmostEqual(um(par["w"]), cell.params[wk], places=6)
+                self.assertAlmostEqual(um(par["l"]), cell.params[lk], places=6)
+
+    def test_deterministic(self):
+        for cell in self.cells.values():
+            self.assertEqual(cdl_text(cell).encode(), cdl_text(cell).encode())
+            self.assertEqual(spice_text(cell).encode(), spice_text(cell).encode())
+        with tempfile.TemporaryDirectory() as d1, tempfile.TemporaryDirectory() as d2:
+            export_all(Path(d1))
+            export_all(Path(d2))
+            for f in sorted(Path(d1).rglob("*.*")):
+                self.assertEqual(f.read_bytes(), (Path(d2) / f.relative_to(d1)).read_bytes(), f)
+
+    def test_fingers_and_float_noise(self):
+        c = get_cell("ct_tieh")
+        c = dataclasses.replace(c, params={**c.params, "wn": 0.1 + 0.2, "m": 2, "nf": 2})
+        _, devs, _ = parse(cdl_text(c))
+        self.assertEqual(devs["MN"][1]["W"], "0.3u")
+        self.assertEqual(devs["MN"][1]["m"], "2")
+        self.assertEqual(devs["MN"][1]["ng"], "2")
+
+
+class TestMalformed(unittest.TestCase):
+    def assertNetlistError(self, cell, *words):
+        with self.assertRaises(NetlistError) as cm:
+            cdl_text(cell)
+        msg = str(cm.exception)
+        for w in (cell.name, "netlist") + words:
+            self.assertIn(w, msg)
+        self.assertEqual(cm.exception.cell, cell.name)
+        self.assertEqual(cm.exception.step, "netlist")
+
+    def test_unknown_family(self):
+        c = dataclasses.replace(get_cell("ct_csinv_x1"), name="ct_bogus", family="nosuch")
+        self.assertNetlistError(c, "nosuch")
+
+    def test_missing_param(self):
+        c = get_cell("ct_csinv_x1")
+        c = dataclasses.replace(c, params={k: v for k, v in c.params.items() if k != "wns"})
+        self.assertNetlistError(c, "wns")
+
+    def test_bad_param(self):
+        c = get_cell("ct_tiel")
+        self.assertNetlistError(dataclasses.replace(c, params={**c.params, "wp": -1.0}), "wp")
+        self.assertNetlistError(dataclasses.replace(c, params={**c.params, "m": 1.5}), "m")
+
+    def test_cli_unknown_cell(self):
+        err = io.StringIO()
+        with tempfile.TemporaryDirectory() as d, redirect_stderr(err):
+            rc = main(["--cell", "ct_nosuch", "--cdl", f"{d}/x.cdl"])
+        self.assertEqual(rc, 1)
+        self.assertIn("ct_nosuch", err.getvalue())
+        self.assertIn("netlist", err.getvalue())
+
+    def test_cli_single_cell(self):
+        with tempfile.TemporaryDirectory() as d:
+            rc = main(["--cell", "ct_csinv_x1", "--cdl", f"{d}/a.cdl", "--spice", f"{d}/a.spice"])
+            self.assertEqual(rc, 0)
+            self.assertEqual(Path(d, "a.cdl").read_text(), cdl_text(get_cell("ct_csinv_x1")))
+            self.assertEqual(Path(d, "a.spice").read_text(), spice_text(get_cell("ct_csinv_x1")))
+
+
+if __name__ == "__main__":
+    unittest.main()

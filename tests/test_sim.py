@@ -1,0 +1,197 @@
+"""Tests of the ngspice benches, with the kit's sg13g2_inv_1 as stand-in netlist."""
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from creeptune import sim
+from creeptune.cells import SUPPLY, Cell, Pin, get_cell
+
+pytestmark = pytest.mark.skipif(
+    shutil.which("ngspice") is None or not sim.KIT_STDCELL_SPICE.exists(),
+    reason="needs ngspice and the IHP SG13G2 kit")
+
+
+def inv_cell(function: str = "~A") -> Cell:
+    return Cell(name="sg13g2_inv_1", family="x", kind="logic",
+                pins=[Pin("A", "input"), Pin("Y", "output")] + SUPPLY,
+                function={"Y": function})
+
+
+@pytest.fixture
+def inv_netlist(tmp_path: Path) -> Path:
+    p = tmp_path / "sg13g2_inv_1.spice"
+    p.write_text(sim.slice_subckt(sim.KIT_STDCELL_SPICE, "sg13g2_inv_1"))
+    return p
+
+
+# ---------------------------------------------------------------- pure Python
+def test_unknown_corner_raises():
+    with pytest.raises(ValueError, match="nominal"):
+        sim.corner_params("nominal")
+
+
+def test_unknown_corner_raises_in_bench(inv_netlist, tmp_path):
+    with pytest.raises(ValueError, match="'wc'"):
+        sim.logic_check(inv_netlist, inv_cell(), "wc", tmp_path / "w")
+
+
+def test_corners_table():
+    assert sim.CORNERS["typ"] == ("mos_tt", 1.20, 25)
+    assert sim.CORNERS["slow"] == ("mos_ss", 1.08, 125)
+    assert sim.CORNERS["fast"] == ("mos_ff", 1.32, -40)
+    for c, (_, vdd, _) in sim.CORNERS.items():
+        assert set(sim.BIAS[c]) == {"VBN", "VBP"}
+
+
+def test_subckt_pins_continuation_and_case(tmp_path):
+    p = tmp_path / "n.spice"
+    p.write_text("* x\n.subckt other A B\n.ends\n"
+                 ".SUBCKT CT_CSINV_X1 VSS ZN\n* comment\n+ Z A\n+AN VBN VBP VDD w=1\n"
+                 "M1 a b c d nmos\n.ENDS\n")
+    assert sim.subckt_pins(p, "ct_csinv_x1") == ["VSS", "ZN", "Z", "A", "AN", "VBN", "VBP", "VDD"]
+    with pytest.raises(sim.SimError, match="nothere"):
+        sim.subckt_pins(p, "nothere")
+
+
+def test_instance_maps_by_name(inv_netlist):
+    line = sim.instance_line(inv_netlist, inv_cell())
+    assert line.split() == ["Xdut", "y", "a", "vdd", "vss", "sg13g2_inv_1"]
+    bad = Cell("sg13g2_inv_1", "x", "logic", [Pin("A", "input"), Pin("Z", "output")] + SUPPLY,
+               function={"Z": "~A"})
+    with pytest.raises(sim.SimError, match="port mismatch"):
+        sim.instance_line(inv_netlist, bad)
+
+
+@pytest.mark.parametrize("expr,vals,want", [
+    ("~A", {"A": 0}, 1),
+    ("~A", {"A": 1}, 0),
+    ("A & B | C", {"A": 1, "B": 0, "C": 1}, 1),
+    ("A & (B | C)", {"A": 1, "B": 0, "C": 0}, 0),
+    ("A ^ B", {"A": 1, "B": 1}, 0),
+    ("~(A ^ B)", {"A": 1, "B": 1}, 1),
+    ("A | B & C", {"A": 0, "B": 1, "C": 0}, 0),
+    ("1'b1", {}, 1),
+    ("1'b0", {}, 0),
+    ("~AN", {"AN": 0}, 1),
+])
+def test_eval_verilog(expr, vals, want):
+    assert sim.eval_verilog(expr, vals) == want
+
+
+def test_eval_verilog_rejects_unknown():
+    with pytest.raises(ValueError):
+        sim.eval_verilog("~B", {"A": 1})
+    with pytest.raises(ValueError):
+        sim.eval_verilog("(A", {"A": 1})
+
+
+def test_complement_detection():
+    cs = get_cell("ct_csinv_x1")
+    assert sim.complement_of(cs, "A") == "AN"
+    assert sim.complement_of(cs, "AN") == "A"
+    # Z = ~AN with AN = ~A driven: Z follows A
+    side, sense = sim._sensitize(cs, "A", "Z", "AN")
+    assert side == {} and sense == "positive"
+
+
+# ---------------------------------------------------------------- ngspice
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_logic_inv_passes(inv_netlist, tmp_path, corner):
+    r = sim.logic_check(inv_netlist, inv_cell(), corner, tmp_path / "w")
+    assert r.passed, r.table()
+    assert len(r.rows) == 2
+    vdd = sim.CORNERS[corner][1]
+    by_a = {row.inputs["A"]: row.measured["Y"] for row in r.rows}
+    assert by_a[0] > 0.9 * vdd and by_a[1] < 0.1 * vdd
+
+
+def test_logic_wrong_function_fails(inv_netlist, tmp_path):
+    r = sim.logic_check(inv_netlist, inv_cell("A"), "typ", tmp_path / "w")
+    assert not r.passed
+    assert all(not row.ok["Y"] for row in r.rows)
+    assert "FAIL" in r.table()
+
+
+def test_delay_inv_plausible(inv_netlist, tmp_path):
+    r = sim.delay(inv_netlist, inv_cell(), "typ", tmp_path / "w", "A", "Y",
+                  load_fF=10, slew_ps=50)
+    assert r.sense == "negative" and r.runs == 1
+    for v in (r.tpd_rise_ps, r.tpd_fall_ps):
+        assert 10 < v < 200
+    for v in (r.trans_rise_ps, r.trans_fall_ps):
+        assert 10 < v < 200
+    # output rise charges 10 fF to 1.2 V: at least C*V^2 = 14.4 fJ from VDD
+    assert 14.4 < r.energy_rise_fJ < 40
+    for v in (r.ipeak_vdd_uA, r.ipeak_vss_uA):
+        assert 50 < v < 2000
+    assert r.didt_vdd_mA_per_ns > 0 and r.didt_vss_mA_per_ns > 0
+    assert r.tstep_ps <= 0.25
+    # edges pair: each output crossing lies after its input crossing, inside its window
+    for e in r.edges:
+        assert 0 < e.tpd_ps < r.window_ps
+
+
+def test_delay_inv_driver_and_slow_corner(inv_netlist, tmp_path):
+    typ = sim.delay(inv_netlist, inv_cell(), "typ", tmp_path / "w", "A", "Y", driver="inv")
+    slow = sim.delay(inv_netlist, inv_cell(), "slow", tmp_path / "w", "A", "Y", driver="inv")
+    assert 10 < typ.tpd_fall_ps < slow.tpd_fall_ps < 300
+    assert 10 < typ.tpd_rise_ps < slow.tpd_rise_ps < 300
+
+
+def test_delay_window_grows_for_big_load(inv_netlist, tmp_path):
+    r = sim.delay(inv_netlist, inv_cell(), "typ", tmp_path / "w", "A", "Y",
+                  load_fF=500, tstep_ps=1.0)
+    assert r.runs > 1
+    assert r.tpd_rise_ps < r.window_ps / 2
+    assert r.tpd_rise_ps > 500
+
+
+def test_leakage_and_tie(tmp_path):
+    fill = tmp_path / "fill.spice"
+    fill.write_text(".SUBCKT ct_fill_1 VBN VBP\n+ VDD VSS\n.ENDS\n")
+    r = sim.leakage_check(fill, get_cell("ct_fill_1"), "fast", tmp_path / "w")
+    assert r.passed and abs(r.leakage_A) < 1e-9
+    tie = Cell("sg13g2_tiehi", "x", "tie", [Pin("L_HI", "output")] + SUPPLY,
+               function={"L_HI": "1'b1"})
+    t = sim.dc_tie_check(sim.KIT_STDCELL_SPICE, tie, "slow", tmp_path / "w")
+    assert t.passed and t.measured["L_HI"] > 0.95 * 1.08
+    wrong = Cell("sg13g2_tiehi", "x", "tie", [Pin("L_HI", "output")] + SUPPLY,
+                 function={"L_HI": "1'b0"})
+    assert not sim.dc_tie_check(sim.KIT_STDCELL_SPICE, wrong, "slow", tmp_path / "w").passed
+
+
+def test_leakage_fails_on_resistive_path(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".SUBCKT ct_fill_1 VBN VBP VDD VSS\nR1 VDD VSS 1e6\n.ENDS\n")
+    r = sim.leakage_check(bad, get_cell("ct_fill_1"), "typ", tmp_path / "w")
+    assert not r.passed and r.leakage_A == pytest.approx(1.2e-6, rel=1e-3)
+
+
+def test_simulator_failure_raises(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".SUBCKT sg13g2_inv_1 Y A VDD VSS\n"
+                   "XN0 Y A VSS VSS no_such_model w=1u l=0.13u\n.ENDS\n")
+    with pytest.raises(sim.SimError, match=r"sg13g2_inv_1: logic: "):
+        sim.logic_check(bad, inv_cell(), "typ", tmp_path / "w")
+
+
+def test_missing_ngspice_raises(inv_netlist, tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "NGSPICE", "ngspice-not-installed")
+    with pytest.raises(sim.SimError, match="not found"):
+        sim.logic_check(inv_netlist, inv_cell(), "typ", tmp_path / "w")
+
+
+def test_timeout_raises(inv_netlist, tmp_path):
+    with pytest.raises(sim.SimError, match="timed out"):
+        sim.delay(inv_netlist, inv_cell(), "typ", tmp_path / "w", "A", "Y",
+                  tstep_ps=0.001, timeout=0.5)
+
+
+def test_no_data_raises(tmp_path):
+    deck = "* empty\nV1 a 0 1\nR1 a 0 1\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(sim.SimError, match="no data"):
+        sim.run_deck(deck, tmp_path / "w", "nodata", cell="c", step="s",
+                     outputs=["never.txt"])
