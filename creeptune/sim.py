@@ -50,13 +50,13 @@ CORNERS: dict[str, tuple[str, float, float]] = {
     "fast": ("mos_ff", 1.32, -40),
 }
 
-#: bias voltages per corner for the current-starve devices: VBN drives the nMOS
-#: starve device (fully on at VDD), VBP the pMOS one (fully on at 0 V).
-#: Default is fully on; every bench takes a ``bias`` dict to override.
+#: Stated operating bias of the current-starve devices, per corner: both
+#: starve devices see |Vgs| = 0.70 V (VBN = 0.70 V, VBP = VDD - 0.70 V).
+#: Every bench takes a ``bias`` dict to override (e.g. fully on: VBN=VDD, VBP=0).
 BIAS: dict[str, dict[str, float]] = {
-    "typ": {"VBN": 1.20, "VBP": 0.0},
-    "slow": {"VBN": 1.08, "VBP": 0.0},
-    "fast": {"VBN": 1.32, "VBP": 0.0},
+    "typ": {"VBN": 0.70, "VBP": 0.50},
+    "slow": {"VBN": 0.70, "VBP": 0.38},
+    "fast": {"VBN": 0.70, "VBP": 0.62},
 }
 
 LOGIC_TOL = 0.10  # fraction of VDD: logic output must be this close to its rail

@@ -1,0 +1,64 @@
+# creeptune: quiet delay cells for IHP SG13G2.
+#   make        venvs (if missing), every cell built and signed off, reports
+#   make test   the test suite: unit tests, then every sign-off check
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+export PYTHONPATH := $(CURDIR)
+
+PY311 ?= $(firstword $(wildcard /root/.pyenv/versions/3.11*/bin/python) $(shell command -v python3.11))
+PY312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python) $(shell command -v python3.12))
+NL := .venv-netlist/bin/python
+TOOLS := .venv-tools/bin/python
+FLOW := $(TOOLS) -m creeptune.flow
+
+.PHONY: all venvs netlist gds drc lvs pex sim xor report test unit clean
+all: venvs
+	$(FLOW) all
+
+venvs: $(NL) $(TOOLS)
+
+$(NL): requirements-netlist.txt
+	rm -rf .venv-netlist && $(PY311) -m venv .venv-netlist
+	.venv-netlist/bin/pip install -q -r requirements-netlist.txt
+	touch $@
+
+$(TOOLS): requirements-tools.txt
+	rm -rf .venv-tools && $(PY312) -m venv .venv-tools
+	.venv-tools/bin/pip install -q -r requirements-tools.txt
+	touch $@
+
+netlist: venvs
+	$(FLOW) netlist
+gds: venvs
+	$(FLOW) gds
+# each check rebuilds what it reads from source first
+drc: gds
+	$(FLOW) drc
+lvs: netlist gds
+	$(FLOW) lvs
+pex: netlist gds
+	$(FLOW) pex
+sim: pex
+	$(FLOW) sim
+xor: gds
+	$(FLOW) xor
+report:
+	$(FLOW) report
+
+unit: venvs
+	$(NL) -m unittest discover -s tests -p "test_schematics.py"
+	$(TOOLS) -m pytest -q tests
+
+test: venvs
+	$(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory netlist gds
+	$(FLOW) drc
+	$(FLOW) lvs
+	$(FLOW) pex
+	$(FLOW) sim
+	$(FLOW) xor
+	$(FLOW) report
+
+clean:
+	rm -rf build

@@ -1,0 +1,290 @@
+"""The main job: build every cell and run sign-off, one step at a time.
+
+    python -m creeptune.flow STEP [--cells a,b] [--jobs N]
+
+Steps (each writes ``build/results/<step>/<cell>.json`` and exits non-zero when
+any cell fails; a failing cell never stops the others, nothing already built
+is removed):
+
+    netlist  CDL (M devices, for LVS) and SPICE (X devices) from hdl21
+    gds      layout of every cell through the stick compiler, plus the DRC and
+             LVS context layouts and the abutment array
+    drc      kit run_drc.py --no_density (extra rules on): tap alone, every
+             other cell between two taps TAP_PITCH apart, the abutment array
+    lvs      kit run_lvs.py, each cell against its hand-written CDL, in context
+    pex      klayout-pex 2.5D (its own LVS must match)
+    sim      ngspice on the extracted netlist at typ and slow: logic vs the
+             Verilog function; tie DC level; tap/fill leakage; stage delays
+    xor      Activ/GatPoly/Metal1 XOR against every kit cell
+    report   build/reports/summary.md, results.json and PNGs
+    all      every step above in order
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+import traceback
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import template as T
+from .cells import Cell, all_cells
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = Path(os.environ.get("CT_BUILD", ROOT / "build"))
+NETLIST_PY = Path(os.environ.get("CT_NETLIST_PY", ROOT / ".venv-netlist/bin/python"))
+CORNERS_SIGNOFF = ("typ", "slow")
+ABUT = "ct_abut"
+
+# the arc each logic cell is characterised on in the report
+REPORT_ARC = {"csinv": ("A", "Z")}
+
+
+def jobs_default() -> int:
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def gds(name: str) -> Path:
+    return BUILD / "gds" / f"{name}.gds"
+
+
+def cdl(name: str) -> Path:
+    return BUILD / "cdl" / f"{name}.cdl"
+
+
+def result_path(step: str, name: str) -> Path:
+    return BUILD / "results" / step / f"{name}.json"
+
+
+def save(step: str, name: str, data: dict):
+    p = result_path(step, name)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(data, indent=1, sort_keys=True, default=str))
+
+
+def load(step: str, name: str) -> dict | None:
+    p = result_path(step, name)
+    return json.loads(p.read_text()) if p.exists() else None
+
+
+def drc_context(c: Cell) -> tuple[Path, str]:
+    if c.kind == "tap":
+        return gds(c.name), c.name
+    return BUILD / "drc_ctx" / f"{c.name}_taps.gds", f"{c.name}_taps"
+
+
+def lvs_context(c: Cell) -> Path:
+    return BUILD / "lvs_ctx" / f"{c.name}.gds"
+
+
+# ----------------------------------------------------------------- steps
+def step_netlist(cells: list[Cell]) -> dict:
+    if not NETLIST_PY.exists():
+        raise RuntimeError(f"netlist: the netlist venv is missing ({NETLIST_PY}); run `make venvs`")
+    out = {}
+    for c in cells:
+        r = subprocess.run(
+            [str(NETLIST_PY), "-m", "creeptune.netlist_export", "--cell", c.name,
+             "--cdl", str(cdl(c.name)), "--spice", str(BUILD / "spice" / f"{c.name}.spice")],
+            cwd=ROOT, capture_output=True, text=True,
+            env={**os.environ, "PYTHONPATH": str(ROOT)})
+        ok = r.returncode == 0
+        msg = (r.stdout + r.stderr).strip()
+        save("netlist", c.name, {"ok": ok, "msg": msg[-2000:]})
+        out[c.name] = {"ok": ok, "msg": msg if not ok else ""}
+    return out
+
+
+def step_gds(cells: list[Cell]) -> dict:
+    from .arrays import abutment_array, between_taps, lvs_context as mk_lvs
+    from .layout import build_gds
+    out = {}
+    for c in cells:
+        build_gds(c, gds(c.name))
+        out[c.name] = {"ok": True}
+    lib = all_cells()
+    # contexts need the tap and fill cells built
+    for need in ("ct_tap", "ct_fill_1", "ct_fill_2", "ct_fill_4"):
+        if not gds(need).exists():
+            build_gds(lib[need], gds(need))
+    for c in cells:
+        if c.kind != "tap":
+            between_taps(c.name, BUILD / "gds", drc_context(c)[0])
+        if c.kind in ("logic", "tie"):
+            mk_lvs(c.name, BUILD / "gds", lvs_context(c))
+    for c in lib.values():
+        if not gds(c.name).exists():
+            build_gds(c, gds(c.name))
+    abutment_array(sorted(lib), BUILD / "gds", BUILD / "drc_ctx" / f"{ABUT}.gds", ABUT)
+    return out
+
+
+def _drc_one(c: Cell) -> dict:
+    from .checks.drc import run_drc
+    path, top = drc_context(c)
+    r = run_drc(path, top, BUILD / "runs" / "drc" / c.name)
+    return {"ok": r.clean, "context": top, "counts": r.counts}
+
+
+def _drc_array(_: Cell | None = None) -> dict:
+    from .checks.drc import run_drc
+    r = run_drc(BUILD / "drc_ctx" / f"{ABUT}.gds", ABUT, BUILD / "runs" / "drc" / ABUT)
+    return {"ok": r.clean, "context": ABUT, "counts": r.counts}
+
+
+def _lvs_one(c: Cell) -> dict:
+    from .checks.lvs import run_lvs
+    if c.kind in ("tap", "fill"):
+        # no devices: the kit extractor writes an empty netlist for such a cell,
+        # so it is compared inside every logic cell's context (between taps,
+        # with fills), where a short or a lost tie fails that cell's LVS.
+        return {"ok": True, "match": None, "note": "no devices: checked inside every cell's LVS context"}
+    r = run_lvs(lvs_context(c), cdl(c.name), c.name, BUILD / "runs" / "lvs" / c.name)
+    return {"ok": r.match, "match": r.match, "log": str(r.log)}
+
+
+def pex_netlist(c: Cell) -> Path:
+    return BUILD / "pex" / f"{c.name}.spice"
+
+
+def _pex_one(c: Cell) -> dict:
+    from .checks.pex import run_pex
+    if c.kind in ("tap", "fill"):
+        return {"ok": True, "note": "no devices: nothing to extract"}
+    p = run_pex(lvs_context(c), cdl(c.name), c.name, BUILD / "runs" / "pex" / c.name, threads=1)
+    dst = pex_netlist(c)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    # drop kpex's date line so the file is the same for the same input
+    dst.write_text("".join(l for l in p.read_text().splitlines(True) if "Date:" not in l))
+    return {"ok": True, "netlist": str(dst)}
+
+
+def _sim_one(c: Cell) -> dict:
+    from . import sim
+    work = BUILD / "runs" / "sim" / c.name
+    res: dict = {"ok": True, "bias": {k: sim.BIAS[k] for k in CORNERS_SIGNOFF}}
+    if c.kind in ("tap", "fill"):
+        net = BUILD / "spice" / f"{c.name}.spice"
+        for corner in CORNERS_SIGNOFF:
+            r = sim.leakage_check(net, c, corner, work / corner)
+            res[corner] = {"passed": r.passed, "i_vdd_A": r.i_vdd_A}
+            res["ok"] &= r.passed
+        res["test"] = "DC: all pins at DC, |I(VDD)| < 1 nA (no DC path)"
+        return res
+    net = pex_netlist(c)
+    if not net.exists():
+        raise RuntimeError(f"{c.name}: sim: no extracted netlist {net}; run the pex step")
+    for corner in CORNERS_SIGNOFF:
+        if c.kind == "tie":
+            r = sim.dc_tie_check(net, c, corner, work / corner)
+            res[corner] = {"passed": r.passed, "detail": str(r)}
+            res["test"] = "DC: output within 5 % of its rail"
+        else:
+            r = sim.logic_check(net, c, corner, work / corner)
+            res[corner] = {"passed": r.passed, "table": r.table()}
+            arc = REPORT_ARC.get(c.family)
+            if arc:
+                d = sim.delay(net, c, corner, work / f"{corner}_dly", inp=arc[0], out=arc[1],
+                              driver="inv", load_fF=10)
+                res[corner]["delay"] = {
+                    k: getattr(d, k) for k in (
+                        "inp", "out", "load_fF", "tpd_rise_ps", "tpd_fall_ps", "trans_rise_ps",
+                        "trans_fall_ps", "energy_rise_fJ", "energy_fall_fJ", "ipeak_vdd_uA",
+                        "ipeak_vss_uA", "didt_vdd_mA_per_ns", "didt_vss_mA_per_ns")}
+        res["ok"] &= res[corner]["passed"]
+    return res
+
+
+def _xor_one(c: Cell) -> dict:
+    from .checks.xor import kit_equal
+    eq = kit_equal(gds(c.name), c.name)
+    return {"ok": not eq, "equal_to": eq}
+
+
+STEPS = {"drc": _drc_one, "lvs": _lvs_one, "pex": _pex_one, "sim": _sim_one, "xor": _xor_one}
+
+
+def run_parallel(step: str, fn, cells: list[Cell], jobs: int, extra=()) -> dict:
+    """Run fn on every cell; failures are recorded, never raised."""
+    out: dict[str, dict] = {}
+    items = [(c.name, fn, c) for c in cells] + list(extra)
+    t0 = time.time()
+    done = 0
+
+    def one(item):
+        name, f, arg = item
+        s = time.time()
+        try:
+            r = f(arg)
+        except Exception as e:  # a crashed tool is a failure, named
+            r = {"ok": False, "error": f"{name}: {step}: {e}",
+                 "trace": traceback.format_exc(limit=3)}
+        r["seconds"] = round(time.time() - s, 1)
+        save(step, name, r)
+        return name, r
+
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        for name, r in ex.map(one, items):
+            done += 1
+            out[name] = r
+            status = "ok" if r["ok"] else "FAIL"
+            print(f"[{step}] {done}/{len(items)} {name}: {status} ({r['seconds']} s, "
+                  f"{time.time() - t0:.0f} s elapsed)", flush=True)
+            if not r["ok"]:
+                print("   ", r.get("error") or {k: v for k, v in r.items() if k != "trace"}, flush=True)
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="creeptune.flow", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("step", choices=["netlist", "gds", "drc", "lvs", "pex", "sim", "xor",
+                                     "report", "all"])
+    ap.add_argument("--cells", default="", help="comma-separated cell names (default: all)")
+    ap.add_argument("--jobs", type=int, default=jobs_default())
+    a = ap.parse_args(argv)
+    lib = all_cells()
+    if a.cells:
+        unknown = [n for n in a.cells.split(",") if n not in lib]
+        if unknown:
+            print(f"error: unknown cell(s) {unknown}", file=sys.stderr)
+            return 2
+        cells = [lib[n] for n in a.cells.split(",")]
+    else:
+        cells = list(lib.values())
+    steps = ["netlist", "gds", "drc", "lvs", "pex", "sim", "xor", "report"] if a.step == "all" else [a.step]
+    failed = []
+    for st in steps:
+        t0 = time.time()
+        if st == "netlist":
+            res = step_netlist(cells)
+            for n, r in res.items():
+                if not r["ok"]:
+                    print(f"[netlist] {n}: FAIL {r['msg']}")
+        elif st == "gds":
+            res = step_gds(cells)
+        elif st == "report":
+            from .report import write_report
+            write_report(BUILD)
+            res = {}
+        else:
+            extra = [(ABUT, _drc_array, None)] if st == "drc" and not a.cells else []
+            res = run_parallel(st, STEPS[st], cells, a.jobs, extra)
+        bad = [n for n, r in res.items() if not r.get("ok")]
+        print(f"== {st}: {len(res) - len(bad)}/{len(res)} ok in {time.time() - t0:.1f} s", flush=True)
+        failed += [f"{st}:{n}" for n in bad]
+    if failed:
+        print("FAILED: " + ", ".join(failed), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

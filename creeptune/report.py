@@ -1,0 +1,82 @@
+"""build/reports/: the sign-off summary of every cell, from build/results/."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from . import template as T
+from .cells import all_cells
+
+STEPS = ("netlist", "drc", "lvs", "pex", "sim", "xor")
+
+
+def _load(build: Path, step: str, name: str):
+    p = build / "results" / step / f"{name}.json"
+    return json.loads(p.read_text()) if p.exists() else None
+
+
+def _verdict(r) -> str:
+    if r is None:
+        return "not run"
+    return "pass" if r.get("ok") else "FAIL"
+
+
+def collect(build: Path) -> dict:
+    out = {"template": T.describe(), "cells": {}}
+    names = sorted(all_cells()) + ["ct_abut"]
+    for n in names:
+        out["cells"][n] = {s: _load(build, s, n) for s in STEPS}
+    return out
+
+
+def write_report(build: Path) -> Path:
+    build = Path(build)
+    rep = build / "reports"
+    rep.mkdir(parents=True, exist_ok=True)
+    data = collect(build)
+    (rep / "results.json").write_text(json.dumps(data, indent=1, sort_keys=True, default=str))
+    lines = ["# creeptune sign-off summary", "",
+             "Each step's verdict per cell (pass / FAIL / not run / n/a).  DRC: kit run_drc.py "
+             "--no_density, extra rules on, in the context named.  LVS: kit run_lvs.py in "
+             "context.  sim: ngspice on the klayout-pex 2.5D netlist at typ and slow.", "",
+             "| cell | DRC (context: errors) | LVS | pex | sim typ/slow | XOR vs kit |",
+             "|---|---|---|---|---|---|"]
+    for n, r in data["cells"].items():
+        d = r["drc"]
+        drc = "not run" if d is None else (
+            f"{_verdict(d)} ({d.get('context')}: {sum(d.get('counts', {}).values())}"
+            + (f" {d['counts']}" if d.get("counts") else "") + ")")
+        lv = r["lvs"]
+        lvs = "not run" if lv is None else ("n/a (in context)" if lv.get("match") is None and lv.get("ok")
+                                            else _verdict(lv))
+        sm = r["sim"]
+        simv = "not run" if sm is None else "/".join(
+            ("pass" if (sm.get(c) or {}).get("passed") else "FAIL") for c in ("typ", "slow"))
+        x = r["xor"]
+        xor = "not run" if x is None else ("distinct" if x.get("ok") else f"EQUAL {x.get('equal_to')}")
+        if n == "ct_abut":
+            lvs = simv = xor = "-"
+        lines.append(f"| {n} | {drc} | {lvs} | {_verdict(r['pex']) if n != 'ct_abut' else '-'} "
+                     f"| {simv} | {xor} |")
+    lines += ["", "## Stage delays (extracted, driven by a kit inv_1, 10 fF load, stated bias)", "",
+              "| cell | corner | VBN/VBP (V) | arc | tpd rise/fall (ps) | trans rise/fall (ps) "
+              "| E rise/fall (fJ) | Ipk VDD/VSS (uA) | dI/dt VDD/VSS (mA/ns, 2 ps) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for n, r in data["cells"].items():
+        sm = r["sim"] or {}
+        for corner in ("typ", "slow"):
+            dl = (sm.get(corner) or {}).get("delay")
+            if not dl:
+                continue
+            b = sm.get("bias", {}).get(corner, {})
+            lines.append(
+                f"| {n} | {corner} | {b.get('VBN')}/{b.get('VBP')} | {dl['inp']}->{dl['out']} "
+                f"| {dl['tpd_rise_ps']:.1f}/{dl['tpd_fall_ps']:.1f} "
+                f"| {dl['trans_rise_ps']:.1f}/{dl['trans_fall_ps']:.1f} "
+                f"| {dl['energy_rise_fJ']:.2f}/{dl['energy_fall_fJ']:.2f} "
+                f"| {dl['ipeak_vdd_uA']:.1f}/{dl['ipeak_vss_uA']:.1f} "
+                f"| {dl['didt_vdd_mA_per_ns']:.2f}/{dl['didt_vss_mA_per_ns']:.2f} |")
+    out = rep / "summary.md"
+    out.write_text("\n".join(lines) + "\n")
+    print(f"[report] wrote {out}")
+    return out
