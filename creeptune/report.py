@@ -76,7 +76,18 @@ def write_report(build: Path) -> Path:
                 f"| {dl['energy_rise_fJ']:.2f}/{dl['energy_fall_fJ']:.2f} "
                 f"| {dl['ipeak_vdd_uA']:.1f}/{dl['ipeak_vss_uA']:.1f} "
                 f"| {dl['didt_vdd_mA_per_ns']:.2f}/{dl['didt_vss_mA_per_ns']:.2f} |")
+    lines += ["", "Pictures: `png/<cell>.png` (layout, kit colours), `png/template.png` "
+              "(the template, dimensioned)."]
+    _pngs(build, rep / "png")
     out = rep / "summary.md"
     out.write_text("\n".join(lines) + "\n")
     print(f"[report] wrote {out}")
     return out
+
+
+def _pngs(build: Path, out: Path):
+    from .render import render_cell_png, render_template_png
+    out.mkdir(parents=True, exist_ok=True)
+    for g in sorted((build / "gds").glob("*.gds")):
+        render_cell_png(g, g.stem, out / f"{g.stem}.png")
+    render_template_png(out / "template.png")
