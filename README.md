@@ -1,0 +1,123 @@
+# creeptune — quiet delay cells for IHP SG13G2
+
+creeptune is a Python sizing-and-layout loop that makes **quiet delay cells** for
+the IHP SG13G2 130 nm BiCMOS kit: differential current-starved and clocked stages,
+hold-fix delays, programmable delay lines and the tie/tap/fill/buffer cells a real
+OpenROAD block needs.  Every cell is generated from source (a hand-written hdl21
+schematic and a stick diagram), signed off with the kit's own DRC and LVS decks,
+extracted with klayout-pex and simulated in ngspice at typ and slow.
+
+## The two commands
+
+```sh
+make        # creates the venvs if missing, builds every cell, runs sign-off, writes build/reports/
+make test   # the test suite: unit tests, then every sign-off check (CI runs this via .ci/run)
+```
+
+Needs the tools on PATH (klayout, ngspice, openroad, sta), the kit at
+`$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT=/opt/pdk`), `/opt/eda/bin/python` (for the
+kit's `run_drc.py`/`run_lvs.py`) and Python 3.11 and 3.12.  The Makefile sets
+`PDK=ihp-sg13g2` itself (the machine default `sky130A` is wrong for us) and makes
+two venvs from pinned requirements:
+
+* `.venv-netlist` (Python 3.11): `hdl21`, `ihp-hdl21` (`requirements-netlist.txt`;
+  hdl21 pins `pydantic<2.7`, so it lives alone);
+* `.venv-tools` (Python 3.12): `klayout`, `klayout-pex`, `scipy`, `numpy`,
+  `matplotlib`, `pytest` (`requirements-tools.txt`).
+
+Everything generated goes to the ignored `build/` folder:
+`build/gds/<cell>.gds`, `build/cdl/<cell>.cdl`, `build/spice/<cell>.spice`,
+`build/pex/<cell>.spice`, `build/reports/`.  One step at a time:
+`.venv-tools/bin/python -m creeptune.flow {netlist,gds,drc,lvs,pex,sim,xor,report} [--cells a,b]`.
+
+## The template
+
+All numbers live in `creeptune/template.py`; the kit's layers and rules (read from
+the kit's `sg13g2_tech_mod.json`, under the kit's rule names) in `creeptune/kit.py`.
+
+![template](docs/template.png)
+
+| quantity | value | why |
+|---|---|---|
+| SITE | `ct_site`, 0.48 x 5.04 um | width = Metal2 pitch; height = 12 Metal1/Metal3 tracks (0.42), so flipped rows keep tracks aligned |
+| Metal1 rails | VSS at y=0, VDD at y=5.04, 0.48 wide, centred on the edge | shared by N and FS rows; wide enough for the tap cell's ties |
+| bias tracks | Metal2, 0.20 wide: VBN at y=2.10, VBP at y=2.94 (pitch 0.84 = two M3 tracks) | on their own tracks, never on the rails; they join by abutment like rails; Metal2 so that vertical Metal1 straps (outputs) pass under them |
+| input pins | Metal1 pads at level LI y=2.52, between the bias tracks | |
+| NWell / pSD edge | y=2.52 | NW.c/NW.d and pSD.i/pSD.j both met with margin |
+| nMOS Activ | top at 1.88, width up to 1.265 | the starve-gate pads on LN keep Cnt.e / Gat.d |
+| pMOS Activ | bottom at 3.16, width up to 1.34 | |
+| tap pitch | taps at most 30 um apart in a row | LU.a / LU.b allow 20 um to a tie |
+
+Why this height: a differential stage needs one nMOS row, one pMOS row, two bias
+tracks and an input-pin level between them, and output straps that run straight
+from nMOS to pMOS drain.  Twelve tracks give 1.27 um / 1.34 um of device width per
+finger and room for the three middle levels (LN, LI, LP) at the 0.42 track pitch.
+
+Cells are **tapless**; `ct_tap` carries the substrate tie under VSS and the NWell
+tie under VDD.  Every cell, tap and fill included, carries the rails and both bias
+tracks across its full width.
+
+## Cells
+
+| cell | what | status |
+|---|---|---|
+| `ct_csinv_x1` | differential current-starved inverter stage: A->ZN, AN->Z, bias VBN/VBP | all checks pass |
+| `ct_tieh`, `ct_tiel` | tie-high / tie-low (no gate on a rail) | all checks pass |
+| `ct_tap` | substrate + NWell tie, 2 sites | all checks pass |
+| `ct_fill_1`, `ct_fill_2`, `ct_fill_4` | fill, 1/2/4 sites | all checks pass |
+
+## How a cell is made
+
+1. `creeptune/cells/__init__.py` lists the cells (pins, kind, Verilog function);
+   sizes (um) are in `creeptune/cells/sizes.json`.
+2. `creeptune/schematics.py`: the hand-written hdl21 schematic of each family;
+   `creeptune/netlist_export.py` writes the CDL (`M` devices, for the kit LVS) and
+   the SPICE (`X` devices, for ngspice).
+3. `creeptune/cells/<family>.py`: the stick diagram (plain data: columns of the
+   nMOS and pMOS rows, gate nets, diffusion nets, wires on named levels);
+   `creeptune/sticks.py` compiles any stick diagram into `klayout.db` geometry
+   with Metal1/Metal2 pin shapes (datatype 2) and labels (datatype 25).  Same
+   input, same bytes.
+
+## Sign-off checks (`make test`)
+
+* **DRC**: the kit's `run_drc.py --no_density` with the extra rules on; zero errors
+  required.  `ct_tap` alone; every other cell between two taps 30 um apart
+  (filled with fill cells); an abutment array in which every ordered pair of
+  cells sits side by side, in N and FS rows sharing rails.
+* **LVS**: the kit's `run_lvs.py` against the hand-written CDL, verdict read from
+  the log.  Logic and tie cells are tapless, so their bulks connect only through a
+  tap: LVS runs on the cell between its taps (the DRC context, flattened).  Tap
+  and fill cells have no devices (the kit extractor writes an empty netlist for
+  them); they are checked inside every other cell's context.
+* **Extraction + simulation**: klayout-pex 2.5D (CC) with the CDL; the step fails
+  when kpex's own LVS does not match.  ngspice on the extracted netlist at typ
+  (mos_tt, 1.20 V, 25 C) and slow (mos_ss, 1.08 V, 125 C): every input vector's
+  outputs within 10 % of the rail the Verilog function gives.  Ties: output within
+  5 % of its rail.  Tap and fill: all pins at DC, |I(VDD)| < 1 nA.
+* **Bias**: stated operating bias, both starve devices at |Vgs| = 0.70 V:
+  VBN = 0.70 V, VBP = VDD - 0.70 V (typ 0.50 V, slow 0.38 V, fast 0.62 V).
+* **XOR**: Activ, GatPoly and Metal1 of each cell against every kit cell (also
+  mirrored): no cell may equal a kit cell.
+
+## Reading the reports
+
+`build/reports/summary.md` has one row per cell with each check's verdict (DRC
+with its context and error count by rule), then the stage delays measured on the
+extracted netlist: driven by a kit `sg13g2_inv_1`, 10 fF load, stated bias:
+propagation delay (50 %), output transition (20-80 %), energy from VDD per edge,
+peak supply current on VDD and VSS, and peak dI/dt (over a 2 ps window).
+`build/reports/results.json` holds every number; `build/reports/png/` a picture
+of each cell's layout (kit colours) and the template.  Per-step, per-cell raw
+results are in `build/results/<step>/<cell>.json`, tool logs under `build/runs/`.
+
+## Layout of the repository
+
+```
+creeptune/        kit.py template.py sticks.py layout.py arrays.py
+                  cells/ (families, sizes.json)  schematics.py netlist_export.py
+                  checks/ (drc lvs pex xor)  sim.py  flow.py  report.py  render.py
+tests/            unit tests; tests/cases/ our own inputs, tests/fixtures/ taken from elsewhere
+views/            committed LEF, Liberty, Verilog, CDL
+docs/references/  the reference documents the project came from (copied, with INDEX.md)
+```
