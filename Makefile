@@ -12,7 +12,7 @@ NL := .venv-netlist/bin/python
 TOOLS := .venv-tools/bin/python
 FLOW := $(TOOLS) -m creeptune.flow
 
-.PHONY: all venvs netlist gds drc lvs pex sim xor report test unit clean
+.PHONY: all venvs netlist gds drc lvs pex sim xor report views views-check test unit clean
 all: venvs
 	$(FLOW) all
 
@@ -45,19 +45,29 @@ xor: gds
 	$(FLOW) xor
 report:
 	$(FLOW) report
+# library views (LEF, Verilog, CDL): `make views` regenerates them and updates
+# the committed views/; `make views-check` fails when views/ differs (byte-exact)
+# from what the current cells give, or when the LEF does not match the GDS
+views: netlist gds
+	$(FLOW) views
+	cp -R build/views/. views/
+views-check: netlist gds
+	$(FLOW) views-check
 
 unit: venvs
 	$(NL) -m unittest discover -s tests -p "test_schematics.py"
 	$(TOOLS) -m pytest -q tests
 
 test: venvs
+	$(FLOW) netlist
+	$(FLOW) gds
 	$(MAKE) --no-print-directory unit
-	$(MAKE) --no-print-directory netlist gds
 	$(FLOW) drc
 	$(FLOW) lvs
 	$(FLOW) pex
 	$(FLOW) sim
 	$(FLOW) xor
+	$(FLOW) views-check
 	$(FLOW) report
 
 clean:

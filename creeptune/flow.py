@@ -17,7 +17,12 @@ is removed):
              Verilog function; tie DC level; tap/fill leakage; stage delays
     xor      Activ/GatPoly/Metal1 XOR against every kit cell
     report   build/reports/summary.md, results.json and PNGs
-    all      every step above in order
+    views    library views (LEF, Verilog, CDL) of all cells into build/views/
+             (reads build/gds and build/cdl; `make views` copies them to views/)
+    views-check  views, then compare build/views with the committed views/
+             byte-exact (unified diff on a difference) and check the LEF
+             against the GDS (creeptune.checks.lefcheck)
+    all      every step above in order (views-check excepted)
 """
 from __future__ import annotations
 
@@ -208,6 +213,54 @@ def _xor_one(c: Cell) -> dict:
     return {"ok": not eq, "equal_to": eq}
 
 
+VIEWS = ROOT / "views"  # committed library views
+
+
+def step_views() -> dict:
+    """Write every library view of all cells into build/views/ (not per cell)."""
+    from .views import write_views
+    try:
+        files = write_views(all_cells(), BUILD, BUILD / "views")
+    except Exception as e:  # a missing GDS/CDL or a bad pin shape: named in e
+        r = {"ok": False, "error": f"views: {e}"}
+        print("   ", r["error"], flush=True)
+    else:
+        r = {"ok": True, "files": [str(f) for f in files]}
+    save("views", "library", r)
+    return {"library": r}
+
+
+def step_views_check() -> dict:
+    """Regenerate the views, compare with views/ byte-exact, check LEF vs GDS."""
+    import difflib
+    from .checks.lefcheck import check_lef
+    from .views import FILES
+    res = step_views()
+    if not res["library"]["ok"]:
+        return res
+    out: dict[str, dict] = {}
+    for rel in FILES:
+        new, old = BUILD / "views" / rel, VIEWS / rel
+        a = old.read_bytes() if old.exists() else b""
+        b = new.read_bytes()
+        same = old.exists() and a == b
+        r = {"ok": same}
+        if not same:
+            diff = "".join(difflib.unified_diff(
+                a.decode("utf-8", "replace").splitlines(True), b.decode("utf-8", "replace").splitlines(True),
+                fromfile=f"views/{rel}" + ("" if old.exists() else " (missing)"),
+                tofile=f"build/views/{rel}"))
+            r["error"] = f"views/{rel} differs from the regenerated file; run `make views` to update"
+            print(f"[views-check] {rel}: DIFFERS\n{diff}", flush=True)
+        out[f"views/{rel}"] = r
+    errs = check_lef(BUILD / "views" / "lef" / "creeptune.lef", all_cells(), BUILD / "gds")
+    for e in errs:
+        print(f"[views-check] {e}", flush=True)
+    out["lefcheck"] = {"ok": not errs, "errors": errs}
+    save("views-check", "library", out)
+    return out
+
+
 STEPS = {"drc": _drc_one, "lvs": _lvs_one, "pex": _pex_one, "sim": _sim_one, "xor": _xor_one}
 
 
@@ -246,7 +299,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="creeptune.flow", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("step", choices=["netlist", "gds", "drc", "lvs", "pex", "sim", "xor",
-                                     "report", "all"])
+                                     "report", "views", "views-check", "all"])
     ap.add_argument("--cells", default="", help="comma-separated cell names (default: all)")
     ap.add_argument("--jobs", type=int, default=jobs_default())
     a = ap.parse_args(argv)
@@ -259,7 +312,7 @@ def main(argv=None) -> int:
         cells = [lib[n] for n in a.cells.split(",")]
     else:
         cells = list(lib.values())
-    steps = ["netlist", "gds", "drc", "lvs", "pex", "sim", "xor", "report"] if a.step == "all" else [a.step]
+    steps = ["netlist", "gds", "drc", "lvs", "pex", "sim", "xor", "views", "report"] if a.step == "all" else [a.step]
     failed = []
     for st in steps:
         t0 = time.time()
@@ -270,6 +323,10 @@ def main(argv=None) -> int:
                     print(f"[netlist] {n}: FAIL {r['msg']}")
         elif st == "gds":
             res = step_gds(cells)
+        elif st == "views":
+            res = step_views()
+        elif st == "views-check":
+            res = step_views_check()
         elif st == "report":
             from .report import write_report
             write_report(BUILD)

@@ -563,6 +563,9 @@ class EdgeMeasure:
     ipeak_vss_uA: float
     didt_vdd_mA_per_ns: float
     didt_vss_mA_per_ns: float
+    # VDD * integral of the current out of the cell into VSS over the window
+    # (the ground-side charge; Liberty internal power averages both rails)
+    energy_vss_fJ: float = 0.0
 
 
 @dataclass
@@ -790,6 +793,7 @@ def delay(netlist, cell: Cell, corner: str, workdir, inp: str, out: str, *,
             ipeak_vss_uA=float(np.max(np.abs(i_vss[m]))) * 1e6,
             didt_vdd_mA_per_ns=_max_didt(t, i_vdd, ws, we, dt, tau) * 1e-6,
             didt_vss_mA_per_ns=_max_didt(t, i_vss, ws, we, dt, tau) * 1e-6,
+            energy_vss_fJ=vdd * _integrate(t, i_vss, ws, we) * 1e15,
         ))
     er = next(e for e in edges if e.output_edge == "rise")
     ef = next(e for e in edges if e.output_edge == "fall")

@@ -1,0 +1,245 @@
+"""Damaged copies: each is built at run time from the real source, then put
+through the check meant to catch it.  A check that cannot fail proves nothing.
+
+Every damage returns a :class:`Verdict`: which checks ran, which failed
+(caught it), and whether the copy was caught by the check it is meant for.
+"""
+from __future__ import annotations
+
+import dataclasses
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .arrays import between_taps, lvs_context
+from .cells import Cell, get_cell
+from .checks.common import CheckError
+from .kit import LAYERS, rule
+from .layout import build_gds, stick_of
+from .sticks import Gate, compile_stick, write_gds
+
+
+@dataclass
+class Verdict:
+    damage: str
+    cell: str
+    expected: list[str]  # checks meant to catch it (any one suffices unless all_required)
+    results: dict[str, str] = field(default_factory=dict)  # check -> "FAIL (caught)" / "pass"
+    all_required: bool = False
+
+    @property
+    def caught_by(self) -> list[str]:
+        return [k for k, v in self.results.items() if v.startswith("FAIL")]
+
+    @property
+    def caught(self) -> bool:
+        hit = [e for e in self.expected if e in self.caught_by]
+        return len(hit) == len(self.expected) if self.all_required else bool(hit)
+
+    def row(self) -> str:
+        return (f"| {self.damage} | {self.cell} | {', '.join(self.caught_by) or '-'} "
+                f"| {'caught' if self.caught else 'NOT CAUGHT'} |")
+
+
+def _workdir(base: Path, tag: str, src_gds: Path) -> Path:
+    """A private gds folder: the library's GDS files, to be overwritten by the damaged cell."""
+    w = Path(base) / tag
+    if w.exists():
+        shutil.rmtree(w)
+    (w / "gds").mkdir(parents=True)
+    for g in Path(src_gds).glob("*.gds"):
+        shutil.copy(g, w / "gds" / g.name)
+    return w
+
+
+def _run_lvs(w: Path, c: Cell, cdl: Path) -> str:
+    from .checks.lvs import run_lvs
+    ctx = lvs_context(c.name, w / "gds", w / "lvs" / f"{c.name}.gds")
+    try:
+        r = run_lvs(ctx, cdl, c.name, w / "runs" / "lvs")
+    except CheckError as e:
+        return f"FAIL (tool: {e})"
+    return "pass" if r.match else "FAIL (netlists don't match)"
+
+
+def _run_drc(w: Path, c: Cell) -> tuple[str, dict]:
+    from .checks.drc import run_drc
+    ctx = between_taps(c.name, w / "gds", w / "drc" / f"{c.name}_taps.gds")
+    r = run_drc(ctx, f"{c.name}_taps", w / "runs" / "drc")
+    return ("pass" if r.clean else f"FAIL ({r.counts})"), r.counts
+
+
+def _run_pex_sim(w: Path, c: Cell, cdl: Path) -> tuple[str, str]:
+    """(pex verdict, sim verdict); sim runs on the extracted netlist only if pex passed."""
+    from . import sim
+    from .checks.pex import run_pex
+    ctx = w / "lvs" / f"{c.name}.gds"
+    if not ctx.exists():
+        lvs_context(c.name, w / "gds", ctx)
+    try:
+        net = run_pex(ctx, cdl, c.name, w / "runs" / "pex", threads=1)
+    except CheckError as e:
+        return f"FAIL ({str(e)[:120]})", "not run (no extracted netlist)"
+    for corner in ("typ", "slow"):
+        r = sim.logic_check(net, c, corner, w / "runs" / "sim" / corner)
+        if not r.passed:
+            return "pass", f"FAIL (logic vs Verilog at {corner})"
+    return "pass", "pass"
+
+
+def _edit_gds(path: Path, top: str, fn):
+    ly = kdb.Layout()
+    ly.read(str(path))
+    fn(ly, ly.cell(top))
+    write_gds(ly, path)
+
+
+def _layer_region(ly, cell, name) -> tuple[int, kdb.Region]:
+    li = ly.find_layer(*LAYERS[name])
+    return li, kdb.Region(cell.shapes(li))
+
+
+def _pin_box(ly, cell, net: str) -> kdb.Box:
+    """The Metal1 pin shape (8/2) carrying label ``net``."""
+    li_pin = ly.find_layer(*LAYERS["Metal1.pin"])
+    li_txt = ly.find_layer(*LAYERS["Metal1.text"])
+    pts = [s.text.trans.disp for s in cell.shapes(li_txt).each() if s.is_text() and s.text.string == net]
+    for s in cell.shapes(li_pin).each():
+        if any(s.box.contains(kdb.Point(p.x, p.y)) for p in pts):
+            return s.box
+    raise KeyError(f"{cell.name}: no Metal1 pin shape for {net}")
+
+
+# ------------------------------------------------------------------ damages
+def spacing_cut(base: Path, src_gds: Path, cell="ct_csinv_x1", pin="A", toward="ZN") -> Verdict:
+    """Metal1 pad of ``pin`` widened toward ``toward`` until 0.10 um apart (< M1.b)."""
+    c = get_cell(cell)
+    w = _workdir(base, "spacing_cut", src_gds)
+    g = w / "gds" / f"{cell}.gds"
+
+    def fn(ly, top):
+        a, b = _pin_box(ly, top, pin), _pin_box(ly, top, toward)
+        gap = int(round(0.10 / ly.dbu))
+        li = ly.find_layer(*LAYERS["Metal1"])
+        if a.left > b.right:
+            ext = kdb.Box(b.right + gap, a.bottom, a.left, a.top)
+        else:
+            ext = kdb.Box(a.right, a.bottom, b.left - gap, a.top)
+        top.shapes(li).insert(ext)
+    _edit_gds(g, cell, fn)
+    v = Verdict("Metal1 spacing cut to 0.10 um (< M1.b 0.18)", cell, ["DRC"])
+    verdict, counts = _run_drc(w, c)
+    v.results["DRC"] = verdict
+    if "M1.b" not in counts:
+        v.results["DRC"] = "pass (M1.b not reported)"
+    return v
+
+
+def contact_removed(base: Path, src_gds: Path, cdl: Path, cell="ct_csinv_x1") -> Verdict:
+    """The only contact of input A's gate (its poly pad Cont) left out."""
+    c = get_cell(cell)
+    w = _workdir(base, "contact_removed", src_gds)
+    st = stick_of(c)
+    key = next(f"gcont:{i}:{col.pad}" for i, col in enumerate(st.cols)
+               if isinstance(col, Gate) and col.n == "A" and col.p == "A")
+    build_gds(c, w / "gds" / f"{cell}.gds", omit={key})
+    v = Verdict("only contact of a node (gate A) removed", cell, ["LVS", "pex+sim"])
+    v.results["LVS"] = _run_lvs(w, c, cdl)
+    pex, simv = _run_pex_sim(w, c, cdl)
+    v.results["pex+sim"] = pex if pex.startswith("FAIL") else simv
+    return v
+
+
+def inputs_swapped(base: Path, src_gds: Path, cdl: Path, cell="ct_csinv_x1") -> Verdict:
+    """Inputs A and AN exchanged in the cell's stick (Z = ~AN is not Z = ~A)."""
+    c = get_cell(cell)
+    w = _workdir(base, "inputs_swapped", src_gds)
+    st = stick_of(c)
+    sw = {"A": "AN", "AN": "A"}
+    st.cols = [dataclasses.replace(col, n=sw.get(col.n, col.n), p=sw.get(col.p, col.p))
+               if isinstance(col, Gate) else col for col in st.cols]
+    write_gds(compile_stick(st), w / "gds" / f"{cell}.gds")
+    v = Verdict("two inputs swapped (A <-> AN)", cell, ["LVS", "pex+sim"], all_required=True)
+    v.results["LVS"] = _run_lvs(w, c, cdl)
+    # simulate the layout as drawn: extract against the layout's own connectivity by
+    # using the damaged layout with the true schematic (kpex LVS fails) -> the sim
+    # check is run on an extraction that ignores the schematic mismatch instead
+    v.results["pex+sim"] = _sim_swapped(w, c, cdl)
+    return v
+
+
+def _sim_swapped(w: Path, c: Cell, cdl: Path) -> str:
+    """Extract the damaged layout against a schematic with A/AN exchanged (so kpex's
+    LVS matches the drawn layout), then compare its logic with the true Verilog."""
+    from . import sim
+    from .checks.pex import run_pex
+    txt = cdl.read_text()
+    sw = txt.replace(" A ", " @A@ ").replace(" AN ", " A ").replace(" @A@ ", " AN ")
+    # the port list keeps its order: restore it
+    lines = sw.splitlines(True)
+    lines = [l if not l.upper().startswith(".SUBCKT") else next(
+        x for x in txt.splitlines(True) if x.upper().startswith(".SUBCKT")) for l in lines]
+    swapped = w / "swapped.cdl"
+    swapped.write_text("".join(lines))
+    ctx = w / "lvs" / f"{c.name}.gds"
+    try:
+        net = run_pex(ctx, swapped, c.name, w / "runs" / "pex_sw", threads=1)
+    except CheckError as e:
+        return f"error: could not extract the drawn layout ({e})"
+    r = sim.logic_check(net, c, "typ", w / "runs" / "sim_sw")
+    return "pass" if r.passed else "FAIL (logic vs Verilog at typ)"
+
+
+def inner_node_cut(base: Path, src_gds: Path, cdl: Path, cell="ct_csinv_x1") -> Verdict:
+    """The shared diffusion n1 between MN1 and its starve device cut through."""
+    c = get_cell(cell)
+    w = _workdir(base, "inner_node_cut", src_gds)
+    g = w / "gds" / f"{cell}.gds"
+    st = stick_of(c)
+    gi = [i for i, col in enumerate(st.cols) if isinstance(col, Gate)]
+    # the uncontacted diffusion between the first two gates
+    i = gi[0] + 1
+
+    def fn(ly, top):
+        li_act = ly.find_layer(*LAYERS["Activ"])
+        li_poly = ly.find_layer(*LAYERS["GatPoly"])
+        poly = kdb.Region(top.shapes(li_poly)).merged()
+        # x centre of the column: midway between the two gate lines
+        xs = sorted({b.bbox().center().x for b in poly.each() if b.bbox().height() > 1000})
+        xg0, xg1 = xs[0], xs[1]
+        xm = (xg0 + xg1) // 2
+        half = int(round(0.025 / ly.dbu))
+        act = kdb.Region(top.shapes(li_act))
+        cut = kdb.Region(kdb.Box(xm - half, 0, xm + half, int(round(2.52 / ly.dbu))))
+        top.shapes(li_act).clear()
+        top.shapes(li_act).insert(act - cut)
+    _edit_gds(g, cell, fn)
+    v = Verdict("inner node n1 (MN1-MNS1 diffusion) cut", cell, ["LVS"])
+    v.results["LVS"] = _run_lvs(w, c, cdl)
+    return v
+
+
+def bias_contact_removed(base: Path, src_gds: Path, cdl: Path, cell="ct_csinv_x1") -> Verdict:
+    """The Via1 joining the VBN gate bar to its Metal2 bias track left out."""
+    c = get_cell(cell)
+    w = _workdir(base, "bias_contact_removed", src_gds)
+    st = stick_of(c)
+    k = next(i for i, wr in enumerate(st.wires) if wr.net == "VBN")
+    build_gds(c, w / "gds" / f"{cell}.gds", omit={f"via:VBN:{k}"})
+    v = Verdict("bias contact (VBN Via1) removed", cell, ["LVS", "DRC", "pex+sim"])
+    v.results["LVS"] = _run_lvs(w, c, cdl)
+    pex, simv = _run_pex_sim(w, c, cdl)
+    v.results["pex+sim"] = pex if pex.startswith("FAIL") else simv
+    return v
+
+
+def write_table(verdicts: list[Verdict], out: Path) -> str:
+    lines = ["| damage | cell | check that caught it | verdict |", "|---|---|---|---|"]
+    lines += [v.row() for v in verdicts]
+    text = "\n".join(lines) + "\n"
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("# Damaged copies\n\n" + text)
+    return text

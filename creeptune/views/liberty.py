@@ -1,0 +1,672 @@
+"""Liberty (NLDM) views of the creeptune cells, characterised with our own benches.
+
+    python -m creeptune.views.liberty characterise [--out DIR] [--cells a,b] [--jobs N]
+    python -m creeptune.views.liberty compare REF.lib NEW.lib [--rel 0.01]
+
+Why not lctime/CharLib: our benches run the kit's PSP models through the
+existing :mod:`creeptune.sim` (same decks as sign-off), and every arc needs
+the cell's bias pins (VBN/VBP) held at the corner's stated operating bias
+(:data:`creeptune.sim.BIAS`), which those tools do not model.  See
+docs/liberty.md.
+
+What is measured, per corner (typ 1.20 V 25 C, slow 1.08 V 125 C,
+fast 1.32 V -40 C), on the extracted netlist ``build/pex/<cell>.spice``:
+
+* every arc input -> output where the output's Verilog function depends on
+  the input (a differential partner, A <-> AN, is driven with the complement,
+  as :func:`creeptune.sim.delay` does); one ``sim.delay`` run per
+  (slew, load) point gives cell_rise/cell_fall, rise/fall_transition and the
+  per-edge energies.  Driver: ideal linear ramp 0-100 % in S/0.6 (20-80 %
+  slew S).  Table axes: :data:`SLEWS_NS` x :data:`LOADS_FF`.
+* internal energy per output edge: ``VDD * (Q_VDD + Q_VSS) / 2 - C_load *
+  VDD^2 / 2``, the charge drawn from VDD and the charge returned into VSS over
+  the edge's window averaged, minus the energy STA books as switching power
+  of the load net.  Over a full rise+fall cycle the two rails' charges are
+  equal, so rise + fall internal + C V^2 = the energy drawn from VDD.
+* input pin capacitance: charge into the pin during an ideal ramp
+  (:data:`PINCAP_SLEW_PS`, the differential partner driven with the
+  complement, :data:`PINCAP_LOAD_FF` on every output) / VDD, per edge;
+  ``capacitance`` is their mean.  Bias pins: charge for a +/-
+  :data:`BIAS_STEP_V` ramp around the operating point / step.
+* leakage: VDD * I(VDD) at DC, per valid input state (differential pairs
+  complementary), ``cell_leakage_power`` the mean.
+
+Sequential cells (family ``c2mos`` or a cell with a ``verilog`` body) are not
+supported yet: :func:`check_supported` raises :class:`LibertyError` naming the
+cell (TODO: latch group + setup/hold benches).
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import json
+import math
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import sim
+from ..cells import Cell, all_cells
+
+LIBRARY = "creeptune"
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = Path(os.environ.get("CT_BUILD", ROOT / "build"))
+COMMITTED = ROOT / "views" / "lib"
+
+#: corner -> Liberty file stem; the kit's corner naming
+LIB_NAMES = {
+    "typ": f"{LIBRARY}_typ_1p20V_25C",
+    "slow": f"{LIBRARY}_slow_1p08V_125C",
+    "fast": f"{LIBRARY}_fast_1p32V_m40C",
+}
+CORNERS = tuple(LIB_NAMES)
+
+#: table axes: input transition (20-80 %, ns) x output load (fF)
+SLEWS_NS = (0.02, 0.05, 0.12, 0.3, 0.6, 1.0)
+LOADS_FF = (1.0, 3.0, 7.0, 15.0, 30.0, 50.0)
+
+TSTEP_PS = 1.0  # transient max step: converges delay and energy (toolchain notes)
+PINCAP_SLEW_PS = 100.0
+PINCAP_LOAD_FF = 7.0
+BIAS_STEP_V = 0.05
+SIG_DIGITS = 4
+REL_TOL = 0.01  # committed vs regenerated numbers
+ABS_TOL = 1e-6  # in the file's units (ns, fF, fJ, pW): floor for values near 0
+
+SEQUENTIAL_FAMILIES = {"c2mos"}
+
+
+class LibertyError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------- cell analysis
+def check_supported(c: Cell):
+    """Raise LibertyError for cells this characteriser cannot describe yet."""
+    if c.family in SEQUENTIAL_FAMILIES or getattr(c, "verilog", None):
+        # TODO(issue 5): latch () group (enable/data_in from the C2MOS clock
+        # pins), setup/hold/min_pulse_width benches, D->Q and EN->Q arcs.
+        raise LibertyError(
+            f"{c.name}: liberty: cell has state (family '{c.family}'); sequential "
+            f"(latch) characterisation is not supported yet - add a latch group "
+            f"in creeptune/views/liberty.py before adding this cell to the library")
+    if c.kind not in ("logic", "tie", "tap", "fill"):
+        raise LibertyError(f"{c.name}: liberty: unknown cell kind '{c.kind}'")
+
+
+def valid_vectors(c: Cell) -> list[dict[str, int]]:
+    """Input states in use: every differential pair (A, AN) complementary."""
+    ins = c.inputs
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(ins)):
+        v = dict(zip(ins, bits))
+        if all(v[i] != v[sim.complement_of(c, i)] for i in ins if sim.complement_of(c, i)):
+            out.append(v)
+    return out
+
+
+def unateness(c: Cell, inp: str, out: str) -> str | None:
+    """positive_unate / negative_unate / None (no dependence) by flipping inp alone."""
+    ups = downs = 0
+    others = [i for i in c.inputs if i != inp]
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        v = dict(zip(others, bits))
+        lo = sim.eval_verilog(c.function[out], {**v, inp: 0})
+        hi = sim.eval_verilog(c.function[out], {**v, inp: 1})
+        ups += hi > lo
+        downs += hi < lo
+    if ups and downs:
+        raise LibertyError(f"{c.name}: liberty: {inp}->{out} is non-unate; not supported")
+    return "positive_unate" if ups else "negative_unate" if downs else None
+
+
+def arcs(c: Cell) -> list[tuple[str, str, str]]:
+    """(input, output, timing_sense) of every arc of a logic cell, sorted."""
+    out = []
+    for o in sorted(c.outputs):
+        for i in sorted(c.inputs):
+            s = unateness(c, i, o)
+            if s:
+                out.append((i, o, s))
+    return out
+
+
+def liberty_function(expr: str) -> str:
+    """Verilog 1-bit expression -> Liberty function string."""
+    e = expr.strip()
+    if "~^" in e or "^~" in e:
+        raise LibertyError(f"xnor operator not supported in '{expr}'")
+    e = re.sub(r"\b1'[bB]1\b", "1", e)
+    e = re.sub(r"\b1'[bB]0\b", "0", e)
+    e = re.sub(r"1'[bB]([01])", r"\1", e)
+    return e.replace("~", "!").replace(" ", "")
+
+
+def when_string(vec: dict[str, int]) -> str:
+    return "&".join(n if v else f"!{n}" for n, v in vec.items())
+
+
+def cell_area(c: Cell) -> float:
+    """Area (um^2) of the prBoundary the stick compiler draws."""
+    import klayout.db as kdb
+
+    from ..layout import stick_of
+    from ..sticks import compile_stick
+    ly = compile_stick(stick_of(c))
+    top = ly.top_cell()
+    li = ly.find_layer(189, 4)
+    if li is None:
+        raise LibertyError(f"{c.name}: liberty: no prBoundary in the compiled layout")
+    box = kdb.Region(top.begin_shapes_rec(li)).bbox()
+    return round(box.width() * ly.dbu * box.height() * ly.dbu, 6)
+
+
+def netlist_of(c: Cell, build: Path) -> Path:
+    if c.kind in ("logic", "tie"):
+        return build / "pex" / f"{c.name}.spice"
+    return build / "spice" / f"{c.name}.spice"
+
+
+# ----------------------------------------------------------------- benches
+def _arc_point(c: Cell, net: Path, corner: str, inp: str, out: str, slew_ns: float,
+               load_fF: float, work: Path) -> dict:
+    d = sim.delay(net, c, corner, work, inp, out, load_fF=load_fF, slew_ps=slew_ns * 1e3,
+                  driver="ideal", tstep_ps=TSTEP_PS)
+    vdd = d.vdd
+    half_cv2 = 0.5 * load_fF * vdd * vdd  # fJ
+    res = {"tpd_rise_ns": d.tpd_rise_ps * 1e-3, "tpd_fall_ns": d.tpd_fall_ps * 1e-3,
+           "tr_rise_ns": d.trans_rise_ps * 1e-3, "tr_fall_ns": d.trans_fall_ps * 1e-3,
+           "sense": d.sense, "window_ps": d.window_ps}
+    for e in d.edges:
+        res[f"int_{e.output_edge}_fJ"] = 0.5 * (e.energy_vdd_fJ + e.energy_vss_fJ) - half_cv2
+    return res
+
+
+def _sources(c: Cell, vdd: float, vec: dict[str, int], ramps: dict[str, str]) -> list[str]:
+    lines = []
+    for i in c.inputs:
+        lines.append(f"Vin_{i} {i.lower()} 0 " + (ramps[i] if i in ramps else
+                                                 f"DC {vdd if vec.get(i) else 0}"))
+    return lines
+
+
+def _pin_cap(c: Cell, net: Path, corner: str, pin: str, work: Path) -> dict:
+    """rise/fall capacitance (fF) of a signal input, partner driven with the complement."""
+    _, vdd, _ = sim.corner_params(corner)
+    comp = sim.complement_of(c, pin)
+    vec = next(v for v in valid_vectors(c))
+    ramp = PINCAP_SLEW_PS / 0.6 * 1e-12
+    t1, W = 50e-12, 5e-9
+    t2, tstop = t1 + W, t1 + 2 * W
+
+    def wave(up):
+        lo, hi = (0.0, vdd) if up else (vdd, 0.0)
+        return sim._pwl([(0, lo), (t1, lo), (t1 + ramp, hi), (t2, hi), (t2 + ramp, lo)])
+    ramps = {pin: wave(True)}
+    if comp:
+        ramps[comp] = wave(False)
+    hdr, _ = sim._header(c, corner, "pincap")
+    lines = hdr + [f".include {net.resolve()}"]
+    lines += sim._supplies_and_bias(c, vdd, sim.bias_for(corner))
+    lines += _sources(c, vdd, vec, ramps)
+    lines += [f"Cload_{o} {o.lower()} 0 {PINCAP_LOAD_FF}f" for o in c.outputs]
+    lines.append(sim.instance_line(net, c))
+    name = sim._safe(f"{c.name}_pincap_{pin}_{corner}")
+    f = f"{name}.txt"
+    body = [f"tran {TSTEP_PS * 1e-12:.4e} {tstop:.6e} 0 {TSTEP_PS * 1e-12:.4e}",
+            f"wrdata {f} i(vin_{pin.lower()})"]
+    sim.run_deck("\n".join(lines + sim._control(body)) + "\n", work, name, cell=c.name,
+                 step="pincap", outputs=[f])
+    a = sim.read_wrdata(work / f, 1, cell=c.name, step="pincap")
+    t, i_src = a[:, 0], a[:, 1]
+    i_in = -i_src  # ngspice source current flows + -> - inside the source
+    q_rise = sim._integrate(t, i_in, 0.0, t2)
+    q_fall = sim._integrate(t, i_in, t2, tstop)
+    return {"rise_fF": q_rise / vdd * 1e15, "fall_fF": -q_fall / vdd * 1e15}
+
+
+def _bias_cap(c: Cell, net: Path, corner: str, pin: str, work: Path) -> dict:
+    """Capacitance (fF) of a bias pin: charge for a BIAS_STEP_V ramp up and back."""
+    _, vdd, _ = sim.corner_params(corner)
+    bias = sim.bias_for(corner)
+    v0 = bias[pin]
+    vec = valid_vectors(c)[0] if c.inputs else {}
+    t1, ramp, W = 50e-12, 100e-12, 2e-9
+    t2, tstop = t1 + W, t1 + 2 * W
+    wave = sim._pwl([(0, v0), (t1, v0), (t1 + ramp, v0 + BIAS_STEP_V), (t2, v0 + BIAS_STEP_V),
+                     (t2 + ramp, v0)])
+    hdr, _ = sim._header(c, corner, "biascap")
+    lines = hdr + [f".include {net.resolve()}"]
+    for ln in sim._supplies_and_bias(c, vdd, bias):
+        if ln.startswith(f"Vbias_{pin} "):
+            ln = f"Vbias_{pin} {pin.lower()} 0 {wave}"
+        lines.append(ln)
+    lines += _sources(c, vdd, vec, {})
+    lines += [f"Cload_{o} {o.lower()} 0 {PINCAP_LOAD_FF}f" for o in c.outputs]
+    lines.append(sim.instance_line(net, c))
+    name = sim._safe(f"{c.name}_biascap_{pin}_{corner}")
+    f = f"{name}.txt"
+    body = [f"tran {TSTEP_PS * 1e-12:.4e} {tstop:.6e} 0 {TSTEP_PS * 1e-12:.4e}",
+            f"wrdata {f} i(vbias_{pin.lower()})"]
+    sim.run_deck("\n".join(lines + sim._control(body)) + "\n", work, name, cell=c.name,
+                 step="biascap", outputs=[f])
+    a = sim.read_wrdata(work / f, 1, cell=c.name, step="biascap")
+    t, i_in = a[:, 0], -a[:, 1]
+    q_up = sim._integrate(t, i_in, 0.0, t2)
+    q_dn = sim._integrate(t, i_in, t2, tstop)
+    return {"cap_fF": 0.5 * (q_up - q_dn) / BIAS_STEP_V * 1e15}
+
+
+def _leakage(c: Cell, net: Path, corner: str, work: Path) -> dict:
+    pw, _ = sim._rail_pins(c)
+    vecs = valid_vectors(c) if c.inputs else [{}]
+    vdd, vals = sim._dc_vectors(net, c, corner, work, "lib_leak", vecs,
+                                [f"i(vsup_{pw.lower()})"], None, sim.DEFAULT_TIMEOUT_S)
+    per = [(v, -float(x[0]) * vdd * 1e12) for v, x in zip(vecs, vals)]  # pW
+    return {"states": [[when_string(v), p] for v, p in per],
+            "mean_pW": float(np.mean([p for _, p in per]))}
+
+
+# ----------------------------------------------------------------- task pool
+@dataclass
+class Task:
+    key: tuple
+    cost: float  # rough relative runtime, for ordering
+    fn: object
+    args: tuple
+
+
+def make_tasks(cells: list[Cell], build: Path, work: Path) -> list[Task]:
+    tasks = []
+    for c in cells:
+        check_supported(c)
+        net = netlist_of(c, build)
+        has_devices = c.kind in ("logic", "tie")
+        for corner in CORNERS:
+            w = work / c.name / corner
+            if has_devices:
+                tasks.append(Task((c.name, corner, "leak"), 1, _leakage, (c, net, corner, w / "leak")))
+                for b in (p.name for p in c.pins if p.use == "bias"):
+                    tasks.append(Task((c.name, corner, "biascap", b), 1, _bias_cap,
+                                      (c, net, corner, b, w / f"biascap_{b}")))
+            if c.kind != "logic":
+                continue
+            for i in c.inputs:
+                tasks.append(Task((c.name, corner, "pincap", i), 2, _pin_cap,
+                                  (c, net, corner, i, w / f"pincap_{i}")))
+            for inp, out, _ in arcs(c):
+                for si, s in enumerate(SLEWS_NS):
+                    for li, ld in enumerate(LOADS_FF):
+                        tasks.append(Task((c.name, corner, "arc", inp, out, si, li),
+                                          1 + s * 10 + ld / 10, _arc_point,
+                                          (c, net, corner, inp, out, s, ld,
+                                           w / f"{inp}_{out}_{si}_{li}")))
+    return tasks
+
+
+def run_tasks(tasks: list[Task], jobs: int, log=print) -> dict:
+    """Run every task (longest first) on a thread pool; raise if any failed."""
+    order = sorted(tasks, key=lambda t: -t.cost)
+    res, errors = {}, []
+    t0 = time.monotonic()
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        futs = {ex.submit(t.fn, *t.args): t for t in order}
+        for n, fu in enumerate(as_completed(futs), 1):
+            t = futs[fu]
+            try:
+                res[t.key] = fu.result()
+                st = "ok"
+            except Exception as e:  # named, collected, raised below
+                errors.append(f"{t.key}: {e}")
+                st = "FAIL"
+            if st != "ok" or n % 10 == 0 or n == len(order):
+                log(f"[liberty] {n}/{len(order)} {' '.join(map(str, t.key))}: {st} "
+                    f"({time.monotonic() - t0:.0f} s elapsed)", flush=True)
+    if errors:
+        raise LibertyError("liberty: characterisation failed:\n  " + "\n  ".join(errors))
+    return res
+
+
+# ----------------------------------------------------------------- writer
+def fmt(v: float) -> str:
+    if not math.isfinite(v):
+        raise LibertyError(f"non-finite value {v}")
+    s = f"{v:.{SIG_DIGITS}g}"
+    return "0" if float(s) == 0 else s
+
+
+def _row(vals) -> str:
+    return '"' + ", ".join(fmt(v) for v in vals) + '"'
+
+
+def _table(name: str, template: str, grid: np.ndarray, ind: int) -> list[str]:
+    p = " " * ind
+    L = [f"{p}{name} ({template}) {{",
+         f"{p}  index_1 ({_row(SLEWS_NS)});",
+         f"{p}  index_2 ({_row(LOADS_FF)});",
+         f"{p}  values ( \\"]
+    rows = [f"{p}    {_row(r)}" for r in grid]
+    L += [r + (", \\" if k < len(rows) - 1 else " \\") for k, r in enumerate(rows)]
+    L += [f"{p}  );", f"{p}}}"]
+    return L
+
+
+def _grid(res: dict, cname: str, corner: str, inp: str, out: str, q: str) -> np.ndarray:
+    return np.array([[res[(cname, corner, "arc", inp, out, si, li)][q]
+                      for li in range(len(LOADS_FF))] for si in range(len(SLEWS_NS))])
+
+
+def lib_text(cells: list[Cell], corner: str, res: dict, areas: dict[str, float]) -> str:
+    section, vdd, temp = sim.corner_params(corner)
+    bias = sim.bias_for(corner)
+    name = LIB_NAMES[corner]
+    n1, n2 = len(SLEWS_NS), len(LOADS_FF)
+    dt, pt = f"delay_template_{n1}x{n2}", f"energy_template_{n1}x{n2}"
+    bias_txt = ", ".join(f"{k} = {v:.3f} V" for k, v in sorted(bias.items()))
+    L = [
+        f"/* {name}: creeptune quiet delay cells, IHP SG13G2, corner {corner}",
+        f"   ({section}, VDD {vdd:.2f} V, {temp:g} C).",
+        "   Generated by creeptune.views.liberty from ngspice runs on the extracted",
+        "   (klayout-pex 2.5D) netlists; do not edit (make liberty liberty-update).",
+        f"   Operating bias of every cell: {bias_txt} (pin attribute",
+        "   ct_bias_voltage, cell attribute ct_operating_bias); timing is valid only",
+        "   at this bias.  Input drive: ideal ramp, slew 20-80 %; thresholds 50 %.",
+        "   internal_power: VDD*(Q_VDD+Q_VSS)/2 - C_load*VDD^2/2 per output edge. */",
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        "  technology (cmos);",
+        "  time_unit : \"1ns\";",
+        "  voltage_unit : \"1V\";",
+        "  current_unit : \"1uA\";",
+        "  pulling_resistance_unit : \"1kohm\";",
+        "  leakage_power_unit : \"1pW\";",
+        "  capacitive_load_unit (1, ff);",
+        "  nom_process : 1;",
+        f"  nom_temperature : {temp:g};",
+        f"  nom_voltage : {vdd:g};",
+        "  input_threshold_pct_rise : 50;",
+        "  input_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;",
+        "  output_threshold_pct_fall : 50;",
+        "  slew_lower_threshold_pct_rise : 20;",
+        "  slew_lower_threshold_pct_fall : 20;",
+        "  slew_upper_threshold_pct_rise : 80;",
+        "  slew_upper_threshold_pct_fall : 80;",
+        "  slew_derate_from_library : 1;",
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0;",
+        "  default_input_pin_cap : 0;",
+        "  default_output_pin_cap : 0;",
+        f"  default_max_transition : {fmt(SLEWS_NS[-1])};",
+        "  define (ct_bias_voltage, pin, float);",
+        "  define (ct_operating_bias, cell, string);",
+        f"  voltage_map (VDD, {vdd:g});",
+        "  voltage_map (VSS, 0);",
+        f"  operating_conditions ({name}) {{",
+        "    process : 1;",
+        f"    temperature : {temp:g};",
+        f"    voltage : {vdd:g};",
+        "  }",
+        f"  default_operating_conditions : {name};",
+        f"  lu_table_template ({dt}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({_row(SLEWS_NS)});",
+        f"    index_2 ({_row(LOADS_FF)});",
+        "  }",
+        f"  power_lut_template ({pt}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({_row(SLEWS_NS)});",
+        f"    index_2 ({_row(LOADS_FF)});",
+        "  }",
+    ]
+    for c in sorted(cells, key=lambda c: c.name):
+        L += _cell_text(c, corner, res, areas[c.name], bias, dt, pt)
+    L.append("}")
+    return "\n".join(L) + "\n"
+
+
+def _cell_text(c: Cell, corner: str, res: dict, area: float, bias: dict, dt: str,
+               pt: str) -> list[str]:
+    pw, gn = sim._rail_pins(c)
+    bias_pins = [p.name for p in c.pins if p.use == "bias"]
+    L = [f"  cell ({c.name}) {{", f"    area : {fmt(area)};"]
+    if bias_pins:
+        L.append("    ct_operating_bias : \"" +
+                 " ".join(f"{b}={bias[b]:.3f}V" for b in bias_pins) + "\";")
+    if c.kind in ("tap", "fill"):
+        L += ["    dont_touch : true;", "    dont_use : true;",
+              "    is_filler_cell : true;" if c.kind == "fill" else "    is_tap_cell : true;",
+              "    cell_leakage_power : 0;"]
+    if c.kind == "tie":
+        L.append("    dont_touch : true;")
+    leak = res.get((c.name, corner, "leak"))
+    if leak:
+        L.append(f"    cell_leakage_power : {fmt(leak['mean_pW'])};")
+        if len(leak["states"]) > 1:
+            for when, p in leak["states"]:
+                L += ["    leakage_power () {", f"      when : \"{when}\";",
+                      f"      value : {fmt(p)};", "    }"]
+    L += [f"    pg_pin ({pw}) {{", f"      voltage_name : VDD;",
+          "      pg_type : primary_power;", "    }",
+          f"    pg_pin ({gn}) {{", f"      voltage_name : VSS;",
+          "      pg_type : primary_ground;", "    }"]
+    rel = [f"      related_power_pin : {pw};", f"      related_ground_pin : {gn};"]
+    for i in c.inputs:
+        cap = res[(c.name, corner, "pincap", i)]
+        L += [f"    pin ({i}) {{", "      direction : input;", *rel,
+              f"      capacitance : {fmt(0.5 * (cap['rise_fF'] + cap['fall_fF']))};",
+              f"      rise_capacitance : {fmt(cap['rise_fF'])};",
+              f"      fall_capacitance : {fmt(cap['fall_fF'])};",
+              f"      max_transition : {fmt(SLEWS_NS[-1])};", "    }"]
+    for b in bias_pins:
+        bc = res.get((c.name, corner, "biascap", b))
+        L += [f"    pin ({b}) {{",
+              f"      /* bias input, no timing arcs: hold at {bias[b]:.3f} V */",
+              "      direction : input;", *rel,
+              f"      capacitance : {fmt(bc['cap_fF']) if bc else '0'};",
+              f"      ct_bias_voltage : {bias[b]:.3f};", "    }"]
+    cell_arcs = arcs(c) if c.kind == "logic" else []
+    for o in sorted(c.outputs):
+        L += [f"    pin ({o}) {{", "      direction : output;", *rel,
+              f"      function : \"{liberty_function(c.function[o])}\";"]
+        if c.kind == "logic":
+            L.append(f"      max_capacitance : {fmt(LOADS_FF[-1])};")
+        for inp, out, sense in cell_arcs:
+            if out != o:
+                continue
+            meas = res[(c.name, corner, "arc", inp, out, 0, 0)]["sense"]
+            if meas != sense.split("_")[0]:
+                raise LibertyError(f"{c.name}: {inp}->{out}: bench sense {meas} != {sense}")
+            g = lambda q: _grid(res, c.name, corner, inp, out, q)  # noqa: E731
+            L += ["      timing () {", f"        related_pin : \"{inp}\";",
+                  f"        timing_sense : {sense};", "        timing_type : combinational;"]
+            L += _table("cell_rise", dt, g("tpd_rise_ns"), 8)
+            L += _table("rise_transition", dt, g("tr_rise_ns"), 8)
+            L += _table("cell_fall", dt, g("tpd_fall_ns"), 8)
+            L += _table("fall_transition", dt, g("tr_fall_ns"), 8)
+            L += ["      }", "      internal_power () {", f"        related_pin : \"{inp}\";"]
+            L += _table("rise_power", pt, g("int_rise_fJ"), 8)
+            L += _table("fall_power", pt, g("int_fall_fJ"), 8)
+            L += ["      }"]
+        L.append("    }")
+    L.append("  }")
+    return L
+
+
+def characterise(cells: list[Cell] | None = None, out: Path | None = None,
+                 build: Path = BUILD, jobs: int | None = None, log=print) -> dict:
+    """Characterise *cells* (default: all) at every corner; write the .lib files.
+
+    Returns {"files": [...], "seconds": wall time, "points": n tasks, "jobs": n}.
+    """
+    cells = list(all_cells().values()) if cells is None else cells
+    out = Path(out) if out else build / "views" / "lib"
+    jobs = jobs or max(1, len(os.sched_getaffinity(0)))
+    for c in cells:
+        check_supported(c)
+        net = netlist_of(c, build)
+        if c.kind in ("logic", "tie") and not net.exists():
+            raise LibertyError(f"{c.name}: liberty: no extracted netlist {net}; run `flow pex`")
+    t0 = time.monotonic()
+    tasks = make_tasks(cells, build, build / "runs" / "liberty")
+    log(f"[liberty] {len(tasks)} simulations on {jobs} workers", flush=True)
+    res = run_tasks(tasks, jobs, log)
+    areas = {c.name: cell_area(c) for c in cells}
+    out.mkdir(parents=True, exist_ok=True)
+    files = []
+    for corner in CORNERS:
+        p = out / f"{LIB_NAMES[corner]}.lib"
+        p.write_text(lib_text(cells, corner, res, areas), encoding="utf-8", newline="\n")
+        files.append(p)
+    secs = time.monotonic() - t0
+    raw = {" ".join(map(str, k)): v for k, v in sorted(res.items(), key=lambda kv: str(kv[0]))}
+    (out / "liberty_raw.json").write_text(json.dumps(raw, indent=0, sort_keys=True))
+    log(f"[liberty] wrote {len(files)} files to {out} in {secs:.1f} s "
+        f"({len(tasks)} simulations, {jobs} workers)", flush=True)
+    return {"files": [str(f) for f in files], "seconds": secs, "points": len(tasks), "jobs": jobs}
+
+
+# ----------------------------------------------------------------- reading / comparing
+_TOKENS = re.compile(r'"(?:\\.|[^"\\])*"|/\*.*?\*/|\\\n|[{}();:,]|[^\s{}();:,"]+', re.S)
+
+
+def parse(text: str) -> dict:
+    """Minimal Liberty reader: {'name','args','attrs':{k:v},'groups':[...]}.
+
+    Enough for our own files (simple and complex attributes, nested groups).
+    Complex attribute values are lists of strings.
+    """
+    toks = [t for t in _TOKENS.findall(text) if not t.startswith("/*") and t != "\\\n"]
+    pos = 0
+
+    def group(name, args):
+        nonlocal pos
+        g = {"name": name, "args": args, "attrs": {}, "groups": []}
+        while pos < len(toks):
+            t = toks[pos]
+            if t == "}":
+                pos += 1
+                return g
+            key = t
+            pos += 1
+            if toks[pos] == ":":
+                pos += 1
+                val = toks[pos].strip('"')
+                pos += 1
+                if pos < len(toks) and toks[pos] == ";":
+                    pos += 1
+                g["attrs"][key] = val
+            elif toks[pos] == "(":
+                pos += 1
+                a = []
+                while toks[pos] != ")":
+                    if toks[pos] != ",":
+                        a.append(toks[pos].strip('"'))
+                    pos += 1
+                pos += 1
+                if pos < len(toks) and toks[pos] == "{":
+                    pos += 1
+                    g["groups"].append(group(key, a))
+                else:
+                    if pos < len(toks) and toks[pos] == ";":
+                        pos += 1
+                    g["attrs"].setdefault(key, a)
+            else:
+                raise LibertyError(f"parse error near '{key} {toks[pos]}'")
+        return g
+
+    top = group("<file>", [])
+    if len(top["groups"]) != 1 or top["groups"][0]["name"] != "library":
+        raise LibertyError("expected one library group")
+    return top["groups"][0]
+
+
+def floats(s: str | list) -> list[float]:
+    if isinstance(s, list):
+        return [x for item in s for x in floats(item)]
+    return [float(x) for x in s.replace(",", " ").split()]
+
+
+def find(g: dict, name: str, arg: str | None = None) -> list[dict]:
+    return [x for x in g["groups"] if x["name"] == name and (arg is None or x["args"][:1] == [arg])]
+
+
+def table(g: dict) -> tuple[list[float], list[float], np.ndarray]:
+    i1, i2 = floats(g["attrs"]["index_1"]), floats(g["attrs"]["index_2"])
+    v = np.array(floats(g["attrs"]["values"])).reshape(len(i1), len(i2))
+    return i1, i2, v
+
+
+def bilinear(i1, i2, v: np.ndarray, x: float, y: float) -> float:
+    """Bilinear interpolation in (index_1, index_2); extrapolates linearly at edges."""
+    def seg(ax, q):
+        k = int(np.clip(np.searchsorted(ax, q) - 1, 0, len(ax) - 2))
+        return k, (q - ax[k]) / (ax[k + 1] - ax[k])
+    a, fx = seg(i1, x)
+    b, fy = seg(i2, y)
+    return float((1 - fx) * (1 - fy) * v[a, b] + fx * (1 - fy) * v[a + 1, b]
+                 + (1 - fx) * fy * v[a, b + 1] + fx * fy * v[a + 1, b + 1])
+
+
+_NUM = re.compile(r"(?<![\w.])[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?(?![\w.])")
+
+
+def compare(ref: str, new: str, rel: float = REL_TOL, abs_tol: float = ABS_TOL) -> list[str]:
+    """Differences between two Liberty texts: the text with every number taken out
+    must be identical; the numbers pairwise within *rel* (relative to the larger
+    magnitude) or *abs_tol*.  Returns human-readable problems ([] = same)."""
+    sa, sb = _NUM.split(ref), _NUM.split(new)
+    na, nb = _NUM.findall(ref), _NUM.findall(new)
+    probs = []
+    if sa != sb:
+        la, lb = _NUM.sub("#", ref).splitlines(), _NUM.sub("#", new).splitlines()
+        for k, (x, y) in enumerate(itertools.zip_longest(la, lb, fillvalue="<EOF>"), 1):
+            if x != y:
+                probs.append(f"structure differs at line {k}: '{x.strip()}' vs '{y.strip()}'")
+                break
+        return probs or ["structure differs"]
+    lines = np.cumsum([s.count("\n") for s in sa])
+    for k, (x, y) in enumerate(zip(na, nb)):
+        a, b = float(x), float(y)
+        if abs(a - b) > max(abs_tol, rel * max(abs(a), abs(b))):
+            probs.append(f"line {lines[k] + 1}: {x} vs {y} "
+                         f"({abs(a - b) / max(abs(a), abs(b)) * 100:.2f} % > {rel * 100:g} %)")
+    return probs
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="creeptune.views.liberty", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    sp = ap.add_subparsers(dest="cmd", required=True)
+    a1 = sp.add_parser("characterise")
+    a1.add_argument("--out", default=str(BUILD / "views" / "lib"))
+    a1.add_argument("--cells", default="")
+    a1.add_argument("--jobs", type=int, default=0)
+    a2 = sp.add_parser("compare")
+    a2.add_argument("ref")
+    a2.add_argument("new")
+    a2.add_argument("--rel", type=float, default=REL_TOL)
+    a = ap.parse_args(argv)
+    if a.cmd == "characterise":
+        lib = all_cells()
+        cells = [lib[n] for n in a.cells.split(",")] if a.cells else list(lib.values())
+        characterise(cells, Path(a.out), jobs=a.jobs or None)
+        return 0
+    p = compare(Path(a.ref).read_text(), Path(a.new).read_text(), a.rel)
+    for x in p[:50]:
+        print(x)
+    print(f"{a.ref} vs {a.new}: {'same' if not p else f'{len(p)} differences'}")
+    return 1 if p else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

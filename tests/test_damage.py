@@ -1,0 +1,59 @@
+"""Damaged copies, built at run time from the real sources, must each be caught.
+
+Needs the flow's GDS and CDL (`make` or `flow netlist gds` first; `make test` does).
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from creeptune import damage
+from creeptune.flow import BUILD
+
+GDS = BUILD / "gds"
+CDL = BUILD / "cdl" / "ct_csinv_x1.cdl"
+WORK = BUILD / "damage"
+VERDICTS: list = []
+
+pytestmark = pytest.mark.slow
+
+
+@pytest.fixture(scope="module", autouse=True)
+def table():
+    if not (GDS / "ct_csinv_x1.gds").exists() or not CDL.exists():
+        pytest.fail("no build/gds or build/cdl: run the flow's netlist and gds steps first")
+    yield
+    text = damage.write_table(VERDICTS, BUILD / "reports" / "damage.md")
+    print("\n" + text)
+
+
+def _check(v):
+    VERDICTS.append(v)
+    assert v.caught, f"damaged copy passed: {v.damage} on {v.cell}: {v.results}"
+    return v
+
+
+def test_spacing_cut_caught_by_drc():
+    v = _check(damage.spacing_cut(WORK, GDS))
+    assert "DRC" in v.caught_by
+
+
+def test_contact_removed_caught_by_lvs_and_sim():
+    v = _check(damage.contact_removed(WORK, GDS, CDL))
+    assert "LVS" in v.caught_by and "pex+sim" in v.caught_by
+
+
+def test_inputs_swapped_caught_by_lvs_and_sim():
+    v = _check(damage.inputs_swapped(WORK, GDS, CDL))
+    assert {"LVS", "pex+sim"} <= set(v.caught_by)
+
+
+def test_inner_node_cut_caught_by_lvs():
+    v = _check(damage.inner_node_cut(WORK, GDS, CDL))
+    assert "LVS" in v.caught_by
+
+
+def test_bias_contact_removed_caught():
+    v = _check(damage.bias_contact_removed(WORK, GDS, CDL))
+    assert "LVS" in v.caught_by
