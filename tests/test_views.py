@@ -149,3 +149,15 @@ def test_openroad_reads_lef_without_warnings(build, tmp_path):
     for n, c in cells.items():
         if c.kind in kinds:
             assert masters[n][2] == kinds[c.kind], masters[n]
+
+
+def test_verilog_hook_for_state():
+    """A cell with a `verilog` body (e.g. a c2mos latch) gets that body, not assigns."""
+    from creeptune.cells import BIAS, SUPPLY, Cell, Pin
+    from creeptune.views.verilog import module
+    c = Cell("ct_latch_test", "c2mos", "latch",
+             [Pin("D", "input"), Pin("CK", "input"), Pin("Q", "output")] + BIAS + SUPPLY)
+    c.verilog = "reg q;\nalways @* if (CK) q = D;\nassign Q = q;"
+    text = "\n".join(module(c, power=False))
+    assert "  always @* if (CK) q = D;" in text and "module ct_latch_test (D, CK, Q);" in text
+    assert "VDD" in "\n".join(module(c, power=True))
