@@ -12,7 +12,7 @@ NL := .venv-netlist/bin/python
 TOOLS := .venv-tools/bin/python
 FLOW := $(TOOLS) -m creeptune.flow
 
-.PHONY: all venvs netlist gds drc lvs pex sim xor report views views-check test unit clean
+.PHONY: all venvs netlist gds drc lvs pex sim xor report views views-check liberty liberty-update liberty-check test unit clean
 all: venvs
 	$(FLOW) all
 
@@ -53,6 +53,17 @@ views: netlist gds
 	cp -R build/views/. views/
 views-check: netlist gds
 	$(FLOW) views-check
+# Liberty (NLDM) at typ/slow/fast from our ngspice benches on the extracted
+# netlists: `make liberty` writes build/views/lib, `make liberty-update` copies
+# the .lib files to views/lib; `make liberty-check` regenerates and compares
+# (numbers within 1 %), re-simulates one arc per cell (10 %) and reads each
+# file in OpenSTA
+liberty: pex
+	$(FLOW) liberty
+liberty-update: liberty
+	mkdir -p views/lib && cp build/views/lib/*.lib views/lib/
+liberty-check: pex
+	$(FLOW) liberty-check
 
 unit: venvs
 	$(NL) -m unittest discover -s tests -p "test_schematics.py"
@@ -68,6 +79,7 @@ test: venvs
 	$(FLOW) sim
 	$(FLOW) xor
 	$(FLOW) views-check
+	$(FLOW) liberty-check
 	$(FLOW) report
 
 clean:

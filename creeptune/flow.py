@@ -22,7 +22,16 @@ is removed):
     views-check  views, then compare build/views with the committed views/
              byte-exact (unified diff on a difference) and check the LEF
              against the GDS (creeptune.checks.lefcheck)
-    all      every step above in order (views-check excepted)
+    liberty  characterise every cell (creeptune.views.liberty) at typ, slow and
+             fast into build/views/lib/*.lib (`make liberty-update` copies them
+             to views/lib/)
+    liberty-check  liberty, then compare build/views/lib with the committed
+             views/lib (text without numbers identical, numbers within 1 %),
+             re-simulate one arc per cell against the committed files
+             (creeptune.checks.resim, 10 %) and read each in OpenSTA
+             (tests/cases/liberty_sta.tcl, no warnings)
+    all      every step above in order (views-check, liberty, liberty-check
+             excepted)
 """
 from __future__ import annotations
 
@@ -261,6 +270,58 @@ def step_views_check() -> dict:
     return out
 
 
+def step_liberty(jobs: int) -> dict:
+    """Characterise every cell into build/views/lib (one pool over all points)."""
+    from .views.liberty import characterise
+    try:
+        info = characterise(list(all_cells().values()), BUILD / "views" / "lib",
+                            build=BUILD, jobs=jobs)
+    except Exception as e:  # a failed simulation names its cell and point
+        r = {"ok": False, "error": f"liberty: {e}"}
+        print("   ", r["error"], flush=True)
+    else:
+        r = {"ok": True, **info}
+    save("liberty", "library", r)
+    return {"library": r}
+
+
+def step_liberty_check(jobs: int) -> dict:
+    """Regenerate, compare with views/lib (1 %), resim (10 %), OpenSTA."""
+    from .checks.libsta import run_sta
+    from .checks.resim import run_resim
+    from .views.liberty import LIB_NAMES, REL_TOL, compare
+    out = step_liberty(jobs)
+    committed = [VIEWS / "lib" / f"{n}.lib" for n in LIB_NAMES.values()]
+    if out["library"]["ok"]:
+        for f in committed:
+            new = BUILD / "views" / "lib" / f.name
+            if not f.exists():
+                out[f"views/lib/{f.name}"] = {"ok": False, "error": "missing; run `make liberty-update`"}
+                continue
+            probs = compare(f.read_text(), new.read_text(), REL_TOL)
+            out[f"views/lib/{f.name}"] = {"ok": not probs, "differences": probs[:50]}
+            for p in probs[:20]:
+                print(f"[liberty-check] {f.name}: {p}", flush=True)
+    present = [f for f in committed if f.exists()]
+    try:
+        rows = run_resim(present, build=BUILD, jobs=jobs)
+        for row in rows:
+            print(f"[liberty-check] resim {row.line()}", flush=True)
+        out["resim"] = {"ok": bool(rows) and all(x.passed for x in rows),
+                        "rows": [x.line() for x in rows]}
+    except Exception as e:
+        out["resim"] = {"ok": False, "error": f"resim: {e}"}
+        print("   ", out["resim"]["error"], flush=True)
+    for f in present:
+        r = run_sta(f)
+        print(f"[liberty-check] sta {f.name}: {'ok' if r.passed else 'FAIL'} "
+              f"{r.arrival_line} {'; '.join(r.problems)}", flush=True)
+        out[f"sta:{f.name}"] = {"ok": r.passed, "problems": r.problems,
+                                "arrival": r.arrival_line}
+    save("liberty-check", "library", out)
+    return out
+
+
 STEPS = {"drc": _drc_one, "lvs": _lvs_one, "pex": _pex_one, "sim": _sim_one, "xor": _xor_one}
 
 
@@ -299,7 +360,8 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="creeptune.flow", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("step", choices=["netlist", "gds", "drc", "lvs", "pex", "sim", "xor",
-                                     "report", "views", "views-check", "all"])
+                                     "report", "views", "views-check", "liberty",
+                                     "liberty-check", "all"])
     ap.add_argument("--cells", default="", help="comma-separated cell names (default: all)")
     ap.add_argument("--jobs", type=int, default=jobs_default())
     a = ap.parse_args(argv)
@@ -327,6 +389,10 @@ def main(argv=None) -> int:
             res = step_views()
         elif st == "views-check":
             res = step_views_check()
+        elif st == "liberty":
+            res = step_liberty(a.jobs)
+        elif st == "liberty-check":
+            res = step_liberty_check(a.jobs)
         elif st == "report":
             from .report import write_report
             write_report(BUILD)

@@ -566,6 +566,9 @@ class EdgeMeasure:
     # VDD * integral of the current out of the cell into VSS over the window
     # (the ground-side charge; Liberty internal power averages both rails)
     energy_vss_fJ: float = 0.0
+    # |V(out) at the window end - V(out) at the window start|: the swing the
+    # load charge of the energies above corresponds to (V)
+    out_swing_V: float = 0.0
 
 
 @dataclass
@@ -794,6 +797,7 @@ def delay(netlist, cell: Cell, corner: str, workdir, inp: str, out: str, *,
             didt_vdd_mA_per_ns=_max_didt(t, i_vdd, ws, we, dt, tau) * 1e-6,
             didt_vss_mA_per_ns=_max_didt(t, i_vss, ws, we, dt, tau) * 1e-6,
             energy_vss_fJ=vdd * _integrate(t, i_vss, ws, we) * 1e15,
+            out_swing_V=abs(float(np.interp(we, t, vout) - np.interp(ws, t, vout))),
         ))
     er = next(e for e in edges if e.output_edge == "rise")
     ef = next(e for e in edges if e.output_edge == "fall")

@@ -31,7 +31,8 @@ fast 1.32 V -40 C), on the extracted netlist ``build/pex/<cell>.spice``:
 * leakage: VDD * I(VDD) at DC, per valid input state (differential pairs
   complementary), ``cell_leakage_power`` the mean.
 
-Sequential cells (family ``c2mos`` or a cell with a ``verilog`` body) are not
+Sequential cells (family ``c2mos``, kind ``latch``, an ``enable`` pin or a
+``verilog`` body) are not
 supported yet: :func:`check_supported` raises :class:`LibertyError` naming the
 cell (TODO: latch group + setup/hold benches).
 """
@@ -68,10 +69,12 @@ LIB_NAMES = {
 CORNERS = tuple(LIB_NAMES)
 
 #: table axes: input transition (20-80 %, ns) x output load (fF)
-SLEWS_NS = (0.02, 0.05, 0.12, 0.3, 0.6, 1.0)
-LOADS_FF = (1.0, 3.0, 7.0, 15.0, 30.0, 50.0)
+SLEWS_NS = (0.02, 0.06, 0.16, 0.4, 1.0)
+LOADS_FF = (1.0, 3.0, 9.0, 22.0, 50.0)
 
 TSTEP_PS = 1.0  # transient max step: converges delay and energy (toolchain notes)
+TSTEP_MAX_PS = 5.0  # for long windows (see _tstep_ps)
+SETTLE_TOL = 0.002  # output within 0.2 % of VDD of its rail before the next edge
 PINCAP_SLEW_PS = 100.0
 PINCAP_LOAD_FF = 7.0
 BIAS_STEP_V = 0.05
@@ -89,7 +92,8 @@ class LibertyError(RuntimeError):
 # ----------------------------------------------------------------- cell analysis
 def check_supported(c: Cell):
     """Raise LibertyError for cells this characteriser cannot describe yet."""
-    if c.family in SEQUENTIAL_FAMILIES or getattr(c, "verilog", None):
+    if (c.family in SEQUENTIAL_FAMILIES or c.kind == "latch"
+            or getattr(c, "enable", None) or getattr(c, "verilog", None)):
         # TODO(issue 5): latch () group (enable/data_in from the C2MOS clock
         # pins), setup/hold/min_pulse_width benches, D->Q and EN->Q arcs.
         raise LibertyError(
@@ -174,17 +178,52 @@ def netlist_of(c: Cell, build: Path) -> Path:
 
 
 # ----------------------------------------------------------------- benches
+def _window_ps(slew_ns: float, load_fF: float, pilots: list[dict] | None) -> float | None:
+    """Half-period for a point, from the arc's two pilot runs at the largest
+    slew and the smallest / largest load.
+
+    The output must settle before the next edge (sim.delay checks that and
+    grows the window x4 if not, so a short guess costs a re-run, never a
+    wrong number).  Guess: the ramp + 0.3 ns + 1.5 x (delay + 3 transitions),
+    delay and transition interpolated linearly in load between the pilots;
+    at least 0.4 ns.
+    """
+    if not pilots:
+        return None  # sim.delay's own default
+    lo, hi = pilots
+    f = (load_fF - LOADS_FF[0]) / (LOADS_FF[-1] - LOADS_FF[0])
+
+    def at(q):
+        a = max(lo[f"{q}_rise_ns"], lo[f"{q}_fall_ns"])
+        b = max(hi[f"{q}_rise_ns"], hi[f"{q}_fall_ns"])
+        return a + f * (b - a)
+    ramp = slew_ns / 0.6 * 1e3
+    return max(400.0, ramp + 300.0 + 1.5 * (at("tpd") + 3 * at("tr")) * 1e3)
+
+
+def _tstep_ps(slew_ns: float, window_ps: float | None) -> float:
+    """Max time step: window/2000 within [1, 5] ps (measured: delay within
+    0.05 %, energy within 0.1 % of a 1 ps step on these cells)."""
+    w = window_ps if window_ps else max(400.0, 10 * slew_ns / 0.6 * 1e3 + 200.0)
+    return min(TSTEP_MAX_PS, max(TSTEP_PS, w / 2000))
+
+
 def _arc_point(c: Cell, net: Path, corner: str, inp: str, out: str, slew_ns: float,
-               load_fF: float, work: Path) -> dict:
+               load_fF: float, work: Path, dep: list[dict] | None = None) -> dict:
+    w = _window_ps(slew_ns, load_fF, dep)
     d = sim.delay(net, c, corner, work, inp, out, load_fF=load_fF, slew_ps=slew_ns * 1e3,
-                  driver="ideal", tstep_ps=TSTEP_PS)
+                  driver="ideal", tstep_ps=_tstep_ps(slew_ns, w), window_ps=w,
+                  settle_tol=SETTLE_TOL)
     vdd = d.vdd
-    half_cv2 = 0.5 * load_fF * vdd * vdd  # fJ
     res = {"tpd_rise_ns": d.tpd_rise_ps * 1e-3, "tpd_fall_ns": d.tpd_fall_ps * 1e-3,
            "tr_rise_ns": d.trans_rise_ps * 1e-3, "tr_fall_ns": d.trans_fall_ps * 1e-3,
-           "sense": d.sense, "window_ps": d.window_ps}
+           "sense": d.sense, "window_ps": d.window_ps, "runs": d.runs}
     for e in d.edges:
-        res[f"int_{e.output_edge}_fJ"] = 0.5 * (e.energy_vdd_fJ + e.energy_vss_fJ) - half_cv2
+        # rail-averaged supply energy minus the load's share; the load charge is
+        # C * (the swing actually seen over the window), so a tail not yet
+        # settled at the window end is not booked as internal energy
+        res[f"int_{e.output_edge}_fJ"] = (0.5 * (e.energy_vdd_fJ + e.energy_vss_fJ)
+                                          - 0.5 * load_fF * vdd * e.out_swing_V)
     return res
 
 
@@ -280,6 +319,7 @@ class Task:
     cost: float  # rough relative runtime, for ordering
     fn: object
     args: tuple
+    needs: tuple = ()  # keys of tasks whose results are passed as dep=[...]
 
 
 def make_tasks(cells: list[Cell], build: Path, work: Path) -> list[Task]:
@@ -300,34 +340,58 @@ def make_tasks(cells: list[Cell], build: Path, work: Path) -> list[Task]:
             for i in c.inputs:
                 tasks.append(Task((c.name, corner, "pincap", i), 2, _pin_cap,
                                   (c, net, corner, i, w / f"pincap_{i}")))
+            ls = len(SLEWS_NS) - 1
             for inp, out, _ in arcs(c):
+                pilots = tuple((c.name, corner, "arc", inp, out, ls, li)
+                               for li in (0, len(LOADS_FF) - 1))
                 for si, s in enumerate(SLEWS_NS):
                     for li, ld in enumerate(LOADS_FF):
-                        tasks.append(Task((c.name, corner, "arc", inp, out, si, li),
-                                          1 + s * 10 + ld / 10, _arc_point,
-                                          (c, net, corner, inp, out, s, ld,
-                                           w / f"{inp}_{out}_{si}_{li}")))
+                        key = (c.name, corner, "arc", inp, out, si, li)
+                        pilot = key in pilots
+                        tasks.append(Task(key, 100 if pilot else 1 + s + ld / 50,
+                                          _arc_point, (c, net, corner, inp, out, s, ld,
+                                                       w / f"{inp}_{out}_{si}_{li}"),
+                                          () if pilot else pilots))
     return tasks
 
 
 def run_tasks(tasks: list[Task], jobs: int, log=print) -> dict:
-    """Run every task (longest first) on a thread pool; raise if any failed."""
-    order = sorted(tasks, key=lambda t: -t.cost)
-    res, errors = {}, []
+    """Run every task on a thread pool (pilots and long ones first; a task with
+    ``needs`` starts when that task is done); raise if any failed."""
+    waiting = sorted(tasks, key=lambda t: -t.cost)
+    res, errors, failed = {}, [], set()
     t0 = time.monotonic()
+    n = 0
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        futs = {ex.submit(t.fn, *t.args): t for t in order}
-        for n, fu in enumerate(as_completed(futs), 1):
-            t = futs[fu]
+        running = {}
+
+        def submit_ready():
+            for t in list(waiting):
+                if all(k in res for k in t.needs):
+                    kw = {"dep": [res[k] for k in t.needs]} if t.needs else {}
+                    running[ex.submit(t.fn, *t.args, **kw)] = t
+                    waiting.remove(t)
+                elif any(k in failed for k in t.needs):
+                    errors.append(f"{t.key}: not run, {t.needs} failed")
+                    failed.add(t.key)
+                    waiting.remove(t)
+
+        submit_ready()
+        while running:
+            fu = next(as_completed(list(running)))
+            t = running.pop(fu)
+            n += 1
             try:
                 res[t.key] = fu.result()
                 st = "ok"
             except Exception as e:  # named, collected, raised below
                 errors.append(f"{t.key}: {e}")
+                failed.add(t.key)
                 st = "FAIL"
-            if st != "ok" or n % 10 == 0 or n == len(order):
-                log(f"[liberty] {n}/{len(order)} {' '.join(map(str, t.key))}: {st} "
+            if st != "ok" or n % 20 == 0 or n == len(tasks):
+                log(f"[liberty] {n}/{len(tasks)} {' '.join(map(str, t.key))}: {st} "
                     f"({time.monotonic() - t0:.0f} s elapsed)", flush=True)
+            submit_ready()
     if errors:
         raise LibertyError("liberty: characterisation failed:\n  " + "\n  ".join(errors))
     return res
@@ -529,7 +593,11 @@ def characterise(cells: list[Cell] | None = None, out: Path | None = None,
         files.append(p)
     secs = time.monotonic() - t0
     raw = {" ".join(map(str, k)): v for k, v in sorted(res.items(), key=lambda kv: str(kv[0]))}
-    (out / "liberty_raw.json").write_text(json.dumps(raw, indent=0, sort_keys=True))
+    # raw numbers beside the other step results (build/views/ is copied to views/
+    # by `make views`: nothing but the .lib files goes there)
+    rawp = build / "results" / "liberty" / f"raw_{out.name}.json"
+    rawp.parent.mkdir(parents=True, exist_ok=True)
+    rawp.write_text(json.dumps(raw, indent=0, sort_keys=True))
     log(f"[liberty] wrote {len(files)} files to {out} in {secs:.1f} s "
         f"({len(tasks)} simulations, {jobs} workers)", flush=True)
     return {"files": [str(f) for f in files], "seconds": secs, "points": len(tasks), "jobs": jobs}

@@ -1,0 +1,124 @@
+"""Re-simulation check of the Liberty files against ngspice.
+
+For one arc per logic cell (the first of :func:`creeptune.views.liberty.arcs`)
+and every corner file given, simulate the extracted netlist at a point
+*between* table points (geometric mean of the 3rd and 4th index values of
+both axes) with the characterisation bench, and compare cell_rise/cell_fall
+with the Liberty table interpolated bilinearly (as STA does).  Pass iff every
+delay agrees within :data:`TOL` (10 %) of the simulated value.  Output
+transitions are reported alongside, not judged.
+
+    python -m creeptune.checks.resim views/lib/*.lib [--jobs N]
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import sim
+from ..cells import Cell, all_cells
+from ..views import liberty as L
+
+TOL = 0.10
+
+
+@dataclass
+class ResimRow:
+    cell: str
+    corner: str
+    arc: str
+    slew_ns: float
+    load_fF: float
+    sim_ns: dict  # cell_rise, cell_fall, rise_transition, fall_transition
+    lib_ns: dict
+    errors: dict  # relative error of each quantity (lib vs sim)
+    passed: bool
+
+    def line(self) -> str:
+        e = " ".join(f"{k} sim {self.sim_ns[k]:.4f} lib {self.lib_ns[k]:.4f} "
+                     f"({self.errors[k] * 100:+.2f} %)" for k in ("cell_rise", "cell_fall"))
+        t = " ".join(f"{k} {self.errors[k] * 100:+.2f} %"
+                     for k in ("rise_transition", "fall_transition"))
+        return (f"{'ok  ' if self.passed else 'FAIL'} {self.cell} {self.corner} {self.arc} "
+                f"slew {self.slew_ns:.4g} ns load {self.load_fF:.4g} fF: {e}; [{t}]")
+
+
+def corner_of(lib: dict) -> str:
+    name = lib["args"][0]
+    for corner, stem in L.LIB_NAMES.items():
+        if stem == name:
+            return corner
+    raise ValueError(f"library '{name}' is not one of {list(L.LIB_NAMES.values())}")
+
+
+def check_point(i1: list[float], i2: list[float]) -> tuple[float, float]:
+    return math.sqrt(i1[2] * i1[3]), math.sqrt(i2[2] * i2[3])
+
+
+def lib_arc(lib: dict, cell: str, inp: str, out: str) -> dict:
+    cg = L.find(lib, "cell", cell)
+    if not cg:
+        raise ValueError(f"{cell}: not in library {lib['args'][0]}")
+    pg = L.find(cg[0], "pin", out)
+    tg = [t for t in (L.find(pg[0], "timing") if pg else [])
+          if t["attrs"].get("related_pin") == inp]
+    if not tg:
+        raise ValueError(f"{cell}: no timing arc {inp}->{out} in {lib['args'][0]}")
+    return {k: L.table(L.find(tg[0], k)[0])
+            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+
+
+def resim_one(c: Cell, corner: str, tables: dict, net: Path, work: Path) -> ResimRow:
+    inp, out, _ = L.arcs(c)[0]
+    i1, i2, _ = tables["cell_rise"]
+    slew, load = check_point(i1, i2)
+    d = sim.delay(net, c, corner, work, inp, out, load_fF=load, slew_ps=slew * 1e3,
+                  driver="ideal", tstep_ps=L.TSTEP_PS, settle_tol=L.SETTLE_TOL)
+    s = {"cell_rise": d.tpd_rise_ps * 1e-3, "cell_fall": d.tpd_fall_ps * 1e-3,
+         "rise_transition": d.trans_rise_ps * 1e-3, "fall_transition": d.trans_fall_ps * 1e-3}
+    lv = {k: L.bilinear(*tables[k], slew, load) for k in s}
+    err = {k: (lv[k] - s[k]) / s[k] for k in s}
+    ok = all(abs(err[k]) <= TOL for k in ("cell_rise", "cell_fall"))
+    return ResimRow(c.name, corner, f"{inp}->{out}", slew, load, s, lv, err, ok)
+
+
+def run_resim(lib_files: list[Path], build: Path = L.BUILD, jobs: int | None = None,
+              cells: list[Cell] | None = None) -> list[ResimRow]:
+    cells = [c for c in (cells or all_cells().values()) if c.kind == "logic"]
+    jobs = jobs or max(1, len(os.sched_getaffinity(0)))
+    todo = []
+    for f in lib_files:
+        lib = L.parse(Path(f).read_text())
+        corner = corner_of(lib)
+        for c in cells:
+            inp, out, _ = L.arcs(c)[0]
+            net = L.netlist_of(c, build)
+            if not net.exists():
+                raise FileNotFoundError(f"{c.name}: resim: no extracted netlist {net}")
+            todo.append((c, corner, lib_arc(lib, c.name, inp, out), net,
+                         build / "runs" / "resim" / Path(f).stem / c.name))
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        return list(ex.map(lambda a: resim_one(*a), todo))
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="creeptune.checks.resim", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("libs", nargs="+")
+    ap.add_argument("--jobs", type=int, default=0)
+    a = ap.parse_args(argv)
+    rows = run_resim([Path(x) for x in a.libs], jobs=a.jobs or None)
+    for r in rows:
+        print(r.line())
+    bad = [r for r in rows if not r.passed]
+    print(f"resim: {len(rows) - len(bad)}/{len(rows)} within {TOL * 100:g} %")
+    return 1 if bad or not rows else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
