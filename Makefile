@@ -12,7 +12,7 @@ NL := .venv-netlist/bin/python
 TOOLS := .venv-tools/bin/python
 FLOW := $(TOOLS) -m creeptune.flow
 
-.PHONY: all venvs netlist gds drc lvs pex sim xor report views views-check liberty liberty-update liberty-check test unit clean
+.PHONY: all venvs netlist gds drc lvs pex sim xor report views views-check liberty liberty-update liberty-check test unit size bench-size clean
 all: venvs
 	$(FLOW) all
 
@@ -81,6 +81,14 @@ test: venvs
 	$(FLOW) views-check
 	$(FLOW) liberty-check
 	$(FLOW) report
+
+# sizing loop (creeptune.size): `make size CELL=ct_csinv_x1 TARGET=300p [CORNER=typ]
+# [MAXEVALS=32]` writes the chosen sizes to creeptune/cells/sizes.json and
+# reports/size_<cell>.md; `make bench-size` times it (reports/bench_size.md)
+size: venvs
+	$(TOOLS) -m creeptune.size $(CELL) --target-delay $(TARGET) $(if $(CORNER),--corner $(CORNER)) $(if $(MAXEVALS),--maxevals $(MAXEVALS))
+bench-size: venvs
+	$(TOOLS) -m creeptune.bench_size
 
 clean:
 	rm -rf build

@@ -19,12 +19,16 @@ Output is deterministic: same cell and sizes, same bytes.
 CLI::
 
     python -m creeptune.netlist_export --cell NAME --cdl OUT.cdl --spice OUT.spice
+    python -m creeptune.netlist_export --cell NAME --params P.json --cdl .. --spice ..
+        (P.json: a JSON object of size params overriding the cell's sizes.json
+         entry; the sizing loop passes candidate sizes this way)
     python -m creeptune.netlist_export --all --outdir build   # build/cdl, build/spice
 """
 from __future__ import annotations
 
 import argparse
 import io
+import json
 import re
 import sys
 from decimal import Decimal, InvalidOperation
@@ -222,6 +226,7 @@ def main(argv: list[str] | None = None) -> int:
     g.add_argument("--all", action="store_true", help="every cell of the library")
     ap.add_argument("--cdl", type=Path, help="CDL output (with --cell)")
     ap.add_argument("--spice", type=Path, help="SPICE output (with --cell)")
+    ap.add_argument("--params", type=Path, help="JSON object of size params (um) overriding sizes.json (with --cell)")
     ap.add_argument("--outdir", type=Path, help="output folder (with --all): <outdir>/cdl, <outdir>/spice")
     a = ap.parse_args(argv)
     try:
@@ -236,7 +241,16 @@ def main(argv: list[str] | None = None) -> int:
             cells = all_cells()
             if a.cell not in cells:
                 raise NetlistError(a.cell, f"unknown cell (known: {', '.join(sorted(cells))})")
-            export_cell(cells[a.cell], a.cdl, a.spice)
+            cell = cells[a.cell]
+            if a.params is not None:
+                try:
+                    over = json.loads(a.params.read_text())
+                except (OSError, ValueError) as e:
+                    raise NetlistError(a.cell, f"cannot read --params {a.params}: {e}") from e
+                if not isinstance(over, dict):
+                    raise NetlistError(a.cell, f"--params {a.params} is not a JSON object")
+                cell.params = {**cell.params, **over}
+            export_cell(cell, a.cdl, a.spice)
     except NetlistError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

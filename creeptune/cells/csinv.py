@@ -10,9 +10,24 @@ Stick (columns left to right, nMOS row / pMOS row):
 """
 from __future__ import annotations
 
+from .. import template as T
 from ..sticks import Diff, Gate, Stick, Wire
 
 SIZE_PARAMS = ("wn", "wp", "wns", "wps", "l", "ls")
+
+# Free parameters of the sizing loop (creeptune.size), um, on a 0.01 um grid.
+# Widths: up to what one finger of the template rows holds; from 0.40, below
+# which the shared supply column between the starve gates has no room for a
+# contact.  Lengths: up to 0.30, beyond which the stick compiler's fixed gate
+# pitch breaks Gat.b (seen for l >= 0.40 or ls >= 0.50 and some pairs between).
+BOUNDS = {
+    "wn": (0.40, T.WN_MAX), "wp": (0.40, T.WP_MAX),
+    "l": (0.13, 0.30), "ls": (0.13, 0.30),
+}
+# Each starve device shares an uncontacted diffusion (n1/p1) with its inverter
+# device; the stick compiler draws unequal widths there as an Activ step that
+# fails Act.c, so the sizing loop keeps the starve widths equal to the inverter's.
+TIED = {"wns": "wn", "wps": "wp"}
 
 
 def stick(cell) -> Stick:

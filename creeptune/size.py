@@ -1,0 +1,739 @@
+"""The sizing loop: choose a cell's free sizes for a target delay.
+
+    python -m creeptune.size CELL --target-delay 300p [--corner typ]
+                             [--maxevals N] [--jobs N] [--seed S] [--no-write]
+    make size CELL=ct_csinv_x1 TARGET=300p
+
+Sizable cell: its family module (``creeptune/cells/<family>.py``) has
+``BOUNDS = {param: (lo, hi)}`` and ``flow.REPORT_ARC`` names the family's
+arc.  Float bounds are um on a 0.01 um grid (``BOUNDS_GRID`` in the family
+module overrides the grid); int bounds (both ends ``int``) are counts
+(fingers, stages).  Parameters not in BOUNDS keep their sizes.json value,
+except those the family ties to a free one (``TIED = {param: source}``).
+
+One evaluation (its own folder ``build/size/<cell>/<hash>/``, hash of the
+snapped parameters) runs the whole sign-off chain on the candidate:
+netlist (hdl21 in .venv-netlist, ``--params``) -> layout (stick compiler,
+DRC and LVS contexts) -> kit DRC between taps -> kit LVS in context ->
+klayout-pex 2.5D -> ngspice ``sim.delay`` on the extracted netlist (the
+report arc, driven by a kit inv_1, 10 fF, stated bias) at typ and slow (and
+the chosen corner).  Metrics: delay = mean of the rise and fall 50 %
+delays; energy = energy from VDD of one rise plus one fall; peak current =
+max(peak |I(VDD)|, peak |I(VSS)|); area = prBoundary width x height.
+DRC, LVS, pex or simulation failure makes the candidate infeasible.
+Results go to ``build/size/<cell>/cache.json`` so a re-run is free.
+
+Objective (minimised; lexicographic through a weighted sum with separated
+scales, metrics at the chosen corner, ``r_*`` = metric / starting point's):
+
+    infeasible                     1e7
+    delay outside target +-5 %     1e4 + 1e5 * min(|ln(d/T)|, 50)
+    inside the window              100 r_I + 10 r_E + 1 r_A
+
+so any candidate in the window beats any outside it, then 1 % less peak
+current is worth 10 % less energy or 100 % less area.
+
+Method: ``scipy.optimize.differential_evolution``.  The objective is a
+black box (a tool chain), noisy at the ps level, stepwise on the layout grid,
+with infeasible islands; it has no gradient and costs ~10-30 s.  DE needs
+no gradient, handles the grid directly (parameters are integer grid indices,
+``integrality``), and evaluates a whole generation at once, so
+``workers=`` maps the generation onto all cores.  A small population
+(<= 2 x the parameter count, at least 5) keeps the budget near 50
+evaluations; the initial population holds the starting sizes, the two
+extreme corners of the box (which also show whether the target is reachable
+at all) and an interpolated guess between them, the rest Latin hypercube.
+``polish`` is off (L-BFGS-B on a gridded, noisy objective only burns
+evaluations).  Seeded: same inputs, same run.
+
+Errors (unknown cell / corner, no BOUNDS, bad or unreachable target) print
+``<cell>: size: ...`` and exit 2; nothing outside build/size is touched
+until a successful run writes sizes.json and the report.
+"""
+from __future__ import annotations
+
+import argparse
+import hashlib
+import importlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+import traceback
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import flow
+from . import template as T
+from .cells import SIZES_FILE, SUPPLY, Cell, Pin, all_cells
+
+STEP = "size"
+EVAL_VERSION = 1  # bump when an evaluation would give other numbers
+GRID = 0.01
+TOL = 0.05  # delay window: target +- 5 %
+LOAD_FF = 10.0
+W_I, W_E, W_A = 100.0, 10.0, 1.0
+MISS_BASE, MISS_SLOPE, MISS_CAP, INFEASIBLE = 1e4, 1e5, 50.0, 1e7
+# first transient window of the delay bench (fixed, so cached results do not
+# depend on the target): cells up to ~600 ps settle in one run; the bench grows
+# it x4 for slower ones
+WINDOW_PS = 2500.0
+STALL = 0.005  # relative gain of the best objective over 2 generations to go on
+NOT_RUN = 1e12  # a population member left out by the --maxevals budget
+
+# nearest kit cell per family, for the report (kit cells carry their own ties)
+KIT_NEAREST = {"csinv": "sg13g2_inv_1", "holdfix": "sg13g2_dlygate4sd3_1"}
+
+
+class SizeError(Exception):
+    """A sizing run that cannot start or finish; names the cell and the step."""
+
+    def __init__(self, cell: str, msg: str):
+        self.cell = cell
+        super().__init__(f"{cell}: {STEP}: {msg}")
+
+
+def build_root() -> Path:
+    return flow.BUILD / "size"
+
+
+# ------------------------------------------------------------------ parameters
+def parse_time(text: str, cell: str = "?") -> float:
+    """'300p', '1.5n', '300ps', '2e-10' -> picoseconds."""
+    m = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?\d+)?)\s*([fpnum]?)s?\s*", str(text))
+    if not m:
+        raise SizeError(cell, f"cannot read target delay {text!r} (e.g. 300p, 1.2n)")
+    v = float(m.group(1)) * {"f": 1e-3, "p": 1.0, "n": 1e3, "u": 1e6, "m": 1e9, "": 1e12}[m.group(2)]
+    if not math.isfinite(v) or v <= 0:
+        raise SizeError(cell, f"target delay {text!r} must be positive")
+    return v
+
+
+@dataclass
+class Space:
+    """The free parameters of a cell as integer grid indices."""
+    cell: Cell
+    names: list[str]
+    lo: list[int]
+    hi: list[int]
+    step: list[float | None]  # grid (um) of a float param, None for an int one
+    tied: dict[str, str] = field(default_factory=dict)
+
+    def params(self, idx) -> dict:
+        p = dict(self.cell.params)
+        for n, i, s in zip(self.names, idx, self.step):
+            i = int(round(float(i)))
+            p[n] = i if s is None else round(i * s, 4)
+        for k, src in self.tied.items():
+            p[k] = p[src]
+        return p
+
+    def index(self, params: dict) -> list[int]:
+        out = []
+        for n, lo, hi, s in zip(self.names, self.lo, self.hi, self.step):
+            v = params[n]
+            i = int(round(v)) if s is None else int(round(v / s))
+            out.append(min(hi, max(lo, i)))
+        return out
+
+
+def family_module(cell: Cell):
+    try:
+        return importlib.import_module(f"creeptune.cells.{cell.family}")
+    except ImportError as e:
+        raise SizeError(cell.name, f"no family module creeptune.cells.{cell.family}") from e
+
+
+def space_of(cell: Cell) -> Space:
+    mod = family_module(cell)
+    bounds = getattr(mod, "BOUNDS", None)
+    if not bounds:
+        raise SizeError(cell.name, f"family '{cell.family}' has no BOUNDS "
+                                   f"(creeptune/cells/{cell.family}.py): not sizable")
+    if cell.family not in flow.REPORT_ARC:
+        raise SizeError(cell.name, f"family '{cell.family}' has no report arc "
+                                   f"(flow.REPORT_ARC): nothing to measure")
+    grid = float(getattr(mod, "BOUNDS_GRID", GRID))
+    names, lo, hi, step = [], [], [], []
+    for n in sorted(bounds):
+        a, b = bounds[n]
+        if isinstance(a, int) and isinstance(b, int) and not isinstance(a, bool):
+            ia, ib, s = a, b, None
+        else:
+            ia, ib, s = math.ceil(a / grid - 1e-9), math.floor(b / grid + 1e-9), grid
+        if ia > ib:
+            raise SizeError(cell.name, f"BOUNDS[{n!r}] = {bounds[n]} is empty on the grid")
+        names.append(n)
+        lo.append(ia)
+        hi.append(ib)
+        step.append(s)
+    tied = dict(getattr(mod, "TIED", {}))
+    bad = {k: v for k, v in tied.items() if v not in bounds or k in bounds}
+    if bad:
+        raise SizeError(cell.name, f"TIED {bad} must map non-free params to free ones")
+    return Space(cell, names, lo, hi, step, tied)
+
+
+# the source an evaluation's numbers depend on: a change anywhere here makes new
+# hashes, so the cache never serves results of an older layout generator or bench
+_CODE = ("template.py", "kit.py", "sticks.py", "layout.py", "arrays.py", "schematics.py",
+         "netlist_export.py", "sim.py", "checks", "size.py",
+         "cells/__init__.py", "cells/tap.py", "cells/fill.py")  # + the family's module
+
+
+def code_fingerprint(family: str) -> str:
+    pkg = Path(__file__).resolve().parent
+    h = hashlib.sha1()
+    for name in _CODE + (f"cells/{family}.py",):
+        p = pkg / name
+        files = sorted(p.rglob("*.py")) if p.is_dir() else [p]
+        for f in files:
+            if f.exists():
+                h.update(str(f.relative_to(pkg)).encode())
+                h.update(f.read_bytes())
+    return h.hexdigest()[:12]
+
+
+_FP: dict[str, str] = {}
+
+
+def _fp(family: str) -> str:
+    """The code fingerprint, taken once per process (a run sees one code state)."""
+    if family not in _FP:
+        _FP[family] = code_fingerprint(family)
+    return _FP[family]
+
+
+def phash(cell: Cell, params: dict) -> str:
+    """Hash of a candidate: cell, snapped params, code fingerprint (sizes.json is
+    not part of it: params carry every size)."""
+    key = json.dumps({"cell": cell.name, "params": params, "v": EVAL_VERSION,
+                      "code": _fp(cell.family)}, sort_keys=True)
+    return hashlib.sha1(key.encode()).hexdigest()[:12]
+
+
+# ------------------------------------------------------------------ one evaluation
+def _corners(corner: str) -> list[str]:
+    return list(dict.fromkeys(list(flow.CORNERS_SIGNOFF) + [corner]))
+
+
+def _metrics(d) -> dict:
+    return {"delay_ps": 0.5 * (d.tpd_rise_ps + d.tpd_fall_ps),
+            "tpd_rise_ps": d.tpd_rise_ps, "tpd_fall_ps": d.tpd_fall_ps,
+            "energy_fJ": d.energy_rise_fJ + d.energy_fall_fJ,
+            "ipeak_vdd_uA": d.ipeak_vdd_uA, "ipeak_vss_uA": d.ipeak_vss_uA,
+            "ipeak_uA": max(d.ipeak_vdd_uA, d.ipeak_vss_uA)}
+
+
+def evaluate(cell: Cell, params: dict, work: Path, corners: list[str],
+             window_ps: float | None = None) -> dict:
+    """Sign-off chain + simulation of one candidate; never raises."""
+    from .arrays import between_taps, lvs_context
+    from .checks.drc import run_drc
+    from .checks.lvs import run_lvs
+    from .checks.pex import run_pex
+    from .layout import build_gds
+    from . import sim
+
+    t0 = time.time()
+    name = cell.name
+    res: dict = {"params": params, "feasible": False, "steps": {}}
+    step = "netlist"
+    try:
+        shutil.rmtree(work, ignore_errors=True)
+        work.mkdir(parents=True)
+        (work / "params.json").write_text(json.dumps(params, indent=1, sort_keys=True))
+        cdl, spice = work / "cdl" / f"{name}.cdl", work / "spice" / f"{name}.spice"
+        r = subprocess.run(
+            [str(flow.NETLIST_PY), "-m", "creeptune.netlist_export", "--cell", name,
+             "--params", str(work / "params.json"), "--cdl", str(cdl), "--spice", str(spice)],
+            cwd=flow.ROOT, capture_output=True, text=True,
+            env={**os.environ, "PYTHONPATH": str(flow.ROOT)})
+        if r.returncode != 0:
+            raise RuntimeError((r.stdout + r.stderr).strip()[-600:])
+
+        step = "gds"
+        cand = Cell(**{**cell.__dict__, "params": params})
+        gdir = work / "gds"
+        lib = all_cells()
+        for need in ("ct_tap", "ct_fill_1", "ct_fill_2", "ct_fill_4"):
+            build_gds(lib[need], gdir / f"{need}.gds")
+        build_gds(cand, gdir / f"{name}.gds")
+        import klayout.db as kdb
+        ly = kdb.Layout()
+        ly.read(str(gdir / f"{name}.gds"))
+        top = ly.cell(name)
+        bb = top.dbbox_per_layer(ly.find_layer(189, 4))
+        res["width_um"] = round(bb.width(), 4)
+        res["area_um2"] = round(bb.width() * bb.height(), 4)
+        drc_gds = between_taps(name, gdir, work / "drc_ctx" / f"{name}_taps.gds")
+        lvs_gds = lvs_context(name, gdir, work / "lvs_ctx" / f"{name}.gds")
+
+        # DRC, LVS and pex are independent tool runs: run them side by side
+        step = "drc/lvs/pex"
+        with ThreadPoolExecutor(max_workers=3) as ex:
+            fd = ex.submit(run_drc, drc_gds, f"{name}_taps", work / "drc")
+            fl = ex.submit(run_lvs, lvs_gds, cdl, name, work / "lvs")
+            fp = ex.submit(run_pex, lvs_gds, cdl, name, work / "pex", threads=1)
+            for f in (fd, fl, fp):  # wait for all before judging any
+                f.exception()
+        step = "drc"
+        d = fd.result()
+        res["steps"]["drc"] = {"clean": d.clean, "counts": d.counts}
+        if not d.clean:
+            raise RuntimeError(f"DRC: {d.counts}")
+        step = "lvs"
+        lv = fl.result()
+        res["steps"]["lvs"] = {"match": lv.match}
+        if not lv.match:
+            raise RuntimeError(f"LVS: netlists don't match ({lv.log})")
+        step = "pex"
+        pex = fp.result()
+        step = "sim"
+        inp, out = flow.REPORT_ARC[cell.family]
+        with ThreadPoolExecutor(max_workers=len(corners)) as ex:
+            fs = {c: ex.submit(sim.delay, pex, cand, c, work / "sim" / c, inp=inp, out=out,
+                               driver="inv", load_fF=LOAD_FF, window_ps=window_ps)
+                  for c in corners}
+            for f in fs.values():
+                f.exception()
+        res["corners"] = {c: _metrics(f.result()) for c, f in fs.items()}
+        res["feasible"] = True
+    except Exception as e:  # a failing candidate is infeasible, named and kept
+        res["failed_step"] = step
+        res["error"] = f"{name}: {STEP}: {step}: {e}"
+        res["trace"] = traceback.format_exc(limit=2)[-1500:]
+    res["seconds"] = round(time.time() - t0, 1)
+    (work / "result.json").write_text(json.dumps(res, indent=1, sort_keys=True))
+    return res
+
+
+# ------------------------------------------------------------------ objective
+def objective(res: dict, target_ps: float, corner: str, ref: dict | None) -> float:
+    if not res.get("feasible"):
+        return INFEASIBLE
+    m = res["corners"][corner]
+    if abs(m["delay_ps"] / target_ps - 1.0) > TOL:
+        return MISS_BASE + MISS_SLOPE * min(abs(math.log(m["delay_ps"] / target_ps)), MISS_CAP)
+    ref = ref or {"ipeak_uA": 100.0, "energy_fJ": 10.0, "area_um2": 10.0}
+    return (W_I * m["ipeak_uA"] / ref["ipeak_uA"] + W_E * m["energy_fJ"] / ref["energy_fJ"]
+            + W_A * res["area_um2"] / ref["area_um2"])
+
+
+def ref_of(res: dict, corner: str) -> dict | None:
+    if not res.get("feasible"):
+        return None
+    m = res["corners"][corner]
+    return {"ipeak_uA": m["ipeak_uA"], "energy_fJ": m["energy_fJ"], "area_um2": res["area_um2"]}
+
+
+def _never(x):
+    raise AssertionError("differential_evolution must evaluate through workers=")
+
+
+# ------------------------------------------------------------------ the loop
+class Sizer:
+    def __init__(self, cell: Cell, target_ps: float, corner: str, maxevals: int, jobs: int,
+                 log=print):
+        self.cell, self.target, self.corner = cell, target_ps, corner
+        self.maxevals, self.jobs, self.log = maxevals, jobs, log
+        self.space = space_of(cell)
+        self.corners = _corners(corner)
+        self.root = build_root() / cell.name
+        self.root.mkdir(parents=True, exist_ok=True)
+        self.cache_file = self.root / "cache.json"
+        self.cache: dict = json.loads(self.cache_file.read_text()) if self.cache_file.exists() else {}
+        self.lock = threading.Lock()
+        self.seen: dict[str, dict] = {}  # distinct points evaluated in this run (cached or not)
+        self.fresh = 0
+        self.t0 = time.time()
+        self.ref: dict | None = None
+        self.best: tuple[float, str] | None = None
+        self.pool = ThreadPoolExecutor(max_workers=max(1, jobs))
+        self.window_ps = WINDOW_PS
+        self.gen_best: list[float] = []
+
+    # -- cache
+    def _save_cache(self):
+        tmp = self.cache_file.with_suffix(".tmp")
+        tmp.write_text(json.dumps(self.cache, indent=1, sort_keys=True))
+        tmp.replace(self.cache_file)
+
+    def _one(self, params: dict) -> tuple[str, dict, bool]:
+        h = phash(self.cell, params)
+        with self.lock:
+            hit = self.cache.get(h)
+        if hit is not None and (not hit.get("feasible")
+                                or all(c in hit["corners"] for c in self.corners)):
+            return h, hit, True
+        res = evaluate(self.cell, params, self.root / h, self.corners, self.window_ps)
+        with self.lock:
+            self.cache[h] = res
+            self._save_cache()
+        return h, res, False
+
+    def f(self, res: dict) -> float:
+        return objective(res, self.target, self.corner, self.ref)
+
+    def _progress(self, h: str, res: dict, cached: bool):
+        self.seen[h] = res
+        self.fresh += 0 if cached else 1
+        f = self.f(res)
+        if self.best is None or f < self.best[0]:
+            self.best = (f, h)
+        bres = self.seen[self.best[1]]
+        if res.get("feasible"):
+            m = res["corners"][self.corner]
+            what = (f"d={m['delay_ps']:.1f}ps I={m['ipeak_uA']:.1f}uA E={m['energy_fJ']:.2f}fJ "
+                    f"A={res['area_um2']:.2f}um2")
+        else:
+            what = f"INFEASIBLE ({res.get('failed_step')}: {str(res.get('error', ''))[-120:]})"
+        bd = bres["corners"][self.corner]["delay_ps"] if bres.get("feasible") else float("nan")
+        self.log(f"[size] {self.cell.name} eval {len(self.seen)}/{self.maxevals}"
+                 f"{' (cache)' if cached else ''} {h}: {what} f={f:.4g} | best f={self.best[0]:.4g} "
+                 f"d={bd:.1f}ps | {time.time() - self.t0:.0f} s", flush=True)
+
+    def run_batch(self, plist: list[dict]) -> list[dict]:
+        """Evaluate distinct new points in parallel, within the budget; None = not run."""
+        hashes = [phash(self.cell, p) for p in plist]
+        todo, seen_now = [], set()
+        for h, p in zip(hashes, plist):
+            if h in self.seen or h in seen_now:
+                continue
+            if len(self.seen) + len(todo) >= self.maxevals:
+                continue
+            seen_now.add(h)
+            todo.append(p)
+        for h, res, cached in self.pool.map(self._one, todo):
+            self._progress(h, res, cached)
+        return [self.seen.get(h) for h in hashes]
+
+    def fmap(self, func, iterable):
+        """The ``workers=`` map for differential_evolution: one generation at once."""
+        xs = list(iterable)
+        rs = self.run_batch([self.space.params(x) for x in xs])
+        return [NOT_RUN if r is None else self.f(r) for r in rs]
+
+    def _stop(self, *a, **k) -> bool:
+        """After each generation: stop when the budget is spent, or when the target
+        is met and the best objective gained < STALL over the last 2 generations."""
+        self.gen_best.append(min(self.f(r) for r in self.seen.values()))
+        g = self.gen_best
+        stalled = len(g) >= 3 and g[-1] < MISS_BASE and g[-3] - g[-1] < STALL * abs(g[-1])
+        if stalled:
+            self.log(f"[size] {self.cell.name}: best objective stalled for 2 generations; stop",
+                     flush=True)
+        return stalled or not self.budget_left()
+
+    def budget_left(self) -> bool:
+        return len(self.seen) < self.maxevals
+
+    # -- the steps
+    def extremes(self) -> tuple[dict, dict]:
+        """(fast, slow) corners of the box: widths max / lengths min and back.
+
+        A family may define ``EXTREMES(space_names, lo, hi) -> (fast_idx, slow_idx)``.
+        """
+        sp = self.space
+        mod = family_module(self.cell)
+        if hasattr(mod, "EXTREMES"):
+            fast, slow = mod.EXTREMES(sp.names, sp.lo, sp.hi)
+        else:
+            fast, slow = [], []
+            for n, lo, hi, s in zip(sp.names, sp.lo, sp.hi, sp.step):
+                faster_high = n.lower().startswith("w") or n.lower() in ("nf", "ng", "m")
+                fast.append(hi if faster_high else lo)
+                slow.append(lo if faster_high else hi)
+        return sp.params(fast), sp.params(slow)
+
+    def _delay(self, r: dict | None) -> float | None:
+        return r["corners"][self.corner]["delay_ps"] if r and r.get("feasible") else None
+
+    def bracket(self, start: dict, fast: dict, slow: dict) -> dict:
+        """Delays at the start and at both extreme corners of the box.
+
+        An infeasible extreme is replaced by the point halfway back to the
+        start (up to twice), so the bracket is of drawable cells; the
+        reachability verdict then says the range is "at least" that."""
+        r0, rf, rs = self.run_batch([start, fast, slow])
+        out = {"start": r0, "fast": rf, "slow": rs, "fast_exact": True, "slow_exact": True}
+        sp = self.space
+        i0 = sp.index(start)
+        for side, ext in (("fast", fast), ("slow", slow)):
+            t, cur = 1.0, ext
+            while self._delay(out[side]) is None and t > 0.3 and self.budget_left():
+                t /= 2
+                ie = sp.index(cur)
+                cur = sp.params([round(x0 + 0.5 * (xe - x0)) for x0, xe in zip(i0, ie)])
+                out[side] = self.run_batch([cur])[0]
+                out[f"{side}_exact"] = False
+                out[f"{side}_params"] = cur
+            out.setdefault(f"{side}_params", ext)
+        return out
+
+    def run(self, seed: int = 1) -> dict:
+        import numpy as np
+        from scipy.optimize import differential_evolution
+        from scipy.stats import qmc
+
+        sp = self.space
+        c = self.corner
+        start = dict(self.cell.params)
+        fast, slow = self.extremes()
+        br = self.bracket(start, fast, slow)
+        r0 = br["start"]
+        self.ref = ref_of(r0, c)
+        self.best = min(((self.f(r), h) for h, r in self.seen.items()), default=None)
+        d0, df, ds = self._delay(r0), self._delay(br["fast"]), self._delay(br["slow"])
+        span = {"fast_ps": df, "slow_ps": ds, "start_ps": d0,
+                "exact": br["fast_exact"] and br["slow_exact"]}
+        known = [d for d in (df, ds, d0) if d is not None]
+        if known:
+            lo_d, hi_d = min(known), max(known)
+            # only a measured extreme corner proves a target out of reach
+            too_fast = self.target < lo_d * (1 - TOL) and br["fast_exact"] and df is not None
+            too_slow = self.target > hi_d * (1 + TOL) and br["slow_exact"] and ds is not None
+            if too_fast or too_slow:
+                raise SizeError(self.cell.name,
+                                f"target {self.target:g} ps at {c} is out of reach: over BOUNDS "
+                                f"the delay spans {lo_d:.1f} .. {hi_d:.1f} ps (start and the "
+                                f"fastest and slowest corner of the box; target must be within "
+                                f"+-{TOL * 100:.0f} % of that range)")
+        # initial population: start, both extremes, the guesses, Latin hypercube
+        n = len(sp.names)
+        npop = max(5, min(2 * n, max(5, self.maxevals // 4)))
+        rows = [sp.index(start), sp.index(br["fast_params"]), sp.index(br["slow_params"])]
+        if df is not None and ds is not None and ds > df:
+            # log-delay linear along fast -> slow: the point that should hit the target
+            t = min(1.0, max(0.0, math.log(self.target / df) / math.log(ds / df)))
+            a, b = np.array(rows[1], float), np.array(rows[2], float)
+            rows.append([int(round(v)) for v in a + t * (b - a)])
+            if d0 is not None:  # and on the line start -> extreme on the target's side
+                e, de = (a, df) if self.target < d0 else (b, ds)
+                if de != d0:
+                    u = min(1.0, max(0.0, math.log(self.target / d0) / math.log(de / d0)))
+                    s0 = np.array(rows[0], float)
+                    rows.append([int(round(v)) for v in s0 + u * (e - s0)])
+        lhs = qmc.LatinHypercube(d=n, seed=seed).random(max(0, npop - len(rows)))
+        for u in lhs:
+            rows.append([int(round(lo + x * (hi - lo))) for x, lo, hi in zip(u, sp.lo, sp.hi)])
+        init = np.array(rows[:npop], dtype=float)
+        gens = max(0, math.ceil((self.maxevals - len(self.seen)) / npop) + 1)
+        if self.budget_left() and gens > 0:
+            differential_evolution(
+                _never,  # never called: fmap evaluates whole generations
+                bounds=list(zip(sp.lo, sp.hi)), integrality=[True] * n, init=init,
+                maxiter=gens, seed=seed, polish=False, updating="deferred",
+                workers=self.fmap, tol=0.0, atol=0.0,
+                callback=self._stop)
+        fbest, hbest = min((self.f(r), h) for h, r in self.seen.items())
+        return {"start": r0, "start_hash": phash(self.cell, start), "best": self.seen[hbest],
+                "best_hash": hbest, "f_best": fbest, "f_start": self.f(r0), "span": span,
+                "evals": len(self.seen), "fresh": self.fresh,
+                "met": fbest < MISS_BASE, "seconds": time.time() - self.t0, "npop": npop}
+
+    def close(self):
+        self.pool.shutdown(wait=True)
+
+
+# ------------------------------------------------------------------ kit reference
+def kit_reference(kit_cell: str, corners: list[str], log=print) -> dict:
+    """The nearest kit cell, extracted from the kit GDS with kpex (2.5D CC, its LVS
+    against the kit CDL must match), same bench as ours; cached in build/size/kit/."""
+    from .checks.common import STDCELL_CDL, STDCELL_GDS
+    from .checks.pex import run_pex
+    from . import sim
+    out = build_root() / "kit" / kit_cell
+    cf = out / "result.json"
+    if cf.exists():
+        r = json.loads(cf.read_text())
+        if all(c in r.get("corners", {}) for c in corners) and r.get("v") == EVAL_VERSION:
+            return r
+    out.mkdir(parents=True, exist_ok=True)
+    pins = sim.subckt_pins(sim.KIT_STDCELL_SPICE, kit_cell)
+    ins = [p for p in pins if p not in ("VDD", "VSS") and p not in ("X", "Y", "Q", "Z")]
+    outs = [p for p in pins if p in ("X", "Y", "Q", "Z")]
+    inverting = kit_cell.startswith(("sg13g2_inv", "sg13g2_nand", "sg13g2_nor"))
+    cell = Cell(kit_cell, "kit", "logic", [Pin(i, "input") for i in ins]
+                + [Pin(o, "output") for o in outs] + SUPPLY,
+                function={outs[0]: ("~" if inverting else "") + ins[0]})
+    res = {"cell": kit_cell, "v": EVAL_VERSION, "corners": {}}
+    try:
+        net = run_pex(STDCELL_GDS, STDCELL_CDL, kit_cell, out / "pex", threads=1)
+        res["netlist"] = "extracted (kpex 2.5D CC from the kit GDS)"
+    except Exception as e:  # fall back to the schematic netlist, labelled
+        log(f"[size] kit {kit_cell}: extraction failed ({e}); schematic-level numbers")
+        net = out / f"{kit_cell}.spice"
+        net.write_text(sim.slice_subckt(sim.KIT_STDCELL_SPICE, kit_cell))
+        res["netlist"] = "schematic (kit SPICE, no parasitics)"
+    for c in corners:
+        d = sim.delay(net, cell, c, out / "sim" / c, inp=ins[0], out=outs[0],
+                      driver="inv", load_fF=LOAD_FF)
+        res["corners"][c] = _metrics(d)
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(STDCELL_GDS))
+    kc = ly.cell(kit_cell)
+    bb = kc.dbbox_per_layer(ly.find_layer(189, 4)) if ly.find_layer(189, 4) is not None else kc.dbbox()
+    res["area_um2"] = round(bb.width() * bb.height(), 4)
+    cf.write_text(json.dumps(res, indent=1, sort_keys=True))
+    return res
+
+
+# ------------------------------------------------------------------ outputs
+def write_sizes(cell: str, params: dict, path: Path = SIZES_FILE) -> None:
+    """Replace only ``cell``'s line in sizes.json (one cell per line, sorted keys,
+    indent 2), keeping the order of its existing keys; re-read just before writing."""
+    text = path.read_text()
+    data = json.loads(text)
+    old = data.get(cell, {})
+    new = {k: params[k] for k in old if k in params}
+    new.update({k: params[k] for k in sorted(params) if k not in new})
+    line = f"  {json.dumps(cell)}: {json.dumps(new)}"
+    lines = text.rstrip("\n").split("\n")
+    body = [l for l in lines[1:-1]]
+    idx = next((i for i, l in enumerate(body) if l.lstrip().startswith(json.dumps(cell) + ":")), None)
+    if idx is not None:
+        comma = body[idx].rstrip().endswith(",")
+        body[idx] = line + ("," if comma else "")
+    else:
+        keys = [json.loads("{" + l.strip().rstrip(",") + "}") for l in body]
+        names = [next(iter(k)) for k in keys]
+        pos = sum(1 for nm in names if nm < cell)
+        body = [l.rstrip().rstrip(",") for l in body]
+        body.insert(pos, line)
+        body = [l + ("," if i < len(body) - 1 else "") for i, l in enumerate(body)]
+    out = "\n".join([lines[0]] + body + [lines[-1]]) + "\n"
+    if json.loads(out)[cell] != new or {k: v for k, v in json.loads(out).items() if k != cell} != \
+            {k: v for k, v in data.items() if k != cell}:
+        raise SizeError(cell, f"could not rewrite {path} safely (unexpected format)")
+    path.write_text(out)
+
+
+def _row(label: str, r: dict, corner: str) -> str:
+    if not r.get("feasible"):
+        return f"| {label} | infeasible ({r.get('failed_step')}) |" + " |" * 5
+    typ, slow = r["corners"].get("typ"), r["corners"].get("slow")
+    m = r["corners"][corner]
+    return (f"| {label} | {typ['delay_ps']:.1f} | {slow['delay_ps']:.1f} | {m['energy_fJ']:.2f} | "
+            f"{m['ipeak_vdd_uA']:.1f} | {m['ipeak_vss_uA']:.1f} | {r['area_um2']:.2f} |")
+
+
+def _ps(v) -> str:
+    return "n/a" if v is None else f"{v:.1f} ps"
+
+
+def write_report(cell: Cell, target: float, corner: str, out: dict, kit: dict | None,
+                 space: Space) -> str:
+    c = corner
+    s, b = out["start"], out["best"]
+    sp = out["span"]
+    rate = out["fresh"] / (out["seconds"] / 60) if out["seconds"] > 0 else 0.0
+    lines = [f"# Sizing {cell.name}", "",
+             f"Target delay **{target:g} ps +-{TOL * 100:.0f} % at {c}**: "
+             f"{'met' if out['met'] else 'NOT MET'}.", "",
+             f"Bench: arc {'->'.join(flow.REPORT_ARC[cell.family])}, driven by a kit "
+             f"sg13g2_inv_1, {LOAD_FF:g} fF load, stated bias (sim.BIAS), on the extracted "
+             f"netlist (kpex 2.5D CC) of a candidate that passed kit DRC (between taps) and "
+             f"kit LVS (in context).  Delay = mean of the rise and fall 50 % delays; energy = "
+             f"energy from VDD of one output rise plus one fall; energy and peak |I| at {c}.", "",
+             f"| | delay typ | delay slow | energy ({c}) | peak I VDD ({c}) | "
+             f"peak I VSS ({c}) | area |",
+             "|---|---:|---:|---:|---:|---:|---:|",
+             _row("before (sizes.json)", s, c),
+             _row("after", b, c)]
+    if kit:
+        lines.append(_row(f"kit {kit['cell']} ({kit['netlist'].split(' ')[0]})",
+                          {**kit, "feasible": True}, c))
+    lines += ["", "Units: ps, ps, fJ, uA, uA, um2.", "",
+              "| param | before | after | bounds |", "|---|---:|---:|---|"]
+    for n, lo, hi, st in zip(space.names, space.lo, space.hi, space.step):
+        f = (lambda i: i) if st is None else (lambda i, st=st: round(i * st, 4))
+        lines.append(f"| {n} | {s['params'][n]} | {b['params'][n]} | {f(lo)} .. {f(hi)} |")
+    for k, src in space.tied.items():
+        lines.append(f"| {k} | {s['params'].get(k)} | {b['params'].get(k)} | = {src} |")
+    lines += ["",
+              f"Objective {out['f_start']:.5g} (before) -> {out['f_best']:.5g} (after): "
+              f"infeasible {INFEASIBLE:g}; delay outside the window {MISS_BASE:g} + "
+              f"{MISS_SLOPE:g} x min(|ln(d/T)|, {MISS_CAP:g}); inside {W_I:g} I/I0 + {W_E:g} E/E0 + "
+              f"{W_A:g} A/A0 (I = max of both rails' peak; 0 = the starting sizes).", "",
+              f"Search: scipy differential_evolution on the grid (integrality), population "
+              f"{out['npop']}, polish off, each generation evaluated in parallel; "
+              f"{out['evals']} evaluations ({out['fresh']} run, {out['evals'] - out['fresh']} "
+              f"from the cache), wall time {out['seconds']:.0f} s "
+              f"({rate:.1f} evaluations/min).  Delay at {c} over the box: fastest corner "
+              f"{_ps(sp['fast_ps'])}, slowest corner {_ps(sp['slow_ps'])}"
+              f"{'' if sp['exact'] else ' (an extreme was not drawable; nearest drawable point)'}."]
+    if kit:
+        lines += ["", f"Kit cell {kit['cell']}: {kit['netlist']}, same bench and corners."]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------ CLI
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m creeptune.size", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("cell")
+    ap.add_argument("--target-delay", required=True, help="e.g. 300p, 1.2n")
+    ap.add_argument("--corner", default="typ")
+    ap.add_argument("--maxevals", type=int, default=32)
+    ap.add_argument("--jobs", type=int, default=flow.jobs_default())
+    ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--no-write", action="store_true",
+                    help="do not write sizes.json / reports/ (build/ only)")
+    ap.add_argument("--no-kit", action="store_true", help="skip the kit-cell comparison")
+    a = ap.parse_args(argv)
+    from . import sim
+    sizer = None
+    try:
+        lib = all_cells()
+        if a.cell not in lib:
+            raise SizeError(a.cell, f"unknown cell (known: {', '.join(sorted(lib))})")
+        cell = lib[a.cell]
+        if a.corner not in sim.CORNERS:
+            raise SizeError(a.cell, f"unknown corner '{a.corner}' (known: {', '.join(sim.CORNERS)})")
+        target = parse_time(a.target_delay, a.cell)
+        if a.maxevals < 3:
+            raise SizeError(a.cell, "--maxevals must be at least 3 (start and the two box corners)")
+        space_of(cell)
+        sizer = Sizer(cell, target, a.corner, a.maxevals, max(1, a.jobs))
+        out = sizer.run(seed=a.seed)
+    except SizeError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    finally:
+        if sizer:
+            sizer.close()
+    kit = None
+    if not a.no_kit and cell.family in KIT_NEAREST:
+        try:
+            kit = kit_reference(KIT_NEAREST[cell.family], _corners(a.corner))
+        except Exception as e:
+            print(f"[size] kit reference failed: {e}", flush=True)
+    rep = write_report(cell, target, a.corner, out, kit, sizer.space)
+    rp = flow.BUILD / "reports" / f"size_{cell.name}.md"
+    rp.parent.mkdir(parents=True, exist_ok=True)
+    rp.write_text(rep)
+    print(rep)
+    summary = {k: out[k] for k in ("best_hash", "f_best", "f_start", "evals", "fresh", "met", "seconds")}
+    (sizer.root / "last_run.json").write_text(json.dumps(summary, indent=1))
+    if not out["met"]:
+        print(f"error: {cell.name}: {STEP}: target {target:g} ps at {a.corner} not met within "
+              f"{a.maxevals} evaluations; sizes.json unchanged (report {rp})", file=sys.stderr)
+        return 1
+    if not a.no_write:
+        write_sizes(cell.name, {k: out["best"]["params"][k] for k in out["best"]["params"]})
+        (flow.ROOT / "reports").mkdir(exist_ok=True)
+        (flow.ROOT / "reports" / f"size_{cell.name}.md").write_text(rep)
+        print(f"[size] wrote {SIZES_FILE} ({cell.name}) and reports/size_{cell.name}.md")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
