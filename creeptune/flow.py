@@ -55,7 +55,8 @@ CORNERS_SIGNOFF = ("typ", "slow")
 ABUT = "ct_abut"
 
 # the arc each logic cell is characterised on in the report
-REPORT_ARC = {"csinv": ("A", "Z")}
+REPORT_ARC = {"csinv": ("A", "Z"), "c2mos": ("A", "Z"), "holdfix": ("A", "Z"),
+              "se2diff": ("A", "Z"), "diff2se": ("A", "Z")}
 
 
 def jobs_default() -> int:
@@ -131,7 +132,7 @@ def step_gds(cells: list[Cell]) -> dict:
     for c in cells:
         if c.kind != "tap":
             between_taps(c.name, BUILD / "gds", drc_context(c)[0])
-        if c.kind in ("logic", "tie"):
+        if c.kind in ("logic", "tie", "latch"):
             mk_lvs(c.name, BUILD / "gds", lvs_context(c))
     for c in lib.values():
         if not gds(c.name).exists():
@@ -201,8 +202,18 @@ def _sim_one(c: Cell) -> dict:
             res[corner] = {"passed": r.passed, "detail": str(r)}
             res["test"] = "DC: output within 5 % of its rail"
         else:
-            r = sim.logic_check(net, c, corner, work / corner)
+            if c.kind == "latch":
+                # sequential: transparency while enabled, hold while not
+                r = sim.seq_check(net, c, corner, work / corner)
+                res["test"] = (f"transient, no load: per data vector, {c.enable}=1 -> outputs "
+                               f"within 10 % of the function's rail; {c.enable}=0 and data "
+                               f"flipped -> after {r.hold_ps:.0f} ps each output still holds "
+                               f"(1 >= 90 %, 0 <= 10 % of VDD)")
+            else:
+                r = sim.logic_check(net, c, corner, work / corner)
             res[corner] = {"passed": r.passed, "table": r.table()}
+            if c.kind == "latch":
+                res[corner]["overshoot_V"] = r.overshoot_V
             arc = REPORT_ARC.get(c.family)
             if arc:
                 d = sim.delay(net, c, corner, work / f"{corner}_dly", inp=arc[0], out=arc[1],

@@ -31,6 +31,7 @@ from ihp_hdl21.pdk_data import IhpMosParams
 from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
 
 from .cells import Cell
+from .kit import rule
 
 __all__ = [
     "Flavour",
@@ -40,12 +41,18 @@ __all__ = [
     "REQUIRED_PARAMS",
     "schematic",
     "csinv",
+    "c2mos",
+    "holdfix",
+    "se2diff",
+    "diff2se",
     "tie",
     "tap",
     "fill",
 ]
 
 STEP = "netlist"
+# the length of the input inverters of holdfix / se2diff / diff2se (um): Gat.a
+L_MIN = rule("Gat.a")
 
 
 class NetlistError(Exception):
@@ -84,6 +91,11 @@ _DEVICES = {
 # Size parameters (um) each family needs.
 REQUIRED_PARAMS: dict[str, tuple[str, ...]] = {
     "csinv": ("wn", "wp", "wns", "wps", "l", "ls"),
+    "c2mos": ("wn", "wp", "wnc", "wpc", "l", "lc"),
+    "holdfix": ("stages", "fingers", "wn", "wp", "wns", "wps", "l", "ls",
+                "wni", "wpi", "wno", "wpo", "lo", "fo"),
+    "se2diff": ("wni", "wpi", "wno", "wpo", "lo", "fo"),
+    "diff2se": ("wni", "wpi", "wno", "wpo", "lo", "fo"),
     "tie": ("wn", "wp", "l"),
     "tap": (),
     "fill": (),
@@ -175,12 +187,141 @@ def csinv(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
     pns = _mos_params(cell, "wns", "ls")
     pps = _mos_params(cell, "wps", "ls")
     vdd, vss, vbn, vbp = s["VDD"], s["VSS"], s["VBN"], s["VBP"]
+    fingers = _count(cell, "fingers")
+    if fingers > 1:
+        # x2, x4: each half is `fingers` parallel starved stacks, each with its
+        # own inner nodes (the fingers share only input, output and supplies)
+        for k, inp, out in ((1, s["A"], s["ZN"]), (2, s["AN"], s["Z"])):
+            _starved(m, N, P, inp, out, fingers, (pn, pp, pns, pps), vbn, vbp, vdd, vss,
+                     f"h{k}", f"{k}")
+        return m
     for k, inp, out in ((1, s["A"], s["ZN"]), (2, s["AN"], s["Z"])):
         nk, pk = _wire(m, f"n{k}"), _wire(m, f"p{k}")
         m.add(N(pn)(d=out, g=inp, s=nk, b=vss), name=f"MN{k}")
         m.add(N(pns)(d=nk, g=vbn, s=vss, b=vss), name=f"MNS{k}")
         m.add(P(pp)(d=out, g=inp, s=pk, b=vdd), name=f"MP{k}")
         m.add(P(pps)(d=pk, g=vbp, s=vdd, b=vdd), name=f"MPS{k}")
+    return m
+
+
+def _min_l(cell: Cell, w: str) -> IhpMosParams:
+    """A device of width param ``w`` at the minimum length L_MIN (input inverters)."""
+    return IhpMosParams(w=_um(_size(cell, w)), l=_um(L_MIN), ng=1, m=1)
+
+
+def _starved(m: h.Module, N, P, inp, out, fingers: int, params, vbn, vbp, vdd, vss,
+             node: str, tag: str) -> None:
+    """``fingers`` parallel current-starved inverter stacks inp -> out.
+
+    Finger f: nMOS (inp) over nMOS starve (VBN) with inner node ``<node>n<f>``,
+    pMOS (inp) under pMOS starve (VBP) with inner node ``<node>p<f>``.
+    Devices MN<tag>_<f>, MNS<tag>_<f>, MP<tag>_<f>, MPS<tag>_<f>."""
+    pn, pp, pns, pps = params
+    for f in range(fingers):
+        nf, pf = _wire(m, f"{node}n{f}"), _wire(m, f"{node}p{f}")
+        m.add(N(pn)(d=out, g=inp, s=nf, b=vss), name=f"MN{tag}_{f}")
+        m.add(N(pns)(d=nf, g=vbn, s=vss, b=vss), name=f"MNS{tag}_{f}")
+        m.add(P(pp)(d=out, g=inp, s=pf, b=vdd), name=f"MP{tag}_{f}")
+        m.add(P(pps)(d=pf, g=vbp, s=vdd, b=vdd), name=f"MPS{tag}_{f}")
+
+
+def _inverter(m: h.Module, N, P, inp, out, fingers: int, pn, pp, vdd, vss, tag: str) -> None:
+    """A plain inverter of ``fingers`` parallel devices per type: MN<tag>_<f>, MP<tag>_<f>."""
+    for f in range(fingers):
+        m.add(N(pn)(d=out, g=inp, s=vss, b=vss), name=f"MN{tag}_{f}")
+        m.add(P(pp)(d=out, g=inp, s=vdd, b=vdd), name=f"MP{tag}_{f}")
+
+
+def c2mos(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
+    """Differential C2MOS stage: two clocked inverters, A -> ZN and AN -> Z.
+
+    Each half: pMOS (CLKB) at VDD over pMOS (input) over the output, nMOS
+    (input) under the output over nMOS (CLK) at VSS.  Transparent while CLK = 1,
+    CLKB = 0; holds (outputs float) while CLK = 0, CLKB = 1.  No bias pins."""
+    _check(cell, "c2mos")
+    N, P = devices(flavour)
+    m, s = _module(cell)
+    _need_pins(cell, s, ("A", "AN", "CLK", "CLKB", "Z", "ZN", "VDD", "VSS"))
+    pn = _mos_params(cell, "wn", "l")
+    pp = _mos_params(cell, "wp", "l")
+    pnc = _mos_params(cell, "wnc", "lc")
+    ppc = _mos_params(cell, "wpc", "lc")
+    vdd, vss = s["VDD"], s["VSS"]
+    for k, inp, out in ((1, s["A"], s["ZN"]), (2, s["AN"], s["Z"])):
+        nk, pk = _wire(m, f"n{k}"), _wire(m, f"p{k}")
+        m.add(N(pn)(d=out, g=inp, s=nk, b=vss), name=f"MN{k}")
+        m.add(N(pnc)(d=nk, g=s["CLK"], s=vss, b=vss), name=f"MNC{k}")
+        m.add(P(pp)(d=out, g=inp, s=pk, b=vdd), name=f"MP{k}")
+        m.add(P(ppc)(d=pk, g=s["CLKB"], s=vdd, b=vdd), name=f"MPC{k}")
+    return m
+
+
+def holdfix(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
+    """Hold-fix delay A -> Z: input inverter A -> AN; two chains of ``stages``
+    current-starved stages of ``fingers`` fingers each, P from A (nodes p1..pm)
+    and Q from AN (q1..qm); a plain output inverter of ``fo`` fingers from the
+    chain with an even number of inversions to Z (P when ``stages`` is odd, Q
+    when even).  The other chain's last node is loaded by nothing."""
+    _check(cell, "holdfix")
+    N, P = devices(flavour)
+    m, s = _module(cell)
+    _need_pins(cell, s, ("A", "Z", "VBN", "VBP", "VDD", "VSS"))
+    stages, fingers, fo = _count(cell, "stages"), _count(cell, "fingers"), _count(cell, "fo")
+    st = (_mos_params(cell, "wn", "l"), _mos_params(cell, "wp", "l"),
+          _mos_params(cell, "wns", "ls"), _mos_params(cell, "wps", "ls"))
+    vdd, vss = s["VDD"], s["VSS"]
+    an = _wire(m, "AN")
+    _inverter(m, N, P, s["A"], an, 1, _min_l(cell, "wni"), _min_l(cell, "wpi"), vdd, vss, "I")
+    last = {}
+    for chain, first in (("p", s["A"]), ("q", an)):
+        prev = first
+        for j in range(1, stages + 1):
+            node = _wire(m, f"{chain}{j}")
+            _starved(m, N, P, prev, node, fingers, st, s["VBN"], s["VBP"], vdd, vss,
+                     f"{chain}{j}", f"{chain.upper()}{j}")
+            prev = node
+        last[chain] = prev
+    zc = "p" if stages % 2 == 1 else "q"
+    _inverter(m, N, P, last[zc], s["Z"], fo, _mos_params(cell, "wno", "lo"),
+              _mos_params(cell, "wpo", "lo"), vdd, vss, "O")
+    return m
+
+
+def se2diff(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
+    """Single-ended to differential buffer: ZN = ~A (output inverter), Z = A
+    (input inverter A -> X, then an equal output inverter).  Output inverters:
+    ``fo`` parallel fingers, channel length ``lo`` (slew limit).  No bias pins."""
+    _check(cell, "se2diff")
+    N, P = devices(flavour)
+    m, s = _module(cell)
+    _need_pins(cell, s, ("A", "Z", "ZN", "VDD", "VSS"))
+    fo = _count(cell, "fo")
+    vdd, vss = s["VDD"], s["VSS"]
+    x = _wire(m, "X")
+    _inverter(m, N, P, s["A"], x, 1, _min_l(cell, "wni"), _min_l(cell, "wpi"), vdd, vss, "I")
+    po, ppo = _mos_params(cell, "wno", "lo"), _mos_params(cell, "wpo", "lo")
+    _inverter(m, N, P, x, s["Z"], fo, po, ppo, vdd, vss, "Z")
+    _inverter(m, N, P, s["A"], s["ZN"], fo, po, ppo, vdd, vss, "ZN")
+    return m
+
+
+def diff2se(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
+    """Differential to single-ended buffer: input pair A -> XN, AN -> X (equal
+    plain inverters, equal loads on A and AN), Z = ~XN = A through an output
+    inverter of ``fo`` fingers, channel length ``lo``.  X drives nothing.
+    No bias pins."""
+    _check(cell, "diff2se")
+    N, P = devices(flavour)
+    m, s = _module(cell)
+    _need_pins(cell, s, ("A", "AN", "Z", "VDD", "VSS"))
+    fo = _count(cell, "fo")
+    vdd, vss = s["VDD"], s["VSS"]
+    pi, ppi = _min_l(cell, "wni"), _min_l(cell, "wpi")
+    x, xn = _wire(m, "X"), _wire(m, "XN")
+    _inverter(m, N, P, s["A"], xn, 1, pi, ppi, vdd, vss, "A")
+    _inverter(m, N, P, s["AN"], x, 1, pi, ppi, vdd, vss, "AN")
+    _inverter(m, N, P, xn, s["Z"], fo, _mos_params(cell, "wno", "lo"),
+              _mos_params(cell, "wpo", "lo"), vdd, vss, "Z")
     return m
 
 
@@ -223,6 +364,10 @@ def fill(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
 
 FAMILIES: dict[str, Callable[..., h.Module]] = {
     "csinv": csinv,
+    "c2mos": c2mos,
+    "holdfix": holdfix,
+    "se2diff": se2diff,
+    "diff2se": diff2se,
     "tie": tie,
     "tap": tap,
     "fill": fill,

@@ -346,11 +346,20 @@ def eval_verilog(expr: str, values: dict[str, int]) -> int:
 
 
 # --------------------------------------------------------------------------- deck parts
+# A cell without bias pins still carries both Metal2 bias tracks: in its
+# extracted netlist they are nets joined to the rest by capacitors only, which
+# leaves the operating point singular.  In a row they sit on the bias nets by
+# abutment; here every node gets RSHUNT to ground (1 TOhm: 1.2 pA at VDD,
+# three decades under the 1 nA leakage limit, an RC of ms on a fF node).
+RSHUNT_OHM = 1e12
+
+
 def _header(cell: Cell, corner: str, title: str) -> tuple[list[str], float]:
     section, vdd, temp = corner_params(corner)
     return [f"* creeptune {title}: {cell.name} @ {corner}",
             f".lib {MODEL_LIB} {section}",
-            f".temp {temp}"], vdd
+            f".temp {temp}",
+            f".option rshunt={RSHUNT_OHM:.0e}"], vdd
 
 
 def _supplies_and_bias(cell: Cell, vdd: float, bias: dict[str, float]) -> list[str]:
@@ -611,10 +620,25 @@ def complement_of(cell: Cell, inp: str) -> str | None:
     return None
 
 
+def transparent(cell: Cell) -> dict[str, int]:
+    """Input values that make a latch transparent: its enable pin at 1 and the
+    enable's complement (``<enable>B``), if the cell has one, at 0.  Empty for
+    a cell that is not a latch."""
+    if not cell.enable:
+        return {}
+    if cell.enable not in cell.inputs:
+        raise SimError(cell.name, "latch", f"enable pin {cell.enable} is not a signal input")
+    vec = {cell.enable: 1}
+    if cell.enable + "B" in cell.inputs:
+        vec[cell.enable + "B"] = 0
+    return vec
+
+
 def _sensitize(cell: Cell, inp: str, out: str, comp: str | None) -> tuple[dict[str, int], str]:
-    side = [i for i in cell.inputs if i not in (inp, comp)]
+    fixed = transparent(cell)  # a latch is measured while transparent
+    side = [i for i in cell.inputs if i not in (inp, comp) and i not in fixed]
     for bits in itertools.product((0, 1), repeat=len(side)):
-        vec = dict(zip(side, bits))
+        vec = dict(fixed, **dict(zip(side, bits)))
 
         def f(x):
             v = dict(vec, **{inp: x})
@@ -813,3 +837,146 @@ def delay(netlist, cell: Cell, corner: str, workdir, inp: str, out: str, *,
         didt_vss_mA_per_ns=max(e.didt_vss_mA_per_ns for e in edges),
         edges=edges, window_ps=W * 1e12, tstep_ps=dt * 1e12,
         runtime_s=time.monotonic() - t_start, runs=runs)
+
+
+# --------------------------------------------------------------------------- latch
+@dataclass
+class SeqCheckpoint:
+    t_ps: float
+    phase: str  # "track" (transparent) | "hold" (opaque, data flipped)
+    inputs: dict[str, int]  # data inputs applied at this time
+    expected: dict[str, int]  # the Verilog model's outputs
+    measured: dict[str, float]  # volts
+    ok: dict[str, bool]
+
+
+@dataclass
+class SeqResult:
+    cell: str
+    corner: str
+    vdd: float
+    tol: float
+    load_fF: float
+    hold_ps: float
+    passed: bool
+    points: list[SeqCheckpoint]
+    runtime_s: float
+    # largest excursion of an output past a rail (V) over the whole run: the
+    # floating outputs are kicked by the clock and data edges while holding
+    overshoot_V: float = 0.0
+
+    def table(self) -> str:
+        if not self.points:
+            return "(no checkpoints)"
+        ins = list(self.points[0].inputs)
+        outs = list(self.points[0].expected)
+        lines = [f"{'t/ps':>8} {'phase':>5} " + " ".join(f"{n:>3}" for n in ins) + " | " +
+                 " ".join(f"{o + ' exp/V':>14}" for o in outs) + " | ok"]
+        for p in self.points:
+            lines.append(f"{p.t_ps:8.0f} {p.phase:>5} " + " ".join(f"{p.inputs[n]:>3}" for n in ins)
+                         + " | " + " ".join(f"{p.expected[o]:>4}/{p.measured[o]:8.4f} V" for o in outs)
+                         + " | " + ("ok" if all(p.ok.values()) else "FAIL"))
+        return "\n".join(lines)
+
+
+def seq_check(netlist, cell: Cell, corner: str, workdir, *, bias=None, tol: float = LOGIC_TOL,
+              load_fF: float = 0.0, track_ps: float = 2000.0, hold_ps: float = 2000.0,
+              edge_ps: float = 50.0, timeout: float = DEFAULT_TIMEOUT_S) -> SeqResult:
+    """Sequential test of a latch (``cell.enable``), one transient at the corner.
+
+    For every vector v of the data inputs (all 2^n, in counting order):
+
+    * track: enable = 1 (its complement ``<enable>B`` = 0), data = v, for
+      ``track_ps``; checked at the end: every output equals the Verilog
+      function of v (transparency);
+    * hold: enable falls to 0 (complement rises), ``edge_ps`` later every data
+      input flips (~v); checked at the end of ``hold_ps``: every output still
+      equals the function of v (the latch held, although the data it would
+      pass now gives the opposite value).
+
+    Edges are linear ramps of ``edge_ps``; outputs carry ``load_fF`` (default
+    0: only the extracted parasitics hold the charge, the hardest case for a
+    dynamic latch).  Pass iff at every track checkpoint each output is within
+    ``tol`` (10 %) of VDD of the expected rail, and at every hold checkpoint
+    each output still holds its value with the same margin: a held 1 at or
+    above (1 - tol) VDD, a held 0 at or below tol VDD.  (A floating output is
+    kicked past its rail by the edges; that keeps the value and is reported
+    as ``overshoot_V``, not judged.)
+    """
+    section, vdd, temp = corner_params(corner)
+    t0 = time.monotonic()
+    fixed = transparent(cell)
+    if not fixed:
+        raise SimError(cell.name, "seq", "not a latch (no enable pin)")
+    data = [i for i in cell.inputs if i not in fixed]
+    outs = cell.outputs
+    missing = [o for o in outs if o not in cell.function]
+    if missing:
+        raise SimError(cell.name, "seq", f"no function for outputs {missing}")
+    e = edge_ps * 1e-12
+    vectors = [dict(zip(data, bits)) for bits in itertools.product((0, 1), repeat=len(data))]
+    # start transparent on the first vector: no node floats at the operating point
+    level = dict(fixed, **vectors[0])
+    waves = {i: [(0.0, level[i] * vdd)] for i in cell.inputs}
+
+    def step(pin, t, val):
+        v0, v1 = level[pin] * vdd, val * vdd
+        if level[pin] != val:
+            waves[pin] += [(t, v0), (t + e, v1)]
+        level[pin] = val
+
+    t = 20e-12
+    checks = []
+    for v in vectors:
+        for pin, val in fixed.items():
+            step(pin, t, val)  # transparent
+        for pin in data:
+            step(pin, t, v[pin])
+        t += track_ps * 1e-12
+        checks.append((t - e, "track", v))
+        for pin, val in fixed.items():
+            step(pin, t, 1 - val)  # opaque
+        for pin in data:
+            step(pin, t + 2 * e, 1 - v[pin])
+        t += hold_ps * 1e-12
+        checks.append((t - e, "hold", v))
+    tstop = t + e
+    hdr, _ = _header(cell, corner, "seq")
+    lines = hdr + [f".include {Path(netlist).resolve()}"]
+    lines += _supplies_and_bias(cell, vdd, bias_for(corner, bias))
+    for pin, pts in waves.items():
+        pts = pts + [(tstop, level[pin] * vdd)]
+        lines.append(f"Vin_{pin} {_net(pin)} 0 {_pwl(pts)}")
+    if load_fF > 0:
+        for o in outs:
+            lines.append(f"Cload_{o} {_net(o)} 0 {load_fF}f")
+    lines.append(instance_line(netlist, cell))
+    name = _safe(f"{cell.name}_seq_{corner}")
+    f = f"{name}.txt"
+    probes = [f"v({_net(o)})" for o in outs]
+    dt = 1e-12
+    body = [f"tran {dt:.4e} {tstop:.6e} 0 {dt:.4e}", f"wrdata {f} " + " ".join(probes)]
+    deck = "\n".join(lines + _control(body)) + "\n"
+    run_deck(deck, workdir, name, cell=cell.name, step="seq", outputs=[f], timeout=timeout)
+    a = read_wrdata(Path(workdir) / f, len(probes), cell=cell.name, step="seq")
+    if a[-1, 0] < tstop * 0.999:
+        raise SimError(cell.name, "seq", f"transient stopped at {a[-1, 0]:.3e} s of {tstop:.3e} s")
+    points = []
+    for tc, phase, v in checks:
+        vec = dict(fixed if phase == "track" else {p: 1 - x for p, x in fixed.items()},
+                   **(v if phase == "track" else {p: 1 - x for p, x in v.items()}))
+        model = dict(fixed, **v)  # what the latch holds / passes
+        exp = {o: eval_verilog(cell.function[o], model) for o in outs}
+        meas = {o: float(np.interp(tc, a[:, 0], a[:, 1 + k])) for k, o in enumerate(outs)}
+        if phase == "track":
+            ok = {o: abs(meas[o] - (vdd if exp[o] else 0.0)) <= tol * vdd for o in outs}
+        else:
+            ok = {o: (meas[o] >= (1 - tol) * vdd) if exp[o] else (meas[o] <= tol * vdd)
+                  for o in outs}
+        points.append(SeqCheckpoint(tc * 1e12, phase, {p: vec[p] for p in data}, exp, meas, ok))
+    passed = all(all(p.ok.values()) for p in points)
+    v = a[:, 1:]
+    over = float(max(0.0, np.max(v) - vdd, -np.min(v)))
+    return SeqResult(cell.name, corner, vdd, tol, load_fF, hold_ps, passed, points,
+                     time.monotonic() - t0, over)
+

@@ -42,6 +42,14 @@ WELL_Y = LI  # NWell and pSD lower edge (both run to the top edge)
 PAD = rule("Cnt.a") + 2 * rule("Cnt.d")  # 0.30 poly pad under a gate contact
 N_TOP = round(LN - rule("Cnt.a") / 2 - rule("Cnt.e"), 3)  # 1.88
 P_BOT = round(LP + rule("Cnt.a") / 2 + rule("Cnt.e"), 3)  # 3.16
+
+# Poly-only levels (no contact: too close to Activ for Cnt.e): a minimum-width
+# GatPoly bridge (Gat.a) just clear of the nMOS / pMOS Activ (Gat.d).  They
+# join the nMOS (BN) or pMOS (BP) halves of split gates across the middle,
+# under Metal1, without touching the Metal1 levels LN / LI / LP.
+BN = round(N_TOP + rule("Gat.d") + rule("Gat.a") / 2, 3)  # 2.015
+BP = round(P_BOT - rule("Gat.d") - rule("Gat.a") / 2, 3)  # 3.025
+POLY_LEVELS = {"BN": BN, "LN": LN, "LI": LI, "LP": LP, "BP": BP}
 # Lowest nMOS Activ: clear of a tap cell's pSD (pSD.d) across the cell edge.
 TAP_PSD_TOP = 0.435
 N_BOT_MIN = round(TAP_PSD_TOP + rule("pSD.d"), 3)  # 0.615

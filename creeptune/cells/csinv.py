@@ -32,6 +32,8 @@ TIED = {"wns": "wn", "wps": "wp"}
 
 def stick(cell) -> Stick:
     p = cell.params
+    if int(p.get("fingers", 1)) > 1:
+        return _fingered(cell)
     inv_a = Gate("A", "A", wn=p["wn"], wp=p["wp"], l=p["l"])
     inv_b = Gate("AN", "AN", wn=p["wn"], wp=p["wp"], l=p["l"])
     starve = Gate("VBN", "VBP", wn=p["wns"], wp=p["wps"], l=p["ls"])
@@ -42,3 +44,25 @@ def stick(cell) -> Stick:
     ]
     wires = [Wire("LN", "VBN", 3, 5), Wire("LP", "VBP", 3, 5)]
     return Stick(cell.name, cols, wires, pins=["A", "AN", "Z", "ZN"])
+
+
+def _fingered(cell) -> Stick:
+    """x2, x4: each half as ``fingers`` parallel starved fingers, folded so that
+    fingers share their output or supply diffusion (creeptune.cells.builder):
+
+        S VB h1n0 A ZN A h1n1 VB S VB h2n0 AN Z AN h2n1 VB S      (fingers = 2)
+
+    Each finger is its own series stack (its own inner node); the halves share
+    the middle supply column.  A and AN are lone pads on the first gate of
+    their half, the other gates hang on a poly bridge on LI; a half's outputs
+    are joined by a thin bar on LI."""
+    from .builder import Builder
+
+    p = cell.params
+    k = int(p["fingers"])
+    st = dict(wn=p["wn"], wp=p["wp"], l=p["l"], wns=p["wns"], wps=p["wps"], ls=p["ls"])
+    b = Builder()
+    for name, inp, out in (("h1", "A", "ZN"), ("h2", "AN", "Z")):
+        b.src = (None, "pin", inp)
+        b.stage(inp, out, k, name=name, **st)
+    return b.stick(cell.name, pins=["A", "AN", "Z", "ZN"])
