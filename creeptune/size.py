@@ -88,7 +88,10 @@ STALL = 0.005  # relative gain of the best objective over 2 generations to go on
 NOT_RUN = 1e12  # a population member left out by the --maxevals budget
 
 # nearest kit cell per family, for the report (kit cells carry their own ties)
-KIT_NEAREST = {"csinv": "sg13g2_inv_1", "holdfix": "sg13g2_dlygate4sd3_1"}
+# (the one whose delay is nearest the target is shown)
+KIT_NEAREST = {"csinv": ("sg13g2_inv_1",),
+               "holdfix": ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1",
+                           "sg13g2_dlygate4sd3_1")}
 
 
 class SizeError(Exception):
@@ -183,13 +186,17 @@ def space_of(cell: Cell) -> Space:
 # the source an evaluation's numbers depend on: a change anywhere here makes new
 # hashes, so the cache never serves results of an older layout generator or bench
 _CODE = ("template.py", "kit.py", "sticks.py", "layout.py", "arrays.py", "schematics.py",
-         "netlist_export.py", "sim.py", "checks", "size.py",
+         "netlist_export.py", "sim.py", "checks",
          "cells/__init__.py", "cells/tap.py", "cells/fill.py")  # + the family's module
 
 
 def code_fingerprint(family: str) -> str:
+    import inspect
     pkg = Path(__file__).resolve().parent
     h = hashlib.sha1()
+    # of this module, only what makes the numbers of one evaluation
+    h.update(inspect.getsource(evaluate).encode() + inspect.getsource(_metrics).encode())
+    h.update(repr((LOAD_FF, WINDOW_PS, EVAL_VERSION)).encode())
     for name in _CODE + (f"cells/{family}.py",):
         p = pkg / name
         files = sorted(p.rglob("*.py")) if p.is_dir() else [p]
@@ -309,6 +316,8 @@ def evaluate(cell: Cell, params: dict, work: Path, corners: list[str],
         res["failed_step"] = step
         res["error"] = f"{name}: {STEP}: {step}: {e}"
         res["trace"] = traceback.format_exc(limit=2)[-1500:]
+        # a tool that timed out or is missing gave no verdict: never cache that
+        res["retry"] = "timeout after" in str(e) or "tool not found" in str(e)
     res["seconds"] = round(time.time() - t0, 1)
     (work / "result.json").write_text(json.dumps(res, indent=1, sort_keys=True))
     return res
@@ -354,6 +363,7 @@ class Sizer:
         self.fresh = 0
         self.t0 = time.time()
         self.ref: dict | None = None
+        self.ref_set = False  # objective scales known (start point evaluated)
         self.best: tuple[float, str] | None = None
         self.pool = ThreadPoolExecutor(max_workers=max(1, jobs))
         self.window_ps = WINDOW_PS
@@ -373,9 +383,10 @@ class Sizer:
                                 or all(c in hit["corners"] for c in self.corners)):
             return h, hit, True
         res = evaluate(self.cell, params, self.root / h, self.corners, self.window_ps)
-        with self.lock:
-            self.cache[h] = res
-            self._save_cache()
+        if not res.get("retry"):
+            with self.lock:
+                self.cache[h] = res
+                self._save_cache()
         return h, res, False
 
     def f(self, res: dict) -> float:
@@ -395,9 +406,11 @@ class Sizer:
         else:
             what = f"INFEASIBLE ({res.get('failed_step')}: {str(res.get('error', ''))[-120:]})"
         bd = bres["corners"][self.corner]["delay_ps"] if bres.get("feasible") else float("nan")
+        fs = f"f={f:.4g} | best f={self.best[0]:.4g} d={bd:.1f}ps" if self.ref_set else \
+            "f=(scales from the start point, pending)"
         self.log(f"[size] {self.cell.name} eval {len(self.seen)}/{self.maxevals}"
-                 f"{' (cache)' if cached else ''} {h}: {what} f={f:.4g} | best f={self.best[0]:.4g} "
-                 f"d={bd:.1f}ps | {time.time() - self.t0:.0f} s", flush=True)
+                 f"{' (cache)' if cached else ''} {h}: {what} {fs} | "
+                 f"{time.time() - self.t0:.0f} s", flush=True)
 
     def run_batch(self, plist: list[dict]) -> list[dict]:
         """Evaluate distinct new points in parallel, within the budget; None = not run."""
@@ -489,6 +502,7 @@ class Sizer:
         br = self.bracket(start, fast, slow)
         r0 = br["start"]
         self.ref = ref_of(r0, c)
+        self.ref_set = True
         self.best = min(((self.f(r), h) for h, r in self.seen.items()), default=None)
         d0, df, ds = self._delay(r0), self._delay(br["fast"]), self._delay(br["slow"])
         span = {"fast_ps": df, "slow_ps": ds, "start_ps": d0,
@@ -496,15 +510,22 @@ class Sizer:
         known = [d for d in (df, ds, d0) if d is not None]
         if known:
             lo_d, hi_d = min(known), max(known)
-            # only a measured extreme corner proves a target out of reach
-            too_fast = self.target < lo_d * (1 - TOL) and br["fast_exact"] and df is not None
-            too_slow = self.target > hi_d * (1 + TOL) and br["slow_exact"] and ds is not None
+            # a measured extreme corner bounds the range to +-TOL; when an extreme
+            # is not drawable, its nearest drawable point only to a factor 2
+            mf = (1 - TOL) if br["fast_exact"] else 0.5
+            ms = (1 + TOL) if br["slow_exact"] else 2.0
+            too_fast = df is not None and self.target < lo_d * mf
+            too_slow = ds is not None and self.target > hi_d * ms
             if too_fast or too_slow:
+                exact = br["fast_exact"] if too_fast else br["slow_exact"]
+                side = "fastest" if too_fast else "slowest"
+                note = (f"the {side} corner of the box" if exact else
+                        f"the {side} corner is not drawable: its nearest drawable point")
+                margin = f"+-{TOL * 100:.0f} %" if exact else "a factor 2"
                 raise SizeError(self.cell.name,
                                 f"target {self.target:g} ps at {c} is out of reach: over BOUNDS "
-                                f"the delay spans {lo_d:.1f} .. {hi_d:.1f} ps (start and the "
-                                f"fastest and slowest corner of the box; target must be within "
-                                f"+-{TOL * 100:.0f} % of that range)")
+                                f"the delay spans {lo_d:.1f} .. {hi_d:.1f} ps (start and {note}), "
+                                f"and the target lies beyond {margin} of that")
         # initial population: start, both extremes, the guesses, Latin hypercube
         n = len(sp.names)
         npop = max(5, min(2 * n, max(5, self.maxevals // 4)))
@@ -688,6 +709,9 @@ def main(argv=None) -> int:
     ap.add_argument("--no-write", action="store_true",
                     help="do not write sizes.json / reports/ (build/ only)")
     ap.add_argument("--no-kit", action="store_true", help="skip the kit-cell comparison")
+    ap.add_argument("--start", default=None,
+                    help="JSON object of sizes to start from instead of sizes.json "
+                         "(e.g. to re-size from a cell's defaults)")
     a = ap.parse_args(argv)
     from . import sim
     sizer = None
@@ -696,6 +720,13 @@ def main(argv=None) -> int:
         if a.cell not in lib:
             raise SizeError(a.cell, f"unknown cell (known: {', '.join(sorted(lib))})")
         cell = lib[a.cell]
+        if a.start:
+            try:
+                st = json.loads(a.start)
+                assert isinstance(st, dict)
+            except (ValueError, AssertionError):
+                raise SizeError(a.cell, f"--start {a.start!r} is not a JSON object") from None
+            cell.params = {**cell.params, **st}
         if a.corner not in sim.CORNERS:
             raise SizeError(a.cell, f"unknown corner '{a.corner}' (known: {', '.join(sim.CORNERS)})")
         target = parse_time(a.target_delay, a.cell)
@@ -713,7 +744,8 @@ def main(argv=None) -> int:
     kit = None
     if not a.no_kit and cell.family in KIT_NEAREST:
         try:
-            kit = kit_reference(KIT_NEAREST[cell.family], _corners(a.corner))
+            refs = [kit_reference(k, _corners(a.corner)) for k in KIT_NEAREST[cell.family]]
+            kit = min(refs, key=lambda r: abs(math.log(r["corners"][a.corner]["delay_ps"] / target)))
         except Exception as e:
             print(f"[size] kit reference failed: {e}", flush=True)
     rep = write_report(cell, target, a.corner, out, kit, sizer.space)

@@ -18,6 +18,7 @@ from pathlib import Path
 import pytest
 
 from creeptune import size
+from creeptune.bench_size import DEFAULTS
 from creeptune.cells import get_cell
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -94,8 +95,9 @@ def build(tmp_path_factory) -> Path:
 def run_size(build: Path, *args: str, timeout: float = 900) -> subprocess.CompletedProcess:
     env = {**os.environ, "CT_BUILD": str(build), "PYTHONPATH": str(ROOT),
            "PDK": "ihp-sg13g2", "PDK_ROOT": "/opt/pdk"}
+    # start from the cell's pre-sizing defaults, whatever sizes.json holds now
     return subprocess.run([sys.executable, "-m", "creeptune.size", *args, "--no-write",
-                           "--no-kit"], cwd=ROOT, env=env, capture_output=True, text=True,
+                           "--no-kit", "--start", json.dumps(DEFAULTS)], cwd=ROOT, env=env, capture_output=True, text=True,
                           timeout=timeout)
 
 

@@ -15,12 +15,33 @@ VBN/VBP), not by the load: the output inverter isolates them from it.
 """
 from __future__ import annotations
 
+from .. import template as T
 from ..kit import rule
 from ..sticks import Diff, Gate
 from .builder import Builder
 
 SIZE_PARAMS = ("stages", "fingers", "wn", "wp", "wns", "wps", "l", "ls",
                "wni", "wpi", "wno", "wpo", "lo", "fo")
+
+# Free parameters of the sizing loop (creeptune.size), um, 0.01 um grid: the
+# starved stages set the delay, so their devices are sized; stage and finger
+# counts, the input/output inverters and the drive (fo) stay as each cell sets
+# them.  Starve widths from 0.40 (below, the supply column between the starve
+# gates has no room for a contact); lengths as in csinv (the gate pitch).
+BOUNDS = {
+    "wn": (0.30, T.WN_MAX), "wp": (0.30, T.WP_MAX),
+    "wns": (0.40, T.WN_MAX), "wps": (0.40, T.WP_MAX),
+    "l": (0.13, 0.30), "ls": (0.13, 0.30),
+}
+
+
+def EXTREMES(names, lo, hi):
+    """(fastest, slowest) corner of BOUNDS for the sizing loop's reach check: a
+    stage is fastest with wide starve devices driving small gates of the next
+    stage and short channels, slowest the other way round."""
+    fast = [hi[i] if n in ("wns", "wps") else lo[i] for i, n in enumerate(names)]
+    slow = [lo[i] if n in ("wns", "wps") else hi[i] for i, n in enumerate(names)]
+    return fast, slow
 
 
 def z_chain(stages: int) -> str:
