@@ -16,6 +16,10 @@ is removed):
     sim      ngspice on the extracted netlist at typ and slow: logic vs the
              Verilog function; tie DC level; tap/fill leakage; stage delays
     xor      Activ/GatPoly/Metal1 XOR against every kit cell
+    mono     PDL cells (family "pdl") only: A->Z delay per tap code on the
+             extracted netlist at typ and slow, both edges, must increase
+             strictly with the code; build/reports/mono_<cell>.md
+             (creeptune.checks.mono)
     report   build/reports/summary.md, results.json and PNGs
     views    library views (LEF, Verilog, CDL) of all cells into build/views/
              (reads build/gds and build/cdl; `make views` copies them to views/)
@@ -333,7 +337,21 @@ def step_liberty_check(jobs: int) -> dict:
     return out
 
 
-STEPS = {"drc": _drc_one, "lvs": _lvs_one, "pex": _pex_one, "sim": _sim_one, "xor": _xor_one}
+def _mono_one(c: Cell) -> dict:
+    from .checks import mono
+    net = pex_netlist(c)
+    if not net.exists():
+        raise RuntimeError(f"{c.name}: mono: no extracted netlist {net}; run the pex step")
+    delays = mono.measure(c, net, BUILD / "runs" / "mono" / c.name)
+    ok, res = mono.verdict(delays)
+    rep = BUILD / "reports" / f"mono_{c.name}.md"
+    rep.parent.mkdir(parents=True, exist_ok=True)
+    rep.write_text(mono.report_md(c.name, res))
+    return {"ok": ok, "delays_ps": delays, "report": str(rep),
+            "max_abs_dnl_typ": {e: res["typ"][e].max_abs_dnl for e in res["typ"]}}
+
+
+STEPS = {"mono": _mono_one, "drc": _drc_one, "lvs": _lvs_one, "pex": _pex_one, "sim": _sim_one, "xor": _xor_one}
 
 
 def run_parallel(step: str, fn, cells: list[Cell], jobs: int, extra=()) -> dict:
@@ -371,7 +389,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="creeptune.flow", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("step", choices=["netlist", "gds", "drc", "lvs", "pex", "sim", "xor",
-                                     "report", "views", "views-check", "liberty",
+                                     "mono", "report", "views", "views-check", "liberty",
                                      "liberty-check", "all"])
     ap.add_argument("--cells", default="", help="comma-separated cell names (default: all)")
     ap.add_argument("--jobs", type=int, default=jobs_default())
@@ -408,6 +426,12 @@ def main(argv=None) -> int:
             from .report import write_report
             write_report(BUILD)
             res = {}
+        elif st == "mono":
+            pdl = [c for c in cells if c.family == "pdl"]
+            if a.cells and len(pdl) != len(cells):
+                print("error: mono runs on PDL cells only", file=sys.stderr)
+                return 2
+            res = run_parallel(st, STEPS[st], pdl, a.jobs)
         else:
             extra = [(ABUT, _drc_array, None)] if st == "drc" and not a.cells else []
             res = run_parallel(st, STEPS[st], cells, a.jobs, extra)
