@@ -126,9 +126,17 @@ def abutment_array(names: list[str], gds_dir: Path, out: Path, top_name="ct_abut
         w += cw
     if len(cur) > 1 or not chunks:
         chunks.append(cur)
+    # rows are padded with fill to one length, as a placer fills its rows:
+    # the closing taps then line up across rows (ragged row ends would put tap
+    # corners diagonally against each other across the shared rail, which no
+    # tapcell placement does)
+    # (a pair of cells wider than the tap pitch sets the length for all rows)
+    used = [sum(_boundary_w(cells[n]) for n in chunk) for chunk in chunks]
+    row_w = max([math.floor(limit / T.SITE_W + 1e-9) * T.SITE_W] + used)
     y = 0.0
-    for chunk in chunks:
-        row = [tap] + [cells[n] for n in chunk] + [tap]
+    for chunk, u in zip(chunks, used):
+        pad = _fills(ly, gds_dir, round(row_w - u, 4))
+        row = [tap] + [cells[n] for n in chunk] + pad + [tap]
         for flip in (False, True):
             _place_row(top, row, y, flip)
             y = round(y + T.HEIGHT, 4)

@@ -237,7 +237,7 @@ def c2mos(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
 
     Each half: pMOS (CLKB) at VDD over pMOS (input) over the output, nMOS
     (input) under the output over nMOS (CLK) at VSS.  Transparent while CLK = 1,
-    CLKB = 0; holds (outputs float) while CLK = 0, CLKB = 1.  No bias pins."""
+    CLKB = 0; holds (outputs float) while CLK = 0, CLKB = 1.  No device uses VBN/VBP."""
     _check(cell, "c2mos")
     N, P = devices(flavour)
     m, s = _module(cell)
@@ -290,7 +290,7 @@ def holdfix(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
 def se2diff(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
     """Single-ended to differential buffer: ZN = ~A (output inverter), Z = A
     (input inverter A -> X, then an equal output inverter).  Output inverters:
-    ``fo`` parallel fingers, channel length ``lo`` (slew limit).  No bias pins."""
+    ``fo`` parallel fingers, channel length ``lo`` (slew limit).  No device uses VBN/VBP."""
     _check(cell, "se2diff")
     N, P = devices(flavour)
     m, s = _module(cell)
@@ -309,7 +309,7 @@ def diff2se(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
     """Differential to single-ended buffer: input pair A -> XN, AN -> X (equal
     plain inverters, equal loads on A and AN), Z = ~XN = A through an output
     inverter of ``fo`` fingers, channel length ``lo``.  X drives nothing.
-    No bias pins."""
+    No device uses VBN/VBP."""
     _check(cell, "diff2se")
     N, P = devices(flavour)
     m, s = _module(cell)

@@ -50,6 +50,26 @@ class Gate:
     pad: str = "LI"  # level of the pad when n == p
     n_pad: str = "LN"
     p_pad: str = "LP"
+    # False: no pad and no contact there; the poly line only reaches its
+    # level (any of template.POLY_LEVELS), where a Bridge joins it to a
+    # contacted pad elsewhere.  ``cont`` is for a same-net gate.
+    cont: bool = True
+    n_cont: bool = True
+    p_cont: bool = True
+
+
+@dataclass(frozen=True)
+class Jump:
+    """A contacted poly pad on ``level`` in a diffusion break (no device).
+
+    It takes ``net`` from Metal1 (a Wire on the level) into poly, where a
+    Bridge carries it on under the neighbouring Metal1 straps."""
+    net: str
+    level: str = "LI"
+
+    @property
+    def l(self) -> float:  # poly width of the column, for the placement
+        return T.PAD
 
 
 @dataclass(frozen=True)
@@ -58,6 +78,23 @@ class Wire:
     net: str
     c0: int  # first column index
     c1: int  # last column index
+    # thin: M1.a high (M1.c = 0 over its length); a contact on it gets a cap of
+    # full height (M1.c1 endcaps on two opposite sides).  A thin bar on LI
+    # keeps M1.b from bars and caps on LN and LP, so they may overlap in x.
+    thin: bool = False
+
+
+@dataclass(frozen=True)
+class Bridge:
+    """A horizontal GatPoly bar, Gat.a high, on a poly level (template
+    POLY_LEVELS) joining the poly of columns c0..c1 (gates or jumps of ``net``).
+
+    It passes under Metal1 straps and through split gates whose halves leave
+    the level free (Gat.b); it may not cross poly of another net."""
+    level: str
+    net: str
+    c0: int
+    c1: int
 
 
 @dataclass
@@ -69,6 +106,7 @@ class Stick:
     sites: int | None = None  # fixed width in sites (fill); else computed
     ties: bool = False  # draw substrate and NWell ties (tap cell)
     omit: set = field(default_factory=set)  # shape keys to leave out (damage tests)
+    bridges: list[Bridge] = field(default_factory=list)
 
 
 def _ltype(name: str) -> tuple[int, int]:
@@ -134,10 +172,11 @@ def _check(stick: Stick):
     if stick.sites is None and not cols:
         raise StickError(f"{name}: stick: no columns and no fixed width")
     for i, c in enumerate(cols):
-        if isinstance(c, Gate):
+        if isinstance(c, (Gate, Jump)):
             if not (0 < i < len(cols) - 1) or not all(
                     isinstance(cols[j], Diff) for j in (i - 1, i + 1)):
                 raise StickError(f"{name}: stick: gate column {i} must sit between diffusions")
+        if isinstance(c, Gate):
             for row, w, wmax in (("n", c.wn, T.WN_MAX), ("p", c.wp, T.WP_MAX)):
                 if getattr(c, row) is not None:
                     if not (rule("Act.a") <= w <= wmax + 1e-9):
@@ -146,13 +185,149 @@ def _check(stick: Stick):
                             f"[{rule('Act.a')}, {wmax}] of the template")
             if c.l < rule("Gat.a") - 1e-9:
                 raise StickError(f"{name}: stick: column {i} L={c.l} below Gat.a")
-        elif not isinstance(c, Diff):
-            raise StickError(f"{name}: stick: column {i} is neither Diff nor Gate")
+            for lvl, cont in _gate_pad_levels(c):
+                if lvl not in (T.LEVELS if cont else T.POLY_LEVELS):
+                    raise StickError(f"{name}: stick: column {i} pad on level {lvl} "
+                                     f"({'contacted' if cont else 'poly only'}) not allowed")
+            segs = _gate_segs(c)
+            if len(segs) == 2 and segs[0][1] + rule("Gat.b") > segs[1][0] + 1e-9:
+                raise StickError(f"{name}: stick: column {i} split gate halves closer than Gat.b")
+        elif isinstance(c, Jump):
+            if c.level not in T.LEVELS:
+                raise StickError(f"{name}: stick: jump {i} on unknown level {c.level}")
+            for j in (i - 1, i + 1):
+                if not (cols[j].cn and cols[j].cp):
+                    raise StickError(f"{name}: stick: jump {i} needs contacted diffusions beside it")
+        elif isinstance(c, Diff):
+            for j in (i - 1, i + 1):
+                if 0 <= j < len(cols) and isinstance(cols[j], Diff):
+                    if (c.n is not None and not c.cn) or (c.p is not None and not c.cp):
+                        raise StickError(f"{name}: stick: diffusion {i} at a break must be contacted")
+        else:
+            raise StickError(f"{name}: stick: column {i} is neither Diff, Gate nor Jump")
     for w in stick.wires:
         if w.level not in T.LEVELS:
             raise StickError(f"{name}: stick: wire on unknown level {w.level}")
         if not (0 <= w.c0 <= w.c1 < len(cols)):
             raise StickError(f"{name}: stick: wire {w} outside the columns")
+        if w.thin and w.net in T.BIAS_TRACKS:
+            raise StickError(f"{name}: stick: a bias wire cannot be thin (it holds a Via1)")
+    for b in stick.bridges:
+        if b.level not in T.POLY_LEVELS:
+            raise StickError(f"{name}: stick: bridge on unknown level {b.level}")
+        if not (0 <= b.c0 < b.c1 < len(cols)):
+            raise StickError(f"{name}: stick: bridge {b} outside the columns")
+        y0, y1 = _bridge_y(b)
+        for j in range(b.c0, b.c1 + 1):
+            col = cols[j]
+            if not isinstance(col, (Gate, Jump)):
+                continue
+            for s0, s1, net, _, _ in _gate_segs(col):
+                if net == b.net:
+                    continue
+                if s0 < y1 + rule("Gat.b") - 1e-9 and s1 > y0 - rule("Gat.b") + 1e-9:
+                    raise StickError(f"{name}: stick: bridge {b.net} on {b.level} crosses "
+                                     f"poly of {net} in column {j}")
+        for j in (b.c0, b.c1):
+            col = cols[j]
+            if not isinstance(col, (Gate, Jump)) or not any(
+                    net == b.net and s0 <= y0 + 1e-9 and s1 >= y1 - 1e-9
+                    for s0, s1, net, _, _ in _gate_segs(col)):
+                raise StickError(f"{name}: stick: bridge {b.net} end column {j} has no "
+                                 f"{b.net} poly on {b.level}")
+
+
+def _gate_pad_levels(c: Gate) -> list[tuple[str, bool]]:
+    if c.n is not None and c.n == c.p:
+        return [(c.pad, c.cont)]
+    out = []
+    if c.n is not None:
+        out.append((c.n_pad, c.n_cont))
+    if c.p is not None:
+        out.append((c.p_pad, c.p_cont))
+    return out
+
+
+def _gate_segs(c) -> list[tuple[float, float, str, str, bool]]:
+    """Poly of a gate or jump column: (y0, y1, net, pad level, contacted)."""
+    if isinstance(c, Jump):
+        y = T.LEVELS[c.level]
+        return [(round(y - T.PAD / 2, 4), round(y + T.PAD / 2, 4), c.net, c.level, True)]
+    ext = rule("Gat.c")
+    yb = round(T.N_TOP - c.wn - ext, 4) if c.n is not None else None
+    yt = round(T.P_BOT + c.wp + ext, 4) if c.p is not None else None
+    if c.n is not None and c.n == c.p:
+        return [(yb, yt, c.n, c.pad, c.cont)]
+    segs = []
+    if c.n is not None:
+        y = T.POLY_LEVELS[c.n_pad]
+        top = y + T.PAD / 2 if c.n_cont else max(y + rule("Gat.a") / 2, T.N_TOP + ext)
+        segs.append((yb, round(top, 4), c.n, c.n_pad, c.n_cont))
+    if c.p is not None:
+        y = T.POLY_LEVELS[c.p_pad]
+        bot = y - T.PAD / 2 if c.p_cont else min(y - rule("Gat.a") / 2, T.P_BOT - ext)
+        segs.append((round(bot, 4), yt, c.p, c.p_pad, c.p_cont))
+    return segs
+
+
+def _bridge_y(b: Bridge) -> tuple[float, float]:
+    y = T.POLY_LEVELS[b.level]
+    return round(y - rule("Gat.a") / 2, 4), round(y + rule("Gat.a") / 2, 4)
+
+
+def _lone_half() -> float:
+    """Half height of a lone pad's Metal1 strip (a pin): M1.d area, >= 0.30."""
+    a, endc = rule("Cnt.a"), rule("M1.c1")
+    return max(a / 2 + endc, snap(rule("M1.d") / rule("M1.a") / 2) + 0.005, 0.30)
+
+
+def _wire_half(w: Wire) -> float:
+    return rule("M1.a") / 2 if w.thin else rule("Cnt.a") / 2 + rule("M1.c1")
+
+
+def _covered(stick: Stick, level: str, i: int) -> bool:
+    return any(w.level == level and w.c0 <= i <= w.c1 for w in stick.wires)
+
+
+def _pad_m1_y(stick: Stick, i: int) -> list[tuple[str, float, float]]:
+    """(net, y0, y1) of the Metal1 over the contacted pads of gate/jump column i."""
+    col = stick.cols[i]
+    if not isinstance(col, (Gate, Jump)):
+        return []
+    out = []
+    for _, _, net, lvl, cont in _gate_segs(col):
+        if not cont:
+            continue
+        y = T.LEVELS[lvl]
+        h = (rule("Cnt.a") / 2 + rule("M1.c1")) if _covered(stick, lvl, i) else _lone_half()
+        out.append((net, y - h, y + h))
+    return out
+
+
+def _wire_m1_y(stick: Stick, i: int) -> list[tuple[str, float, float]]:
+    out = []
+    for w in stick.wires:
+        if w.c0 <= i <= w.c1:
+            y, h = T.LEVELS[w.level], _wire_half(w)
+            out.append((w.net, y - h, y + h))
+    return out
+
+
+def _clash(a: list, b: list) -> bool:
+    """Do Metal1 y-ranges of different nets come closer than M1.b?"""
+    for na, a0, a1 in a:
+        for nb, b0, b1 in b:
+            if na != nb and a0 < b1 + rule("M1.b") - 1e-9 and b0 < a1 + rule("M1.b") - 1e-9:
+                return True
+    return False
+
+
+def _width_step(g0, g1) -> bool:
+    """Do two gates beside one uncontacted diffusion differ in device width?"""
+    if not (isinstance(g0, Gate) and isinstance(g1, Gate)):
+        return False
+    return any(getattr(g0, r) is not None and getattr(g1, r) is not None and
+               abs(getattr(g0, "w" + r) - getattr(g1, "w" + r)) > 1e-9 for r in ("n", "p"))
 
 
 def _strap_middle(c: Diff) -> tuple[bool, bool]:
@@ -169,24 +344,35 @@ def _col_widths(stick: Stick) -> list[tuple[float, float]]:
     out = []
     cols = stick.cols
     for i, col in enumerate(cols):
-        if isinstance(col, Gate):
+        if isinstance(col, (Gate, Jump)):
             out.append((col.l / 2, col.l / 2))
             continue
         contacted = col.cn or col.cp
         mid = any(_strap_middle(col))
+        wires_here = _wire_m1_y(stick, i)
         halves = []
         for j in (i - 1, i + 1):
             if not (0 <= j < len(cols)):
                 halves.append(a / 2 + c)  # outer edge of the row
+            elif isinstance(cols[j], Diff):
+                # a diffusion break: Activ ends Cnt.c past the contact, Act.b apart
+                halves.append(a / 2 + c + rule("Act.b") / 2)
             elif not contacted:
                 # uncontacted shared diffusion: gate pitch = pad + Gat.b
                 gl = cols[j].l
                 pitch = T.PAD + rule("Gat.b")
                 other = cols[i - 1 if j == i + 1 else i + 1]
-                halves.append((pitch - gl / 2 - other.l / 2) / 2)
+                half = (pitch - gl / 2 - other.l / 2) / 2
+                if _width_step(cols[i - 1], cols[i + 1]):
+                    # the wider device's Activ ends Act.c past its gate, Gat.d
+                    # before the narrower gate: the gap holds both
+                    half = max(half, (rule("Act.c") + rule("Gat.d")) / 2)
+                halves.append(half)
             else:
                 base = a / 2 + f
-                if mid:
+                # a strap in the middle, or a bar on this column near the
+                # neighbour's pad Metal1 of another net, keeps M1.b from the pad
+                if mid or _clash(wires_here, _pad_m1_y(stick, j)):
                     base = max(base, wide - cols[j].l / 2)
                 halves.append(base)
         out.append((snap(halves[0]), snap(halves[1])))
@@ -201,6 +387,7 @@ def compile_stick(stick: Stick) -> kdb.Layout:
     top = ly.create_cell(stick.name)
     d = _Drawer(ly, top, stick.omit)
     H = T.HEIGHT
+    cols = stick.cols
 
     # --- x placement
     halves = _col_widths(stick)
@@ -212,9 +399,12 @@ def compile_stick(stick: Stick) -> kdb.Layout:
         else:
             x = round(x + halves[i - 1][1] + lh, 4)
         xs.append(x)
-    if stick.cols:
+    if cols:
         span = xs[-1] + halves[-1][1]
-        need = span + 2 * T.ACT_EDGE
+        edge = T.ACT_EDGE
+        if any(isinstance(c, Gate) and c.p is not None for c in cols):
+            edge = max(edge, T.P_ACT_EDGE)  # the pMOS row reaches the column span
+        need = span + 2 * edge
         sites = int(math.ceil(need / T.SITE_W - 1e-9))
     else:
         span, sites = 0.0, 0
@@ -245,29 +435,89 @@ def compile_stick(stick: Stick) -> kdb.Layout:
         _draw_ties(d, W)
 
     a = rule("Cnt.a")
+    c_enc = rule("Cnt.c")
     endc = rule("M1.c1")
     m1w = rule("M1.a")
+    m1b = rule("M1.b")
     m1_min_len = rule("M1.d") / m1w
+    hb = a / 2 + endc  # half height of a bar or cap over a contact
     straps: dict[tuple[int, str], kdb.DBox] = {}
+
+    # --- Metal1 of the middle region (pads, caps, bars), computed first so
+    # that the diffusion straps below them keep M1.b
+    mid_m1: list[tuple[str, kdb.DBox, str]] = []  # (net, box, kind)
+    for i, col in enumerate(cols):
+        if not isinstance(col, (Gate, Jump)):
+            continue
+        cx = xs[i]
+        for _, _, net, lvl, cont in _gate_segs(col):
+            if not cont:
+                continue
+            y = T.LEVELS[lvl]
+            if _covered(stick, lvl, i):
+                mid_m1.append((net, kdb.DBox(cx - m1w / 2, y - hb, cx + m1w / 2, y + hb), "cap"))
+            else:
+                hl = _lone_half()
+                mid_m1.append((net, kdb.DBox(cx - m1w / 2, y - hl, cx + m1w / 2, y + hl),
+                               "lone"))
+    for w in stick.wires:
+        y, h = T.LEVELS[w.level], _wire_half(w)
+        mid_m1.append((w.net, kdb.DBox(xs[w.c0] - m1w / 2, y - h, xs[w.c1] + m1w / 2, y + h),
+                       "wire"))
+
+    def act_ext(i: int, side: int) -> float:
+        """How far a contacted diffusion's Activ reaches past its centre line."""
+        j = i + side
+        if 0 <= j < len(cols) and isinstance(cols[j], Gate):
+            return halves[i][0 if side < 0 else 1]
+        return a / 2 + c_enc  # row end, diffusion break or jump
 
     # --- Activ: one box per device, spanning to the centres of its diffusions
     for row in ("n", "p"):
-        for i, col in enumerate(stick.cols):
+        for i, col in enumerate(cols):
             if not isinstance(col, Gate) or getattr(col, row) is None:
                 continue
             w = col.wn if row == "n" else col.wp
             y0, y1 = _row_y(row, w)
             xl = xs[i - 1] - (halves[i - 1][0] if i - 1 == 0 else 0)
-            xr = xs[i + 1] + (halves[i + 1][1] if i + 1 == len(stick.cols) - 1 else 0)
+            xr = xs[i + 1] + (halves[i + 1][1] if i + 1 == len(cols) - 1 else 0)
             # the shared diffusion belongs half to each device; a contacted one
             # is covered fully by the narrower rule (both devices reach its far edge)
-            if isinstance(stick.cols[i - 1], Diff) and (stick.cols[i - 1].cn if row == "n" else stick.cols[i - 1].cp):
-                xl = xs[i - 1] - halves[i - 1][0]
-            if isinstance(stick.cols[i + 1], Diff) and (stick.cols[i + 1].cn if row == "n" else stick.cols[i + 1].cp):
-                xr = xs[i + 1] + halves[i + 1][1]
+            if isinstance(cols[i - 1], Diff) and (cols[i - 1].cn if row == "n" else cols[i - 1].cp):
+                xl = xs[i - 1] - act_ext(i - 1, -1)
+            if isinstance(cols[i + 1], Diff) and (cols[i + 1].cn if row == "n" else cols[i + 1].cp):
+                xr = xs[i + 1] + act_ext(i + 1, +1)
+            # an uncontacted diffusion shared with a device of another width:
+            # the wider Activ ends Act.c past its own gate, the narrower one
+            # runs to the wider gate's edge (the step stays off both gates)
+            for side in (-1, 1):
+                j, k = i + side, i + 2 * side
+                if not (0 <= k < len(cols)) or not isinstance(cols[k], Gate):
+                    continue
+                dj = cols[j]
+                if not isinstance(dj, Diff) or getattr(cols[k], row) is None:
+                    continue
+                w2 = cols[k].wn if row == "n" else cols[k].wp
+                if abs(w2 - w) < 1e-9:
+                    continue
+                if dj.cn if row == "n" else dj.cp:
+                    # contacted: both reach across it; the wider one stops
+                    # Gat.d short of the narrower gate's poly (its end cap)
+                    if w > w2:
+                        edge = xs[k] - side * (cols[k].l / 2 + rule("Gat.d"))
+                    else:
+                        continue
+                elif w > w2:
+                    edge = xs[i] + side * (col.l / 2 + rule("Act.c"))
+                else:
+                    edge = xs[k] - side * cols[k].l / 2
+                if side < 0:
+                    xl = edge
+                else:
+                    xr = edge
             d.box("Activ", xl, y0, xr, y1)
         # --- contacts and Metal1 straps of diffusion columns
-        for i, col in enumerate(stick.cols):
+        for i, col in enumerate(cols):
             if not isinstance(col, Diff):
                 continue
             net = getattr(col, row)
@@ -277,10 +527,24 @@ def compile_stick(stick: Stick) -> kdb.Layout:
             if not ws:
                 raise StickError(f"{stick.name}: stick: contacted column {i} has no device")
             y0, y1 = _row_y(row, min(ws))
-            ys = _cont_ys(y0, y1)
-            if not ys:
-                raise StickError(f"{stick.name}: stick: column {i} too narrow for a contact")
             cx = xs[i]
+            # a strap that stays in its row keeps M1.b from middle Metal1 of
+            # other nets within M1.b of its column: its contacts move away
+            ys = _cont_ys(y0, y1)
+            if ys and not _strap_middle(col)[0 if row == "n" else 1]:
+                near = [b for n_, b, _ in mid_m1 if n_ != net and
+                        b.left < cx + m1w / 2 + m1b - 1e-9 and b.right > cx - m1w / 2 - m1b + 1e-9]
+                if row == "n" and near:
+                    lim = min(b.bottom for b in near) - m1b
+                    if ys[-1] + a / 2 + endc > lim + 1e-9:
+                        ys = _cont_ys(y0, round(lim - endc + c_enc, 4))
+                elif row == "p" and near:
+                    lim = max(b.top for b in near) + m1b
+                    if ys[0] - a / 2 - endc < lim - 1e-9:
+                        ys = _cont_ys(round(lim + endc - c_enc, 4), y1)
+            if not ys:
+                raise StickError(f"{stick.name}: stick: column {i} ({row}MOS) has no room "
+                                 f"for a contact")
             for k, cy in enumerate(ys):
                 d.box("Cont", cx - a / 2, cy - a / 2, cx + a / 2, cy + a / 2,
                       key=f"cont:{row}:{i}:{k}")
@@ -304,43 +568,46 @@ def compile_stick(stick: Stick) -> kdb.Layout:
             straps[(i, row)] = kdb.DBox(cx - m1w / 2, sb, cx + m1w / 2, st)
 
     # pass-through straps join nMOS and pMOS drains
-    for i, col in enumerate(stick.cols):
+    for i, col in enumerate(cols):
         if isinstance(col, Diff) and all(_strap_middle(col)) and col.n == col.p \
                 and (i, "n") in straps and (i, "p") in straps:
             bn, bp = straps.pop((i, "n")), straps.pop((i, "p"))
             straps[(i, "np")] = kdb.DBox(bn.left, bn.bottom, bn.right, bp.top)
     for (i, row), b in sorted(straps.items()):
-        col = stick.cols[i]
+        col = cols[i]
         net = col.n if row in ("n", "np") else col.p
+        for n_, mb, kind in mid_m1:  # a short is a stick error, not a layout
+            if n_ != net and mb.overlaps(b):
+                raise StickError(f"{stick.name}: stick: {kind} of {n_} crosses the "
+                                 f"{net} strap of column {i}")
         d.box("Metal1", b.left, b.bottom, b.right, b.top)
         pins.append(("Metal1", net, b))
+    for k, (n1, b1, k1) in enumerate(mid_m1):
+        for n2, b2, k2 in mid_m1[k + 1:]:
+            if n1 != n2 and b1.overlaps(b2):
+                raise StickError(f"{stick.name}: stick: {k1} of {n1} touches {k2} of {n2}")
 
-    # --- gates: poly lines, pads, contacts
-    wires_at = {(w.level, c) for w in stick.wires for c in range(w.c0, w.c1 + 1)}
-    ext = rule("Gat.c")
-    for i, col in enumerate(stick.cols):
-        if not isinstance(col, Gate):
+    # --- gates and jumps: poly lines, pads, contacts
+    for i, col in enumerate(cols):
+        if not isinstance(col, (Gate, Jump)):
             continue
         cx = xs[i]
         gl = col.l
-        yb = round(T.N_TOP - col.wn - ext, 4) if col.n is not None else None
-        yt = round(T.P_BOT + col.wp + ext, 4) if col.p is not None else None
-        if col.n is not None and col.n == col.p:
-            segs = [(yb, yt, col.pad, col.n)]
-        else:
-            segs = []
-            if col.n is not None:
-                segs.append((yb, T.LEVELS[col.n_pad] + T.PAD / 2, col.n_pad, col.n))
-            if col.p is not None:
-                segs.append((T.LEVELS[col.p_pad] - T.PAD / 2, yt, col.p_pad, col.p))
-        for y0, y1, lvl, net in segs:
+        for y0, y1, lvl, net, cont in ((s0, s1, lv, n_, c_) for s0, s1, n_, lv, c_ in _gate_segs(col)):
+            if isinstance(col, Gate):
+                d.box("GatPoly", cx - gl / 2, y0, cx + gl / 2, y1)
+            if not cont:
+                continue
             ly_ = T.LEVELS[lvl]
-            d.box("GatPoly", cx - gl / 2, y0, cx + gl / 2, y1)
             d.box("GatPoly", cx - T.PAD / 2, ly_ - T.PAD / 2, cx + T.PAD / 2, ly_ + T.PAD / 2)
             d.box("Cont", cx - a / 2, ly_ - a / 2, cx + a / 2, ly_ + a / 2, key=f"gcont:{i}:{lvl}")
-            if (lvl, i) not in wires_at:
+            if _covered(stick, lvl, i):
+                # under a thin bar: a cap of full height (M1.c1 endcaps)
+                if any(w.thin and w.level == lvl and w.c0 <= i <= w.c1 for w in stick.wires):
+                    d.box("Metal1", cx - m1w / 2, ly_ - hb, cx + m1w / 2, ly_ + hb)
+            else:
                 # a lone pad: a vertical Metal1 strip of at least M1.d area (a pin)
-                hl = max(a / 2 + endc, snap(m1_min_len / 2) + 0.005, 0.30)
+                hl = _lone_half()
                 b = d.box("Metal1", cx - m1w / 2, ly_ - hl, cx + m1w / 2, ly_ + hl)
                 pins.append(("Metal1", net, b))
 
@@ -348,14 +615,19 @@ def compile_stick(stick: Stick) -> kdb.Layout:
     v = rule("V1.a")
     for k, w in enumerate(stick.wires):
         ly_ = T.LEVELS[w.level]
-        hb = a / 2 + endc
-        b = d.box("Metal1", xs[w.c0] - m1w / 2, ly_ - hb, xs[w.c1] + m1w / 2, ly_ + hb)
+        h = _wire_half(w)
+        b = d.box("Metal1", xs[w.c0] - m1w / 2, ly_ - h, xs[w.c1] + m1w / 2, ly_ + h)
         pins.append(("Metal1", w.net, b))
         if w.net in T.BIAS_TRACKS:
             if abs(T.BIAS_TRACKS[w.net] - ly_) > 1e-6:
                 raise StickError(f"{stick.name}: stick: bias wire {w.net} not on its track")
             vx = snap((xs[w.c0] + xs[w.c1]) / 2, up=False)
             d.box("Via1", vx - v / 2, ly_ - v / 2, vx + v / 2, ly_ + v / 2, key=f"via:{w.net}:{k}")
+
+    # --- bridges: poly bars between the centre lines of their end columns
+    for b in stick.bridges:
+        y0, y1 = _bridge_y(b)
+        d.box("GatPoly", xs[b.c0], y0, xs[b.c1], y1)
 
     # --- pins and labels
     _pins(d, stick, pins)

@@ -65,6 +65,9 @@ PIN_Y = (N_BOT_MIN, P_TOP_MAX)
 # Edge margins: Activ half of Act.b, Metal1 half of M1.b from the boundary.
 ACT_EDGE = rule("Act.b") / 2
 M1_EDGE = rule("M1.b") / 2
+# pMOS Activ keeps pSD.c from the boundary: the cell's own pSD must enclose it,
+# since a neighbouring tap has no pSD over its NWell tie.
+P_ACT_EDGE = rule("pSD.c")
 
 # Tap cell: substrate tie under VSS, NWell tie under VDD.  Taps are placed at
 # most TAP_PITCH apart (centre to centre) in every row; LU.a / LU.b allow 20 um

@@ -45,8 +45,71 @@ EXPECTED = {
 }
 
 
+L_MIN = 0.13  # Gat.a: the length of the input inverters (holdfix, se2diff, diff2se)
+
+
+def _stacks(tag, inp, out, node, k):
+    """k parallel starved stacks inp -> out, inner nodes <node>n<f> / <node>p<f>."""
+    e = {}
+    for f in range(k):
+        e[f"MN{tag}_{f}"] = ("sg13_lv_nmos", out, inp, f"{node}n{f}", "VSS", "wn", "l")
+        e[f"MNS{tag}_{f}"] = ("sg13_lv_nmos", f"{node}n{f}", "VBN", "VSS", "VSS", "wns", "ls")
+        e[f"MP{tag}_{f}"] = ("sg13_lv_pmos", out, inp, f"{node}p{f}", "VDD", "wp", "l")
+        e[f"MPS{tag}_{f}"] = ("sg13_lv_pmos", f"{node}p{f}", "VBP", "VDD", "VDD", "wps", "ls")
+    return e
+
+
+def _inv(tag, inp, out, k, wn, wp, l):
+    e = {}
+    for f in range(k):
+        e[f"MN{tag}_{f}"] = ("sg13_lv_nmos", out, inp, "VSS", "VSS", wn, l)
+        e[f"MP{tag}_{f}"] = ("sg13_lv_pmos", out, inp, "VDD", "VDD", wp, l)
+    return e
+
+
+def _family_table(cell):
+    p, f = cell.params, cell.family
+    if f == "csinv" and p.get("fingers", 1) > 1:
+        k = int(p["fingers"])
+        return {**_stacks("1", "A", "ZN", "h1", k), **_stacks("2", "AN", "Z", "h2", k)}
+    if f == "c2mos":
+        e = {}
+        for k, inp, out in ((1, "A", "ZN"), (2, "AN", "Z")):
+            e[f"MN{k}"] = ("sg13_lv_nmos", out, inp, f"n{k}", "VSS", "wn", "l")
+            e[f"MNC{k}"] = ("sg13_lv_nmos", f"n{k}", "CLK", "VSS", "VSS", "wnc", "lc")
+            e[f"MP{k}"] = ("sg13_lv_pmos", out, inp, f"p{k}", "VDD", "wp", "l")
+            e[f"MPC{k}"] = ("sg13_lv_pmos", f"p{k}", "CLKB", "VDD", "VDD", "wpc", "lc")
+        return e
+    if f == "holdfix":
+        m, k = int(p["stages"]), int(p["fingers"])
+        e = _inv("I", "A", "AN", 1, "wni", "wpi", L_MIN)
+        for chain, first in (("p", "A"), ("q", "AN")):
+            prev = first
+            for j in range(1, m + 1):
+                e.update(_stacks(f"{chain.upper()}{j}", prev, f"{chain}{j}", f"{chain}{j}", k))
+                prev = f"{chain}{j}"
+        last = f"p{m}" if m % 2 == 1 else f"q{m}"  # an even number of inversions to Z
+        e.update(_inv("O", last, "Z", int(p["fo"]), "wno", "wpo", "lo"))
+        return e
+    if f == "se2diff":
+        fo = int(p["fo"])
+        return {**_inv("I", "A", "X", 1, "wni", "wpi", L_MIN),
+                **_inv("Z", "X", "Z", fo, "wno", "wpo", "lo"),
+                **_inv("ZN", "A", "ZN", fo, "wno", "wpo", "lo")}
+    if f == "diff2se":
+        return {**_inv("A", "A", "XN", 1, "wni", "wpi", L_MIN),
+                **_inv("AN", "AN", "X", 1, "wni", "wpi", L_MIN),
+                **_inv("Z", "XN", "Z", int(p["fo"]), "wno", "wpo", "lo")}
+    return None
+
+
 def expected(cell):
-    return EXPECTED.get(cell.name, EXPECTED.get(cell.family))
+    return EXPECTED.get(cell.name) or _family_table(cell) or EXPECTED.get(cell.family)
+
+
+def size(cell, key):
+    """A size param (um) by name, or a fixed value."""
+    return cell.params[key] if isinstance(key, str) else key
 
 
 def um(text: str) -> float:
@@ -101,8 +164,8 @@ class TestSchematics(unittest.TestCase):
                 self.assertTrue(name.startswith("M"))
                 self.assertEqual(toks[1:], [d, g, s, b, model], f"{cell.name} {name}")
                 self.assertIn(toks[-1], MODELS)
-                self.assertAlmostEqual(um(par["W"]), cell.params[wk], places=6)
-                self.assertAlmostEqual(um(par["L"]), cell.params[lk], places=6)
+                self.assertAlmostEqual(um(par["W"]), size(cell, wk), places=6)
+                self.assertAlmostEqual(um(par["L"]), size(cell, lk), places=6)
                 self.assertEqual(par.get("m", "1"), "1")
 
     def test_spice_devices(self):
@@ -114,8 +177,8 @@ class TestSchematics(unittest.TestCase):
             for name, (model, d, g, s, b, wk, lk) in exp.items():
                 toks, par = devs["X" + name]
                 self.assertEqual(toks[1:], [d, g, s, b, model])
-                self.assertAlmostEqual(um(par["w"]), cell.params[wk], places=6)
-                self.assertAlmostEqual(um(par["l"]), cell.params[lk], places=6)
+                self.assertAlmostEqual(um(par["w"]), size(cell, wk), places=6)
+                self.assertAlmostEqual(um(par["l"]), size(cell, lk), places=6)
 
     def test_deterministic(self):
         for cell in self.cells.values():

@@ -195,3 +195,51 @@ def test_no_data_raises(tmp_path):
     with pytest.raises(sim.SimError, match="no data"):
         sim.run_deck(deck, tmp_path / "w", "nodata", cell="c", step="s",
                      outputs=["never.txt"])
+
+
+# ---------------------------------------------------------------- latch (seq_check)
+def _latch(name: str, d: str, en: str, q: str, function: str) -> Cell:
+    return Cell(name=name, family="x", kind="latch",
+                pins=[Pin(d, "input"), Pin(en, "input"), Pin(q, "output")] + SUPPLY,
+                function={q: function}, enable=en)
+
+
+def test_transparent_vector():
+    c = get_cell("ct_c2mos_x1")
+    assert sim.transparent(c) == {"CLK": 1, "CLKB": 0}
+    assert sim.transparent(get_cell("ct_csinv_x1")) == {}
+    # the delay bench of a latch runs transparent
+    side, sense = sim._sensitize(c, "A", "Z", "AN")
+    assert side == {"CLK": 1, "CLKB": 0} and sense == "positive"
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_seq_kit_latch_passes(tmp_path, corner):
+    lat = _latch("sg13g2_dlhq_1", "D", "GATE", "Q", "D")
+    r = sim.seq_check(sim.KIT_STDCELL_SPICE, lat, corner, tmp_path / "w")
+    assert r.passed, r.table()
+    assert [p.phase for p in r.points] == ["track", "hold"] * 2
+    # hold checkpoints see the flipped data but the held value
+    for p in r.points:
+        if p.phase == "hold":
+            assert p.inputs["D"] != p.expected["Q"]
+
+
+def test_seq_wrong_function_fails(tmp_path):
+    lat = _latch("sg13g2_dlhq_1", "D", "GATE", "Q", "~D")
+    r = sim.seq_check(sim.KIT_STDCELL_SPICE, lat, "typ", tmp_path / "w")
+    assert not r.passed and "FAIL" in r.table()
+
+
+def test_seq_catches_a_gate_that_does_not_hold(tmp_path):
+    # an AND gate passes A while B = 1 but forgets it when B falls: track ok, hold fails
+    gate = _latch("sg13g2_and2_1", "A", "B", "X", "A")
+    r = sim.seq_check(sim.KIT_STDCELL_SPICE, gate, "typ", tmp_path / "w")
+    assert not r.passed
+    assert all(all(p.ok.values()) for p in r.points if p.phase == "track")
+    assert not all(all(p.ok.values()) for p in r.points if p.phase == "hold")
+
+
+def test_seq_needs_a_latch(inv_netlist, tmp_path):
+    with pytest.raises(sim.SimError, match="not a latch"):
+        sim.seq_check(inv_netlist, inv_cell(), "typ", tmp_path / "w")

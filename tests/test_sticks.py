@@ -96,3 +96,104 @@ def test_pair_sequence_covers_every_ordered_pair():
     pairs = set(zip(seq, seq[1:]))
     assert pairs == {(x, y) for x in names for y in names}
     assert len(seq) == len(names) ** 2 + 1
+
+
+# ---------------------------------------------------------------- jumps, bridges, thin bars
+from creeptune.sticks import Bridge, Jump, Wire  # noqa: E402
+
+
+def _region(ly, name, layer):
+    top = ly.cell(name)
+    return kdb.Region(top.begin_shapes_rec(ly.find_layer(*LAYERS[layer]))).merged()
+
+
+def test_bridge_across_another_gate_is_an_error():
+    cols = [Diff("VSS", "VDD"), Gate("A", "A", wn=0.5, wp=0.5), Diff("Z", "Z"),
+            Gate("B", "B", wn=0.5, wp=0.5), Diff("VSS", "VDD"),
+            Gate("A", "A", wn=0.5, wp=0.5, cont=False), Diff("Y", "Y")]
+    st = Stick("br", cols, pins=[], bridges=[Bridge("LI", "A", 1, 5)])
+    with pytest.raises(StickError, match="br.*crosses poly of B"):
+        compile_stick(st)
+
+
+def test_bridge_passes_split_gates_and_straps():
+    """A on columns 3, 5, 11, 13 (the x4 fold): one poly bridge on LI under the
+    Z straps and through the split starve gates; a thin bar joins the Z straps
+    over the poly-only gates; both are one shape each."""
+    vb = dict(wn=0.5, wp=0.8)
+    cols = []
+    for u in range(2):
+        cols += ([] if u else [Diff("VSS", "VDD")]) + [
+            Gate("VBN", "VBP", **vb), Diff(f"n{u}", f"p{u}", cn=False, cp=False),
+            Gate("A", "A", **vb, cont=(u == 0)), Diff("Z", "Z"),
+            Gate("A", "A", **vb, cont=False), Diff(f"m{u}", f"q{u}", cn=False, cp=False),
+            Gate("VBN", "VBP", **vb), Diff("VSS", "VDD")]
+    assert [i for i, c in enumerate(cols) if isinstance(c, Gate) and c.n == "A"] == [3, 5, 11, 13]
+    wires = [Wire("LI", "Z", 4, 12, thin=True)]
+    for lo, hi in ((0, 1), (7, 9), (15, 16)):
+        wires += [Wire("LN", "VBN", lo, hi), Wire("LP", "VBP", lo, hi)]
+    ly = compile_stick(Stick("bp", cols, wires, pins=["A", "Z"],
+                             bridges=[Bridge("LI", "A", 3, 13)]))
+    poly = _region(ly, "bp", "GatPoly")
+    y = int(T.LI / ly.dbu)
+    at_li = [p for p in poly.each() if p.bbox().bottom < y < p.bbox().top]
+    # one poly shape crosses LI: the four A gates and their bridge
+    assert len(at_li) == 1 and at_li[0].bbox().width() * ly.dbu > 3.0
+    m1 = _region(ly, "bp", "Metal1")
+    assert len([p for p in m1.each() if p.bbox().bottom < y < p.bbox().top]) >= 2
+
+
+def test_bridge_end_needs_its_poly():
+    cols = [Diff("VSS", "VDD"), Gate("A", "A", wn=0.5, wp=0.5), Diff("Z", "Z"),
+            Gate("CK", "CKB", wn=0.5, wp=0.5), Diff("VSS", "VDD")]
+    st = Stick("be", cols, pins=[], bridges=[Bridge("LI", "A", 1, 3)])
+    with pytest.raises(StickError, match="be.*end column 3"):
+        compile_stick(st)
+
+
+def test_thin_bias_wire_and_lonely_jump_are_errors():
+    cols = [Diff("VSS", "VDD"), Gate("VBN", "VBP", wn=0.5, wp=0.5), Diff("Z", "Z")]
+    with pytest.raises(StickError, match="thin"):
+        compile_stick(Stick("tb", cols, [Wire("LN", "VBN", 0, 1, thin=True)], pins=[]))
+    cols = [Diff("VSS", "VDD"), Gate("A", "A", wn=0.5, wp=0.5),
+            Diff("n", "p", cn=False, cp=False), Jump("A"), Diff("Z", "Z")]
+    with pytest.raises(StickError, match="contacted diffusions"):
+        compile_stick(Stick("jp", cols, pins=[]))
+
+
+def test_thin_bar_over_a_foreign_strap_is_an_error():
+    cols = [Diff("X", "X"), Gate("A", "A", wn=0.5, wp=0.5), Diff("Y", "Y"),
+            Gate("B", "B", wn=0.5, wp=0.5, cont=False), Diff("X", "X")]
+    st = Stick("sh", cols, [Wire("LI", "X", 0, 4, thin=True)], pins=[],
+               bridges=[])
+    with pytest.raises(StickError, match="sh.*X crosses the Y strap|of X crosses"):
+        compile_stick(st)
+
+
+def test_width_step_keeps_act_c():
+    """A wide starve device beside a narrow input device on one uncontacted
+    diffusion: the wider Activ reaches Act.c past its own gate and stops short
+    of the narrow gate (Gat.d); the narrow one runs to the wide gate."""
+    wide, narrow = 1.0, 0.3
+    cols = [Diff("VSS", "VDD"), Gate("VBN", "VBP", wn=wide, wp=wide),
+            Diff("n", "p", cn=False, cp=False), Gate("A", "A", wn=narrow, wp=narrow),
+            Diff("Z", "Z")]
+    st = Stick("ws", cols, [Wire("LN", "VBN", 0, 1), Wire("LP", "VBP", 0, 1)],
+               pins=["A", "Z"])
+    ly = compile_stick(st)
+    act = _region(ly, "ws", "Activ")
+    poly = _region(ly, "ws", "GatPoly")
+    dbu = ly.dbu
+    # nMOS row: the part of the Activ only the wide device has (below the narrow one)
+    y_lo = T.N_TOP - wide + 0.05
+    probe = kdb.Region(kdb.Box(0, int(y_lo / dbu), 100000, int((T.N_TOP - narrow - 0.05) / dbu)))
+    wide_only = (act & probe).merged()
+    gates = [p for p in (poly & act).each()]
+    xs = sorted((g.bbox().left, g.bbox().right) for g in gates
+                if g.bbox().bottom < (T.N_TOP - narrow) / dbu)
+    starve_right = xs[0][1]
+    narrow_left = [x for x in sorted((g.bbox().left, g.bbox().right) for g in gates)
+                   if x[0] > starve_right][0][0]
+    right = max(p.bbox().right for p in wide_only.each())
+    assert (right - starve_right) * dbu >= rule("Act.c") - 1e-6
+    assert (narrow_left - right) * dbu >= rule("Gat.d") - 1e-6

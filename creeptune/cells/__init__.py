@@ -32,6 +32,11 @@ class Cell:
     # Verilog expressions of each output, in terms of input pin names
     function: dict[str, str] = field(default_factory=dict)
     params: dict[str, float] = field(default_factory=dict)
+    # kind "latch": the input pin that makes it transparent (outputs follow
+    # ``function`` while it is 1 and hold while it is 0)
+    enable: str | None = None
+    # Verilog module body of a cell with state (replaces the assigns of ``function``)
+    verilog: str | None = None
 
     def pin(self, name: str) -> Pin:
         for p in self.pins:
@@ -60,12 +65,40 @@ def all_cells() -> dict[str, Cell]:
     """Every cell of the library, by name, with its committed sizes."""
     sizes = load_sizes()
     cells: list[Cell] = []
-    for x in (1,):
+    for x in (1, 2, 4):
         cells.append(Cell(
             f"{PREFIX}csinv_x{x}", "csinv", "logic",
             [Pin("A", "input"), Pin("AN", "input"), Pin("Z", "output"), Pin("ZN", "output")]
             + BIAS + SUPPLY,
             function={"Z": "~AN", "ZN": "~A"}))
+    # differential C2MOS stage: a latch, transparent while CLK = 1 (CLKB = ~CLK);
+    # VBN/VBP pass over on the tracks, used by no device
+    for x in (1, 2):
+        cells.append(Cell(
+            f"{PREFIX}c2mos_x{x}", "c2mos", "latch",
+            [Pin("A", "input"), Pin("AN", "input"), Pin("CLK", "input"), Pin("CLKB", "input"),
+             Pin("Z", "output"), Pin("ZN", "output")] + BIAS + SUPPLY,
+            function={"Z": "~AN", "ZN": "~A"}, enable="CLK",
+            verilog=("reg z_q, zn_q;\n"
+                     "always @* if (CLK) begin z_q = ~AN; zn_q = ~A; end  // holds while CLK = 0\n"
+                     "assign Z = z_q;\nassign ZN = zn_q;")))
+    # hold-fix delays: about N ps at typ, 10 fF, stated bias
+    for n in (100, 200, 400, 800):
+        for x in (1, 2):
+            cells.append(Cell(f"{PREFIX}dly{n}_x{x}", "holdfix", "logic",
+                              [Pin("A", "input"), Pin("Z", "output")] + BIAS + SUPPLY,
+                              function={"Z": "A"}))
+    # slew-limited buffers between single-ended and differential logic (the
+    # logic path uses no bias; VBN/VBP pass over on the tracks)
+    for x in (1, 2, 4):
+        cells.append(Cell(f"{PREFIX}se2diff_x{x}", "se2diff", "logic",
+                          [Pin("A", "input"), Pin("Z", "output"), Pin("ZN", "output")]
+                          + BIAS + SUPPLY,
+                          function={"Z": "A", "ZN": "~A"}))
+        cells.append(Cell(f"{PREFIX}diff2se_x{x}", "diff2se", "logic",
+                          [Pin("A", "input"), Pin("AN", "input"), Pin("Z", "output")]
+                          + BIAS + SUPPLY,
+                          function={"Z": "A"}))
     cells.append(Cell(f"{PREFIX}tieh", "tie", "tie", [Pin("Z", "output")] + BIAS + SUPPLY,
                       function={"Z": "1'b1"}))
     cells.append(Cell(f"{PREFIX}tiel", "tie", "tie", [Pin("Z", "output")] + BIAS + SUPPLY,

@@ -62,9 +62,16 @@ tracks across its full width.
 | cell | what | status |
 |---|---|---|
 | `ct_csinv_x1` | differential current-starved inverter stage: A->ZN, AN->Z, bias VBN/VBP | all checks pass |
+| `ct_csinv_x2`, `ct_csinv_x4` | the same stage with 2 / 4 starved fingers per device | all checks pass |
+| `ct_c2mos_x1`, `ct_c2mos_x2` | differential C2MOS latch stage: transparent while CLK = 1, holds while CLK = 0 (bias unused) | all checks pass |
+| `ct_dly{100,200,400,800}_x{1,2}` | hold-fix delays A->Z: starved differential chains, output inverter, bias VBN/VBP | all checks pass (dly100: 123 ps) |
+| `ct_se2diff_x{1,2,4}`, `ct_diff2se_x{1,2,4}` | slew-limited buffers A->Z,ZN and A,AN->Z (bias unused) | all checks pass |
 | `ct_tieh`, `ct_tiel` | tie-high / tie-low (no gate on a rail) | all checks pass |
 | `ct_tap` | substrate + NWell tie, 2 sites | all checks pass |
 | `ct_fill_1`, `ct_fill_2`, `ct_fill_4` | fill, 1/2/4 sites | all checks pass |
+
+The delay-stage family (issue 3): design, stick-compiler additions, sizes and
+measured delays in [docs/delay_stages.md](docs/delay_stages.md).
 
 ## How a cell is made
 
