@@ -12,7 +12,7 @@ NL := .venv-netlist/bin/python
 TOOLS := .venv-tools/bin/python
 FLOW := $(TOOLS) -m creeptune.flow
 
-.PHONY: all venvs netlist gds drc lvs pex sim xor report views views-check liberty liberty-update liberty-check test unit size bench-size clean
+.PHONY: all venvs netlist gds drc lvs pex sim xor report views views-check liberty liberty-update liberty-check block test unit size bench-size clean
 all: venvs
 	$(FLOW) all
 
@@ -80,7 +80,12 @@ test: venvs
 	$(FLOW) xor
 	$(FLOW) views-check
 	$(FLOW) liberty-check
+	$(TOOLS) -m creeptune.block
 	$(FLOW) report
+
+# place and route tests/cases/block.v, merged GDS through the kit DRC and LVS
+block: netlist gds
+	$(TOOLS) -m creeptune.block
 
 # sizing loop (creeptune.size): `make size CELL=ct_csinv_x1 TARGET=300p [CORNER=typ]
 # [MAXEVALS=32]` writes the chosen sizes to creeptune/cells/sizes.json and

@@ -6,11 +6,11 @@ row (bottom) and the pMOS row (top).  A column is either a diffusion
 one net per row: the same net gives one poly line with its pad on level LI,
 different nets give two poly lines cut between the rows, with pads on LN and
 LP).  :class:`Wire` joins pads and straps with a horizontal Metal1 bar on a
-named level; a bar carrying a bias net drops a Via1 onto its Metal2 track.
+named level; a bar carrying a bias net drops Via1 and Via2 onto its Metal3 track.
 Ties (:class:`Tie`) are substrate / NWell taps under the rails.
 
 :func:`compile_stick` turns a :class:`Stick` into a ``klayout.db.Layout`` with
-one top cell, Metal1/Metal2 pin shapes (datatype 2) and labels (datatype 25).
+one top cell, Metal1/Metal3 pin shapes (datatype 2) and labels (datatype 25).
 Every coordinate comes from the kit rules (``kit.rule``) and the template;
 same input, same bytes.
 """
@@ -339,8 +339,9 @@ def _strap_middle(c: Diff) -> tuple[bool, bool]:
 def _col_widths(stick: Stick) -> list[tuple[float, float]]:
     """(left half, right half) width of each column around its centre line."""
     a, f, c = rule("Cnt.a"), rule("Cnt.f"), rule("Cnt.c")
-    # a strap next to a gate pad keeps M1.b: centre-to-centre = pad/2 + M1.b + strap/2
-    wide = rule("M1.a") / 2 + rule("M1.b") + rule("M1.a") / 2
+    # a strap next to a gate pad (a pin, T.PIN_W wide) keeps M1.b:
+    # centre-to-centre = pin/2 + M1.b + strap/2
+    wide = T.PIN_W / 2 + rule("M1.b") + rule("M1.a") / 2
     out = []
     cols = stick.cols
     for i, col in enumerate(cols):
@@ -428,8 +429,7 @@ def compile_stick(stick: Stick) -> kdb.Layout:
         ("Metal1", "VDD", kdb.DBox(0, H - T.RAIL_IN, W, H + T.RAIL_IN)),
     ]
     for net, y in T.BIAS_TRACKS.items():
-        b = d.box("Metal2", 0, y - T.BIAS_W / 2, W, y + T.BIAS_W / 2)
-        pins.append(("Metal2", net, b))
+        d.box(T.BIAS_LAYER, 0, y - T.BIAS_W / 2, W, y + T.BIAS_W / 2)
 
     if stick.ties:
         _draw_ties(d, W)
@@ -458,7 +458,7 @@ def compile_stick(stick: Stick) -> kdb.Layout:
                 mid_m1.append((net, kdb.DBox(cx - m1w / 2, y - hb, cx + m1w / 2, y + hb), "cap"))
             else:
                 hl = _lone_half()
-                mid_m1.append((net, kdb.DBox(cx - m1w / 2, y - hl, cx + m1w / 2, y + hl),
+                mid_m1.append((net, kdb.DBox(cx - T.PIN_W / 2, y - hl, cx + T.PIN_W / 2, y + hl),
                                "lone"))
     for w in stick.wires:
         y, h = T.LEVELS[w.level], _wire_half(w)
@@ -608,7 +608,7 @@ def compile_stick(stick: Stick) -> kdb.Layout:
             else:
                 # a lone pad: a vertical Metal1 strip of at least M1.d area (a pin)
                 hl = _lone_half()
-                b = d.box("Metal1", cx - m1w / 2, ly_ - hl, cx + m1w / 2, ly_ + hl)
+                b = d.box("Metal1", cx - T.PIN_W / 2, ly_ - hl, cx + T.PIN_W / 2, ly_ + hl)
                 pins.append(("Metal1", net, b))
 
     # --- wires: horizontal Metal1 bars on a level; bias bars drop a Via1
@@ -617,12 +617,22 @@ def compile_stick(stick: Stick) -> kdb.Layout:
         ly_ = T.LEVELS[w.level]
         h = _wire_half(w)
         b = d.box("Metal1", xs[w.c0] - m1w / 2, ly_ - h, xs[w.c1] + m1w / 2, ly_ + h)
-        pins.append(("Metal1", w.net, b))
+        if w.net not in T.BIAS_TRACKS:  # a bias net's pin and label sit on its Metal3 track
+            pins.append(("Metal1", w.net, b))
         if w.net in T.BIAS_TRACKS:
             if abs(T.BIAS_TRACKS[w.net] - ly_) > 1e-6:
                 raise StickError(f"{stick.name}: stick: bias wire {w.net} not on its track")
             vx = snap((xs[w.c0] + xs[w.c1]) / 2, up=False)
+            # bar -> Via1 -> Metal2 landing pad -> Via2 -> Metal3 bias track
             d.box("Via1", vx - v / 2, ly_ - v / 2, vx + v / 2, ly_ + v / 2, key=f"via:{w.net}:{k}")
+            hx = T.BIAS_M2_PAD[0] / 2
+            hy = T.BIAS_M2_PAD[1] / 2
+            d.box("Metal2", vx - hx, ly_ - hy, vx + hx, ly_ + hy, key=f"m2pad:{w.net}:{k}")
+            d.box("Via2", vx - v / 2, ly_ - v / 2, vx + v / 2, ly_ + v / 2, key=f"via2:{w.net}:{k}")
+            # the bias pin: the stretch of the Metal3 track over this bar (the
+            # rest of the track is obstruction that joins neighbours by abutment)
+            pins.append((T.BIAS_LAYER, w.net, kdb.DBox(b.left, ly_ - T.BIAS_W / 2,
+                                                       b.right, ly_ + T.BIAS_W / 2)))
 
     # --- bridges: poly bars between the centre lines of their end columns
     for b in stick.bridges:
@@ -665,7 +675,8 @@ def _draw_ties(d: _Drawer, W: float):
 
 def _pins(d: _Drawer, stick: Stick, pins):
     """Pin shapes (datatype 2) and one label (datatype 25) per pin net."""
-    wanted = set(stick.pins) | {"VDD", "VSS"} | set(T.BIAS_TRACKS)
+    # bias nets are pins only of cells that connect to them (a Wire on the track)
+    wanted = set(stick.pins) | {"VDD", "VSS"} | {w.net for w in stick.wires if w.net in T.BIAS_TRACKS}
     done = set()
     for layer, net, b in pins:
         if net not in wanted or b is None:

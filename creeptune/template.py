@@ -4,7 +4,7 @@ All cells sit on SITE ``ct_site`` and carry, across their full width:
 
 * Metal1 rails VSS (bottom) and VDD (top), ``RAIL_W`` wide, centred on the
   cell edges so that rows flipped about a rail (N / FS) share it;
-* two bias tracks on Metal2, VBN and VBP, each ``BIAS_W`` wide at fixed y,
+* two bias tracks on Metal3, VBN and VBP, each ``BIAS_W`` wide at fixed y,
   ``BIAS_PITCH`` apart, away from the rails; they join by abutment like rails;
 * NWell and pSD from ``WELL_Y`` to the top edge.
 
@@ -33,7 +33,12 @@ LP = round(7 * TRACK_H, 3)  # 2.94  VBP track
 LEVELS = {"LN": LN, "LI": LI, "LP": LP}
 BIAS_TRACKS = {"VBN": LN, "VBP": LP}
 BIAS_PITCH = round(LP - LN, 3)  # 0.84, two M3 tracks
-BIAS_W = 0.20  # Metal2 width of a bias track (Mn.a); Via1 0.19 sits inside
+BIAS_LAYER = "Metal3"  # horizontal, the Metal3 preferred direction: the router
+# loses two of twelve Metal3 tracks per row and keeps every Metal2 track free
+BIAS_W = 0.20  # Metal3 width of a bias track (Mn.a); Via2 0.19 sits inside (Mn.c)
+# Metal2 landing pad joining a bias bar's Via1 to the track's Via2: 0.74 x 0.20
+# meets Mn.d (0.144 um2) and the Mn.c1 endcaps of both vias.
+BIAS_M2_PAD = (0.74, 0.20)
 
 WELL_Y = LI  # NWell and pSD lower edge (both run to the top edge)
 
@@ -58,8 +63,12 @@ P_TOP_MAX = round(HEIGHT - RAIL_IN - rule("M1.b") - rule("M1.c1") - rule("Cnt.c"
 WN_MAX = round(N_TOP - N_BOT_MIN, 3)
 WP_MAX = round(P_TOP_MAX - P_BOT, 3)
 
+# A lone gate pad (an input pin) is as wide as the router's Via1 Metal1 pad
+# (Via1_YX in the kit tech LEF: 0.21 x 0.29), so a Via1 lands inside it.
+PIN_W = 0.21
+
 # Pins: signal pins are vertical Metal1 shapes between these y (M1 tracks
-# 0.42k inside this band are access points); bias pins are the Metal2 tracks.
+# 0.42k inside this band are access points); bias pins are on the Metal3 tracks.
 PIN_Y = (N_BOT_MIN, P_TOP_MAX)
 
 # Edge margins: Activ half of Act.b, Metal1 half of M1.b from the boundary.

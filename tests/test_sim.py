@@ -151,7 +151,7 @@ def test_delay_window_grows_for_big_load(inv_netlist, tmp_path):
 
 def test_leakage_and_tie(tmp_path):
     fill = tmp_path / "fill.spice"
-    fill.write_text(".SUBCKT ct_fill_1 VBN VBP\n+ VDD VSS\n.ENDS\n")
+    fill.write_text(".SUBCKT ct_fill_1 VDD\n+ VSS\n.ENDS\n")
     r = sim.leakage_check(fill, get_cell("ct_fill_1"), "fast", tmp_path / "w")
     assert r.passed and abs(r.leakage_A) < 1e-9
     tie = Cell("sg13g2_tiehi", "x", "tie", [Pin("L_HI", "output")] + SUPPLY,
@@ -165,7 +165,7 @@ def test_leakage_and_tie(tmp_path):
 
 def test_leakage_fails_on_resistive_path(tmp_path):
     bad = tmp_path / "bad.spice"
-    bad.write_text(".SUBCKT ct_fill_1 VBN VBP VDD VSS\nR1 VDD VSS 1e6\n.ENDS\n")
+    bad.write_text(".SUBCKT ct_fill_1 VDD VSS\nR1 VDD VSS 1e6\n.ENDS\n")
     r = sim.leakage_check(bad, get_cell("ct_fill_1"), "typ", tmp_path / "w")
     assert not r.passed and r.leakage_A == pytest.approx(1.2e-6, rel=1e-3)
 

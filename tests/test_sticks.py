@@ -25,7 +25,7 @@ def test_template_on_tracks():
     for y in (T.LN, T.LI, T.LP):
         assert abs(y / T.TRACK_H - round(y / T.TRACK_H)) < 1e-9
     # bias tracks keep Metal2 spacing and stay off the rails
-    assert T.BIAS_PITCH - T.BIAS_W >= rule("M2.b")
+    assert T.BIAS_PITCH - T.BIAS_W >= rule("M2.b")  # Mn.b, Metal2..Metal5
     assert T.LN - T.BIAS_W / 2 > T.RAIL_IN and T.LP + T.BIAS_W / 2 < T.HEIGHT - T.RAIL_IN
     # wells: NWell encloses pMOS Activ, keeps away from nMOS Activ
     assert T.P_BOT - T.WELL_Y >= rule("NW.c")
@@ -49,13 +49,14 @@ def test_cell_on_site_grid_with_rails_and_bias(name, tmp_path):
     bnd = top.dbbox_per_layer(ly.find_layer(*LAYERS["prBoundary"]))
     assert abs(bnd.height() - T.HEIGHT) < 1e-6
     assert abs(bnd.width() / T.SITE_W - round(bnd.width() / T.SITE_W)) < 1e-6
-    texts = {s.text.string for s in top.shapes(ly.find_layer(*LAYERS["Metal1.text"])).each()
-             if s.is_text()}
-    texts |= {s.text.string for s in top.shapes(ly.find_layer(*LAYERS["Metal2.text"])).each()
-              if s.is_text()}
+    texts = set()
+    for lname in ("Metal1.text", "Metal3.text"):
+        li = ly.find_layer(*LAYERS[lname])
+        if li is not None:
+            texts |= {s.text.string for s in top.shapes(li).each() if s.is_text()}
     assert {p.name for p in c.pins} <= texts
-    # both bias tracks run across the full width on Metal2
-    m2 = kdb.Region(top.begin_shapes_rec(ly.find_layer(*LAYERS["Metal2"]))).merged()
+    # both bias tracks run across the full width on their layer
+    m2 = kdb.Region(top.begin_shapes_rec(ly.find_layer(*LAYERS[T.BIAS_LAYER]))).merged()
     for y in T.BIAS_TRACKS.values():
         probe = kdb.Region(kdb.Box(0, int(round(y * 1000)) - 1, int(round(bnd.width() * 1000)),
                                    int(round(y * 1000)) + 1))

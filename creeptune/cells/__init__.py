@@ -54,6 +54,8 @@ class Cell:
 
 
 SUPPLY = [Pin("VDD", "inout", "power"), Pin("VSS", "inout", "ground")]
+# Bias pins belong only to cells whose devices use them; every cell (tie, tap and
+# fill included) still carries both bias tracks across its width, unpinned.
 BIAS = [Pin("VBN", "input", "bias"), Pin("VBP", "input", "bias")]
 
 
@@ -71,13 +73,12 @@ def all_cells() -> dict[str, Cell]:
             [Pin("A", "input"), Pin("AN", "input"), Pin("Z", "output"), Pin("ZN", "output")]
             + BIAS + SUPPLY,
             function={"Z": "~AN", "ZN": "~A"}))
-    # differential C2MOS stage: a latch, transparent while CLK = 1 (CLKB = ~CLK);
-    # VBN/VBP pass over on the tracks, used by no device
+    # differential C2MOS stage: a latch, transparent while CLK = 1 (CLKB = ~CLK)
     for x in (1, 2):
         cells.append(Cell(
             f"{PREFIX}c2mos_x{x}", "c2mos", "latch",
             [Pin("A", "input"), Pin("AN", "input"), Pin("CLK", "input"), Pin("CLKB", "input"),
-             Pin("Z", "output"), Pin("ZN", "output")] + BIAS + SUPPLY,
+             Pin("Z", "output"), Pin("ZN", "output")] + SUPPLY,
             function={"Z": "~AN", "ZN": "~A"}, enable="CLK",
             verilog=("reg z_q, zn_q;\n"
                      "always @* if (CLK) begin z_q = ~AN; zn_q = ~A; end  // holds while CLK = 0\n"
@@ -88,24 +89,21 @@ def all_cells() -> dict[str, Cell]:
             cells.append(Cell(f"{PREFIX}dly{n}_x{x}", "holdfix", "logic",
                               [Pin("A", "input"), Pin("Z", "output")] + BIAS + SUPPLY,
                               function={"Z": "A"}))
-    # slew-limited buffers between single-ended and differential logic (the
-    # logic path uses no bias; VBN/VBP pass over on the tracks)
+    # slew-limited buffers between single-ended and differential logic (no bias)
     for x in (1, 2, 4):
         cells.append(Cell(f"{PREFIX}se2diff_x{x}", "se2diff", "logic",
-                          [Pin("A", "input"), Pin("Z", "output"), Pin("ZN", "output")]
-                          + BIAS + SUPPLY,
+                          [Pin("A", "input"), Pin("Z", "output"), Pin("ZN", "output")] + SUPPLY,
                           function={"Z": "A", "ZN": "~A"}))
         cells.append(Cell(f"{PREFIX}diff2se_x{x}", "diff2se", "logic",
-                          [Pin("A", "input"), Pin("AN", "input"), Pin("Z", "output")]
-                          + BIAS + SUPPLY,
+                          [Pin("A", "input"), Pin("AN", "input"), Pin("Z", "output")] + SUPPLY,
                           function={"Z": "A"}))
-    cells.append(Cell(f"{PREFIX}tieh", "tie", "tie", [Pin("Z", "output")] + BIAS + SUPPLY,
+    cells.append(Cell(f"{PREFIX}tieh", "tie", "tie", [Pin("Z", "output")] + SUPPLY,
                       function={"Z": "1'b1"}))
-    cells.append(Cell(f"{PREFIX}tiel", "tie", "tie", [Pin("Z", "output")] + BIAS + SUPPLY,
+    cells.append(Cell(f"{PREFIX}tiel", "tie", "tie", [Pin("Z", "output")] + SUPPLY,
                       function={"Z": "1'b0"}))
-    cells.append(Cell(f"{PREFIX}tap", "tap", "tap", BIAS + SUPPLY, sites=2))
+    cells.append(Cell(f"{PREFIX}tap", "tap", "tap", SUPPLY, sites=2))
     for n in (1, 2, 4):
-        cells.append(Cell(f"{PREFIX}fill_{n}", "fill", "fill", BIAS + SUPPLY, sites=n))
+        cells.append(Cell(f"{PREFIX}fill_{n}", "fill", "fill", SUPPLY, sites=n))
     out = {}
     for c in cells:
         if c.name in sizes:

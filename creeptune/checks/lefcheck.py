@@ -5,7 +5,7 @@ For each MACRO (parsed from the LEF text here, independently of the writer):
 * the MACRO exists for every cell of the library and names no other cell;
 * ``SIZE`` equals the GDS prBoundary (189/4), which starts at the origin;
 * the PINs are exactly the cell's pins;
-* every PIN RECT on Metal1/Metal2 lies inside that pin's pin shapes on the
+* every PIN RECT on Metal1/Metal2/Metal3 lies inside that pin's pin shapes on the
   same layer (8/2, 10/2): the shapes whose net carries the pin's label;
 * every GDS pin shape of the pin is covered by the pin's RECTs on that layer.
 

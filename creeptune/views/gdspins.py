@@ -19,7 +19,8 @@ import klayout.db as kdb
 
 from ..kit import LAYERS
 
-METALS = ("Metal1", "Metal2")
+METALS = ("Metal1", "Metal2", "Metal3")
+VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
 Box = tuple[int, int, int, int]
 
 
@@ -105,7 +106,7 @@ def pin_boxes(ly: kdb.Layout, cell: kdb.Cell, metal: str) -> list[Box]:
 
 
 class _Nets:
-    """Connected components of drawn Metal1 / Via1 / Metal2 (union-find)."""
+    """Connected components of drawn Metal1 / Via1 / Metal2 / Via2 / Metal3 (union-find)."""
 
     def __init__(self, ly: kdb.Layout, cell: kdb.Cell):
         self.polys: dict[str, list[kdb.Polygon]] = {
@@ -113,12 +114,13 @@ class _Nets:
         self.ids = {(m, i): n for n, (m, i) in enumerate(
             (m, i) for m in METALS for i in range(len(self.polys[m])))}
         self.parent = list(range(len(self.ids)))
-        for via in region(ly, cell, "Via1").merged().each():
-            vr = kdb.Region(via)
-            hit = [self.ids[(m, i)] for m in METALS for i, p in enumerate(self.polys[m])
-                   if not (kdb.Region(p) & vr).is_empty()]
-            for a in hit[1:]:
-                self._union(hit[0], a)
+        for vname, metals in VIAS.items():
+            for via in region(ly, cell, vname).merged().each():
+                vr = kdb.Region(via)
+                hit = [self.ids[(m, i)] for m in metals for i, p in enumerate(self.polys[m])
+                       if not (kdb.Region(p) & vr).is_empty()]
+                for a in hit[1:]:
+                    self._union(hit[0], a)
 
     def _find(self, a: int) -> int:
         while self.parent[a] != a:

@@ -1,6 +1,36 @@
 * creeptune: CDL of every cell (sg13_lv_nmos/pmos M devices), for LVS
 * concatenated from build/cdl by creeptune.views.cdl; do not edit
 
+* ct_c2mos_x1 (c2mos) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_c2mos_x1 A AN CLK CLKB Z ZN VDD VSS
+*.PININFO A:I AN:I CLK:I CLKB:I Z:O ZN:O VDD:B VSS:B
+MN1 ZN A n1 VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MNC1 n1 CLK VSS VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MP1 ZN A p1 VDD sg13_lv_pmos W=0.65u L=0.13u ng=1 m=1
+MPC1 p1 CLKB VDD VDD sg13_lv_pmos W=0.65u L=0.13u ng=1 m=1
+MN2 Z AN n2 VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MNC2 n2 CLK VSS VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MP2 Z AN p2 VDD sg13_lv_pmos W=0.65u L=0.13u ng=1 m=1
+MPC2 p2 CLKB VDD VDD sg13_lv_pmos W=0.65u L=0.13u ng=1 m=1
+.ENDS
+
+* ct_c2mos_x2 (c2mos) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_c2mos_x2 A AN CLK CLKB Z ZN VDD VSS
+*.PININFO A:I AN:I CLK:I CLKB:I Z:O ZN:O VDD:B VSS:B
+MN1 ZN A n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MNC1 n1 CLK VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MP1 ZN A p1 VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MPC1 p1 CLKB VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MN2 Z AN n2 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MNC2 n2 CLK VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MP2 Z AN p2 VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MPC2 p2 CLKB VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+.ENDS
+
 * ct_csinv_x1 (csinv) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
 * creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
 
@@ -16,39 +46,459 @@ MP2 Z AN p2 VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
 MPS2 p2 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
 .ENDS
 
+* ct_csinv_x2 (csinv) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_csinv_x2 A AN Z ZN VBN VBP VDD VSS
+*.PININFO A:I AN:I Z:O ZN:O VBN:I VBP:I VDD:B VSS:B
+MN1_0 ZN A h1n0 VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MNS1_0 h1n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MP1_0 ZN A h1p0 VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MPS1_0 h1p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MN1_1 ZN A h1n1 VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MNS1_1 h1n1 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MP1_1 ZN A h1p1 VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MPS1_1 h1p1 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MN2_0 Z AN h2n0 VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MNS2_0 h2n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MP2_0 Z AN h2p0 VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MPS2_0 h2p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MN2_1 Z AN h2n1 VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MNS2_1 h2n1 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MP2_1 Z AN h2p1 VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MPS2_1 h2p1 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+.ENDS
+
+* ct_csinv_x4 (csinv) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_csinv_x4 A AN Z ZN VBN VBP VDD VSS
+*.PININFO A:I AN:I Z:O ZN:O VBN:I VBP:I VDD:B VSS:B
+MN1_0 ZN A h1n0 VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MNS1_0 h1n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MP1_0 ZN A h1p0 VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MPS1_0 h1p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MN1_1 ZN A h1n1 VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MNS1_1 h1n1 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MP1_1 ZN A h1p1 VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MPS1_1 h1p1 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MN1_2 ZN A h1n2 VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MNS1_2 h1n2 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MP1_2 ZN A h1p2 VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MPS1_2 h1p2 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MN1_3 ZN A h1n3 VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MNS1_3 h1n3 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MP1_3 ZN A h1p3 VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MPS1_3 h1p3 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MN2_0 Z AN h2n0 VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MNS2_0 h2n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MP2_0 Z AN h2p0 VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MPS2_0 h2p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MN2_1 Z AN h2n1 VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MNS2_1 h2n1 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MP2_1 Z AN h2p1 VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MPS2_1 h2p1 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MN2_2 Z AN h2n2 VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MNS2_2 h2n2 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MP2_2 Z AN h2p2 VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MPS2_2 h2p2 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MN2_3 Z AN h2n3 VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MNS2_3 h2n3 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MP2_3 Z AN h2p3 VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MPS2_3 h2p3 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+.ENDS
+
+* ct_diff2se_x1 (diff2se) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_diff2se_x1 A AN Z VDD VSS
+*.PININFO A:I AN:I Z:O VDD:B VSS:B
+MNA_0 XN A VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPA_0 XN A VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNAN_0 X AN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPAN_0 X AN VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNZ_0 Z XN VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZ_0 Z XN VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+.ENDS
+
+* ct_diff2se_x2 (diff2se) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_diff2se_x2 A AN Z VDD VSS
+*.PININFO A:I AN:I Z:O VDD:B VSS:B
+MNA_0 XN A VSS VSS sg13_lv_nmos W=0.9u L=0.13u ng=1 m=1
+MPA_0 XN A VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNAN_0 X AN VSS VSS sg13_lv_nmos W=0.9u L=0.13u ng=1 m=1
+MPAN_0 X AN VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNZ_0 Z XN VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZ_0 Z XN VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+MNZ_1 Z XN VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZ_1 Z XN VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+.ENDS
+
+* ct_diff2se_x4 (diff2se) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_diff2se_x4 A AN Z VDD VSS
+*.PININFO A:I AN:I Z:O VDD:B VSS:B
+MNA_0 XN A VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
+MPA_0 XN A VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNAN_0 X AN VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
+MPAN_0 X AN VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNZ_0 Z XN VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZ_0 Z XN VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+MNZ_1 Z XN VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZ_1 Z XN VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+MNZ_2 Z XN VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZ_2 Z XN VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+MNZ_3 Z XN VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZ_3 Z XN VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+.ENDS
+
+* ct_dly100_x1 (holdfix) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_dly100_x1 A Z VBN VBP VDD VSS
+*.PININFO A:I Z:O VBN:I VBP:I VDD:B VSS:B
+MNI_0 AN A VSS VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MPI_0 AN A VDD VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
+MNP1_0 p1 A p1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSP1_0 p1n0 VBN VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
+MPP1_0 p1 A p1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSP1_0 p1p0 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNP1_1 p1 A p1n1 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSP1_1 p1n1 VBN VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
+MPP1_1 p1 A p1p1 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSP1_1 p1p1 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNP1_2 p1 A p1n2 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSP1_2 p1n2 VBN VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
+MPP1_2 p1 A p1p2 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSP1_2 p1p2 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNQ1_0 q1 AN q1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQ1_0 q1n0 VBN VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
+MPQ1_0 q1 AN q1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQ1_0 q1p0 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNQ1_1 q1 AN q1n1 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQ1_1 q1n1 VBN VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
+MPQ1_1 q1 AN q1p1 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQ1_1 q1p1 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNQ1_2 q1 AN q1n2 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQ1_2 q1n2 VBN VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
+MPQ1_2 q1 AN q1p2 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQ1_2 q1p2 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNO_0 Z p1 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPO_0 Z p1 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+.ENDS
+
+* ct_dly100_x2 (holdfix) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_dly100_x2 A Z VBN VBP VDD VSS
+*.PININFO A:I Z:O VBN:I VBP:I VDD:B VSS:B
+MNI_0 AN A VSS VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MPI_0 AN A VDD VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
+MNP1_0 p1 A p1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSP1_0 p1n0 VBN VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
+MPP1_0 p1 A p1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSP1_0 p1p0 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNP1_1 p1 A p1n1 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSP1_1 p1n1 VBN VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
+MPP1_1 p1 A p1p1 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSP1_1 p1p1 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNP1_2 p1 A p1n2 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSP1_2 p1n2 VBN VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
+MPP1_2 p1 A p1p2 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSP1_2 p1p2 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNQ1_0 q1 AN q1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQ1_0 q1n0 VBN VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
+MPQ1_0 q1 AN q1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQ1_0 q1p0 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNQ1_1 q1 AN q1n1 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQ1_1 q1n1 VBN VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
+MPQ1_1 q1 AN q1p1 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQ1_1 q1p1 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNQ1_2 q1 AN q1n2 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQ1_2 q1n2 VBN VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
+MPQ1_2 q1 AN q1p2 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQ1_2 q1p2 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNO_0 Z p1 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPO_0 Z p1 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNO_1 Z p1 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPO_1 Z p1 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+.ENDS
+
+* ct_dly200_x1 (holdfix) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_dly200_x1 A Z VBN VBP VDD VSS
+*.PININFO A:I Z:O VBN:I VBP:I VDD:B VSS:B
+MNI_0 AN A VSS VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MPI_0 AN A VDD VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
+MNP1_0 p1 A p1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSP1_0 p1n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPP1_0 p1 A p1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSP1_0 p1p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNQ1_0 q1 AN q1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQ1_0 q1n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPQ1_0 q1 AN q1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQ1_0 q1p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNO_0 Z p1 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPO_0 Z p1 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+.ENDS
+
+* ct_dly200_x2 (holdfix) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_dly200_x2 A Z VBN VBP VDD VSS
+*.PININFO A:I Z:O VBN:I VBP:I VDD:B VSS:B
+MNI_0 AN A VSS VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MPI_0 AN A VDD VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
+MNP1_0 p1 A p1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSP1_0 p1n0 VBN VSS VSS sg13_lv_nmos W=1u L=0.13u ng=1 m=1
+MPP1_0 p1 A p1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSP1_0 p1p0 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNQ1_0 q1 AN q1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQ1_0 q1n0 VBN VSS VSS sg13_lv_nmos W=1u L=0.13u ng=1 m=1
+MPQ1_0 q1 AN q1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQ1_0 q1p0 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNO_0 Z p1 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPO_0 Z p1 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNO_1 Z p1 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPO_1 Z p1 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+.ENDS
+
+* ct_dly400_x1 (holdfix) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_dly400_x1 A Z VBN VBP VDD VSS
+*.PININFO A:I Z:O VBN:I VBP:I VDD:B VSS:B
+MNI_0 AN A VSS VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MPI_0 AN A VDD VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
+MNP1_0 p1 A p1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSP1_0 p1n0 VBN VSS VSS sg13_lv_nmos W=0.55u L=0.13u ng=1 m=1
+MPP1_0 p1 A p1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSP1_0 p1p0 VBP VDD VDD sg13_lv_pmos W=0.85u L=0.13u ng=1 m=1
+MNP2_0 p2 p1 p2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSP2_0 p2n0 VBN VSS VSS sg13_lv_nmos W=0.55u L=0.13u ng=1 m=1
+MPP2_0 p2 p1 p2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSP2_0 p2p0 VBP VDD VDD sg13_lv_pmos W=0.85u L=0.13u ng=1 m=1
+MNQ1_0 q1 AN q1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQ1_0 q1n0 VBN VSS VSS sg13_lv_nmos W=0.55u L=0.13u ng=1 m=1
+MPQ1_0 q1 AN q1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQ1_0 q1p0 VBP VDD VDD sg13_lv_pmos W=0.85u L=0.13u ng=1 m=1
+MNQ2_0 q2 q1 q2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQ2_0 q2n0 VBN VSS VSS sg13_lv_nmos W=0.55u L=0.13u ng=1 m=1
+MPQ2_0 q2 q1 q2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQ2_0 q2p0 VBP VDD VDD sg13_lv_pmos W=0.85u L=0.13u ng=1 m=1
+MNO_0 Z q2 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPO_0 Z q2 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+.ENDS
+
+* ct_dly400_x2 (holdfix) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_dly400_x2 A Z VBN VBP VDD VSS
+*.PININFO A:I Z:O VBN:I VBP:I VDD:B VSS:B
+MNI_0 AN A VSS VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MPI_0 AN A VDD VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
+MNP1_0 p1 A p1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSP1_0 p1n0 VBN VSS VSS sg13_lv_nmos W=0.7u L=0.13u ng=1 m=1
+MPP1_0 p1 A p1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSP1_0 p1p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNP2_0 p2 p1 p2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSP2_0 p2n0 VBN VSS VSS sg13_lv_nmos W=0.7u L=0.13u ng=1 m=1
+MPP2_0 p2 p1 p2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSP2_0 p2p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNQ1_0 q1 AN q1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQ1_0 q1n0 VBN VSS VSS sg13_lv_nmos W=0.7u L=0.13u ng=1 m=1
+MPQ1_0 q1 AN q1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQ1_0 q1p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNQ2_0 q2 q1 q2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQ2_0 q2n0 VBN VSS VSS sg13_lv_nmos W=0.7u L=0.13u ng=1 m=1
+MPQ2_0 q2 q1 q2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQ2_0 q2p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNO_0 Z q2 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPO_0 Z q2 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNO_1 Z q2 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPO_1 Z q2 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+.ENDS
+
+* ct_dly800_x1 (holdfix) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_dly800_x1 A Z VBN VBP VDD VSS
+*.PININFO A:I Z:O VBN:I VBP:I VDD:B VSS:B
+MNI_0 AN A VSS VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MPI_0 AN A VDD VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
+MNP1_0 p1 A p1n0 VSS sg13_lv_nmos W=0.45u L=0.13u ng=1 m=1
+MNSP1_0 p1n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPP1_0 p1 A p1p0 VDD sg13_lv_pmos W=0.7u L=0.13u ng=1 m=1
+MPSP1_0 p1p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNP2_0 p2 p1 p2n0 VSS sg13_lv_nmos W=0.45u L=0.13u ng=1 m=1
+MNSP2_0 p2n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPP2_0 p2 p1 p2p0 VDD sg13_lv_pmos W=0.7u L=0.13u ng=1 m=1
+MPSP2_0 p2p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNP3_0 p3 p2 p3n0 VSS sg13_lv_nmos W=0.45u L=0.13u ng=1 m=1
+MNSP3_0 p3n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPP3_0 p3 p2 p3p0 VDD sg13_lv_pmos W=0.7u L=0.13u ng=1 m=1
+MPSP3_0 p3p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNP4_0 p4 p3 p4n0 VSS sg13_lv_nmos W=0.45u L=0.13u ng=1 m=1
+MNSP4_0 p4n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPP4_0 p4 p3 p4p0 VDD sg13_lv_pmos W=0.7u L=0.13u ng=1 m=1
+MPSP4_0 p4p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNQ1_0 q1 AN q1n0 VSS sg13_lv_nmos W=0.45u L=0.13u ng=1 m=1
+MNSQ1_0 q1n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPQ1_0 q1 AN q1p0 VDD sg13_lv_pmos W=0.7u L=0.13u ng=1 m=1
+MPSQ1_0 q1p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNQ2_0 q2 q1 q2n0 VSS sg13_lv_nmos W=0.45u L=0.13u ng=1 m=1
+MNSQ2_0 q2n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPQ2_0 q2 q1 q2p0 VDD sg13_lv_pmos W=0.7u L=0.13u ng=1 m=1
+MPSQ2_0 q2p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNQ3_0 q3 q2 q3n0 VSS sg13_lv_nmos W=0.45u L=0.13u ng=1 m=1
+MNSQ3_0 q3n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPQ3_0 q3 q2 q3p0 VDD sg13_lv_pmos W=0.7u L=0.13u ng=1 m=1
+MPSQ3_0 q3p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNQ4_0 q4 q3 q4n0 VSS sg13_lv_nmos W=0.45u L=0.13u ng=1 m=1
+MNSQ4_0 q4n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPQ4_0 q4 q3 q4p0 VDD sg13_lv_pmos W=0.7u L=0.13u ng=1 m=1
+MPSQ4_0 q4p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNO_0 Z q4 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPO_0 Z q4 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+.ENDS
+
+* ct_dly800_x2 (holdfix) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_dly800_x2 A Z VBN VBP VDD VSS
+*.PININFO A:I Z:O VBN:I VBP:I VDD:B VSS:B
+MNI_0 AN A VSS VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MPI_0 AN A VDD VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
+MNP1_0 p1 A p1n0 VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MNSP1_0 p1n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPP1_0 p1 A p1p0 VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
+MPSP1_0 p1p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNP2_0 p2 p1 p2n0 VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MNSP2_0 p2n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPP2_0 p2 p1 p2p0 VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
+MPSP2_0 p2p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNP3_0 p3 p2 p3n0 VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MNSP3_0 p3n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPP3_0 p3 p2 p3p0 VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
+MPSP3_0 p3p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNP4_0 p4 p3 p4n0 VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MNSP4_0 p4n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPP4_0 p4 p3 p4p0 VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
+MPSP4_0 p4p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNQ1_0 q1 AN q1n0 VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MNSQ1_0 q1n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPQ1_0 q1 AN q1p0 VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
+MPSQ1_0 q1p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNQ2_0 q2 q1 q2n0 VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MNSQ2_0 q2n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPQ2_0 q2 q1 q2p0 VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
+MPSQ2_0 q2p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNQ3_0 q3 q2 q3n0 VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MNSQ3_0 q3n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPQ3_0 q3 q2 q3p0 VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
+MPSQ3_0 q3p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNQ4_0 q4 q3 q4n0 VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
+MNSQ4_0 q4n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPQ4_0 q4 q3 q4p0 VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
+MPSQ4_0 q4p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNO_0 Z q4 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPO_0 Z q4 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNO_1 Z q4 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPO_1 Z q4 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+.ENDS
+
 * ct_fill_1 (fill) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
 * creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
 
-.SUBCKT ct_fill_1 VBN VBP VDD VSS
-*.PININFO VBN:I VBP:I VDD:B VSS:B
+.SUBCKT ct_fill_1 VDD VSS
+*.PININFO VDD:B VSS:B
 .ENDS
 
 * ct_fill_2 (fill) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
 * creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
 
-.SUBCKT ct_fill_2 VBN VBP VDD VSS
-*.PININFO VBN:I VBP:I VDD:B VSS:B
+.SUBCKT ct_fill_2 VDD VSS
+*.PININFO VDD:B VSS:B
 .ENDS
 
 * ct_fill_4 (fill) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
 * creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
 
-.SUBCKT ct_fill_4 VBN VBP VDD VSS
-*.PININFO VBN:I VBP:I VDD:B VSS:B
+.SUBCKT ct_fill_4 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS
+
+* ct_se2diff_x1 (se2diff) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_se2diff_x1 A Z ZN VDD VSS
+*.PININFO A:I Z:O ZN:O VDD:B VSS:B
+MNI_0 X A VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPI_0 X A VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNZ_0 Z X VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZ_0 Z X VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+MNZN_0 ZN A VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZN_0 ZN A VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+.ENDS
+
+* ct_se2diff_x2 (se2diff) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_se2diff_x2 A Z ZN VDD VSS
+*.PININFO A:I Z:O ZN:O VDD:B VSS:B
+MNI_0 X A VSS VSS sg13_lv_nmos W=0.9u L=0.13u ng=1 m=1
+MPI_0 X A VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNZ_0 Z X VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZ_0 Z X VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+MNZ_1 Z X VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZ_1 Z X VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+MNZN_0 ZN A VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZN_0 ZN A VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+MNZN_1 ZN A VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZN_1 ZN A VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+.ENDS
+
+* ct_se2diff_x4 (se2diff) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_se2diff_x4 A Z ZN VDD VSS
+*.PININFO A:I Z:O ZN:O VDD:B VSS:B
+MNI_0 X A VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
+MPI_0 X A VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNZ_0 Z X VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZ_0 Z X VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+MNZ_1 Z X VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZ_1 Z X VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+MNZ_2 Z X VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZ_2 Z X VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+MNZ_3 Z X VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZ_3 Z X VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+MNZN_0 ZN A VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZN_0 ZN A VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+MNZN_1 ZN A VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZN_1 ZN A VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+MNZN_2 ZN A VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZN_2 ZN A VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
+MNZN_3 ZN A VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MPZN_3 ZN A VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
 .ENDS
 
 * ct_tap (tap) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
 * creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
 
-.SUBCKT ct_tap VBN VBP VDD VSS
-*.PININFO VBN:I VBP:I VDD:B VSS:B
+.SUBCKT ct_tap VDD VSS
+*.PININFO VDD:B VSS:B
 .ENDS
 
 * ct_tieh (tie) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
 * creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
 
-.SUBCKT ct_tieh Z VBN VBP VDD VSS
-*.PININFO Z:O VBN:I VBP:I VDD:B VSS:B
+.SUBCKT ct_tieh Z VDD VSS
+*.PININFO Z:O VDD:B VSS:B
 MN x x VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
 MP Z x VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
 .ENDS
@@ -56,8 +506,8 @@ MP Z x VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
 * ct_tiel (tie) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
 * creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
 
-.SUBCKT ct_tiel Z VBN VBP VDD VSS
-*.PININFO Z:O VBN:I VBP:I VDD:B VSS:B
+.SUBCKT ct_tiel Z VDD VSS
+*.PININFO Z:O VDD:B VSS:B
 MP y y VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
 MN Z y VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
 .ENDS
