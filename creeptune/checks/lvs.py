@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
+import shutil
 from pathlib import Path
 
 from .common import KIT_PYTHON, KLAYOUT_TECH, CheckError, run
@@ -34,6 +35,10 @@ def run_lvs(gds: str | Path, cdl: str | Path, top: str, run_dir: str | Path,
     for p in (gds, cdl):
         if not p.is_file():
             raise CheckError(top, "lvs", f"no input file {p}")
+    # a fresh run folder: the kit script's summary scans every *.log in it, so
+    # an old run's verdict would otherwise leak into this one
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
 
     cmd = [KIT_PYTHON, RUN_LVS, f"--layout={gds}", f"--netlist={cdl}",
