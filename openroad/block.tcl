@@ -15,13 +15,17 @@ place_pins -hor_layers Metal3 -ver_layers Metal2
 
 tapcell -tapcell_master $::env(CT_TAP) -endcap_master $::env(CT_TAP) -distance $::env(CT_TAP_DIST)
 
-# supplies: Metal1 rails by abutment (followpins), tied to ports by the router's pins
+# supplies: Metal1 rails by abutment (followpins) and Metal4 straps
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 set_voltage_domain -power VDD -ground VSS
 define_pdn_grid -name core -voltage_domains CORE
 add_pdn_stripe -grid core -layer Metal1 -width 0.48 -followpins
+# vertical Metal4 straps join the rails of every row (each VDD rail is the tie
+# of its rows' NWell, so rails left apart would float NWell islands)
+add_pdn_stripe -grid core -layer Metal4 -width 0.84 -pitch 12.0 -offset 2.0
+add_pdn_connect -grid core -layers {Metal1 Metal4}
 pdngen
 
 # bias nets: ordinary signal nets, never buffered or resized

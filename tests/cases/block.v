@@ -1,10 +1,38 @@
 // creeptune test block: a small delay line built from every row cell.
-// Tap and fill cells come from the flow (tapcell, filler_placement).
-module ct_block (input IN, input INB, input VBN, input VBP, output OUT, output OUTB, output HI, output LO);
-  wire a1, a1b, a2, a2b, a3, a3b;
-  ct_csinv_x1 s1 (.A(IN), .AN(INB), .Z(a1), .ZN(a1b), .VBN(VBN), .VBP(VBP));
-  ct_csinv_x1 s2 (.A(a1), .AN(a1b), .Z(a2), .ZN(a2b), .VBN(VBN), .VBP(VBP));
-  ct_csinv_x1 s3 (.A(a2), .AN(a2b), .Z(OUT), .ZN(OUTB), .VBN(VBN), .VBP(VBP));
+// A single-ended input is split into a differential pair, delayed by the
+// current-starved stages, sampled by two C2MOS stages clocked from a port and
+// merged back to single-ended; a hold-fix path chains every delay cell; the
+// buffers of every drive sit on a third path.  Tap and fill cells come from
+// the flow (tapcell, filler_placement).  VBN/VBP are the bias ports.
+module ct_block (input IN, input IN2, input IN3, input CLK, input CLKB,
+                 input VBN, input VBP,
+                 output OUT, output OUT2, output OUT3, output OUT3N, output HI, output LO);
+  wire d0, d0n, d1, d1n, d2, d2n, d3, d3n, l1, l1n, l2, l2n;
+  ct_se2diff_x1 bin (.A(IN), .Z(d0), .ZN(d0n));
+  ct_csinv_x1 s1 (.A(d0), .AN(d0n), .Z(d1), .ZN(d1n), .VBN(VBN), .VBP(VBP));
+  ct_csinv_x2 s2 (.A(d1), .AN(d1n), .Z(d2), .ZN(d2n), .VBN(VBN), .VBP(VBP));
+  ct_csinv_x4 s3 (.A(d2), .AN(d2n), .Z(d3), .ZN(d3n), .VBN(VBN), .VBP(VBP));
+  ct_c2mos_x1 c1 (.A(d3), .AN(d3n), .CLK(CLK), .CLKB(CLKB), .Z(l1), .ZN(l1n));
+  ct_c2mos_x2 c2 (.A(l1), .AN(l1n), .CLK(CLK), .CLKB(CLKB), .Z(l2), .ZN(l2n));
+  ct_diff2se_x1 bout (.A(l2), .AN(l2n), .Z(OUT));
+
+  wire h1, h2, h3, h4, h5, h6, h7;
+  ct_dly100_x1 h100a (.A(IN2), .Z(h1), .VBN(VBN), .VBP(VBP));
+  ct_dly100_x2 h100b (.A(h1), .Z(h2), .VBN(VBN), .VBP(VBP));
+  ct_dly200_x1 h200a (.A(h2), .Z(h3), .VBN(VBN), .VBP(VBP));
+  ct_dly200_x2 h200b (.A(h3), .Z(h4), .VBN(VBN), .VBP(VBP));
+  ct_dly400_x1 h400a (.A(h4), .Z(h5), .VBN(VBN), .VBP(VBP));
+  ct_dly400_x2 h400b (.A(h5), .Z(h6), .VBN(VBN), .VBP(VBP));
+  ct_dly800_x1 h800a (.A(h6), .Z(h7), .VBN(VBN), .VBP(VBP));
+  ct_dly800_x2 h800b (.A(h7), .Z(OUT2), .VBN(VBN), .VBP(VBP));
+
+  wire b2, b2n, b3, b4, b4n;
+  ct_se2diff_x2 b2i (.A(IN3), .Z(b2), .ZN(b2n));
+  ct_diff2se_x2 b2o (.A(b2), .AN(b2n), .Z(b3));
+  ct_se2diff_x4 b4i (.A(b3), .Z(b4), .ZN(b4n));
+  ct_diff2se_x4 b4o (.A(b4), .AN(b4n), .Z(OUT3));
+  assign OUT3N = b4n;
+
   ct_tieh th (.Z(HI));
   ct_tiel tl (.Z(LO));
 endmodule
