@@ -55,6 +55,82 @@ def test_sequential_cell_raises_naming_it():
         L.characterise([c], out=Path("/nonexistent"))
 
 
+def test_c2mos_latch_is_supported_with_data_arcs_only():
+    c = all_cells()["ct_c2mos_x1"]
+    L.check_supported(c)  # no error: kind latch, enable CLK with CLKB
+    assert L.is_latch(c)
+    # data arcs while transparent; CLK/CLKB get edge arcs / none, not combinational
+    assert L.arcs(c) == [("AN", "Z", "negative_unate"), ("A", "ZN", "negative_unate")]
+    vv = L.valid_vectors(c)
+    assert len(vv) == 4 and all(v["CLKB"] == 1 - v["CLK"] and v["AN"] == 1 - v["A"] for v in vv)
+    old, new = L._latch_pair(c, True)
+    assert old == {"A": 0, "AN": 1, "CLK": 1, "CLKB": 0} and new["A"] == 1 and new["AN"] == 0
+
+
+def _fake_latch_results(c, corner):
+    """A result dict shaped like run_tasks' for one latch at one corner."""
+    res = {(c.name, corner, "leak"): {"states": [["A&!AN&CLK&!CLKB", 5.0]], "mean_pW": 5.0}}
+    for i in c.inputs:
+        res[(c.name, corner, "pincap", i)] = {"rise_fF": 1.0, "fall_fF": 1.2}
+    arc = {"tpd_rise_ns": 0.1, "tpd_fall_ns": 0.1, "tr_rise_ns": 0.1, "tr_fall_ns": 0.1,
+           "int_rise_fJ": 1.0, "int_fall_fJ": 1.0, "sense": "negative"}
+    clk = {f"{o}:{q}": 0.2 for o in c.outputs for q in
+           ("tpd_rise_ns", "tpd_fall_ns", "tr_rise_ns", "tr_fall_ns", "int_rise_fJ",
+            "int_fall_fJ")}
+    for si in range(len(L.SLEWS_NS)):
+        for li in range(len(L.LOADS_FF)):
+            for inp, out, _ in L.arcs(c):
+                res[(c.name, corner, "arc", inp, out, si, li)] = dict(arc)
+            res[(c.name, corner, "clk", si, li)] = dict(clk)
+    for kind, v in (("setup", 0.13), ("hold", -0.03)):
+        for rising in (True, False):
+            res[(c.name, corner, "constraint", kind, rising)] = {"value_ns": v}
+    return res
+
+
+def test_latch_liberty_text_structure(tmp_path):
+    c = all_cells()["ct_c2mos_x1"]
+    text = L.lib_text([c], "typ", _fake_latch_results(c, "typ"), {c.name: 10.0})
+    g = L.find(L.parse(text), "cell", c.name)[0]
+    latches = {tuple(x["args"]): x["attrs"] for x in L.find(g, "latch")}
+    # honest per-output model, no differential assumption: Z = ~AN, ZN = ~A
+    assert latches == {("IQ_Z", "IQN_Z"): {"enable": "CLK", "data_in": "!AN"},
+                       ("IQ_ZN", "IQN_ZN"): {"enable": "CLK", "data_in": "!A"}}
+    pins = {x["args"][0]: x for x in L.find(g, "pin")}
+    assert pins["Z"]["attrs"]["function"] == "IQ_Z"
+    assert pins["ZN"]["attrs"]["function"] == "IQ_ZN"
+    assert not L.find(pins["CLKB"], "timing") and float(pins["CLKB"]["attrs"]["capacitance"]) > 0
+    assert pins["CLK"]["attrs"]["clock"] == "true" and not L.find(pins["CLK"], "timing")
+    for o, d in (("Z", "AN"), ("ZN", "A")):
+        ts = {x["attrs"]["related_pin"]: x["attrs"] for x in L.find(pins[o], "timing")}
+        assert ts == {d: {"related_pin": d, "timing_sense": "negative_unate",
+                          "timing_type": "combinational"},
+                      "CLK": {"related_pin": "CLK", "timing_type": "rising_edge"}}
+    for d in ("A", "AN"):
+        kinds = sorted(x["attrs"]["timing_type"] for x in L.find(pins[d], "timing"))
+        assert kinds == ["hold_falling", "setup_falling"]
+    if shutil.which("sta"):
+        lib = tmp_path / "latch.lib"
+        lib.write_text(text)
+        tcl = tmp_path / "t.tcl"
+        v = tmp_path / "t.v"
+        v.write_text("module t (a, an, clk, clkb, z, zn);\n  input a, an, clk, clkb;\n"
+                     "  output z, zn;\n  ct_c2mos_x1 u (.A(a), .AN(an), .CLK(clk), "
+                     ".CLKB(clkb), .Z(z), .ZN(zn));\nendmodule\n")
+        tcl.write_text(f"read_liberty {lib}\nread_verilog {v}\nlink_design t\n"
+                       "create_clock -name clk -period 20 [get_ports clk]\n"
+                       "set_input_delay 0 -clock clk [get_ports {a an}]\n"
+                       "set_output_delay 0 -clock clk [get_ports {z zn}]\n"
+                       "report_checks -path_delay max -digits 4\n"
+                       "report_checks -path_delay min -digits 4\n")
+        import subprocess
+        p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True,
+                           text=True, timeout=120)
+        log = p.stdout + p.stderr
+        assert p.returncode == 0 and not re.search(r"^\s*(Warning|Error)", log, re.M), log
+        assert "level-sensitive latch" in log and "library setup time" in log
+
+
 def test_fmt_is_four_significant_digits():
     assert L.fmt(0.123456) == "0.1235"
     assert L.fmt(1234.56) == "1235"
@@ -194,3 +270,45 @@ def test_opensta_reads_library_and_reports_path(path):
     r = run_sta(path)
     assert r.passed, "\n".join(r.problems) + "\n" + r.log[-3000:]
     assert "u2/" in r.log and "slack (MET)" in r.log
+
+
+# ---------------------------------------------------------------- regenerated files
+BUILT = [L.BUILD / "views" / "lib" / f"{n}.lib" for n in L.LIB_NAMES.values()]
+have_built = pytest.mark.skipif(not all(p.exists() for p in BUILT),
+                                reason="build/views/lib not generated (make liberty)")
+
+
+@have_built
+@pytest.mark.parametrize("path", BUILT, ids=lambda p: p.stem)
+def test_built_latches_measured(path):
+    lib = L.parse(path.read_text())
+    for c in (c for c in all_cells().values() if c.kind == "latch"):
+        g = L.find(lib, "cell", c.name)[0]
+        pins = {x["args"][0]: x for x in L.find(g, "pin")}
+        for o in c.outputs:
+            t = [x for x in L.find(pins[o], "timing") if x["attrs"]["related_pin"] == "CLK"]
+            assert len(t) == 1 and t[0]["attrs"]["timing_type"] == "rising_edge"
+            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                i1, i2, v = L.table(L.find(t[0], k)[0])
+                assert list(i1) == list(L.SLEWS_NS) and list(i2) == list(L.LOADS_FF)
+                # a delay may be < 0 (1 ns CLK ramp, 1 fF: the output crosses
+                # 50 % before CLK does); transitions are > 0
+                assert np.all(np.diff(v, axis=1) > 0), k
+                if "transition" in k:
+                    assert np.all(v > 0)
+        for d in ("A", "AN"):
+            tt = {x["attrs"]["timing_type"]: x for x in L.find(pins[d], "timing")}
+            for e in ("rise_constraint", "fall_constraint"):
+                su = float(L.find(tt["setup_falling"], e)[0]["attrs"]["values"][0])
+                ho = float(L.find(tt["hold_falling"], e)[0]["attrs"]["values"][0])
+                assert su + ho > 0, "a non-empty setup/hold window"
+
+
+@have_built
+@pytest.mark.skipif(shutil.which("sta") is None, reason="needs OpenSTA")
+@pytest.mark.parametrize("path", BUILT, ids=lambda p: p.stem)
+def test_opensta_reads_built_library_with_latch(path):
+    from creeptune.checks.libsta import run_sta
+    r = run_sta(path)
+    assert r.passed, "\n".join(r.problems) + "\n" + r.log[-3000:]
+    assert "u3" in r.log and "level-sensitive latch" in r.log and "slack (MET)" in r.log

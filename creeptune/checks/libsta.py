@@ -1,8 +1,10 @@
 """OpenSTA reads a Liberty file and times a small netlist of our cells.
 
 Runs ``sta -no_init -exit tests/cases/liberty_sta.tcl`` with ``CT_LIB`` set to
-the Liberty file (netlist: tests/cases/liberty_top.v).  Passes iff sta exits
-0, prints no warning or error, and reports a path with a slack.
+the Liberty file (netlist: tests/cases/liberty_top.v: csinv stages and a
+C2MOS latch, whose latch groups and setup/hold checks OpenSTA must read).
+Passes iff sta exits 0, prints no warning or error, and reports a path with
+a slack.
 """
 from __future__ import annotations
 

@@ -1,6 +1,8 @@
 """Re-simulation check of the Liberty files against ngspice.
 
-For one arc per logic cell (the first of :func:`creeptune.views.liberty.arcs`)
+For one arc per logic cell and latch (the first of
+:func:`creeptune.views.liberty.arcs`; for a latch the data arc AN->Z while
+transparent)
 and every corner file given, simulate the extracted netlist at a point
 *between* table points (geometric mean of the 3rd and 4th index values of
 both axes) with the characterisation bench, and compare cell_rise/cell_fall
@@ -89,7 +91,9 @@ def resim_one(c: Cell, corner: str, tables: dict, net: Path, work: Path) -> Resi
 
 def run_resim(lib_files: list[Path], build: Path = L.BUILD, jobs: int | None = None,
               cells: list[Cell] | None = None) -> list[ResimRow]:
-    cells = [c for c in (cells or all_cells().values()) if c.kind == "logic"]
+    # latches: their first arc is the data arc AN->Z, simulated while
+    # transparent (sim.delay holds the enable at 1, its complement at 0)
+    cells = [c for c in (cells or all_cells().values()) if c.kind in ("logic", "latch")]
     jobs = jobs or max(1, len(os.sched_getaffinity(0)))
     todo = []
     for f in lib_files:

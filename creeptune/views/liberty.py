@@ -31,10 +31,13 @@ fast 1.32 V -40 C), on the extracted netlist ``build/pex/<cell>.spice``:
 * leakage: VDD * I(VDD) at DC, per valid input state (differential pairs
   complementary), ``cell_leakage_power`` the mean.
 
-Sequential cells (family ``c2mos``, kind ``latch``, an ``enable`` pin or a
-``verilog`` body) are not
-supported yet: :func:`check_supported` raises :class:`LibertyError` naming the
-cell (TODO: latch group + setup/hold benches).
+Latches (kind ``latch``, an ``enable`` pin with its complement
+``<enable>B``; the C2MOS stages): two ``latch ()`` groups, one per output
+(Z = ~AN, ZN = ~A, no differential assumption), data arcs while transparent
+(``sim.delay`` holds the enable at 1), enable arcs (``rising_edge``) from
+:func:`_clk_point`, setup_falling / hold_falling from :func:`_constraint`
+(bisection).  See docs/liberty.md.  Other cells with state (a ``verilog``
+body, an enable on a non-latch) are refused by :func:`check_supported`.
 """
 from __future__ import annotations
 
@@ -90,8 +93,18 @@ class LibertyError(RuntimeError):
 
 
 # ----------------------------------------------------------------- cell analysis
+def is_latch(c: Cell) -> bool:
+    """A latch this characteriser describes: kind ``latch``, an enable pin and
+    its complement ``<enable>B`` among the inputs, a function per output."""
+    en = getattr(c, "enable", None)
+    return (c.kind == "latch" and bool(en) and en in c.inputs and en + "B" in c.inputs
+            and all(o in c.function for o in c.outputs))
+
+
 def check_supported(c: Cell):
     """Raise LibertyError for cells this characteriser cannot describe yet."""
+    if is_latch(c):
+        return
     if (c.family in SEQUENTIAL_FAMILIES or c.kind == "latch"
             or getattr(c, "enable", None) or getattr(c, "verilog", None)):
         # TODO(issue 5): latch () group (enable/data_in from the C2MOS clock
@@ -111,6 +124,8 @@ def valid_vectors(c: Cell) -> list[dict[str, int]]:
     for bits in itertools.product((0, 1), repeat=len(ins)):
         v = dict(zip(ins, bits))
         if all(v[i] != v[sim.complement_of(c, i)] for i in ins if sim.complement_of(c, i)):
+            if is_latch(c) and v[c.enable] == v[c.enable + "B"]:
+                continue  # <enable>B is driven as ~<enable>
             out.append(v)
     return out
 
@@ -131,10 +146,14 @@ def unateness(c: Cell, inp: str, out: str) -> str | None:
 
 
 def arcs(c: Cell) -> list[tuple[str, str, str]]:
-    """(input, output, timing_sense) of every arc of a logic cell, sorted."""
+    """(input, output, timing_sense) of every arc of a logic cell, sorted;
+    for a latch the data arcs while transparent (not the enable pins)."""
     out = []
+    skip = (c.enable, c.enable + "B") if is_latch(c) else ()
     for o in sorted(c.outputs):
         for i in sorted(c.inputs):
+            if i in skip:
+                continue
             s = unateness(c, i, o)
             if s:
                 out.append((i, o, s))
@@ -172,7 +191,7 @@ def cell_area(c: Cell) -> float:
 
 
 def netlist_of(c: Cell, build: Path) -> Path:
-    if c.kind in ("logic", "tie"):
+    if c.kind in ("logic", "tie", "latch"):
         return build / "pex" / f"{c.name}.spice"
     return build / "spice" / f"{c.name}.spice"
 
@@ -240,6 +259,12 @@ def _pin_cap(c: Cell, net: Path, corner: str, pin: str, work: Path) -> dict:
     _, vdd, _ = sim.corner_params(corner)
     comp = sim.complement_of(c, pin)
     vec = next(v for v in valid_vectors(c))
+    if is_latch(c):
+        en = c.enable
+        if pin in (en, en + "B"):
+            comp = en + "B" if pin == en else en  # the clock pair, complementary
+        else:
+            vec = next(v for v in valid_vectors(c) if v[en])  # transparent
     ramp = PINCAP_SLEW_PS / 0.6 * 1e-12
     t1, W = 50e-12, 5e-9
     t2, tstop = t1 + W, t1 + 2 * W
@@ -312,6 +337,190 @@ def _leakage(c: Cell, net: Path, corner: str, work: Path) -> dict:
             "mean_pW": float(np.mean([p for _, p in per]))}
 
 
+# ----------------------------------------------------------------- latch benches
+CONSTR_SLEW_NS = 0.06  # data and clock slew of the setup/hold bench
+CONSTR_LOAD_FF = 3.0  # load on every output of the setup/hold bench
+CONSTR_CLK_NS = 4.0  # clock-fall 50 % time in the setup/hold bench
+CONSTR_CHECK_NS = 2.0  # held value judged this long after the clock fall
+CONSTR_RANGE_NS = (-3.5, 1.5)  # data 50 % offset from the clock fall 50 %, searched
+CONSTR_RES_PS = 2.0  # bisection resolution
+CLK_FALL_SLEW_NS = 0.06  # the (unmeasured) falling clock edge of the enable-arc bench
+
+
+def _latch_pair(c: Cell, rising: bool) -> tuple[dict, dict]:
+    """(old, new) transparent input vectors for the first data pin rising
+    (``rising``) or falling; every data pin flips (pairs stay complementary)."""
+    en = c.enable
+    data = [i for i in c.inputs if i not in (en, en + "B")]
+    if any(sim.complement_of(c, i) not in data for i in data):
+        raise LibertyError(f"{c.name}: liberty: latch data pins must be differential pairs")
+    old = next(v for v in valid_vectors(c) if v[en] and v[data[0]] == (0 if rising else 1))
+    new = dict(old, **{i: 1 - old[i] for i in data})
+    for o in c.outputs:
+        if sim.eval_verilog(c.function[o], old) == sim.eval_verilog(c.function[o], new):
+            raise LibertyError(f"{c.name}: liberty: {o} does not change with the data")
+    return old, new
+
+
+def _latch_tran(c: Cell, net: Path, corner: str, work: Path, name: str, waves: dict,
+                load_fF: float, tstop: float, dt: float) -> tuple[np.ndarray, dict]:
+    """One transient of a latch: PWL ``waves`` {pin: [(t, level 0/1)]}, load on
+    every output.  Returns t and {"<pin>": v, "i_vdd": .., "i_vss": ..}."""
+    _, vdd, _ = sim.corner_params(corner)
+    pw, gn = sim._rail_pins(c)
+    hdr, _ = sim._header(c, corner, name)
+    lines = hdr + [f".include {net.resolve()}"]
+    lines += sim._supplies_and_bias(c, vdd, sim.bias_for(corner))
+    for i in c.inputs:
+        lines.append(f"Vin_{i} {i.lower()} 0 " + sim._pwl([(t, x * vdd) for t, x in waves[i]]))
+    lines += [f"Cload_{o} {o.lower()} 0 {load_fF}f" for o in c.outputs]
+    lines.append(sim.instance_line(net, c))
+    nm = sim._safe(f"{c.name}_{name}_{corner}")
+    f = f"{nm}.txt"
+    probes = [f"v({c.enable.lower()})"] + [f"v({o.lower()})" for o in c.outputs] + \
+        [f"i(vsup_{pw.lower()})", f"i(vsup_{gn.lower()})"]
+    body = [f"tran {dt:.4e} {tstop:.6e} 0 {dt:.4e}", f"wrdata {f} " + " ".join(probes)]
+    sim.run_deck("\n".join(lines + sim._control(body)) + "\n", work, nm, cell=c.name,
+                 step=name, outputs=[f])
+    a = sim.read_wrdata(work / f, len(probes), cell=c.name, step=name)
+    t = a[:, 0]
+    if t[-1] < tstop * 0.999:
+        raise LibertyError(f"{c.name}: {name}: transient stopped at {t[-1]:.3e} s")
+    out = {c.enable: a[:, 1]}
+    for k, o in enumerate(c.outputs):
+        out[o] = a[:, 2 + k]
+    out["i_vdd"], out["i_vss"] = -a[:, -2], a[:, -1]
+    return t, out
+
+
+def _clk_point(c: Cell, net: Path, corner: str, slew_ns: float, load_fF: float, work: Path,
+               dep: list[dict] | None = None) -> dict:
+    """Enable arcs (enable rising -> every output) at one (clock slew, load) point.
+
+    Transparent on vector *old*; the enable falls (CLK_FALL_SLEW_NS), 200 ps
+    later the data flips to *new* (held: outputs unchanged), 600 ps after the
+    fall the enable rises with slew S: every output switches (edge 1); window
+    W later the same back to *old* (edge 2).  The enable's complement is driven
+    as its exact complement.  Delay: enable 50 % -> output 50 % (negative
+    when the output crosses first: slow ramp, small load); transition
+    20-80 %; internal energy of each enable-rise window: VDD (Q_VDD + Q_VSS)/2
+    minus every load's C V dV / 2, split equally between the outputs (both
+    switch on the same edge).  W from the data-arc pilots, x4 until every
+    output has settled within SETTLE_TOL at both window ends.
+    """
+    _, vdd, _ = sim.corner_params(corner)
+    en, enb = c.enable, c.enable + "B"
+    old, new = _latch_pair(c, True)
+    ramp = slew_ns / 0.6 * 1e-9
+    rf = CLK_FALL_SLEW_NS / 0.6 * 1e-9
+    wps = _window_ps(slew_ns, load_fF, dep)
+    W = (wps if wps else max(400.0, 10 * slew_ns / 0.6 * 1e3 + 200.0)) * 1e-12
+    runs = 0
+    while True:
+        runs += 1
+        dt = _tstep_ps(slew_ns, W * 1e12) * 1e-12
+        ta = 50e-12
+        t1 = ta + 600e-12
+        t2 = t1 + ramp + W
+        t3 = t2 + 600e-12
+        tstop = t3 + ramp + W
+        clk = [(0, 1), (ta, 1), (ta + rf, 0), (t1, 0), (t1 + ramp, 1), (t2, 1), (t2 + rf, 0),
+               (t3, 0), (t3 + ramp, 1)]
+        waves = {en: clk, enb: [(t, 1 - x) for t, x in clk]}
+        for i in c.inputs:
+            if i in (en, enb):
+                continue
+            a, b = old[i], new[i]
+            waves[i] = [(0, a), (ta + 200e-12, a), (ta + 300e-12, b), (t2 + 200e-12, b),
+                        (t2 + 300e-12, a)]
+        t, v = _latch_tran(c, net, corner, work, "clkarc", waves, load_fF, tstop, dt)
+        ends = ((t2, new), (tstop, old))
+        if all(abs(np.interp(te, t, v[o]) - sim.eval_verilog(c.function[o], vec) * vdd)
+               <= SETTLE_TOL * vdd for te, vec in ends for o in c.outputs):
+            break
+        if W * 4 > 500e-9:
+            raise LibertyError(f"{c.name}: clkarc: outputs did not settle")
+        W *= 4
+    res = {"window_ps": W * 1e12, "runs": runs}
+    for ws, we, vec in ((t1, t2, new), (t3, tstop, old)):
+        tc = sim._first_cross(t, v[en], 0.5 * vdd, True, ws)
+        e_sup = 0.5 * vdd * (sim._integrate(t, v["i_vdd"], ws, we)
+                             + sim._integrate(t, v["i_vss"], ws, we)) * 1e15
+        e_load = 0.0
+        for o in c.outputs:
+            e_load += 0.5 * load_fF * vdd * abs(float(np.interp(we, t, v[o])
+                                                      - np.interp(ws, t, v[o])))
+        for o in c.outputs:
+            up = sim.eval_verilog(c.function[o], vec) == 1
+            e = "rise" if up else "fall"
+            # searched from the start of the CLK ramp: with a slow ramp and a
+            # small load the output can cross 50 % before CLK does (delay < 0)
+            to = sim._first_cross(t, v[o], 0.5 * vdd, up, ws)
+            a20 = sim._first_cross(t, v[o], (0.2 if up else 0.8) * vdd, up, ws)
+            a80 = sim._first_cross(t, v[o], (0.8 if up else 0.2) * vdd, up, ws)
+            if tc is None or to is None or a20 is None or a80 is None or a80 > we:
+                raise LibertyError(f"{c.name}: clkarc {en}->{o}: no output {e} edge")
+            res[f"{o}:tpd_{e}_ns"] = (to - tc) * 1e9
+            res[f"{o}:tr_{e}_ns"] = (a80 - a20) * 1e9
+            res[f"{o}:int_{e}_fJ"] = (e_sup - e_load) / len(c.outputs)
+    return res
+
+
+def _constraint(c: Cell, net: Path, corner: str, kind: str, rising: bool, work: Path) -> dict:
+    """setup_falling / hold_falling of the data (first data pin rising or
+    falling, every data pin flipping with it) against the enable's fall.
+
+    Bench: transparent on *old* (settled), enable 50 % fall at CONSTR_CLK_NS,
+    data 50 % at the fall + offset; slews CONSTR_SLEW_NS, CONSTR_LOAD_FF on
+    every output.  Judged CONSTR_CHECK_NS after the fall.  setup: the new value
+    is latched - every output within LOGIC_TOL of VDD of its new rail; hold:
+    the old value is kept - every output within LOGIC_TOL of its old rail
+    (one-sided, as :func:`creeptune.sim.seq_check`: past the rail counts).
+    Bisection (to CONSTR_RES_PS) on the offset in CONSTR_RANGE_NS; setup =
+    -(largest offset that latches the new value), hold = smallest offset that
+    keeps the old one.  Both ends of the range are checked first.
+    """
+    _, vdd, _ = sim.corner_params(corner)
+    en, enb = c.enable, c.enable + "B"
+    old, new = _latch_pair(c, rising)
+    r = CONSTR_SLEW_NS / 0.6 * 1e-9
+    tc = CONSTR_CLK_NS * 1e-9
+    tstop = tc + CONSTR_CHECK_NS * 1e-9
+    dt = 2e-12
+    n = [0]
+
+    def ok(off_ns: float) -> bool:
+        n[0] += 1
+        td = tc + off_ns * 1e-9
+        clk = [(0, 1), (tc - r / 2, 1), (tc + r / 2, 0)]
+        waves = {en: clk, enb: [(t, 1 - x) for t, x in clk]}
+        for i in c.inputs:
+            if i not in (en, enb):
+                waves[i] = [(0, old[i]), (td - r / 2, old[i]), (td + r / 2, new[i])]
+        t, v = _latch_tran(c, net, corner, work, f"{kind}_{'r' if rising else 'f'}_{n[0]}",
+                           waves, CONSTR_LOAD_FF, tstop, dt)
+        want = new if kind == "setup" else old
+        # one-sided, as sim.seq_check: a floating output kicked past its rail
+        # by the edges keeps its value
+        return all((float(v[o][-1]) >= (1 - sim.LOGIC_TOL) * vdd)
+                   if sim.eval_verilog(c.function[o], want) else
+                   (float(v[o][-1]) <= sim.LOGIC_TOL * vdd) for o in c.outputs)
+
+    lo, hi = CONSTR_RANGE_NS  # setup: passes at lo, fails at hi; hold: the reverse
+    good, bad = (lo, hi) if kind == "setup" else (hi, lo)
+    if not ok(good) or ok(bad):
+        raise LibertyError(f"{c.name}: {kind} bench: no pass/fail bracket in "
+                           f"{CONSTR_RANGE_NS} ns ({corner}, {'rise' if rising else 'fall'})")
+    while abs(good - bad) * 1e3 > CONSTR_RES_PS:
+        mid = 0.5 * (good + bad)
+        if ok(mid):
+            good = mid
+        else:
+            bad = mid
+    val = -good if kind == "setup" else good
+    return {"value_ns": val, "runs": n[0]}
+
+
 # ----------------------------------------------------------------- task pool
 @dataclass
 class Task:
@@ -327,7 +536,7 @@ def make_tasks(cells: list[Cell], build: Path, work: Path) -> list[Task]:
     for c in cells:
         check_supported(c)
         net = netlist_of(c, build)
-        has_devices = c.kind in ("logic", "tie")
+        has_devices = c.kind in ("logic", "tie", "latch")
         for corner in CORNERS:
             w = work / c.name / corner
             if has_devices:
@@ -335,7 +544,7 @@ def make_tasks(cells: list[Cell], build: Path, work: Path) -> list[Task]:
                 for b in (p.name for p in c.pins if p.use == "bias"):
                     tasks.append(Task((c.name, corner, "biascap", b), 1, _bias_cap,
                                       (c, net, corner, b, w / f"biascap_{b}")))
-            if c.kind != "logic":
+            if c.kind not in ("logic", "latch"):
                 continue
             for i in c.inputs:
                 tasks.append(Task((c.name, corner, "pincap", i), 2, _pin_cap,
@@ -352,6 +561,20 @@ def make_tasks(cells: list[Cell], build: Path, work: Path) -> list[Task]:
                                           _arc_point, (c, net, corner, inp, out, s, ld,
                                                        w / f"{inp}_{out}_{si}_{li}"),
                                           () if pilot else pilots))
+            if c.kind == "latch":
+                inp, out, _ = arcs(c)[0]
+                pilots = tuple((c.name, corner, "arc", inp, out, ls, li)
+                               for li in (0, len(LOADS_FF) - 1))
+                for si, s in enumerate(SLEWS_NS):
+                    for li, ld in enumerate(LOADS_FF):
+                        tasks.append(Task((c.name, corner, "clk", si, li), 1 + s + ld / 50,
+                                          _clk_point, (c, net, corner, s, ld,
+                                                       w / f"clk_{si}_{li}"), pilots))
+                for kind in ("setup", "hold"):
+                    for rising in (True, False):
+                        tasks.append(Task((c.name, corner, "constraint", kind, rising), 50,
+                                          _constraint, (c, net, corner, kind, rising,
+                                                        w / f"{kind}_{int(rising)}")))
     return tasks
 
 
@@ -524,13 +747,38 @@ def _cell_text(c: Cell, corner: str, res: dict, area: float, bias: dict, dt: str
           f"    pg_pin ({gn}) {{", f"      voltage_name : VSS;",
           "      pg_type : primary_ground;", "    }"]
     rel = [f"      related_power_pin : {pw};", f"      related_ground_pin : {gn};"]
+    latch = c.kind == "latch"
+    en = c.enable if latch else None
+    if latch:
+        # one latch group per output: Z and ZN each from their own data pin
+        for o in sorted(c.outputs):
+            L += [f"    latch (\"IQ_{o}\", \"IQN_{o}\") {{",
+                  f"      enable : \"{en}\";",
+                  f"      data_in : \"{liberty_function(c.function[o])}\";", "    }"]
     for i in c.inputs:
         cap = res[(c.name, corner, "pincap", i)]
-        L += [f"    pin ({i}) {{", "      direction : input;", *rel,
-              f"      capacitance : {fmt(0.5 * (cap['rise_fF'] + cap['fall_fF']))};",
+        L += [f"    pin ({i}) {{"]
+        if latch and i == en + "B":
+            L.append(f"      /* complement of {en}: must be driven as !{en}; no timing arcs */")
+        L += ["      direction : input;", *rel]
+        if latch and i == en:
+            L.append("      clock : true;")
+        L += [f"      capacitance : {fmt(0.5 * (cap['rise_fF'] + cap['fall_fF']))};",
               f"      rise_capacitance : {fmt(cap['rise_fF'])};",
               f"      fall_capacitance : {fmt(cap['fall_fF'])};",
-              f"      max_transition : {fmt(SLEWS_NS[-1])};", "    }"]
+              f"      max_transition : {fmt(SLEWS_NS[-1])};"]
+        if latch and i not in (en, en + "B"):
+            first = [x for x in c.inputs if x not in (en, en + "B")][0]
+            same = i == first  # this pin rises with the first data pin
+            for kind in ("setup", "hold"):
+                rv = res[(c.name, corner, "constraint", kind, same)]["value_ns"]
+                fv = res[(c.name, corner, "constraint", kind, not same)]["value_ns"]
+                L += ["      timing () {", f"        related_pin : \"{en}\";",
+                      f"        timing_type : {kind}_falling;",
+                      f"        rise_constraint (scalar) {{ values (\"{fmt(rv)}\"); }}",
+                      f"        fall_constraint (scalar) {{ values (\"{fmt(fv)}\"); }}",
+                      "      }"]
+        L.append("    }")
     for b in bias_pins:
         bc = res.get((c.name, corner, "biascap", b))
         L += [f"    pin ({b}) {{",
@@ -538,11 +786,11 @@ def _cell_text(c: Cell, corner: str, res: dict, area: float, bias: dict, dt: str
               "      direction : input;", *rel,
               f"      capacitance : {fmt(bc['cap_fF']) if bc else '0'};",
               f"      ct_bias_voltage : {bias[b]:.3f};", "    }"]
-    cell_arcs = arcs(c) if c.kind == "logic" else []
+    cell_arcs = arcs(c) if c.kind in ("logic", "latch") else []
     for o in sorted(c.outputs):
         L += [f"    pin ({o}) {{", "      direction : output;", *rel,
-              f"      function : \"{liberty_function(c.function[o])}\";"]
-        if c.kind == "logic":
+              f"      function : \"{f'IQ_{o}' if latch else liberty_function(c.function[o])}\";"]
+        if c.kind in ("logic", "latch"):
             L.append(f"      max_capacitance : {fmt(LOADS_FF[-1])};")
         for inp, out, sense in cell_arcs:
             if out != o:
@@ -558,6 +806,21 @@ def _cell_text(c: Cell, corner: str, res: dict, area: float, bias: dict, dt: str
             L += _table("cell_fall", dt, g("tpd_fall_ns"), 8)
             L += _table("fall_transition", dt, g("tr_fall_ns"), 8)
             L += ["      }", "      internal_power () {", f"        related_pin : \"{inp}\";"]
+            L += _table("rise_power", pt, g("int_rise_fJ"), 8)
+            L += _table("fall_power", pt, g("int_fall_fJ"), 8)
+            L += ["      }"]
+        if latch:
+            def g(q):
+                return np.array([[res[(c.name, corner, "clk", si, li)][f"{o}:{q}"]
+                                  for li in range(len(LOADS_FF))]
+                                 for si in range(len(SLEWS_NS))])
+            L += ["      timing () {", f"        related_pin : \"{en}\";",
+                  "        timing_type : rising_edge;"]
+            L += _table("cell_rise", dt, g("tpd_rise_ns"), 8)
+            L += _table("rise_transition", dt, g("tr_rise_ns"), 8)
+            L += _table("cell_fall", dt, g("tpd_fall_ns"), 8)
+            L += _table("fall_transition", dt, g("tr_fall_ns"), 8)
+            L += ["      }", "      internal_power () {", f"        related_pin : \"{en}\";"]
             L += _table("rise_power", pt, g("int_rise_fJ"), 8)
             L += _table("fall_power", pt, g("int_fall_fJ"), 8)
             L += ["      }"]
@@ -578,7 +841,7 @@ def characterise(cells: list[Cell] | None = None, out: Path | None = None,
     for c in cells:
         check_supported(c)
         net = netlist_of(c, build)
-        if c.kind in ("logic", "tie") and not net.exists():
+        if c.kind in ("logic", "tie", "latch") and not net.exists():
             raise LibertyError(f"{c.name}: liberty: no extracted netlist {net}; run `flow pex`")
     t0 = time.monotonic()
     tasks = make_tasks(cells, build, build / "runs" / "liberty")

@@ -75,11 +75,87 @@ and netlist set-up besides ours.  One bench, one set of numbers.
 * All cells: `area` from the compiled prBoundary, `pg_pin (VDD)`
   `primary_power`, `pg_pin (VSS)` `primary_ground`, `voltage_map`,
   `related_power_pin`/`related_ground_pin` on every signal and bias pin.
-* Cells with state (family `c2mos`, kind `latch`, an `enable` pin or a
-  Verilog body) are refused with an error naming the cell
-  (`check_supported`), so `make liberty` fails naming them rather than write
-  a file without them; TODO: a `latch ()` group, enable -> output arcs and
-  setup/hold/min-pulse benches.
+* Latches (kind `latch`: `ct_c2mos_x1`, `ct_c2mos_x2`; an `enable` pin
+  CLK with its complement CLKB among the inputs) - see "Latches" below.
+  Other cells with state (family `c2mos` without that shape, an `enable` on a
+  non-latch, a Verilog body) are refused with an error naming the cell
+  (`check_supported`).
+
+## Latches (C2MOS stages)
+
+The C2MOS stage is two independent clocked inverters sharing the clock
+pair: Z = ~AN and ZN = ~A while CLK = 1, both hold (dynamic) while CLK = 0.
+
+* **Model: two `latch ()` groups**, one per output, so ZN is modelled from A
+  honestly (no assumption that A and AN are complementary):
+
+  ```
+  latch ("IQ_Z", "IQN_Z")   { enable : "CLK"; data_in : "!AN"; }
+  latch ("IQ_ZN", "IQN_ZN") { enable : "CLK"; data_in : "!A"; }
+  pin (Z)  { function : "IQ_Z"; ... }
+  pin (ZN) { function : "IQ_ZN"; ... }
+  ```
+
+  OpenSTA 3.1 reads this without warnings and times the cell as a positive
+  level-sensitive latch (`tests/test_liberty.py` checks both).
+* **CLKB**: `direction : input`, capacitance, **no arcs**; a comment in the
+  pin says it is the complement of CLK and must be driven as !CLK.  All
+  benches drive it as the exact complement of CLK (same edge times).
+  `CLK` carries `clock : true`.
+* **Data arcs** AN -> Z and A -> ZN (`combinational`, `negative_unate`,
+  5 x 5, same axes): `sim.delay` with CLK held at 1, CLKB at 0 (the partner
+  driven with the complement, as for csinv).  No A -> Z arc.
+* **Enable arcs** CLK -> Z and CLK -> ZN (`timing_type : rising_edge`, 5 x 5:
+  index_1 = CLK slew, index_2 = load, on both outputs): transparent on
+  A=0/AN=1, CLK falls (60 ps slew), 200 ps later the data flips (held), CLK
+  rises 600 ps after its fall with slew S -> Z rises, ZN falls (delay CLK 50 %
+  -> output 50 %, transition 20-80 %); then the same back (Z falls, ZN rises).
+  Window W from the data-arc pilots, x4 until both outputs have settled within
+  0.2 %.  One run gives both outputs and both edges.  `internal_power`
+  related to CLK: the rail-averaged energy of the CLK-rise window minus both
+  loads' C V dV / 2, split equally between Z and ZN (both switch on that
+  edge).  The CLK-fall edge (no output change) books no internal power.
+* **setup_falling / hold_falling** of A and AN with respect to CLK, scalar
+  `rise_constraint` / `fall_constraint` (`scalar` template).  Bench:
+  transparent on the old data (settled), CLK 50 % fall at 4 ns, the data pair
+  flips (A and AN together, complementary) with its 50 % point at an offset
+  from the CLK fall; data and clock slews 0.06 ns, 3 fF on each output.
+  Judged 2 ns after the CLK fall on both outputs, with the one-sided
+  10 %-of-VDD criterion of `sim.seq_check` (a held 1 at or above 0.9 VDD, a
+  held 0 at or below 0.1 VDD; a floating output kicked past its rail keeps
+  its value):
+  * setup = -(latest offset at which both outputs hold the **new** value);
+  * hold = earliest offset at which both outputs still hold the **old** value.
+
+  Bisection on the offset in [-3.5, +1.5] ns to 2 ps (both ends checked
+  first, an error if they do not bracket), 14 runs each.  The window
+  between the two points (setup + hold > 0) is where an output ends up
+  neither at the old nor at the new value.  A rising = AN falling, so the
+  rise_constraint of A is the fall_constraint of AN.  The constraints hold
+  for a differential data pair switching together (as the csinv stages that
+  drive it do); they are not tables over slew.
+* Pin capacitances as for logic cells (data pins with CLK = 1; CLK and CLKB
+  ramped as a complementary pair), leakage over the four states with CLKB =
+  !CLK and A = !AN (the CLK = 0 states are the DC solution of the floating
+  outputs, with the 1 Tohm rshunt).
+
+Measured (`ct_c2mos_x1` and `_x2`, ns):
+
+| cell | corner | setup | hold | CLK->Z rise/fall | AN->Z rise/fall |
+|---|---|---|---|---|---|
+| `ct_c2mos_x1` | typ  | 0.132 | -0.026 | 0.147 / 0.128 | 0.137 / 0.117 |
+| `ct_c2mos_x1` | slow | 0.191 | -0.038 | 0.220 / 0.200 | 0.205 / 0.183 |
+| `ct_c2mos_x1` | fast | 0.094 | -0.015 | 0.098 / 0.092 | 0.092 / 0.085 |
+| `ct_c2mos_x2` | typ  | 0.098 | -0.013 | 0.101 / 0.086 | 0.090 / 0.076 |
+| `ct_c2mos_x2` | slow | 0.136 | -0.021 | 0.147 / 0.128 | 0.131 / 0.112 |
+| `ct_c2mos_x2` | fast | 0.072 | -0.004 | 0.070 / 0.065 | 0.063 / 0.058 |
+
+(delays at slew 0.06 ns, 9 fF.)  Rise and fall constraints came out equal
+(both outputs are judged and the two halves are mirror images).  The enable
+delay can be negative: `ct_c2mos_x2` fast, 1 ns CLK ramp, 1 fF, -0.021 ns
+(the output crosses 50 % before CLK does).  Two independent runs gave the
+latch cells within the 1 % of `liberty-check`; resim of AN -> Z passes within
+5 % at every corner.
 
 ## Run time
 
@@ -107,6 +183,14 @@ Cost grows with arcs x corners x 25: the families in preparation (csinv x2/x4,
 hold-fix delays, se2diff/diff2se: ~23 arcs) would need ~25 min of CPU; then
 run `liberty-check` on more cores or characterise only changed cells.
 
+Latches (`ct_c2mos_x1`, `_x2`, added with the latch model): per cell and
+corner 50 data-arc points, 25 enable-arc points (one run gives both
+outputs, both edges), 4 pin capacitances, leakage and 4 constraint
+bisections of 14 short runs each: 504 tasks (~840 ngspice runs) for both
+cells, **209 s wall on 2 cores** (`taskset -c 0,1`, `--jobs 2`, 6.7 min CPU,
+machine at load ~16).  The whole library (25 cells, 2421 tasks) took 401 s
+wall on 8 workers at load ~16 (36 min CPU; ~18 min ideal on 2 cores).
+
 ## Regenerate-and-compare (`make liberty-check`)
 
 Regenerating on the same machine gives the same bytes (checked: two runs with
@@ -125,7 +209,7 @@ A real change of a cell moves many numbers by more than 1 % and fails the
 check: then `make liberty-update` and commit views/lib.
 
 The check then re-simulates (`creeptune/checks/resim.py`) one arc per logic
-cell at every corner at slew 0.253 ns / load 14.07 fF (geometric means of the
+cell and latch (for the latches the data arc AN -> Z while transparent) at every corner at slew 0.253 ns / load 14.07 fF (geometric means of the
 3rd and 4th index values, i.e. between table points) and compares ngspice with
 the committed table interpolated bilinearly: within **10 %** on cell_rise and
 cell_fall (transitions are printed, not judged).  `tests/test_liberty.py`
@@ -134,5 +218,7 @@ asserts that the re-simulation fails on it.
 
 Finally each file is read by OpenSTA (`sta -no_init -exit
 tests/cases/liberty_sta.tcl` with `CT_LIB`, netlist
-`tests/cases/liberty_top.v`: two csinv stages, ties, a tap and a fill): it
-must report the path and print no warning or error.
+`tests/cases/liberty_top.v`: two csinv stages, a `ct_c2mos_x1` latch after
+them clocked by port `clk` (CLKB from port `clkb`), ties, a tap and a fill):
+it must report the paths (including the latch's setup/hold checks) and print
+no warning or error.
