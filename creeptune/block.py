@@ -118,6 +118,28 @@ def lvs_layout(merged: Path, def_path: Path, out: Path) -> Path:
     return write_gds(ly, out)
 
 
+def run_sta(out: Path, libs: list[Path], tag: str) -> dict:
+    """OpenSTA on the routed netlist with one Liberty corner: the worst path."""
+    tcl = out / f"sta_{tag}.tcl"
+    lines = [f"read_liberty {l}" for l in libs]
+    lines += [f"read_verilog {out / 'block.v'}", f"link_design {TOP}",
+              "set_load 0.010 [all_outputs]", "set_input_transition 0.1 [all_inputs]",
+              "report_checks -unconstrained -path_delay max -digits 4", "exit"]
+    tcl.write_text("\n".join(lines) + "\n")
+    log = out / f"sta_{tag}.log"
+    with open(log, "w") as f:
+        r = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], cwd=out, stdout=f,
+                           stderr=subprocess.STDOUT, timeout=600)
+    text = log.read_text()
+    if r.returncode != 0:
+        raise CheckError(TOP, "sta", f"sta failed (rc {r.returncode}), log {log}")
+    warn = [l for l in text.splitlines() if re.search(r"warning|error", l, re.I)]
+    m = re.search(r"^\s*([\d.]+)\s+data arrival time", text, re.M)
+    path = [l.strip() for l in text.splitlines() if re.match(r"^\s*Startpoint|^\s*Endpoint", l)]
+    return {"arrival_ns": float(m.group(1)) if m else None, "path": path, "warnings": warn,
+            "log": str(log)}
+
+
 def instance_count(def_path: Path) -> dict[str, int]:
     counts: dict[str, int] = {}
     text = def_path.read_text()
@@ -146,6 +168,13 @@ def main(argv=None) -> int:
         print(f"[block] routed: {sum(res['cells'].values())} instances, area {r['area_um2']} um2, "
               f"router violations {r['drvs']} ({time.time() - t0:.0f} s)", flush=True)
         ok &= r["drvs"] == 0
+        for corner in ("typ", "slow"):
+            lib = sorted((ROOT / "views/lib").glob(f"*_{corner}_*.lib"))
+            st = run_sta(out, lib, corner)
+            res[f"sta_{corner}"] = st
+            print(f"[block] STA {corner}: worst path {' / '.join(st['path'])}: "
+                  f"arrival {st['arrival_ns']} ns; warnings: {len(st['warnings'])}", flush=True)
+            ok &= st["arrival_ns"] is not None and not st["warnings"]
         gds = merge_gds(out / "block.def", [TECH_LEF, lef], sorted((BUILD / "gds").glob("*.gds")),
                         out / f"{TOP}.gds")
         d = run_drc(gds, TOP, BUILD / "runs" / "drc" / TOP)

@@ -9,7 +9,7 @@ foreach lib $::env(CT_LIBS) { read_liberty $lib }
 read_verilog $::env(CT_VERILOG)
 link_design $::env(CT_TOP)
 
-initialize_floorplan -site ct_site -utilization 30 -aspect_ratio 1.0 -core_space 2.0
+initialize_floorplan -site ct_site -utilization 30 -aspect_ratio 1.0 -core_space {5.04 5.04 2.4 2.4}
 source $::env(CT_TRACKS)
 place_pins -hor_layers Metal3 -ver_layers Metal2
 
@@ -31,7 +31,7 @@ pdngen
 # bias nets: ordinary signal nets, never buffered or resized
 set_dont_touch [get_nets {VBN VBP}]
 
-global_placement -skip_initial_place -density 0.5
+global_placement -skip_initial_place -density 0.7
 detailed_placement
 check_placement -verbose
 filler_placement $::env(CT_FILLS)

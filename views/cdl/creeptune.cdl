@@ -36,14 +36,14 @@ MPC2 p2 CLKB VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
 
 .SUBCKT ct_csinv_x1 A AN Z ZN VBN VBP VDD VSS
 *.PININFO A:I AN:I Z:O ZN:O VBN:I VBP:I VDD:B VSS:B
-MN1 ZN A n1 VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
-MNS1 n1 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
-MP1 ZN A p1 VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
-MPS1 p1 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
-MN2 Z AN n2 VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
-MNS2 n2 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
-MP2 Z AN p2 VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
-MPS2 p2 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MN1 ZN A n1 VSS sg13_lv_nmos W=0.94u L=0.15u ng=1 m=1
+MNS1 n1 VBN VSS VSS sg13_lv_nmos W=0.94u L=0.14u ng=1 m=1
+MP1 ZN A p1 VDD sg13_lv_pmos W=1.04u L=0.15u ng=1 m=1
+MPS1 p1 VBP VDD VDD sg13_lv_pmos W=1.04u L=0.14u ng=1 m=1
+MN2 Z AN n2 VSS sg13_lv_nmos W=0.94u L=0.15u ng=1 m=1
+MNS2 n2 VBN VSS VSS sg13_lv_nmos W=0.94u L=0.14u ng=1 m=1
+MP2 Z AN p2 VDD sg13_lv_pmos W=1.04u L=0.15u ng=1 m=1
+MPS2 p2 VBP VDD VDD sg13_lv_pmos W=1.04u L=0.14u ng=1 m=1
 .ENDS
 
 * ct_csinv_x2 (csinv) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b

@@ -41,8 +41,9 @@ the kit's `sg13g2_tech_mod.json`, under the kit's rule names) in `creeptune/kit.
 |---|---|---|
 | SITE | `ct_site`, 0.48 x 5.04 um | width = Metal2 pitch; height = 12 Metal1/Metal3 tracks (0.42), so flipped rows keep tracks aligned |
 | Metal1 rails | VSS at y=0, VDD at y=5.04, 0.48 wide, centred on the edge | shared by N and FS rows; wide enough for the tap cell's ties |
-| bias tracks | Metal2, 0.20 wide: VBN at y=2.10, VBP at y=2.94 (pitch 0.84 = two M3 tracks) | on their own tracks, never on the rails; they join by abutment like rails; Metal2 so that vertical Metal1 straps (outputs) pass under them |
-| input pins | Metal1 pads at level LI y=2.52, between the bias tracks | |
+| bias tracks | Metal3, 0.20 wide: VBN at y=2.10, VBP at y=2.94 (pitch 0.84 = two M3 tracks) | on their own tracks, never on the rails; they join by abutment like rails; Metal3 runs horizontally anyway, so the router loses 2 of 12 Metal3 tracks per row and keeps every Metal2 track; vertical Metal1 straps pass under them. A cell reaches its track with Via1, a 0.74 x 0.20 Metal2 pad and Via2 |
+| bias pins | the stretch of the Metal3 track over the cell's bias contact (the rest is LEF OBS) | only cells whose devices use bias have VBN/VBP pins; ties, taps, fills, buffers and C2MOS carry the tracks unpinned |
+| input pins | Metal1 pads 0.21 wide at level LI y=2.52, between the bias tracks | as wide as the router's Via1 Metal1 pad (Via1_YX), so a via lands inside the pin |
 | NWell / pSD edge | y=2.52 | NW.c/NW.d and pSD.i/pSD.j both met with margin |
 | nMOS Activ | top at 1.88, width up to 1.265 | the starve-gate pads on LN keep Cnt.e / Gat.d |
 | pMOS Activ | bottom at 3.16, width up to 1.34 | |
@@ -67,8 +68,11 @@ tracks across its full width.
 | `ct_dly{100,200,400,800}_x{1,2}` | hold-fix delays A->Z: starved differential chains, output inverter, bias VBN/VBP | all checks pass (dly100: 123 ps) |
 | `ct_se2diff_x{1,2,4}`, `ct_diff2se_x{1,2,4}` | slew-limited buffers A->Z,ZN and A,AN->Z (bias unused) | all checks pass |
 | `ct_tieh`, `ct_tiel` | tie-high / tie-low (no gate on a rail) | all checks pass |
-| `ct_tap` | substrate + NWell tie, 2 sites | all checks pass |
+| `ct_tap` | substrate + NWell tie, 2 sites; also the row endcap | all checks pass |
 | `ct_fill_1`, `ct_fill_2`, `ct_fill_4` | fill, 1/2/4 sites | all checks pass |
+
+Not built yet: the transmission-gate tap multiplexers and the 2-/3-bit programmable
+delay lines (issue 4); the monotonicity check for them exists (`creeptune/checks/mono.py`).
 
 The delay-stage family (issue 3): design, stick-compiler additions, sizes and
 measured delays in [docs/delay_stages.md](docs/delay_stages.md).
@@ -106,6 +110,33 @@ measured delays in [docs/delay_stages.md](docs/delay_stages.md).
   VBN = 0.70 V, VBP = VDD - 0.70 V (typ 0.50 V, slow 0.38 V, fast 0.62 V).
 * **XOR**: Activ, GatPoly and Metal1 of each cell against every kit cell (also
   mirrored): no cell may equal a kit cell.
+* **Views**: LEF, Verilog and CDL regenerated and compared byte for byte with
+  `views/` ([docs/views.md](docs/views.md)); every LEF pin lies on its GDS pin
+  shape; Liberty regenerated and compared (structure exact, numbers within 1 %),
+  one arc per cell re-simulated within 10 %, OpenSTA reads every Liberty
+  ([docs/liberty.md](docs/liberty.md)).  `make views` / `make liberty-update`
+  rewrite the committed views after a cell changes.
+* **Block** (`make block`): OpenROAD places and routes `tests/cases/block.v`
+  (every row cell; taps from `tapcell`, fills from `filler_placement`, Metal1
+  rails plus Metal4 straps, bias nets routed as dont_touch signal nets, one
+  thread); our GDS merged into the routed DEF passes the kit DRC, and a flat kit
+  LVS against OpenROAD's `write_cdl` plus our CDL (flat, because tapless cells
+  reach VDD/VSS bulk only through the taps).  Results in `build/results/block.json`.
+* **Damaged copies** (`tests/test_damage.py`): built at run time from the real
+  sources, each must be caught: a Metal1 spacing cut (DRC), the only contact of a
+  gate removed (LVS, extraction+simulation), inputs A/AN swapped (LVS and
+  simulation vs Verilog), an inner node cut (LVS), the bias contact removed (LVS,
+  simulation); a LEF pin moved off its shape (`tests/test_views.py`); a Liberty
+  delay halved (`tests/test_liberty.py`).  Table in `build/reports/damage.md`.
+
+## Sizing loop
+
+`make size CELL=ct_csinv_x1 TARGET=300p` re-sizes a cell with scipy's
+differential evolution on a grid-snapped space; every candidate is regenerated
+(hdl21 netlist, stick layout), passes kit DRC and LVS (else infeasible),
+is extracted with klayout-pex and simulated at typ and slow.  It writes the sizes
+back to `creeptune/cells/sizes.json` and a report to `reports/size_<cell>.md`;
+`make bench-size` measures it (`reports/bench_size.md`).
 
 ## Reading the reports
 
@@ -123,7 +154,9 @@ results are in `build/results/<step>/<cell>.json`, tool logs under `build/runs/`
 ```
 creeptune/        kit.py template.py sticks.py layout.py arrays.py
                   cells/ (families, sizes.json)  schematics.py netlist_export.py
-                  checks/ (drc lvs pex xor)  sim.py  flow.py  report.py  render.py
+                  checks/ (drc lvs pex xor lefcheck resim libsta mono)  sim.py  flow.py
+                  report.py render.py damage.py block.py size.py views/
+openroad/         block.tcl tracks.tcl (the OpenROAD script of the test block)
 tests/            unit tests; tests/cases/ our own inputs, tests/fixtures/ taken from elsewhere
 views/            committed LEF, Liberty, Verilog, CDL
 docs/references/  the reference documents the project came from (copied, with INDEX.md)
