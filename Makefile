@@ -12,7 +12,7 @@ NL := .venv-netlist/bin/python
 TOOLS := .venv-tools/bin/python
 FLOW := $(TOOLS) -m creeptune.flow
 
-.PHONY: all venvs netlist gds drc lvs pex sim xor report views views-check liberty liberty-update liberty-check block test unit size bench-size clean
+.PHONY: all venvs netlist gds drc lvs pex sim xor report views views-check liberty liberty-update liberty-check block test unit size bench-size kit-compare clean
 all: venvs
 	$(FLOW) all
 
@@ -94,6 +94,10 @@ size: venvs
 	$(TOOLS) -m creeptune.size $(CELL) --target-delay $(TARGET) $(if $(CORNER),--corner $(CORNER)) $(if $(MAXEVALS),--maxevals $(MAXEVALS))
 bench-size: venvs
 	$(TOOLS) -m creeptune.bench_size
+
+# our cells vs the nearest kit cells, same bench (not part of make test)
+kit-compare: venvs
+	$(TOOLS) -m creeptune.kitcompare
 
 clean:
 	rm -rf build
