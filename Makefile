@@ -69,10 +69,11 @@ unit: venvs
 	$(NL) -m unittest discover -s tests -p "test_schematics.py"
 	$(TOOLS) -m pytest -q tests
 
+# the unit tests run after the sign-off steps so that the tests needing their
+# outputs (extracted netlists, regenerated Liberty) run rather than skip
 test: venvs
 	$(FLOW) netlist
 	$(FLOW) gds
-	$(MAKE) --no-print-directory unit
 	$(FLOW) drc
 	$(FLOW) lvs
 	$(FLOW) pex
@@ -80,6 +81,7 @@ test: venvs
 	$(FLOW) xor
 	$(FLOW) views-check
 	$(FLOW) liberty-check
+	$(MAKE) --no-print-directory unit
 	$(TOOLS) -m creeptune.block
 	$(FLOW) report
 
