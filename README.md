@@ -129,6 +129,22 @@ measured delays in [docs/delay_stages.md](docs/delay_stages.md).
   simulation); a LEF pin moved off its shape (`tests/test_views.py`); a Liberty
   delay halved (`tests/test_liberty.py`).  Table in `build/reports/damage.md`.
 
+## Quietness beside the kit
+
+`make kit-compare` runs the same bench (driven by a kit inv_1, 2 fF and 10 fF,
+typ/slow/fast, extracted netlists; kit cells extracted from the kit GDS into
+`build/kit/`) on our stages, hold-fix delays and buffers and on the nearest kit
+cell; the committed summary with each target met / not met is
+[reports/kit_compare.md](reports/kit_compare.md).  Today most targets are **not**
+met: the hold-fix cells peak at 0.57-1.38x the kit dlygate (target 0.25x) and
+take 1.8-4.9x its area; se2diff_x1/x2 and diff2se_x1 meet the buffer target.
+
+## CI
+
+`.ci/run` = `make venvs` + `make test`, each timed.  Measured on a clean clone
+with `taskset -c 0,1`: 1739 s (29 min) in all, of which the Liberty
+regeneration and comparison is 1061 s.
+
 ## Sizing loop
 
 `make size CELL=ct_csinv_x1 TARGET=300p` re-sizes a cell with scipy's
