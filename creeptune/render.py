@@ -132,12 +132,12 @@ def render_template_png(out_png, sites: int = 4, dpi: int = 150) -> Path:
                                label="Metal1 rails" if name == "VSS" else None))
         ax.text(W / 2, y, f"{name} (Metal1)", ha="center", va="center",
                 color="white", fontsize=10, weight="bold", zorder=5)
-    # Metal2 bias tracks
+    # bias tracks (layer from the template)
     for name, y in T.BIAS_TRACKS.items():
         ax.add_patch(Rectangle((0, y - bw2), W, T.BIAS_W, fc="#c04a9e", ec="#7a1c5f",
                                lw=1, alpha=0.9,
-                               label="Metal2 bias tracks" if name == "VBN" else None))
-        ax.text(W / 2, y, f"{name} (Metal2)", ha="center", va="center",
+                               label=f"{T.BIAS_LAYER} bias tracks" if name == "VBN" else None))
+        ax.text(W / 2, y, f"{name} ({T.BIAS_LAYER})", ha="center", va="center",
                 color="white", fontsize=8, weight="bold", zorder=5)
     # input pin level LI
     ax.plot([0, W], [T.LI, T.LI], ls="--", color="#d62728", lw=1.4,
