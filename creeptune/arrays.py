@@ -39,10 +39,6 @@ def _load(layout: kdb.Layout, gds_dir: Path, name: str) -> kdb.Cell:
     return dst
 
 
-def _width(cell: kdb.Cell) -> float:
-    return round(cell.dbbox().width(), 4) if False else _boundary_w(cell)
-
-
 def _boundary_w(cell: kdb.Cell) -> float:
     from .kit import LAYERS
     li = cell.layout().find_layer(*LAYERS["prBoundary"])
@@ -157,9 +153,6 @@ def lvs_context(name: str, gds_dir: Path, out: Path) -> Path:
     ly.read(str(tmp))
     top = ly.cell(f"{name}_taps")
     top.flatten(-1, True)
-    for c in list(ly.each_cell()):
-        if c.cell_index() != top.cell_index():
-            pass
     ly2 = kdb.Layout()
     ly2.dbu = ly.dbu
     dst = ly2.create_cell(name)

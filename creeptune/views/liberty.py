@@ -281,18 +281,25 @@ def _pin_cap(c: Cell, net: Path, corner: str, pin: str, work: Path) -> dict:
     lines += _sources(c, vdd, vec, ramps)
     lines += [f"Cload_{o} {o.lower()} 0 {PINCAP_LOAD_FF}f" for o in c.outputs]
     lines.append(sim.instance_line(net, c))
-    name = sim._safe(f"{c.name}_pincap_{pin}_{corner}")
-    f = f"{name}.txt"
-    body = [f"tran {TSTEP_PS * 1e-12:.4e} {tstop:.6e} 0 {TSTEP_PS * 1e-12:.4e}",
-            f"wrdata {f} i(vin_{pin.lower()})"]
-    sim.run_deck("\n".join(lines + sim._control(body)) + "\n", work, name, cell=c.name,
-                 step="pincap", outputs=[f])
-    a = sim.read_wrdata(work / f, 1, cell=c.name, step="pincap")
-    t, i_src = a[:, 0], a[:, 1]
-    i_in = -i_src  # ngspice source current flows + -> - inside the source
+    t, i_in = _source_current(c, lines, work, f"{c.name}_pincap_{pin}_{corner}", "pincap",
+                              f"vin_{pin.lower()}", tstop)
     q_rise = sim._integrate(t, i_in, 0.0, t2)
     q_fall = sim._integrate(t, i_in, t2, tstop)
     return {"rise_fF": q_rise / vdd * 1e15, "fall_fF": -q_fall / vdd * 1e15}
+
+
+def _source_current(c: Cell, lines: list[str], work: Path, name: str, step: str,
+                    source: str, tstop: float):
+    """Run a transient deck; return time and the current flowing out of ``source``
+    into the cell (ngspice reports it flowing + -> - inside the source)."""
+    name = sim._safe(name)
+    f = f"{name}.txt"
+    body = [f"tran {TSTEP_PS * 1e-12:.4e} {tstop:.6e} 0 {TSTEP_PS * 1e-12:.4e}",
+            f"wrdata {f} i({source})"]
+    sim.run_deck("\n".join(lines + sim._control(body)) + "\n", work, name, cell=c.name,
+                 step=step, outputs=[f])
+    a = sim.read_wrdata(work / f, 1, cell=c.name, step=step)
+    return a[:, 0], -a[:, 1]
 
 
 def _bias_cap(c: Cell, net: Path, corner: str, pin: str, work: Path) -> dict:
@@ -314,14 +321,8 @@ def _bias_cap(c: Cell, net: Path, corner: str, pin: str, work: Path) -> dict:
     lines += _sources(c, vdd, vec, {})
     lines += [f"Cload_{o} {o.lower()} 0 {PINCAP_LOAD_FF}f" for o in c.outputs]
     lines.append(sim.instance_line(net, c))
-    name = sim._safe(f"{c.name}_biascap_{pin}_{corner}")
-    f = f"{name}.txt"
-    body = [f"tran {TSTEP_PS * 1e-12:.4e} {tstop:.6e} 0 {TSTEP_PS * 1e-12:.4e}",
-            f"wrdata {f} i(vbias_{pin.lower()})"]
-    sim.run_deck("\n".join(lines + sim._control(body)) + "\n", work, name, cell=c.name,
-                 step="biascap", outputs=[f])
-    a = sim.read_wrdata(work / f, 1, cell=c.name, step="biascap")
-    t, i_in = a[:, 0], -a[:, 1]
+    t, i_in = _source_current(c, lines, work, f"{c.name}_biascap_{pin}_{corner}", "biascap",
+                              f"vbias_{pin.lower()}", tstop)
     q_up = sim._integrate(t, i_in, 0.0, t2)
     q_dn = sim._integrate(t, i_in, t2, tstop)
     return {"cap_fF": 0.5 * (q_up - q_dn) / BIAS_STEP_V * 1e15}
