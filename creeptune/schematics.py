@@ -46,6 +46,7 @@ __all__ = [
     "se2diff",
     "diff2se",
     "tie",
+    "tgmux",
     "tap",
     "fill",
 ]
@@ -97,6 +98,7 @@ REQUIRED_PARAMS: dict[str, tuple[str, ...]] = {
     "se2diff": ("wni", "wpi", "wno", "wpo", "lo", "fo"),
     "diff2se": ("wni", "wpi", "wno", "wpo", "lo", "fo"),
     "tie": ("wn", "wp", "l"),
+    "tgmux": ("wn", "wp", "l"),
     "tap": (),
     "fill": (),
 }
@@ -348,6 +350,46 @@ def tie(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
     return m
 
 
+def tg_path(m: h.Module, N, P, pn, pp, src, dst, code: int, nbits: int, sig: dict,
+            vdd, vss, tag: str) -> None:
+    """One transmission-gate path from ``src`` to ``dst`` for select ``code``:
+    per bit (MSB first) an nMOS in series on the nMOS chain and a pMOS in
+    series on the pMOS chain; the nMOS of bit b is gated by S<b> when the
+    code's bit is 1, else by S<b>B, its pMOS by the other one.  The two
+    chains share only src and dst."""
+    an, ap = src, src
+    for b in reversed(range(nbits)):
+        one = (code >> b) & 1
+        gn = sig[f"S{b}"] if one else sig[f"S{b}B"]
+        gp = sig[f"S{b}B"] if one else sig[f"S{b}"]
+        bn = dst if b == 0 else _wire(m, f"{tag}n{b}")
+        bp = dst if b == 0 else _wire(m, f"{tag}p{b}")
+        m.add(N(pn)(d=bn, g=gn, s=an, b=vss), name=f"MN{tag}b{b}")
+        m.add(P(pp)(d=bp, g=gp, s=ap, b=vdd), name=f"MP{tag}b{b}")
+        an, ap = bn, bp
+
+
+def tgmux(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
+    """Differential transmission-gate multiplexer, n = 2**bits inputs per side:
+    Z = D<code>, ZN = D<code>N, one TG path per data input (tg_path)."""
+    _check(cell, "tgmux")
+    N, P = devices(flavour)
+    m, s = _module(cell)
+    n = int(cell.params.get("n", 0))
+    if n not in (2, 4):
+        raise NetlistError(cell.name, f"tgmux needs n = 2 or 4, got {n!r}")
+    nb = n.bit_length() - 1
+    _need_pins(cell, s, ["Z", "ZN", "VDD", "VSS"] + [f"D{k}{x}" for k in range(n) for x in ("", "N")]
+               + [f"S{b}{x}" for b in range(nb) for x in ("", "B")])
+    pn = _mos_params(cell, "wn", "l")
+    pp = _mos_params(cell, "wp", "l")
+    for out, sfx in (("Z", ""), ("ZN", "N")):
+        for k in range(n):
+            tg_path(m, N, P, pn, pp, s[f"D{k}{sfx}"], s[out], k, nb, s, s["VDD"], s["VSS"],
+                    f"{out}{k}")
+    return m
+
+
 def tap(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
     """Well/substrate tap: ports only, no devices."""
     _check(cell, "tap")
@@ -369,6 +411,7 @@ FAMILIES: dict[str, Callable[..., h.Module]] = {
     "se2diff": se2diff,
     "diff2se": diff2se,
     "tie": tie,
+    "tgmux": tgmux,
     "tap": tap,
     "fill": fill,
 }

@@ -38,6 +38,7 @@ class Diff:
     cp: bool = True
     n_to: str | None = None  # level the nMOS strap rises to (for a Wire)
     p_to: str | None = None  # level the pMOS strap drops to
+    via: bool = False  # a strap carries a Via1 (a Metal1 landing Via1-wide)
 
 
 @dataclass(frozen=True)
@@ -56,6 +57,11 @@ class Gate:
     cont: bool = True
     n_cont: bool = True
     p_cont: bool = True
+    # Metal3 select bus (template.SEL_BELOW / SEL_ABOVE y) the nMOS / pMOS half's
+    # contacted pad (LN / LP) reaches through a stub: Metal1 over its own gate,
+    # Via1, a Metal2 pad, Via2 (tap multiplexers)
+    n_bus: float | None = None
+    p_bus: float | None = None
 
 
 @dataclass(frozen=True)
@@ -97,6 +103,45 @@ class Bridge:
     c1: int
 
 
+@dataclass(frozen=True)
+class Riser:
+    """A vertical Metal2 wire of ``net`` from y0 to y1 at a column centre line
+    (``col``) or at a free position ``lead`` of the cell's lead-in (left end);
+    Via1 down onto Metal1 at the y of ``v1`` (a strap or a stub there), Via2 up
+    onto Metal3 at the y of ``v2`` (a Bus there)."""
+    net: str
+    y0: float
+    y1: float
+    col: int | None = None
+    lead: int | None = None
+    v1: tuple = ()
+    v2: tuple = ()
+
+
+@dataclass(frozen=True)
+class M2Bar:
+    """A horizontal Metal2 bar of ``net`` at y from column c0 to c1, with a
+    Via1 down onto the (pass-through) strap of each column in ``v1``."""
+    net: str
+    y: float
+    c0: int
+    c1: int
+    v1: tuple = ()
+
+
+@dataclass(frozen=True)
+class Bus:
+    """A horizontal Metal3 bus of ``net`` at y (a template track) from x of
+    column c0 (or lead position ``lead0``) to column c1; ``pin``: it is the
+    net's pin shape."""
+    net: str
+    y: float
+    c0: int | None
+    c1: int
+    lead0: int | None = None
+    pin: bool = False
+
+
 @dataclass
 class Stick:
     name: str
@@ -107,6 +152,10 @@ class Stick:
     ties: bool = False  # draw substrate and NWell ties (tap cell)
     omit: set = field(default_factory=set)  # shape keys to leave out (damage tests)
     bridges: list[Bridge] = field(default_factory=list)
+    lead: int = 0  # free sites at the left end (Metal2 risers of select buses)
+    risers: list[Riser] = field(default_factory=list)
+    m2bars: list[M2Bar] = field(default_factory=list)
+    buses: list[Bus] = field(default_factory=list)
 
 
 def _ltype(name: str) -> tuple[int, int]:
@@ -189,6 +238,16 @@ def _check(stick: Stick):
                 if lvl not in (T.LEVELS if cont else T.POLY_LEVELS):
                     raise StickError(f"{name}: stick: column {i} pad on level {lvl} "
                                      f"({'contacted' if cont else 'poly only'}) not allowed")
+            for row, bus, pad, cont, ok in (("n", c.n_bus, c.n_pad, c.n_cont, T.SEL_BELOW),
+                                            ("p", c.p_bus, c.p_pad, c.p_cont, T.SEL_ABOVE)):
+                if bus is None:
+                    continue
+                if c.n == c.p or getattr(c, row) is None or not cont or \
+                        pad != ("LN" if row == "n" else "LP") or \
+                        not any(abs(bus - y) < 1e-6 for y in ok):
+                    raise StickError(f"{name}: stick: column {i} {row}MOS bus stub needs a split "
+                                     f"gate, a contacted pad on {'LN' if row == 'n' else 'LP'} "
+                                     f"and a bus y in {ok}")
             segs = _gate_segs(c)
             if len(segs) == 2 and segs[0][1] + rule("Gat.b") > segs[1][0] + 1e-9:
                 raise StickError(f"{name}: stick: column {i} split gate halves closer than Gat.b")
@@ -212,6 +271,25 @@ def _check(stick: Stick):
             raise StickError(f"{name}: stick: wire {w} outside the columns")
         if w.thin and w.net in T.BIAS_TRACKS:
             raise StickError(f"{name}: stick: a bias wire cannot be thin (it holds a Via1)")
+    for r in stick.risers:
+        if (r.col is None) == (r.lead is None):
+            raise StickError(f"{name}: stick: riser {r} needs one of col / lead")
+        if r.col is not None and not 0 <= r.col < len(cols):
+            raise StickError(f"{name}: stick: riser {r} outside the columns")
+        if r.lead is not None and not 0 <= r.lead < stick.lead * 1:
+            raise StickError(f"{name}: stick: riser {r} outside the lead-in ({stick.lead} sites)")
+    for m in stick.m2bars:
+        if not (0 <= m.c0 < m.c1 < len(cols)) or not all(m.c0 <= c <= m.c1 for c in m.v1):
+            raise StickError(f"{name}: stick: Metal2 bar {m} outside the columns")
+        for c in m.v1:
+            col = cols[c]
+            if not (isinstance(col, Diff) and all(_strap_middle(col)) and col.n == m.net):
+                raise StickError(f"{name}: stick: Metal2 bar {m.net} lands on column {c}, "
+                                 f"which has no {m.net} strap through the middle")
+    for b in stick.buses:
+        if (b.c0 is None) == (b.lead0 is None) or not 0 <= b.c1 < len(cols):
+            raise StickError(f"{name}: stick: bus {b} needs one start (c0 or lead0) and c1 "
+                             f"inside the columns")
     for b in stick.bridges:
         if b.level not in T.POLY_LEVELS:
             raise StickError(f"{name}: stick: bridge on unknown level {b.level}")
@@ -281,6 +359,41 @@ def _lone_half() -> float:
     return max(a / 2 + endc, snap(rule("M1.d") / rule("M1.a") / 2) + 0.005, 0.30)
 
 
+def _stub(c: Gate, row: str):
+    """(bus y, Via1 y, Metal1 y-range, Metal2 y-range) of a gate half's stub,
+    or None.  The Metal1 runs from the pad (its M1.c1 cap) over the gate to
+    Via1; the Metal2 pad (Mn.d area) runs from Via1 to the bus's Via2 and on,
+    away from the middle."""
+    bus = c.n_bus if row == "n" else c.p_bus
+    if bus is None:
+        return None
+    hv = rule("V1.a") / 2 + rule("V1.c1")  # Via1/Via2 half + endcap
+    cap = rule("Cnt.a") / 2 + rule("M1.c1")
+    m2len = snap(rule("M2.d") / rule("M2.a"))
+    if row == "n":
+        v1 = max(bus, T.STUB_V1_MIN)
+        m1 = (round(v1 - hv, 4), round(T.LN + cap, 4))
+        top = round(v1 + hv, 4)
+        m2 = (round(min(bus - hv, top - m2len), 4), top)
+    else:
+        v1 = min(bus, T.STUB_V1_MAX)
+        m1 = (round(T.LP - cap, 4), round(v1 + hv, 4))
+        bot = round(v1 - hv, 4)
+        m2 = (bot, round(max(bus + hv, bot + m2len), 4))
+    return bus, v1, m1, m2
+
+
+def _seg_stub(col, lvl: str):
+    """The stub of the gate half whose pad is on ``lvl``, or None."""
+    if isinstance(col, Gate) and col.n != col.p and lvl in ("LN", "LP"):
+        return _stub(col, "n" if lvl == "LN" else "p")
+    return None
+
+
+def _has_stub(col) -> bool:
+    return isinstance(col, Gate) and (col.n_bus is not None or col.p_bus is not None)
+
+
 def _wire_half(w: Wire) -> float:
     return rule("M1.a") / 2 if w.thin else rule("Cnt.a") / 2 + rule("M1.c1")
 
@@ -297,6 +410,10 @@ def _pad_m1_y(stick: Stick, i: int) -> list[tuple[str, float, float]]:
     out = []
     for _, _, net, lvl, cont in _gate_segs(col):
         if not cont:
+            continue
+        st = _seg_stub(col, lvl)
+        if st:
+            out.append((net, *st[2]))
             continue
         y = T.LEVELS[lvl]
         h = (rule("Cnt.a") / 2 + rule("M1.c1")) if _covered(stick, lvl, i) else _lone_half()
@@ -373,8 +490,11 @@ def _col_widths(stick: Stick) -> list[tuple[float, float]]:
                 base = a / 2 + f
                 # a strap in the middle, or a bar on this column near the
                 # neighbour's pad Metal1 of another net, keeps M1.b from the pad
-                if mid or _clash(wires_here, _pad_m1_y(stick, j)):
+                if mid or _clash(wires_here, _pad_m1_y(stick, j)) or _has_stub(cols[j]):
                     base = max(base, wide - cols[j].l / 2)
+                if col.via:  # a Via1 landing (Via1-wide Metal1) beside the pad Metal1
+                    base = max(base, 2 * (rule("V1.a") / 2 + rule("V1.c")) / 2
+                               + rule("M1.b") + T.PIN_W / 2 - cols[j].l / 2)
                 halves.append(base)
         out.append((snap(halves[0]), snap(halves[1])))
     return out
@@ -413,8 +533,9 @@ def compile_stick(stick: Stick) -> kdb.Layout:
         if stick.sites < sites:
             raise StickError(f"{stick.name}: stick: needs {sites} sites, fixed at {stick.sites}")
         sites = stick.sites
-    W = round(sites * T.SITE_W, 4)
-    off = snap((W - span) / 2, up=False)
+    lead_w = round(stick.lead * T.SITE_W, 4)
+    W = round(sites * T.SITE_W + lead_w, 4)
+    off = snap(lead_w + (W - lead_w - span) / 2, up=False)
     xs = [round(v + off, 4) for v in xs]
 
     # --- template: boundary, rails, wells, bias tracks
@@ -454,7 +575,11 @@ def compile_stick(stick: Stick) -> kdb.Layout:
             if not cont:
                 continue
             y = T.LEVELS[lvl]
-            if _covered(stick, lvl, i):
+            st = _seg_stub(col, lvl)
+            if st:
+                mid_m1.append((net, kdb.DBox(cx - T.PIN_W / 2, st[2][0], cx + T.PIN_W / 2,
+                                             st[2][1]), "stub"))
+            elif _covered(stick, lvl, i):
                 mid_m1.append((net, kdb.DBox(cx - m1w / 2, y - hb, cx + m1w / 2, y + hb), "cap"))
             else:
                 hl = _lone_half()
@@ -587,6 +712,8 @@ def compile_stick(stick: Stick) -> kdb.Layout:
             if n1 != n2 and b1.overlaps(b2):
                 raise StickError(f"{stick.name}: stick: {k1} of {n1} touches {k2} of {n2}")
 
+    v = rule("V1.a")
+    m2w = rule("M2.a")
     # --- gates and jumps: poly lines, pads, contacts
     for i, col in enumerate(cols):
         if not isinstance(col, (Gate, Jump)):
@@ -601,7 +728,14 @@ def compile_stick(stick: Stick) -> kdb.Layout:
             ly_ = T.LEVELS[lvl]
             d.box("GatPoly", cx - T.PAD / 2, ly_ - T.PAD / 2, cx + T.PAD / 2, ly_ + T.PAD / 2)
             d.box("Cont", cx - a / 2, ly_ - a / 2, cx + a / 2, ly_ + a / 2, key=f"gcont:{i}:{lvl}")
-            if _covered(stick, lvl, i):
+            st = _seg_stub(col, lvl)
+            if st:
+                bus, v1y, (m0, m1_), (n0, n1) = st
+                d.box("Metal1", cx - T.PIN_W / 2, m0, cx + T.PIN_W / 2, m1_)
+                d.box("Via1", cx - v / 2, v1y - v / 2, cx + v / 2, v1y + v / 2, key=f"stubv1:{i}:{lvl}")
+                d.box("Metal2", cx - m2w / 2, n0, cx + m2w / 2, n1)
+                d.box("Via2", cx - v / 2, bus - v / 2, cx + v / 2, bus + v / 2, key=f"stubv2:{i}:{lvl}")
+            elif _covered(stick, lvl, i):
                 # under a thin bar: a cap of full height (M1.c1 endcaps)
                 if any(w.thin and w.level == lvl and w.c0 <= i <= w.c1 for w in stick.wires):
                     d.box("Metal1", cx - m1w / 2, ly_ - hb, cx + m1w / 2, ly_ + hb)
@@ -633,6 +767,42 @@ def compile_stick(stick: Stick) -> kdb.Layout:
             # rest of the track is obstruction that joins neighbours by abutment)
             pins.append((T.BIAS_LAYER, w.net, kdb.DBox(b.left, ly_ - T.BIAS_W / 2,
                                                        b.right, ly_ + T.BIAS_W / 2)))
+
+    # --- Metal2 risers and bars, Metal3 buses (tap multiplexers)
+    hv = v / 2 + rule("V1.c1")  # via half + endcap
+    m2len = snap(rule("M2.d") / m2w)
+
+    def lead_x(k: int) -> float:
+        return round(T.LEAD_X0 + k * T.SITE_W, 4)
+
+    def land(x, y, key):  # Via1 onto Metal1: a Via1-wide Metal1 landing under it
+        hw = v / 2 + rule("V1.c")
+        d.box("Metal1", x - hw, y - hv, x + hw, y + hv)
+        d.box("Via1", x - v / 2, y - v / 2, x + v / 2, y + v / 2, key=key)
+
+    for k, r in enumerate(stick.risers):
+        x = xs[r.col] if r.col is not None else lead_x(r.lead)
+        ys = [r.y0, r.y1, *r.v1, *r.v2]
+        y0, y1 = min(ys) - hv, max(ys) + hv
+        if y1 - y0 < m2len:
+            grow = (m2len - (y1 - y0)) / 2
+            y0, y1 = snap(y0 - grow, up=False), snap(y1 + grow)
+        d.box("Metal2", x - m2w / 2, y0, x + m2w / 2, y1, key=f"riser:{r.net}:{k}")
+        for y in r.v1:
+            land(x, y, f"riserv1:{r.net}:{k}:{y}")
+        for y in r.v2:
+            d.box("Via2", x - v / 2, y - v / 2, x + v / 2, y + v / 2, key=f"riserv2:{r.net}:{k}:{y}")
+    for k, m in enumerate(stick.m2bars):
+        d.box("Metal2", xs[m.c0] - hv, m.y - m2w / 2, xs[m.c1] + hv, m.y + m2w / 2,
+              key=f"m2bar:{m.net}:{k}")
+        for c in m.v1:
+            land(xs[c], m.y, f"m2barv1:{m.net}:{k}:{c}")
+    for k, b in enumerate(stick.buses):
+        x0 = xs[b.c0] if b.c0 is not None else lead_x(b.lead0)
+        box = kdb.DBox(x0 - hv, b.y - T.BUS_W / 2, xs[b.c1] + hv, b.y + T.BUS_W / 2)
+        d.box("Metal3", box.left, box.bottom, box.right, box.top, key=f"bus:{b.net}:{k}")
+        if b.pin:
+            pins.append(("Metal3", b.net, box))
 
     # --- bridges: poly bars between the centre lines of their end columns
     for b in stick.bridges:

@@ -63,6 +63,23 @@ P_TOP_MAX = round(HEIGHT - RAIL_IN - rule("M1.b") - rule("M1.c1") - rule("Cnt.c"
 WN_MAX = round(N_TOP - N_BOT_MIN, 3)
 WP_MAX = round(P_TOP_MAX - P_BOT, 3)
 
+# Select buses of the tap multiplexers (Metal3, horizontal, on the router's
+# Metal3 tracks): four below the VBN track, four above the VBP track.  A gate
+# half reaches its bus through a Metal1 stub over its own gate, Via1, a Metal2
+# pad and Via2 (sticks.Gate n_bus / p_bus).  The Metal3 track on LI between the
+# bias tracks carries the multiplexer's output node.
+SEL_BELOW = tuple(round(k * TRACK_H, 3) for k in (1, 2, 3, 4))  # 0.42 .. 1.68
+SEL_ABOVE = tuple(round(k * TRACK_H, 3) for k in (8, 9, 10, 11))  # 3.36 .. 4.62
+OUT_TRACK = LI
+# lowest / highest Via1 of a stub (its Metal1 keeps M1.b from the rails); a
+# bus beyond is reached by the Metal2 pad running on to it
+STUB_V1_MIN = SEL_BELOW[1]  # 0.84
+STUB_V1_MAX = SEL_ABOVE[2]  # 4.20
+BUS_W = 0.20  # Metal3 width of a bus (Mn.a)
+# centre of the first Metal2 riser of a lead-in: half Mn.a + half Mn.b from the
+# cell edge, rounded up to the grid (a neighbour's Metal2 mirrors it)
+LEAD_X0 = 0.24
+
 # A lone gate pad (an input pin) is as wide as the router's Via1 Metal1 pad
 # (Via1_YX in the kit tech LEF: 0.21 x 0.29), so a Via1 lands inside it.
 PIN_W = 0.21

@@ -37,6 +37,11 @@ class Cell:
     enable: str | None = None
     # Verilog module body of a cell with state (replaces the assigns of ``function``)
     verilog: str | None = None
+    # Verilog expression of the input states the model defines: where it is 0
+    # (complementary selects equal) the outputs are 'x' (see cells/tgmux.py)
+    care: str | None = None
+    # select inputs held static (configuration): no timing arcs from them
+    static: tuple[str, ...] = ()
 
     def pin(self, name: str) -> Pin:
         for p in self.pins:
@@ -57,6 +62,24 @@ SUPPLY = [Pin("VDD", "inout", "power"), Pin("VSS", "inout", "ground")]
 # Bias pins belong only to cells whose devices use them; every cell (tie, tap and
 # fill included) still carries both bias tracks across its width, unpinned.
 BIAS = [Pin("VBN", "input", "bias"), Pin("VBP", "input", "bias")]
+
+
+def code_term(code: int, nbits: int) -> str:
+    """Verilog product term that is 1 for select code ``code`` only."""
+    t = []
+    for b in range(nbits):
+        t += [f"S{b}", f"~S{b}B"] if (code >> b) & 1 else [f"~S{b}", f"S{b}B"]
+    return "&".join(t)
+
+
+def mux_expr(n: int, sfx: str) -> str:
+    nb = n.bit_length() - 1
+    return " | ".join(f"{code_term(k, nb)}&D{k}{sfx}" for k in range(n))
+
+
+def select_care(nbits: int) -> str:
+    """Complementary selects: every S<i> differs from S<i>B."""
+    return " & ".join(f"(S{b}^S{b}B)" for b in range(nbits))
 
 
 def load_sizes() -> dict[str, dict[str, float]]:
@@ -97,6 +120,17 @@ def all_cells() -> dict[str, Cell]:
         cells.append(Cell(f"{PREFIX}diff2se_x{x}", "diff2se", "logic",
                           [Pin("A", "input"), Pin("AN", "input"), Pin("Z", "output")] + SUPPLY,
                           function={"Z": "A"}))
+    # transmission-gate tap multiplexers, differential data (cells/tgmux.py)
+    for n in (2, 4):
+        nb = {2: 1, 4: 2}[n]
+        sels = [s for b in range(nb) for s in (f"S{b}", f"S{b}B")]
+        data = [f"D{k}{sfx}" for k in range(n) for sfx in ("", "N")]
+        cells.append(Cell(
+            f"{PREFIX}tgmux{n}_x1", "tgmux", "logic",
+            [Pin(d, "input") for d in data] + [Pin(s, "input") for s in sels]
+            + [Pin("Z", "output"), Pin("ZN", "output")] + SUPPLY,
+            function={"Z": mux_expr(n, ""), "ZN": mux_expr(n, "N")},
+            care=select_care(nb), static=tuple(sels)))
     cells.append(Cell(f"{PREFIX}tieh", "tie", "tie", [Pin("Z", "output")] + SUPPLY,
                       function={"Z": "1'b1"}))
     cells.append(Cell(f"{PREFIX}tiel", "tie", "tie", [Pin("Z", "output")] + SUPPLY,
