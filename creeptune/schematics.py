@@ -47,6 +47,7 @@ __all__ = [
     "diff2se",
     "tie",
     "tgmux",
+    "pdl",
     "tap",
     "fill",
 ]
@@ -99,6 +100,7 @@ REQUIRED_PARAMS: dict[str, tuple[str, ...]] = {
     "diff2se": ("wni", "wpi", "wno", "wpo", "lo", "fo"),
     "tie": ("wn", "wp", "l"),
     "tgmux": ("wn", "wp", "l"),
+    "pdl": ("wn", "wp", "wns", "wps", "l", "ls", "wnt", "wpt", "lt", "wno", "wpo", "lo"),
     "tap": (),
     "fill": (),
 }
@@ -390,6 +392,40 @@ def tgmux(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
     return m
 
 
+def pdl(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
+    """Programmable delay line A -> Z, 2**bits codes: a chain of single
+    current-starved inverters from A, tapped every ``step`` stages (tap 0 = A,
+    tap k after k*step stages); tap k reaches node Y through the TG path of
+    code k (tg_path); Y -> plain inverter -> yb -> plain inverter -> Z."""
+    _check(cell, "pdl")
+    N, P = devices(flavour)
+    m, s = _module(cell)
+    nb, step = _count(cell, "bits"), _count(cell, "step")
+    _need_pins(cell, s, ["A", "Z", "VBN", "VBP", "VDD", "VSS"]
+               + [f"S{b}{x}" for b in range(nb) for x in ("", "B")])
+    st = (_mos_params(cell, "wn", "l"), _mos_params(cell, "wp", "l"),
+          _mos_params(cell, "wns", "ls"), _mos_params(cell, "wps", "ls"))
+    tn, tp = _mos_params(cell, "wnt", "lt"), _mos_params(cell, "wpt", "lt")
+    vdd, vss = s["VDD"], s["VSS"]
+    y = _wire(m, "Y")
+    taps = [s["A"]]
+    prev = s["A"]
+    for k in range(1, 2 ** nb):
+        for j in range(1, step + 1):
+            node = _wire(m, f"c{k}_{j}")
+            _starved(m, N, P, prev, node, 1, st, s["VBN"], s["VBP"], vdd, vss,
+                     f"c{k}_{j}", f"C{k}_{j}")
+            prev = node
+        taps.append(prev)
+    for k, t in enumerate(taps):
+        tg_path(m, N, P, tn, tp, t, y, k, nb, s, vdd, vss, f"K{k}")
+    yb = _wire(m, "yb")
+    po, ppo = _mos_params(cell, "wno", "lo"), _mos_params(cell, "wpo", "lo")
+    _inverter(m, N, P, y, yb, 1, po, ppo, vdd, vss, "O1")
+    _inverter(m, N, P, yb, s["Z"], 1, po, ppo, vdd, vss, "O2")
+    return m
+
+
 def tap(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
     """Well/substrate tap: ports only, no devices."""
     _check(cell, "tap")
@@ -412,6 +448,7 @@ FAMILIES: dict[str, Callable[..., h.Module]] = {
     "diff2se": diff2se,
     "tie": tie,
     "tgmux": tgmux,
+    "pdl": pdl,
     "tap": tap,
     "fill": fill,
 }

@@ -456,6 +456,9 @@ def _dc_vectors(netlist, cell: Cell, corner: str, workdir, step: str,
     return vdd, vals
 
 
+LOGIC_CHUNK = 128  # DC operating points per ngspice deck in logic_check
+
+
 def logic_check(netlist, cell: Cell, corner: str, workdir, *, bias=None,
                 tol: float = LOGIC_TOL, timeout: float = DEFAULT_TIMEOUT_S) -> LogicResult:
     """Static logic test over all 2^n vectors of the cell's signal inputs.
@@ -463,7 +466,8 @@ def logic_check(netlist, cell: Cell, corner: str, workdir, *, bias=None,
     Complementary pairs (A/AN) are driven independently, so the complementary
     vectors are among the 2^n.  Each vector is a DC operating point.  Pass iff
     every output is within ``tol`` (10 %) of VDD of the rail the Verilog function
-    expects, for every vector.
+    expects, for every vector the model defines (a cell with ``care``: every
+    state with complementary selects; the model is 'x' in the others).
     """
     corner_params(corner)
     t0 = time.monotonic()
@@ -474,8 +478,22 @@ def logic_check(netlist, cell: Cell, corner: str, workdir, *, bias=None,
     if missing:
         raise SimError(cell.name, "logic", f"no function for outputs {missing}")
     vectors = [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]
-    vdd, vals = _dc_vectors(netlist, cell, corner, workdir, "logic", vectors,
-                            [f"v({_net(o)})" for o in outs], bias, timeout)
+    # a cell whose model is 'x' in some input states (equal complementary
+    # selects, cells.Cell.care) is compared in every state the model defines
+    vectors = [v for v in vectors if defined(cell, v)]
+    probes = [f"v({_net(o)})" for o in outs]
+    if len(vectors) <= LOGIC_CHUNK:
+        vdd, vals = _dc_vectors(netlist, cell, corner, workdir, "logic", vectors,
+                                probes, bias, timeout)
+    else:  # many states (a 4:1 multiplexer: 1024): chunks in parallel on the cores
+        from concurrent.futures import ThreadPoolExecutor
+        chunks = [vectors[k:k + LOGIC_CHUNK] for k in range(0, len(vectors), LOGIC_CHUNK)]
+        with ThreadPoolExecutor(max_workers=max(1, len(os.sched_getaffinity(0)))) as ex:
+            parts = list(ex.map(lambda kv: _dc_vectors(
+                netlist, cell, corner, Path(workdir) / f"chunk{kv[0]}", "logic", kv[1],
+                probes, bias, timeout), enumerate(chunks)))
+        vdd = parts[0][0]
+        vals = [v for _, vs in parts for v in vs]
     rows = []
     for vec, v in zip(vectors, vals):
         exp = {o: eval_verilog(cell.function[o], vec) for o in outs}
@@ -613,11 +631,26 @@ class DelayResult:
 def complement_of(cell: Cell, inp: str) -> str | None:
     """The differential partner of *inp* (A <-> AN) among the signal inputs."""
     ins = cell.inputs
+    static = getattr(cell, "static", ())
+    if inp in static:  # a select pair S<i> / S<i>B
+        if inp + "B" in static:
+            return inp + "B"
+        if inp.endswith("B") and inp[:-1] in static:
+            return inp[:-1]
     if inp + "N" in ins:
         return inp + "N"
     if inp.endswith("N") and inp[:-1] in ins:
         return inp[:-1]
     return None
+
+
+def defined(cell: Cell, vec: dict[str, int]) -> bool:
+    """Does the cell's model define its outputs for this input state?  False
+    only where ``cell.care`` is 0 (the model gives 'x')."""
+    care = getattr(cell, "care", None)
+    if not care:
+        return True
+    return bool(eval_verilog(care, {**{i: 0 for i in cell.inputs}, **vec}))
 
 
 def transparent(cell: Cell) -> dict[str, int]:
@@ -639,6 +672,8 @@ def _sensitize(cell: Cell, inp: str, out: str, comp: str | None) -> tuple[dict[s
     side = [i for i in cell.inputs if i not in (inp, comp) and i not in fixed]
     for bits in itertools.product((0, 1), repeat=len(side)):
         vec = dict(fixed, **dict(zip(side, bits)))
+        if not (defined(cell, {**vec, inp: 0}) and defined(cell, {**vec, inp: 1})):
+            continue
 
         def f(x):
             v = dict(vec, **{inp: x})

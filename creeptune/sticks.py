@@ -39,6 +39,10 @@ class Diff:
     n_to: str | None = None  # level the nMOS strap rises to (for a Wire)
     p_to: str | None = None  # level the pMOS strap drops to
     via: bool = False  # a strap carries a Via1 (a Metal1 landing Via1-wide)
+    # False: the nMOS and pMOS straps of one net stay in their rows (joined by
+    # a Metal2 Riser), leaving the middle free for Metal1 bars
+    through: bool = True
+    space: float = 0.0  # extra half width on both sides (room for Metal2 beside it)
 
 
 @dataclass(frozen=True)
@@ -449,7 +453,7 @@ def _width_step(g0, g1) -> bool:
 
 def _strap_middle(c: Diff) -> tuple[bool, bool]:
     """Does the nMOS / pMOS strap of this column enter the middle region?"""
-    through = c.cn and c.cp and c.n is not None and c.n == c.p
+    through = c.cn and c.cp and c.n is not None and c.n == c.p and c.through
     return (through or c.n_to is not None, through or c.p_to is not None)
 
 
@@ -496,7 +500,7 @@ def _col_widths(stick: Stick) -> list[tuple[float, float]]:
                     base = max(base, 2 * (rule("V1.a") / 2 + rule("V1.c")) / 2
                                + rule("M1.b") + T.PIN_W / 2 - cols[j].l / 2)
                 halves.append(base)
-        out.append((snap(halves[0]), snap(halves[1])))
+        out.append((snap(halves[0] + col.space), snap(halves[1] + col.space)))
     return out
 
 

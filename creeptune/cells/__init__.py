@@ -131,6 +131,14 @@ def all_cells() -> dict[str, Cell]:
             + [Pin("Z", "output"), Pin("ZN", "output")] + SUPPLY,
             function={"Z": mux_expr(n, ""), "ZN": mux_expr(n, "N")},
             care=select_care(nb), static=tuple(sels)))
+    # programmable delay lines: tapped starved chain + TG stacks (cells/pdl.py)
+    for nb in (2,):
+        sels = [s for b in range(nb) for s in (f"S{b}", f"S{b}B")]
+        cells.append(Cell(
+            f"{PREFIX}pdl{nb}_x1", "pdl", "logic",
+            [Pin("A", "input")] + [Pin(s, "input") for s in sels] + [Pin("Z", "output")]
+            + BIAS + SUPPLY,
+            function={"Z": "A"}, care=select_care(nb), static=tuple(sels)))
     cells.append(Cell(f"{PREFIX}tieh", "tie", "tie", [Pin("Z", "output")] + SUPPLY,
                       function={"Z": "1'b1"}))
     cells.append(Cell(f"{PREFIX}tiel", "tie", "tie", [Pin("Z", "output")] + SUPPLY,

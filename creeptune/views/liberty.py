@@ -123,6 +123,8 @@ def valid_vectors(c: Cell) -> list[dict[str, int]]:
     out = []
     for bits in itertools.product((0, 1), repeat=len(ins)):
         v = dict(zip(ins, bits))
+        if not sim.defined(c, v):
+            continue  # equal complementary selects: the model is 'x'
         if all(v[i] != v[sim.complement_of(c, i)] for i in ins if sim.complement_of(c, i)):
             if is_latch(c) and v[c.enable] == v[c.enable + "B"]:
                 continue  # <enable>B is driven as ~<enable>
@@ -136,6 +138,8 @@ def unateness(c: Cell, inp: str, out: str) -> str | None:
     others = [i for i in c.inputs if i != inp]
     for bits in itertools.product((0, 1), repeat=len(others)):
         v = dict(zip(others, bits))
+        if not (sim.defined(c, {**v, inp: 0}) and sim.defined(c, {**v, inp: 1})):
+            continue
         lo = sim.eval_verilog(c.function[out], {**v, inp: 0})
         hi = sim.eval_verilog(c.function[out], {**v, inp: 1})
         ups += hi > lo
@@ -149,7 +153,7 @@ def arcs(c: Cell) -> list[tuple[str, str, str]]:
     """(input, output, timing_sense) of every arc of a logic cell, sorted;
     for a latch the data arcs while transparent (not the enable pins)."""
     out = []
-    skip = (c.enable, c.enable + "B") if is_latch(c) else ()
+    skip = ((c.enable, c.enable + "B") if is_latch(c) else ()) + tuple(getattr(c, "static", ()))
     for o in sorted(c.outputs):
         for i in sorted(c.inputs):
             if i in skip:
@@ -761,6 +765,9 @@ def _cell_text(c: Cell, corner: str, res: dict, area: float, bias: dict, dt: str
         L += [f"    pin ({i}) {{"]
         if latch and i == en + "B":
             L.append(f"      /* complement of {en}: must be driven as !{en}; no timing arcs */")
+        if i in getattr(c, "static", ()):
+            L.append("      /* static select (configuration): change it only while the data "
+                     "are quiet; no timing arcs */")
         L += ["      direction : input;", *rel]
         if latch and i == en:
             L.append("      clock : true;")

@@ -10,7 +10,8 @@ Two separate files (no ``ifdef``):
 Each output is ``assign OUT = <Cell.function[OUT]>;``; tie cells assign their
 constant; tap and fill cells are empty modules (they have ports only in the
 _pwr file).  A cell with state sets ``verilog`` (the module body, a string):
-it is used in place of the assigns (in both files).
+it is used in place of the assigns (in both files).  A cell with ``care`` (the
+tap multiplexers) assigns 'x' where that expression is 0 (S<i> = S<i>B).
 """
 from __future__ import annotations
 
@@ -33,8 +34,12 @@ def module(c: Cell, power: bool) -> list[str]:
         missing = [o for o in c.outputs if o not in c.function]
         if missing:
             raise ValueError(f"{c.name}: verilog: no function for output(s) {missing}")
+        care = getattr(c, "care", None)
         for o in c.outputs:
-            L.append(f"  assign {o} = {c.function[o]};")
+            if care:  # complementary selects equal: both branches conduct
+                L.append(f"  assign {o} = ({care}) ? ({c.function[o]}) : 1'bx;")
+            else:
+                L.append(f"  assign {o} = {c.function[o]};")
     L.append("endmodule")
     return L
 
