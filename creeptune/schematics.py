@@ -394,8 +394,8 @@ def tgmux(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
 
 def pdl(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
     """Programmable delay line A -> Z, 2**bits codes: a chain of single
-    current-starved inverters from A, tapped every ``step`` stages (tap 0 = A,
-    tap k after k*step stages); tap k reaches node Y through the TG path of
+    current-starved inverters from A, tapped every ``step`` stages (tap k after
+    (k+1)*step stages); tap k reaches node Y through the TG path of
     code k (tg_path); Y -> plain inverter -> yb -> plain inverter -> Z."""
     _check(cell, "pdl")
     N, P = devices(flavour)
@@ -408,9 +408,9 @@ def pdl(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
     tn, tp = _mos_params(cell, "wnt", "lt"), _mos_params(cell, "wpt", "lt")
     vdd, vss = s["VDD"], s["VSS"]
     y = _wire(m, "Y")
-    taps = [s["A"]]
+    taps = []
     prev = s["A"]
-    for k in range(1, 2 ** nb):
+    for k in range(2 ** nb):
         for j in range(1, step + 1):
             node = _wire(m, f"c{k}_{j}")
             _starved(m, N, P, prev, node, 1, st, s["VBN"], s["VBP"], vdd, vss,

@@ -2,12 +2,13 @@
 
 A chain of current-starved inverters (the stages of ct_csinv / the hold-fix
 chains, bias VBN/VBP) is tapped every ``step`` stages (even, so every tap has
-the polarity of A); tap 0 is A itself.  Each tap drives one **TG stack** of the
+the polarity of A); tap k follows (k+1)*step stages, so every tap, the first
+too, is driven by a starved stage (equal edges into the multiplexer).  Each tap drives one **TG stack** of the
 tap multiplexer (cells/tgmux.py: one transmission gate per select bit in
 series, selects S<i>/S<i>B as pins) onto the common node Y; Y drives a plain
 two-inverter output buffer -> Z.  Code k selects tap k:
 
-    delay(k) = delay(TG stack + buffer) + k * step * (stage delay)
+    delay(k) = delay(step stages + TG stack + buffer) + k * step * (stage delay)
 
 Layout (one stick, one row): the stacks sit right after their tap's output
 strap (the stack's data diffusion *is* the stage's output diffusion); the chain
@@ -16,7 +17,7 @@ free, its output straps stay in their rows).  Each stack's output is joined
 nMOS-to-pMOS by a Metal2 riser, which drops Via2 onto the Metal3 bus of Y on LI
 (the track between the bias tracks); the bus ends on the buffer's input pad.
 
-    lead | A g1 m g0 Y | S VB n G o S VB n G t1 g1 m g0 Y | ... | S G yb S G Z
+    lead | S VB n G(A) o S VB n G t0 g1 m g0 Y | S VB n G o ... | S G yb S G Z
 """
 from __future__ import annotations
 
@@ -52,10 +53,9 @@ def stick(cell):
         ys.append(b.add(Diff("Y", "Y", via=True, through=False, space=0.05)))
         b.src = (tap_col, "m1", tap)
 
-    a_col = b.add(Diff("A", "A"))
-    stack("A", 0, a_col)
+    b.src = (None, "pin", "A")
     prev = "A"
-    for code in range(1, 2 ** nb):
+    for code in range(2 ** nb):
         for j in range(step):
             out = f"t{code}" if j == step - 1 else f"c{code}_{j + 1}"
             b.stage(prev, out, 1, name=f"s{code}_{j + 1}", **st)

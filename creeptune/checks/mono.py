@@ -82,17 +82,25 @@ def code_cell(cell, code: int, out: str = "Z"):
 
 def measure(cell, netlist: Path, workdir: Path, corners=CORNERS, load_fF: float = 10.0) -> dict:
     """{corner: {edge: [delay per code, ps]}} on *netlist*."""
+    import os
+    from concurrent.futures import ThreadPoolExecutor
+
     from .. import sim
     n = 2 ** len(select_bits(cell))
+    jobs = [(corner, code) for corner in corners for code in range(n)]
+
+    def one(job):
+        corner, code = job
+        return sim.delay(netlist, code_cell(cell, code), corner,
+                         Path(workdir) / corner / f"code{code}", inp="A", out="Z",
+                         driver="inv", load_fF=load_fF)
+    # one ngspice run per (corner, code), on all cores
+    with ThreadPoolExecutor(max_workers=max(1, len(os.sched_getaffinity(0)))) as ex:
+        res = dict(zip(jobs, ex.map(one, jobs)))
     out: dict = {}
     for corner in corners:
-        out[corner] = {e: [] for e in EDGES}
-        for code in range(n):
-            d = sim.delay(netlist, code_cell(cell, code), corner,
-                          Path(workdir) / corner / f"code{code}", inp="A", out="Z",
-                          driver="inv", load_fF=load_fF)
-            out[corner]["rise"].append(d.tpd_rise_ps)
-            out[corner]["fall"].append(d.tpd_fall_ps)
+        out[corner] = {"rise": [res[(corner, k)].tpd_rise_ps for k in range(n)],
+                       "fall": [res[(corner, k)].tpd_fall_ps for k in range(n)]}
     return out
 
 
