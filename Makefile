@@ -12,7 +12,7 @@ NL := .venv-netlist/bin/python
 TOOLS := .venv-tools/bin/python
 FLOW := $(TOOLS) -m creeptune.flow
 
-.PHONY: all venvs netlist gds drc lvs pex sim xor report views views-check liberty liberty-update liberty-check block test unit size bench-size kit-compare clean
+.PHONY: all venvs netlist gds drc lvs pex sim mono xor report views views-check liberty liberty-update liberty-check block test unit size bench-size kit-compare clean
 all: venvs
 	$(FLOW) all
 
@@ -41,6 +41,9 @@ pex: netlist gds
 	$(FLOW) pex
 sim: pex
 	$(FLOW) sim
+# monotonicity of every PDL's tap codes (typ and slow, both edges)
+mono: pex
+	$(FLOW) mono
 xor: gds
 	$(FLOW) xor
 report:
@@ -78,6 +81,7 @@ test: venvs
 	$(FLOW) lvs
 	$(FLOW) pex
 	$(FLOW) sim
+	$(FLOW) mono
 	$(FLOW) xor
 	$(FLOW) views-check
 	$(FLOW) liberty-check

@@ -235,6 +235,53 @@ def bias_contact_removed(base: Path, src_gds: Path, cdl: Path, cell="ct_csinv_x1
     return v
 
 
+SWAP01 = {"S0": "S1", "S1": "S0", "S0B": "S1B", "S1B": "S0B"}
+
+
+def _swap_gate(g: Gate) -> Gate:
+    """The gate wired to the other select bit: its nets and its bus stubs."""
+    from .cells.tgmux import tracks
+    trk = tracks(2)
+    n, p = SWAP01.get(g.n, g.n), SWAP01.get(g.p, g.p)
+    return dataclasses.replace(g, n=n, p=p,
+                               n_bus=trk[n][0] if g.n_bus is not None else None,
+                               p_bus=trk[p][1] if g.p_bus is not None else None)
+
+
+def selects_swapped(base: Path, src_gds: Path, cdl: Path, cell="ct_pdl2_x1") -> Verdict:
+    """Select bits S0 and S1 (with S0B / S1B) swapped in the cell: every TG of
+    bit 0 wired to bit 1's buses and back.  LVS against the true schematic must
+    fail; the copy's own extraction (kpex against the same swap of the
+    schematic, so that it extracts) must fail the monotonicity check."""
+    import re
+
+    from .checks import mono
+    from .checks.pex import run_pex
+    c = get_cell(cell)
+    w = _workdir(base, "selects_swapped", src_gds)
+    st = stick_of(c)
+    st.cols = [_swap_gate(col) if isinstance(col, Gate) and col.n in SWAP01 else col
+               for col in st.cols]
+    write_gds(compile_stick(st), w / "gds" / f"{cell}.gds")
+    v = Verdict("select bits S0/S1 swapped", cell, ["LVS", "mono"], all_required=True)
+    v.results["LVS"] = _run_lvs(w, c, cdl)
+    # the damaged cell's schematic: device gates on S0 <-> S1, S0B <-> S1B
+    text = Path(cdl).read_text()
+    sw = w / "swapped.cdl"
+    sw.write_text("\n".join(
+        re.sub(r"\b(S0B|S1B|S0|S1)\b", lambda m: SWAP01[m.group(1)], ln)
+        if ln[:1] in ("M", "m") else ln for ln in text.splitlines()) + "\n")
+    try:
+        net = run_pex(w / "lvs" / f"{cell}.gds", sw, cell, w / "runs" / "pex", threads=1)
+    except CheckError as e:
+        v.results["mono"] = f"not run (extraction failed: {str(e)[:100]})"
+        return v
+    ok, res = mono.verdict(mono.measure(c, net, w / "runs" / "mono"))
+    bad = [f"{k} {e}" for k, ed in res.items() for e, l in ed.items() if not l.monotonic]
+    v.results["mono"] = "pass" if ok else f"FAIL (not monotonic: {', '.join(bad)})"
+    return v
+
+
 def write_table(verdicts: list[Verdict], out: Path) -> str:
     lines = ["| damage | cell | check that caught it | verdict |", "|---|---|---|---|"]
     lines += [v.row() for v in verdicts]

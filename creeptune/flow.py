@@ -403,7 +403,8 @@ def main(argv=None) -> int:
         cells = [lib[n] for n in a.cells.split(",")]
     else:
         cells = list(lib.values())
-    steps = ["netlist", "gds", "drc", "lvs", "pex", "sim", "xor", "views", "report"] if a.step == "all" else [a.step]
+    steps = (["netlist", "gds", "drc", "lvs", "pex", "sim", "mono", "xor", "views", "report"]
+             if a.step == "all" else [a.step])
     failed = []
     for st in steps:
         t0 = time.time()
@@ -428,7 +429,7 @@ def main(argv=None) -> int:
             res = {}
         elif st == "mono":
             pdl = [c for c in cells if c.family == "pdl"]
-            if a.cells and len(pdl) != len(cells):
+            if a.step == "mono" and a.cells and len(pdl) != len(cells):
                 print("error: mono runs on PDL cells only", file=sys.stderr)
                 return 2
             res = run_parallel(st, STEPS[st], pdl, a.jobs)

@@ -76,12 +76,52 @@ def write_report(build: Path) -> Path:
                 f"| {dl['energy_rise_fJ']:.2f}/{dl['energy_fall_fJ']:.2f} "
                 f"| {dl['ipeak_vdd_uA']:.1f}/{dl['ipeak_vss_uA']:.1f} "
                 f"| {dl['didt_vdd_mA_per_ns']:.2f}/{dl['didt_vss_mA_per_ns']:.2f} |")
+    mono = {n: _load(build, "mono", n) for n in data["cells"]}
+    mono = {n: m for n, m in mono.items() if m}
+    if mono:
+        lines += ["", "## Programmable delay lines: A->Z delay per tap code (extracted, kit inv_1 "
+                  "driver, 10 fF, stated bias)", "",
+                  "| cell | corner | edge | delay per code (ps) | LSB (ps) | monotonic |",
+                  "|---|---|---|---|---|---|"]
+        for n, m in mono.items():
+            for corner, ed in m["delays_ps"].items():
+                for edge, d in ed.items():
+                    lsb = (d[-1] - d[0]) / (len(d) - 1)
+                    mo = all(b > a for a, b in zip(d, d[1:]))
+                    lines.append(f"| {n} | {corner} | {edge} | {' / '.join(f'{x:.0f}' for x in d)} "
+                                 f"| {lsb:.1f} | {'yes' if mo else 'NO'} |")
+        lines += ["", "Per code step, DNL and INL: `mono_<cell>.md`; plot: `png/mono_<cell>.png`."]
+        for n, m in mono.items():
+            _mono_png(n, m["delays_ps"], rep / "png" / f"mono_{n}.png")
     lines += ["", "Pictures: `png/<cell>.png` (layout, kit colours), `png/template.png` "
               "(the template, dimensioned)."]
     _pngs(build, rep / "png")
     out = rep / "summary.md"
     out.write_text("\n".join(lines) + "\n")
     print(f"[report] wrote {out}")
+    return out
+
+
+def _mono_png(name: str, delays: dict, out: Path) -> Path:
+    """Delay vs tap code, one line per corner and edge."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=120)
+    for corner, ed in delays.items():
+        for edge, d in ed.items():
+            ax.plot(range(len(d)), d, marker="o", ls="-" if edge == "rise" else "--",
+                    label=f"{corner}, Z {edge}")
+    ax.set_xlabel("tap code")
+    ax.set_ylabel("A->Z delay (ps)")
+    ax.set_xticks(range(len(next(iter(next(iter(delays.values())).values())))))
+    ax.set_title(f"{name}: delay vs tap code (extracted)")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
     return out
 
 

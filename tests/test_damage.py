@@ -57,3 +57,17 @@ def test_inner_node_cut_caught_by_lvs():
 def test_bias_contact_removed_caught():
     v = _check(damage.bias_contact_removed(WORK, GDS, CDL))
     assert "LVS" in v.caught_by
+
+
+PDL = "ct_pdl2_x1"
+PDL_CDL = BUILD / "cdl" / f"{PDL}.cdl"
+
+
+def test_pdl_selects_swapped_caught_by_lvs_and_mono():
+    v = _check(damage.selects_swapped(WORK, GDS, PDL_CDL, PDL))
+    assert {"LVS", "mono"} <= set(v.caught_by)
+
+
+def test_pdl_bias_contact_removed_caught():
+    v = _check(damage.bias_contact_removed(WORK / "pdl", GDS, PDL_CDL, PDL))
+    assert v.caught_by

@@ -67,8 +67,45 @@ def _inv(tag, inp, out, k, wn, wp, l):
     return e
 
 
+def _tg(tag, src, dst, code, nbits):
+    """TG path src -> dst for select code: per bit (MSB first) an nMOS and a
+    pMOS in series on their own chains; nMOS on S<b> if the code's bit is 1
+    else on S<b>B, pMOS on the other one."""
+    e = {}
+    an = ap = src
+    for b in reversed(range(nbits)):
+        one = (code >> b) & 1
+        gn, gp = (f"S{b}", f"S{b}B") if one else (f"S{b}B", f"S{b}")
+        bn = dst if b == 0 else f"{tag}n{b}"
+        bp = dst if b == 0 else f"{tag}p{b}"
+        e[f"MN{tag}b{b}"] = ("sg13_lv_nmos", bn, gn, an, "VSS", "wn", "l")
+        e[f"MP{tag}b{b}"] = ("sg13_lv_pmos", bp, gp, ap, "VDD", "wp", "l")
+        an, ap = bn, bp
+    return e
+
+
 def _family_table(cell):
     p, f = cell.params, cell.family
+    if f == "tgmux":
+        n = int(p["n"])
+        e = {}
+        for out, sfx in (("Z", ""), ("ZN", "N")):
+            for k in range(n):
+                e.update(_tg(f"{out}{k}", f"D{k}{sfx}", out, k, n.bit_length() - 1))
+        return e
+    if f == "pdl":
+        nb, step = int(p["bits"]), int(p["step"])
+        e, prev = {}, "A"
+        for k in range(2 ** nb):
+            for j in range(1, step + 1):
+                e.update(_stacks(f"C{k}_{j}", prev, f"c{k}_{j}", f"c{k}_{j}", 1))
+                prev = f"c{k}_{j}"
+            t = {kk: (m, d, g, s_, b, w.replace("wn", "wnt").replace("wp", "wpt"), "lt")
+                 for kk, (m, d, g, s_, b, w, _) in _tg(f"K{k}", prev, "Y", k, nb).items()}
+            e.update(t)
+        e.update(_inv("O1", "Y", "yb", 1, "wno", "wpo", "lo"))
+        e.update(_inv("O2", "yb", "Z", 1, "wno", "wpo", "lo"))
+        return e
     if f == "csinv" and p.get("fingers", 1) > 1:
         k = int(p["fingers"])
         return {**_stacks("1", "A", "ZN", "h1", k), **_stacks("2", "AN", "Z", "h2", k)}

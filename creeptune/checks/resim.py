@@ -62,21 +62,29 @@ def check_point(i1: list[float], i2: list[float]) -> tuple[float, float]:
     return math.sqrt(i1[2] * i1[3]), math.sqrt(i2[2] * i2[3])
 
 
-def lib_arc(lib: dict, cell: str, inp: str, out: str) -> dict:
+def lib_arc(lib: dict, cell: str, inp: str, out: str, when: str | None = None) -> dict:
     cg = L.find(lib, "cell", cell)
     if not cg:
         raise ValueError(f"{cell}: not in library {lib['args'][0]}")
     pg = L.find(cg[0], "pin", out)
     tg = [t for t in (L.find(pg[0], "timing") if pg else [])
-          if t["attrs"].get("related_pin") == inp]
+          if t["attrs"].get("related_pin") == inp and t["attrs"].get("when") == when]
     if not tg:
         raise ValueError(f"{cell}: no timing arc {inp}->{out} in {lib['args'][0]}")
     return {k: L.table(L.find(tg[0], k)[0])
             for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
 
 
-def resim_one(c: Cell, corner: str, tables: dict, net: Path, work: Path) -> ResimRow:
+def first_arc(c: Cell) -> tuple[str, str, dict | None]:
+    """The re-simulated arc of a cell: its first arc, in its first mode (a
+    cell with select pins: the first select state, Liberty ``when``)."""
     inp, out, _ = L.arcs(c)[0]
+    return inp, out, L.arc_modes(c, inp, out)[0]
+
+
+def resim_one(c: Cell, corner: str, tables: dict, net: Path, work: Path) -> ResimRow:
+    inp, out, mode = first_arc(c)
+    c = L.mode_cell(c, out, mode)
     i1, i2, _ = tables["cell_rise"]
     slew, load = check_point(i1, i2)
     d = sim.delay(net, c, corner, work, inp, out, load_fF=load, slew_ps=slew * 1e3,
@@ -100,11 +108,12 @@ def run_resim(lib_files: list[Path], build: Path = L.BUILD, jobs: int | None = N
         lib = L.parse(Path(f).read_text())
         corner = corner_of(lib)
         for c in cells:
-            inp, out, _ = L.arcs(c)[0]
+            inp, out, mode = first_arc(c)
             net = L.netlist_of(c, build)
             if not net.exists():
                 raise FileNotFoundError(f"{c.name}: resim: no extracted netlist {net}")
-            todo.append((c, corner, lib_arc(lib, c.name, inp, out), net,
+            when = L.when_string(mode) if mode else None
+            todo.append((c, corner, lib_arc(lib, c.name, inp, out, when), net,
                          build / "runs" / "resim" / Path(f).stem / c.name))
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         return list(ex.map(lambda a: resim_one(*a), todo))

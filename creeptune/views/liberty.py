@@ -50,7 +50,7 @@ import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -177,6 +177,38 @@ def liberty_function(expr: str) -> str:
 
 def when_string(vec: dict[str, int]) -> str:
     return "&".join(n if v else f"!{n}" for n, v in vec.items())
+
+
+def arc_modes(c: Cell, inp: str, out: str) -> list[dict[str, int] | None]:
+    """The states of the static (select) pins in which ``out`` depends on
+    ``inp``, each an arc of its own (``when``); [None] for a cell without
+    static pins.  A PDL's A->Z has one per tap code, a multiplexer's D<k>->Z
+    the one code that selects D<k>."""
+    static = list(getattr(c, "static", ()))
+    if not static:
+        return [None]
+    others = [i for i in c.inputs if i not in static and i != inp]
+    modes = []
+    for bits in itertools.product((0, 1), repeat=len(static)):
+        m = dict(zip(static, bits))
+        for ob in itertools.product((0, 1), repeat=len(others)):
+            v = {**m, **dict(zip(others, ob))}
+            if not (sim.defined(c, {**v, inp: 0}) and sim.defined(c, {**v, inp: 1})):
+                break
+            if sim.eval_verilog(c.function[out], {**v, inp: 0}) != \
+                    sim.eval_verilog(c.function[out], {**v, inp: 1}):
+                modes.append(m)
+                break
+    return modes
+
+
+def mode_cell(c: Cell, out: str, mode: dict[str, int] | None) -> Cell:
+    """A copy of ``c`` whose ``out`` is forced to 0 outside ``mode`` (the
+    benches' sensitisation then holds the static pins in that state)."""
+    if not mode:
+        return c
+    term = "&".join(n if v else f"~{n}" for n, v in mode.items())
+    return replace(c, function={**c.function, out: f"({c.function[out]})&{term}"})
 
 
 def cell_area(c: Cell) -> float:
@@ -556,19 +588,22 @@ def make_tasks(cells: list[Cell], build: Path, work: Path) -> list[Task]:
                                   (c, net, corner, i, w / f"pincap_{i}")))
             ls = len(SLEWS_NS) - 1
             for inp, out, _ in arcs(c):
-                pilots = tuple((c.name, corner, "arc", inp, out, ls, li)
-                               for li in (0, len(LOADS_FF) - 1))
-                for si, s in enumerate(SLEWS_NS):
-                    for li, ld in enumerate(LOADS_FF):
-                        key = (c.name, corner, "arc", inp, out, si, li)
-                        pilot = key in pilots
-                        tasks.append(Task(key, 100 if pilot else 1 + s + ld / 50,
-                                          _arc_point, (c, net, corner, inp, out, s, ld,
-                                                       w / f"{inp}_{out}_{si}_{li}"),
-                                          () if pilot else pilots))
+                for mi, mode in enumerate(arc_modes(c, inp, out)):
+                    cm = mode_cell(c, out, mode)
+                    pilots = tuple((c.name, corner, "arc", inp, out, mi, ls, li)
+                                   for li in (0, len(LOADS_FF) - 1))
+                    for si, s in enumerate(SLEWS_NS):
+                        for li, ld in enumerate(LOADS_FF):
+                            key = (c.name, corner, "arc", inp, out, mi, si, li)
+                            pilot = key in pilots
+                            tag = f"{inp}_{out}_{si}_{li}" + (f"_m{mi}" if mode else "")
+                            tasks.append(Task(key, 100 if pilot else 1 + s + ld / 50,
+                                              _arc_point, (cm, net, corner, inp, out, s, ld,
+                                                           w / tag),
+                                              () if pilot else pilots))
             if c.kind == "latch":
                 inp, out, _ = arcs(c)[0]
-                pilots = tuple((c.name, corner, "arc", inp, out, ls, li)
+                pilots = tuple((c.name, corner, "arc", inp, out, 0, ls, li)
                                for li in (0, len(LOADS_FF) - 1))
                 for si, s in enumerate(SLEWS_NS):
                     for li, ld in enumerate(LOADS_FF):
@@ -649,8 +684,9 @@ def _table(name: str, template: str, grid: np.ndarray, ind: int) -> list[str]:
     return L
 
 
-def _grid(res: dict, cname: str, corner: str, inp: str, out: str, q: str) -> np.ndarray:
-    return np.array([[res[(cname, corner, "arc", inp, out, si, li)][q]
+def _grid(res: dict, cname: str, corner: str, inp: str, out: str, q: str,
+          mi: int = 0) -> np.ndarray:
+    return np.array([[res[(cname, corner, "arc", inp, out, mi, si, li)][q]
                       for li in range(len(LOADS_FF))] for si in range(len(SLEWS_NS))])
 
 
@@ -803,20 +839,23 @@ def _cell_text(c: Cell, corner: str, res: dict, area: float, bias: dict, dt: str
         for inp, out, sense in cell_arcs:
             if out != o:
                 continue
-            meas = res[(c.name, corner, "arc", inp, out, 0, 0)]["sense"]
-            if meas != sense.split("_")[0]:
-                raise LibertyError(f"{c.name}: {inp}->{out}: bench sense {meas} != {sense}")
-            g = lambda q: _grid(res, c.name, corner, inp, out, q)  # noqa: E731
-            L += ["      timing () {", f"        related_pin : \"{inp}\";",
-                  f"        timing_sense : {sense};", "        timing_type : combinational;"]
-            L += _table("cell_rise", dt, g("tpd_rise_ns"), 8)
-            L += _table("rise_transition", dt, g("tr_rise_ns"), 8)
-            L += _table("cell_fall", dt, g("tpd_fall_ns"), 8)
-            L += _table("fall_transition", dt, g("tr_fall_ns"), 8)
-            L += ["      }", "      internal_power () {", f"        related_pin : \"{inp}\";"]
-            L += _table("rise_power", pt, g("int_rise_fJ"), 8)
-            L += _table("fall_power", pt, g("int_fall_fJ"), 8)
-            L += ["      }"]
+            for mi, mode in enumerate(arc_modes(c, inp, out)):
+                meas = res[(c.name, corner, "arc", inp, out, mi, 0, 0)]["sense"]
+                if meas != sense.split("_")[0]:
+                    raise LibertyError(f"{c.name}: {inp}->{out}: bench sense {meas} != {sense}")
+                g = lambda q: _grid(res, c.name, corner, inp, out, q, mi)  # noqa: E731
+                when = [f"        when : \"{when_string(mode)}\";"] if mode else []
+                L += ["      timing () {", f"        related_pin : \"{inp}\";", *when,
+                      f"        timing_sense : {sense};", "        timing_type : combinational;"]
+                L += _table("cell_rise", dt, g("tpd_rise_ns"), 8)
+                L += _table("rise_transition", dt, g("tr_rise_ns"), 8)
+                L += _table("cell_fall", dt, g("tpd_fall_ns"), 8)
+                L += _table("fall_transition", dt, g("tr_fall_ns"), 8)
+                L += ["      }", "      internal_power () {", f"        related_pin : \"{inp}\";",
+                      *when]
+                L += _table("rise_power", pt, g("int_rise_fJ"), 8)
+                L += _table("fall_power", pt, g("int_fall_fJ"), 8)
+                L += ["      }"]
         if latch:
             def g(q):
                 return np.array([[res[(c.name, corner, "clk", si, li)][f"{o}:{q}"]

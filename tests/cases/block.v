@@ -6,7 +6,9 @@
 // the flow (tapcell, filler_placement).  VBN/VBP are the bias ports.
 module ct_block (input IN, input IN2, input IN3, input CLK, input CLKB,
                  input VBN, input VBP,
-                 output OUT, output OUT2, output OUT3, output OUT3N, output HI, output LO);
+                 input IN4, input SEL0, input SEL0B, input SEL1, input SEL1B,
+                 output OUT, output OUT2, output OUT3, output OUT3N, output HI, output LO,
+                 output OUT4, output OUT5, output OUT5N);
   wire d0, d0n, d1, d1n, d2, d2n, d3, d3n, l1, l1n, l2, l2n;
   ct_se2diff_x1 bin (.A(IN), .Z(d0), .ZN(d0n));
   ct_csinv_x1 s1 (.A(d0), .AN(d0n), .Z(d1), .ZN(d1n), .VBN(VBN), .VBP(VBP));
@@ -32,6 +34,20 @@ module ct_block (input IN, input IN2, input IN3, input CLK, input CLKB,
   ct_se2diff_x4 b4i (.A(b3), .Z(b4), .ZN(b4n));
   ct_diff2se_x4 b4o (.A(b4), .AN(b4n), .Z(OUT3));
   assign OUT3N = b4n;
+
+  // programmable delay: selects from ports; its output taps a 4:1 mux (code
+  // from the same ports) and a 2:1 mux whose select is tied (tie cells)
+  wire p4, p4n, q0, q0n, t1, t0;
+  ct_pdl2_x1 pdl (.A(IN4), .S0(SEL0), .S0B(SEL0B), .S1(SEL1), .S1B(SEL1B), .Z(OUT4),
+                  .VBN(VBN), .VBP(VBP));
+  ct_se2diff_x1 bp (.A(OUT4), .Z(p4), .ZN(p4n));
+  ct_tgmux4_x1 mx4 (.D0(p4), .D0N(p4n), .D1(d1), .D1N(d1n), .D2(d2), .D2N(d2n),
+                    .D3(b2), .D3N(b2n), .S0(SEL0), .S0B(SEL0B), .S1(SEL1), .S1B(SEL1B),
+                    .Z(q0), .ZN(q0n));
+  ct_tieh ts1 (.Z(t1));
+  ct_tiel ts0 (.Z(t0));
+  ct_tgmux2_x1 mx2 (.D0(q0), .D0N(q0n), .D1(p4n), .D1N(p4), .S0(t1), .S0B(t0),
+                    .Z(OUT5), .ZN(OUT5N));
 
   ct_tieh th (.Z(HI));
   ct_tiel tl (.Z(LO));
