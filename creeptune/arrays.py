@@ -9,7 +9,11 @@ Both are built from the cells' own GDS files in ``build/gds`` as instances
 * :func:`abutment_array`: every ordered pair of cells (a, b), a != b and
   a == b, sits side by side at least once; every row is wrapped in taps and
   is at most ``TAP_PITCH`` wide; each chunk of pairs is placed in an N row and
-  an FS row, stacked so that neighbouring rows share VDD or VSS.
+  an FS row, stacked so that neighbouring rows share VDD or VSS.  A pair wider
+  together than twice the latch-up distance (LU.a / LU.b, 20 um) cannot sit
+  side by side between two taps (a device at their junction would be farther
+  than that from both): it is listed in ``<array>.apart.txt`` instead (today
+  only ct_pdl2_x1 beside itself).
 """
 from __future__ import annotations
 
@@ -19,7 +23,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import template as T
-from .kit import DBU
+from .kit import DBU, rule
 from .sticks import write_gds
 
 TAP = "ct_tap"
@@ -113,15 +117,29 @@ def abutment_array(names: list[str], gds_dir: Path, out: Path, top_name="ct_abut
     tw = _boundary_w(tap)
     limit = T.TAP_PITCH - tw  # row span between the two taps' centres
     chunks, cur, w = [], [], 0.0
+    apart = []  # pairs too wide to sit side by side between two taps
+    lu_span = 2 * min(rule("LU.a"), rule("LU.b"))
     for name in seq:
         cw = _boundary_w(cells[name])
         if cur and w + cw > limit:
             chunks.append(cur)
-            cur, w = [cur[-1]], _boundary_w(cells[cur[-1]])  # keep the pair across the cut
+            prev = cur[-1]
+            if _boundary_w(cells[prev]) + cw > lu_span:
+                # between two taps, some device of this pair would be farther
+                # than LU.a / LU.b from both: they can never sit side by side
+                # in a tapped row (each still abuts taps, fills and every cell
+                # that fits beside it)
+                apart.append((prev, name))
+                cur, w = [], 0.0
+            else:
+                cur, w = [prev], _boundary_w(cells[prev])  # keep the pair across the cut
         cur.append(name)
         w += cw
     if len(cur) > 1 or not chunks:
         chunks.append(cur)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).with_suffix(".apart.txt").write_text(
+        "".join(f"{a} {b}\n" for a, b in apart))
     # rows are padded with fill to one length, as a placer fills its rows:
     # the closing taps then line up across rows (ragged row ends would put tap
     # corners diagonally against each other across the shared rail, which no

@@ -155,7 +155,10 @@ def _drc_one(c: Cell) -> dict:
 def _drc_array(_: Cell | None = None) -> dict:
     from .checks.drc import run_drc
     r = run_drc(BUILD / "drc_ctx" / f"{ABUT}.gds", ABUT, BUILD / "runs" / "drc" / ABUT)
-    return {"ok": r.clean, "context": ABUT, "counts": r.counts}
+    apart = (BUILD / "drc_ctx" / f"{ABUT}.apart.txt")
+    pairs = apart.read_text().split("\n") if apart.exists() else []
+    return {"ok": r.clean, "context": ABUT, "counts": r.counts,
+            "pairs_wider_than_tap_span": [p for p in pairs if p]}
 
 
 def _lvs_one(c: Cell) -> dict:

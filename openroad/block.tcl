@@ -15,17 +15,23 @@ place_pins -hor_layers Metal3 -ver_layers Metal2
 
 tapcell -tapcell_master $::env(CT_TAP) -endcap_master $::env(CT_TAP) -distance $::env(CT_TAP_DIST)
 
-# supplies: Metal1 rails by abutment (followpins) and Metal4 straps
+# supplies: Metal1 rails by abutment (followpins), joined at both ends by a
+# Metal4/Metal5 core ring
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 set_voltage_domain -power VDD -ground VSS
 define_pdn_grid -name core -voltage_domains CORE
-add_pdn_stripe -grid core -layer Metal1 -width 0.48 -followpins
-# vertical Metal4 straps join the rails of every row (each VDD rail is the tie
-# of its rows' NWell, so rails left apart would float NWell islands)
-add_pdn_stripe -grid core -layer Metal4 -width 0.84 -pitch 12.0 -offset 2.0
+# the ring's vertical Metal4 joins the rails of every row (each VDD rail is the
+# tie of its rows' NWell, so rails left apart would float NWell islands).  The
+# rail-to-Metal4 via stacks sit in the ring, outside the rows: inside a row
+# they would land on the select-bus Metal2 pads of the tap multiplexers and
+# PDLs, which reach 0.27 um from the cell edge (Mn.b)
+add_pdn_ring -grid core -layers {Metal5 Metal4} -widths {0.6 0.6} -spacings {0.6 0.6} \
+    -core_offsets {0.3 0.3}
+add_pdn_stripe -grid core -layer Metal1 -width 0.48 -followpins -extend_to_core_ring
 add_pdn_connect -grid core -layers {Metal1 Metal4}
+add_pdn_connect -grid core -layers {Metal4 Metal5}
 pdngen
 
 # bias nets: ordinary signal nets, never buffered or resized
@@ -38,7 +44,7 @@ filler_placement $::env(CT_FILLS)
 check_placement -verbose
 
 global_route -congestion_report_file $out/congestion.rpt
-detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 64 -verbose 0
+detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 64 -verbose 1
 set nviol [detailed_route_num_drvs]
 puts "CT_ROUTE_DRVS $nviol"
 

@@ -312,3 +312,29 @@ def test_opensta_reads_built_library_with_latch(path):
     r = run_sta(path)
     assert r.passed, "\n".join(r.problems) + "\n" + r.log[-3000:]
     assert "u3" in r.log and "level-sensitive latch" in r.log and "slack (MET)" in r.log
+
+
+def test_select_modes_of_mux_and_pdl():
+    lib = all_cells()
+    m4, pdl = lib["ct_tgmux4_x1"], lib["ct_pdl2_x1"]
+    # selects are static: no arcs from them, data arcs only
+    assert {i for i, _, _ in L.arcs(m4)} == {f"D{k}{x}" for k in range(4) for x in ("", "N")}
+    assert L.arcs(pdl) == [("A", "Z", "positive_unate")]
+    # a multiplexer input has the one select code that picks it; a PDL has all
+    assert L.arc_modes(m4, "D2", "Z") == [{"S0": 0, "S0B": 1, "S1": 1, "S1B": 0}]
+    modes = L.arc_modes(pdl, "A", "Z")
+    assert len(modes) == 4 and all(m["S0"] != m["S0B"] and m["S1"] != m["S1B"] for m in modes)
+    # the forced cell depends on A only in that mode
+    cm = L.mode_cell(pdl, "Z", modes[1])
+    v = {"A": 1, **modes[1]}
+    assert sim.eval_verilog(cm.function["Z"], v) == 1
+    assert sim.eval_verilog(cm.function["Z"], {**v, **modes[2]}) == 0
+
+
+def test_equal_selects_are_undefined_states():
+    m2 = all_cells()["ct_tgmux2_x1"]
+    base = {i: 0 for i in m2.inputs}
+    assert not sim.defined(m2, {**base, "S0": 1, "S0B": 1})
+    assert sim.defined(m2, {**base, "S0": 1, "S0B": 0})
+    assert all(sim.defined(m2, v) for v in L.valid_vectors(m2))
+    assert sim.complement_of(m2, "S0") == "S0B" and sim.complement_of(m2, "D0") == "D0N"

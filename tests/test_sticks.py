@@ -198,3 +198,54 @@ def test_width_step_keeps_act_c():
     right = max(p.bbox().right for p in wide_only.each())
     assert (right - starve_right) * dbu >= rule("Act.c") - 1e-6
     assert (narrow_left - right) * dbu >= rule("Gat.d") - 1e-6
+
+
+# ---------------------------------------------------------------- tap multiplexers
+def test_select_tracks_two_bits_per_row():
+    from creeptune.cells.tgmux import tracks
+    t = tracks(2)
+    ys = [y for lo_hi in t.values() for y in lo_hi]
+    assert len(set(ys)) == 8  # every net its own bus below and above
+    assert all(lo in T.SEL_BELOW and hi in T.SEL_ABOVE for lo, hi in t.values())
+    with pytest.raises(ValueError):
+        tracks(3)
+    # the buses keep Metal3 spacing from each other and from the bias tracks
+    for a, b in zip(T.SEL_BELOW, T.SEL_BELOW[1:]):
+        assert b - a - T.BUS_W >= rule("M2.b")
+    assert T.LN - T.SEL_BELOW[-1] - T.BUS_W >= rule("M2.b")
+    assert T.SEL_ABOVE[0] - T.LP - T.BUS_W >= rule("M2.b")
+
+
+def test_stub_needs_split_gate_on_its_level():
+    cols = [Diff("a", "a"), Gate("S", "S", wn=0.8, wp=1.0, n_bus=T.SEL_BELOW[0]), Diff("b", "b")]
+    with pytest.raises(StickError, match="bus stub"):
+        compile_stick(Stick("ct_bad", cols))
+    cols[1] = Gate("S", "SB", wn=0.8, wp=1.0, n_bus=T.SEL_ABOVE[0])  # a bus above for nMOS
+    with pytest.raises(StickError, match="bus stub"):
+        compile_stick(Stick("ct_bad", cols))
+
+
+def test_mux_stubs_reach_their_buses():
+    """Every TG gate half of ct_tgmux4_x1 has a Via2 on the bus of its own net."""
+    from creeptune.cells.tgmux import tracks
+    st = stick_of(get_cell("ct_tgmux4_x1"))
+    trk = tracks(2)
+    gates = [c for c in st.cols if isinstance(c, Gate)]
+    assert len(gates) == 16  # 2 halves x 4 inputs x 2 bits
+    for g in gates:
+        assert g.n_bus == trk[g.n][0] and g.p_bus == trk[g.p][1]
+        assert {g.n, g.p} in ({"S0", "S0B"}, {"S1", "S1B"})
+    ly = compile_stick(st)
+    top = ly.top_cell()
+    v2 = kdb.Region(top.shapes(ly.layer(*LAYERS["Via2"])))
+    m3 = kdb.Region(top.shapes(ly.layer(*LAYERS["Metal3"])))
+    assert (v2 - m3).is_empty()  # every Via2 lands on Metal3
+
+
+def test_pdl_taps_every_step_and_one_stack_per_code():
+    st = stick_of(get_cell("ct_pdl2_x1"))
+    ys = [i for i, c in enumerate(st.cols) if isinstance(c, Diff) and c.n == "Y"]
+    assert len(ys) == 4 and all(not st.cols[i].through for i in ys)
+    # each stack's data diffusion is its tap: the stage output just before it
+    taps = [st.cols[i - 4].n for i in ys]
+    assert taps == ["t0", "t1", "t2", "t3"]

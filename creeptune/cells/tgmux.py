@@ -37,6 +37,9 @@ from .. import template as T
 from ..sticks import Bus, Diff, Gate, M2Bar, Riser, Stick
 
 SIZE_PARAMS = ("wn", "wp", "l")
+# extra half width of a pin strap between stubbed gates: strap-to-gate pitch
+# >= Mn.a + Mn.b (0.41 um), so a router's Metal2 runs beside the stubs' pads
+PIN_SPACE = 0.05
 
 
 def bits_of(n: int) -> int:
@@ -108,13 +111,15 @@ def stick(cell) -> Stick:
         outs = []
         for pair in range(n // 2):
             k0, k1 = 2 * pair, 2 * pair + 1
-            cols.append(Diff(f"D{k0}{sfx}", f"D{k0}{sfx}"))
+            # pin straps keep Mn.b + a Metal2 wire from the stubs' Metal2
+            # pads beside them: the router's Via1 and Metal2 escape fit
+            cols.append(Diff(f"D{k0}{sfx}", f"D{k0}{sfx}", space=PIN_SPACE))
             cols += stack_cols(f"D{k0}{sfx}", k0, nb, trk, f"{half.lower()}{k0}", **sz)
             outs.append(len(cols))
-            cols.append(Diff(half, half, via=n > 2))
+            cols.append(Diff(half, half, via=n > 2, space=PIN_SPACE))
             cols += list(reversed(stack_cols(f"D{k1}{sfx}", k1, nb, trk,
                                              f"{half.lower()}{k1}", **sz)))
-            cols.append(Diff(f"D{k1}{sfx}", f"D{k1}{sfx}"))
+            cols.append(Diff(f"D{k1}{sfx}", f"D{k1}{sfx}", space=PIN_SPACE))
         if len(outs) > 1:
             bars.append(M2Bar(half, T.OUT_TRACK, outs[0], outs[-1], v1=tuple(outs)))
     risers, buses = select_wiring(nb, len(cols) - 1)

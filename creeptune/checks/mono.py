@@ -24,6 +24,8 @@ from pathlib import Path
 CORNERS = ("typ", "slow")
 EDGES = ("rise", "fall")
 DNL_GOAL = 0.5
+MONO_TSTEP_PS = 1.0
+MONO_WINDOW_PS = 4000.0
 
 
 @dataclass
@@ -91,9 +93,12 @@ def measure(cell, netlist: Path, workdir: Path, corners=CORNERS, load_fF: float 
 
     def one(job):
         corner, code = job
+        # delays only: a 1 ps max step converges them (no peak currents here);
+        # the window starts at 4 ns and grows until the output settles
         return sim.delay(netlist, code_cell(cell, code), corner,
                          Path(workdir) / corner / f"code{code}", inp="A", out="Z",
-                         driver="inv", load_fF=load_fF)
+                         driver="inv", load_fF=load_fF, tstep_ps=MONO_TSTEP_PS,
+                         window_ps=MONO_WINDOW_PS)
     # one ngspice run per (corner, code), on all cores
     with ThreadPoolExecutor(max_workers=max(1, len(os.sched_getaffinity(0)))) as ex:
         res = dict(zip(jobs, ex.map(one, jobs)))

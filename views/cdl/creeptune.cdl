@@ -432,6 +432,65 @@ MPO_1 Z q4 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
 *.PININFO VDD:B VSS:B
 .ENDS
 
+* ct_pdl2_x1 (pdl) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_pdl2_x1 A S0 S0B S1 S1B Z VBN VBP VDD VSS
+*.PININFO A:I S0:I S0B:I S1:I S1B:I Z:O VBN:I VBP:I VDD:B VSS:B
+MNC0_1_0 c0_1 A c0_1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSC0_1_0 c0_1n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPC0_1_0 c0_1 A c0_1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSC0_1_0 c0_1p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNC0_2_0 c0_2 c0_1 c0_2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSC0_2_0 c0_2n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPC0_2_0 c0_2 c0_1 c0_2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSC0_2_0 c0_2p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNC1_1_0 c1_1 c0_2 c1_1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSC1_1_0 c1_1n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPC1_1_0 c1_1 c0_2 c1_1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSC1_1_0 c1_1p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNC1_2_0 c1_2 c1_1 c1_2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSC1_2_0 c1_2n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPC1_2_0 c1_2 c1_1 c1_2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSC1_2_0 c1_2p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNC2_1_0 c2_1 c1_2 c2_1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSC2_1_0 c2_1n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPC2_1_0 c2_1 c1_2 c2_1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSC2_1_0 c2_1p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNC2_2_0 c2_2 c2_1 c2_2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSC2_2_0 c2_2n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPC2_2_0 c2_2 c2_1 c2_2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSC2_2_0 c2_2p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNC3_1_0 c3_1 c2_2 c3_1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSC3_1_0 c3_1n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPC3_1_0 c3_1 c2_2 c3_1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSC3_1_0 c3_1p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNC3_2_0 c3_2 c3_1 c3_2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSC3_2_0 c3_2n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPC3_2_0 c3_2 c3_1 c3_2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSC3_2_0 c3_2p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNK0b1 K0n1 S1B c0_2 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPK0b1 K0p1 S1 c0_2 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNK0b0 Y S0B K0n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPK0b0 Y S0 K0p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNK1b1 K1n1 S1B c1_2 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPK1b1 K1p1 S1 c1_2 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNK1b0 Y S0 K1n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPK1b0 Y S0B K1p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNK2b1 K2n1 S1 c2_2 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPK2b1 K2p1 S1B c2_2 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNK2b0 Y S0B K2n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPK2b0 Y S0 K2p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNK3b1 K3n1 S1 c3_2 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPK3b1 K3p1 S1B c3_2 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNK3b0 Y S0 K3n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPK3b0 Y S0B K3p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNO1_0 yb Y VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPO1_0 yb Y VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNO2_0 Z yb VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPO2_0 Z yb VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+.ENDS
+
 * ct_se2diff_x1 (se2diff) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
 * creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
 
@@ -492,6 +551,60 @@ MPZN_3 ZN A VDD VDD sg13_lv_pmos W=0.55u L=0.13u ng=1 m=1
 
 .SUBCKT ct_tap VDD VSS
 *.PININFO VDD:B VSS:B
+.ENDS
+
+* ct_tgmux2_x1 (tgmux) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_tgmux2_x1 D0 D0N D1 D1N S0 S0B Z ZN VDD VSS
+*.PININFO D0:I D0N:I D1:I D1N:I S0:I S0B:I Z:O ZN:O VDD:B VSS:B
+MNZ0b0 Z S0B D0 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ0b0 Z S0 D0 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ1b0 Z S0 D1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ1b0 Z S0B D1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN0b0 ZN S0B D0N VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN0b0 ZN S0 D0N VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN1b0 ZN S0 D1N VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN1b0 ZN S0B D1N VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+.ENDS
+
+* ct_tgmux4_x1 (tgmux) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_tgmux4_x1 D0 D0N D1 D1N D2 D2N D3 D3N S0 S0B S1 S1B Z ZN VDD VSS
+*.PININFO D0:I D0N:I D1:I D1N:I D2:I D2N:I D3:I D3N:I S0:I S0B:I S1:I S1B:I Z:O ZN:O VDD:B VSS:B
+MNZ0b1 Z0n1 S1B D0 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ0b1 Z0p1 S1 D0 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ0b0 Z S0B Z0n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ0b0 Z S0 Z0p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ1b1 Z1n1 S1B D1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ1b1 Z1p1 S1 D1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ1b0 Z S0 Z1n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ1b0 Z S0B Z1p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ2b1 Z2n1 S1 D2 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ2b1 Z2p1 S1B D2 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ2b0 Z S0B Z2n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ2b0 Z S0 Z2p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ3b1 Z3n1 S1 D3 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ3b1 Z3p1 S1B D3 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ3b0 Z S0 Z3n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ3b0 Z S0B Z3p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN0b1 ZN0n1 S1B D0N VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN0b1 ZN0p1 S1 D0N VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN0b0 ZN S0B ZN0n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN0b0 ZN S0 ZN0p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN1b1 ZN1n1 S1B D1N VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN1b1 ZN1p1 S1 D1N VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN1b0 ZN S0 ZN1n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN1b0 ZN S0B ZN1p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN2b1 ZN2n1 S1 D2N VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN2b1 ZN2p1 S1B D2N VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN2b0 ZN S0B ZN2n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN2b0 ZN S0 ZN2p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN3b1 ZN3n1 S1 D3N VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN3b1 ZN3p1 S1B D3N VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN3b0 ZN S0 ZN3n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN3b0 ZN S0B ZN3p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
 .ENDS
 
 * ct_tieh (tie) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b

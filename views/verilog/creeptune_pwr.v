@@ -193,6 +193,20 @@ module ct_fill_4 (VDD, VSS);
   inout VSS;
 endmodule
 
+module ct_pdl2_x1 (A, S0, S0B, S1, S1B, Z, VBN, VBP, VDD, VSS);
+  input A;
+  input S0;
+  input S0B;
+  input S1;
+  input S1B;
+  output Z;
+  input VBN;
+  input VBP;
+  inout VDD;
+  inout VSS;
+  assign Z = ((S0^S0B) & (S1^S1B)) ? (A) : 1'bx;
+endmodule
+
 module ct_se2diff_x1 (A, Z, ZN, VDD, VSS);
   input A;
   output Z;
@@ -226,6 +240,42 @@ endmodule
 module ct_tap (VDD, VSS);
   inout VDD;
   inout VSS;
+endmodule
+
+module ct_tgmux2_x1 (D0, D0N, D1, D1N, S0, S0B, Z, ZN, VDD, VSS);
+  input D0;
+  input D0N;
+  input D1;
+  input D1N;
+  input S0;
+  input S0B;
+  output Z;
+  output ZN;
+  inout VDD;
+  inout VSS;
+  assign Z = ((S0^S0B)) ? (~S0&S0B&D0 | S0&~S0B&D1) : 1'bx;
+  assign ZN = ((S0^S0B)) ? (~S0&S0B&D0N | S0&~S0B&D1N) : 1'bx;
+endmodule
+
+module ct_tgmux4_x1 (D0, D0N, D1, D1N, D2, D2N, D3, D3N, S0, S0B, S1, S1B, Z, ZN, VDD, VSS);
+  input D0;
+  input D0N;
+  input D1;
+  input D1N;
+  input D2;
+  input D2N;
+  input D3;
+  input D3N;
+  input S0;
+  input S0B;
+  input S1;
+  input S1B;
+  output Z;
+  output ZN;
+  inout VDD;
+  inout VSS;
+  assign Z = ((S0^S0B) & (S1^S1B)) ? (~S0&S0B&~S1&S1B&D0 | S0&~S0B&~S1&S1B&D1 | ~S0&S0B&S1&~S1B&D2 | S0&~S0B&S1&~S1B&D3) : 1'bx;
+  assign ZN = ((S0^S0B) & (S1^S1B)) ? (~S0&S0B&~S1&S1B&D0N | S0&~S0B&~S1&S1B&D1N | ~S0&S0B&S1&~S1B&D2N | S0&~S0B&S1&~S1B&D3N) : 1'bx;
 endmodule
 
 module ct_tieh (Z, VDD, VSS);

@@ -28,7 +28,7 @@ two venvs from pinned requirements:
 Everything generated goes to the ignored `build/` folder:
 `build/gds/<cell>.gds`, `build/cdl/<cell>.cdl`, `build/spice/<cell>.spice`,
 `build/pex/<cell>.spice`, `build/reports/`.  One step at a time:
-`.venv-tools/bin/python -m creeptune.flow {netlist,gds,drc,lvs,pex,sim,xor,report} [--cells a,b]`.
+`.venv-tools/bin/python -m creeptune.flow {netlist,gds,drc,lvs,pex,sim,mono,xor,report} [--cells a,b]`.
 
 ## The template
 
@@ -44,6 +44,8 @@ the kit's `sg13g2_tech_mod.json`, under the kit's rule names) in `creeptune/kit.
 | bias tracks | Metal3, 0.20 wide: VBN at y=2.10, VBP at y=2.94 (pitch 0.84 = two M3 tracks) | on their own tracks, never on the rails; they join by abutment like rails; Metal3 runs horizontally anyway, so the router loses 2 of 12 Metal3 tracks per row and keeps every Metal2 track; vertical Metal1 straps pass under them. A cell reaches its track with Via1, a 0.74 x 0.20 Metal2 pad and Via2 |
 | bias pins | the stretch of the Metal3 track over the cell's bias contact (the rest is LEF OBS) | only cells whose devices use bias have VBN/VBP pins; ties, taps, fills, buffers and C2MOS carry the tracks unpinned |
 | input pins | Metal1 pads 0.21 wide at level LI y=2.52, between the bias tracks | as wide as the router's Via1 Metal1 pad (Via1_YX), so a via lands inside the pin |
+| select buses (tap multiplexers, PDLs) | Metal3, 0.20 wide, on the router's Metal3 tracks: four below VBN (y=0.42, 0.84, 1.26, 1.68) for the nMOS halves of the TG gates, four above VBP (y=3.36, 3.78, 4.20, 4.62) for the pMOS halves; a Metal2 riser in the cell's lead-in (left end) joins a net's two buses; the upper bus is the select pin | eight tracks hold two select bits; a gate half reaches its bus with a Metal1 stub over its own gate, Via1, a Metal2 pad and Via2 ([docs/tap_mux.md](docs/tap_mux.md)) |
+| output bus (PDLs) | Metal3 on LI (y=2.52), between the bias tracks | joins the TG stacks' outputs (Metal2 risers) to the output buffer |
 | NWell / pSD edge | y=2.52 | NW.c/NW.d and pSD.i/pSD.j both met with margin |
 | nMOS Activ | top at 1.88, width up to 1.265 | the starve-gate pads on LN keep Cnt.e / Gat.d |
 | pMOS Activ | bottom at 3.16, width up to 1.34 | |
@@ -67,12 +69,19 @@ tracks across its full width.
 | `ct_c2mos_x1`, `ct_c2mos_x2` | differential C2MOS latch stage: transparent while CLK = 1, holds while CLK = 0 (bias unused) | all checks pass |
 | `ct_dly{100,200,400,800}_x{1,2}` | hold-fix delays A->Z: starved differential chains, output inverter, bias VBN/VBP | all checks pass (dly100: 123 ps) |
 | `ct_se2diff_x{1,2,4}`, `ct_diff2se_x{1,2,4}` | slew-limited buffers A->Z,ZN and A,AN->Z (bias unused) | all checks pass |
+| `ct_tgmux2_x1`, `ct_tgmux4_x1` | transmission-gate tap multiplexers, differential data: Z = D<code>, ZN = D<code>N; selects S0/S0B (S1/S1B) as complementary pins, static (no Liberty arcs from them); not break-before-make (model 'x' while S<i> = S<i>B) | all checks pass |
+| `ct_pdl2_x1` | 2-bit programmable delay line A->Z: starved chain tapped every 2 stages, one TG stack per tap onto a Metal3 bus, two-inverter output buffer; bias VBN/VBP; selects S0/S0B, S1/S1B | all checks pass; monotonic at typ and slow (`mono`) |
 | `ct_tieh`, `ct_tiel` | tie-high / tie-low (no gate on a rail) | all checks pass |
 | `ct_tap` | substrate + NWell tie, 2 sites; also the row endcap | all checks pass |
 | `ct_fill_1`, `ct_fill_2`, `ct_fill_4` | fill, 1/2/4 sites | all checks pass |
 
-Not built yet: the transmission-gate tap multiplexers and the 2-/3-bit programmable
-delay lines (issue 4); the monotonicity check for them exists (`creeptune/checks/mono.py`).
+Not built yet: the 3-bit programmable delay line and the 8:1 multiplexer (issue 4):
+three select bits need twelve Metal3 select buses in a row that holds eight, and a
+3-bit line is wider than the tap pitch (it needs ties inside); the plan is in
+[docs/tap_mux.md](docs/tap_mux.md).
+
+The tap multiplexers and the PDL (issue 4): design, select wiring and stick
+compiler additions in [docs/tap_mux.md](docs/tap_mux.md).
 
 The delay-stage family (issue 3): design, stick-compiler additions, sizes and
 measured delays in [docs/delay_stages.md](docs/delay_stages.md).
@@ -108,6 +117,10 @@ measured delays in [docs/delay_stages.md](docs/delay_stages.md).
   5 % of its rail.  Tap and fill: all pins at DC, |I(VDD)| < 1 nA.
 * **Bias**: stated operating bias, both starve devices at |Vgs| = 0.70 V:
   VBN = 0.70 V, VBP = VDD - 0.70 V (typ 0.50 V, slow 0.38 V, fast 0.62 V).
+* **Monotonicity** (`mono`, PDL cells): the A->Z delay of every tap code on the
+  extracted netlist (kit inv_1 driver, 10 fF, stated bias) at typ and slow, output
+  rising and falling, must increase strictly with the code; delay, step, DNL and
+  INL per code in `build/reports/mono_<cell>.md`, plot in `png/mono_<cell>.png`.
 * **XOR**: Activ, GatPoly and Metal1 of each cell against every kit cell (also
   mirrored): no cell may equal a kit cell.
 * **Views**: LEF, Verilog and CDL regenerated and compared byte for byte with
@@ -126,7 +139,9 @@ measured delays in [docs/delay_stages.md](docs/delay_stages.md).
   sources, each must be caught: a Metal1 spacing cut (DRC), the only contact of a
   gate removed (LVS, extraction+simulation), inputs A/AN swapped (LVS and
   simulation vs Verilog), an inner node cut (LVS), the bias contact removed (LVS,
-  simulation); a LEF pin moved off its shape (`tests/test_views.py`); a Liberty
+  simulation); on the PDL, select bits S0/S1 swapped (LVS and the monotonicity
+  check on the copy's own extraction) and the bias contact removed; a LEF pin
+  moved off its shape (`tests/test_views.py`); a Liberty
   delay halved (`tests/test_liberty.py`).  Table in `build/reports/damage.md`.
 
 ## Quietness beside the kit
