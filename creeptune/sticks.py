@@ -806,7 +806,12 @@ def compile_stick(stick: Stick) -> kdb.Layout:
         box = kdb.DBox(x0 - hv, b.y - T.BUS_W / 2, xs[b.c1] + hv, b.y + T.BUS_W / 2)
         d.box("Metal3", box.left, box.bottom, box.right, box.top, key=f"bus:{b.net}:{k}")
         if b.pin:
-            pins.append(("Metal3", b.net, box))
+            # the pin: one site of the bus at its start (over the lead-in
+            # riser), the rest is obstruction, like a bias pin: a router gets
+            # a few access points instead of one per track crossing
+            pins.append(("Metal3", b.net, kdb.DBox(box.left, box.bottom,
+                                                   min(box.right, box.left + T.SITE_W + 2 * hv),
+                                                   box.top)))
 
     # --- bridges: poly bars between the centre lines of their end columns
     for b in stick.bridges:
