@@ -149,3 +149,17 @@ def test_small_run_improves(build):
     again = json.loads((build / "size" / CELL / "last_run.json").read_text())
     assert "(cache)" in r2.stdout and again["fresh"] == 0
     assert again["f_best"] == last["f_best"]
+
+
+def test_holdfix_fingers_are_a_count():
+    """holdfix: the finger count is an int bound; the fastest box corner has the most
+    fingers of the widest starve devices, the slowest the fewest."""
+    cell = get_cell("ct_dly100_x1")
+    sp = size.space_of(cell)
+    i = sp.names.index("fingers")
+    assert sp.step[i] is None and sp.lo[i] >= 1
+    p = sp.params([(lo + hi) // 2 for lo, hi in zip(sp.lo, sp.hi)])
+    assert isinstance(p["fingers"], int) and p["stages"] == cell.params["stages"]
+    fast, slow = size.Sizer.extremes(type("S", (), {"space": sp, "cell": cell})())
+    assert fast["fingers"] == sp.hi[i] and slow["fingers"] == sp.lo[i]
+    assert fast["wns"] > slow["wns"] and fast["l"] < slow["l"]

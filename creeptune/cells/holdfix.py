@@ -24,23 +24,31 @@ SIZE_PARAMS = ("stages", "fingers", "wn", "wp", "wns", "wps", "l", "ls",
                "wni", "wpi", "wno", "wpo", "lo", "fo")
 
 # Free parameters of the sizing loop (creeptune.size), um, 0.01 um grid: the
-# starved stages set the delay, so their devices are sized; stage and finger
-# counts, the input/output inverters and the drive (fo) stay as each cell sets
-# them.  Starve widths from 0.40 (below, the supply column between the starve
-# gates has no room for a contact); lengths as in csinv (the gate pitch).
+# starved stages set the delay, so their devices are sized; the stage count, the
+# input/output inverters and the drive (fo) stay as each cell sets them.  Starve
+# widths from 0.40 (below, the supply column between the starve gates has no
+# room for a contact); lengths as in csinv (the gate pitch).
+# fingers (a count, int bounds): parallel starved fingers per stage.  One
+# starved stage at the stated bias is the floor of dly100 (123 ps with 3
+# fingers); more fingers are the only drawable way towards 100 ps.  Up to 6:
+# beyond, a finger buys < 2 % delay (dly100_x1 fastest corner 119 / 113 / 111 /
+# 111 ps at 3 / 4 / 6 / 8 fingers) for ~11 um2 of area each.
 BOUNDS = {
     "wn": (0.30, T.WN_MAX), "wp": (0.30, T.WP_MAX),
     "wns": (0.40, T.WN_MAX), "wps": (0.40, T.WP_MAX),
     "l": (0.13, 0.30), "ls": (0.13, 0.30),
+    "fingers": (1, 6),
 }
+
+_FASTER_HIGH = ("wns", "wps", "fingers")
 
 
 def EXTREMES(names, lo, hi):
     """(fastest, slowest) corner of BOUNDS for the sizing loop's reach check: a
-    stage is fastest with wide starve devices driving small gates of the next
-    stage and short channels, slowest the other way round."""
-    fast = [hi[i] if n in ("wns", "wps") else lo[i] for i, n in enumerate(names)]
-    slow = [lo[i] if n in ("wns", "wps") else hi[i] for i, n in enumerate(names)]
+    stage is fastest with many fingers of wide starve devices driving small
+    gates of the next stage and short channels, slowest the other way round."""
+    fast = [hi[i] if n in _FASTER_HIGH else lo[i] for i, n in enumerate(names)]
+    slow = [lo[i] if n in _FASTER_HIGH else hi[i] for i, n in enumerate(names)]
     return fast, slow
 
 
