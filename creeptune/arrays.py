@@ -147,13 +147,29 @@ def abutment_array(names: list[str], gds_dir: Path, out: Path, top_name="ct_abut
     # (a pair of cells wider than the tap pitch sets the length for all rows)
     used = [sum(_boundary_w(cells[n]) for n in chunk) for chunk in chunks]
     row_w = max([math.floor(limit / T.SITE_W + 1e-9) * T.SITE_W] + used)
+    # a tap inside a row (the tap's own pairs) must not touch a tap of the
+    # next row only at a corner across the shared rail (tapcell staggers its
+    # taps, they never meet so): such a row starts with one more fill site
     y = 0.0
+    prev_taps: set = set()
     for chunk, u in zip(chunks, used):
-        pad = _fills(ly, gds_dir, round(row_w - u, 4))
-        row = [tap] + [cells[n] for n in chunk] + pad + [tap]
+        for lead in range(int(round((row_w - u) / T.SITE_W)) + 1):
+            row = ([tap] + _fills(ly, gds_dir, lead * T.SITE_W) + [cells[n] for n in chunk]
+                   + _fills(ly, gds_dir, round(row_w - u - lead * T.SITE_W, 4)) + [tap])
+            taps, x = set(), 0.0
+            for c in row:
+                w = _boundary_w(c)
+                if c.name == TAP:
+                    taps.add((x, round(x + w, 4)))
+                x = round(x + w, 4)
+            corners = {a for t in taps for a in t} & {a for t in prev_taps for a in t}
+            if not any(t not in prev_taps and (t[0] in corners or t[1] in corners)
+                       for t in taps):
+                break
         for flip in (False, True):
             _place_row(top, row, y, flip)
             y = round(y + T.HEIGHT, 4)
+        prev_taps = taps
     return write_gds(ly, out)
 
 

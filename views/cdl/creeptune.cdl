@@ -198,29 +198,53 @@ MPO_0 Z p1 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
 MNI_0 AN A VSS VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
 MPI_0 AN A VDD VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
 MNP1_0 p1 A p1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
-MNSP1_0 p1n0 VBN VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
-MPP1_0 p1 A p1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
-MPSP1_0 p1p0 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNSP1_0 p1n0 VBN VSS VSS sg13_lv_nmos W=1.26u L=0.13u ng=1 m=1
+MPP1_0 p1 A p1p0 VDD sg13_lv_pmos W=0.3u L=0.13u ng=1 m=1
+MPSP1_0 p1p0 VBP VDD VDD sg13_lv_pmos W=1.34u L=0.13u ng=1 m=1
 MNP1_1 p1 A p1n1 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
-MNSP1_1 p1n1 VBN VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
-MPP1_1 p1 A p1p1 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
-MPSP1_1 p1p1 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNSP1_1 p1n1 VBN VSS VSS sg13_lv_nmos W=1.26u L=0.13u ng=1 m=1
+MPP1_1 p1 A p1p1 VDD sg13_lv_pmos W=0.3u L=0.13u ng=1 m=1
+MPSP1_1 p1p1 VBP VDD VDD sg13_lv_pmos W=1.34u L=0.13u ng=1 m=1
 MNP1_2 p1 A p1n2 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
-MNSP1_2 p1n2 VBN VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
-MPP1_2 p1 A p1p2 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
-MPSP1_2 p1p2 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNSP1_2 p1n2 VBN VSS VSS sg13_lv_nmos W=1.26u L=0.13u ng=1 m=1
+MPP1_2 p1 A p1p2 VDD sg13_lv_pmos W=0.3u L=0.13u ng=1 m=1
+MPSP1_2 p1p2 VBP VDD VDD sg13_lv_pmos W=1.34u L=0.13u ng=1 m=1
+MNP1_3 p1 A p1n3 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSP1_3 p1n3 VBN VSS VSS sg13_lv_nmos W=1.26u L=0.13u ng=1 m=1
+MPP1_3 p1 A p1p3 VDD sg13_lv_pmos W=0.3u L=0.13u ng=1 m=1
+MPSP1_3 p1p3 VBP VDD VDD sg13_lv_pmos W=1.34u L=0.13u ng=1 m=1
+MNP1_4 p1 A p1n4 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSP1_4 p1n4 VBN VSS VSS sg13_lv_nmos W=1.26u L=0.13u ng=1 m=1
+MPP1_4 p1 A p1p4 VDD sg13_lv_pmos W=0.3u L=0.13u ng=1 m=1
+MPSP1_4 p1p4 VBP VDD VDD sg13_lv_pmos W=1.34u L=0.13u ng=1 m=1
+MNP1_5 p1 A p1n5 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSP1_5 p1n5 VBN VSS VSS sg13_lv_nmos W=1.26u L=0.13u ng=1 m=1
+MPP1_5 p1 A p1p5 VDD sg13_lv_pmos W=0.3u L=0.13u ng=1 m=1
+MPSP1_5 p1p5 VBP VDD VDD sg13_lv_pmos W=1.34u L=0.13u ng=1 m=1
 MNQ1_0 q1 AN q1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
-MNSQ1_0 q1n0 VBN VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
-MPQ1_0 q1 AN q1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
-MPSQ1_0 q1p0 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNSQ1_0 q1n0 VBN VSS VSS sg13_lv_nmos W=1.26u L=0.13u ng=1 m=1
+MPQ1_0 q1 AN q1p0 VDD sg13_lv_pmos W=0.3u L=0.13u ng=1 m=1
+MPSQ1_0 q1p0 VBP VDD VDD sg13_lv_pmos W=1.34u L=0.13u ng=1 m=1
 MNQ1_1 q1 AN q1n1 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
-MNSQ1_1 q1n1 VBN VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
-MPQ1_1 q1 AN q1p1 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
-MPSQ1_1 q1p1 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNSQ1_1 q1n1 VBN VSS VSS sg13_lv_nmos W=1.26u L=0.13u ng=1 m=1
+MPQ1_1 q1 AN q1p1 VDD sg13_lv_pmos W=0.3u L=0.13u ng=1 m=1
+MPSQ1_1 q1p1 VBP VDD VDD sg13_lv_pmos W=1.34u L=0.13u ng=1 m=1
 MNQ1_2 q1 AN q1n2 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
-MNSQ1_2 q1n2 VBN VSS VSS sg13_lv_nmos W=1.2u L=0.13u ng=1 m=1
-MPQ1_2 q1 AN q1p2 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
-MPSQ1_2 q1p2 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MNSQ1_2 q1n2 VBN VSS VSS sg13_lv_nmos W=1.26u L=0.13u ng=1 m=1
+MPQ1_2 q1 AN q1p2 VDD sg13_lv_pmos W=0.3u L=0.13u ng=1 m=1
+MPSQ1_2 q1p2 VBP VDD VDD sg13_lv_pmos W=1.34u L=0.13u ng=1 m=1
+MNQ1_3 q1 AN q1n3 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQ1_3 q1n3 VBN VSS VSS sg13_lv_nmos W=1.26u L=0.13u ng=1 m=1
+MPQ1_3 q1 AN q1p3 VDD sg13_lv_pmos W=0.3u L=0.13u ng=1 m=1
+MPSQ1_3 q1p3 VBP VDD VDD sg13_lv_pmos W=1.34u L=0.13u ng=1 m=1
+MNQ1_4 q1 AN q1n4 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQ1_4 q1n4 VBN VSS VSS sg13_lv_nmos W=1.26u L=0.13u ng=1 m=1
+MPQ1_4 q1 AN q1p4 VDD sg13_lv_pmos W=0.3u L=0.13u ng=1 m=1
+MPSQ1_4 q1p4 VBP VDD VDD sg13_lv_pmos W=1.34u L=0.13u ng=1 m=1
+MNQ1_5 q1 AN q1n5 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQ1_5 q1n5 VBN VSS VSS sg13_lv_nmos W=1.26u L=0.13u ng=1 m=1
+MPQ1_5 q1 AN q1p5 VDD sg13_lv_pmos W=0.3u L=0.13u ng=1 m=1
+MPSQ1_5 q1p5 VBP VDD VDD sg13_lv_pmos W=1.34u L=0.13u ng=1 m=1
 MNO_0 Z p1 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
 MPO_0 Z p1 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
 MNO_1 Z p1 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
@@ -254,13 +278,13 @@ MPO_0 Z p1 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
 MNI_0 AN A VSS VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
 MPI_0 AN A VDD VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
 MNP1_0 p1 A p1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
-MNSP1_0 p1n0 VBN VSS VSS sg13_lv_nmos W=1u L=0.13u ng=1 m=1
+MNSP1_0 p1n0 VBN VSS VSS sg13_lv_nmos W=1.1u L=0.13u ng=1 m=1
 MPP1_0 p1 A p1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
-MPSP1_0 p1p0 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MPSP1_0 p1p0 VBP VDD VDD sg13_lv_pmos W=1.34u L=0.13u ng=1 m=1
 MNQ1_0 q1 AN q1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
-MNSQ1_0 q1n0 VBN VSS VSS sg13_lv_nmos W=1u L=0.13u ng=1 m=1
+MNSQ1_0 q1n0 VBN VSS VSS sg13_lv_nmos W=1.1u L=0.13u ng=1 m=1
 MPQ1_0 q1 AN q1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
-MPSQ1_0 q1p0 VBP VDD VDD sg13_lv_pmos W=1.3u L=0.13u ng=1 m=1
+MPSQ1_0 q1p0 VBP VDD VDD sg13_lv_pmos W=1.34u L=0.13u ng=1 m=1
 MNO_0 Z p1 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
 MPO_0 Z p1 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
 MNO_1 Z p1 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
