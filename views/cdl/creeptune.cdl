@@ -398,37 +398,37 @@ MPO_0 Z q4 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
 MNI_0 AN A VSS VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
 MPI_0 AN A VDD VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
 MNP1_0 p1 A p1n0 VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
-MNSP1_0 p1n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
-MPP1_0 p1 A p1p0 VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
-MPSP1_0 p1p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNSP1_0 p1n0 VBN VSS VSS sg13_lv_nmos W=0.52u L=0.13u ng=1 m=1
+MPP1_0 p1 A p1p0 VDD sg13_lv_pmos W=0.59u L=0.13u ng=1 m=1
+MPSP1_0 p1p0 VBP VDD VDD sg13_lv_pmos W=0.82u L=0.13u ng=1 m=1
 MNP2_0 p2 p1 p2n0 VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
-MNSP2_0 p2n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
-MPP2_0 p2 p1 p2p0 VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
-MPSP2_0 p2p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNSP2_0 p2n0 VBN VSS VSS sg13_lv_nmos W=0.52u L=0.13u ng=1 m=1
+MPP2_0 p2 p1 p2p0 VDD sg13_lv_pmos W=0.59u L=0.13u ng=1 m=1
+MPSP2_0 p2p0 VBP VDD VDD sg13_lv_pmos W=0.82u L=0.13u ng=1 m=1
 MNP3_0 p3 p2 p3n0 VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
-MNSP3_0 p3n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
-MPP3_0 p3 p2 p3p0 VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
-MPSP3_0 p3p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNSP3_0 p3n0 VBN VSS VSS sg13_lv_nmos W=0.52u L=0.13u ng=1 m=1
+MPP3_0 p3 p2 p3p0 VDD sg13_lv_pmos W=0.59u L=0.13u ng=1 m=1
+MPSP3_0 p3p0 VBP VDD VDD sg13_lv_pmos W=0.82u L=0.13u ng=1 m=1
 MNP4_0 p4 p3 p4n0 VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
-MNSP4_0 p4n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
-MPP4_0 p4 p3 p4p0 VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
-MPSP4_0 p4p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNSP4_0 p4n0 VBN VSS VSS sg13_lv_nmos W=0.52u L=0.13u ng=1 m=1
+MPP4_0 p4 p3 p4p0 VDD sg13_lv_pmos W=0.59u L=0.13u ng=1 m=1
+MPSP4_0 p4p0 VBP VDD VDD sg13_lv_pmos W=0.82u L=0.13u ng=1 m=1
 MNQ1_0 q1 AN q1n0 VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
-MNSQ1_0 q1n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
-MPQ1_0 q1 AN q1p0 VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
-MPSQ1_0 q1p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNSQ1_0 q1n0 VBN VSS VSS sg13_lv_nmos W=0.52u L=0.13u ng=1 m=1
+MPQ1_0 q1 AN q1p0 VDD sg13_lv_pmos W=0.59u L=0.13u ng=1 m=1
+MPSQ1_0 q1p0 VBP VDD VDD sg13_lv_pmos W=0.82u L=0.13u ng=1 m=1
 MNQ2_0 q2 q1 q2n0 VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
-MNSQ2_0 q2n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
-MPQ2_0 q2 q1 q2p0 VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
-MPSQ2_0 q2p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNSQ2_0 q2n0 VBN VSS VSS sg13_lv_nmos W=0.52u L=0.13u ng=1 m=1
+MPQ2_0 q2 q1 q2p0 VDD sg13_lv_pmos W=0.59u L=0.13u ng=1 m=1
+MPSQ2_0 q2p0 VBP VDD VDD sg13_lv_pmos W=0.82u L=0.13u ng=1 m=1
 MNQ3_0 q3 q2 q3n0 VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
-MNSQ3_0 q3n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
-MPQ3_0 q3 q2 q3p0 VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
-MPSQ3_0 q3p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNSQ3_0 q3n0 VBN VSS VSS sg13_lv_nmos W=0.52u L=0.13u ng=1 m=1
+MPQ3_0 q3 q2 q3p0 VDD sg13_lv_pmos W=0.59u L=0.13u ng=1 m=1
+MPSQ3_0 q3p0 VBP VDD VDD sg13_lv_pmos W=0.82u L=0.13u ng=1 m=1
 MNQ4_0 q4 q3 q4n0 VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
-MNSQ4_0 q4n0 VBN VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
-MPQ4_0 q4 q3 q4p0 VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
-MPSQ4_0 q4p0 VBP VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNSQ4_0 q4n0 VBN VSS VSS sg13_lv_nmos W=0.52u L=0.13u ng=1 m=1
+MPQ4_0 q4 q3 q4p0 VDD sg13_lv_pmos W=0.59u L=0.13u ng=1 m=1
+MPSQ4_0 q4p0 VBP VDD VDD sg13_lv_pmos W=0.82u L=0.13u ng=1 m=1
 MNO_0 Z q4 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
 MPO_0 Z q4 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
 MNO_1 Z q4 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
