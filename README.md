@@ -67,7 +67,7 @@ tracks across its full width.
 | `ct_csinv_x1` | differential current-starved inverter stage: A->ZN, AN->Z, bias VBN/VBP | all checks pass |
 | `ct_csinv_x2`, `ct_csinv_x4` | the same stage with 2 / 4 starved fingers per device | all checks pass |
 | `ct_c2mos_x1`, `ct_c2mos_x2` | differential C2MOS latch stage: transparent while CLK = 1, holds while CLK = 0 (bias unused) | all checks pass |
-| `ct_dly{100,200,400,800}_x{1,2}` | hold-fix delays A->Z: starved differential chains, output inverter, bias VBN/VBP | all checks pass (dly100: 123 ps) |
+| `ct_dly{100,200,400,800}_x{1,2}` | hold-fix delays A->Z: starved differential chains, output inverter, bias VBN/VBP | all checks pass; sized by the loop (`reports/size_<cell>.md`): dly100_x2 101 ps (6 fingers), dly200 204 ps, dly400 399 / 401 ps, dly800 824 / 815 ps at typ; dly100_x1 cannot reach 100 ps (fastest drawable point 110.7 ps), kept at 123 ps |
 | `ct_se2diff_x{1,2,4}`, `ct_diff2se_x{1,2,4}` | slew-limited buffers A->Z,ZN and A,AN->Z (bias unused) | all checks pass |
 | `ct_tgmux2_x1`, `ct_tgmux4_x1` | transmission-gate tap multiplexers, differential data: Z = D<code>, ZN = D<code>N; selects S0/S0B (S1/S1B) as complementary pins, static (no Liberty arcs from them); not break-before-make (model 'x' while S<i> = S<i>B) | all checks pass |
 | `ct_pdl2_x1` | 2-bit programmable delay line A->Z: starved chain tapped every 2 stages, one TG stack per tap onto a Metal3 bus, two-inverter output buffer; bias VBN/VBP; selects S0/S0B, S1/S1B | all checks pass; monotonic at typ and slow (`mono`) |

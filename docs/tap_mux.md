@@ -60,8 +60,28 @@ Metal1 bar on LI (the split gates and the in-row output straps leave LI free).
 Y drives two plain inverters to Z.
 
 Measured (extracted, kit inv_1 driver, 10 fF, stated bias), `make test` step
-`mono` (`build/reports/mono_ct_pdl2_x1.md`, plot `png/mono_ct_pdl2_x1.png`):
-see the README's cell table and the closing notes for the numbers of each run.
+`mono` (`build/reports/mono_ct_pdl2_x1.md`, plot `png/mono_ct_pdl2_x1.png`),
+A->Z delay per code 0..3 in ps:
+
+| corner | Z edge | code 0 | 1 | 2 | 3 | LSB | max abs DNL | max abs INL |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| typ | rise | 1163 | 1508 | 1672 | 1938 | 258 | 0.37 | 0.34 |
+| typ | fall | 955 | 1265 | 1443 | 1693 | 246 | 0.28 | 0.26 |
+| slow | rise | 1539 | 1992 | 2228 | 2583 | 348 | 0.32 | 0.30 |
+| slow | fall | 1272 | 1679 | 1925 | 2259 | 329 | 0.25 | 0.24 |
+
+Strictly monotonic at both corners and edges; the goal |DNL| <= 0.5 LSB at typ
+is met.  The offset (code 0, about 1 ns at typ) is two stages plus the stack
+and buffer: a starved stage drives the multiplexer node Y (four stack outputs
+and the Metal3 bus) through two series gates, which is slow.  A first stage
+that is not starved, or a smaller Y node, would cut it (not done yet).
+The first version tapped A itself as code 0: the fast edge of the driver made
+step 0->1 3.4x the others (DNL +0.88 LSB); every tap now follows starved stages.
+
+Damaged copies (`tests/test_damage.py`): S0/S1 swapped in ct_pdl2_x1 is caught
+by LVS and by the monotonicity check on the copy's own extraction (codes 1 and
+2 trade places); the VBN bias Via1 removed is caught by LVS and by the
+extracted simulation.
 
 ## Not built yet
 
