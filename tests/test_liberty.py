@@ -192,20 +192,29 @@ def test_committed_library_content(path):
             for i in c.inputs:
                 assert 0.1 < float(pins[i]["attrs"]["capacitance"]) < 100
             for inp, out, sense in L.arcs(c):
+                modes = L.arc_modes(c, inp, out)
+                whens = [L.when_string(m) if m else None for m in modes]
                 t = [x for x in L.find(pins[out], "timing")
                      if x["attrs"]["related_pin"] == inp]
-                assert len(t) == 1 and t[0]["attrs"]["timing_sense"] == sense
-                for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                    i1, i2, v = L.table(L.find(t[0], k)[0])
-                    assert len(i1) >= 5 and len(i2) >= 5
-                    assert i1[0] <= 0.02 and i1[-1] >= 1.0 and i2[0] <= 1 and i2[-1] >= 50
-                    assert np.all(v > 0)
-                    assert np.all(np.diff(v, axis=1) > 0), f"{k} grows with load"
+                # one timing group per select code in which out depends on inp
+                assert [x["attrs"].get("when") for x in t] == whens
+                for tg in t:
+                    assert tg["attrs"]["timing_sense"] == sense
+                    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                        i1, i2, v = L.table(L.find(tg, k)[0])
+                        assert len(i1) >= 5 and len(i2) >= 5
+                        assert i1[0] <= 0.02 and i1[-1] >= 1.0 and i2[0] <= 1 and i2[-1] >= 50
+                        assert np.all(v > 0)
+                        assert np.all(np.diff(v, axis=1) > 0), f"{k} grows with load"
                 pw = [x for x in L.find(pins[out], "internal_power")
                       if x["attrs"]["related_pin"] == inp]
-                assert len(pw) == 1
-                for k in ("rise_power", "fall_power"):
-                    assert np.all(L.table(L.find(pw[0], k)[0])[2] > 0)
+                if c.family in L.PASS_FAMILIES:  # a pass network draws no supply current
+                    assert not pw
+                    continue
+                assert [x["attrs"].get("when") for x in pw] == whens
+                for x in pw:
+                    for k in ("rise_power", "fall_power"):
+                        assert np.all(L.table(L.find(x, k)[0])[2] > 0)
 
 
 @have_libs

@@ -86,6 +86,11 @@ REL_TOL = 0.01  # committed vs regenerated numbers
 ABS_TOL = 1e-6  # in the file's units (ns, fF, fJ, pW): floor for values near 0
 
 SEQUENTIAL_FAMILIES = {"c2mos"}
+# pass networks (the TG multiplexers): their data arcs draw no supply current;
+# the driver of D<k> charges the load through the gates, which a tool books as
+# that net's switching power.  The bench's "supply energy minus load share" is
+# then minus the load energy, not an internal energy: no internal_power groups.
+PASS_FAMILIES = {"tgmux"}
 
 
 class LibertyError(RuntimeError):
@@ -851,8 +856,10 @@ def _cell_text(c: Cell, corner: str, res: dict, area: float, bias: dict, dt: str
                 L += _table("rise_transition", dt, g("tr_rise_ns"), 8)
                 L += _table("cell_fall", dt, g("tpd_fall_ns"), 8)
                 L += _table("fall_transition", dt, g("tr_fall_ns"), 8)
-                L += ["      }", "      internal_power () {", f"        related_pin : \"{inp}\";",
-                      *when]
+                L += ["      }"]
+                if c.family in PASS_FAMILIES:
+                    continue
+                L += ["      internal_power () {", f"        related_pin : \"{inp}\";", *when]
                 L += _table("rise_power", pt, g("int_rise_fJ"), 8)
                 L += _table("fall_power", pt, g("int_fall_fJ"), 8)
                 L += ["      }"]
