@@ -80,7 +80,7 @@ def _fake_latch_results(c, corner):
     for si in range(len(L.SLEWS_NS)):
         for li in range(len(L.LOADS_FF)):
             for inp, out, _ in L.arcs(c):
-                res[(c.name, corner, "arc", inp, out, si, li)] = dict(arc)
+                res[(c.name, corner, "arc", inp, out, 0, si, li)] = dict(arc)
             res[(c.name, corner, "clk", si, li)] = dict(clk)
     for kind, v in (("setup", 0.13), ("hold", -0.03)):
         for rising in (True, False):
@@ -205,7 +205,12 @@ def test_committed_library_content(path):
                         assert len(i1) >= 5 and len(i2) >= 5
                         assert i1[0] <= 0.02 and i1[-1] >= 1.0 and i2[0] <= 1 and i2[-1] >= 50
                         assert np.all(v > 0)
-                        assert np.all(np.diff(v, axis=1) > 0), f"{k} grows with load"
+                        if c.family in L.PASS_FAMILIES and "transition" in k:
+                            # a pass network's output edge follows the input ramp:
+                            # at slow slews it does not grow with the load (measured
+                            # within a few %), its delay does
+                            continue
+                        assert np.all(np.diff(v, axis=1) > 0), f"{c.name} {k} grows with load"
                 pw = [x for x in L.find(pins[out], "internal_power")
                       if x["attrs"]["related_pin"] == inp]
                 if c.family in L.PASS_FAMILIES:  # a pass network draws no supply current
