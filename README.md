@@ -157,8 +157,14 @@ take 1.8-4.9x its area; se2diff_x1/x2 and diff2se_x1 meet the buffer target.
 ## CI
 
 `.ci/run` = `make venvs` + `make test`, each timed.  Measured on a clean clone
-with `taskset -c 0,1`: 1739 s (29 min) in all, of which the Liberty
-regeneration and comparison is 1061 s.
+with `taskset -c 0,1` before the tap multiplexers and the PDL: 1739 s (29 min)
+in all, of which the Liberty regeneration and comparison was 1061 s.
+
+**The 60-minute budget on 2 cores is not met today.**  The Liberty of all 28
+cells is 3705 ngspice runs, 7251 s of CPU (measured: 1933 s wall on 8 cores):
+more than 60 min on 2 cores for that step alone.  The new cells cost most of
+it: the 4:1 multiplexer about 1540 s and the 2-bit PDL about 2200 s of CPU
+(four `when` arcs, each transient ~2 ns long).
 
 ## Sizing loop
 
