@@ -90,6 +90,9 @@ NOT_RUN = 1e12  # a population member left out by the --maxevals budget
 # nearest kit cell per family, for the report (kit cells carry their own ties)
 # (the one whose delay is nearest the target is shown)
 KIT_NEAREST = {"csinv": ("sg13g2_inv_1",),
+               # a clocked inverter: nearest is the kit's tri-state inverter
+               # (TE_B held low: driving), the kit has no einvn_1
+               "c2mos": ("sg13g2_einvn_2", "sg13g2_einvn_4"),
                "holdfix": ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1",
                            "sg13g2_dlygate4sd3_1")}
 
@@ -580,7 +583,7 @@ def kit_reference(kit_cell: str, corners: list[str], log=print) -> dict:
     pins = sim.subckt_pins(sim.KIT_STDCELL_SPICE, kit_cell)
     ins = [p for p in pins if p not in ("VDD", "VSS") and p not in ("X", "Y", "Q", "Z")]
     outs = [p for p in pins if p in ("X", "Y", "Q", "Z")]
-    inverting = kit_cell.startswith(("sg13g2_inv", "sg13g2_nand", "sg13g2_nor"))
+    inverting = kit_cell.startswith(("sg13g2_inv", "sg13g2_nand", "sg13g2_nor", "sg13g2_einvn"))
     cell = Cell(kit_cell, "kit", "logic", [Pin(i, "input") for i in ins]
                 + [Pin(o, "output") for o in outs] + SUPPLY,
                 function={outs[0]: ("~" if inverting else "") + ins[0]})

@@ -163,3 +163,15 @@ def test_holdfix_fingers_are_a_count():
     fast, slow = size.Sizer.extremes(type("S", (), {"space": sp, "cell": cell})())
     assert fast["fingers"] == sp.hi[i] and slow["fingers"] == sp.lo[i]
     assert fast["wns"] > slow["wns"] and fast["l"] < slow["l"]
+
+
+def test_c2mos_is_sizable():
+    """c2mos: four free widths and two lengths, nothing tied; the default box
+    corners are widths max / lengths min (fast) and back (slow)."""
+    cell = get_cell("ct_c2mos_x1")
+    sp = size.space_of(cell)
+    assert sp.names == ["l", "lc", "wn", "wnc", "wp", "wpc"] and not sp.tied
+    assert sp.index(cell.params) == sp.index(sp.params(sp.index(cell.params)))
+    fast, slow = size.Sizer.extremes(type("S", (), {"space": sp, "cell": cell})())
+    assert fast["wnc"] > slow["wnc"] and fast["lc"] < slow["lc"]
+    assert "c2mos" in size.KIT_NEAREST

@@ -21,9 +21,26 @@ strap between the clock gates, which only Metal2 could cross).
 """
 from __future__ import annotations
 
+from .. import template as T
 from ..sticks import Bridge, Diff, Gate, Stick
 
 SIZE_PARAMS = ("wn", "wp", "wnc", "wpc", "l", "lc")
+
+# Free parameters of the sizing loop (creeptune.size), um, on a 0.01 um grid.
+# Widths: up to what one finger of the template rows holds (x2 has no finger
+# fold, see above, so both drives share the box); from 0.30: at 0.20 the output
+# column (ZN/Z) has no room for a contact, 0.30 is drawn clean (DRC, LVS) for
+# all four widths.  The clock devices have their own widths: unlike csinv's
+# starve devices, unequal widths at the uncontacted n1/p1 diffusion were drawn
+# clean (0.30 against 1.26/1.34 both ways).  Lengths: up to 0.30; 0.35 and
+# 0.40 break Gat.b at the stick compiler's fixed gate pitch.  The default box
+# corners (widths max / lengths min and back) are the fastest and slowest
+# points, so there is no EXTREMES; nothing is tied.
+BOUNDS = {
+    "wn": (0.30, T.WN_MAX), "wp": (0.30, T.WP_MAX),
+    "wnc": (0.30, T.WN_MAX), "wpc": (0.30, T.WP_MAX),
+    "l": (0.13, 0.30), "lc": (0.13, 0.30),
+}
 
 
 def stick(cell) -> Stick:
