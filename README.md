@@ -175,6 +175,12 @@ is extracted with klayout-pex and simulated at typ and slow.  It writes the size
 back to `creeptune/cells/sizes.json` and a report to `reports/size_<cell>.md`;
 `make bench-size` measures it (`reports/bench_size.md`).
 
+Every hold-fix and stage cell has been through the loop (`reports/size_<cell>.md`,
+target and reasoning in each): csinv_x1 300 ps, csinv_x2 200 ps and csinv_x4
+145 ps (the sized x1 at 10/N fF), c2mos_x1 120 ps, c2mos_x2 80 ps, dly<N> N ps.
+The hold-fix finger count is a free integer parameter (1..6); c2mos has BOUNDS.
+ct_dly100_x1 cannot reach 100 ps (fastest drawable point 110.7 ps; sizes kept).
+
 ## Reading the reports
 
 `build/reports/summary.md` has one row per cell with each check's verdict (DRC
