@@ -48,7 +48,7 @@ def stick(cell):
     ys: list[int] = []
 
     def stack(tap: str, code: int, tap_col: int):
-        b.cols.extend(stack_cols(tap, code, nb, trk, f"k{code}", **tgs))
+        b.cols.extend(stack_cols(code, nb, trk, f"k{code}", **tgs))
         # the riser keeps Mn.b from the next stage's bias pads (Metal2 on LN / LP)
         ys.append(b.add(Diff("Y", "Y", via=True, through=False, space=0.05)))
         b.src = (tap_col, "m1", tap)

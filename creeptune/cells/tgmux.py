@@ -75,8 +75,7 @@ def tg(bit: int, val: int, trk: dict, wn: float, wp: float, l: float) -> Gate:
                 n_bus=trk[n][0], p_bus=trk[p][1])
 
 
-def stack_cols(data: str, code: int, nbits: int, trk: dict, tag: str, *, wn, wp, l,
-               out_last: bool = True) -> list:
+def stack_cols(code: int, nbits: int, trk: dict, tag: str, *, wn, wp, l) -> list:
     """Columns of one TG stack from its data strap (not included) to its
     output (not included): g_{k-1} m ... m g_0, data side first."""
     cols = []
@@ -114,10 +113,10 @@ def stick(cell) -> Stick:
             # pin straps keep Mn.b + a Metal2 wire from the stubs' Metal2
             # pads beside them: the router's Via1 and Metal2 escape fit
             cols.append(Diff(f"D{k0}{sfx}", f"D{k0}{sfx}", space=PIN_SPACE))
-            cols += stack_cols(f"D{k0}{sfx}", k0, nb, trk, f"{half.lower()}{k0}", **sz)
+            cols += stack_cols(k0, nb, trk, f"{half.lower()}{k0}", **sz)
             outs.append(len(cols))
             cols.append(Diff(half, half, via=n > 2, space=PIN_SPACE))
-            cols += list(reversed(stack_cols(f"D{k1}{sfx}", k1, nb, trk,
+            cols += list(reversed(stack_cols(k1, nb, trk,
                                              f"{half.lower()}{k1}", **sz)))
             cols.append(Diff(f"D{k1}{sfx}", f"D{k1}{sfx}", space=PIN_SPACE))
         if len(outs) > 1:
