@@ -5,7 +5,8 @@ Both are built from the cells' own GDS files in ``build/gds`` as instances
 
 * :func:`between_taps`: ``tap | fill.. | CELL | fill.. | tap`` with the taps
   ``template.TAP_PITCH`` apart (centre to centre), the farthest a tapless cell
-  will ever be from a tie in a row, as the LEF/OpenROAD flow promises.
+  will ever be from a tie in a row, as the LEF/OpenROAD flow promises; a
+  cell wider than that (ties inside it) sits between two abutting taps.
 * :func:`abutment_array`: every ordered pair of cells (a, b), a != b and
   a == b, sits side by side at least once; every row is wrapped in taps and
   is at most ``TAP_PITCH`` wide; each chunk of pairs is placed in an N row and
@@ -83,7 +84,9 @@ def between_taps(name: str, gds_dir: Path, out: Path) -> Path:
     inner = pitch_sites * T.SITE_W - tw  # between the two taps
     gap = inner - cw
     if gap < 0:
-        raise ValueError(f"{name}: drc-context: wider than the tap pitch")
+        # wider than the tap pitch (a cell with ties of its own, e.g. the
+        # 3-bit PDL): taps abut it on both sides, the kit's LU rules judge
+        gap = 0.0
     left = math.floor(gap / T.SITE_W / 2) * T.SITE_W
     right = round(gap - left, 4)
     row = [tap] + _fills(ly, gds_dir, left) + [cell] + _fills(ly, gds_dir, right) + [tap]

@@ -392,37 +392,53 @@ def tgmux(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
     return m
 
 
+def _pdl_section(m, N, P, cell, s, st, taps: list[int], nb: int, bit0: int, src, dst, tag: str):
+    """inp -> chain of starved stages, tap k after taps[k] stages -> TG path
+    of code k (bits S<bit0>..) -> node Y -> two plain inverters -> dst."""
+    tn, tp = _mos_params(cell, "wnt", "lt"), _mos_params(cell, "wpt", "lt")
+    vdd, vss = s["VDD"], s["VSS"]
+    sig = {f"S{b}{x}": s[f"S{bit0 + b}{x}"] for b in range(nb) for x in ("", "B")}
+    y = _wire(m, f"{tag}Y")
+    prev, done = src, 0
+    for k, n in enumerate(taps):
+        for j in range(done + 1, n + 1):
+            node = _wire(m, f"{tag}c{k}_{j - done}")
+            _starved(m, N, P, prev, node, 1, st, s["VBN"], s["VBP"], vdd, vss,
+                     f"{tag}c{k}_{j - done}", f"{tag.upper()}C{k}_{j - done}")
+            prev = node
+        done = n
+        tg_path(m, N, P, tn, tp, prev, y, k, nb, sig, vdd, vss, f"{tag.upper()}K{k}")
+    yb = _wire(m, f"{tag}yb")
+    po, ppo = _mos_params(cell, "wno", "lo"), _mos_params(cell, "wpo", "lo")
+    _inverter(m, N, P, y, yb, 1, po, ppo, vdd, vss, f"{tag.upper()}O1")
+    _inverter(m, N, P, yb, dst, 1, po, ppo, vdd, vss, f"{tag.upper()}O2")
+
+
 def pdl(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
     """Programmable delay line A -> Z, 2**bits codes: a chain of single
     current-starved inverters from A, tapped every ``step`` stages (tap k after
     (k+1)*step stages); tap k reaches node Y through the TG path of
-    code k (tg_path); Y -> plain inverter -> yb -> plain inverter -> Z."""
+    code k (tg_path); Y -> plain inverter -> yb -> plain inverter -> Z.
+    Three bits: that 2-bit line (S0, S1) drives node F, and F a 1-bit coarse
+    line (S2) tapped after ``step`` and ``step + coarse`` stages -> Z."""
     _check(cell, "pdl")
     N, P = devices(flavour)
     m, s = _module(cell)
     nb, step = _count(cell, "bits"), _count(cell, "step")
+    if nb not in (2, 3):
+        raise NetlistError(cell.name, f"pdl needs bits = 2 or 3, got {nb}")
     _need_pins(cell, s, ["A", "Z", "VBN", "VBP", "VDD", "VSS"]
                + [f"S{b}{x}" for b in range(nb) for x in ("", "B")])
     st = (_mos_params(cell, "wn", "l"), _mos_params(cell, "wp", "l"),
           _mos_params(cell, "wns", "ls"), _mos_params(cell, "wps", "ls"))
-    tn, tp = _mos_params(cell, "wnt", "lt"), _mos_params(cell, "wpt", "lt")
-    vdd, vss = s["VDD"], s["VSS"]
-    y = _wire(m, "Y")
-    taps = []
-    prev = s["A"]
-    for k in range(2 ** nb):
-        for j in range(1, step + 1):
-            node = _wire(m, f"c{k}_{j}")
-            _starved(m, N, P, prev, node, 1, st, s["VBN"], s["VBP"], vdd, vss,
-                     f"c{k}_{j}", f"C{k}_{j}")
-            prev = node
-        taps.append(prev)
-    for k, t in enumerate(taps):
-        tg_path(m, N, P, tn, tp, t, y, k, nb, s, vdd, vss, f"K{k}")
-    yb = _wire(m, "yb")
-    po, ppo = _mos_params(cell, "wno", "lo"), _mos_params(cell, "wpo", "lo")
-    _inverter(m, N, P, y, yb, 1, po, ppo, vdd, vss, "O1")
-    _inverter(m, N, P, yb, s["Z"], 1, po, ppo, vdd, vss, "O2")
+    fine = [(k + 1) * step for k in range(4)]
+    if nb == 2:
+        _pdl_section(m, N, P, cell, s, st, fine, 2, 0, s["A"], s["Z"], "")
+        return m
+    f = _wire(m, "F")
+    _pdl_section(m, N, P, cell, s, st, fine, 2, 0, s["A"], f, "f")
+    coarse = _count(cell, "coarse")
+    _pdl_section(m, N, P, cell, s, st, [step, step + coarse], 1, 2, f, s["Z"], "q")
     return m
 
 

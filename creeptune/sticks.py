@@ -504,8 +504,92 @@ def _col_widths(stick: Stick) -> list[tuple[float, float]]:
     return out
 
 
-def compile_stick(stick: Stick) -> kdb.Layout:
-    """Draw a stick diagram; returns a Layout holding one top cell."""
+@dataclass(frozen=True)
+class Link:
+    """A Metal1 bar of ``net`` on a level from column c0 of part p0 to column
+    c1 of part p1 (p0 < p1) of a :class:`Sections` cell, over the parts
+    between (a tap part has Metal1 only under its rails)."""
+    net: str
+    p0: int
+    c0: int
+    p1: int
+    c1: int
+    level: str = "LI"
+
+
+@dataclass
+class Sections:
+    """One cell made of sticks side by side, as if abutted (rails, wells and
+    bias tracks join across), e.g. ``section | tap | section`` for a cell
+    wider than the latch-up distance.  Parts' signal pins are the cell's pins
+    (``pins``); a net of a part that is not a pin stays internal (no label).
+    Shape keys of part k are ``p<k>:<key>`` (damage tests)."""
+    name: str
+    parts: list = field(default_factory=list)  # Stick
+    links: list = field(default_factory=list)  # Link
+    pins: list[str] = field(default_factory=list)
+    omit: set = field(default_factory=set)
+
+
+def compile_stick(stick) -> kdb.Layout:
+    """Draw a stick diagram (or :class:`Sections`); returns a Layout holding
+    one top cell."""
+    if isinstance(stick, Sections):
+        return _compile_sections(stick)
+    return _compile_one(stick)[0]
+
+
+def _compile_sections(sec: Sections) -> kdb.Layout:
+    from dataclasses import replace
+    if len(sec.parts) < 2:
+        raise StickError(f"{sec.name}: stick: sections need two parts or more")
+    ly = kdb.Layout()
+    ly.dbu = DBU
+    top = ly.create_cell(sec.name)
+    bnd = LAYERS["prBoundary"]
+    x0, xs_of = 0.0, []
+    wanted = set(sec.pins)
+    for k, part in enumerate(sec.parts):
+        pfx = f"p{k}:"
+        nets = {getattr(c, a, None) for c in part.cols for a in ("n", "p", "net")}
+        nets |= {w.net for w in part.wires} | {b.net for b in part.buses}
+        part = replace(part, name=f"{sec.name}_p{k}",
+                       pins=[p for p in part.pins if p in wanted and p in nets],
+                       omit={key[len(pfx):] for key in sec.omit if key.startswith(pfx)})
+        pl, xs = _compile_one(part)
+        src = pl.top_cell()
+        t = kdb.DTrans(kdb.DVector(x0, 0))
+        for li in pl.layer_indexes():
+            info = pl.get_info(li)
+            if (info.layer, info.datatype) == tuple(bnd):
+                continue
+            dst = top.shapes(ly.layer(info.layer, info.datatype))
+            for sh in src.shapes(li).each():
+                dst.insert(sh.dbox.transformed(t) if not sh.is_text() else
+                           sh.dtext.transformed(t))
+        xs_of.append([round(x + x0, 4) for x in xs])
+        pb = src.dbbox_per_layer(pl.find_layer(*bnd))
+        x0 = round(x0 + pb.width(), 4)
+    d = _Drawer(ly, top, sec.omit)
+    d.box("prBoundary", 0, 0, x0, T.HEIGHT)
+    m1 = kdb.Region(top.begin_shapes_rec(ly.layer(*LAYERS["Metal1"])))
+    m1w = rule("M1.a")
+    for k, ln in enumerate(sec.links):
+        if not (0 <= ln.p0 < ln.p1 < len(sec.parts)):
+            raise StickError(f"{sec.name}: stick: link {ln} between unknown parts")
+        xa, xb = xs_of[ln.p0][ln.c0], xs_of[ln.p1][ln.c1]
+        y = T.LEVELS[ln.level]
+        bar = kdb.DBox(xa, y - m1w / 2, xb, y + m1w / 2)
+        # the bar may touch Metal1 only at its two ends (the columns it joins)
+        keep = kdb.DBox(xa + m1w / 2 + rule("M1.b"), y - m1w / 2 - rule("M1.b"),
+                        xb - m1w / 2 - rule("M1.b"), y + m1w / 2 + rule("M1.b"))
+        if keep.width() > 0 and not (m1 & kdb.Region(keep.to_itype(DBU))).is_empty():
+            raise StickError(f"{sec.name}: stick: link {ln.net} passes Metal1 of another net")
+        d.box("Metal1", bar.left, bar.bottom, bar.right, bar.top, key=f"link:{ln.net}:{k}")
+    return ly
+
+
+def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
     _check(stick)
     ly = kdb.Layout()
     ly.dbu = DBU
@@ -820,7 +904,7 @@ def compile_stick(stick: Stick) -> kdb.Layout:
 
     # --- pins and labels
     _pins(d, stick, pins)
-    return ly
+    return ly, xs
 
 
 def _draw_ties(d: _Drawer, W: float):

@@ -67,20 +67,39 @@ def _inv(tag, inp, out, k, wn, wp, l):
     return e
 
 
-def _tg(tag, src, dst, code, nbits):
+def _tg(tag, src, dst, code, nbits, bit0=0):
     """TG path src -> dst for select code: per bit (MSB first) an nMOS and a
     pMOS in series on their own chains; nMOS on S<b> if the code's bit is 1
-    else on S<b>B, pMOS on the other one."""
+    else on S<b>B, pMOS on the other one (bits named from S<bit0>)."""
     e = {}
     an = ap = src
     for b in reversed(range(nbits)):
         one = (code >> b) & 1
-        gn, gp = (f"S{b}", f"S{b}B") if one else (f"S{b}B", f"S{b}")
+        s_ = f"S{bit0 + b}"
+        gn, gp = (s_, f"{s_}B") if one else (f"{s_}B", s_)
         bn = dst if b == 0 else f"{tag}n{b}"
         bp = dst if b == 0 else f"{tag}p{b}"
         e[f"MN{tag}b{b}"] = ("sg13_lv_nmos", bn, gn, an, "VSS", "wn", "l")
         e[f"MP{tag}b{b}"] = ("sg13_lv_pmos", bp, gp, ap, "VDD", "wp", "l")
         an, ap = bn, bp
+    return e
+
+
+def _pdl_section(tag, src, dst, taps, nb, bit0):
+    """Starved chain src -> .., tap k after taps[k] stages -> TG path of code
+    k -> <tag>Y -> two inverters -> dst (instances upper-case tagged)."""
+    T_ = tag.upper()
+    e, prev, done = {}, src, 0
+    for k, n in enumerate(taps):
+        for j in range(1, n - done + 1):
+            e.update(_stacks(f"{T_}C{k}_{j}", prev, f"{tag}c{k}_{j}", f"{tag}c{k}_{j}", 1))
+            prev = f"{tag}c{k}_{j}"
+        done = n
+        e.update({kk: (m, d, g, s_, b, w.replace("wn", "wnt").replace("wp", "wpt"), "lt")
+                  for kk, (m, d, g, s_, b, w, _) in
+                  _tg(f"{T_}K{k}", prev, f"{tag}Y", k, nb, bit0).items()})
+    e.update(_inv(f"{T_}O1", f"{tag}Y", f"{tag}yb", 1, "wno", "wpo", "lo"))
+    e.update(_inv(f"{T_}O2", f"{tag}yb", dst, 1, "wno", "wpo", "lo"))
     return e
 
 
@@ -95,17 +114,12 @@ def _family_table(cell):
         return e
     if f == "pdl":
         nb, step = int(p["bits"]), int(p["step"])
-        e, prev = {}, "A"
-        for k in range(2 ** nb):
-            for j in range(1, step + 1):
-                e.update(_stacks(f"C{k}_{j}", prev, f"c{k}_{j}", f"c{k}_{j}", 1))
-                prev = f"c{k}_{j}"
-            t = {kk: (m, d, g, s_, b, w.replace("wn", "wnt").replace("wp", "wpt"), "lt")
-                 for kk, (m, d, g, s_, b, w, _) in _tg(f"K{k}", prev, "Y", k, nb).items()}
-            e.update(t)
-        e.update(_inv("O1", "Y", "yb", 1, "wno", "wpo", "lo"))
-        e.update(_inv("O2", "yb", "Z", 1, "wno", "wpo", "lo"))
-        return e
+        fine = [(k + 1) * step for k in range(4)]
+        if nb == 2:
+            return _pdl_section("", "A", "Z", fine, 2, 0)
+        # three bits: the 2-bit line to F, then a 1-bit coarse line (S2) to Z
+        return {**_pdl_section("f", "A", "F", fine, 2, 0),
+                **_pdl_section("q", "F", "Z", [step, step + int(p["coarse"])], 1, 2)}
     if f == "csinv" and p.get("fingers", 1) > 1:
         k = int(p["fingers"])
         return {**_stacks("1", "A", "ZN", "h1", k), **_stacks("2", "AN", "Z", "h2", k)}

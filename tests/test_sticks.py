@@ -249,3 +249,45 @@ def test_pdl_taps_every_step_and_one_stack_per_code():
     # each stack's data diffusion is its tap: the stage output just before it
     taps = [st.cols[i - 4].n for i in ys]
     assert taps == ["t0", "t1", "t2", "t3"]
+
+
+def test_pdl3_is_fine_tie_coarse_sections():
+    """ct_pdl3_x1: a 2-bit fine line (S0, S1) to F, a tie, a 1-bit coarse line
+    (S2) tapped after step and step + coarse stages; one prBoundary, ties in
+    the middle, the select buses of both sections on the same tracks."""
+    from creeptune.cells.tgmux import tracks
+    from creeptune.sticks import Sections
+    c = get_cell("ct_pdl3_x1")
+    st = stick_of(c)
+    assert isinstance(st, Sections) and len(st.parts) == 3 and st.parts[1].ties
+    fine, _, coarse = st.parts
+    gates = lambda p: {g.n for g in p.cols if isinstance(g, Gate) and g.n_bus is not None}
+    assert gates(fine) == {"S0", "S0B", "S1", "S1B"} and gates(coarse) == {"S2", "S2B"}
+    assert tracks(1, 2)["S2"] == tracks(2)["S0"]  # x-disjoint buses share tracks
+    ys = [i for i, col in enumerate(coarse.cols) if isinstance(col, Diff) and col.n == "Y"]
+    assert [coarse.cols[i - 2].n for i in ys] == ["t0", "t1"]
+    n_stages = lambda p: sum(1 for g in p.cols if isinstance(g, Gate) and g.n == "VBN")
+    assert n_stages(coarse) == c.params["step"] + c.params["coarse"]
+    ly = compile_stick(st)
+    top = ly.top_cell()
+    bnd = kdb.Region(top.shapes(ly.layer(*LAYERS["prBoundary"])))
+    assert bnd.count() == 1
+    w = bnd.bbox().width() * ly.dbu
+    # the substrate tie's pSD (below the nMOS rows) sits inside, away from both ends
+    low = [b for b in kdb.Region(top.shapes(ly.layer(*LAYERS["pSD"]))).each()
+           if b.bbox().top * ly.dbu <= T.TAP_PSD_TOP + 1e-6]
+    assert len(low) == 1 and 10 < low[0].bbox().center().x * ly.dbu < w - 10
+    labels = {t.text_string for t in top.shapes(ly.layer(*LAYERS["Metal1.text"])).each()
+              if t.is_text()}
+    assert "F" not in labels and {"A", "Z"} <= labels
+
+
+def test_sections_link_refuses_to_cross_metal1():
+    from creeptune.sticks import Link, Sections
+    a = Stick("a", [Diff("VSS", "VDD"), Gate("X", "X", wn=0.5, wp=0.5), Diff("Y", "Y"),
+                    Gate("Q", "Q", wn=0.5, wp=0.5), Diff("VSS", "VDD")], [], pins=[])
+    b = Stick("b", [Diff("VSS", "VDD"), Gate("Y", "Y", wn=0.5, wp=0.5), Diff("W", "W")],
+              [], pins=[])
+    # Y's strap in a to Y's gate in b: over the Q pad and two supply straps
+    with pytest.raises(StickError, match="passes Metal1"):
+        compile_stick(Sections("ct_bad", [a, b], [Link("Y", 0, 2, 1, 1)]))

@@ -132,7 +132,7 @@ def all_cells() -> dict[str, Cell]:
             function={"Z": mux_expr(n, ""), "ZN": mux_expr(n, "N")},
             care=select_care(nb), static=tuple(sels)))
     # programmable delay lines: tapped starved chain + TG stacks (cells/pdl.py)
-    for nb in (2,):
+    for nb in (2, 3):
         sels = [s for b in range(nb) for s in (f"S{b}", f"S{b}B")]
         cells.append(Cell(
             f"{PREFIX}pdl{nb}_x1", "pdl", "logic",

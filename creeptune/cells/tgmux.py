@@ -46,24 +46,27 @@ def bits_of(n: int) -> int:
     return {2: 1, 4: 2, 8: 3}[n]
 
 
-def sel_names(nbits: int) -> list[str]:
-    """Select pins in pin order: S0, S0B, S1, S1B, ..."""
+def sel_names(nbits: int, bit0: int = 0) -> list[str]:
+    """Select pins in pin order: S0, S0B, S1, S1B, ... (from S<bit0>)"""
     out = []
-    for b in range(nbits):
+    for b in range(bit0, bit0 + nbits):
         out += [f"S{b}", f"S{b}B"]
     return out
 
 
-def tracks(nbits: int) -> dict[str, tuple[float, float]]:
-    """(bus below, bus above) of every select net.  Bit 0 on the outer tracks,
-    bit 1 on the inner ones (a bit-0 gate sits beside the output strap, whose
-    Metal2 riser in a PDL must keep Mn.b from the gate's Metal2 pads)."""
+def tracks(nbits: int, bit0: int = 0) -> dict[str, tuple[float, float]]:
+    """(bus below, bus above) of every select net of bits bit0 .. bit0+nbits-1.
+    The first bit on the outer tracks, the second on the inner ones (a first-bit
+    gate sits beside the output strap, whose Metal2 riser in a PDL must keep
+    Mn.b from the gate's Metal2 pads).  Buses of sections at different x
+    (cells.pdl, three bits) reuse the tracks."""
     if nbits > 2:
         raise ValueError("tgmux: eight Metal3 tracks hold two select bits")
     lo, hi = T.SEL_BELOW, T.SEL_ABOVE
-    t = {"S0": (lo[0], hi[3]), "S0B": (lo[1], hi[2])}
+    s0, s1 = f"S{bit0}", f"S{bit0 + 1}"
+    t = {s0: (lo[0], hi[3]), f"{s0}B": (lo[1], hi[2])}
     if nbits == 2:
-        t.update({"S1": (lo[2], hi[1]), "S1B": (lo[3], hi[0])})
+        t.update({s1: (lo[2], hi[1]), f"{s1}B": (lo[3], hi[0])})
     return t
 
 
@@ -75,22 +78,23 @@ def tg(bit: int, val: int, trk: dict, wn: float, wp: float, l: float) -> Gate:
                 n_bus=trk[n][0], p_bus=trk[p][1])
 
 
-def stack_cols(code: int, nbits: int, trk: dict, tag: str, *, wn, wp, l) -> list:
+def stack_cols(code: int, nbits: int, trk: dict, tag: str, *, wn, wp, l, bit0: int = 0) -> list:
     """Columns of one TG stack from its data strap (not included) to its
-    output (not included): g_{k-1} m ... m g_0, data side first."""
+    output (not included): g_{k-1} m ... m g_0, data side first (bits named
+    from S<bit0>)."""
     cols = []
     for b in reversed(range(nbits)):
-        cols.append(tg(b, (code >> b) & 1, trk, wn, wp, l))
+        cols.append(tg(bit0 + b, (code >> b) & 1, trk, wn, wp, l))
         if b:
             cols.append(Diff(f"{tag}m{b}n", f"{tag}m{b}p", cn=False, cp=False))
     return cols
 
 
-def select_wiring(nbits: int, last_col: int) -> tuple[list[Riser], list[Bus]]:
+def select_wiring(nbits: int, last_col: int, bit0: int = 0) -> tuple[list[Riser], list[Bus]]:
     """Lead-in risers and Metal3 buses of the select nets (pin: the upper bus)."""
-    trk = tracks(nbits)
+    trk = tracks(nbits, bit0)
     risers, buses = [], []
-    for k, net in enumerate(sel_names(nbits)):
+    for k, net in enumerate(sel_names(nbits, bit0)):
         lo, hi = trk[net]
         risers.append(Riser(net, lo, hi, lead=k, v2=(lo, hi)))
         buses.append(Bus(net, lo, None, last_col, lead0=k))
