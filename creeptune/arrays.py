@@ -9,12 +9,15 @@ Both are built from the cells' own GDS files in ``build/gds`` as instances
   cell wider than that (ties inside it) sits between two abutting taps.
 * :func:`abutment_array`: every ordered pair of cells (a, b), a != b and
   a == b, sits side by side at least once; every row is wrapped in taps and
-  is at most ``TAP_PITCH`` wide; each chunk of pairs is placed in an N row and
-  an FS row, stacked so that neighbouring rows share VDD or VSS.  A pair wider
-  together than twice the latch-up distance (LU.a / LU.b, 20 um) cannot sit
-  side by side between two taps (a device at their junction would be farther
-  than that from both): it is listed in ``<array>.apart.txt`` instead (today
-  only ct_pdl2_x1 beside itself).
+  is at most ``TAP_PITCH`` wide (counted from the last tie: a cell with ties
+  of its own, ct_pdl3_x1, restarts the count); each chunk of pairs is placed
+  in an N row and an FS row, stacked so that neighbouring rows share VDD or
+  VSS.  A pair whose untied span across the junction (tie to tie, plus the
+  ties' NW.e inset) exceeds twice the latch-up distance (LU.a / LU.b, 20 um)
+  cannot sit side by side between two ties (a device at their junction would be
+  farther than that from both): it is listed in ``<array>.apart.txt`` instead
+  (today ct_pdl2_x1 beside itself, and ct_pdl3_x1 beside dly100_x2,
+  dly800_x1/x2, pdl2, pdl3 and tgmux4).
 """
 from __future__ import annotations
 
@@ -60,6 +63,24 @@ def _place_row(top: kdb.Cell, cells: list[kdb.Cell], y: float, flip: bool):
         top.insert(kdb.DCellInstArray(c.cell_index(), t))
         x = round(x + _boundary_w(c), 4)
     return x
+
+
+def _untied(cell: kdb.Cell) -> tuple[float, float]:
+    """(left, right): width from each edge of the cell to its nearest own
+    substrate tie (pSD under the VSS rail, as in the tap cell); the whole
+    width on both sides for a cell without ties."""
+    from .kit import LAYERS
+    ly = cell.layout()
+    w = _boundary_w(cell)
+    li = ly.find_layer(*LAYERS["pSD"])
+    ties = [] if li is None else [
+        b for b in kdb.Region(cell.begin_shapes_rec(li)).merged().each()
+        if b.bbox().top * ly.dbu < T.WELL_Y - 1e-6]  # pSD below the well: a tie
+    if not ties:
+        return (w, w)
+    x0 = min(b.bbox().left for b in ties) * ly.dbu
+    x1 = max(b.bbox().right for b in ties) * ly.dbu
+    return (round(max(0.0, x0), 4), round(max(0.0, w - x1), 4))
 
 
 def _fills(layout, gds_dir, width: float) -> list[kdb.Cell]:
@@ -119,25 +140,28 @@ def abutment_array(names: list[str], gds_dir: Path, out: Path, top_name="ct_abut
     seq = pair_sequence(sorted(names))
     tw = _boundary_w(tap)
     limit = T.TAP_PITCH - tw  # row span between the two taps' centres
-    chunks, cur, w = [], [], 0.0
+    chunks, cur, run = [], [], 0.0  # run: untied span since the last tie in the row
     apart = []  # pairs too wide to sit side by side between two taps
     lu_span = 2 * min(rule("LU.a"), rule("LU.b"))
+    reach = {n: _untied(c) for n, c in cells.items()}
     for name in seq:
-        cw = _boundary_w(cells[name])
-        if cur and w + cw > limit:
+        left, right = reach[name]
+        if cur and run + left > limit:
             chunks.append(cur)
             prev = cur[-1]
-            if _boundary_w(cells[prev]) + cw > lu_span:
-                # between two taps, some device of this pair would be farther
+            # (a tie's Activ sits NW.e inside its cell, on both sides)
+            if reach[prev][1] + left + 2 * rule("NW.e") > lu_span:
+                # between two ties, some device of this pair would be farther
                 # than LU.a / LU.b from both: they can never sit side by side
                 # in a tapped row (each still abuts taps, fills and every cell
                 # that fits beside it)
                 apart.append((prev, name))
-                cur, w = [], 0.0
+                cur, run = [], 0.0
             else:
-                cur, w = [prev], _boundary_w(cells[prev])  # keep the pair across the cut
+                cur, run = [prev], reach[prev][1]  # keep the pair across the cut
         cur.append(name)
-        w += cw
+        w = _boundary_w(cells[name])
+        run = right if right < w else run + w
     if len(cur) > 1 or not chunks:
         chunks.append(cur)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
@@ -146,19 +170,24 @@ def abutment_array(names: list[str], gds_dir: Path, out: Path, top_name="ct_abut
     # rows are padded with fill to one length, as a placer fills its rows:
     # the closing taps then line up across rows (ragged row ends would put tap
     # corners diagonally against each other across the shared rail, which no
-    # tapcell placement does)
-    # (a pair of cells wider than the tap pitch sets the length for all rows)
+    # tapcell placement does).  A pair of cells wider than the tap pitch sets
+    # that length; a row with a cell that has ties of its own (wider still) is
+    # left at its own length, so fills never stretch an untied row past LU.
     used = [sum(_boundary_w(cells[n]) for n in chunk) for chunk in chunks]
-    row_w = max([math.floor(limit / T.SITE_W + 1e-9) * T.SITE_W] + used)
+    plain = [u for chunk, u in zip(chunks, used)
+             if all(reach[n][1] == _boundary_w(cells[n]) for n in chunk)]
+    row_w = max([math.floor(limit / T.SITE_W + 1e-9) * T.SITE_W] + plain)
     # a tap inside a row (the tap's own pairs) must not touch a tap of the
     # next row only at a corner across the shared rail (tapcell staggers its
     # taps, they never meet so): such a row starts with one more fill site
     y = 0.0
     prev_taps: set = set()
     for chunk, u in zip(chunks, used):
-        for lead in range(int(round((row_w - u) / T.SITE_W)) + 1):
+        rw = max(row_w, u)
+        for lead in range(int(round((rw - u) / T.SITE_W)) + 2):
+            rw = max(row_w, u + lead * T.SITE_W)
             row = ([tap] + _fills(ly, gds_dir, lead * T.SITE_W) + [cells[n] for n in chunk]
-                   + _fills(ly, gds_dir, round(row_w - u - lead * T.SITE_W, 4)) + [tap])
+                   + _fills(ly, gds_dir, round(rw - u - lead * T.SITE_W, 4)) + [tap])
             taps, x = set(), 0.0
             for c in row:
                 w = _boundary_w(c)

@@ -154,6 +154,9 @@ class Stick:
     pins: list[str] = field(default_factory=list)  # signal pins to label
     sites: int | None = None  # fixed width in sites (fill); else computed
     ties: bool = False  # draw substrate and NWell ties (tap cell)
+    # ties inside a cell (a Sections part): the substrate tie's pSD keeps
+    # pSD.b from the cell edge, so it never meets a tap of the next row
+    inner: bool = False
     omit: set = field(default_factory=set)  # shape keys to leave out (damage tests)
     bridges: list[Bridge] = field(default_factory=list)
     lead: int = 0  # free sites at the left end (Metal2 risers of select buses)
@@ -641,7 +644,7 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
         d.box(T.BIAS_LAYER, 0, y - T.BIAS_W / 2, W, y + T.BIAS_W / 2)
 
     if stick.ties:
-        _draw_ties(d, W)
+        _draw_ties(d, W, stick.inner)
 
     a = rule("Cnt.a")
     c_enc = rule("Cnt.c")
@@ -907,16 +910,29 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
     return ly, xs
 
 
-def _draw_ties(d: _Drawer, W: float):
-    """Substrate tie under VSS (P+ in pSD) and NWell tie under VDD (N+)."""
+def _draw_ties(d: _Drawer, W: float, inner: bool = False):
+    """Substrate tie under VSS (P+ in pSD) and NWell tie under VDD (N+).
+
+    ``inner`` (a tie inside a cell): the tap cell's substrate tie pSD reaches
+    the cell edge, where tapcell keeps taps of neighbouring rows apart; a tie
+    inside a cell can land anywhere, so its pSD stays pSD.b above the edge and
+    pSD.d inside the part (from the neighbouring sections' N+ Activ), with the
+    Activ pSD.c1 inside it."""
     a, c, endc = rule("Cnt.a"), rule("Cnt.c"), rule("M1.c1")
     H = T.HEIGHT
     x0, x1 = rule("NW.e"), W - rule("NW.e")  # NWell tie keeps NW.e inside the cell
-    # substrate tie: Activ above the rail edge margin, pSD over it (pSD.c1)
-    sy0 = T.ACT_EDGE
-    sy1 = round(sy0 + T.TIE_ACT_W, 4)
-    d.box("Activ", x0, sy0, x1, sy1)
-    d.box("pSD", 0, 0, W, T.TAP_PSD_TOP)
+    if inner:
+        sy0 = round(rule("pSD.b") + rule("pSD.c1"), 4)
+        sy1 = round(sy0 + T.TIE_ACT_W, 4)
+        d.box("Activ", x0, sy0, x1, sy1)
+        d.box("pSD", rule("pSD.d"), rule("pSD.b"), W - rule("pSD.d"),
+              round(sy1 + rule("pSD.c1"), 4))
+    else:
+        # substrate tie: Activ above the rail edge margin, pSD over it (pSD.c1)
+        sy0 = T.ACT_EDGE
+        sy1 = round(sy0 + T.TIE_ACT_W, 4)
+        d.box("Activ", x0, sy0, x1, sy1)
+        d.box("pSD", 0, 0, W, T.TAP_PSD_TOP)
     # NWell tie: NW.e below the top edge
     ny1 = round(H - rule("NW.e"), 4)
     ny0 = round(ny1 - T.TIE_ACT_W, 4)

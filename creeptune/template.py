@@ -101,6 +101,9 @@ P_ACT_EDGE = rule("pSD.c")
 TAP_SITES = 2
 TAP_PITCH = 30.0
 TIE_ACT_W = 0.30  # height of a tie's Activ strip (Cont + 2 Cnt.c + margin)
+# A tie inside a cell (ct_pdl3_x1): 3 sites, so that its raised substrate-tie
+# pSD (sticks._draw_ties inner) keeps pSD.d from both sides and meets pSD.k.
+INNER_TIE_SITES = 3
 
 
 def describe() -> dict[str, float | str]:

@@ -275,8 +275,11 @@ def test_pdl3_is_fine_tie_coarse_sections():
     w = bnd.bbox().width() * ly.dbu
     # the substrate tie's pSD (below the nMOS rows) sits inside, away from both ends
     low = [b for b in kdb.Region(top.shapes(ly.layer(*LAYERS["pSD"]))).each()
-           if b.bbox().top * ly.dbu <= T.TAP_PSD_TOP + 1e-6]
+           if b.bbox().top * ly.dbu < T.WELL_Y]
+    # the inner tie's pSD stays pSD.b off the cell edge (no contact with a tap
+    # of the next row)
     assert len(low) == 1 and 10 < low[0].bbox().center().x * ly.dbu < w - 10
+    assert low[0].bbox().bottom * ly.dbu == pytest.approx(rule("pSD.b"))
     labels = {t.text_string for t in top.shapes(ly.layer(*LAYERS["Metal1.text"])).each()
               if t.is_text()}
     assert "F" not in labels and {"A", "Z"} <= labels
@@ -291,3 +294,19 @@ def test_sections_link_refuses_to_cross_metal1():
     # Y's strap in a to Y's gate in b: over the Q pad and two supply straps
     with pytest.raises(StickError, match="passes Metal1"):
         compile_stick(Sections("ct_bad", [a, b], [Link("Y", 0, 2, 1, 1)]))
+
+
+def test_untied_reach_of_cells(tmp_path):
+    """arrays._untied: a plain cell is untied across its width, the tap not at
+    all, ct_pdl3_x1 only from each edge to its own tie."""
+    from creeptune.arrays import _untied
+    out = {}
+    for name in ("ct_csinv_x1", "ct_tap", "ct_pdl3_x1"):
+        ly = kdb.Layout()
+        ly.read(str(build_gds(get_cell(name), tmp_path / f"{name}.gds")))
+        out[name] = (_untied(ly.top_cell()), ly.top_cell().dbbox().width())
+    (l, r), w = out["ct_csinv_x1"]
+    assert l == r == pytest.approx(w)
+    assert out["ct_tap"][0] == (0.0, 0.0)
+    (l, r), w = out["ct_pdl3_x1"]
+    assert 0 < l < 25 and 0 < r < 25 and l + r < w - 1.0  # the tie: 3 sites

@@ -115,5 +115,5 @@ def stick(cell):
     f_out = max(i for i, c in enumerate(fine.cols) if getattr(c, "n", None) == "F")
     f_in = next(i for i, c in enumerate(coarse.cols)
                 if isinstance(c, Gate) and c.n == "F")
-    tie = Stick(cell.name, [], [], sites=T.TAP_SITES, ties=True)
+    tie = Stick(cell.name, [], [], sites=T.INNER_TIE_SITES, ties=True, inner=True)
     return Sections(cell.name, [fine, tie, coarse], [Link("F", 0, f_out, 2, f_in)], pins=pins)

@@ -7,6 +7,7 @@
 module ct_block (input IN, input IN2, input IN3, input CLK, input CLKB,
                  input VBN, input VBP,
                  input IN4, input SEL0, input SEL0B, input SEL1, input SEL1B,
+                 input IN5, input SEL2, input SEL2B, output OUT6,
                  output OUT, output OUT2, output OUT3, output OUT3N, output HI, output LO,
                  output OUT4, output OUT5, output OUT5N);
   wire d0, d0n, d1, d1n, d2, d2n, d3, d3n, l1, l1n, l2, l2n;
@@ -48,6 +49,10 @@ module ct_block (input IN, input IN2, input IN3, input CLK, input CLKB,
   ct_tiel ts0 (.Z(t0));
   ct_tgmux2_x1 mx2 (.D0(q0), .D0N(q0n), .D1(p4n), .D1N(p4), .S0(t1), .S0B(t0),
                     .Z(OUT5), .ZN(OUT5N));
+
+  // 3-bit programmable delay (its own tie inside): code from the same ports + SEL2
+  ct_pdl3_x1 pdl3 (.A(IN5), .S0(SEL0), .S0B(SEL0B), .S1(SEL1), .S1B(SEL1B),
+                   .S2(SEL2), .S2B(SEL2B), .Z(OUT6), .VBN(VBN), .VBP(VBP));
 
   ct_tieh th (.Z(HI));
   ct_tiel tl (.Z(LO));

@@ -469,6 +469,10 @@ MNC0_2_0 c0_2 c0_1 c0_2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
 MNSC0_2_0 c0_2n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
 MPC0_2_0 c0_2 c0_1 c0_2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
 MPSC0_2_0 c0_2p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNK0b1 K0n1 S1B c0_2 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPK0b1 K0p1 S1 c0_2 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNK0b0 Y S0B K0n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPK0b0 Y S0 K0p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
 MNC1_1_0 c1_1 c0_2 c1_1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
 MNSC1_1_0 c1_1n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
 MPC1_1_0 c1_1 c0_2 c1_1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
@@ -477,6 +481,10 @@ MNC1_2_0 c1_2 c1_1 c1_2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
 MNSC1_2_0 c1_2n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
 MPC1_2_0 c1_2 c1_1 c1_2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
 MPSC1_2_0 c1_2p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNK1b1 K1n1 S1B c1_2 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPK1b1 K1p1 S1 c1_2 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNK1b0 Y S0 K1n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPK1b0 Y S0B K1p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
 MNC2_1_0 c2_1 c1_2 c2_1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
 MNSC2_1_0 c2_1n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
 MPC2_1_0 c2_1 c1_2 c2_1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
@@ -485,6 +493,10 @@ MNC2_2_0 c2_2 c2_1 c2_2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
 MNSC2_2_0 c2_2n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
 MPC2_2_0 c2_2 c2_1 c2_2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
 MPSC2_2_0 c2_2p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNK2b1 K2n1 S1 c2_2 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPK2b1 K2p1 S1B c2_2 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNK2b0 Y S0B K2n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPK2b0 Y S0 K2p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
 MNC3_1_0 c3_1 c2_2 c3_1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
 MNSC3_1_0 c3_1n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
 MPC3_1_0 c3_1 c2_2 c3_1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
@@ -493,18 +505,6 @@ MNC3_2_0 c3_2 c3_1 c3_2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
 MNSC3_2_0 c3_2n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
 MPC3_2_0 c3_2 c3_1 c3_2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
 MPSC3_2_0 c3_2p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
-MNK0b1 K0n1 S1B c0_2 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
-MPK0b1 K0p1 S1 c0_2 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
-MNK0b0 Y S0B K0n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
-MPK0b0 Y S0 K0p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
-MNK1b1 K1n1 S1B c1_2 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
-MPK1b1 K1p1 S1 c1_2 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
-MNK1b0 Y S0 K1n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
-MPK1b0 Y S0B K1p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
-MNK2b1 K2n1 S1 c2_2 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
-MPK2b1 K2p1 S1B c2_2 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
-MNK2b0 Y S0B K2n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
-MPK2b0 Y S0 K2p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
 MNK3b1 K3n1 S1 c3_2 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
 MPK3b1 K3p1 S1B c3_2 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
 MNK3b0 Y S0 K3n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
@@ -513,6 +513,121 @@ MNO1_0 yb Y VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
 MPO1_0 yb Y VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
 MNO2_0 Z yb VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
 MPO2_0 Z yb VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+.ENDS
+
+* ct_pdl3_x1 (pdl) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_pdl3_x1 A S0 S0B S1 S1B S2 S2B Z VBN VBP VDD VSS
+*.PININFO A:I S0:I S0B:I S1:I S1B:I S2:I S2B:I Z:O VBN:I VBP:I VDD:B VSS:B
+MNFC0_1_0 fc0_1 A fc0_1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSFC0_1_0 fc0_1n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPFC0_1_0 fc0_1 A fc0_1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSFC0_1_0 fc0_1p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNFC0_2_0 fc0_2 fc0_1 fc0_2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSFC0_2_0 fc0_2n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPFC0_2_0 fc0_2 fc0_1 fc0_2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSFC0_2_0 fc0_2p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNFK0b1 FK0n1 S1B fc0_2 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPFK0b1 FK0p1 S1 fc0_2 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNFK0b0 fY S0B FK0n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPFK0b0 fY S0 FK0p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNFC1_1_0 fc1_1 fc0_2 fc1_1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSFC1_1_0 fc1_1n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPFC1_1_0 fc1_1 fc0_2 fc1_1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSFC1_1_0 fc1_1p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNFC1_2_0 fc1_2 fc1_1 fc1_2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSFC1_2_0 fc1_2n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPFC1_2_0 fc1_2 fc1_1 fc1_2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSFC1_2_0 fc1_2p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNFK1b1 FK1n1 S1B fc1_2 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPFK1b1 FK1p1 S1 fc1_2 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNFK1b0 fY S0 FK1n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPFK1b0 fY S0B FK1p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNFC2_1_0 fc2_1 fc1_2 fc2_1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSFC2_1_0 fc2_1n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPFC2_1_0 fc2_1 fc1_2 fc2_1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSFC2_1_0 fc2_1p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNFC2_2_0 fc2_2 fc2_1 fc2_2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSFC2_2_0 fc2_2n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPFC2_2_0 fc2_2 fc2_1 fc2_2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSFC2_2_0 fc2_2p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNFK2b1 FK2n1 S1 fc2_2 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPFK2b1 FK2p1 S1B fc2_2 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNFK2b0 fY S0B FK2n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPFK2b0 fY S0 FK2p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNFC3_1_0 fc3_1 fc2_2 fc3_1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSFC3_1_0 fc3_1n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPFC3_1_0 fc3_1 fc2_2 fc3_1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSFC3_1_0 fc3_1p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNFC3_2_0 fc3_2 fc3_1 fc3_2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSFC3_2_0 fc3_2n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPFC3_2_0 fc3_2 fc3_1 fc3_2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSFC3_2_0 fc3_2p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNFK3b1 FK3n1 S1 fc3_2 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPFK3b1 FK3p1 S1B fc3_2 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNFK3b0 fY S0 FK3n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPFK3b0 fY S0B FK3p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNFO1_0 fyb fY VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPFO1_0 fyb fY VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNFO2_0 F fyb VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPFO2_0 F fyb VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNQC0_1_0 qc0_1 F qc0_1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQC0_1_0 qc0_1n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPQC0_1_0 qc0_1 F qc0_1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQC0_1_0 qc0_1p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNQC0_2_0 qc0_2 qc0_1 qc0_2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQC0_2_0 qc0_2n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPQC0_2_0 qc0_2 qc0_1 qc0_2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQC0_2_0 qc0_2p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNQK0b0 qY S2B qc0_2 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPQK0b0 qY S2 qc0_2 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNQC1_1_0 qc1_1 qc0_2 qc1_1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQC1_1_0 qc1_1n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPQC1_1_0 qc1_1 qc0_2 qc1_1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQC1_1_0 qc1_1p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNQC1_2_0 qc1_2 qc1_1 qc1_2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQC1_2_0 qc1_2n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPQC1_2_0 qc1_2 qc1_1 qc1_2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQC1_2_0 qc1_2p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNQC1_3_0 qc1_3 qc1_2 qc1_3n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQC1_3_0 qc1_3n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPQC1_3_0 qc1_3 qc1_2 qc1_3p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQC1_3_0 qc1_3p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNQC1_4_0 qc1_4 qc1_3 qc1_4n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQC1_4_0 qc1_4n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPQC1_4_0 qc1_4 qc1_3 qc1_4p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQC1_4_0 qc1_4p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNQC1_5_0 qc1_5 qc1_4 qc1_5n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQC1_5_0 qc1_5n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPQC1_5_0 qc1_5 qc1_4 qc1_5p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQC1_5_0 qc1_5p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNQC1_6_0 qc1_6 qc1_5 qc1_6n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQC1_6_0 qc1_6n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPQC1_6_0 qc1_6 qc1_5 qc1_6p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQC1_6_0 qc1_6p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNQC1_7_0 qc1_7 qc1_6 qc1_7n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQC1_7_0 qc1_7n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPQC1_7_0 qc1_7 qc1_6 qc1_7p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQC1_7_0 qc1_7p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNQC1_8_0 qc1_8 qc1_7 qc1_8n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQC1_8_0 qc1_8n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPQC1_8_0 qc1_8 qc1_7 qc1_8p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQC1_8_0 qc1_8p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNQC1_9_0 qc1_9 qc1_8 qc1_9n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQC1_9_0 qc1_9n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPQC1_9_0 qc1_9 qc1_8 qc1_9p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQC1_9_0 qc1_9p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNQC1_10_0 qc1_10 qc1_9 qc1_10n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
+MNSQC1_10_0 qc1_10n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPQC1_10_0 qc1_10 qc1_9 qc1_10p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
+MPSQC1_10_0 qc1_10p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNQK1b0 qY S2 qc1_10 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPQK1b0 qY S2B qc1_10 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNQO1_0 qyb qY VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPQO1_0 qyb qY VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNQO2_0 Z qyb VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MPQO2_0 Z qyb VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
 .ENDS
 
 * ct_se2diff_x1 (se2diff) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b

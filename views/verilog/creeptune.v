@@ -143,6 +143,18 @@ module ct_pdl2_x1 (A, S0, S0B, S1, S1B, Z);
   assign Z = ((S0^S0B) & (S1^S1B)) ? (A) : 1'bx;
 endmodule
 
+module ct_pdl3_x1 (A, S0, S0B, S1, S1B, S2, S2B, Z);
+  input A;
+  input S0;
+  input S0B;
+  input S1;
+  input S1B;
+  input S2;
+  input S2B;
+  output Z;
+  assign Z = ((S0^S0B) & (S1^S1B) & (S2^S2B)) ? (A) : 1'bx;
+endmodule
+
 module ct_se2diff_x1 (A, Z, ZN);
   input A;
   output Z;

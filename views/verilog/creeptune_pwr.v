@@ -207,6 +207,22 @@ module ct_pdl2_x1 (A, S0, S0B, S1, S1B, Z, VBN, VBP, VDD, VSS);
   assign Z = ((S0^S0B) & (S1^S1B)) ? (A) : 1'bx;
 endmodule
 
+module ct_pdl3_x1 (A, S0, S0B, S1, S1B, S2, S2B, Z, VBN, VBP, VDD, VSS);
+  input A;
+  input S0;
+  input S0B;
+  input S1;
+  input S1B;
+  input S2;
+  input S2B;
+  output Z;
+  input VBN;
+  input VBP;
+  inout VDD;
+  inout VSS;
+  assign Z = ((S0^S0B) & (S1^S1B) & (S2^S2B)) ? (A) : 1'bx;
+endmodule
+
 module ct_se2diff_x1 (A, Z, ZN, VDD, VSS);
   input A;
   output Z;

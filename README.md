@@ -71,14 +71,13 @@ tracks across its full width.
 | `ct_se2diff_x{1,2,4}`, `ct_diff2se_x{1,2,4}` | slew-limited buffers A->Z,ZN and A,AN->Z (bias unused) | all checks pass |
 | `ct_tgmux2_x1`, `ct_tgmux4_x1` | transmission-gate tap multiplexers, differential data: Z = D<code>, ZN = D<code>N; selects S0/S0B (S1/S1B) as complementary pins, static (no Liberty arcs from them); not break-before-make (model 'x' while S<i> = S<i>B) | all checks pass |
 | `ct_pdl2_x1` | 2-bit programmable delay line A->Z: starved chain tapped every 2 stages, one TG stack per tap onto a Metal3 bus, two-inverter output buffer; bias VBN/VBP; selects S0/S0B, S1/S1B | all checks pass; monotonic at typ and slow (`mono`) |
+| `ct_pdl3_x1` | 3-bit programmable delay line A->Z, 48.48 um: the 2-bit line (S0, S1), a tie, a 1-bit coarse line (S2, taps 10 stages apart) in one cell; code = 4*S2 + 2*S1 + S0 | all checks pass; monotonic at typ and slow, max abs DNL 0.40 LSB at typ (`mono`) |
 | `ct_tieh`, `ct_tiel` | tie-high / tie-low (no gate on a rail) | all checks pass |
 | `ct_tap` | substrate + NWell tie, 2 sites; also the row endcap | all checks pass |
 | `ct_fill_1`, `ct_fill_2`, `ct_fill_4` | fill, 1/2/4 sites | all checks pass |
 
-Not built yet: the 3-bit programmable delay line and the 8:1 multiplexer (issue 4):
-three select bits need twelve Metal3 select buses in a row that holds eight, and a
-3-bit line is wider than the tap pitch (it needs ties inside); the plan is in
-[docs/tap_mux.md](docs/tap_mux.md).
+Not built yet: the 8:1 multiplexer (issue 4): three select bits need twelve
+Metal3 select buses in a row that holds eight; see [docs/tap_mux.md](docs/tap_mux.md).
 
 The tap multiplexers and the PDL (issue 4): design, select wiring and stick
 compiler additions in [docs/tap_mux.md](docs/tap_mux.md).
@@ -97,13 +96,16 @@ measured delays in [docs/delay_stages.md](docs/delay_stages.md).
    nMOS and pMOS rows, gate nets, diffusion nets, wires on named levels);
    `creeptune/sticks.py` compiles any stick diagram into `klayout.db` geometry
    with Metal1/Metal2 pin shapes (datatype 2) and labels (datatype 25).  Same
-   input, same bytes.
+   input, same bytes.  A cell wider than the latch-up distance is several
+   sticks side by side (`sticks.Sections`, e.g. `ct_pdl3_x1`: section | tie |
+   section), still one cell and one LEF macro.
 
 ## Sign-off checks (`make test`)
 
 * **DRC**: the kit's `run_drc.py --no_density` with the extra rules on; zero errors
   required.  `ct_tap` alone; every other cell between two taps 30 um apart
-  (filled with fill cells); an abutment array in which every ordered pair of
+  (filled with fill cells; a cell wider than that, with its own tie, between
+  two abutting taps); an abutment array in which every ordered pair of
   cells sits side by side, in N and FS rows sharing rails.
 * **LVS**: the kit's `run_lvs.py` against the hand-written CDL, verdict read from
   the log.  Logic and tie cells are tapless, so their bulks connect only through a

@@ -65,10 +65,10 @@ A->Z delay per code 0..3 in ps:
 
 | corner | Z edge | code 0 | 1 | 2 | 3 | LSB | max abs DNL | max abs INL |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| typ | rise | 1163 | 1508 | 1672 | 1938 | 258 | 0.37 | 0.34 |
-| typ | fall | 955 | 1265 | 1443 | 1693 | 246 | 0.28 | 0.26 |
-| slow | rise | 1539 | 1992 | 2228 | 2583 | 348 | 0.32 | 0.30 |
-| slow | fall | 1272 | 1679 | 1925 | 2259 | 329 | 0.25 | 0.24 |
+| typ | rise | 1163 | 1509 | 1673 | 1938 | 258 | 0.36 | 0.34 |
+| typ | fall | 957 | 1268 | 1445 | 1697 | 246 | 0.28 | 0.26 |
+| slow | rise | 1539 | 1992 | 2229 | 2584 | 348 | 0.32 | 0.30 |
+| slow | fall | 1276 | 1684 | 1931 | 2265 | 330 | 0.25 | 0.24 |
 
 Strictly monotonic at both corners and edges; the goal |DNL| <= 0.5 LSB at typ
 is met.  The offset (code 0, about 1 ns at typ) is two stages plus the stack
@@ -83,13 +83,67 @@ by LVS and by the monotonicity check on the copy's own extraction (codes 1 and
 2 trade places); the VBN bias Via1 removed is caught by LVS and by the
 extracted simulation.
 
+## The 3-bit PDL
+
+`ct_pdl3_x1` is one cell of three parts side by side (`sticks.Sections`,
+compiled as if abutted, one prBoundary, one LEF macro):
+
+    fine section (2-bit line, S0/S1) | tie (3 sites) | coarse section (1-bit line, S2)
+
+* The **fine section** is the 2-bit line above (A -> node F).
+* The **coarse section** is the same structure with one select bit: a starved
+  chain from F tapped after `step` = 2 and `step + coarse` = 12 stages, one
+  1-gate TG stack per tap onto its own Y, a two-inverter buffer -> Z.  Both
+  taps follow starved stages (equal edges into the multiplexer).
+  Code = S2*4 + S1*2 + S0.
+* **Select buses**: each section has its own lead-in (left end) and its own
+  buses; they are x-disjoint, so the coarse section's S2/S2B reuse the tracks
+  of S0/S0B (`tgmux.tracks(nbits, bit0)`).  Twelve buses never share an x.
+* **Tie in the middle**: the cell is 48.48 um wide, wider than the 30 um tap
+  pitch and than twice the latch-up distance (LU.a/LU.b 20 um).  The middle
+  part is a tie (NWell tie under VDD as in the tap cell; substrate tie under
+  VSS), so each section has a tie within reach on one side.  Between taps the
+  cell sits as `tap | cell | tap` (no room for fills), checked by the kit DRC.
+* **The inner substrate tie is raised**: the tap cell's tie pSD reaches the
+  cell edge, which is safe only because tapcell keeps taps of neighbouring rows
+  apart.  A tie inside a cell can land anywhere: in the first abutment array
+  its pSD met taps and other ties of the next row corner to corner (pSD.a and
+  pSD.b, 12 each).  Its pSD now stays pSD.b above the cell edge and pSD.d inside
+  the part (`sticks._draw_ties(inner=True)`, 3 sites for pSD.k), so it never
+  touches pSD of another row.
+* **Abutment array**: a pair sits side by side when the untied span across the
+  junction (from the last tie of one to the first tie of the other, plus the
+  ties' NW.e inset) is within 2 x LU; the first array, with the pSD extents
+  only, had 4 LU.a errors at 39.84 um.  ct_pdl3_x1 beside dly100_x2,
+  dly800_x1/x2, pdl2, pdl3 and tgmux4 is listed apart.
+* F crosses the tie on a Metal1 bar on LI (`sticks.Link`: from the fine
+  buffer's output strap to the coarse section's first gate pad); the compiler
+  refuses a link that would pass Metal1 of another net.
+* **`coarse` is chosen by measurement** (sizes.json, `coarse`: 10 stages, not
+  4 x step = 8): a fine step is two stages *with a TG stack's load on the tap*,
+  the coarse stages carry no tap load.  With 8 the step from code 3 to code 4 was
+  -12 ps at typ (rise; not monotonic, DNL -1.05 LSB); with 10 it is +182 ps.
+
+Measured (extracted, kit inv_1 driver, 10 fF, stated bias), `make test` step
+`mono` (`build/reports/mono_ct_pdl3_x1.md`), A->Z delay per code 0..7 in ps:
+
+| corner | Z edge | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | LSB | max abs DNL | max abs INL |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| typ | rise | 1919 | 2264 | 2429 | 2695 | 2876 | 3222 | 3386 | 3652 | 248 | 0.40 | 0.40 |
+| typ | fall | 1615 | 1925 | 2103 | 2354 | 2579 | 2890 | 3067 | 3319 | 243 | 0.28 | 0.28 |
+| slow | rise | 2552 | 3005 | 3242 | 3597 | 3841 | 4294 | 4530 | 4886 | 333 | 0.36 | 0.36 |
+| slow | fall | 2153 | 2561 | 2807 | 3142 | 3447 | 3855 | 4102 | 4437 | 326 | 0.25 | 0.25 |
+
+Strictly monotonic at both corners and edges; |DNL| <= 0.5 LSB at typ is met.
+The uneven fine steps (about 345, 164, 266 ps at typ, rise) repeat in both
+halves: they come from the fine section (the same in ct_pdl2_x1), not from the
+coarse join.
+
 ## Not built yet
 
-* **3-bit PDL and 8:1 multiplexer.**  Three bits need six select nets, twelve
-  buses with this wiring; a row holds eight Metal3 select tracks.  The plan:
-  a coarse/fine PDL3 (a 1-bit coarse section, taps 8 stages apart, whose
-  select buses sit at the other end of the row from the fine 2-bit section's,
-  with a lead-in at each end) and an 8:1 multiplexer of two 4:1 groups and a
-  final 1-bit stage laid out the same way.  A PDL3 is wider than the 30 um tap
-  pitch, so it also needs ties inside the cell (LU.a / LU.b), which the stick
-  compiler does not draw yet.
+* **8:1 multiplexer.**  Three bits need six select nets, twelve buses with
+  this wiring; a row holds eight Metal3 select tracks.  Sections help (two 4:1
+  groups, then a final 1-bit section with its own buses), but the four group
+  outputs (two per data polarity) must then cross the groups to reach the
+  final section, and inside a group only the Metal3 track on LI is free
+  (Metal2 between the innermost select buses is taken by the stubs' pads).
