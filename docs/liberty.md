@@ -164,9 +164,30 @@ leakage) go to one thread pool of ngspice processes sized by
 `os.sched_getaffinity` (`OMP_NUM_THREADS=1`, `set num_threads=1`), progress
 printed every 20 runs.  Each arc first runs its two pilot points (largest
 slew, smallest and largest load); the other points size their window from them (the output has settled before the
-next edge; a short guess only costs a re-run, sim.delay checks it) and use a
-max step of window/2000 within 1-5 ps (against 1 ps: delay within 0.05 %,
-energy within 0.1 %).
+next edge; a short guess only costs a re-run, sim.delay checks it).
+
+**Two runs per arc point** (since the 3-bit PDL; `sim.delay(tmax_ps=...)`).
+The fine step of window/2000 within 1-5 ps used to apply to the whole window,
+but a PDL's window is 5-12 ns while its output edges last 30-500 ps.  Now a
+first run takes steps up to 50 ps (`ARC_TMAX_PS`, with `reltol=1e-4
+trtol=0.2`: the simulator's error control follows every internal node) and
+finds the output's 20/50/80 % crossings; a second run puts a breakpoint every
+1/8 of the edge's 20-80 % time (at most 8 fine steps apart; `EDGE_*` in
+sim.py) from 60 ps before to 60 ps after them, 50 ps steps elsewhere, and
+gives the numbers.  A crossing of the second run outside its fine span sends
+the bench to a third run with the fine step everywhere (never seen in a full
+library run: every arc point took exactly two runs).  Pin and bias
+capacitance (a charge integral) take steps up to 20 ps with reltol 1e-5.
+
+Measured against the fine step everywhere: on pdl2 (300 arc points) delay
+within 0.1 %, energy within 0.2 %, transition within 1.1 % at the pilot points
+of the fast corner, where the old 5 ps step was itself coarse for a 28 ps edge
+(a 0.5 ps reference run: old +1.3 %, new +0.2 %); the monotonicity delays of
+the PDLs moved by at most 4 ps (0.3 %).  Pin capacitance: within 0.03 % (pdl2 A
+and S0, csinv A), bias capacitance 0.08 %.  The whole library regenerated this
+way matched the committed tables of the fine-step method within the 1 % of
+`liberty-check` (0 differences at all three corners), and the committed tables
+are now made this way.
 
 Measured for the library of this commit (`ct_csinv_x1`, two ties, tap, three
 fills: 183 simulations, 150 of them arc points, ~125 s of CPU), on a machine
