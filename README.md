@@ -153,8 +153,9 @@ typ/slow/fast, extracted netlists; kit cells extracted from the kit GDS into
 `build/kit/`) on our stages, hold-fix delays and buffers and on the nearest kit
 cell; the committed summary with each target met / not met is
 [reports/kit_compare.md](reports/kit_compare.md).  Today most targets are **not**
-met: the hold-fix cells peak at 0.57-1.38x the kit dlygate (target 0.25x) and
-take 1.8-4.9x its area; se2diff_x1/x2 and diff2se_x1 meet the buffer target.
+met: the hold-fix cells peak at 0.57-1.57x the kit dlygate (target 0.25x) and
+take 1.8-5.8x its area (rerun after the sizing loop); se2diff_x1/x2 and diff2se_x1
+meet the buffer target.
 
 ## CI
 

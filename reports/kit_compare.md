@@ -10,20 +10,20 @@ Targets (not relaxed): hold-fix peak <= 0.25x kit dlygate (typ and slow), energy
 |---|---|---|---|---|---|---|---|---|---|---|
 | ct_dly100_x1 | sg13g2_dlygate4sd1_1 | typ | 123 (169) | 202 (197) | 199 (232) | 0.87 | 21.3 (21.9) | 0.97 | 50.8 (14.5) | 3.50 |
 | ct_dly100_x1 | sg13g2_dlygate4sd1_1 | slow | 184 (270) | 121 (111) | 122 (127) | 0.96 | 17.2 (17.6) | 0.98 | 50.8 (14.5) | 3.50 |
-| ct_dly100_x2 | sg13g2_dlygate4sd1_1 | typ | 123 (169) | 286 (197) | 218 (232) | 1.23 | 24.3 (21.9) | 1.11 | 53.2 (14.5) | 3.67 |
-| ct_dly100_x2 | sg13g2_dlygate4sd1_1 | slow | 177 (270) | 176 (111) | 149 (127) | 1.38 | 19.6 (17.6) | 1.11 | 53.2 (14.5) | 3.67 |
+| ct_dly100_x2 | sg13g2_dlygate4sd1_1 | typ | 101 (169) | 306 (197) | 348 (232) | 1.50 | 29.8 (21.9) | 1.36 | 84.7 (14.5) | 5.83 |
+| ct_dly100_x2 | sg13g2_dlygate4sd1_1 | slow | 155 (270) | 173 (111) | 199 (127) | 1.57 | 23.9 (17.6) | 1.36 | 84.7 (14.5) | 5.83 |
 | ct_dly200_x1 | sg13g2_dlygate4sd2_1 | typ | 204 (229) | 111 (194) | 108 (195) | 0.57 | 15.5 (24.2) | 0.64 | 26.6 (14.5) | 1.83 |
 | ct_dly200_x1 | sg13g2_dlygate4sd2_1 | slow | 276 (361) | 69 (108) | 65 (109) | 0.63 | 12.6 (19.4) | 0.65 | 26.6 (14.5) | 1.83 |
-| ct_dly200_x2 | sg13g2_dlygate4sd2_1 | typ | 213 (229) | 143 (194) | 128 (195) | 0.73 | 18.4 (24.2) | 0.76 | 31.4 (14.5) | 2.17 |
-| ct_dly200_x2 | sg13g2_dlygate4sd2_1 | slow | 286 (361) | 93 (108) | 82 (109) | 0.86 | 14.8 (19.4) | 0.76 | 31.4 (14.5) | 2.17 |
+| ct_dly200_x2 | sg13g2_dlygate4sd2_1 | typ | 204 (229) | 151 (194) | 130 (195) | 0.77 | 18.4 (24.2) | 0.76 | 31.4 (14.5) | 2.17 |
+| ct_dly200_x2 | sg13g2_dlygate4sd2_1 | slow | 277 (361) | 97 (108) | 83 (109) | 0.89 | 14.8 (19.4) | 0.77 | 31.4 (14.5) | 2.17 |
 | ct_dly400_x1 | sg13g2_dlygate4sd3_1 | typ | 399 (423) | 102 (160) | 102 (151) | 0.64 | 20.3 (30.7) | 0.66 | 43.5 (16.3) | 2.67 |
 | ct_dly400_x1 | sg13g2_dlygate4sd3_1 | slow | 530 (675) | 62 (86) | 62 (84) | 0.72 | 16.4 (24.1) | 0.68 | 43.5 (16.3) | 2.67 |
 | ct_dly400_x2 | sg13g2_dlygate4sd3_1 | typ | 401 (423) | 114 (160) | 112 (151) | 0.71 | 23.3 (30.7) | 0.76 | 46.0 (16.3) | 2.81 |
 | ct_dly400_x2 | sg13g2_dlygate4sd3_1 | slow | 530 (675) | 79 (86) | 74 (84) | 0.91 | 18.6 (24.1) | 0.77 | 46.0 (16.3) | 2.81 |
 | ct_dly800_x1 | sg13g2_dlygate4sd3_1 | typ | 824 (423) | 103 (160) | 99 (151) | 0.65 | 37.0 (30.7) | 1.21 | 77.4 (16.3) | 4.74 |
 | ct_dly800_x1 | sg13g2_dlygate4sd3_1 | slow | 1047 (675) | 60 (86) | 62 (84) | 0.71 | 29.6 (24.1) | 1.23 | 77.4 (16.3) | 4.74 |
-| ct_dly800_x2 | sg13g2_dlygate4sd3_1 | typ | 841 (423) | 103 (160) | 97 (151) | 0.64 | 37.6 (30.7) | 1.23 | 79.8 (16.3) | 4.89 |
-| ct_dly800_x2 | sg13g2_dlygate4sd3_1 | slow | 1065 (675) | 64 (86) | 67 (84) | 0.78 | 29.8 (24.1) | 1.24 | 79.8 (16.3) | 4.89 |
+| ct_dly800_x2 | sg13g2_dlygate4sd3_1 | typ | 815 (423) | 108 (160) | 99 (151) | 0.67 | 36.9 (30.7) | 1.20 | 79.8 (16.3) | 4.89 |
+| ct_dly800_x2 | sg13g2_dlygate4sd3_1 | slow | 1034 (675) | 66 (86) | 68 (84) | 0.79 | 29.7 (24.1) | 1.23 | 79.8 (16.3) | 4.89 |
 | ct_se2diff_x1 | sg13g2_buf_4 | typ | 110 (86) | 154 (429) | 139 (493) | 0.31 | 12.3 (27.3) | 0.45 | 16.9 (14.5) | 1.17 |
 | ct_se2diff_x1 | sg13g2_buf_4 | slow | 179 (137) | 86 (242) | 78 (279) | 0.31 | 10.0 (21.8) | 0.46 | 16.9 (14.5) | 1.17 |
 | ct_se2diff_x2 | sg13g2_buf_4 | typ | 88 (86) | 209 (429) | 194 (493) | 0.42 | 15.7 (27.3) | 0.57 | 21.8 (14.5) | 1.50 |
@@ -38,21 +38,21 @@ Targets (not relaxed): hold-fix peak <= 0.25x kit dlygate (typ and slow), energy
 | ct_diff2se_x4 | sg13g2_buf_2 | slow | 121 (132) | 208 (184) | 167 (181) | 1.13 | 17.6 (15.0) | 1.17 | 26.6 (9.1) | 2.93 |
 | ct_csinv_x1 | sg13g2_inv_1 | typ | 301 (47) | 32 (209) | 52 (234) | 0.22 | 12.2 (9.3) | 1.31 | 14.5 (5.4) | 2.67 |
 | ct_csinv_x1 | sg13g2_inv_1 | slow | 352 (75) | 26 (119) | 37 (128) | 0.29 | 10.0 (7.6) | 1.32 | 14.5 (5.4) | 2.67 |
-| ct_csinv_x2 | sg13g2_inv_1 | typ | 251 (47) | 46 (209) | 53 (234) | 0.23 | 12.6 (9.3) | 1.36 | 26.6 (5.4) | 4.89 |
-| ct_csinv_x2 | sg13g2_inv_1 | slow | 298 (75) | 35 (119) | 35 (128) | 0.28 | 10.3 (7.6) | 1.35 | 26.6 (5.4) | 4.89 |
-| ct_csinv_x4 | sg13g2_inv_1 | typ | 169 (47) | 87 (209) | 84 (234) | 0.37 | 17.5 (9.3) | 1.88 | 48.4 (5.4) | 8.89 |
-| ct_csinv_x4 | sg13g2_inv_1 | slow | 205 (75) | 67 (119) | 64 (128) | 0.52 | 14.3 (7.6) | 1.88 | 48.4 (5.4) | 8.89 |
+| ct_csinv_x2 | sg13g2_inv_1 | typ | 201 (47) | 53 (209) | 80 (234) | 0.34 | 14.7 (9.3) | 1.58 | 26.6 (5.4) | 4.89 |
+| ct_csinv_x2 | sg13g2_inv_1 | slow | 237 (75) | 43 (119) | 60 (128) | 0.47 | 12.0 (7.6) | 1.57 | 26.6 (5.4) | 4.89 |
+| ct_csinv_x4 | sg13g2_inv_1 | typ | 152 (47) | 108 (209) | 105 (234) | 0.46 | 19.9 (9.3) | 2.14 | 48.4 (5.4) | 8.89 |
+| ct_csinv_x4 | sg13g2_inv_1 | slow | 185 (75) | 82 (119) | 80 (128) | 0.64 | 16.2 (7.6) | 2.12 | 48.4 (5.4) | 8.89 |
 
 ## Verdicts
 
 * ct_dly100_x1 vs sg13g2_dlygate4sd1_1: **not met** - peak typ 0.87x (limit 0.25x, gap 144 uA over) NOT met; energy typ 0.97x (limit 1x) met; peak slow 0.96x (limit 0.25x, gap 90 uA over) NOT met; energy slow 0.98x (limit 1x) met; area 3.50x (limit 1.5x, 29.0 um2 over) NOT met
-* ct_dly100_x2 vs sg13g2_dlygate4sd1_1: **not met** - peak typ 1.23x (limit 0.25x, gap 228 uA over) NOT met; energy typ 1.11x (limit 1x, 2.4 fJ over) NOT met; peak slow 1.38x (limit 0.25x, gap 144 uA over) NOT met; energy slow 1.11x (limit 1x, 2.0 fJ over) NOT met; area 3.67x (limit 1.5x, 31.4 um2 over) NOT met
+* ct_dly100_x2 vs sg13g2_dlygate4sd1_1: **not met** - peak typ 1.50x (limit 0.25x, gap 290 uA over) NOT met; energy typ 1.36x (limit 1x, 7.9 fJ over) NOT met; peak slow 1.57x (limit 0.25x, gap 167 uA over) NOT met; energy slow 1.36x (limit 1x, 6.3 fJ over) NOT met; area 5.83x (limit 1.5x, 62.9 um2 over) NOT met
 * ct_dly200_x1 vs sg13g2_dlygate4sd2_1: **not met** - peak typ 0.57x (limit 0.25x, gap 62 uA over) NOT met; energy typ 0.64x (limit 1x) met; peak slow 0.63x (limit 0.25x, gap 41 uA over) NOT met; energy slow 0.65x (limit 1x) met; area 1.83x (limit 1.5x, 4.8 um2 over) NOT met
-* ct_dly200_x2 vs sg13g2_dlygate4sd2_1: **not met** - peak typ 0.73x (limit 0.25x, gap 94 uA over) NOT met; energy typ 0.76x (limit 1x) met; peak slow 0.86x (limit 0.25x, gap 66 uA over) NOT met; energy slow 0.76x (limit 1x) met; area 2.17x (limit 1.5x, 9.7 um2 over) NOT met
+* ct_dly200_x2 vs sg13g2_dlygate4sd2_1: **not met** - peak typ 0.77x (limit 0.25x, gap 102 uA over) NOT met; energy typ 0.76x (limit 1x) met; peak slow 0.89x (limit 0.25x, gap 69 uA over) NOT met; energy slow 0.77x (limit 1x) met; area 2.17x (limit 1.5x, 9.7 um2 over) NOT met
 * ct_dly400_x1 vs sg13g2_dlygate4sd3_1: **not met** - peak typ 0.64x (limit 0.25x, gap 62 uA over) NOT met; energy typ 0.66x (limit 1x) met; peak slow 0.72x (limit 0.25x, gap 41 uA over) NOT met; energy slow 0.68x (limit 1x) met; area 2.67x (limit 1.5x, 19.1 um2 over) NOT met
 * ct_dly400_x2 vs sg13g2_dlygate4sd3_1: **not met** - peak typ 0.71x (limit 0.25x, gap 74 uA over) NOT met; energy typ 0.76x (limit 1x) met; peak slow 0.91x (limit 0.25x, gap 57 uA over) NOT met; energy slow 0.77x (limit 1x) met; area 2.81x (limit 1.5x, 21.5 um2 over) NOT met
 * ct_dly800_x1 vs sg13g2_dlygate4sd3_1: **not met** - peak typ 0.65x (limit 0.25x, gap 63 uA over) NOT met; energy typ 1.21x (limit 1x, 6.3 fJ over) NOT met; peak slow 0.71x (limit 0.25x, gap 40 uA over) NOT met; energy slow 1.23x (limit 1x, 5.5 fJ over) NOT met; area 4.74x (limit 1.5x, 52.9 um2 over) NOT met
-* ct_dly800_x2 vs sg13g2_dlygate4sd3_1: **not met** - peak typ 0.64x (limit 0.25x, gap 63 uA over) NOT met; energy typ 1.23x (limit 1x, 6.9 fJ over) NOT met; peak slow 0.78x (limit 0.25x, gap 45 uA over) NOT met; energy slow 1.24x (limit 1x, 5.8 fJ over) NOT met; area 4.89x (limit 1.5x, 55.3 um2 over) NOT met
+* ct_dly800_x2 vs sg13g2_dlygate4sd3_1: **not met** - peak typ 0.67x (limit 0.25x, gap 68 uA over) NOT met; energy typ 1.20x (limit 1x, 6.2 fJ over) NOT met; peak slow 0.79x (limit 0.25x, gap 46 uA over) NOT met; energy slow 1.23x (limit 1x, 5.6 fJ over) NOT met; area 4.89x (limit 1.5x, 55.3 um2 over) NOT met
 * ct_se2diff_x1 vs sg13g2_buf_4: **met** - peak typ 0.31x (limit 0.5x, gap none) met; peak slow 0.31x (limit 0.5x, gap none) met
 * ct_se2diff_x2 vs sg13g2_buf_4: **met** - peak typ 0.42x (limit 0.5x, gap none) met; peak slow 0.42x (limit 0.5x, gap none) met
 * ct_se2diff_x4 vs sg13g2_buf_4: **not met** - peak typ 0.70x (limit 0.5x, gap 96 uA over) NOT met; peak slow 0.70x (limit 0.5x, gap 55 uA over) NOT met
@@ -62,4 +62,4 @@ Targets (not relaxed): hold-fix peak <= 0.25x kit dlygate (typ and slow), energy
 
 3 of 14 cells meet all their targets.
 
-Pairs whose typ 10 fF delays differ by more than 25 % (no kit cell of the group is nearer): ct_dly100_x1 (0.73x sg13g2_dlygate4sd1_1), ct_dly100_x2 (0.73x sg13g2_dlygate4sd1_1), ct_dly800_x1 (1.95x sg13g2_dlygate4sd3_1), ct_dly800_x2 (1.99x sg13g2_dlygate4sd3_1), ct_se2diff_x1 (1.27x sg13g2_buf_4), ct_csinv_x1 (6.41x sg13g2_inv_1), ct_csinv_x2 (5.34x sg13g2_inv_1), ct_csinv_x4 (3.59x sg13g2_inv_1).
+Pairs whose typ 10 fF delays differ by more than 25 % (no kit cell of the group is nearer): ct_dly100_x1 (0.73x sg13g2_dlygate4sd1_1), ct_dly100_x2 (0.60x sg13g2_dlygate4sd1_1), ct_dly800_x1 (1.95x sg13g2_dlygate4sd3_1), ct_dly800_x2 (1.93x sg13g2_dlygate4sd3_1), ct_se2diff_x1 (1.27x sg13g2_buf_4), ct_csinv_x1 (6.41x sg13g2_inv_1), ct_csinv_x2 (4.28x sg13g2_inv_1), ct_csinv_x4 (3.24x sg13g2_inv_1).
