@@ -720,14 +720,6 @@ def _max_didt(t, i, a, b, dt, tau):
     return float(np.max(np.abs(y1 - y0)) / tau)
 
 
-# the second run of a two-run bench (delay(tmax_ps=...)): fine time points from
-# EDGE_MARGIN_PS before the first to after the last output crossing the first
-# run found, a breakpoint every EDGE_BP_STEPS time steps
-EDGE_MARGIN_PS = 60.0
-EDGE_BP_STEPS = 8
-EDGE_BP_PER_TR = 8
-
-
 def _pwl(points: list[tuple[float, float]]) -> str:
     return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
@@ -736,7 +728,6 @@ def delay(netlist, cell: Cell, corner: str, workdir, inp: str, out: str, *,
           load_fF: float = 10.0, slew_ps: float = 50.0, driver: str = "ideal",
           bias=None, tstep_ps: float | None = None, window_ps: float | None = None,
           max_window_ps: float = 500_000.0, didt_ps: float = 2.0, settle_tol: float = 0.02,
-          tmax_ps: float | None = None, options: str = "",
           timeout: float = DEFAULT_TIMEOUT_S) -> DelayResult:
     """Transient bench from *inp* to *out* with a *load_fF* capacitor on *out*.
 
@@ -757,14 +748,6 @@ def delay(netlist, cell: Cell, corner: str, workdir, inp: str, out: str, *,
     (half period) starts at ``window_ps`` (default from the slew) and grows x4
     until the output settles within ``settle_tol`` of VDD of its rail before the
     next edge, so edges always pair correctly; SimError past ``max_window_ps``.
-    Long windows (the Liberty benches, views/liberty.py): with ``tmax_ps`` a
-    first run takes steps up to ``tmax_ps`` (ngspice ``options``: a tighter
-    reltol / trtol) and finds the output edges; a second run keeps the time
-    points ``tstep_ps``..4 ``tstep_ps`` apart around them (EDGE_MARGIN_PS each
-    side; breakpoints of a dummy PWL source) and ``tmax_ps`` elsewhere.  The
-    numbers come from the second run; if one of its output crossings (20, 50,
-    80 %) falls outside the fine spans, the bench runs again with ``tstep_ps``
-    everywhere, so the measured edges are always sampled as finely.
     """
     section, vdd, temp = corner_params(corner)
     if driver not in ("ideal", "inv"):
@@ -785,18 +768,12 @@ def delay(netlist, cell: Cell, corner: str, workdir, inp: str, out: str, *,
         if driver == "inv" else ""
     if driver == "inv":
         drv_ports = subckt_pins(KIT_STDCELL_SPICE, "sg13g2_inv_1")
-    # "fine": tstep everywhere; "coarse" -> "dense": see the docstring
-    mode = "coarse" if tmax_ps else "fine"
-    spans: list[tuple[float, float]] = []
-    bp_step = 0.0
     while True:
         runs += 1
         dt = (tstep_ps * 1e-12) if tstep_ps else (0.25e-12 if W <= 4e-9 else W / 16000)
         t1 = 20e-12 + (50e-12 if driver == "inv" else 0.0)
         t2 = t1 + W
         tstop = t2 + W
-        if mode != "fine" and tmax_ps * 1e-12 <= dt:
-            mode = "fine"
 
         def wave(rising_first: bool) -> str:
             lo, hi = (0.0, vdd) if rising_first else (vdd, 0.0)
@@ -821,20 +798,12 @@ def delay(netlist, cell: Cell, corner: str, workdir, inp: str, out: str, *,
         for name, val in side.items():
             lines.append(f"Vin_{name} {_net(name)} 0 DC {vdd if val else 0}")
         lines.append(f"Cload {_net(out)} 0 {load_fF}f")
-        if mode == "dense":  # breakpoints only: a source on a node of its own
-            bp = sorted({round(float(x), 15) for a_, b_ in spans
-                         for x in np.arange(a_, b_ + dt, bp_step)})
-            lines.append("Vct_brk ct_brk 0 " + _pwl([(0.0, 0.0)] + [(x, 0.0) for x in bp
-                                                                    if 0 < x < tstop]))
-            lines.append("Rct_brk ct_brk 0 1e6")
         lines.append(instance_line(netlist, cell))
         name = _safe(f"{cell.name}_delay_{inp}_{out}_{corner}_{driver}")
         f = f"{name}.txt"
         probes = [f"v({_net(inp)})", f"v({_net(out)})",
                   f"i(vsup_{pw.lower()})", f"i(vsup_{gn.lower()})"]
-        tmax = dt if mode == "fine" else tmax_ps * 1e-12
-        body = ([f"option {options}"] if mode != "fine" and options else []) + \
-            [f"tran {dt:.4e} {tstop:.6e} 0 {tmax:.4e}", f"wrdata {f} " + " ".join(probes)]
+        body = [f"tran {dt:.4e} {tstop:.6e} 0 {dt:.4e}", f"wrdata {f} " + " ".join(probes)]
         deck = "\n".join(lines + _control(body)) + "\n"
         run_deck(deck, workdir, name, cell=cell.name, step="delay", outputs=[f],
                  timeout=timeout)
@@ -850,30 +819,6 @@ def delay(netlist, cell: Cell, corner: str, workdir, inp: str, out: str, *,
         settled = all(abs(np.interp(te, t, vout) - rail) <= settle_tol * vdd
                       for te, rail in ((t1, out_second), (t2, out_first),
                                        (tstop, out_second)))
-        if settled and mode != "fine":
-            # the 20/50/80 % crossings of each edge of the output and (a driven
-            # input is no PWL) of the input
-            cross = [[_first_cross(t, v, k * vdd, rise, ts) for k in (0.2, 0.5, 0.8)]
-                     for ts, in_rise in ((t1, True), (t2, False))
-                     for v, rise in ((vout, in_rise == (sense == "positive")),)
-                     + (((vin, in_rise),) if driver == "inv" else ())]
-            if any(c is None for cs in cross for c in cs):
-                mode = "fine"
-                continue
-            if mode == "coarse":
-                m = EDGE_MARGIN_PS * 1e-12
-                spans = [(min(cs) - m, max(cs) + m) for cs in cross]
-                # a breakpoint every 1/EDGE_BP_PER_TR of the fastest edge's
-                # 20-80 % time, at least every EDGE_BP_STEPS time steps
-                tr_min = min(abs(cs[2] - cs[0]) for cs in cross)
-                bp_step = max(dt, min(EDGE_BP_STEPS * dt, tr_min / EDGE_BP_PER_TR))
-                mode = "dense"
-                continue
-            # dense: every crossing well inside its fine span, else fine everywhere
-            if not all(a_ + 2 * dt <= c <= b_ - 2 * dt
-                       for (a_, b_), cs in zip(spans, cross) for c in cs):
-                mode = "fine"
-                continue
         if settled:
             break
         if W * 4 > max_window_ps * 1e-12:
@@ -881,8 +826,6 @@ def delay(netlist, cell: Cell, corner: str, workdir, inp: str, out: str, *,
                            f"{inp}->{out} output did not settle within "
                            f"{W * 1e12:.0f} ps windows (max {max_window_ps:.0f} ps)")
         W *= 4
-        if mode == "dense":
-            mode = "coarse"
 
     tau = max(didt_ps * 1e-12, dt)
     edges = []

@@ -149,35 +149,6 @@ def test_delay_window_grows_for_big_load(inv_netlist, tmp_path):
     assert r.tpd_rise_ps > 500
 
 
-@pytest.mark.parametrize("driver", ["ideal", "inv"])
-def test_delay_two_runs_match_fine_steps(inv_netlist, tmp_path, driver):
-    """tmax_ps: a coarse run finds the edges, a second one samples them with
-    the fine step; the numbers match a fine step everywhere (1 ps)."""
-    kw = dict(load_fF=20.0, slew_ps=200.0, tstep_ps=1.0, window_ps=3000.0, driver=driver)
-    fine = sim.delay(inv_netlist, inv_cell(), "typ", tmp_path / "f", "A", "Y", **kw)
-    two = sim.delay(inv_netlist, inv_cell(), "typ", tmp_path / "t", "A", "Y", **kw,
-                    tmax_ps=50.0, options="reltol=1e-4 trtol=0.2")
-    assert fine.runs == 1 and two.runs == 2
-    deck = next((tmp_path / "t").glob("*.sp")).read_text()
-    assert "Vct_brk" in deck and "5.0000e-11" in deck  # the second run: breakpoints
-    for q in ("tpd_rise_ps", "tpd_fall_ps", "trans_rise_ps", "trans_fall_ps"):
-        assert getattr(two, q) == pytest.approx(getattr(fine, q), rel=0.005), q
-    assert two.energy_rise_fJ == pytest.approx(fine.energy_rise_fJ, rel=0.005)
-
-
-def test_delay_two_runs_fall_back_to_fine_steps(inv_netlist, tmp_path, monkeypatch):
-    """A crossing outside the fine spans of the second run: a third run with the
-    fine step everywhere gives the numbers."""
-    monkeypatch.setattr(sim, "EDGE_MARGIN_PS", -3.0)  # spans miss the 20/80 % points
-    kw = dict(load_fF=20.0, slew_ps=200.0, tstep_ps=1.0, window_ps=3000.0)
-    fine = sim.delay(inv_netlist, inv_cell(), "typ", tmp_path / "f", "A", "Y", **kw)
-    r = sim.delay(inv_netlist, inv_cell(), "typ", tmp_path / "t", "A", "Y", **kw,
-                  tmax_ps=50.0, options="reltol=1e-4 trtol=0.2")
-    assert r.runs == 3
-    assert "Vct_brk" not in next((tmp_path / "t").glob("*.sp")).read_text()
-    assert r.tpd_rise_ps == fine.tpd_rise_ps and r.trans_fall_ps == fine.trans_fall_ps
-
-
 def test_leakage_and_tie(tmp_path):
     fill = tmp_path / "fill.spice"
     fill.write_text(".SUBCKT ct_fill_1 VDD\n+ VSS\n.ENDS\n")

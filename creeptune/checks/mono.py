@@ -26,10 +26,7 @@ EDGES = ("rise", "fall")
 DNL_GOAL = 0.5
 MONO_TSTEP_PS = 1.0
 MONO_WINDOW_PS = 6000.0  # the 3-bit line's slowest code: 4.9 ns at slow
-# two runs per bench (sim.delay tmax_ps): 1 ps steps around the output edges,
-# up to 50 ps elsewhere, as the Liberty arcs (views/liberty.py)
-MONO_TMAX_PS = 50.0
-MONO_OPTIONS = "reltol=1e-4 trtol=0.2"
+
 
 
 @dataclass
@@ -97,13 +94,12 @@ def measure(cell, netlist: Path, workdir: Path, corners=CORNERS, load_fF: float 
 
     def one(job):
         corner, code = job
-        # delays only: a 1 ps max step at the edges converges them (no peak
-        # currents here); the window grows until the output settles
+        # delays only: a 1 ps max step converges them (no peak currents
+        # here); the window grows until the output settles
         return sim.delay(netlist, code_cell(cell, code), corner,
                          Path(workdir) / corner / f"code{code}", inp="A", out="Z",
                          driver="inv", load_fF=load_fF, tstep_ps=MONO_TSTEP_PS,
-                         window_ps=MONO_WINDOW_PS, tmax_ps=MONO_TMAX_PS,
-                         options=MONO_OPTIONS)
+                         window_ps=MONO_WINDOW_PS)
     # one ngspice run per (corner, code), on all cores
     with ThreadPoolExecutor(max_workers=max(1, len(os.sched_getaffinity(0)))) as ex:
         res = dict(zip(jobs, ex.map(one, jobs)))

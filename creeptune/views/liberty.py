@@ -77,19 +77,15 @@ LOADS_FF = (1.0, 3.0, 9.0, 22.0, 50.0)
 
 TSTEP_PS = 1.0  # transient max step: converges delay and energy (toolchain notes)
 TSTEP_MAX_PS = 5.0  # for long windows (see _tstep_ps)
-# Delay arcs: two runs per bench (sim.delay with tmax_ps): the first with steps
-# up to ARC_TMAX_PS (tighter reltol / trtol) finds the output edges, the
-# second keeps time points at most TSTEP apart around them (see _tstep_ps;
-# closer for fast edges) and ARC_TMAX_PS elsewhere.  Against the fine step
-# everywhere: delay within 0.2 %, energy within 0.3 %, transition within 0.5 %
-# except where the old fine step was itself coarse for the edge (docs/liberty.md).
-ARC_OPTIONS = "reltol=1e-4 trtol=0.2"
-ARC_TMAX_PS = 50.0
-# Pin and bias capacitance (a charge integral, no edge to time): the
-# simulator's error control with reltol 1e-5 places the steps, max 20 ps.
-# Measured against a 1 ps step: within 0.1 % on pdl2 A, S0, VBN and csinv A.
-CHARGE_OPTIONS = "reltol=1e-5 trtol=0.2"
-CHARGE_TMAX_PS = 20.0
+# Delay arcs keep the fine step everywhere (see _tstep_ps).  A two-run bench
+# (coarse steps, then fine steps only around the output edges) was tried and
+# taken out (docs/liberty.md): with a tighter reltol the numbers depended on
+# the extracted netlist's node order, without it internal energy moved up to
+# 3 % from the fine step.
+# Pin and bias capacitance keep the fine step everywhere: with reltol 1e-5
+# (and 20 ps steps) the slow-corner bias capacitance of ct_pdl3_x1 depended on
+# the node order of the extracted netlist (48.0 vs 43.2 fF for two kpex runs
+# of the same layout); with ngspice's reltol both orders give 43.15 fF.
 SETTLE_TOL = 0.002  # output within 0.2 % of VDD of its rail before the next edge
 PINCAP_SLEW_PS = 100.0
 PINCAP_LOAD_FF = 7.0
@@ -286,7 +282,7 @@ def _arc_point(c: Cell, net: Path, corner: str, inp: str, out: str, slew_ns: flo
     w = _window_ps(slew_ns, load_fF, dep)
     d = sim.delay(net, c, corner, work, inp, out, load_fF=load_fF, slew_ps=slew_ns * 1e3,
                   driver="ideal", tstep_ps=_tstep_ps(slew_ns, w), window_ps=w,
-                  settle_tol=SETTLE_TOL, options=ARC_OPTIONS, tmax_ps=ARC_TMAX_PS)
+                  settle_tol=SETTLE_TOL)
     vdd = d.vdd
     res = {"tpd_rise_ns": d.tpd_rise_ps * 1e-3, "tpd_fall_ns": d.tpd_fall_ps * 1e-3,
            "tr_rise_ns": d.trans_rise_ps * 1e-3, "tr_fall_ns": d.trans_fall_ps * 1e-3,
@@ -348,8 +344,7 @@ def _source_current(c: Cell, lines: list[str], work: Path, name: str, step: str,
     into the cell (ngspice reports it flowing + -> - inside the source)."""
     name = sim._safe(name)
     f = f"{name}.txt"
-    body = [f"option {CHARGE_OPTIONS}",
-            f"tran {TSTEP_PS * 1e-12:.4e} {tstop:.6e} 0 {CHARGE_TMAX_PS * 1e-12:.4e}",
+    body = [f"tran {TSTEP_PS * 1e-12:.4e} {tstop:.6e} 0 {TSTEP_PS * 1e-12:.4e}",
             f"wrdata {f} i({source})"]
     sim.run_deck("\n".join(lines + sim._control(body)) + "\n", work, name, cell=c.name,
                  step=step, outputs=[f])

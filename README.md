@@ -159,15 +159,21 @@ meet the buffer target.
 
 ## CI
 
-`.ci/run` = `make venvs` + `make test`, each timed.  Measured on a clean clone
-with `taskset -c 0,1` before the tap multiplexers and the PDL: 1739 s (29 min)
-in all, of which the Liberty regeneration and comparison was 1061 s.
+`.ci/run` = `make venvs` + `make test`, each timed.
 
-**The 60-minute budget on 2 cores is not met today.**  The Liberty of all 28
-cells is 3705 ngspice runs, 7251 s of CPU (measured: 1933 s wall on 8 cores):
-more than 60 min on 2 cores for that step alone.  The new cells cost most of
-it: the 4:1 multiplexer about 1540 s and the 2-bit PDL about 2200 s of CPU
-(four `when` arcs, each transient ~2 ns long).
+**The 60-minute budget on 2 cores is not met.**  Measured on clean clones with
+`taskset -c 0,1`:
+
+* before the 3-bit PDL (28 cells): 4734 s (79 min); liberty-check 3382 s,
+  pytest 501 s, drc 329 s, block ~170 s, pex 138 s, sim 120 s, lvs 62 s;
+* with the 3-bit PDL and a faster two-run Liberty bench (since taken out, see
+  [docs/liberty.md](docs/liberty.md)): up to liberty-check 4527 s, of which
+  liberty-check 3632 s (4335 points), drc 380 s, pex 143 s, sim 127 s,
+  mono 77 s; that run failed liberty-check (the reason is in docs/liberty.md).
+
+The Liberty regeneration is most of it (every arc point is a transient of the
+extracted netlist; the PDLs' `when` arcs are 5-12 ns long).  Still open:
+halving the per-run model parsing, fewer runs per point.
 
 ## Sizing loop
 

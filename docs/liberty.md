@@ -166,28 +166,32 @@ printed every 20 runs.  Each arc first runs its two pilot points (largest
 slew, smallest and largest load); the other points size their window from them (the output has settled before the
 next edge; a short guess only costs a re-run, sim.delay checks it).
 
-**Two runs per arc point** (since the 3-bit PDL; `sim.delay(tmax_ps=...)`).
-The fine step of window/2000 within 1-5 ps used to apply to the whole window,
-but a PDL's window is 5-12 ns while its output edges last 30-500 ps.  Now a
-first run takes steps up to 50 ps (`ARC_TMAX_PS`, with `reltol=1e-4
-trtol=0.2`: the simulator's error control follows every internal node) and
-finds the output's 20/50/80 % crossings; a second run puts a breakpoint every
-1/8 of the edge's 20-80 % time (at most 8 fine steps apart; `EDGE_*` in
-sim.py) from 60 ps before to 60 ps after them, 50 ps steps elsewhere, and
-gives the numbers.  A crossing of the second run outside its fine span sends
-the bench to a third run with the fine step everywhere (never seen in a full
-library run: every arc point took exactly two runs).  Pin and bias
-capacitance (a charge integral) take steps up to 20 ps with reltol 1e-5.
+**Tried and taken out: two runs per bench.**  A first run with steps up to
+50 ps (`trtol=0.2`) found the output's 20/50/80 % crossings; a second run put a
+breakpoint every 1/8 of the edge's 20-80 % time from 60 ps before to 60 ps after
+them, 50 ps steps elsewhere; a crossing outside its fine span sent the bench to
+a third run with the fine step everywhere.  Measured:
 
-Measured against the fine step everywhere: on pdl2 (300 arc points) delay
-within 0.1 %, energy within 0.2 %, transition within 1.1 % at the pilot points
-of the fast corner, where the old 5 ps step was itself coarse for a 28 ps edge
-(a 0.5 ps reference run: old +1.3 %, new +0.2 %); the monotonicity delays of
-the PDLs moved by at most 4 ps (0.3 %).  Pin capacitance: within 0.03 % (pdl2 A
-and S0, csinv A), bias capacitance 0.08 %.  The whole library regenerated this
-way matched the committed tables of the fine-step method within the 1 % of
-`liberty-check` (0 differences at all three corners), and the committed tables
-are now made this way.
+* with `reltol=1e-4` (and `reltol=1e-5`, 20 ps steps, for the capacitances)
+  the whole library matched the fine-step tables within 1 % (0 differences)
+  and took 1084 s on 6 workers instead of ~1930 s on 8; on pdl2 delay within
+  0.1 %, energy 0.2 %, transition 1.1 % (at fast-corner pilot points, where a
+  0.5 ps reference run showed the old 5 ps step to be the coarse one);
+* but a clean-clone CI run then failed liberty-check on ct_pdl3_x1 at slow:
+  kpex had numbered the nodes of the same layout differently, and with the
+  tight reltol one mode's internal energy came out 72.80 or 74.02 fJ and the
+  VBP capacitance 48.0 or 43.2 fF depending on that order (the DC point of nodes
+  held only by off devices at 125 C).  With ngspice's own reltol both netlists
+  give the same numbers (74.03 fJ, 43.15 fF);
+* with `trtol=0.2` alone, internal energy moved up to 3 % from the fine-step
+  tables (194 / 116 / 260 numbers over 1 % at typ / slow / fast), and the PDL
+  monotonicity delays up to 19 ps (0.5 %).
+
+So the tables and the monotonicity check keep the fine step everywhere, and the
+code is gone (it was a change to `sim.delay`); making the tables cheaper is
+still open.  The kit model library alone takes 0.17 s to parse per ngspice run
+(an empty deck with the `.lib` vs without: 0.171 vs 0.010 s), about 740 s of
+CPU over the 4335 points.
 
 Measured for the library of this commit (`ct_csinv_x1`, two ties, tap, three
 fills: 183 simulations, 150 of them arc points, ~125 s of CPU), on a machine

@@ -65,10 +65,10 @@ A->Z delay per code 0..3 in ps:
 
 | corner | Z edge | code 0 | 1 | 2 | 3 | LSB | max abs DNL | max abs INL |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| typ | rise | 1163 | 1509 | 1673 | 1938 | 258 | 0.36 | 0.34 |
-| typ | fall | 957 | 1268 | 1445 | 1697 | 246 | 0.28 | 0.26 |
-| slow | rise | 1539 | 1992 | 2229 | 2584 | 348 | 0.32 | 0.30 |
-| slow | fall | 1276 | 1684 | 1931 | 2265 | 330 | 0.25 | 0.24 |
+| typ | rise | 1163 | 1508 | 1672 | 1938 | 258 | 0.36 | 0.34 |
+| typ | fall | 957 | 1267 | 1444 | 1695 | 246 | 0.28 | 0.26 |
+| slow | rise | 1539 | 1992 | 2228 | 2583 | 348 | 0.32 | 0.30 |
+| slow | fall | 1276 | 1684 | 1929 | 2264 | 329 | 0.25 | 0.24 |
 
 Strictly monotonic at both corners and edges; the goal |DNL| <= 0.5 LSB at typ
 is met.  The offset (code 0, about 1 ns at typ) is two stages plus the stack
@@ -122,17 +122,17 @@ compiled as if abutted, one prBoundary, one LEF macro):
 * **`coarse` is chosen by measurement** (sizes.json, `coarse`: 10 stages, not
   4 x step = 8): a fine step is two stages *with a TG stack's load on the tap*,
   the coarse stages carry no tap load.  With 8 the step from code 3 to code 4 was
-  -12 ps at typ (rise; not monotonic, DNL -1.05 LSB); with 10 it is +182 ps.
+  -12 ps at typ (rise; not monotonic, DNL -1.05 LSB); with 10 it is +180 ps.
 
 Measured (extracted, kit inv_1 driver, 10 fF, stated bias), `make test` step
 `mono` (`build/reports/mono_ct_pdl3_x1.md`), A->Z delay per code 0..7 in ps:
 
 | corner | Z edge | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | LSB | max abs DNL | max abs INL |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| typ | rise | 1919 | 2264 | 2429 | 2695 | 2876 | 3222 | 3386 | 3652 | 248 | 0.40 | 0.40 |
-| typ | fall | 1615 | 1925 | 2103 | 2354 | 2579 | 2890 | 3067 | 3319 | 243 | 0.28 | 0.28 |
-| slow | rise | 2552 | 3005 | 3242 | 3597 | 3841 | 4294 | 4530 | 4886 | 333 | 0.36 | 0.36 |
-| slow | fall | 2153 | 2561 | 2807 | 3142 | 3447 | 3855 | 4102 | 4437 | 326 | 0.25 | 0.25 |
+| typ | rise | 1919 | 2264 | 2428 | 2694 | 2874 | 3219 | 3383 | 3649 | 247 | 0.40 | 0.40 |
+| typ | fall | 1614 | 1925 | 2102 | 2353 | 2576 | 2887 | 3064 | 3315 | 243 | 0.28 | 0.28 |
+| slow | rise | 2552 | 3005 | 3241 | 3596 | 3838 | 4291 | 4527 | 4883 | 333 | 0.36 | 0.36 |
+| slow | fall | 2152 | 2560 | 2806 | 3140 | 3444 | 3852 | 4098 | 4432 | 326 | 0.25 | 0.25 |
 
 Strictly monotonic at both corners and edges; |DNL| <= 0.5 LSB at typ is met.
 The uneven fine steps (about 345, 164, 266 ps at typ, rise) repeat in both
