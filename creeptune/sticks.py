@@ -17,7 +17,7 @@ same input, same bytes.
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import klayout.db as kdb
@@ -543,7 +543,6 @@ def compile_stick(stick) -> kdb.Layout:
 
 
 def _compile_sections(sec: Sections) -> kdb.Layout:
-    from dataclasses import replace
     if len(sec.parts) < 2:
         raise StickError(f"{sec.name}: stick: sections need two parts or more")
     ly = kdb.Layout()
