@@ -35,6 +35,15 @@ def read_lyrdb(path: str | Path) -> dict[str, int]:
     return dict(counts)
 
 
+def _tail(log: Path, n: int = 6) -> str:
+    """The last n non-empty lines of a log, on one line (a crash's signal and deck)."""
+    try:
+        lines = [ln.strip() for ln in log.read_text(errors="replace").splitlines() if ln.strip()]
+    except OSError:
+        return "(no log)"
+    return " | ".join(lines[-n:])
+
+
 def run_drc(gds: str | Path, top: str, run_dir: str | Path, timeout: float = 900,
             run_mode: str = "deep") -> DrcResult:
     """Run the kit DRC with all rules (extra rules on, density off) on top in gds."""
@@ -49,7 +58,11 @@ def run_drc(gds: str | Path, top: str, run_dir: str | Path, timeout: float = 900
         old.unlink()
 
     cmd = [KIT_PYTHON, RUN_DRC, f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", "--no_density", f"--run_mode={run_mode}"]
+           f"--run_dir={run_dir}", "--no_density", f"--run_mode={run_mode}",
+           # one KLayout thread per deck: the same wall time on cells and on the
+           # block (measured 15.8 s / 37.5 s at 1 and 2 threads), and none of the
+           # thread races that crashed KLayout on the block (KLayout issue 1907)
+           "--density_thr=1"]
     log = run_dir / "drc.log"
     # run_drc.py exits 1 when violations are found: only 0 and 1 are verdicts
     rc = run(cmd, top, "drc", timeout, run_dir, log, ok_rc=(0, 1))
@@ -72,6 +85,7 @@ def run_drc(gds: str | Path, top: str, run_dir: str | Path, timeout: float = 900
     clean = sum(counts.values()) == 0
     if clean != (rc == 0):  # report and exit code disagree: no verdict
         raise CheckError(top, "drc", f"exit code {rc} but {sum(counts.values())} "
-                                     f"violations in {reports[0]} (log {log})")
+                                     f"violations in {reports[0]} (log {log}); "
+                                     f"last lines: {_tail(log)}")
     return DrcResult(cell=top, clean=clean, counts=dict(sorted(counts.items())),
                      lyrdb=reports[0])
