@@ -378,13 +378,25 @@ def tgmux(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
     N, P = devices(flavour)
     m, s = _module(cell)
     n = int(cell.params.get("n", 0))
-    if n not in (2, 4):
-        raise NetlistError(cell.name, f"tgmux needs n = 2 or 4, got {n!r}")
+    if n not in (2, 4, 8):
+        raise NetlistError(cell.name, f"tgmux needs n = 2, 4 or 8, got {n!r}")
     nb = n.bit_length() - 1
     _need_pins(cell, s, ["Z", "ZN", "VDD", "VSS"] + [f"D{k}{x}" for k in range(n) for x in ("", "N")]
                + [f"S{b}{x}" for b in range(nb) for x in ("", "B")])
     pn = _mos_params(cell, "wn", "l")
     pp = _mos_params(cell, "wp", "l")
+    if n == 8:
+        # two 4:1 groups (S0, S1) onto YA / YB, then a 2:1 on S2 (S2 = 0: YA)
+        last = {f"S0{x}": s[f"S2{x}"] for x in ("", "B")}
+        for out, sfx in (("Z", ""), ("ZN", "N")):
+            for g, y in enumerate(("YA", "YB")):
+                yn = _wire(m, f"{y}{sfx}")
+                for k in range(4):
+                    tg_path(m, N, P, pn, pp, s[f"D{4 * g + k}{sfx}"], yn, k, 2, s,
+                            s["VDD"], s["VSS"], f"{out}{4 * g + k}")
+                tg_path(m, N, P, pn, pp, yn, s[out], g, 1, last, s["VDD"], s["VSS"],
+                        f"{out}F{g}")
+        return m
     for out, sfx in (("Z", ""), ("ZN", "N")):
         for k in range(n):
             tg_path(m, N, P, pn, pp, s[f"D{k}{sfx}"], s[out], k, nb, s, s["VDD"], s["VSS"],

@@ -14,7 +14,8 @@ ports differently), and every port must be a pin of the :class:`Cell` and back.
 Benches:
 
 * :func:`logic_check` - static logic over all 2^n input vectors (DC operating
-  point per vector), each output within 10 % of VDD of the expected rail.
+  point per vector; a cell of more than 14 inputs: :func:`logic_vectors`),
+  each output within 10 % of VDD of the expected rail.
 * :func:`dc_tie_check` - tie output within 5 % of VDD of its rail.
 * :func:`leakage_check` - VDD supply current with every pin at DC; pass < 1 nA.
 * :func:`delay` - 50 % propagation delay, 20-80 % output transition, energy
@@ -459,6 +460,39 @@ def _dc_vectors(netlist, cell: Cell, corner: str, workdir, step: str,
 LOGIC_CHUNK = 128  # DC operating points per ngspice deck in logic_check
 
 
+EXHAUSTIVE_MAX = 14  # signal inputs up to which logic_check drives all 2^n states
+
+
+def logic_vectors(cell: Cell) -> list[dict[str, int]]:
+    """The input states logic_check drives: all 2^n the model defines (a cell
+    with ``care``: every state with complementary selects), for n up to
+    EXHAUSTIVE_MAX inputs.  A wider cell (ct_tgmux8_x1: 16 data inputs and 6
+    selects, 2^22 states) gets every defined state of its static selects
+    (cells.Cell.static) times the data patterns all-0, all-1, walking one and
+    walking zero: every data input alone at both levels under every code,
+    which is what a swapped, cut or shorted path changes."""
+    ins = cell.inputs
+    if len(ins) <= EXHAUSTIVE_MAX:
+        vectors = [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]
+        return [v for v in vectors if defined(cell, v)]
+    sel = [i for i in ins if i in getattr(cell, "static", ())]
+    data = [i for i in ins if i not in sel]
+    if len(sel) > EXHAUSTIVE_MAX:
+        raise SimError(cell.name, "logic", f"{len(ins)} inputs, {len(sel)} of them static: "
+                                           f"no vector set")
+    pats = [[0] * len(data), [1] * len(data)]
+    for k in range(len(data)):
+        pats.append([int(j == k) for j in range(len(data))])
+        pats.append([int(j != k) for j in range(len(data))])
+    out = []
+    for sbits in itertools.product((0, 1), repeat=len(sel)):
+        sv = dict(zip(sel, sbits))
+        if not defined(cell, {**{d: 0 for d in data}, **sv}):
+            continue
+        out += [{**sv, **dict(zip(data, p))} for p in pats]
+    return out
+
+
 def logic_check(netlist, cell: Cell, corner: str, workdir, *, bias=None,
                 tol: float = LOGIC_TOL, timeout: float = DEFAULT_TIMEOUT_S) -> LogicResult:
     """Static logic test over all 2^n vectors of the cell's signal inputs.
@@ -477,10 +511,7 @@ def logic_check(netlist, cell: Cell, corner: str, workdir, *, bias=None,
     missing = [o for o in outs if o not in cell.function]
     if missing:
         raise SimError(cell.name, "logic", f"no function for outputs {missing}")
-    vectors = [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]
-    # a cell whose model is 'x' in some input states (equal complementary
-    # selects, cells.Cell.care) is compared in every state the model defines
-    vectors = [v for v in vectors if defined(cell, v)]
+    vectors = logic_vectors(cell)
     probes = [f"v({_net(o)})" for o in outs]
     if len(vectors) <= LOGIC_CHUNK:
         vdd, vals = _dc_vectors(netlist, cell, corner, workdir, "logic", vectors,

@@ -125,12 +125,16 @@ class Riser:
 @dataclass(frozen=True)
 class M2Bar:
     """A horizontal Metal2 bar of ``net`` at y from column c0 to c1, with a
-    Via1 down onto the (pass-through) strap of each column in ``v1``."""
+    Via1 down onto the (pass-through) strap of each column in ``v1``;
+    ``left_edge`` / ``right_edge``: it runs on to the cell edge there (a
+    :class:`Sections` part, joined by abutment to the next part's bar)."""
     net: str
     y: float
     c0: int
     c1: int
     v1: tuple = ()
+    left_edge: bool = False
+    right_edge: bool = False
 
 
 @dataclass(frozen=True)
@@ -141,9 +145,24 @@ class Bus:
     net: str
     y: float
     c0: int | None
-    c1: int
+    c1: int | None
     lead0: int | None = None
     pin: bool = False
+    # runs on to the cell edge (a Sections part: joins the next part's bus)
+    left_edge: bool = False
+    right_edge: bool = False
+
+
+@dataclass(frozen=True)
+class M1Riser:
+    """A vertical Metal1 wire at lead-in position ``lead`` joining the Metal3
+    buses of ``net`` at y ``lo`` (template.SEL_BELOW) and ``hi`` (SEL_ABOVE):
+    at each end Via1, a Metal2 pad and Via2, as a gate's stub.  Metal1 instead
+    of Metal2 where a Metal2 bar passes the lead-in (tgmux8's final section)."""
+    net: str
+    lead: int
+    lo: float
+    hi: float
 
 
 @dataclass
@@ -163,6 +182,7 @@ class Stick:
     risers: list[Riser] = field(default_factory=list)
     m2bars: list[M2Bar] = field(default_factory=list)
     buses: list[Bus] = field(default_factory=list)
+    m1risers: list[M1Riser] = field(default_factory=list)
 
 
 def _ltype(name: str) -> tuple[int, int]:
@@ -286,7 +306,8 @@ def _check(stick: Stick):
         if r.lead is not None and not 0 <= r.lead < stick.lead * 1:
             raise StickError(f"{name}: stick: riser {r} outside the lead-in ({stick.lead} sites)")
     for m in stick.m2bars:
-        if not (0 <= m.c0 < m.c1 < len(cols)) or not all(m.c0 <= c <= m.c1 for c in m.v1):
+        if not (0 <= m.c0 <= m.c1 < len(cols)) or not all(m.c0 <= c <= m.c1 for c in m.v1) \
+                or (m.c0 == m.c1 and not (m.left_edge or m.right_edge)):
             raise StickError(f"{name}: stick: Metal2 bar {m} outside the columns")
         for c in m.v1:
             col = cols[c]
@@ -294,9 +315,16 @@ def _check(stick: Stick):
                 raise StickError(f"{name}: stick: Metal2 bar {m.net} lands on column {c}, "
                                  f"which has no {m.net} strap through the middle")
     for b in stick.buses:
-        if (b.c0 is None) == (b.lead0 is None) or not 0 <= b.c1 < len(cols):
-            raise StickError(f"{name}: stick: bus {b} needs one start (c0 or lead0) and c1 "
-                             f"inside the columns")
+        starts = (b.c0 is not None) + (b.lead0 is not None) + b.left_edge
+        end_ok = b.right_edge if b.c1 is None else 0 <= b.c1 < len(cols)
+        if starts != 1 or not end_ok or (b.c0 is not None and not 0 <= b.c0 < len(cols)):
+            raise StickError(f"{name}: stick: bus {b} needs one start (c0, lead0 or the left "
+                             f"edge) and an end (c1 inside the columns or the right edge)")
+    for r in stick.m1risers:
+        if not 0 <= r.lead < stick.lead or not any(abs(r.lo - y) < 1e-6 for y in T.SEL_BELOW) \
+                or not any(abs(r.hi - y) < 1e-6 for y in T.SEL_ABOVE):
+            raise StickError(f"{name}: stick: Metal1 riser {r} needs a lead-in position and "
+                             f"bus y in {T.SEL_BELOW} / {T.SEL_ABOVE}")
     for b in stick.bridges:
         if b.level not in T.POLY_LEVELS:
             raise StickError(f"{name}: stick: bridge on unknown level {b.level}")
@@ -374,6 +402,11 @@ def _stub(c: Gate, row: str):
     bus = c.n_bus if row == "n" else c.p_bus
     if bus is None:
         return None
+    return _stub_at(bus, row)
+
+
+def _stub_at(bus: float, row: str):
+    """_stub for a bus below (row 'n', from LN) or above (row 'p', from LP)."""
     hv = rule("V1.a") / 2 + rule("V1.c1")  # Via1/Via2 half + endcap
     cap = rule("Cnt.a") / 2 + rule("M1.c1")
     m2len = snap(rule("M2.d") / rule("M2.a"))
@@ -532,6 +565,7 @@ class Sections:
     links: list = field(default_factory=list)  # Link
     pins: list[str] = field(default_factory=list)
     omit: set = field(default_factory=set)
+    flip: set = field(default_factory=set)  # parts mirrored left-right (MY)
 
 
 def compile_stick(stick) -> kdb.Layout:
@@ -560,18 +594,28 @@ def _compile_sections(sec: Sections) -> kdb.Layout:
                        omit={key[len(pfx):] for key in sec.omit if key.startswith(pfx)})
         pl, xs = _compile_one(part)
         src = pl.top_cell()
-        t = kdb.DTrans(kdb.DVector(x0, 0))
+        pw = src.dbbox_per_layer(pl.find_layer(*bnd)).width()
+        if k in sec.flip:  # mirrored about its own vertical centre line
+            t = kdb.DTrans(kdb.DTrans.M90, kdb.DVector(x0 + pw, 0))
+            xs = [round(pw - x, 4) for x in xs]
+        else:
+            t = kdb.DTrans(kdb.DVector(x0, 0))
         for li in pl.layer_indexes():
             info = pl.get_info(li)
             if (info.layer, info.datatype) == tuple(bnd):
                 continue
             dst = top.shapes(ly.layer(info.layer, info.datatype))
             for sh in src.shapes(li).each():
-                dst.insert(sh.dbox.transformed(t) if not sh.is_text() else
-                           sh.dtext.transformed(t))
+                if not sh.is_text():
+                    dst.insert(sh.dbox.transformed(t))
+                elif k in sec.flip:  # a label moves with its part but stays readable
+                    tx = sh.dtext
+                    at = kdb.DPoint(tx.trans.disp.x, tx.trans.disp.y)
+                    dst.insert(tx.moved(t * at - at))
+                else:
+                    dst.insert(sh.dtext.transformed(t))
         xs_of.append([round(x + x0, 4) for x in xs])
-        pb = src.dbbox_per_layer(pl.find_layer(*bnd))
-        x0 = round(x0 + pb.width(), 4)
+        x0 = round(x0 + pw, 4)
     d = _Drawer(ly, top, sec.omit)
     d.box("prBoundary", 0, 0, x0, T.HEIGHT)
     m1 = kdb.Region(top.begin_shapes_rec(ly.layer(*LAYERS["Metal1"])))
@@ -882,14 +926,25 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
             land(x, y, f"riserv1:{r.net}:{k}:{y}")
         for y in r.v2:
             d.box("Via2", x - v / 2, y - v / 2, x + v / 2, y + v / 2, key=f"riserv2:{r.net}:{k}:{y}")
+    for k, r in enumerate(stick.m1risers):
+        x = lead_x(r.lead)
+        (_, v_lo, _, m2_lo), (_, v_hi, _, m2_hi) = _stub_at(r.lo, "n"), _stub_at(r.hi, "p")
+        hw = v / 2 + rule("V1.c")
+        d.box("Metal1", x - hw, v_lo - hv, x + hw, v_hi + hv, key=f"m1riser:{r.net}:{k}")
+        for y, (n0, n1), bus in ((v_lo, m2_lo, r.lo), (v_hi, m2_hi, r.hi)):
+            d.box("Via1", x - v / 2, y - v / 2, x + v / 2, y + v / 2, key=f"m1riserv1:{r.net}:{k}:{y}")
+            d.box("Metal2", x - m2w / 2, n0, x + m2w / 2, n1)
+            d.box("Via2", x - v / 2, bus - v / 2, x + v / 2, bus + v / 2,
+                  key=f"m1riserv2:{r.net}:{k}:{bus}")
     for k, m in enumerate(stick.m2bars):
-        d.box("Metal2", xs[m.c0] - hv, m.y - m2w / 2, xs[m.c1] + hv, m.y + m2w / 2,
-              key=f"m2bar:{m.net}:{k}")
+        d.box("Metal2", 0.0 if m.left_edge else xs[m.c0] - hv, m.y - m2w / 2,
+              W if m.right_edge else xs[m.c1] + hv, m.y + m2w / 2, key=f"m2bar:{m.net}:{k}")
         for c in m.v1:
             land(xs[c], m.y, f"m2barv1:{m.net}:{k}:{c}")
     for k, b in enumerate(stick.buses):
-        x0 = xs[b.c0] if b.c0 is not None else lead_x(b.lead0)
-        box = kdb.DBox(x0 - hv, b.y - T.BUS_W / 2, xs[b.c1] + hv, b.y + T.BUS_W / 2)
+        x0 = 0.0 if b.left_edge else (xs[b.c0] if b.c0 is not None else lead_x(b.lead0)) - hv
+        x1 = W if b.right_edge else xs[b.c1] + hv
+        box = kdb.DBox(x0, b.y - T.BUS_W / 2, x1, b.y + T.BUS_W / 2)
         d.box("Metal3", box.left, box.bottom, box.right, box.top, key=f"bus:{b.net}:{k}")
         if b.pin:
             # the pin: one site of the bus at its start (over the lead-in

@@ -108,6 +108,13 @@ def _family_table(cell):
     if f == "tgmux":
         n = int(p["n"])
         e = {}
+        if n == 8:  # two 4:1 groups (S0, S1) onto YA / YB, a 2:1 on S2 (0: YA)
+            for out, sfx in (("Z", ""), ("ZN", "N")):
+                for g, y in enumerate(("YA", "YB")):
+                    for k in range(4):
+                        e.update(_tg(f"{out}{4 * g + k}", f"D{4 * g + k}{sfx}", y + sfx, k, 2))
+                    e.update(_tg(f"{out}F{g}", y + sfx, out, g, 1, bit0=2))
+            return e
         for out, sfx in (("Z", ""), ("ZN", "N")):
             for k in range(n):
                 e.update(_tg(f"{out}{k}", f"D{k}{sfx}", out, k, n.bit_length() - 1))

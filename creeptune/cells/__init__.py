@@ -121,8 +121,8 @@ def all_cells() -> dict[str, Cell]:
                           [Pin("A", "input"), Pin("AN", "input"), Pin("Z", "output")] + SUPPLY,
                           function={"Z": "A"}))
     # transmission-gate tap multiplexers, differential data (cells/tgmux.py)
-    for n in (2, 4):
-        nb = {2: 1, 4: 2}[n]
+    for n in (2, 4, 8):
+        nb = {2: 1, 4: 2, 8: 3}[n]
         sels = [s for b in range(nb) for s in (f"S{b}", f"S{b}B")]
         data = [f"D{k}{sfx}" for k in range(n) for sfx in ("", "N")]
         cells.append(Cell(

@@ -33,8 +33,10 @@ that state; the selects are static configuration (no Liberty arcs from them).
 """
 from __future__ import annotations
 
+from dataclasses import replace
+
 from .. import template as T
-from ..sticks import Bus, Diff, Gate, M2Bar, Riser, Stick
+from ..sticks import Bus, Diff, Gate, M1Riser, M2Bar, Riser, Sections, Stick
 
 SIZE_PARAMS = ("wn", "wp", "l")
 # extra half width of a pin strap between stubbed gates: strap-to-gate pitch
@@ -102,30 +104,117 @@ def select_wiring(nbits: int, last_col: int, bit0: int = 0) -> tuple[list[Riser]
     return risers, buses
 
 
-def stick(cell) -> Stick:
+def _halves(n: int, k0: int, outs: tuple[str, str], trk: dict, sz: dict, nb: int):
+    """Columns of an n:1 differential TG mux, data D<k0>.. (Z half, then ZN
+    half), output straps of the halves named outs; returns (cols, out columns
+    of each half)."""
+    cols: list = []
+    out_cols = []
+    for out, sfx in zip(outs, ("", "N")):
+        oc = []
+        for pair in range(n // 2):
+            k0_, k1_ = 2 * pair, 2 * pair + 1
+            # pin straps keep Mn.b + a Metal2 wire from the stubs' Metal2
+            # pads beside them: the router's Via1 and Metal2 escape fit
+            cols.append(Diff(f"D{k0 + k0_}{sfx}", f"D{k0 + k0_}{sfx}", space=PIN_SPACE))
+            cols += stack_cols(k0_, nb, trk, f"{out.lower()}{k0_}", **sz)
+            oc.append(len(cols))
+            cols.append(Diff(out, out, via=n > 2, space=PIN_SPACE))
+            cols += list(reversed(stack_cols(k1_, nb, trk, f"{out.lower()}{k1_}", **sz)))
+            cols.append(Diff(f"D{k0 + k1_}{sfx}", f"D{k0 + k1_}{sfx}", space=PIN_SPACE))
+        out_cols.append(oc)
+    return cols, out_cols
+
+
+def stick(cell):
     p = cell.params
     n = int(p["n"])
     nb = bits_of(n)
-    trk = tracks(nb)
     sz = dict(wn=p["wn"], wp=p["wp"], l=p["l"])
-    cols: list = []
-    bars: list = []
-    for half, sfx in (("Z", ""), ("ZN", "N")):
-        outs = []
-        for pair in range(n // 2):
-            k0, k1 = 2 * pair, 2 * pair + 1
-            # pin straps keep Mn.b + a Metal2 wire from the stubs' Metal2
-            # pads beside them: the router's Via1 and Metal2 escape fit
-            cols.append(Diff(f"D{k0}{sfx}", f"D{k0}{sfx}", space=PIN_SPACE))
-            cols += stack_cols(k0, nb, trk, f"{half.lower()}{k0}", **sz)
-            outs.append(len(cols))
-            cols.append(Diff(half, half, via=n > 2, space=PIN_SPACE))
-            cols += list(reversed(stack_cols(k1, nb, trk,
-                                             f"{half.lower()}{k1}", **sz)))
-            cols.append(Diff(f"D{k1}{sfx}", f"D{k1}{sfx}", space=PIN_SPACE))
-        if len(outs) > 1:
-            bars.append(M2Bar(half, T.OUT_TRACK, outs[0], outs[-1], v1=tuple(outs)))
-    risers, buses = select_wiring(nb, len(cols) - 1)
     pins = [pn.name for pn in cell.pins if pn.use == "signal"]
+    if n == 8:
+        return _stick8(cell.name, sz, pins)
+    trk = tracks(nb)
+    cols, out_cols = _halves(n, 0, ("Z", "ZN"), trk, sz, nb)
+    bars = [M2Bar(half, T.OUT_TRACK, oc[0], oc[-1], v1=tuple(oc))
+            for half, oc in zip(("Z", "ZN"), out_cols) if len(oc) > 1]
+    risers, buses = select_wiring(nb, len(cols) - 1)
     return Stick(cell.name, cols, [], pins=pins, lead=2 * nb, risers=risers,
                  m2bars=bars, buses=buses)
+
+
+# tgmux8: the select tracks of the 4:1 groups that run on across the final
+# section (one bus per net); the final section's S2 / S2B use the other four.
+CROSS8 = {"S0": 1, "S0B": 1, "S1": 0, "S1B": 0}  # index into (below, above)
+TRACKS8_FINAL = {"S2": (T.SEL_BELOW[0], T.SEL_ABOVE[1]), "S2B": (T.SEL_BELOW[1], T.SEL_ABOVE[0])}
+# the final section's ZN straps are joined on Metal2 at this y (under the
+# S1B bus, clear of the S2 stubs' pads and of the LI drops)
+ZN_BAR8_Y = T.SEL_BELOW[3]
+
+
+def _group8(name: str, k0: int, outs: tuple[str, str], sz: dict, pins: list[str]) -> Stick:
+    """A 4:1 group of tgmux8 (data D<k0>..D<k0+3>, bits S0 S1) drawn with the
+    final section on its right: the Z-half output crosses the ZN half on
+    Metal3 on LI, the ZN-half output runs on on Metal2 on LI, both to the
+    right edge; the crossing select buses (CROSS8) run on to the right edge."""
+    trk = tracks(2)
+    cols, (oz, ozn) = _halves(4, k0, outs, trk, sz, 2)
+    last = len(cols) - 1
+    bars = [M2Bar(outs[0], T.OUT_TRACK, oz[0], oz[-1], v1=tuple(oz)),
+            M2Bar(outs[1], T.OUT_TRACK, ozn[0], last, v1=tuple(ozn), right_edge=True)]
+    risers, buses = select_wiring(2, last)
+    buses = [replace(b, right_edge=True, c1=None)
+             if b.y == trk[b.net][CROSS8[b.net]] else b for b in buses]
+    risers.append(Riser(outs[0], T.OUT_TRACK, T.OUT_TRACK, col=oz[-1], v2=(T.OUT_TRACK,)))
+    buses.append(Bus(outs[0], T.OUT_TRACK, oz[-1], None, right_edge=True))
+    return Stick(name, cols, [], pins=pins, lead=4, risers=risers, m2bars=bars, buses=buses)
+
+
+def _final8(name: str, sz: dict, pins: list[str]) -> Stick:
+    """The final 2:1 section of tgmux8 (bit S2): YA / YAN arrive from the
+    left (Metal3 / Metal2 on LI), YB / YBN from the right (the mirrored second
+    group).  Straps in the order the arrivals allow without crossing:
+
+        lead | YAN g ZN | YA g Z g YB | ZN g YBN
+
+    the two ZN straps joined on Metal2 (ZN_BAR8_Y); S2 / S2B reach their
+    buses above through Metal1 risers in the lead-in (the YAN Metal2 bar
+    passes the lead-in on LI)."""
+    trk = TRACKS8_FINAL
+    tgs = lambda v: tg(2, v, trk, sz["wn"], sz["wp"], sz["l"])  # noqa: E731
+    cols = [Diff("YAN", "YAN", via=True), tgs(0), Diff("ZN", "ZN", via=True, space=PIN_SPACE),
+            Diff("YA", "YA", via=True), tgs(0), Diff("Z", "Z", space=PIN_SPACE), tgs(1),
+            Diff("YB", "YB", via=True),
+            Diff("ZN", "ZN", via=True, space=PIN_SPACE), tgs(1), Diff("YBN", "YBN", via=True)]
+    last = len(cols) - 1
+    li = T.OUT_TRACK
+    bars = [M2Bar("YAN", li, 0, 0, v1=(0,), left_edge=True),
+            M2Bar("YBN", li, last, last, v1=(last,), right_edge=True),
+            M2Bar("ZN", ZN_BAR8_Y, 2, 8, v1=(2, 8))]
+    risers = [Riser("YA", li, li, col=3, v1=(li,), v2=(li,)),
+              Riser("YB", li, li, col=7, v1=(li,), v2=(li,))]
+    buses = [Bus("YA", li, None, 3, left_edge=True), Bus("YB", li, 7, None, right_edge=True)]
+    t2 = tracks(2)
+    for net, side in CROSS8.items():
+        buses.append(Bus(net, t2[net][side], None, None, left_edge=True, right_edge=True))
+    m1r = []
+    for k, net in enumerate(("S2", "S2B")):
+        lo, hi = trk[net]
+        m1r.append(M1Riser(net, k, lo, hi))
+        buses.append(Bus(net, lo, None, last - 1, lead0=k))
+        buses.append(Bus(net, hi, None, last - 1, lead0=k, pin=True))
+    return Stick(name, cols, [], pins=pins, lead=2, risers=risers, m2bars=bars,
+                 buses=buses, m1risers=m1r)
+
+
+def _stick8(name: str, sz: dict, pins: list[str]) -> Sections:
+    """8:1: group D0..D3 (-> YA, YAN) | final section (S2) | group D4..D7
+    (-> YB, YBN) drawn as the first group and mirrored, so that its outputs
+    and crossing buses meet the final section and its lead-in is at the
+    cell's right end.  The selects' pins are the first group's (S0, S1) and
+    the final section's (S2)."""
+    no_sel = [p for p in pins if not p.startswith("S")]
+    a = _group8(name, 0, ("YA", "YAN"), sz, pins)
+    f = _final8(name, sz, [p for p in pins if p in ("Z", "ZN", "S2", "S2B")])
+    b = _group8(name, 4, ("YB", "YBN"), sz, no_sel)
+    return Sections(name, [a, f, b], [], pins=pins, flip={2})

@@ -9,7 +9,7 @@ module ct_block (input IN, input IN2, input IN3, input CLK, input CLKB,
                  input IN4, input SEL0, input SEL0B, input SEL1, input SEL1B,
                  input IN5, input SEL2, input SEL2B, output OUT6,
                  output OUT, output OUT2, output OUT3, output OUT3N, output HI, output LO,
-                 output OUT4, output OUT5, output OUT5N);
+                 output OUT4, output OUT5, output OUT5N, output OUT7, output OUT7N);
   wire d0, d0n, d1, d1n, d2, d2n, d3, d3n, l1, l1n, l2, l2n;
   ct_se2diff_x1 bin (.A(IN), .Z(d0), .ZN(d0n));
   ct_csinv_x1 s1 (.A(d0), .AN(d0n), .Z(d1), .ZN(d1n), .VBN(VBN), .VBP(VBP));
@@ -53,6 +53,14 @@ module ct_block (input IN, input IN2, input IN3, input CLK, input CLKB,
   // 3-bit programmable delay (its own tie inside): code from the same ports + SEL2
   ct_pdl3_x1 pdl3 (.A(IN5), .S0(SEL0), .S0B(SEL0B), .S1(SEL1), .S1B(SEL1B),
                    .S2(SEL2), .S2B(SEL2B), .Z(OUT6), .VBN(VBN), .VBP(VBP));
+
+  // 8:1 tap multiplexer over the differential nodes of the first and third
+  // paths, code from the same select ports
+  ct_tgmux8_x1 mx8 (.D0(d0), .D0N(d0n), .D1(d1), .D1N(d1n), .D2(d2), .D2N(d2n),
+                    .D3(d3), .D3N(d3n), .D4(l1), .D4N(l1n), .D5(l2), .D5N(l2n),
+                    .D6(b2), .D6N(b2n), .D7(b4), .D7N(b4n),
+                    .S0(SEL0), .S0B(SEL0B), .S1(SEL1), .S1B(SEL1B), .S2(SEL2), .S2B(SEL2B),
+                    .Z(OUT7), .ZN(OUT7N));
 
   ct_tieh th (.Z(HI));
   ct_tiel tl (.Z(LO));
