@@ -460,37 +460,42 @@ def _dc_vectors(netlist, cell: Cell, corner: str, workdir, step: str,
 LOGIC_CHUNK = 128  # DC operating points per ngspice deck in logic_check
 
 
-EXHAUSTIVE_MAX = 14  # signal inputs up to which logic_check drives all 2^n states
+EXHAUSTIVE_MAX = 14  # inputs up to which the benches walk all 2^n input states
 
 
-def logic_vectors(cell: Cell) -> list[dict[str, int]]:
-    """The input states logic_check drives: all 2^n the model defines (a cell
-    with ``care``: every state with complementary selects), for n up to
-    EXHAUSTIVE_MAX inputs.  A wider cell (ct_tgmux8_x1: 16 data inputs and 6
-    selects, 2^22 states) gets every defined state of its static selects
-    (cells.Cell.static) times the data patterns all-0, all-1, walking one and
-    walking zero: every data input alone at both levels under every code,
-    which is what a swapped, cut or shorted path changes."""
-    ins = cell.inputs
-    if len(ins) <= EXHAUSTIVE_MAX:
-        vectors = [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]
-        return [v for v in vectors if defined(cell, v)]
-    sel = [i for i in ins if i in getattr(cell, "static", ())]
-    data = [i for i in ins if i not in sel]
-    if len(sel) > EXHAUSTIVE_MAX:
-        raise SimError(cell.name, "logic", f"{len(ins)} inputs, {len(sel)} of them static: "
-                                           f"no vector set")
+def input_states(cell: Cell, names, limit: int = EXHAUSTIVE_MAX):
+    """Input states over ``names`` (a subset of the signal inputs), in order.
+
+    All 2^n for n up to ``limit``.  Beyond (ct_tgmux8_x1: 16 data inputs and
+    6 selects) every state of the static (select) pins among ``names`` times
+    the data patterns all-0, all-1, walking one and walking zero: every data
+    input alone at both levels under every select code, which is what a
+    swapped, cut or shorted path changes."""
+    names = list(names)
+    if len(names) <= limit:
+        for bits in itertools.product((0, 1), repeat=len(names)):
+            yield dict(zip(names, bits))
+        return
+    static = getattr(cell, "static", ())
+    sel = [n for n in names if n in static]
+    data = [n for n in names if n not in static]
+    if len(sel) > limit:
+        raise SimError(cell.name, "vectors", f"{len(sel)} static inputs: no state set")
     pats = [[0] * len(data), [1] * len(data)]
     for k in range(len(data)):
         pats.append([int(j == k) for j in range(len(data))])
         pats.append([int(j != k) for j in range(len(data))])
-    out = []
     for sbits in itertools.product((0, 1), repeat=len(sel)):
-        sv = dict(zip(sel, sbits))
-        if not defined(cell, {**{d: 0 for d in data}, **sv}):
-            continue
-        out += [{**sv, **dict(zip(data, p))} for p in pats]
-    return out
+        for p in pats:
+            v = {**dict(zip(sel, sbits)), **dict(zip(data, p))}
+            yield {n: v[n] for n in names}
+
+
+def logic_vectors(cell: Cell) -> list[dict[str, int]]:
+    """The input states logic_check drives (input_states over every signal
+    input) that the model defines: a cell with ``care`` is compared in every
+    state with complementary selects (its model is 'x' in the others)."""
+    return [v for v in input_states(cell, cell.inputs) if defined(cell, v)]
 
 
 def logic_check(netlist, cell: Cell, corner: str, workdir, *, bias=None,
@@ -701,8 +706,8 @@ def transparent(cell: Cell) -> dict[str, int]:
 def _sensitize(cell: Cell, inp: str, out: str, comp: str | None) -> tuple[dict[str, int], str]:
     fixed = transparent(cell)  # a latch is measured while transparent
     side = [i for i in cell.inputs if i not in (inp, comp) and i not in fixed]
-    for bits in itertools.product((0, 1), repeat=len(side)):
-        vec = dict(fixed, **dict(zip(side, bits)))
+    for sv in input_states(cell, side):
+        vec = dict(fixed, **sv)
         if not (defined(cell, {**vec, inp: 0}) and defined(cell, {**vec, inp: 1})):
             continue
 

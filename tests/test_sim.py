@@ -243,3 +243,24 @@ def test_seq_catches_a_gate_that_does_not_hold(tmp_path):
 def test_seq_needs_a_latch(inv_netlist, tmp_path):
     with pytest.raises(sim.SimError, match="not a latch"):
         sim.seq_check(inv_netlist, inv_cell(), "typ", tmp_path / "w")
+
+
+def test_input_states_exhaustive_then_walking():
+    """Up to 14 inputs every state; ct_tgmux8_x1 (22): every select code
+    (complementary) x all-0, all-1, walking one and walking zero on the data,
+    so each data input is seen alone at both levels under every code."""
+    from creeptune.cells import get_cell
+    m4 = get_cell("ct_tgmux4_x1")
+    assert len(list(sim.input_states(m4, m4.inputs))) == 2 ** 12
+    assert len(sim.logic_vectors(m4)) == 2 ** 12 // 4
+    m8 = get_cell("ct_tgmux8_x1")
+    vs = sim.logic_vectors(m8)
+    data = [i for i in m8.inputs if i not in m8.static]
+    assert len(data) == 16 and len(vs) == 8 * (2 + 2 * 16)
+    for code in range(8):
+        sel = {f"S{b}": (code >> b) & 1 for b in range(3)}
+        mine = [v for v in vs if all(v[s] == x and v[s + "B"] == 1 - x for s, x in sel.items())]
+        assert len(mine) == 34
+        for d in data:  # alone high and alone low
+            assert any(v[d] == 1 and sum(v[x] for x in data) == 1 for v in mine)
+            assert any(v[d] == 0 and sum(v[x] for x in data) == 15 for v in mine)

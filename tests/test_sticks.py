@@ -310,3 +310,73 @@ def test_untied_reach_of_cells(tmp_path):
     assert out["ct_tap"][0] == (0.0, 0.0)
     (l, r), w = out["ct_pdl3_x1"]
     assert 0 < l < 25 and 0 < r < 25 and l + r < w - 1.0  # the tie: 3 sites
+
+
+def test_tgmux8_is_group_final_mirrored_group():
+    """ct_tgmux8_x1: group A (S0, S1) | final section (S2) | group B mirrored;
+    outputs and crossing buses run on to the part edges and meet there; the
+    final section's straps come YAN, YA, YB, YBN (no run passes a drop)."""
+    from creeptune.cells.tgmux import CROSS8, TRACKS8_FINAL, tracks
+    from creeptune.sticks import Sections
+    st = stick_of(get_cell("ct_tgmux8_x1"))
+    assert isinstance(st, Sections) and len(st.parts) == 3 and st.flip == {2}
+    a, f, b = st.parts
+    straps = [c.n for c in f.cols if isinstance(c, Diff)]
+    assert straps == ["YAN", "ZN", "YA", "Z", "YB", "ZN", "YBN"]
+    gates = lambda p: {g.n for g in p.cols if isinstance(g, Gate)} | \
+        {g.p for g in p.cols if isinstance(g, Gate)}
+    assert gates(a) == gates(b) == {"S0", "S0B", "S1", "S1B"}
+    assert gates(f) == {"S2", "S2B"}
+    # across the final section: one bus per S0/S1 net, on tracks S2 does not use
+    t2 = tracks(2)
+    cross = {(bs.net, bs.y) for bs in f.buses if bs.left_edge and bs.right_edge}
+    assert cross == {(n, t2[n][k]) for n, k in CROSS8.items()}
+    assert not {y for _, y in cross} & {y for ys in TRACKS8_FINAL.values() for y in ys}
+    for part in (a, b):
+        assert {(bs.net, bs.y) for bs in part.buses if bs.right_edge and bs.net in CROSS8} == cross
+    # the group outputs reach the part edge on Metal3 (far half) / Metal2 (near half)
+    assert any(bs.net == "YA" and bs.right_edge for bs in a.buses)
+    assert any(m.net == "YAN" and m.right_edge for m in a.m2bars)
+    assert any(bs.net == "YB" and bs.right_edge for bs in b.buses)
+    assert any(m.net == "YBN" and m.right_edge for m in b.m2bars)
+    ly = compile_stick(st)
+    top = ly.top_cell()
+    assert kdb.Region(top.shapes(ly.layer(*LAYERS["prBoundary"]))).count() == 1
+    # every Metal3 select bus of the crossing nets is one piece from group A's
+    # lead-in to group B's (mirrored) lead-in at the right end
+    m3 = kdb.Region(top.shapes(ly.layer(*LAYERS["Metal3"]))).merged()
+    w = top.dbbox().width()
+    for net, y in cross:
+        row = [p for p in m3.each() if p.bbox().bottom * ly.dbu < y < p.bbox().top * ly.dbu
+               and p.bbox().height() * ly.dbu < 0.3]
+        assert len(row) == 1 and row[0].bbox().width() * ly.dbu > w - 8 * T.SITE_W, net
+    # labels of the mirrored part are moved, not mirrored
+    for t in top.shapes(ly.layer(*LAYERS["Metal1.text"])).each():
+        if t.is_text():
+            assert t.text.trans.rot == 0 and not t.text.trans.is_mirror()
+    labels = {t.text_string for t in top.shapes(ly.layer(*LAYERS["Metal1.text"])).each()
+              if t.is_text()}
+    assert {f"D{k}{s}" for k in range(8) for s in ("", "N")} | {"Z", "ZN"} <= labels
+    assert not labels & {"YA", "YB", "YAN", "YBN"}
+
+
+def test_edge_bus_and_m1riser_checks():
+    from creeptune.sticks import Bus, M1Riser
+    cols = [Diff("A", "A"), Gate("G", "G", wn=0.5, wp=0.5), Diff("B", "B")]
+    with pytest.raises(StickError, match="bus"):  # two starts
+        compile_stick(Stick("x", cols, [], buses=[Bus("N", T.SEL_BELOW[0], 0, 2, left_edge=True)]))
+    with pytest.raises(StickError, match="bus"):  # no end
+        compile_stick(Stick("x", cols, [], buses=[Bus("N", T.SEL_BELOW[0], 0, None)]))
+    with pytest.raises(StickError, match="Metal1 riser"):  # outside the lead-in
+        compile_stick(Stick("x", cols, [], lead=1,
+                            m1risers=[M1Riser("N", 1, T.SEL_BELOW[0], T.SEL_ABOVE[0])]))
+    with pytest.raises(StickError, match="Metal1 riser"):  # not a bus y
+        compile_stick(Stick("x", cols, [], lead=1, m1risers=[M1Riser("N", 0, T.LN, T.SEL_ABOVE[0])]))
+    ly = compile_stick(Stick("x", cols, [], lead=1,
+                             buses=[Bus("N", T.SEL_BELOW[0], None, None, left_edge=True,
+                                        right_edge=True)]))
+    top = ly.top_cell()
+    w = top.dbbox().width()
+    m3 = [s.dbox for s in top.shapes(ly.layer(*LAYERS["Metal3"])).each()
+          if abs(s.dbox.center().y - T.SEL_BELOW[0]) < 1e-6]
+    assert len(m3) == 1 and m3[0].left == 0 and m3[0].right == pytest.approx(w)

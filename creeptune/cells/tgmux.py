@@ -1,5 +1,6 @@
-"""Transmission-gate tap multiplexers ``ct_tgmux<N>_x1`` (N = 2, 4) and the
-TG stacks the programmable delay lines share with them.
+"""Transmission-gate tap multiplexers ``ct_tgmux<N>_x1`` (N = 2, 4, 8) and
+the TG stacks the programmable delay lines share with them.  The 8:1 is two
+4:1 groups and a 2:1 section on S2 in one cell (``_stick8``, docs/tap_mux.md).
 
 Differential data paths: Z picks D<k>, ZN picks D<k>N, k = the select code
 (S0 = LSB).  Complementary selects come in as pins (S<i> with S<i>B), one pair

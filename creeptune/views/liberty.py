@@ -131,12 +131,24 @@ def check_supported(c: Cell):
         raise LibertyError(f"{c.name}: liberty: unknown cell kind '{c.kind}'")
 
 
+VALID_FREE_MAX = 8  # free inputs (one per pair) up to which every state is in use
+
+
 def valid_vectors(c: Cell) -> list[dict[str, int]]:
     """Input states in use: every differential pair (A, AN) complementary."""
     ins = c.inputs
     out = []
-    for bits in itertools.product((0, 1), repeat=len(ins)):
-        v = dict(zip(ins, bits))
+    # one free input per differential pair, the partner its complement: a
+    # wide cell (more than VALID_FREE_MAX free inputs) gets sim.input_states'
+    # select codes x walking patterns instead of every combination
+    free = [i for i in ins if not (sim.complement_of(c, i) in ins
+                                   and ins.index(sim.complement_of(c, i)) < ins.index(i))]
+    if len(free) <= VALID_FREE_MAX:
+        states = (dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins)))
+    else:
+        states = ({i: (fv[i] if i in fv else 1 - fv[sim.complement_of(c, i)]) for i in ins}
+                  for fv in sim.input_states(c, free, limit=VALID_FREE_MAX))
+    for v in states:
         if not sim.defined(c, v):
             continue  # equal complementary selects: the model is 'x'
         if all(v[i] != v[sim.complement_of(c, i)] for i in ins if sim.complement_of(c, i)):
@@ -150,8 +162,7 @@ def unateness(c: Cell, inp: str, out: str) -> str | None:
     """positive_unate / negative_unate / None (no dependence) by flipping inp alone."""
     ups = downs = 0
     others = [i for i in c.inputs if i != inp]
-    for bits in itertools.product((0, 1), repeat=len(others)):
-        v = dict(zip(others, bits))
+    for v in sim.input_states(c, others):
         if not (sim.defined(c, {**v, inp: 0}) and sim.defined(c, {**v, inp: 1})):
             continue
         lo = sim.eval_verilog(c.function[out], {**v, inp: 0})
@@ -205,8 +216,8 @@ def arc_modes(c: Cell, inp: str, out: str) -> list[dict[str, int] | None]:
     modes = []
     for bits in itertools.product((0, 1), repeat=len(static)):
         m = dict(zip(static, bits))
-        for ob in itertools.product((0, 1), repeat=len(others)):
-            v = {**m, **dict(zip(others, ob))}
+        for ov in sim.input_states(c, others):
+            v = {**m, **ov}
             if not (sim.defined(c, {**v, inp: 0}) and sim.defined(c, {**v, inp: 1})):
                 break
             if sim.eval_verilog(c.function[out], {**v, inp: 0}) != \
@@ -270,11 +281,17 @@ def _window_ps(slew_ns: float, load_fF: float, pilots: list[dict] | None) -> flo
     return max(400.0, ramp + 300.0 + 1.5 * (at("tpd") + 3 * at("tr")) * 1e3)
 
 
+TSTEPS_PER_WINDOW = 1000
+
+
 def _tstep_ps(slew_ns: float, window_ps: float | None) -> float:
-    """Max time step: window/2000 within [1, 5] ps (measured: delay within
-    0.05 %, energy within 0.1 % of a 1 ps step on these cells)."""
+    """Max time step: window/1000 within [1, 5] ps.  Measured against a 1 ps
+    step (csinv_x1, tgmux4, dly200_x1, se2diff_x2, c2mos_x1 at three slew/load
+    points each, typ): delays within 0.02 %, transitions within 0.05 %, supply
+    energies within 0.1 % (the tgmux's, about 0.2 fJ, within 0.002 fJ);
+    window/2000, used before, took 1.2 to 2.2 times the CPU."""
     w = window_ps if window_ps else max(400.0, 10 * slew_ns / 0.6 * 1e3 + 200.0)
-    return min(TSTEP_MAX_PS, max(TSTEP_PS, w / 2000))
+    return min(TSTEP_MAX_PS, max(TSTEP_PS, w / TSTEPS_PER_WINDOW))
 
 
 def _arc_point(c: Cell, net: Path, corner: str, inp: str, out: str, slew_ns: float,

@@ -746,6 +746,85 @@ MNZN3b0 ZN S0 ZN3n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
 MPZN3b0 ZN S0B ZN3p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
 .ENDS
 
+* ct_tgmux8_x1 (tgmux) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_tgmux8_x1 D0 D0N D1 D1N D2 D2N D3 D3N D4 D4N D5 D5N D6 D6N D7 D7N S0 S0B S1 S1B S2 S2B Z ZN VDD VSS
+*.PININFO D0:I D0N:I D1:I D1N:I D2:I D2N:I D3:I D3N:I D4:I D4N:I D5:I D5N:I D6:I D6N:I D7:I D7N:I S0:I S0B:I S1:I S1B:I S2:I S2B:I Z:O ZN:O VDD:B VSS:B
+MNZ0b1 Z0n1 S1B D0 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ0b1 Z0p1 S1 D0 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ0b0 YA S0B Z0n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ0b0 YA S0 Z0p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ1b1 Z1n1 S1B D1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ1b1 Z1p1 S1 D1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ1b0 YA S0 Z1n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ1b0 YA S0B Z1p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ2b1 Z2n1 S1 D2 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ2b1 Z2p1 S1B D2 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ2b0 YA S0B Z2n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ2b0 YA S0 Z2p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ3b1 Z3n1 S1 D3 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ3b1 Z3p1 S1B D3 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ3b0 YA S0 Z3n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ3b0 YA S0B Z3p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZF0b0 Z S2B YA VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZF0b0 Z S2 YA VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ4b1 Z4n1 S1B D4 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ4b1 Z4p1 S1 D4 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ4b0 YB S0B Z4n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ4b0 YB S0 Z4p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ5b1 Z5n1 S1B D5 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ5b1 Z5p1 S1 D5 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ5b0 YB S0 Z5n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ5b0 YB S0B Z5p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ6b1 Z6n1 S1 D6 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ6b1 Z6p1 S1B D6 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ6b0 YB S0B Z6n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ6b0 YB S0 Z6p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ7b1 Z7n1 S1 D7 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ7b1 Z7p1 S1B D7 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZ7b0 YB S0 Z7n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZ7b0 YB S0B Z7p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZF1b0 Z S2 YB VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZF1b0 Z S2B YB VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN0b1 ZN0n1 S1B D0N VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN0b1 ZN0p1 S1 D0N VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN0b0 YAN S0B ZN0n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN0b0 YAN S0 ZN0p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN1b1 ZN1n1 S1B D1N VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN1b1 ZN1p1 S1 D1N VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN1b0 YAN S0 ZN1n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN1b0 YAN S0B ZN1p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN2b1 ZN2n1 S1 D2N VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN2b1 ZN2p1 S1B D2N VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN2b0 YAN S0B ZN2n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN2b0 YAN S0 ZN2p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN3b1 ZN3n1 S1 D3N VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN3b1 ZN3p1 S1B D3N VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN3b0 YAN S0 ZN3n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN3b0 YAN S0B ZN3p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZNF0b0 ZN S2B YAN VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZNF0b0 ZN S2 YAN VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN4b1 ZN4n1 S1B D4N VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN4b1 ZN4p1 S1 D4N VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN4b0 YBN S0B ZN4n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN4b0 YBN S0 ZN4p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN5b1 ZN5n1 S1B D5N VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN5b1 ZN5p1 S1 D5N VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN5b0 YBN S0 ZN5n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN5b0 YBN S0B ZN5p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN6b1 ZN6n1 S1 D6N VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN6b1 ZN6p1 S1B D6N VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN6b0 YBN S0B ZN6n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN6b0 YBN S0 ZN6p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN7b1 ZN7n1 S1 D7N VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN7b1 ZN7p1 S1B D7N VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZN7b0 YBN S0 ZN7n1 VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZN7b0 YBN S0B ZN7p1 VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+MNZNF1b0 ZN S2 YBN VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPZNF1b0 ZN S2B YBN VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
+.ENDS
+
 * ct_tieh (tie) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
 * creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
 

@@ -294,6 +294,37 @@ module ct_tgmux4_x1 (D0, D0N, D1, D1N, D2, D2N, D3, D3N, S0, S0B, S1, S1B, Z, ZN
   assign ZN = ((S0^S0B) & (S1^S1B)) ? (~S0&S0B&~S1&S1B&D0N | S0&~S0B&~S1&S1B&D1N | ~S0&S0B&S1&~S1B&D2N | S0&~S0B&S1&~S1B&D3N) : 1'bx;
 endmodule
 
+module ct_tgmux8_x1 (D0, D0N, D1, D1N, D2, D2N, D3, D3N, D4, D4N, D5, D5N, D6, D6N, D7, D7N, S0, S0B, S1, S1B, S2, S2B, Z, ZN, VDD, VSS);
+  input D0;
+  input D0N;
+  input D1;
+  input D1N;
+  input D2;
+  input D2N;
+  input D3;
+  input D3N;
+  input D4;
+  input D4N;
+  input D5;
+  input D5N;
+  input D6;
+  input D6N;
+  input D7;
+  input D7N;
+  input S0;
+  input S0B;
+  input S1;
+  input S1B;
+  input S2;
+  input S2B;
+  output Z;
+  output ZN;
+  inout VDD;
+  inout VSS;
+  assign Z = ((S0^S0B) & (S1^S1B) & (S2^S2B)) ? (~S0&S0B&~S1&S1B&~S2&S2B&D0 | S0&~S0B&~S1&S1B&~S2&S2B&D1 | ~S0&S0B&S1&~S1B&~S2&S2B&D2 | S0&~S0B&S1&~S1B&~S2&S2B&D3 | ~S0&S0B&~S1&S1B&S2&~S2B&D4 | S0&~S0B&~S1&S1B&S2&~S2B&D5 | ~S0&S0B&S1&~S1B&S2&~S2B&D6 | S0&~S0B&S1&~S1B&S2&~S2B&D7) : 1'bx;
+  assign ZN = ((S0^S0B) & (S1^S1B) & (S2^S2B)) ? (~S0&S0B&~S1&S1B&~S2&S2B&D0N | S0&~S0B&~S1&S1B&~S2&S2B&D1N | ~S0&S0B&S1&~S1B&~S2&S2B&D2N | S0&~S0B&S1&~S1B&~S2&S2B&D3N | ~S0&S0B&~S1&S1B&S2&~S2B&D4N | S0&~S0B&~S1&S1B&S2&~S2B&D5N | ~S0&S0B&S1&~S1B&S2&~S2B&D6N | S0&~S0B&S1&~S1B&S2&~S2B&D7N) : 1'bx;
+endmodule
+
 module ct_tieh (Z, VDD, VSS);
   output Z;
   inout VDD;

@@ -70,14 +70,12 @@ tracks across its full width.
 | `ct_dly{100,200,400,800}_x{1,2}` | hold-fix delays A->Z: starved differential chains, output inverter, bias VBN/VBP | all checks pass; sized by the loop (`reports/size_<cell>.md`): dly100_x2 101 ps (6 fingers), dly200 204 ps, dly400 399 / 401 ps, dly800 824 / 815 ps at typ; dly100_x1 cannot reach 100 ps (fastest drawable point 110.7 ps), kept at 123 ps |
 | `ct_se2diff_x{1,2,4}`, `ct_diff2se_x{1,2,4}` | slew-limited buffers A->Z,ZN and A,AN->Z (bias unused) | all checks pass |
 | `ct_tgmux2_x1`, `ct_tgmux4_x1` | transmission-gate tap multiplexers, differential data: Z = D<code>, ZN = D<code>N; selects S0/S0B (S1/S1B) as complementary pins, static (no Liberty arcs from them); not break-before-make (model 'x' while S<i> = S<i>B) | all checks pass |
+| `ct_tgmux8_x1` | 8:1 of the same kind, 36.96 um: two 4:1 groups (S0, S1) and a 2:1 section (S2) in one cell; code = 4*S2 + 2*S1 + S0 | all checks pass |
 | `ct_pdl2_x1` | 2-bit programmable delay line A->Z: starved chain tapped every 2 stages, one TG stack per tap onto a Metal3 bus, two-inverter output buffer; bias VBN/VBP; selects S0/S0B, S1/S1B | all checks pass; monotonic at typ and slow (`mono`) |
 | `ct_pdl3_x1` | 3-bit programmable delay line A->Z, 48.48 um: the 2-bit line (S0, S1), a tie, a 1-bit coarse line (S2, taps 10 stages apart) in one cell; code = 4*S2 + 2*S1 + S0 | all checks pass; monotonic at typ and slow, max abs DNL 0.40 LSB at typ (`mono`) |
 | `ct_tieh`, `ct_tiel` | tie-high / tie-low (no gate on a rail) | all checks pass |
 | `ct_tap` | substrate + NWell tie, 2 sites; also the row endcap | all checks pass |
 | `ct_fill_1`, `ct_fill_2`, `ct_fill_4` | fill, 1/2/4 sites | all checks pass |
-
-Not built yet: the 8:1 multiplexer (issue 4): three select bits need twelve
-Metal3 select buses in a row that holds eight; see [docs/tap_mux.md](docs/tap_mux.md).
 
 The tap multiplexers and the PDL (issue 4): design, select wiring and stick
 compiler additions in [docs/tap_mux.md](docs/tap_mux.md).

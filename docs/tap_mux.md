@@ -1,7 +1,8 @@
 # Tap multiplexers and programmable delay lines (issue 4)
 
-Cells: `ct_tgmux2_x1`, `ct_tgmux4_x1` (differential transmission-gate
-multiplexers) and `ct_pdl2_x1` (2-bit programmable delay line).  Sources:
+Cells: `ct_tgmux2_x1`, `ct_tgmux4_x1`, `ct_tgmux8_x1` (differential
+transmission-gate multiplexers), `ct_pdl2_x1` and `ct_pdl3_x1` (2-bit and 3-bit
+programmable delay lines).  Sources:
 `creeptune/cells/tgmux.py`, `creeptune/cells/pdl.py` (sticks),
 `creeptune/schematics.py` (`tg_path`, `tgmux`, `pdl`, hand-written).
 
@@ -139,11 +140,44 @@ The uneven fine steps (about 345, 164, 266 ps at typ, rise) repeat in both
 halves: they come from the fine section (the same in ct_pdl2_x1), not from the
 coarse join.
 
-## Not built yet
+## The 8:1 multiplexer
 
-* **8:1 multiplexer.**  Three bits need six select nets, twelve buses with
-  this wiring; a row holds eight Metal3 select tracks.  Sections help (two 4:1
-  groups, then a final 1-bit section with its own buses), but the four group
-  outputs (two per data polarity) must then cross the groups to reach the
-  final section, and inside a group only the Metal3 track on LI is free
-  (Metal2 between the innermost select buses is taken by the stubs' pads).
+`ct_tgmux8_x1` (36.96 um): Z = D<code>, ZN = D<code>N, code = 4*S2 + 2*S1 + S0.
+Three select bits need six nets; with a bus below and above for each, twelve
+buses, and a row holds eight select tracks.  The cell is three parts
+(`sticks.Sections`), the first and last the same 4:1 group:
+
+    lead | D0..D3 -> YA | D0N..D3N -> YAN || lead | YAN g ZN | YA g Z g YB | ZN g YBN || YBN <- D4N..D7N | YB <- D4..D7 | lead
+           group A (S0, S1)                        final section (S2)                       group B = group A mirrored
+
+* **Group outputs.**  Inside a group only two horizontal tracks are free on
+  LI, Metal2 (the stubs' pads fill Metal2 elsewhere) and Metal3.  The half
+  next to the final section keeps its output on the Metal2 bar on LI and runs
+  it on to the part edge; the far half's output goes up to Metal3 on LI at its
+  last strap and crosses the near half there.  Buses and bars that run on to a
+  part edge (`Bus`/`M2Bar` `left_edge`/`right_edge`) join the next part's by
+  abutment.
+* **Group B is group A mirrored** (`Sections.flip`): its outputs and crossing
+  buses meet the final section from the right, and its lead-in ends up at the
+  cell's right end, where no output has to pass it.  Labels move with the part
+  but are not mirrored.
+* **Select tracks.**  Across the final section each of S0, S0B, S1, S1B runs on
+  one bus only (S0/S0B above on SEL_ABOVE[3], [2]; S1/S1B below on SEL_BELOW[2],
+  [3], `tgmux.CROSS8`); group B's lead-in joins them to its own second buses.
+  S2 and S2B use the other four tracks (`TRACKS8_FINAL`).  The select pins are
+  group A's upper buses and the final section's upper S2 buses.
+* **Final section order.**  YAN (Metal2) must end before YA drops from Metal3
+  (the drop needs a Metal2 pad on LI), YBN likewise on the right, and the two
+  Metal3 runs may not overlap: the straps must come in the order YAN, YA, YB,
+  YBN.  So the Z pair (YA g Z g YB) sits in the middle and ZN has two straps,
+  one each side, joined by a Metal2 bar under the S1B bus (y 1.68, clear of the
+  S2 stubs' pads and of the LI drops).  S2/S2B reach their upper buses through
+  **Metal1 risers** (`sticks.M1Riser`, Via1, a Metal2 pad and Via2 at each end)
+  because the YAN Metal2 bar passes the final section's lead-in on LI.
+* **Checks.**  DRC (alone, between taps, abutment array) and LVS against the
+  hand-written schematic (two 4:1 groups onto YA/YB, YAN/YBN, then a 2:1 on
+  S2) passed at the first build.  With 22 inputs the logic test cannot drive
+  all 2^22 states: it drives every select code (with complementary selects)
+  times all-0, all-1, walking one and walking zero on the 16 data pins
+  (`sim.input_states`, 272 DC points per corner); the Liberty's leakage
+  states, unateness and `when` sensitisation use the same state set.
