@@ -289,7 +289,7 @@ def _tstep_ps(slew_ns: float, window_ps: float | None) -> float:
     step (csinv_x1, tgmux4, dly200_x1, se2diff_x2, c2mos_x1 at three slew/load
     points each, typ): delays within 0.02 %, transitions within 0.05 %, supply
     energies within 0.1 % (the tgmux's, about 0.2 fJ, within 0.002 fJ);
-    window/2000, used before, took 1.2 to 2.2 times the CPU."""
+    window/2000, used before, took 1.07 to 2.2 times the CPU."""
     w = window_ps if window_ps else max(400.0, 10 * slew_ns / 0.6 * 1e3 + 200.0)
     return min(TSTEP_MAX_PS, max(TSTEP_PS, w / TSTEPS_PER_WINDOW))
 

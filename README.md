@@ -96,7 +96,9 @@ measured delays in [docs/delay_stages.md](docs/delay_stages.md).
    with Metal1/Metal2 pin shapes (datatype 2) and labels (datatype 25).  Same
    input, same bytes.  A cell wider than the latch-up distance is several
    sticks side by side (`sticks.Sections`, e.g. `ct_pdl3_x1`: section | tie |
-   section), still one cell and one LEF macro.
+   section), still one cell and one LEF macro; a part may be mirrored
+   (`ct_tgmux8_x1`: group | final section | the group mirrored) and its buses
+   and Metal2 bars may run to its edge to join the next part's.
 
 ## Sign-off checks (`make test`)
 

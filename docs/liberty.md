@@ -188,8 +188,20 @@ a third run with the fine step everywhere.  Measured:
   monotonicity delays up to 19 ps (0.5 %).
 
 So the tables and the monotonicity check keep the fine step everywhere, and the
-code is gone (it was a change to `sim.delay`); making the tables cheaper is
-still open.  The kit model library alone takes 0.17 s to parse per ngspice run
+code is gone (it was a change to `sim.delay`).
+
+**Step rule: window/1000 (was window/2000), within [1, 5] ps.**  Measured
+against a 1 ps step on csinv_x1, tgmux4, dly200_x1, se2diff_x2 and c2mos_x1
+(typ; slew/load 0.06 ns/3 fF, 0.4/22, 0.02/50): delays within 0.02 %,
+transitions within 0.05 %, supply energies within 0.1 % (the tgmux's internal
+energy, about 0.2 fJ, within 0.002 fJ).  A mid-table point (slew 0.16 ns, 9 fF)
+of every cell, one ngspice at a time, took 1.07 to 2.1 times longer with
+window/2000.  Weighted by each cell's number of points, that sample puts the
+library with `ct_tgmux8_x1` (5604 points, 1269 of them the 8:1 mux's, 40 % of
+the CPU) at 0.98 times the CPU of the library without it at window/2000 (4335
+points).  The whole library at window/1000: 1969 s on 8 workers (load 8).
+Half the step count again (window/500) moved transitions up to 0.2 % and one
+energy 0.35 %; not taken.  The kit model library alone takes 0.17 s to parse per ngspice run
 (an empty deck with the `.lib` vs without: 0.171 vs 0.010 s), about 740 s of
 CPU over the 4335 points.
 
