@@ -70,7 +70,7 @@ liberty-check: pex
 
 unit: venvs
 	$(NL) -m unittest discover -s tests -p "test_schematics.py"
-	$(TOOLS) -m pytest -q tests
+	$(TOOLS) -m pytest -q --durations=12 tests
 
 # the unit tests run after the sign-off steps so that the tests needing their
 # outputs (extracted netlists, regenerated Liberty) run rather than skip

@@ -23,6 +23,7 @@ Benches:
 """
 from __future__ import annotations
 
+import functools
 import itertools
 import os
 import re
@@ -254,7 +255,8 @@ _TOKEN = re.compile(r"\s*(?:(\d+'[bB][01]|\d+'[hHdD][0-9a-fA-F]+)|([A-Za-z_][A-Z
                     r"|(~\^|\^~|[~!&|^()])|(\d+))")
 
 
-def _tokenize(expr: str) -> list[str]:
+@functools.lru_cache(maxsize=4096)
+def _tokenize(expr: str) -> tuple[str, ...]:
     toks, pos = [], 0
     expr = expr.strip()
     while pos < len(expr):
@@ -265,7 +267,7 @@ def _tokenize(expr: str) -> list[str]:
         pos = m.end()
         while pos < len(expr) and expr[pos].isspace():
             pos += 1
-    return toks
+    return tuple(toks)
 
 
 def eval_verilog(expr: str, values: dict[str, int]) -> int:
@@ -764,7 +766,7 @@ def delay(netlist, cell: Cell, corner: str, workdir, inp: str, out: str, *,
           load_fF: float = 10.0, slew_ps: float = 50.0, driver: str = "ideal",
           bias=None, tstep_ps: float | None = None, window_ps: float | None = None,
           max_window_ps: float = 500_000.0, didt_ps: float = 2.0, settle_tol: float = 0.02,
-          timeout: float = DEFAULT_TIMEOUT_S) -> DelayResult:
+          step_grows: bool = False, timeout: float = DEFAULT_TIMEOUT_S) -> DelayResult:
     """Transient bench from *inp* to *out* with a *load_fF* capacitor on *out*.
 
     The input rises, then falls, one window apart; a differential partner (AN of
@@ -784,6 +786,8 @@ def delay(netlist, cell: Cell, corner: str, workdir, inp: str, out: str, *,
     (half period) starts at ``window_ps`` (default from the slew) and grows x4
     until the output settles within ``settle_tol`` of VDD of its rail before the
     next edge, so edges always pair correctly; SimError past ``max_window_ps``.
+    ``step_grows``: a given ``tstep_ps`` grows x4 with the window (coarse
+    sizing runs); otherwise it stays.
     """
     section, vdd, temp = corner_params(corner)
     if driver not in ("ideal", "inv"):
@@ -799,6 +803,7 @@ def delay(netlist, cell: Cell, corner: str, workdir, inp: str, out: str, *,
     t_start = time.monotonic()
     ramp = slew_ps / 0.6 * 1e-12
     W = (window_ps * 1e-12) if window_ps else max(400e-12, 10 * ramp + 200e-12)
+    W0 = W
     runs = 0
     drv_text = slice_subckt(KIT_STDCELL_SPICE, "sg13g2_inv_1", "ct_sim_drv_inv") \
         if driver == "inv" else ""
@@ -806,7 +811,8 @@ def delay(netlist, cell: Cell, corner: str, workdir, inp: str, out: str, *,
         drv_ports = subckt_pins(KIT_STDCELL_SPICE, "sg13g2_inv_1")
     while True:
         runs += 1
-        dt = (tstep_ps * 1e-12) if tstep_ps else (0.25e-12 if W <= 4e-9 else W / 16000)
+        dt = (tstep_ps * 1e-12 * (W / W0 if step_grows else 1.0)) if tstep_ps \
+            else (0.25e-12 if W <= 4e-9 else W / 16000)
         t1 = 20e-12 + (50e-12 if driver == "inv" else 0.0)
         t2 = t1 + W
         tstop = t2 + W

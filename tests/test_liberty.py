@@ -33,6 +33,34 @@ def test_csinv_arcs_follow_the_function():
     assert L.arcs(c) == [("AN", "Z", "negative_unate"), ("A", "ZN", "negative_unate")]
 
 
+def test_step_follows_transition_and_delay():
+    # the step resolves the sharpest output edge and a short delay, within its bounds
+    assert L._step_ps(70.0, 3000.0) == pytest.approx(70.0 / L.STEP_PER_TR)
+    assert L._step_ps(400.0, 41.0, cap=L.TSTEP_MAX_PASS_PS) == pytest.approx(41.0 / L.STEP_PER_TPD)
+    assert L._step_ps(5.0, 3.0) == L.TSTEP_MIN_PS
+    assert L._step_ps(2000.0, 2000.0) == L.TSTEP_MAX_PS
+    assert L._step_ps(2000.0, 2000.0, cap=L.TSTEP_MAX_PASS_PS) == L.TSTEP_MAX_PASS_PS
+    # a run is redone when its own edge asks for a finer step
+    assert L._step_ok(5.0, 70.0, 3000.0)
+    assert not L._step_ok(10.0, 70.0, 3000.0)
+    assert not L._step_ok(10.0, 400.0, 41.0)
+    assert L._step_ok(L.TSTEP_MIN_PS, 3.0, 3.0)  # at the floor nothing finer is asked
+
+
+def test_estimate_is_bilinear_in_the_pilots():
+    corners = [(L.SLEWS_NS[0], L.LOADS_FF[0]), (L.SLEWS_NS[0], L.LOADS_FF[-1]),
+               (L.SLEWS_NS[-1], L.LOADS_FF[0]), (L.SLEWS_NS[-1], L.LOADS_FF[-1])]
+    assert [k[-2:] for k in L._pilot_keys(("c", "typ", "arc", "A", "Z", 0))] == \
+        [(0, 0), (0, len(L.LOADS_FF) - 1), (len(L.SLEWS_NS) - 1, 0),
+         (len(L.SLEWS_NS) - 1, len(L.LOADS_FF) - 1)]
+    pilots = [{"tpd_max_ps": 100 + 10 * ld + 50 * s, "tpd_min_ps": 90 + 10 * ld,
+               "tr_max_ps": 60 + 5 * ld, "tr_min_ps": 50 + 5 * ld} for s, ld in corners]
+    for s, ld in corners + [(0.16, 9.0)]:
+        w, dt = L._estimate(s, ld, pilots)
+        assert w == pytest.approx(L._window_for(s, 100 + 10 * ld + 50 * s, 60 + 5 * ld))
+        assert dt == pytest.approx(L._step_ps(50 + 5 * ld, 90 + 10 * ld))
+
+
 def test_valid_vectors_keep_pairs_complementary():
     c = all_cells()["ct_csinv_x1"]
     assert L.valid_vectors(c) == [{"A": 0, "AN": 1}, {"A": 1, "AN": 0}]

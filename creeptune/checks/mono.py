@@ -24,7 +24,10 @@ from pathlib import Path
 CORNERS = ("typ", "slow")
 EDGES = ("rise", "fall")
 DNL_GOAL = 0.5
-MONO_TSTEP_PS = 1.0
+# max step 4 ps: the PDL's output edge at 10 fF is ~60-70 ps (20-80 %); measured on
+# ct_pdl3_x1 at slow, every code within 0.26 ps (0.01 %) of the 1 ps delays, the
+# code-to-code steps within 0.1 ps
+MONO_TSTEP_PS = 4.0
 MONO_WINDOW_PS = 6000.0  # the 3-bit line's slowest code: 4.9 ns at slow
 
 
@@ -94,7 +97,7 @@ def measure(cell, netlist: Path, workdir: Path, corners=CORNERS, load_fF: float 
 
     def one(job):
         corner, code = job
-        # delays only: a 1 ps max step converges them (no peak currents
+        # delays only: MONO_TSTEP_PS converges them (no peak currents
         # here); the window grows until the output settles
         return sim.delay(netlist, code_cell(cell, code), corner,
                          Path(workdir) / corner / f"code{code}", inp="A", out="Z",

@@ -75,17 +75,18 @@ CORNERS = tuple(LIB_NAMES)
 SLEWS_NS = (0.02, 0.06, 0.16, 0.4, 1.0)
 LOADS_FF = (1.0, 3.0, 9.0, 22.0, 50.0)
 
-TSTEP_PS = 1.0  # transient max step: converges delay and energy (toolchain notes)
-TSTEP_MAX_PS = 5.0  # for long windows (see _tstep_ps)
-# Delay arcs keep the fine step everywhere (see _tstep_ps).  A two-run bench
-# (coarse steps, then fine steps only around the output edges) was tried and
-# taken out (docs/liberty.md): with a tighter reltol the numbers depended on
-# the extracted netlist's node order, without it internal energy moved up to
-# 3 % from the fine step.
-# Pin and bias capacitance keep the fine step everywhere: with reltol 1e-5
-# (and 20 ps steps) the slow-corner bias capacitance of ct_pdl3_x1 depended on
+TSTEP_PS = 1.0  # max step of resim's reference runs (toolchain notes)
+# Pin and bias capacitance: 5 ps.  Measured at slow against 1 ps (tgmux8 D0
+# and S0, pdl3 A and VBP, csinv_x1 A and VBN, c2mos_x1 CLK, se2diff_x4 A):
+# within 0.03 %, at a quarter of the CPU (docs/liberty.md).  With reltol 1e-5
+# and 20 ps steps the slow-corner bias capacitance of ct_pdl3_x1 depended on
 # the node order of the extracted netlist (48.0 vs 43.2 fF for two kpex runs
-# of the same layout); with ngspice's reltol both orders give 43.15 fF.
+# of the same layout); ngspice's own reltol is kept.
+CAP_TSTEP_PS = 5.0
+# Delay arcs: the step follows the point's output transition (see _step_ps).
+# Two-run benches (coarse steps, then fine steps only around the output
+# edges) were tried and taken out (docs/liberty.md): with a tighter reltol the
+# numbers depended on the extracted netlist's node order.
 SETTLE_TOL = 0.002  # output within 0.2 % of VDD of its rail before the next edge
 PINCAP_SLEW_PS = 100.0
 PINCAP_LOAD_FF = 7.0
@@ -174,6 +175,20 @@ def unateness(c: Cell, inp: str, out: str) -> str | None:
     return "positive_unate" if ups else "negative_unate" if downs else None
 
 
+_MEMO: dict = {}  # arcs / arc_modes by the cell's full repr (they walk many states)
+
+
+def _memo(fn):
+    def wrapped(c: Cell, *args):
+        key = (fn.__name__, repr(c), args)
+        if key not in _MEMO:
+            _MEMO[key] = fn(c, *args)
+        return list(_MEMO[key])
+    wrapped.__doc__, wrapped.__name__ = fn.__doc__, fn.__name__
+    return wrapped
+
+
+@_memo
 def arcs(c: Cell) -> list[tuple[str, str, str]]:
     """(input, output, timing_sense) of every arc of a logic cell, sorted;
     for a latch the data arcs while transparent (not the enable pins)."""
@@ -204,6 +219,7 @@ def when_string(vec: dict[str, int]) -> str:
     return "&".join(n if v else f"!{n}" for n, v in vec.items())
 
 
+@_memo
 def arc_modes(c: Cell, inp: str, out: str) -> list[dict[str, int] | None]:
     """The states of the static (select) pins in which ``out`` depends on
     ``inp``, each an arc of its own (``when``); [None] for a cell without
@@ -258,52 +274,123 @@ def netlist_of(c: Cell, build: Path) -> Path:
 
 
 # ----------------------------------------------------------------- benches
-def _window_ps(slew_ns: float, load_fF: float, pilots: list[dict] | None) -> float | None:
-    """Half-period for a point, from the arc's two pilot runs at the largest
-    slew and the smallest / largest load.
+# Time step of the arc benches: a fraction of the point's own output
+# transition, not of its window (docs/liberty.md, "Step rule").  The step sets
+# the run time (ngspice's own error control takes larger steps: the number of
+# time points equals window / max step), and what it must resolve is the
+# output edge: a 20-80 % transition measured from samples T/14 apart is
+# within 0.3 % of the 1 ps result (pdl3 code 7, 70 ps edge: +0.26 % at 5 ps,
+# +1.1 % at 10 ps).  The quiet rest of the window needs no fine step.
+STEP_PER_TR = 14  # max step = min output transition / 14 ...
+STEP_ACCEPT = 10  # ... and a run whose step exceeds transition / 10 is redone
+# ... and at most |delay| / 8 (redone past / 6): a short delay behind a slow
+# edge (a pass network at a small load) is measured to ~0.015 ps per ps of
+# step (tgmux2, 41 ps at typ: -0.19 % at 5 ps, -0.36 % at 10 ps, -2.6 % at 20 ps)
+STEP_PER_TPD = 8
+STEP_ACCEPT_TPD = 6
+TSTEP_MIN_PS = 1.0
+TSTEP_MAX_PS = 10.0
+# pass networks (the TG multiplexers) have no restoring stage inside: their
+# only edges are the input ramp and the output, so the step follows the output
+# transition further (tgmux8 at slow, 20 ps vs 2 ps: delay, transition and
+# energy within 0.05 %)
+TSTEP_MAX_PASS_PS = 20.0
+SEARCH_STEPS = 400  # a pilot's search runs: step = window / 400
+SEARCH_START_PS = 800.0  # a pilot's first window: ramp + this
 
-    The output must settle before the next edge (sim.delay checks that and
-    grows the window x4 if not, so a short guess costs a re-run, never a
-    wrong number).  Guess: the ramp + 0.3 ns + 1.5 x (delay + 3 transitions),
-    delay and transition interpolated linearly in load between the pilots;
-    at least 0.4 ns.
-    """
-    if not pilots:
-        return None  # sim.delay's own default
-    lo, hi = pilots
-    f = (load_fF - LOADS_FF[0]) / (LOADS_FF[-1] - LOADS_FF[0])
 
-    def at(q):
-        a = max(lo[f"{q}_rise_ns"], lo[f"{q}_fall_ns"])
-        b = max(hi[f"{q}_rise_ns"], hi[f"{q}_fall_ns"])
-        return a + f * (b - a)
-    ramp = slew_ns / 0.6 * 1e3
-    return max(400.0, ramp + 300.0 + 1.5 * (at("tpd") + 3 * at("tr")) * 1e3)
+def _step_ps(tr_ps: float, tpd_ps: float, cap: float = TSTEP_MAX_PS) -> float:
+    """Max time step for an output transition of ``tr_ps`` and a delay of
+    ``tpd_ps`` (the smallest of the point's edges; within [TSTEP_MIN_PS, cap])."""
+    return min(cap, max(TSTEP_MIN_PS, min(tr_ps / STEP_PER_TR, abs(tpd_ps) / STEP_PER_TPD)))
 
 
-TSTEPS_PER_WINDOW = 1000
+def _step_ok(dt_ps: float, tr_ps: float, tpd_ps: float, cap: float = TSTEP_MAX_PS) -> bool:
+    need = min(cap, tr_ps / STEP_ACCEPT, abs(tpd_ps) / STEP_ACCEPT_TPD)
+    return dt_ps <= max(TSTEP_MIN_PS, need) * (1 + 1e-9)
 
 
-def _tstep_ps(slew_ns: float, window_ps: float | None) -> float:
-    """Max time step: window/1000 within [1, 5] ps.  Measured against a 1 ps
-    step (csinv_x1, tgmux4, dly200_x1, se2diff_x2, c2mos_x1 at three slew/load
-    points each, typ): delays within 0.02 %, transitions within 0.05 %, supply
-    energies within 0.1 % (the tgmux's, about 0.2 fJ, within 0.002 fJ);
-    window/2000, used before, took 1.07 to 2.2 times the CPU."""
-    w = window_ps if window_ps else max(400.0, 10 * slew_ns / 0.6 * 1e3 + 200.0)
-    return min(TSTEP_MAX_PS, max(TSTEP_PS, w / TSTEPS_PER_WINDOW))
+def _step_cap(c: Cell) -> float:
+    return TSTEP_MAX_PASS_PS if c.family in PASS_FAMILIES else TSTEP_MAX_PS
+
+
+def _window_for(slew_ns: float, tpd_ps: float, tr_ps: float) -> float:
+    """Half-period: the ramp + 0.3 ns + 1.5 x (delay + 3 transitions), at least
+    0.4 ns.  The output must settle before the next edge: sim.delay checks it
+    and grows the window x4 if not, so a short guess costs a re-run, never a
+    wrong number."""
+    return max(400.0, slew_ns / 0.6 * 1e3 + 300.0 + 1.5 * (tpd_ps + 3 * tr_ps))
+
+
+def _pilot_keys(base: tuple) -> tuple:
+    """Keys of an arc's four pilot points: smallest and largest slew x
+    smallest and largest load (``base`` + (slew index, load index))."""
+    ls, ll = len(SLEWS_NS) - 1, len(LOADS_FF) - 1
+    return tuple(base + (si, li) for si in (0, ls) for li in (0, ll))
+
+
+def _estimate(slew_ns: float, load_fF: float, pilots: list[dict],
+              cap: float = TSTEP_MAX_PS) -> tuple[float, float]:
+    """(window, step) in ps for a point, from the four pilots' delays and
+    transitions interpolated bilinearly in (slew, load)."""
+    fs = (slew_ns - SLEWS_NS[0]) / (SLEWS_NS[-1] - SLEWS_NS[0])
+    fl = (load_fF - LOADS_FF[0]) / (LOADS_FF[-1] - LOADS_FF[0])
+    w = ((1 - fs) * (1 - fl), (1 - fs) * fl, fs * (1 - fl), fs * fl)
+
+    def at(f):
+        return sum(wi * f(p) for wi, p in zip(w, pilots))
+    tpd = at(lambda p: p["tpd_max_ps"])
+    trmax = at(lambda p: p["tr_max_ps"])
+    trmin = at(lambda p: p["tr_min_ps"])
+    tpdmin = at(lambda p: p["tpd_min_ps"])
+    return _window_for(slew_ns, tpd, trmax), _step_ps(trmin, tpdmin, cap)
+
+
+def _search(fn, slew_ns: float, cap: float = TSTEP_MAX_PS) -> tuple[float, float]:
+    """(window, step) in ps for a pilot: coarse runs (step = window / 400,
+    the window x4 until the output settles), then fitted to what they measured."""
+    w = slew_ns / 0.6 * 1e3 + SEARCH_START_PS
+    d = fn(w, w / SEARCH_STEPS, True)
+    return (_window_for(slew_ns, d["tpd_max_ps"], d["tr_max_ps"]),
+            _step_ps(d["tr_min_ps"], d["tpd_min_ps"], cap))
+
+
+def _fine_run(fn, slew_ns: float, load_fF: float, dep: list[dict] | None, what: str,
+              cap: float = TSTEP_MAX_PS) -> dict:
+    """Run a bench ``fn(window_ps, step_ps, step_grows)`` at the window and step
+    estimated from the pilots (or searched, for a pilot); redo it at a finer
+    step if its own output transition asks for one (at most twice)."""
+    w, dt = _estimate(slew_ns, load_fF, dep, cap) if dep else _search(fn, slew_ns, cap)
+    for _ in range(3):
+        d = fn(w, dt, False)
+        if _step_ok(dt, d["tr_min_ps"], d["tpd_min_ps"], cap):
+            d["step_ps"] = dt
+            return d
+        dt, w = _step_ps(d["tr_min_ps"], d["tpd_min_ps"], cap), d["window_ps"]
+    raise LibertyError(f"{what}: step {dt:.2f} ps still too coarse for transition "
+                       f"{d['tr_min_ps']:.2f} ps / delay {d['tpd_min_ps']:.2f} ps")
 
 
 def _arc_point(c: Cell, net: Path, corner: str, inp: str, out: str, slew_ns: float,
                load_fF: float, work: Path, dep: list[dict] | None = None) -> dict:
-    w = _window_ps(slew_ns, load_fF, dep)
-    d = sim.delay(net, c, corner, work, inp, out, load_fF=load_fF, slew_ps=slew_ns * 1e3,
-                  driver="ideal", tstep_ps=_tstep_ps(slew_ns, w), window_ps=w,
-                  settle_tol=SETTLE_TOL)
+    def run(w_ps, dt_ps, grows):
+        d = sim.delay(net, c, corner, work, inp, out, load_fF=load_fF,
+                      slew_ps=slew_ns * 1e3, driver="ideal", tstep_ps=dt_ps, window_ps=w_ps,
+                      settle_tol=SETTLE_TOL, step_grows=grows)
+        return {"d": d, "tpd_max_ps": max(d.tpd_rise_ps, d.tpd_fall_ps),
+                "tpd_min_ps": min(abs(d.tpd_rise_ps), abs(d.tpd_fall_ps)),
+                "tr_max_ps": max(d.trans_rise_ps, d.trans_fall_ps),
+                "tr_min_ps": min(d.trans_rise_ps, d.trans_fall_ps),
+                "window_ps": d.window_ps}
+    r = _fine_run(run, slew_ns, load_fF, dep, f"{c.name}: liberty {inp}->{out} @ {corner}",
+                  _step_cap(c))
+    d = r["d"]
     vdd = d.vdd
     res = {"tpd_rise_ns": d.tpd_rise_ps * 1e-3, "tpd_fall_ns": d.tpd_fall_ps * 1e-3,
            "tr_rise_ns": d.trans_rise_ps * 1e-3, "tr_fall_ns": d.trans_fall_ps * 1e-3,
-           "sense": d.sense, "window_ps": d.window_ps, "runs": d.runs}
+           "sense": d.sense, "window_ps": d.window_ps, "step_ps": r["step_ps"],
+           "runs": d.runs, "tpd_max_ps": r["tpd_max_ps"], "tpd_min_ps": r["tpd_min_ps"],
+           "tr_max_ps": r["tr_max_ps"], "tr_min_ps": r["tr_min_ps"]}
     for e in d.edges:
         # rail-averaged supply energy minus the load's share; the load charge is
         # C * (the swing actually seen over the window), so a tail not yet
@@ -361,7 +448,7 @@ def _source_current(c: Cell, lines: list[str], work: Path, name: str, step: str,
     into the cell (ngspice reports it flowing + -> - inside the source)."""
     name = sim._safe(name)
     f = f"{name}.txt"
-    body = [f"tran {TSTEP_PS * 1e-12:.4e} {tstop:.6e} 0 {TSTEP_PS * 1e-12:.4e}",
+    body = [f"tran {CAP_TSTEP_PS * 1e-12:.4e} {tstop:.6e} 0 {CAP_TSTEP_PS * 1e-12:.4e}",
             f"wrdata {f} i({source})"]
     sim.run_deck("\n".join(lines + sim._control(body)) + "\n", work, name, cell=c.name,
                  step=step, outputs=[f])
@@ -473,65 +560,72 @@ def _clk_point(c: Cell, net: Path, corner: str, slew_ns: float, load_fF: float, 
     when the output crosses first: slow ramp, small load); transition
     20-80 %; internal energy of each enable-rise window: VDD (Q_VDD + Q_VSS)/2
     minus every load's C V dV / 2, split equally between the outputs (both
-    switch on the same edge).  W from the data-arc pilots, x4 until every
-    output has settled within SETTLE_TOL at both window ends.
+    switch on the same edge).  Window and step from the data arc's four
+    pilots (:func:`_estimate`), the window x4 until every output has settled
+    within SETTLE_TOL at both window ends, the step redone if the outputs'
+    transitions ask for a finer one (:func:`_fine_run`).
     """
     _, vdd, _ = sim.corner_params(corner)
     en, enb = c.enable, c.enable + "B"
     old, new = _latch_pair(c, True)
     ramp = slew_ns / 0.6 * 1e-9
     rf = CLK_FALL_SLEW_NS / 0.6 * 1e-9
-    wps = _window_ps(slew_ns, load_fF, dep)
-    W = (wps if wps else max(400.0, 10 * slew_ns / 0.6 * 1e3 + 200.0)) * 1e-12
-    runs = 0
-    while True:
-        runs += 1
-        dt = _tstep_ps(slew_ns, W * 1e12) * 1e-12
-        ta = 50e-12
-        t1 = ta + 600e-12
-        t2 = t1 + ramp + W
-        t3 = t2 + 600e-12
-        tstop = t3 + ramp + W
-        clk = [(0, 1), (ta, 1), (ta + rf, 0), (t1, 0), (t1 + ramp, 1), (t2, 1), (t2 + rf, 0),
-               (t3, 0), (t3 + ramp, 1)]
-        waves = {en: clk, enb: [(t, 1 - x) for t, x in clk]}
-        for i in c.inputs:
-            if i in (en, enb):
-                continue
-            a, b = old[i], new[i]
-            waves[i] = [(0, a), (ta + 200e-12, a), (ta + 300e-12, b), (t2 + 200e-12, b),
-                        (t2 + 300e-12, a)]
-        t, v = _latch_tran(c, net, corner, work, "clkarc", waves, load_fF, tstop, dt)
-        ends = ((t2, new), (tstop, old))
-        if all(abs(np.interp(te, t, v[o]) - sim.eval_verilog(c.function[o], vec) * vdd)
-               <= SETTLE_TOL * vdd for te, vec in ends for o in c.outputs):
-            break
-        if W * 4 > 500e-9:
-            raise LibertyError(f"{c.name}: clkarc: outputs did not settle")
-        W *= 4
-    res = {"window_ps": W * 1e12, "runs": runs}
-    for ws, we, vec in ((t1, t2, new), (t3, tstop, old)):
-        tc = sim._first_cross(t, v[en], 0.5 * vdd, True, ws)
-        e_sup = 0.5 * vdd * (sim._integrate(t, v["i_vdd"], ws, we)
-                             + sim._integrate(t, v["i_vss"], ws, we)) * 1e15
-        e_load = 0.0
-        for o in c.outputs:
-            e_load += 0.5 * load_fF * vdd * abs(float(np.interp(we, t, v[o])
-                                                      - np.interp(ws, t, v[o])))
-        for o in c.outputs:
-            up = sim.eval_verilog(c.function[o], vec) == 1
-            e = "rise" if up else "fall"
-            # searched from the start of the CLK ramp: with a slow ramp and a
-            # small load the output can cross 50 % before CLK does (delay < 0)
-            to = sim._first_cross(t, v[o], 0.5 * vdd, up, ws)
-            a20 = sim._first_cross(t, v[o], (0.2 if up else 0.8) * vdd, up, ws)
-            a80 = sim._first_cross(t, v[o], (0.8 if up else 0.2) * vdd, up, ws)
-            if tc is None or to is None or a20 is None or a80 is None or a80 > we:
-                raise LibertyError(f"{c.name}: clkarc {en}->{o}: no output {e} edge")
-            res[f"{o}:tpd_{e}_ns"] = (to - tc) * 1e9
-            res[f"{o}:tr_{e}_ns"] = (a80 - a20) * 1e9
-            res[f"{o}:int_{e}_fJ"] = (e_sup - e_load) / len(c.outputs)
-    return res
+    def run(w_ps, dt_ps, grows):
+        W, dt, runs = w_ps * 1e-12, dt_ps * 1e-12, 0
+        while True:
+            runs += 1
+            ta = 50e-12
+            t1 = ta + 600e-12
+            t2 = t1 + ramp + W
+            t3 = t2 + 600e-12
+            tstop = t3 + ramp + W
+            clk = [(0, 1), (ta, 1), (ta + rf, 0), (t1, 0), (t1 + ramp, 1), (t2, 1),
+                   (t2 + rf, 0), (t3, 0), (t3 + ramp, 1)]
+            waves = {en: clk, enb: [(t, 1 - x) for t, x in clk]}
+            for i in c.inputs:
+                if i in (en, enb):
+                    continue
+                a, b = old[i], new[i]
+                waves[i] = [(0, a), (ta + 200e-12, a), (ta + 300e-12, b), (t2 + 200e-12, b),
+                            (t2 + 300e-12, a)]
+            t, v = _latch_tran(c, net, corner, work, "clkarc", waves, load_fF, tstop, dt)
+            ends = ((t2, new), (tstop, old))
+            if all(abs(np.interp(te, t, v[o]) - sim.eval_verilog(c.function[o], vec) * vdd)
+                   <= SETTLE_TOL * vdd for te, vec in ends for o in c.outputs):
+                break
+            if W * 4 > 500e-9:
+                raise LibertyError(f"{c.name}: clkarc: outputs did not settle")
+            W *= 4
+            dt *= 4 if grows else 1
+        res = {"window_ps": W * 1e12, "runs": runs}
+        for ws, we, vec in ((t1, t2, new), (t3, tstop, old)):
+            tc = sim._first_cross(t, v[en], 0.5 * vdd, True, ws)
+            e_sup = 0.5 * vdd * (sim._integrate(t, v["i_vdd"], ws, we)
+                                 + sim._integrate(t, v["i_vss"], ws, we)) * 1e15
+            e_load = 0.0
+            for o in c.outputs:
+                e_load += 0.5 * load_fF * vdd * abs(float(np.interp(we, t, v[o])
+                                                          - np.interp(ws, t, v[o])))
+            for o in c.outputs:
+                up = sim.eval_verilog(c.function[o], vec) == 1
+                e = "rise" if up else "fall"
+                # searched from the start of the CLK ramp: with a slow ramp and a
+                # small load the output can cross 50 % before CLK does (delay < 0)
+                to = sim._first_cross(t, v[o], 0.5 * vdd, up, ws)
+                a20 = sim._first_cross(t, v[o], (0.2 if up else 0.8) * vdd, up, ws)
+                a80 = sim._first_cross(t, v[o], (0.8 if up else 0.2) * vdd, up, ws)
+                if tc is None or to is None or a20 is None or a80 is None or a80 > we:
+                    raise LibertyError(f"{c.name}: clkarc {en}->{o}: no output {e} edge")
+                res[f"{o}:tpd_{e}_ns"] = (to - tc) * 1e9
+                res[f"{o}:tr_{e}_ns"] = (a80 - a20) * 1e9
+                res[f"{o}:int_{e}_fJ"] = (e_sup - e_load) / len(c.outputs)
+        trs = [res[k] * 1e3 for k in res if ":tr_" in k]
+        tpds = [res[k] * 1e3 for k in res if ":tpd_" in k]
+        res.update(tr_min_ps=min(trs), tr_max_ps=max(trs), tpd_max_ps=max(tpds),
+                   tpd_min_ps=min(abs(x) for x in tpds))
+        return res
+
+    return _fine_run(run, slew_ns, load_fF, dep, f"{c.name}: liberty clkarc @ {corner}")
 
 
 def _constraint(c: Cell, net: Path, corner: str, kind: str, rising: bool, work: Path) -> dict:
@@ -605,45 +699,45 @@ def make_tasks(cells: list[Cell], build: Path, work: Path) -> list[Task]:
         check_supported(c)
         net = netlist_of(c, build)
         has_devices = c.kind in ("logic", "tie", "latch")
+        # scheduling weight (order only): the extracted netlist's size, so the
+        # big cells' long runs start first and do not trail at the end
+        wt = max(1.0, net.stat().st_size / 20000) if net.exists() else 1.0
         for corner in CORNERS:
             w = work / c.name / corner
             if has_devices:
-                tasks.append(Task((c.name, corner, "leak"), 1, _leakage, (c, net, corner, w / "leak")))
+                tasks.append(Task((c.name, corner, "leak"), wt, _leakage, (c, net, corner, w / "leak")))
                 for b in (p.name for p in c.pins if p.use == "bias"):
-                    tasks.append(Task((c.name, corner, "biascap", b), 1, _bias_cap,
+                    tasks.append(Task((c.name, corner, "biascap", b), wt, _bias_cap,
                                       (c, net, corner, b, w / f"biascap_{b}")))
             if c.kind not in ("logic", "latch"):
                 continue
             for i in c.inputs:
-                tasks.append(Task((c.name, corner, "pincap", i), 2, _pin_cap,
+                tasks.append(Task((c.name, corner, "pincap", i), 2 * wt, _pin_cap,
                                   (c, net, corner, i, w / f"pincap_{i}")))
-            ls = len(SLEWS_NS) - 1
             for inp, out, _ in arcs(c):
                 for mi, mode in enumerate(arc_modes(c, inp, out)):
                     cm = mode_cell(c, out, mode)
-                    pilots = tuple((c.name, corner, "arc", inp, out, mi, ls, li)
-                                   for li in (0, len(LOADS_FF) - 1))
+                    pilots = _pilot_keys((c.name, corner, "arc", inp, out, mi))
                     for si, s in enumerate(SLEWS_NS):
                         for li, ld in enumerate(LOADS_FF):
                             key = (c.name, corner, "arc", inp, out, mi, si, li)
                             pilot = key in pilots
                             tag = f"{inp}_{out}_{si}_{li}" + (f"_m{mi}" if mode else "")
-                            tasks.append(Task(key, 100 if pilot else 1 + s + ld / 50,
+                            tasks.append(Task(key, wt * (100 if pilot else 1 + s + ld / 50),
                                               _arc_point, (cm, net, corner, inp, out, s, ld,
                                                            w / tag),
                                               () if pilot else pilots))
             if c.kind == "latch":
                 inp, out, _ = arcs(c)[0]
-                pilots = tuple((c.name, corner, "arc", inp, out, 0, ls, li)
-                               for li in (0, len(LOADS_FF) - 1))
+                pilots = _pilot_keys((c.name, corner, "arc", inp, out, 0))
                 for si, s in enumerate(SLEWS_NS):
                     for li, ld in enumerate(LOADS_FF):
-                        tasks.append(Task((c.name, corner, "clk", si, li), 1 + s + ld / 50,
+                        tasks.append(Task((c.name, corner, "clk", si, li), wt * (1 + s + ld / 50),
                                           _clk_point, (c, net, corner, s, ld,
                                                        w / f"clk_{si}_{li}"), pilots))
                 for kind in ("setup", "hold"):
                     for rising in (True, False):
-                        tasks.append(Task((c.name, corner, "constraint", kind, rising), 50,
+                        tasks.append(Task((c.name, corner, "constraint", kind, rising), 50 * wt,
                                           _constraint, (c, net, corner, kind, rising,
                                                         w / f"{kind}_{int(rising)}")))
     return tasks
@@ -653,7 +747,7 @@ def run_tasks(tasks: list[Task], jobs: int, log=print) -> dict:
     """Run every task on a thread pool (pilots and long ones first; a task with
     ``needs`` starts when that task is done); raise if any failed."""
     waiting = sorted(tasks, key=lambda t: -t.cost)
-    res, errors, failed = {}, [], set()
+    res, errors, failed, spent = {}, [], set(), {}
     t0 = time.monotonic()
     n = 0
     with ThreadPoolExecutor(max_workers=jobs) as ex:
@@ -663,7 +757,7 @@ def run_tasks(tasks: list[Task], jobs: int, log=print) -> dict:
             for t in list(waiting):
                 if all(k in res for k in t.needs):
                     kw = {"dep": [res[k] for k in t.needs]} if t.needs else {}
-                    running[ex.submit(t.fn, *t.args, **kw)] = t
+                    running[ex.submit(_timed, t.fn, *t.args, **kw)] = t
                     waiting.remove(t)
                 elif any(k in failed for k in t.needs):
                     errors.append(f"{t.key}: not run, {t.needs} failed")
@@ -676,7 +770,8 @@ def run_tasks(tasks: list[Task], jobs: int, log=print) -> dict:
             t = running.pop(fu)
             n += 1
             try:
-                res[t.key] = fu.result()
+                res[t.key], secs = fu.result()
+                spent[(t.key[0], t.key[2])] = spent.get((t.key[0], t.key[2]), 0.0) + secs
                 st = "ok"
             except Exception as e:  # named, collected, raised below
                 errors.append(f"{t.key}: {e}")
@@ -688,7 +783,22 @@ def run_tasks(tasks: list[Task], jobs: int, log=print) -> dict:
             submit_ready()
     if errors:
         raise LibertyError("liberty: characterisation failed:\n  " + "\n  ".join(errors))
+    # where the time went: simulation seconds (one ngspice each) per cell and bench
+    per_cell: dict[str, float] = {}
+    for (cname, _), v in spent.items():
+        per_cell[cname] = per_cell.get(cname, 0.0) + v
+    total = sum(per_cell.values()) or 1.0
+    log(f"[liberty] {total:.0f} s of simulation in all; by cell (bench seconds):", flush=True)
+    for cname, v in sorted(per_cell.items(), key=lambda kv: -kv[1]):
+        parts = ", ".join(f"{k} {x:.0f}" for (cn, k), x in sorted(spent.items()) if cn == cname)
+        log(f"[liberty]   {cname:16} {v:7.0f} s ({100 * v / total:4.1f} %): {parts}", flush=True)
     return res
+
+
+def _timed(fn, *args, **kw):
+    t = time.monotonic()
+    r = fn(*args, **kw)
+    return r, time.monotonic() - t
 
 
 # ----------------------------------------------------------------- writer
