@@ -161,19 +161,38 @@ meet the buffer target.
 
 `.ci/run` = `make venvs` + `make test`, each timed.
 
-**The 60-minute budget on 2 cores is not met.**  Measured on clean clones with
-`taskset -c 0,1`:
+**The 60-minute budget on 2 cores is not met** (issue 8 stays open).  Clean
+clone of this commit with `taskset -c 0,1` (a 6-core clean-clone run beside it
+on the other cores):
 
-* before the 3-bit PDL (28 cells): 4734 s (79 min); liberty-check 3382 s,
-  pytest 501 s, drc 329 s, block ~170 s, pex 138 s, sim 120 s, lvs 62 s;
-* with the 3-bit PDL and a faster two-run Liberty bench (since taken out, see
-  [docs/liberty.md](docs/liberty.md)): up to liberty-check 4527 s, of which
-  liberty-check 3632 s (4335 points), drc 380 s, pex 143 s, sim 127 s,
-  mono 77 s; that run failed liberty-check (the reason is in docs/liberty.md).
+| step | 2 cores | 6 cores |
+|---|---:|---:|
+| venvs | 67 s | 63 s |
+| netlist + gds | 48 s | 46 s |
+| drc (31 contexts incl. the abutment array) | 296 s | 172 s |
+| lvs | 56 s | 23 s |
+| pex | 155 s | 60 s |
+| sim | 180 s | 63 s |
+| mono | 66 s | 23 s |
+| liberty-check (5604 simulations, 8361 s of simulation) | ~4200 s (projected) | see below |
+| unit tests (pytest) | 530 s (previous commit) | see below |
+| block | 104 s (previous commit) | see below |
 
-The Liberty regeneration is most of it (every arc point is a transient of the
-extracted netlist; the PDLs' `when` arcs are 5-12 ns long).  Still open:
-halving the per-run model parsing, fewer runs per point.
+Everything but the Liberty takes about 25 min on 2 cores; the Liberty
+regeneration alone needs about 70 min there.  It is 46 % `ct_pdl3_x1` (600
+`when`-arc points of 5-12 ns windows with a 45-70 ps output edge) and 24 %
+`ct_tgmux8_x1`.  This commit's step rule (the step follows each point's own
+output edge and delay, [docs/liberty.md](docs/liberty.md)) and the 5 ps step of
+the capacitance benches took the library from 1969 s to 1404 s wall on the
+same number of workers, more accurately (0.5 ps reference: timing within
+0.31 %, energy within 0.18 %).  Earlier 2-core runs: 4734 s before the 3-bit PDL
+and the 8:1 multiplexer (28 cells), liberty-check 3382 s of it.
+
+Still open, in the order of what they would save: a step that is fine only
+around the output edge of the long PDL windows (breakpoints from the pilots,
+ngspice's tolerances unchanged; the earlier two-run bench failed on a tighter
+reltol, not on the breakpoints), several points per ngspice process (0.17 s of
+model parsing per run, ~950 s of CPU), and the damage suite's serial runs.
 
 ## Sizing loop
 

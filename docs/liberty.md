@@ -162,9 +162,65 @@ latch cells within the 1 % of `liberty-check`; resim of AN -> Z passes within
 All points of all cells and corners (arc points, pin and bias capacitance,
 leakage) go to one thread pool of ngspice processes sized by
 `os.sched_getaffinity` (`OMP_NUM_THREADS=1`, `set num_threads=1`), progress
-printed every 20 runs.  Each arc first runs its two pilot points (largest
-slew, smallest and largest load); the other points size their window from them (the output has settled before the
-next edge; a short guess only costs a re-run, sim.delay checks it).
+printed every 20 runs, the big cells' runs first (ordered by the size of the
+extracted netlist, so they do not trail at the end), and at the end the
+simulation seconds per cell and bench (arc, clk, constraint, pincap, biascap,
+leak).
+
+**Pilots, windows and the step rule.**  Each arc first runs its four pilot
+points: smallest and largest slew x smallest and largest load.  A pilot finds
+its own window with coarse runs (step = window / 400, the window x4 until the
+output settles within 0.2 % of VDD), then runs at the window and step fitted
+to what it measured.  Every other point takes its window and step from the
+four pilots, interpolated bilinearly in (slew, load):
+
+* window (half period) = ramp + 0.3 ns + 1.5 x (delay + 3 transitions), at
+  least 0.4 ns; `sim.delay` grows it x4 if the output has not settled, so a
+  short guess costs a re-run, never a wrong number;
+* max step = min(smallest output transition / 14, smallest |delay| / 8),
+  within [1, 10] ps ([1, 20] ps for the pass networks, the TG multiplexers,
+  which have no restoring stage inside); a run whose own edges ask for a finer
+  step (step > transition / 10 or > |delay| / 6) is redone at the finer step.
+
+Why: ngspice's own error control takes larger steps than the max step
+everywhere in these benches (the number of time points equals window / max
+step), so the max step sets both the run time and the accuracy, and what it
+has to resolve is the output edge and, for a short delay behind a slow edge,
+the delay.  The old rule (window / 1000 within [1, 5] ps) spent 2000-2600 steps
+on every point whatever its edges, and was the coarse one for the short
+delays of the multiplexers (tgmux2 at fast, slew 0.02 ns, 1 fF: 10.75 ps
+against 10.96 ps at a 0.1 ps step; the new rule gives 10.94 ps).  Measured:
+
+* step vs a fine step, one point: pdl3 code 7 (70 ps output edge) transition
+  +0.26 % at 5 ps, +1.1 % at 10 ps; tgmux2 41 ps delay -0.19 % at 5 ps,
+  -0.36 % at 10 ps, -2.6 % at 20 ps; tgmux8 at slow (1 ns edges) within
+  0.05 % at 20 ps; dly100_x1 (fast inner edges) energy +0.35 % at 20 ps,
+  +1.9 % at 40 ps (hence the 10 ps cap for cells with inner stages);
+* the whole rule against a 0.5 ps step at the window it chose, 18 table points
+  of 10 cells over the three corners (the smallest and largest slew and load
+  among them): delays and transitions within 0.31 %, internal energies within
+  0.18 % (0.008 fJ);
+* pin and bias capacitance at a 5 ps step (was 1 ps): within 0.03 % on
+  tgmux8 D0 and S0, pdl3 A and VBP, csinv_x1 A and VBN, c2mos_x1 CLK,
+  se2diff_x4 A (slow corner), a quarter of the CPU;
+* the regenerated library against the previous tables (window / 1000): 93
+  numbers moved by more than 1 % (at most 2.0 %): 55 short delays of tgmux2 and
+  tgmux4 (11-70 ps) and 38 of the PDLs' fastest output transitions (22-29 ps
+  at fast, 1 fF), both where the old 4-5 ps step was the coarse one;
+* resim of the regenerated tables: 72/72 within 10 % (worst tgmux2 D0->Z
+  -5.6 % at typ, as before); OpenSTA reads all three files without warnings.
+
+Cost, whole library (30 cells, 5604 tasks), 6 workers on a machine shared
+with a 2-core CI run: **1404 s wall, 8361 s of simulation**.  The old rule
+took 1969 s wall on 8 workers for the same library (previous session); on a
+4-cell sample (csinv_x1, tgmux2_x1, c2mos_x1, dly800_x1, 825 tasks, 6
+workers) 636 s of CPU against 429 s with transition-only steps.  By cell: ct_pdl3_x1 3870 s (46 %: 600 arc points of 5-12 ns
+windows with a 45-70 ps output edge), ct_tgmux8_x1 2010 s (24 %),
+ct_pdl2_x1 618 s, ct_tgmux4_x1 421 s, the two c2mos 344 s (half of it the
+setup/hold bisections), every other cell under 110 s.  Building the task
+list took 60 s of Python (the Verilog evaluator re-tokenised each expression
+half a million times); with the tokens cached and arcs computed once per cell,
+7 s.
 
 **Tried and taken out: two runs per bench.**  A first run with steps up to
 50 ps (`trtol=0.2`) found the output's 20/50/80 % crossings; a second run put a
@@ -190,20 +246,14 @@ a third run with the fine step everywhere.  Measured:
 So the tables and the monotonicity check keep the fine step everywhere, and the
 code is gone (it was a change to `sim.delay`).
 
-**Step rule: window/1000 (was window/2000), within [1, 5] ps.**  Measured
-against a 1 ps step on csinv_x1, tgmux4, dly200_x1, se2diff_x2 and c2mos_x1
-(typ; slew/load 0.06 ns/3 fF, 0.4/22, 0.02/50): delays within 0.02 %,
-transitions within 0.05 %, supply energies within 0.1 % (the tgmux's internal
-energy, about 0.2 fJ, within 0.002 fJ).  A mid-table point (slew 0.16 ns, 9 fF)
-of every cell, one ngspice at a time, took 1.07 to 2.1 times longer with
-window/2000.  Weighted by each cell's number of points, that sample puts the
-library with `ct_tgmux8_x1` (5604 points, 1269 of them the 8:1 mux's, 40 % of
-the CPU) at 0.98 times the CPU of the library without it at window/2000 (4335
-points).  The whole library at window/1000: 1969 s on 8 workers (load 8).
-Half the step count again (window/500) moved transitions up to 0.2 % and one
-energy 0.35 %; not taken.  The kit model library alone takes 0.17 s to parse per ngspice run
-(an empty deck with the `.lib` vs without: 0.171 vs 0.010 s), about 740 s of
-CPU over the 4335 points.
+**Previous step rule: window/1000 (was window/2000), within [1, 5] ps**
+(replaced by the rule above).  Measured then against a 1 ps step on csinv_x1,
+tgmux4, dly200_x1, se2diff_x2 and c2mos_x1 (typ; three slew/load points
+each): delays within 0.02 %, transitions within 0.05 %, supply energies
+within 0.1 %.  The whole library at window/1000: 1969 s on 8 workers (load
+8).  The kit model library alone takes 0.17 s to parse per ngspice run (an
+empty deck with the `.lib` vs without: 0.171 vs 0.010 s), about 950 s of CPU
+over the 5604 tasks.
 
 Measured for the library of this commit (`ct_csinv_x1`, two ties, tap, three
 fills: 183 simulations, 150 of them arc points, ~125 s of CPU), on a machine
