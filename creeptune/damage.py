@@ -7,6 +7,7 @@ Every damage returns a :class:`Verdict`: which checks ran, which failed
 from __future__ import annotations
 
 import dataclasses
+import re
 import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -279,6 +280,87 @@ def selects_swapped(base: Path, src_gds: Path, cdl: Path, cell="ct_pdl2_x1") -> 
     ok, res = mono.verdict(mono.measure(c, net, w / "runs" / "mono"))
     bad = [f"{k} {e}" for k, ed in res.items() for e, l in ed.items() if not l.monotonic]
     v.results["mono"] = "pass" if ok else f"FAIL (not monotonic: {', '.join(bad)})"
+    return v
+
+
+# ------------------------------------------------------------ damaged views
+def move_lef_pin(lef: str, cells: dict[str, Cell], dx: float = 1.0) -> tuple[str, str, str]:
+    """The LEF text with the first RECT of the first signal (not bias) pin
+    moved by dx um; returns (text, cell, pin)."""
+    out, macro, pin, use, done = [], None, None, None, None
+    for line in lef.splitlines(True):
+        t = line.split()
+        if t[:1] == ["MACRO"]:
+            macro = t[1]
+        elif t[:1] == ["PIN"]:
+            pin, use = t[1], None
+        elif t[:1] == ["USE"]:
+            use = t[1]
+        elif t[:1] == ["RECT"] and done is None and pin and use == "SIGNAL" \
+                and not any(p.use == "bias" for p in cells[macro].pins if p.name == pin):
+            x0, y0, x1, y1 = (float(v) for v in t[1:5])
+            indent = line[:len(line) - len(line.lstrip())]
+            line = f"{indent}RECT {x0 + dx:.3f} {y0:.3f} {x1 + dx:.3f} {y1:.3f} ;\n"
+            done = (macro, pin)
+        out.append(line)
+    if not done:
+        raise ValueError("move_lef_pin: no signal pin to damage")
+    return "".join(out), done[0], done[1]
+
+
+def halve_liberty_table(text: str, cell: str, out: str, related: str, table: str) -> str:
+    """The Liberty text with every value of one table of one arc halved."""
+    from .views.liberty import fmt
+    lines = text.splitlines(True)
+    state = 0
+    for k, ln in enumerate(lines):
+        s = ln.strip()
+        if state == 0 and s == f"cell ({cell}) {{":
+            state = 1
+        elif state == 1 and s == f"pin ({out}) {{":
+            state = 2
+        elif state == 2 and s == f'related_pin : "{related}";':
+            state = 3
+        elif state == 3 and s.startswith(f"{table} ("):
+            state = 4
+        elif state == 4 and s.startswith('"'):
+            lines[k] = re.sub(r'"([^"]*)"', lambda m: '"' + ", ".join(
+                fmt(float(x) / 2) for x in m.group(1).split(",")) + '"', ln)
+        elif state == 4 and s == ");":
+            return "".join(lines)
+    raise ValueError(f"halve_liberty_table: table {table} of {cell} {related}->{out} not found")
+
+
+def lef_pin_moved(work: Path, lef: Path, gds_dir: Path) -> Verdict:
+    """A LEF pin moved 1 um off its GDS pin shape -> the LEF-vs-layout check."""
+    from .cells import all_cells
+    from .checks.lefcheck import check_lef
+    cells = all_cells()
+    text, cell, pin = move_lef_pin(Path(lef).read_text(), cells)
+    bad = Path(work) / "lef_pin_moved" / "damaged.lef"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(text)
+    errs = check_lef(bad, cells, gds_dir)
+    mine = [e for e in errs if e.startswith(f"{cell}: lefcheck: pin {pin}:")]
+    v = Verdict(f"LEF pin {pin} moved 1 um off its shape", cell, ["lefcheck"])
+    v.results["lefcheck"] = "FAIL (caught)" if mine else "pass"
+    return v
+
+
+def liberty_delay_halved(work: Path, lib: Path, cell: str = "ct_csinv_x1") -> Verdict:
+    """One arc's cell_rise table halved in a copy of the committed Liberty ->
+    the re-simulation check (one arc per cell within 10 %)."""
+    from .cells import all_cells
+    from .checks import resim
+    from .views import liberty as L
+    c = all_cells()[cell]
+    inp, out, _ = L.arcs(c)[0]
+    bad = Path(work) / "liberty_halved" / Path(lib).name
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(halve_liberty_table(Path(lib).read_text(), cell, out, inp, "cell_rise"))
+    rows = resim.run_resim([bad], cells=[c])
+    v = Verdict(f"Liberty cell_rise {inp}->{out} halved", cell, ["resim"])
+    v.results["resim"] = "FAIL (caught)" if rows and not all(r.passed for r in rows) else "pass"
     return v
 
 

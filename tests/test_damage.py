@@ -71,3 +71,17 @@ def test_pdl_selects_swapped_caught_by_lvs_and_mono():
 def test_pdl_bias_contact_removed_caught():
     v = _check(damage.bias_contact_removed(WORK / "pdl", GDS, PDL_CDL, PDL))
     assert v.caught_by
+
+
+def test_lef_pin_moved_caught_by_lefcheck():
+    lef = BUILD / "views" / "lef" / "creeptune.lef"
+    if not lef.exists():
+        pytest.fail("no build/views/lef: run the flow's views-check step first")
+    v = _check(damage.lef_pin_moved(WORK, lef, GDS))
+    assert "lefcheck" in v.caught_by
+
+
+def test_liberty_delay_halved_caught_by_resim():
+    from creeptune.views.liberty import COMMITTED, LIB_NAMES
+    v = _check(damage.liberty_delay_halved(WORK, COMMITTED / f"{LIB_NAMES['typ']}.lib"))
+    assert "resim" in v.caught_by

@@ -11,6 +11,7 @@ import pytest
 from creeptune import sim
 from creeptune.cells import SUPPLY, BIAS, Cell, Pin, all_cells
 from creeptune.checks import resim
+from creeptune.damage import halve_liberty_table
 from creeptune.views import liberty as L
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -259,28 +260,6 @@ def test_committed_files_are_normalised_text():
 
 
 # ---------------------------------------------------------------- resim + damage
-def _halve_table(text: str, cell: str, out: str, related: str, table: str) -> str:
-    """The Liberty text with every value of one table of one arc halved."""
-    lines = text.splitlines(True)
-    state = 0
-    for k, ln in enumerate(lines):
-        s = ln.strip()
-        if state == 0 and s == f"cell ({cell}) {{":
-            state = 1
-        elif state == 1 and s == f"pin ({out}) {{":
-            state = 2
-        elif state == 2 and s == f'related_pin : "{related}";':
-            state = 3
-        elif state == 3 and s.startswith(f"{table} ("):
-            state = 4
-        elif state == 4 and s.startswith('"'):
-            lines[k] = re.sub(r'"([^"]*)"', lambda m: '"' + ", ".join(
-                L.fmt(float(x) / 2) for x in m.group(1).split(",")) + '"', ln)
-        elif state == 4 and s == ");":
-            return "".join(lines)
-    raise AssertionError(f"table {table} of {cell} {related}->{out} not found")
-
-
 need_sim = pytest.mark.skipif(
     shutil.which("ngspice") is None
     or not (L.BUILD / "pex" / "ct_csinv_x1.spice").exists(),
@@ -296,7 +275,7 @@ def test_resim_passes_on_committed_and_fails_on_halved_delay(tmp_path):
     c = all_cells()["ct_csinv_x1"]
     inp, out, _ = L.arcs(c)[0]
     bad = tmp_path / typ.name
-    bad.write_text(_halve_table(typ.read_text(), c.name, out, inp, "cell_rise"))
+    bad.write_text(halve_liberty_table(typ.read_text(), c.name, out, inp, "cell_rise"))
     assert L.compare(typ.read_text(), bad.read_text()), "damage must change numbers"
     rows = resim.run_resim([bad], cells=[c])
     assert len(rows) == 1 and not rows[0].passed

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from creeptune.cells import all_cells  # noqa: E402
 from creeptune.checks.lefcheck import check_lef  # noqa: E402
+from creeptune.damage import move_lef_pin  # noqa: E402
 from creeptune.kit import TECH_LEF  # noqa: E402
 from creeptune.views import FILES  # noqa: E402
 
@@ -81,30 +82,8 @@ def test_lefcheck_passes(build):
     assert errs == []
 
 
-def _damage(lef: str, dx: float = 1.0) -> tuple[str, str, str]:
-    """Move the first RECT of the first signal pin by dx um; return (text, cell, pin)."""
-    out, macro, pin, use, done = [], None, None, None, None
-    for line in lef.splitlines(True):
-        t = line.split()
-        if t[:1] == ["MACRO"]:
-            macro = t[1]
-        elif t[:1] == ["PIN"]:
-            pin, use = t[1], None
-        elif t[:1] == ["USE"]:
-            use = t[1]
-        elif t[:1] == ["RECT"] and done is None and pin and use == "SIGNAL" \
-                and not any(p.use == "bias" for p in all_cells()[macro].pins if p.name == pin):
-            x0, y0, x1, y1 = (float(v) for v in t[1:5])
-            indent = line[:len(line) - len(line.lstrip())]
-            line = f"{indent}RECT {x0 + dx:.3f} {y0:.3f} {x1 + dx:.3f} {y1:.3f} ;\n"
-            done = (macro, pin)
-        out.append(line)
-    assert done, "no signal pin to damage"
-    return "".join(out), done[0], done[1]
-
-
 def test_lefcheck_fails_on_moved_pin(build, tmp_path):
-    text, cell, pin = _damage((build / "views/lef/creeptune.lef").read_text())
+    text, cell, pin = move_lef_pin((build / "views/lef/creeptune.lef").read_text(), all_cells())
     bad = tmp_path / "damaged.lef"
     bad.write_text(text)
     errs = check_lef(bad, all_cells(), build / "gds")

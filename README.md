@@ -143,8 +143,10 @@ measured delays in [docs/delay_stages.md](docs/delay_stages.md).
   simulation vs Verilog), an inner node cut (LVS), the bias contact removed (LVS,
   simulation); on the PDL, select bits S0/S1 swapped (LVS and the monotonicity
   check on the copy's own extraction) and the bias contact removed; a LEF pin
-  moved off its shape (`tests/test_views.py`); a Liberty
-  delay halved (`tests/test_liberty.py`).  Table in `build/reports/damage.md`.
+  moved 1 um off its shape (the LEF-vs-GDS check); a Liberty cell_rise table
+  halved (the re-simulation check).  All nine rows in one table,
+  `build/reports/damage.md`, printed by the test run; the suite fails if any
+  copy passes.
 
 ## Quietness beside the kit
 
