@@ -176,9 +176,10 @@ on the other cores):
 | pex | 155 s | 60 s |
 | sim | 180 s | 63 s |
 | mono | 66 s | 23 s |
-| liberty-check (5604 simulations, 8361 s of simulation) | ~4200 s (projected) | see below |
-| unit tests (pytest) | 530 s (previous commit) | see below |
-| block | 104 s (previous commit) | see below |
+| liberty-check (5604 simulations, 8712 s of simulation) | ~4400 s (projected: 1280 of 5604 tasks, the biggest first, in 1629 s) | 1516 s |
+| unit tests (207 pytest + 11 unittest) | 530 s (previous commit) | 309 s |
+| block (route, DRC, LVS) | 104 s (previous commit) | 96 s |
+| **total** | **~95 min (projected)** | **2383 s** |
 
 Everything but the Liberty takes about 25 min on 2 cores; the Liberty
 regeneration alone needs about 70 min there.  It is 46 % `ct_pdl3_x1` (600
