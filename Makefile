@@ -12,7 +12,7 @@ NL := .venv-netlist/bin/python
 TOOLS := .venv-tools/bin/python
 FLOW := $(TOOLS) -m creeptune.flow
 
-.PHONY: all venvs netlist gds drc lvs pex sim mono xor report views views-check liberty liberty-update liberty-check block test unit size bench-size kit-compare clean
+.PHONY: all venvs netlist gds drc lvs pex sim mono xor report views views-check liberty liberty-update liberty-check liberty-cells block test unit size bench-size kit-compare clean
 all: venvs
 	$(FLOW) all
 
@@ -67,13 +67,21 @@ liberty-update: liberty
 	mkdir -p views/lib && cp build/views/lib/*.lib views/lib/
 liberty-check: pex
 	$(FLOW) liberty-check
+# re-characterise only the cells that changed and splice their groups into
+# views/lib: `make liberty-cells CELLS=a,b` (liberty-check still compares the
+# whole library with a full run)
+liberty-cells: pex
+	$(TOOLS) -m creeptune.views.liberty characterise --cells $(CELLS) --out build/views/lib_cells
+	$(TOOLS) -m creeptune.views.liberty splice build/views/lib_cells views/lib
 
 unit: venvs
 	$(NL) -m unittest discover -s tests -p "test_schematics.py"
 	$(TOOLS) -m pytest -q --durations=12 tests
 
 # the unit tests run after the sign-off steps so that the tests needing their
-# outputs (extracted netlists, regenerated Liberty) run rather than skip
+# outputs (extracted netlists, regenerated Liberty) run rather than skip; the
+# kit comparison fails only when a quiet target has no verdict; the last line
+# prints the not-met list (quiet targets, then the CI budget)
 test: venvs
 	$(FLOW) netlist
 	$(FLOW) gds
@@ -87,7 +95,9 @@ test: venvs
 	$(FLOW) liberty-check
 	$(MAKE) --no-print-directory unit
 	$(TOOLS) -m creeptune.block
+	$(TOOLS) -m creeptune.kitcompare --test
 	$(FLOW) report
+	@$(TOOLS) -m creeptune.unmet
 
 # place and route tests/cases/block.v, merged GDS through the kit DRC and LVS
 block: netlist gds
@@ -101,7 +111,11 @@ size: venvs
 bench-size: venvs
 	$(TOOLS) -m creeptune.bench_size
 
-# our cells vs the nearest kit cells, same bench (not part of make test)
+# our cells vs the nearest kit cells, same bench, targets from creeptune/spec.py.
+# make test runs `kitcompare --test` (the targets' corners and loads; writes
+# build/reports/ only, then prints the not-met list build/reports/unmet.md);
+# make kit-compare adds the fast corner and the csinv stages and rewrites the
+# committed reports/kit_compare.md
 kit-compare: venvs
 	$(TOOLS) -m creeptune.kitcompare
 

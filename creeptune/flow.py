@@ -60,6 +60,7 @@ ABUT = "ct_abut"
 
 # the arc each logic cell is characterised on in the report
 REPORT_ARC = {"csinv": ("A", "Z"), "c2mos": ("A", "Z"), "holdfix": ("A", "Z"),
+              "quietdly": ("A", "Z"),
               "se2diff": ("A", "Z"), "diff2se": ("A", "Z")}
 
 

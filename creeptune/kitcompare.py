@@ -1,10 +1,13 @@
 """Quietness bench: our cells against the nearest kit cells, same bench.
 
-    python -m creeptune.kitcompare [--jobs N]
-    make kit-compare
+    python -m creeptune.kitcompare --test [--jobs N]   (make test)
+    python -m creeptune.kitcompare [--jobs N]          (make kit-compare)
+
+Targets, loads and the kit cells that answer each of our cells:
+``creeptune.spec`` (nothing is restated here).
 
 Our cells: the extracted netlists build/pex/<cell>.spice (run the pex step
-first).  Kit cells: extracted here from the kit GDS
+first) and build/gds/<cell>.gds (area).  Kit cells: extracted here from the kit GDS
 ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds) with
 klayout-pex 2.5D (``checks.pex.run_pex``, the function the sizing loop's
 kit_reference uses), the schematic being the cell's slice of the kit CDL (multi-finger devices
@@ -13,22 +16,23 @@ everything goes to build/kit/<cell>/.  A failing extraction (or kpex LVS
 mismatch) is an error: no schematic-level fallback.
 
 Bench: ``sim.delay`` on the report arc (flow.REPORT_ARC; kit cells A->X/Y),
-driven by a kit inv_1 (driver='inv'), loads 2 and 10 fF, corners typ, slow,
-fast, stated bias (sim.BIAS).  Per cell: area (prBoundary), delay (mean of
-the rise and fall 50 % delays), output transition (mean 20-80 %), energy per
-transition (mean of the rise and fall VDD energies), peak |I| on VDD and on
-VSS, peak |dI/dt| (max of both rails).
+driven by a kit inv_1 (driver='inv'), stated bias (sim.BIAS).  Per cell: area
+(prBoundary), delay (mean of the rise and fall 50 % delays), output transition
+(mean 20-80 %), energy per transition (mean of the rise and fall VDD energies),
+peak |I| on VDD and on VSS, peak |dI/dt| (max of both rails).  ``flow.jobs_default()``
+workers, one ngspice thread each.
 
-Pairs: each of our cells gets the kit cell of its group whose typ 10 fF delay
-is nearest its own.  Targets (never relaxed):
-  hold-fix: peak supply current <= 1/4 of the kit dlygate's (typ and slow),
-            energy <= kit, area <= 1.5 x kit;
-  buffers:  peak supply current <= 1/2 of the kit buffer's at 10 fF (typ and slow).
-"Peak supply current" = max(peak |I(VDD)|, peak |I(VSS)|).
+Runs (``--test``): hold-fix cells at the spec corners, at their own load and
+the spec's report loads; the hold-fix kit cells at every one of those loads;
+buffers and kit buffers at the buffer load.  Without ``--test`` (make
+kit-compare) also the fast corner, buffers at 2 fF and the csinv stages beside
+the kit inverters (information, no target).
 
-Outputs: build/reports/kit_compare.md (every corner and load),
-build/reports/kit_compare.json, build/reports/png/peak_vs_kit.png,
-reports/kit_compare.md (the committed summary).
+Outputs: build/reports/kit_compare.md (+ .json, + png/peak_vs_kit.png) and the
+not-met list build/reports/unmet.md (+ .json, ``creeptune.unmet``).  Only
+without ``--test``: the committed summary reports/kit_compare.md.  A target
+without a verdict (extraction or bench failed, netlist or GDS missing, NaN)
+fails the step with the cell and the step named; a target not met does not.
 """
 from __future__ import annotations
 
@@ -38,28 +42,20 @@ import re
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
-from . import flow
+from . import flow, spec, unmet
 from .cells import SUPPLY, Cell, Pin, all_cells
 
 BUILD = flow.BUILD
 KIT_DIR = BUILD / "kit"
-CORNERS = ("typ", "slow", "fast")
-LOADS = (2.0, 10.0)
-REF_LOAD = 10.0
-
-GROUPS = {
-    "holdfix": ([f"ct_dly{n}_x{x}" for n in (100, 200, 400, 800) for x in (1, 2)],
-                ["sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1"]),
-    "buffer": ([f"ct_se2diff_x{x}" for x in (1, 2, 4)] + [f"ct_diff2se_x{x}" for x in (1, 2, 4)],
-               ["sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_buf_8"]),
-    "stage": ([f"ct_csinv_x{x}" for x in (1, 2, 4)], ["sg13g2_inv_1", "sg13g2_inv_2"]),
-}
-# (peak ratio limit, energy ratio limit, area ratio limit, corners) per group
-TARGETS = {"holdfix": (0.25, 1.0, 1.5, ("typ", "slow")),
-           "buffer": (0.5, None, None, ("typ", "slow"))}
+STEP = spec.STEP
+FULL_EXTRA_CORNERS = ("fast",)  # make kit-compare only, information
+INFO_LOAD = 2.0  # make kit-compare only: buffers and stages also at 2 fF
+# make kit-compare only, information: the csinv stages beside the kit inverters at 10 fF
+STAGE_KITS = ("sg13g2_inv_1", "sg13g2_inv_2")
+STAGE_LOAD = 10.0
 
 _lock = threading.Lock()
 
@@ -157,61 +153,191 @@ def run_one(name, cell, net, inp, out, corner, load):
     return metrics(d)
 
 
-def pick_nearest(ours: dict, kit: dict, kits: list[str]) -> str:
-    key = (0, "typ", REF_LOAD)
-    return min(kits, key=lambda k: abs(kit[k]["m"][key]["delay_ps"] - ours["m"][key]["delay_ps"]))
+def _ordered(*groups) -> tuple[str, ...]:
+    out: list[str] = []
+    for g in groups:
+        out += [x for x in g if x not in out]
+    return tuple(out)
+
+
+def plan(test: bool, lib: dict) -> dict:
+    """What runs: {'holdfix', 'buffer', 'stage': our cell names, 'corners',
+    'runs': {cell: [(corner, load)]}, 'kit': kit cell names}."""
+    corners = _ordered(spec.HOLDFIX.corners, spec.BUFFER.corners,
+                       () if test else FULL_EXTRA_CORNERS)
+    hold = sorted((n for n in lib if spec.is_holdfix(n)), key=spec.holdfix_target)
+    bufs = sorted((n for n in lib if spec.is_buffer(n)),
+                  key=lambda n: (not n.startswith("ct_se2diff"), n))
+    stages = [] if test else [n for n, c in lib.items() if c.family == "csinv"]
+    runs: dict[str, list] = {}
+    hold_loads = sorted({spec.holdfix_target(n)[1] for n in hold})
+    for n in hold:
+        loads = _ordered((spec.holdfix_target(n)[1],), spec.HOLDFIX.report_loads_fF)
+        runs[n] = [(c, l) for c in corners for l in loads]
+    info = () if test else (INFO_LOAD,)
+    for n in bufs:
+        runs[n] = [(c, l) for c in corners for l in _ordered((spec.BUFFER.load_fF,), info)]
+    for n in stages:
+        runs[n] = [(c, l) for c in corners for l in _ordered((STAGE_LOAD,), info)]
+    kit_loads = sorted(set(hold_loads) | set(spec.HOLDFIX.report_loads_fF))
+    for k in spec.HOLDFIX.kit_cells:
+        runs[k] = [(c, l) for c in corners for l in kit_loads]
+    for k in spec.BUFFER.kit_cells:
+        runs[k] = [(c, l) for c in corners for l in _ordered((spec.BUFFER.load_fF,), info)]
+    for k in ([] if test else STAGE_KITS):
+        runs[k] = [(c, l) for c in corners for l in _ordered((STAGE_LOAD,), info)]
+    kit = list(spec.HOLDFIX.kit_cells) + list(spec.BUFFER.kit_cells) \
+        + ([] if test else list(STAGE_KITS))
+    return {"holdfix": hold, "buffer": bufs, "stage": stages, "corners": corners,
+            "runs": runs, "kit": kit}
+
+
+def _cost(name: str, corner: str, load: float) -> float:
+    """Rough relative run time, to start the long benches first."""
+    n = spec.holdfix_target(name)[0] if spec.is_holdfix(name) else 100.0
+    return n * (1.5 if corner == "slow" else 1.0) * (1.0 + load / 50.0)
+
+
+def measure(p: dict, lib: dict, jobs: int, t0: float) -> tuple[dict, dict, list[str]]:
+    """Extract the kit cells, run every bench.  Returns (data, entries, errors):
+    data {cell: {"area_um2", key(corner, load): metrics}}."""
+    from .checks.common import STDCELL_GDS
+    errors: list[str] = []
+    entries: dict[str, dict] = {}
+    for n in p["holdfix"] + p["buffer"] + p["stage"]:
+        c = lib[n]
+        net, g = flow.pex_netlist(c), flow.gds(n)
+        if not net.exists():
+            errors.append(f"{n}: {STEP}: no extracted netlist {net} (run the pex step)")
+            continue
+        if not g.exists():
+            errors.append(f"{n}: {STEP}: no layout {g} (run the gds step)")
+            continue
+        try:
+            i, o = flow.REPORT_ARC[c.family]
+            entries[n] = {"cell": c, "net": net, "inp": i, "out": o, "kit": False,
+                          "area": gds_area(g, n)}
+        except Exception as ex_:
+            errors.append(f"{n}: {STEP}: cannot set up the bench: {ex_!r}")
+    data: dict[str, dict] = {}
+    for n, e in entries.items():
+        data[n] = {"area_um2": e["area"]}
+    njobs = sum(len(p["runs"][n]) for n in list(entries) + p["kit"])
+    done = 0
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        fut: dict = {}
+        for k in p["kit"]:
+            fut[ex.submit(extract_kit, k)] = ("extract", k, None, None)
+
+        def submit_sims(n):
+            e = entries[n]
+            for c, l in sorted(p["runs"][n], key=lambda r: -_cost(n, *r)):
+                fut[ex.submit(run_one, n, e["cell"], e["net"], e["inp"], e["out"], c, l)] = \
+                    ("sim", n, c, l)
+
+        for n in sorted((n for n in entries), key=lambda n: -_cost(n, "slow", 50.0)):
+            submit_sims(n)
+        while fut:
+            ready, _ = wait(list(fut), return_when=FIRST_COMPLETED)
+            for f in ready:
+                what, n, c, l = fut.pop(f)
+                if what == "extract":
+                    try:
+                        net = f.result()
+                    except Exception as ex_:
+                        errors.append(f"{n}: {STEP}: kit extraction failed: {ex_}")
+                        done += len(p["runs"][n])
+                        continue
+                    try:
+                        cell, i, o = kit_cell_obj(n)
+                        entries[n] = {"cell": cell, "net": net, "inp": i, "out": o,
+                                      "kit": True, "area": gds_area(STDCELL_GDS, n)}
+                    except Exception as ex_:
+                        errors.append(f"{n}: {STEP}: cannot set up the bench: {ex_!r}")
+                        done += len(p["runs"][n])
+                        continue
+                    data[n] = {"area_um2": entries[n]["area"]}
+                    submit_sims(n)
+                    continue
+                done += 1
+                try:
+                    m = f.result()
+                except Exception as ex_:
+                    errors.append(f"{n}: {STEP}: bench {c} {l:g} fF failed: {ex_}")
+                    log(f"[{STEP}] {done}/{njobs} {n} {c} {l:g} fF: FAILED ({ex_})")
+                    continue
+                data[n][spec.key(c, l)] = m
+                log(f"[{STEP}] {done}/{njobs} {n} {c} {l:g} fF: {m['delay_ps']:.1f} ps, "
+                    f"peak VDD {m['ipeak_vdd_uA']:.0f} / VSS {m['ipeak_vss_uA']:.0f} uA, "
+                    f"{m['energy_fJ']:.1f} fJ ({m['runtime_s']:.0f} s, "
+                    f"{time.time() - t0:.0f} s total)")
+    return data, entries, errors
+
+
+def judge(p: dict, data: dict) -> tuple[list, dict, list[str]]:
+    """(verdict rows, kit answers per cell, errors)."""
+    kits = {k: data[k] for k in p["kit"] if k in data}
+    rows, answers, errors = [], {}, []
+    for n in p["holdfix"] + p["buffer"]:
+        if n not in data:
+            continue  # its error is already listed
+        try:
+            if spec.is_holdfix(n):
+                a = spec.holdfix_answers(n, kits)
+                rows += spec.quiet_verdicts(n, data[n], a)
+                answers[n] = {c: {x: a[c][x] for x in ("kit_cell", "k", "name", "why")}
+                              for c in a}
+            else:
+                rows += spec.buffer_verdicts(n, data[n], kits)
+                answers[n] = {"kit_cell": spec.buffer_answer(n, data[n], kits)}
+        except spec.NoVerdict as e:
+            errors.append(str(e))
+    return rows, answers, errors
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m creeptune.kitcompare")
+    ap.add_argument("--test", action="store_true",
+                    help="make test: the targets' corners and loads only; committed "
+                         "reports/kit_compare.md left alone")
     ap.add_argument("--jobs", type=int, default=flow.jobs_default())
     a = ap.parse_args(argv)
     t0 = time.time()
+    mode = "test" if a.test else "full"
+    rep = BUILD / "reports"
+    for f in ("kit_compare.md", "kit_compare.json", "png/peak_vs_kit.png"):
+        (rep / f).unlink(missing_ok=True)
+    unmet.clear(rep)
     lib = all_cells()
-    log(f"[kit-compare] {a.jobs} workers")
-
-    entries: dict[str, dict] = {}
-    with ThreadPoolExecutor(max_workers=a.jobs) as ex:
-        kit_names = [k for _, ks in GROUPS.values() for k in ks]
-        fut = {ex.submit(extract_kit, k): k for k in kit_names}
-        for f in as_completed(fut):
-            k = fut[f]
-            cell, i, o = kit_cell_obj(k)
-            from .checks.common import STDCELL_GDS
-            entries[k] = {"cell": cell, "net": f.result(), "inp": i, "out": o,
-                          "area": gds_area(STDCELL_GDS, k), "kit": True, "m": {}}
-        for grp, (ours, _) in GROUPS.items():
-            for n in ours:
-                c = lib[n]
-                net = flow.pex_netlist(c)
-                if not net.exists():
-                    raise SystemExit(f"{n}: kit-compare: no extracted netlist {net}; run the pex step")
-                i, o = flow.REPORT_ARC[c.family]
-                entries[n] = {"cell": c, "net": net, "inp": i, "out": o, "group": grp,
-                              "area": gds_area(BUILD / "gds" / f"{n}.gds", n), "kit": False,
-                              "m": {}}
-        jobs = {}
-        for n, e in entries.items():
-            for corner in CORNERS:
-                for load in LOADS:
-                    jobs[ex.submit(run_one, n, e["cell"], e["net"], e["inp"], e["out"],
-                                   corner, load)] = (n, corner, load)
-        done = 0
-        for f in as_completed(jobs):
-            n, corner, load = jobs[f]
-            m = f.result()
-            entries[n]["m"][(0, corner, load)] = m
-            done += 1
-            log(f"[kit-compare] {done}/{len(jobs)} {n} {corner} {load:g} fF: "
-                f"{m['delay_ps']:.0f} ps, peak {m['ipeak_uA']:.0f} uA "
-                f"({m['runtime_s']:.0f} s, {time.time() - t0:.0f} s total)")
-
-    pairs = []
-    for grp, (ours, kits) in GROUPS.items():
-        for n in ours:
-            pairs.append((grp, n, pick_nearest(entries[n], entries, kits)))
-    write_outputs(entries, pairs, time.time() - t0)
-    log(f"[kit-compare] done in {time.time() - t0:.0f} s")
+    p = plan(a.test, lib)
+    log(f"[{STEP}] mode {mode}: {len(p['holdfix'])} hold-fix, {len(p['buffer'])} buffer, "
+        f"{len(p['stage'])} stage cells, {len(p['kit'])} kit cells, corners "
+        f"{'/'.join(p['corners'])}; {a.jobs} workers")
+    data, entries, errors = measure(p, lib, a.jobs, t0)
+    rows, answers, errs = judge(p, data)
+    errors += errs
+    seconds = time.time() - t0
+    source = (f"`python -m creeptune.kitcompare{' --test' if a.test else ''}`, "
+              f"{time.strftime('%Y-%m-%d %H:%M')}, {seconds:.0f} s")
+    rep.mkdir(parents=True, exist_ok=True)
+    (rep / "kit_compare.json").write_text(json.dumps(
+        {"mode": mode, "seconds": round(seconds, 1), "errors": errors, "metrics": data,
+         "answers": answers, "verdicts": [r._asdict() for r in rows]},
+        indent=1, sort_keys=True, default=str))
+    if errors:
+        unmet.write_error(errors, rep, source)
+        for e in errors:
+            print(f"error: {e}", file=sys.stderr)
+        print(f"[{STEP}] FAILED: {len(errors)} error(s), targets without a verdict "
+              f"(build/reports/unmet.md)", file=sys.stderr, flush=True)
+        return 1
+    nt = len(rows)
+    bad = unmet.write(rows, nt, rep, source)
+    write_outputs(p, data, answers, rows, seconds, mode)
+    log(f"[{STEP}] done in {seconds:.0f} s: {nt - sum(not r.met for r in rows)}/{nt} quiet "
+        f"targets met; {len(bad)} row(s) in build/reports/unmet.md")
+    if not a.test:
+        print((rep / "unmet.md").read_text(), end="", flush=True)
     return 0
 
 
@@ -220,131 +346,138 @@ def _f(v, nd=0):
     return f"{v:.{nd}f}"
 
 
-def verdicts(entries, grp, n, k):
-    """[(text, met)] for the group's targets at the target corners."""
-    if grp not in TARGETS:
-        return []
-    lim_i, lim_e, lim_a, corners = TARGETS[grp]
-    out = []
-    for c in corners:
-        mo, mk = entries[n]["m"][(0, c, REF_LOAD)], entries[k]["m"][(0, c, REF_LOAD)]
-        r = mo["ipeak_uA"] / mk["ipeak_uA"]
-        out.append((f"peak {c} {r:.2f}x (limit {lim_i:g}x, gap "
-                    f"{'none' if r <= lim_i else f'{mo['ipeak_uA'] - lim_i * mk['ipeak_uA']:.0f} uA over'})",
-                    r <= lim_i))
-        if lim_e is not None:
-            re_ = mo["energy_fJ"] / mk["energy_fJ"]
-            out.append((f"energy {c} {re_:.2f}x (limit {lim_e:g}x"
-                        f"{'' if re_ <= lim_e else f', {mo['energy_fJ'] - lim_e * mk['energy_fJ']:.1f} fJ over'})",
-                        re_ <= lim_e))
-    if lim_a is not None:
-        ra = entries[n]["area"] / entries[k]["area"]
-        out.append((f"area {ra:.2f}x (limit {lim_a:g}x"
-                    f"{'' if ra <= lim_a else f', {entries[n]['area'] - lim_a * entries[k]['area']:.1f} um2 over'})",
-                    ra <= lim_a))
-    return out
+def _verdict_table(rows) -> list[str]:
+    L = ["| cell | target | corner | measured | limit | verdict | arithmetic of the limit |",
+         "|---|---|---|---:|---:|---|---|"]
+    for r in rows:
+        L.append(f"| {r.cell} | {r.target} | {r.corner} | {spec._fmt(r.measured, r.unit)} | "
+                 f"{spec._fmt(r.limit, r.unit)} | {'met' if r.met else '**not met**'} | "
+                 f"{r.arithmetic} |")
+    return L
 
 
-def write_outputs(entries, pairs, seconds):
+def summary_lines(p, data, answers, rows, mode) -> list[str]:
+    kits = {k: data[k] for k in p["kit"]}
+    L = ["Bench: `sim.delay` on extracted netlists on both sides (ours: build/pex; kit: kpex "
+         "2.5D CC from the kit GDS with the kit CDL slice as schematic, into build/kit/), "
+         "driven by a kit sg13g2_inv_1, stated bias (VBN 0.70 V, |VGS(VBP)| 0.70 V).  "
+         "Delay = mean of the rise and fall 50 % delays; energy = mean VDD energy per output "
+         "transition; peak = peak |I| per rail.", "",
+         "## Targets (creeptune/spec.py)", ""]
+    L += [f"* {t}" for t in spec.describe()]
+    L += ["", "## Hold-fix cells", "",
+          "| cell | N ps | load fF | kit answer | chosen because |", "|---|---:|---:|---|---|"]
+    for n in p["holdfix"]:
+        N, load = spec.holdfix_target(n)
+        a = answers[n][spec.HOLDFIX.corners[0]]
+        L.append(f"| {n} | {N:g} | {load:g} | {a['name']} | {a['why']} |")
+    L += [""] + _verdict_table([r for r in rows if spec.is_holdfix(r.cell)])
+    allloads = sorted(set(spec.HOLDFIX.report_loads_fF) | {l for _, l in spec.HOLDFIX.load_fF})
+    L += ["", "Delay at other loads beside the kit answer's (the same kit cell / chain; "
+          "information, no target), ps, ours (kit):", "",
+          "| cell | corner | " + " | ".join(f"{l:g} fF" for l in allloads) + " |",
+          "|---|---|" + "---:|" * len(allloads)]
+    for n in p["holdfix"]:
+        N, load = spec.holdfix_target(n)
+        for c in p["corners"]:
+            cells = []
+            for l in allloads:
+                m = data[n].get(spec.key(c, l))
+                if m is None:
+                    cells.append("-")
+                    continue
+                ka = spec.kit_answer(N, kits, c, l, choose_at_fF=load)
+                cells.append(f"{m['delay_ps']:.0f} ({ka['delay_ps']:.0f})")
+            L.append(f"| {n} | {c} | " + " | ".join(cells) + " |")
+    L += ["", "## Buffers", "", "| cell | kit buffer (nearest typ delay at "
+          f"{spec.BUFFER.load_fF:g} fF) | delay ps typ (kit) |", "|---|---|---:|"]
+    kk = spec.key("typ", spec.BUFFER.load_fF)
+    for n in p["buffer"]:
+        k = answers[n]["kit_cell"]
+        L.append(f"| {n} | {k} | {data[n][kk]['delay_ps']:.0f} ({data[k][kk]['delay_ps']:.0f}) |")
+    L += [""] + _verdict_table([r for r in rows if spec.is_buffer(r.cell)])
+    if p["stage"]:
+        sk = spec.key("typ", STAGE_LOAD)
+        L += ["", f"## Stages (information, no target), {STAGE_LOAD:g} fF", "",
+              "| cell | kit cell (nearest typ delay) | corner | delay ps (kit) | "
+              "Ipk VDD uA (kit) | Ipk VSS uA (kit) | energy fJ (kit) | area um2 (kit) |",
+              "|---|---|---|---:|---:|---:|---:|---:|"]
+        for n in p["stage"]:
+            k = min(STAGE_KITS, key=lambda x: abs(data[x][sk]["delay_ps"] - data[n][sk]["delay_ps"]))
+            for c in p["corners"]:
+                mo, mk = data[n][spec.key(c, STAGE_LOAD)], data[k][spec.key(c, STAGE_LOAD)]
+                L.append(f"| {n} | {k} | {c} | {mo['delay_ps']:.0f} ({mk['delay_ps']:.0f}) | "
+                         f"{mo['ipeak_vdd_uA']:.0f} ({mk['ipeak_vdd_uA']:.0f}) | "
+                         f"{mo['ipeak_vss_uA']:.0f} ({mk['ipeak_vss_uA']:.0f}) | "
+                         f"{mo['energy_fJ']:.1f} ({mk['energy_fJ']:.1f}) | "
+                         f"{data[n]['area_um2']:.1f} ({data[k]['area_um2']:.1f}) |")
+    nt = len(rows)
+    cells_ok = [n for n in p["holdfix"] + p["buffer"]
+                if all(r.met for r in rows if r.cell == n)]
+    L += ["", f"{nt - sum(not r.met for r in rows)} of {nt} targets met; "
+          f"{len(cells_ok)} of {len(p['holdfix']) + len(p['buffer'])} cells meet all theirs"
+          + (f" ({', '.join(cells_ok)})" if cells_ok else "") + ".  The not-met list: "
+          "build/reports/unmet.md.", ""]
+    return L
+
+
+def write_outputs(p, data, answers, rows, seconds, mode):
     rep = BUILD / "reports"
     (rep / "png").mkdir(parents=True, exist_ok=True)
-    hdr = ("| cell | corner | load fF | area um2 | delay ps | rise/fall ps | trans ps | "
-           "energy fJ/tr | Ipk VDD uA | Ipk VSS uA | dI/dt mA/ns |")
-    sep = "|" + "---|" * 11
-    L = ["# kit compare: full table", "",
-         "Bench: `sim.delay`, driven by a kit sg13g2_inv_1 (driver='inv'), stated bias "
-         "(sim.BIAS), extracted netlists (ours: build/pex; kit: kpex 2.5D CC from the kit "
-         "GDS into build/kit/ with the kit CDL slice as schematic).  Delay = mean of the "
-         "rise and fall 50 % delays; trans = mean 20-80 %; energy = mean VDD energy of one "
-         "output transition; Ipk = peak |I| per rail; dI/dt = max over both rails.",
-         f"Run time {seconds:.0f} s.", ""]
-    for grp, n, k in pairs:
-        L += [f"## {n} vs {k} ({grp})", "", hdr, sep]
-        for name in (n, k):
-            e = entries[name]
-            for c in CORNERS:
-                for ld in LOADS:
-                    m = e["m"][(0, c, ld)]
-                    L.append(f"| {name} | {c} | {ld:g} | {e['area']:.2f} | {_f(m['delay_ps'], 1)} | "
-                             f"{_f(m['tpd_rise_ps'])}/{_f(m['tpd_fall_ps'])} | {_f(m['trans_ps'])} | "
-                             f"{_f(m['energy_fJ'], 2)} | {_f(m['ipeak_vdd_uA'])} | "
-                             f"{_f(m['ipeak_vss_uA'])} | {_f(m['didt_mA_per_ns'], 2)} |")
-        v = verdicts(entries, grp, n, k)
-        if v:
-            L += ["", "Targets: " + "; ".join(f"{t} **{'met' if ok else 'not met'}**" for t, ok in v)]
-        L.append("")
-    (rep / "kit_compare.md").write_text("\n".join(L))
-    (rep / "kit_compare.json").write_text(json.dumps(
-        {n: {"area_um2": e["area"], **{f"{c}_{ld:g}fF": e["m"][(0, c, ld)]
-                                       for c in CORNERS for ld in LOADS}}
-         for n, e in entries.items()}, indent=1, sort_keys=True))
+    summ = summary_lines(p, data, answers, rows, mode)
+    L = [f"# kit compare ({'make test' if mode == 'test' else 'make kit-compare'})", "",
+         f"Run time {seconds:.0f} s; corners {'/'.join(p['corners'])}.", ""] + summ
+    L += ["## Every measurement", "",
+          "| cell | corner | load fF | area um2 | delay ps | rise/fall ps | trans ps | "
+          "energy fJ/tr | Ipk VDD uA | Ipk VSS uA | dI/dt mA/ns |", "|" + "---|" * 11]
+    for n in p["holdfix"] + p["buffer"] + p["stage"] + p["kit"]:
+        for c, ld in sorted(p["runs"][n], key=lambda r: (p["corners"].index(r[0]), r[1])):
+            m = data[n][spec.key(c, ld)]
+            L.append(f"| {n} | {c} | {ld:g} | {data[n]['area_um2']:.2f} | {_f(m['delay_ps'], 1)} | "
+                     f"{_f(m['tpd_rise_ps'])}/{_f(m['tpd_fall_ps'])} | {_f(m['trans_ps'])} | "
+                     f"{_f(m['energy_fJ'], 2)} | {_f(m['ipeak_vdd_uA'])} | "
+                     f"{_f(m['ipeak_vss_uA'])} | {_f(m['didt_mA_per_ns'], 2)} |")
+    (rep / "kit_compare.md").write_text("\n".join(L) + "\n")
 
-    # committed summary
-    S = ["# creeptune vs the nearest kit cells (quietness bench)", "",
-         "Generated by `make kit-compare` (`python -m creeptune.kitcompare`); the full table "
-         "(every corner, 2 and 10 fF, transition and dI/dt) is build/reports/kit_compare.md.",
-         "",
-         "Bench: extracted netlists on both sides (ours: build/pex; kit: kpex 2.5D from the kit "
-         "GDS, kit CDL slice as schematic), driven by a kit sg13g2_inv_1, 10 fF load, stated "
-         "bias (VBN 0.70 V, |VGS(VBP)| 0.70 V).  Delay = mean rise/fall 50 %; energy per "
-         "output transition; Ipk = peak |I| on VDD / VSS; peak = max of both rails; ratio = "
-         "ours / kit.  Kit cell = the one of its group with the nearest typ 10 fF delay.", "",
-         "Targets (not relaxed): hold-fix peak <= 0.25x kit dlygate (typ and slow), energy "
-         "<= 1x kit (typ and slow), area <= 1.5x; buffers peak <= 0.5x kit buffer (typ and "
-         "slow); csinv stages: no target, shown for reference.", "",
-         "| cell | kit cell | corner | delay ps (kit) | Ipk VDD uA (kit) | Ipk VSS uA (kit) | "
-         "peak ratio | energy fJ (kit) | energy ratio | area um2 (kit) | area ratio |",
-         "|" + "---|" * 11]
-    for grp, n, k in pairs:
-        for c in ("typ", "slow"):
-            mo, mk = entries[n]["m"][(0, c, REF_LOAD)], entries[k]["m"][(0, c, REF_LOAD)]
-            S.append(f"| {n} | {k} | {c} | {mo['delay_ps']:.0f} ({mk['delay_ps']:.0f}) | "
-                     f"{mo['ipeak_vdd_uA']:.0f} ({mk['ipeak_vdd_uA']:.0f}) | "
-                     f"{mo['ipeak_vss_uA']:.0f} ({mk['ipeak_vss_uA']:.0f}) | "
-                     f"{mo['ipeak_uA'] / mk['ipeak_uA']:.2f} | "
-                     f"{mo['energy_fJ']:.1f} ({mk['energy_fJ']:.1f}) | "
-                     f"{mo['energy_fJ'] / mk['energy_fJ']:.2f} | "
-                     f"{entries[n]['area']:.1f} ({entries[k]['area']:.1f}) | "
-                     f"{entries[n]['area'] / entries[k]['area']:.2f} |")
-    S += ["", "## Verdicts", ""]
-    nmet = ntot = 0
-    for grp, n, k in pairs:
-        v = verdicts(entries, grp, n, k)
-        if not v:
-            continue
-        ok = all(x for _, x in v)
-        nmet += ok
-        ntot += 1
-        S.append(f"* {n} vs {k}: **{'met' if ok else 'not met'}** - "
-                 + "; ".join(f"{t} {'met' if x else 'NOT met'}" for t, x in v))
-    S += ["", f"{nmet} of {ntot} cells meet all their targets.", ""]
-    far = []
-    for grp, n, k in pairs:
-        r = (entries[n]["m"][(0, "typ", REF_LOAD)]["delay_ps"]
-             / entries[k]["m"][(0, "typ", REF_LOAD)]["delay_ps"])
-        if not 0.8 <= r <= 1.25:
-            far.append(f"{n} ({r:.2f}x {k})")
-    if far:
-        S += ["Pairs whose typ 10 fF delays differ by more than 25 % (no kit cell of the "
-              "group is nearer): " + ", ".join(far) + ".", ""]
-    (flow.ROOT / "reports").mkdir(exist_ok=True)
-    (flow.ROOT / "reports" / "kit_compare.md").write_text("\n".join(S))
+    if mode == "full":  # the committed summary: make kit-compare only
+        S = ["# creeptune vs the nearest kit cells (quietness bench)", "",
+             "Generated by `make kit-compare` (`python -m creeptune.kitcompare`); every "
+             "measurement (all corners and loads, transition, dI/dt) is in "
+             "build/reports/kit_compare.md, the not-met list in build/reports/unmet.md.", ""]
+        (flow.ROOT / "reports").mkdir(parents=True, exist_ok=True)
+        (flow.ROOT / "reports" / "kit_compare.md").write_text("\n".join(S + summ))
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    names = [n for _, n, _ in pairs]
-    ours = [entries[n]["m"][(0, "typ", REF_LOAD)]["ipeak_uA"] for n in names]
-    kit = [entries[k]["m"][(0, "typ", REF_LOAD)]["ipeak_uA"] for _, _, k in pairs]
+    names = p["holdfix"] + p["buffer"]
+    vdd, vss, lim_vdd, lim_vss = [], [], [], []
+    for n in names:
+        load = spec.holdfix_target(n)[1] if spec.is_holdfix(n) else spec.BUFFER.load_fF
+        m = data[n][spec.key("typ", load)]
+        vdd.append(m["ipeak_vdd_uA"])
+        vss.append(m["ipeak_vss_uA"])
+        lim = {r.target: r.limit for r in rows if r.cell == n and r.corner == "typ"
+               and r.target.startswith("peak")}
+        lim_vdd.append(lim.get("peak VDD", lim.get("peak max(VDD, VSS)")))
+        lim_vss.append(lim.get("peak VSS", lim.get("peak max(VDD, VSS)")))
     fig, ax = plt.subplots(figsize=(12, 5))
-    xs = range(len(names))
-    ax.bar([x - 0.2 for x in xs], ours, 0.4, label="creeptune")
-    ax.bar([x + 0.2 for x in xs], kit, 0.4, label="nearest kit cell")
-    ax.set_xticks(list(xs))
-    ax.set_xticklabels([f"{n}\nvs {k.replace('sg13g2_', '')}" for _, n, k in pairs],
-                       rotation=60, ha="right", fontsize=7)
-    ax.set_ylabel("peak supply current, max(VDD, VSS) [uA]")
-    ax.set_title("Peak supply current vs nearest kit cell (typ, 10 fF, kit inv_1 driver)")
+    xs = list(range(len(names)))
+    ax.bar([x - 0.2 for x in xs], vdd, 0.4, label="peak |I(VDD)|")
+    ax.bar([x + 0.2 for x in xs], vss, 0.4, label="peak |I(VSS)|")
+    ax.scatter([x - 0.2 for x in xs], lim_vdd, marker="_", s=300, color="k", zorder=3,
+               label="limit (spec)")
+    ax.scatter([x + 0.2 for x in xs], lim_vss, marker="_", s=300, color="k", zorder=3)
+    lab = []
+    for n in names:
+        a = answers[n][spec.HOLDFIX.corners[0]]["name"] if spec.is_holdfix(n) \
+            else answers[n]["kit_cell"]
+        lab.append(f"{n}\nvs {a.replace('sg13g2_', '')}")
+    ax.set_xticks(xs)
+    ax.set_xticklabels(lab, rotation=60, ha="right", fontsize=7)
+    ax.set_ylabel("peak supply current [uA]")
+    ax.set_title("Peak supply current per rail vs the spec limit (typ, each cell's load, "
+                 "kit inv_1 driver)")
     ax.legend()
     fig.tight_layout()
     fig.savefig(rep / "png" / "peak_vs_kit.png", dpi=120)

@@ -43,6 +43,7 @@ __all__ = [
     "csinv",
     "c2mos",
     "holdfix",
+    "quietdly",
     "se2diff",
     "diff2se",
     "tie",
@@ -96,6 +97,8 @@ REQUIRED_PARAMS: dict[str, tuple[str, ...]] = {
     "c2mos": ("wn", "wp", "wnc", "wpc", "l", "lc"),
     "holdfix": ("stages", "fingers", "wn", "wp", "wns", "wps", "l", "ls",
                 "wni", "wpi", "wno", "wpo", "lo", "fo"),
+    # + wns, wps, ls when the input stage is starved (schematics.quietdly)
+    "quietdly": ("wn", "wp", "l", "lp", "wno", "wpo", "lo", "lpo"),
     "se2diff": ("wni", "wpi", "wno", "wpo", "lo", "fo"),
     "diff2se": ("wni", "wpi", "wno", "wpo", "lo", "fo"),
     "tie": ("wn", "wp", "l"),
@@ -291,6 +294,39 @@ def holdfix(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
     return m
 
 
+def quietdly(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
+    """Quiet hold-fix delay A -> Z, single-ended, two stages:
+
+    * input stage A -> N1, small: nMOS wn/l, pMOS wp/lp; current-starved when
+      the sizes give ``wns`` (nMOS over an nMOS starve on VBN, wns/ls, inner node
+      ``in0``; pMOS under a pMOS starve on VBP, wps/ls, inner node ``ip0``),
+      else a plain inverter (and the cell has no bias pins);
+    * output stage N1 -> Z: a weak long-channel inverter, nMOS wno/lo, pMOS
+      wpo/lpo, no bias.
+    Devices MNI_0, MPI_0 (MNSI_0, MPSI_0), MNO_0, MPO_0."""
+    if cell.family != "quietdly":
+        raise NetlistError(cell.name, f"family is '{cell.family}', not 'quietdly'")
+    starve = "wns" in cell.params
+    for k in ("wn", "wp", "l", "lp", "wno", "wpo", "lo", "lpo") + \
+            (("wns", "wps", "ls") if starve else ()):
+        _size(cell, k)
+    N, P = devices(flavour)
+    m, s = _module(cell)
+    _need_pins(cell, s, ("A", "Z", "VDD", "VSS") + (("VBN", "VBP") if starve else ()))
+    vdd, vss = s["VDD"], s["VSS"]
+    n1 = _wire(m, "N1")
+    pn, pp = _mos_params(cell, "wn", "l"), _mos_params(cell, "wp", "lp")
+    if starve:
+        _starved(m, N, P, s["A"], n1, 1,
+                 (pn, pp, _mos_params(cell, "wns", "ls"), _mos_params(cell, "wps", "ls")),
+                 s["VBN"], s["VBP"], vdd, vss, "i", "I")
+    else:
+        _inverter(m, N, P, s["A"], n1, 1, pn, pp, vdd, vss, "I")
+    _inverter(m, N, P, n1, s["Z"], 1, _mos_params(cell, "wno", "lo"),
+              _mos_params(cell, "wpo", "lpo"), vdd, vss, "O")
+    return m
+
+
 def se2diff(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
     """Single-ended to differential buffer: ZN = ~A (output inverter), Z = A
     (input inverter A -> X, then an equal output inverter).  Output inverters:
@@ -472,6 +508,7 @@ FAMILIES: dict[str, Callable[..., h.Module]] = {
     "csinv": csinv,
     "c2mos": c2mos,
     "holdfix": holdfix,
+    "quietdly": quietdly,
     "se2diff": se2diff,
     "diff2se": diff2se,
     "tie": tie,

@@ -70,15 +70,26 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import flow
+from . import spec
 from . import template as T
 from .cells import SIZES_FILE, SUPPLY, Cell, Pin, all_cells
 
 STEP = "size"
 EVAL_VERSION = 1  # bump when an evaluation would give other numbers
 GRID = 0.01
-TOL = 0.05  # delay window: target +- 5 %
-LOAD_FF = 10.0
+# delay window: target +- 5 % (the hold-fix cells' spec; every family is sized
+# to the same window)
+TOL = spec.HOLDFIX.delay_tol
+LOAD_FF = 10.0  # load of every cell without a stated one (hold-fix: spec.holdfix_target)
 W_I, W_E, W_A = 100.0, 10.0, 1.0
+# a cell with quiet targets (spec.quiet_verdicts): W_T per target missed plus
+# W_T per unit of its relative excess over the limit, summed over the targets
+# and capped at EXCESS_CAP (a miss by a hair costs more than anything inside)
+W_T, EXCESS_CAP = 1000.0, 8.0
+# inside the window, W_D per window half-width off the target: of two cells
+# equal otherwise, the one nearer the centre (its delay moves least out of
+# the window with the next extraction or model change)
+W_D = 20.0
 MISS_BASE, MISS_SLOPE, MISS_CAP, INFEASIBLE = 1e4, 1e5, 50.0, 1e7
 # first transient window of the delay bench (fixed, so cached results do not
 # depend on the target): cells up to ~600 ps settle in one run; the bench grows
@@ -93,8 +104,8 @@ KIT_NEAREST = {"csinv": ("sg13g2_inv_1",),
                # a clocked inverter: nearest is the kit's tri-state inverter
                # (TE_B held low: driving), the kit has no einvn_1
                "c2mos": ("sg13g2_einvn_2", "sg13g2_einvn_4"),
-               "holdfix": ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1",
-                           "sg13g2_dlygate4sd3_1")}
+               # hold-fix cells: the spec's kit cells (their targets come from there)
+               "holdfix": spec.HOLDFIX.kit_cells, "quietdly": spec.HOLDFIX.kit_cells}
 
 
 class SizeError(Exception):
@@ -159,6 +170,8 @@ def family_module(cell: Cell):
 def space_of(cell: Cell) -> Space:
     mod = family_module(cell)
     bounds = getattr(mod, "BOUNDS", None)
+    if callable(bounds):  # a family whose free parameters depend on the cell
+        bounds = bounds(cell)
     if not bounds:
         raise SizeError(cell.name, f"family '{cell.family}' has no BOUNDS "
                                    f"(creeptune/cells/{cell.family}.py): not sizable")
@@ -188,7 +201,7 @@ def space_of(cell: Cell) -> Space:
 
 # the source an evaluation's numbers depend on: a change anywhere here makes new
 # hashes, so the cache never serves results of an older layout generator or bench
-_CODE = ("template.py", "kit.py", "sticks.py", "layout.py", "arrays.py", "schematics.py",
+_CODE = ("template.py", "kit.py", "spec.py", "sticks.py", "layout.py", "arrays.py", "schematics.py",
          "netlist_export.py", "sim.py", "checks",
          "cells/__init__.py", "cells/tap.py", "cells/fill.py")  # + the family's module
 
@@ -229,6 +242,11 @@ def phash(cell: Cell, params: dict) -> str:
 
 
 # ------------------------------------------------------------------ one evaluation
+def load_of(cell: Cell) -> float:
+    """The bench load of a cell (fF): a hold-fix cell's from the spec."""
+    return spec.holdfix_target(cell.name)[1] if spec.is_holdfix(cell.name) else LOAD_FF
+
+
 def _corners(corner: str) -> list[str]:
     return list(dict.fromkeys(list(flow.CORNERS_SIGNOFF) + [corner]))
 
@@ -309,7 +327,7 @@ def evaluate(cell: Cell, params: dict, work: Path, corners: list[str],
         inp, out = flow.REPORT_ARC[cell.family]
         with ThreadPoolExecutor(max_workers=len(corners)) as ex:
             fs = {c: ex.submit(sim.delay, pex, cand, c, work / "sim" / c, inp=inp, out=out,
-                               driver="inv", load_fF=LOAD_FF, window_ps=window_ps)
+                               driver="inv", load_fF=load_of(cell), window_ps=window_ps)
                   for c in corners}
             for f in fs.values():
                 f.exception()
@@ -327,15 +345,54 @@ def evaluate(cell: Cell, params: dict, work: Path, corners: list[str],
 
 
 # ------------------------------------------------------------------ objective
-def objective(res: dict, target_ps: float, corner: str, ref: dict | None) -> float:
+def spec_metrics(res: dict, load_fF: float) -> dict:
+    """A feasible evaluation as the spec's metrics dict (energy per transition)."""
+    out = {"area_um2": res["area_um2"]}
+    for c, m in res["corners"].items():
+        out[spec.key(c, load_fF)] = {
+            "delay_ps": m["delay_ps"], "energy_fJ": m["energy_fJ"] / 2,
+            "ipeak_vdd_uA": m["ipeak_vdd_uA"], "ipeak_vss_uA": m["ipeak_vss_uA"],
+            "ipeak_uA": m["ipeak_uA"]}
+    return out
+
+
+def quiet_rows(res: dict, quiet: dict) -> list:
+    """spec.quiet_verdicts of a feasible evaluation; ``quiet`` = {"cell", "load",
+    "answers"} (the kit's answer per corner at the cell's load)."""
+    return spec.quiet_verdicts(quiet["cell"], spec_metrics(res, quiet["load"]),
+                               quiet["answers"])
+
+
+def objective(res: dict, target_ps: float, corner: str, ref: dict | None,
+              quiet: dict | None = None) -> float:
+    """Lexicographic through separated scales: infeasible; delay outside the
+    window; inside it, a cell with quiet targets pays W_T per target missed
+    (peak per rail and energy at typ and slow, area) plus W_T per unit of its
+    relative excess,
+    then W_I x the worst peak / limit, W_E x the worst energy / limit, W_A x
+    area / limit; a cell without targets W_I I/I0 + W_E E/E0 + W_A A/A0
+    against its starting point."""
     if not res.get("feasible"):
         return INFEASIBLE
     m = res["corners"][corner]
     if abs(m["delay_ps"] / target_ps - 1.0) > TOL:
         return MISS_BASE + MISS_SLOPE * min(abs(math.log(m["delay_ps"] / target_ps)), MISS_CAP)
+    off = W_D * abs(m["delay_ps"] / target_ps - 1.0) / TOL
+    if quiet is not None:
+        excess, worst = 0.0, {"peak": 0.0, "energy": 0.0, "area": 0.0}
+        for v in quiet_rows(res, quiet):
+            kind = v.target.split()[0]
+            if kind not in worst:
+                continue  # the delay rows: the window above
+            r = v.measured / v.limit
+            if not v.met:
+                excess += 1.0 + (r - 1.0)
+            worst[kind] = max(worst[kind], r)
+        return (W_T * min(excess, EXCESS_CAP) + W_I * worst["peak"] + W_E * worst["energy"]
+                + W_A * worst["area"] + off)
     ref = ref or {"ipeak_uA": 100.0, "energy_fJ": 10.0, "area_um2": 10.0}
     return (W_I * m["ipeak_uA"] / ref["ipeak_uA"] + W_E * m["energy_fJ"] / ref["energy_fJ"]
-            + W_A * res["area_um2"] / ref["area_um2"])
+            + W_A * res["area_um2"] / ref["area_um2"] + off)
 
 
 def ref_of(res: dict, corner: str) -> dict | None:
@@ -371,6 +428,7 @@ class Sizer:
         self.pool = ThreadPoolExecutor(max_workers=max(1, jobs))
         self.window_ps = WINDOW_PS
         self.gen_best: list[float] = []
+        self.quiet: dict | None = None  # set_quiet: the spec's targets for this cell
 
     # -- cache
     def _save_cache(self):
@@ -392,8 +450,14 @@ class Sizer:
                 self._save_cache()
         return h, res, False
 
+    def set_quiet(self, kits: dict) -> None:
+        """Size against the spec's quiet targets: ``kits`` {kit cell: spec metrics
+        dict} of the hold-fix kit cells at this cell's load (kit_metrics)."""
+        self.quiet = {"cell": self.cell.name, "load": load_of(self.cell),
+                      "answers": spec.holdfix_answers(self.cell.name, kits)}
+
     def f(self, res: dict) -> float:
-        return objective(res, self.target, self.corner, self.ref)
+        return objective(res, self.target, self.corner, self.ref, self.quiet)
 
     def _progress(self, h: str, res: dict, cached: bool):
         self.seen[h] = res
@@ -567,13 +631,14 @@ class Sizer:
 
 
 # ------------------------------------------------------------------ kit reference
-def kit_reference(kit_cell: str, corners: list[str], log=print) -> dict:
+def kit_reference(kit_cell: str, corners: list[str], log=print, load_fF: float = LOAD_FF) -> dict:
     """The nearest kit cell, extracted from the kit GDS with kpex (2.5D CC, its LVS
-    against the kit CDL must match), same bench as ours; cached in build/size/kit/."""
+    against the kit CDL must match), same bench as ours at ``load_fF``; cached in
+    build/size/kit/<cell>_<load>fF/."""
     from .checks.common import STDCELL_CDL, STDCELL_GDS
     from .checks.pex import run_pex
     from . import sim
-    out = build_root() / "kit" / kit_cell
+    out = build_root() / "kit" / f"{kit_cell}_{load_fF:g}fF"
     cf = out / "result.json"
     if cf.exists():
         r = json.loads(cf.read_text())
@@ -598,8 +663,9 @@ def kit_reference(kit_cell: str, corners: list[str], log=print) -> dict:
         res["netlist"] = "schematic (kit SPICE, no parasitics)"
     for c in corners:
         d = sim.delay(net, cell, c, out / "sim" / c, inp=ins[0], out=outs[0],
-                      driver="inv", load_fF=LOAD_FF)
+                      driver="inv", load_fF=load_fF)
         res["corners"][c] = _metrics(d)
+    res["load_fF"] = load_fF
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(str(STDCELL_GDS))
@@ -608,6 +674,20 @@ def kit_reference(kit_cell: str, corners: list[str], log=print) -> dict:
     res["area_um2"] = round(bb.width() * bb.height(), 4)
     cf.write_text(json.dumps(res, indent=1, sort_keys=True))
     return res
+
+
+def kit_metrics(cell: Cell, corners: list[str], log=print) -> dict:
+    """{kit cell: spec metrics dict} of the spec's hold-fix kit cells at this
+    cell's load (kit_reference; an extraction that fails is an error here)."""
+    load = load_of(cell)
+    out = {}
+    for k in spec.HOLDFIX.kit_cells:
+        r = kit_reference(k, corners, log=log, load_fF=load)
+        if not r.get("netlist", "").startswith("extracted"):
+            raise SizeError(cell.name, f"kit cell {k} could not be extracted: no quiet targets "
+                                       f"from a schematic-level kit cell")
+        out[k] = spec_metrics({"area_um2": r["area_um2"], "corners": r["corners"]}, load)
+    return out
 
 
 # ------------------------------------------------------------------ outputs
@@ -653,8 +733,32 @@ def _ps(v) -> str:
     return "n/a" if v is None else f"{v:.1f} ps"
 
 
+def _quiet_table(out: dict, quiet: dict) -> list[str]:
+    """The spec's quiet targets of the start and the chosen sizes."""
+    rows = {}
+    for label, r in (("before", out["start"]), ("after", out["best"])):
+        if r.get("feasible"):
+            rows[label] = quiet_rows(r, quiet)
+    if not rows:
+        return []
+    base = next(iter(rows.values()))
+    L = ["", f"Quiet targets (creeptune/spec.py, {quiet['load']:g} fF; the kit's answer per "
+             f"corner: " + ", ".join(f"{c} {a['name']}" for c, a in quiet["answers"].items())
+         + "):", "",
+         "| target | corner | before | after | limit | met (after) | limit from |",
+         "|---|---|---:|---:|---:|---|---|"]
+    for i, v in enumerate(base):
+        b = rows.get("before")
+        a = rows.get("after")
+        fmt = (lambda x: f"{x.measured:.1f}") if v.unit != "fJ" else (lambda x: f"{x.measured:.2f}")
+        L.append(f"| {v.target} | {v.corner} | {fmt(b[i]) if b else 'n/a'} | "
+                 f"{fmt(a[i]) if a else 'n/a'} | {(a or b)[i].limit:.2f} {v.unit} | "
+                 f"{'yes' if a and a[i].met else 'NO'} | {(a or b)[i].arithmetic} |")
+    return L
+
+
 def write_report(cell: Cell, target: float, corner: str, out: dict, kit: dict | None,
-                 space: Space) -> str:
+                 space: Space, quiet: dict | None = None) -> str:
     c = corner
     s, b = out["start"], out["best"]
     sp = out["span"]
@@ -663,7 +767,7 @@ def write_report(cell: Cell, target: float, corner: str, out: dict, kit: dict | 
              f"Target delay **{target:g} ps +-{TOL * 100:.0f} % at {c}**: "
              f"{'met' if out['met'] else 'NOT MET'}.", "",
              f"Bench: arc {'->'.join(flow.REPORT_ARC[cell.family])}, driven by a kit "
-             f"sg13g2_inv_1, {LOAD_FF:g} fF load, stated bias (sim.BIAS), on the extracted "
+             f"sg13g2_inv_1, {load_of(cell):g} fF load, stated bias (sim.BIAS), on the extracted "
              f"netlist (kpex 2.5D CC) of a candidate that passed kit DRC (between taps) and "
              f"kit LVS (in context).  Delay = mean of the rise and fall 50 % delays; energy = "
              f"energy from VDD of one output rise plus one fall; energy and peak |I| at {c}.", "",
@@ -675,18 +779,28 @@ def write_report(cell: Cell, target: float, corner: str, out: dict, kit: dict | 
     if kit:
         lines.append(_row(f"kit {kit['cell']} ({kit['netlist'].split(' ')[0]})",
                           {**kit, "feasible": True}, c))
-    lines += ["", "Units: ps, ps, fJ, uA, uA, um2.", "",
+    lines += ["", "Units: ps, ps, fJ, uA, uA, um2."]
+    if quiet:
+        lines += _quiet_table(out, quiet)
+    lines += ["",
               "| param | before | after | bounds |", "|---|---:|---:|---|"]
     for n, lo, hi, st in zip(space.names, space.lo, space.hi, space.step):
         f = (lambda i: i) if st is None else (lambda i, st=st: round(i * st, 4))
         lines.append(f"| {n} | {s['params'][n]} | {b['params'][n]} | {f(lo)} .. {f(hi)} |")
     for k, src in space.tied.items():
         lines.append(f"| {k} | {s['params'].get(k)} | {b['params'].get(k)} | = {src} |")
+    inside = (f"inside {W_D:g} x |d/T - 1| / {TOL:g} + "
+              f"{W_T:g} x min(sum over the quiet targets missed of 1 + relative excess, "
+              f"{EXCESS_CAP:g}) + {W_I:g} x worst peak/limit + {W_E:g} x worst energy/limit + "
+              f"{W_A:g} x area/limit (peak on each rail and energy at typ and slow)"
+              if quiet else
+              f"inside {W_D:g} x |d/T - 1| / {TOL:g} + {W_I:g} I/I0 + {W_E:g} E/E0 + "
+              f"{W_A:g} A/A0 (I = max of both rails' "
+              f"peak; 0 = the starting sizes)")
     lines += ["",
               f"Objective {out['f_start']:.5g} (before) -> {out['f_best']:.5g} (after): "
               f"infeasible {INFEASIBLE:g}; delay outside the window {MISS_BASE:g} + "
-              f"{MISS_SLOPE:g} x min(|ln(d/T)|, {MISS_CAP:g}); inside {W_I:g} I/I0 + {W_E:g} E/E0 + "
-              f"{W_A:g} A/A0 (I = max of both rails' peak; 0 = the starting sizes).", "",
+              f"{MISS_SLOPE:g} x min(|ln(d/T)|, {MISS_CAP:g}); {inside}.", "",
               f"Search: scipy differential_evolution on the grid (integrality), population "
               f"{out['npop']}, polish off, each generation evaluated in parallel; "
               f"{out['evals']} evaluations ({out['fresh']} run, {out['evals'] - out['fresh']} "
@@ -737,6 +851,8 @@ def main(argv=None) -> int:
             raise SizeError(a.cell, "--maxevals must be at least 3 (start and the two box corners)")
         space_of(cell)
         sizer = Sizer(cell, target, a.corner, a.maxevals, max(1, a.jobs))
+        if spec.is_holdfix(cell.name):  # sized against the spec's quiet targets
+            sizer.set_quiet(kit_metrics(cell, _corners(a.corner)))
         out = sizer.run(seed=a.seed)
     except SizeError as e:
         print(f"error: {e}", file=sys.stderr)
@@ -747,11 +863,12 @@ def main(argv=None) -> int:
     kit = None
     if not a.no_kit and cell.family in KIT_NEAREST:
         try:
-            refs = [kit_reference(k, _corners(a.corner)) for k in KIT_NEAREST[cell.family]]
+            refs = [kit_reference(k, _corners(a.corner), load_fF=load_of(cell))
+                    for k in KIT_NEAREST[cell.family]]
             kit = min(refs, key=lambda r: abs(math.log(r["corners"][a.corner]["delay_ps"] / target)))
         except Exception as e:
             print(f"[size] kit reference failed: {e}", flush=True)
-    rep = write_report(cell, target, a.corner, out, kit, sizer.space)
+    rep = write_report(cell, target, a.corner, out, kit, sizer.space, sizer.quiet)
     rp = flow.BUILD / "reports" / f"size_{cell.name}.md"
     rp.parent.mkdir(parents=True, exist_ok=True)
     rp.write_text(rep)

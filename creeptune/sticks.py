@@ -51,7 +51,7 @@ class Gate:
     p: str | None
     wn: float = 0.0  # nMOS width (um) of the device under this gate
     wp: float = 0.0
-    l: float = 0.13
+    l: float = 0.13  # channel length (um); of the nMOS device when lp is given
     pad: str = "LI"  # level of the pad when n == p
     n_pad: str = "LN"
     p_pad: str = "LP"
@@ -66,6 +66,18 @@ class Gate:
     # Via1, a Metal2 pad, Via2 (tap multiplexers)
     n_bus: float | None = None
     p_bus: float | None = None
+    # the pMOS device's channel length when it differs from the nMOS one (a
+    # weak output inverter: long nMOS, short pMOS); None: ``l``.  The column is
+    # as wide as the longer of the two, each poly is its own device's length
+    lp: float | None = None
+
+    @property
+    def span(self) -> float:
+        """Width of the column's poly: the longer channel."""
+        return self.l if self.lp is None else max(self.l, self.lp)
+
+    def length(self, row: str) -> float:
+        return self.lp if (row == "p" and self.lp is not None) else self.l
 
 
 @dataclass(frozen=True)
@@ -79,6 +91,10 @@ class Jump:
 
     @property
     def l(self) -> float:  # poly width of the column, for the placement
+        return T.PAD
+
+    @property
+    def span(self) -> float:
         return T.PAD
 
 
@@ -236,6 +252,51 @@ def _dev_width(stick: Stick, i: int, row: str) -> list[float]:
     return ws
 
 
+# the narrowest diffusion that holds a contact: Cnt.a with Cnt.c on both sides
+CONT_W = round(rule("Cnt.a") + 2 * rule("Cnt.c"), 4)
+
+
+def _gate_w(g, row: str) -> float:
+    return g.wn if row == "n" else g.wp
+
+
+def _contact_depth(stick: Stick, i: int, row: str) -> float:
+    """How deep (from the row's inner edge N_TOP / P_BOT towards the rail) the
+    Activ of contacted diffusion column i must reach to hold a contact: CONT_W;
+    more when its strap stays in its row under a Metal1 bar of another net on
+    the row's middle level (LN / LP, e.g. a bias bar over a supply column):
+    the contact then keeps M1.b from the bar."""
+    col = stick.cols[i]
+    net = getattr(col, row)
+    depth = CONT_W
+    if _strap_middle(col)[0 if row == "n" else 1]:
+        return depth
+    lvl = "LN" if row == "n" else "LP"
+    for w in stick.wires:
+        if w.level == lvl and w.net != net and w.c0 <= i <= w.c1:
+            gap = (T.LN - T.N_TOP) if row == "n" else (T.P_BOT - T.LP)
+            need = round(_wire_half(w) + rule("M1.b") + rule("M1.c1") - rule("Cnt.c")
+                         - gap + CONT_W, 4)
+            depth = max(depth, need)
+    return depth
+
+
+def _dogbone(stick: Stick, i: int, row: str) -> float | None:
+    """The depth of the widened ("dog-bone") Activ of diffusion column i in
+    ``row``, or None: a contacted column beside a device narrower than its
+    contact depth (_contact_depth) is widened to Cnt.a + 2 Cnt.c around the
+    contact, towards the rail, and the contact sits in the widening."""
+    col = stick.cols[i]
+    if not isinstance(col, Diff) or getattr(col, row) is None or \
+            not (col.cn if row == "n" else col.cp):
+        return None
+    ws = _dev_width(stick, i, row)
+    if not ws:
+        return None
+    depth = _contact_depth(stick, i, row)
+    return depth if min(ws) < depth - 1e-9 else None
+
+
 def _row_y(row: str, w: float) -> tuple[float, float]:
     if row == "n":
         return (round(T.N_TOP - w, 4), T.N_TOP)
@@ -259,8 +320,9 @@ def _check(stick: Stick):
                         raise StickError(
                             f"{name}: stick: column {i} {row}MOS width {w} um outside "
                             f"[{rule('Act.a')}, {wmax}] of the template")
-            if c.l < rule("Gat.a") - 1e-9:
-                raise StickError(f"{name}: stick: column {i} L={c.l} below Gat.a")
+            for lg in (c.l, c.lp):
+                if lg is not None and lg < rule("Gat.a") - 1e-9:
+                    raise StickError(f"{name}: stick: column {i} L={lg} below Gat.a")
             for lvl, cont in _gate_pad_levels(c):
                 if lvl not in (T.LEVELS if cont else T.POLY_LEVELS):
                     raise StickError(f"{name}: stick: column {i} pad on level {lvl} "
@@ -503,7 +565,7 @@ def _col_widths(stick: Stick) -> list[tuple[float, float]]:
     cols = stick.cols
     for i, col in enumerate(cols):
         if isinstance(col, (Gate, Jump)):
-            out.append((col.l / 2, col.l / 2))
+            out.append((col.span / 2, col.span / 2))
             continue
         contacted = col.cn or col.cp
         mid = any(_strap_middle(col))
@@ -517,10 +579,11 @@ def _col_widths(stick: Stick) -> list[tuple[float, float]]:
                 halves.append(a / 2 + c + rule("Act.b") / 2)
             elif not contacted:
                 # uncontacted shared diffusion: gate pitch = pad + Gat.b
-                gl = cols[j].l
-                pitch = T.PAD + rule("Gat.b")
+                # (a gate longer than the pad: its own poly edge keeps Gat.b)
+                gl = cols[j].span
                 other = cols[i - 1 if j == i + 1 else i + 1]
-                half = (pitch - gl / 2 - other.l / 2) / 2
+                pitch = max(T.PAD, gl) / 2 + max(T.PAD, other.span) / 2 + rule("Gat.b")
+                half = (pitch - gl / 2 - other.span / 2) / 2
                 if _width_step(cols[i - 1], cols[i + 1]):
                     # the wider device's Activ ends Act.c past its gate, Gat.d
                     # before the narrower gate: the gap holds both
@@ -531,10 +594,17 @@ def _col_widths(stick: Stick) -> list[tuple[float, float]]:
                 # a strap in the middle, or a bar on this column near the
                 # neighbour's pad Metal1 of another net, keeps M1.b from the pad
                 if mid or _clash(wires_here, _pad_m1_y(stick, j)) or _has_stub(cols[j]):
-                    base = max(base, wide - cols[j].l / 2)
+                    base = max(base, wide - cols[j].span / 2)
                 if col.via:  # a Via1 landing (Via1-wide Metal1) beside the pad Metal1
                     base = max(base, 2 * (rule("V1.a") / 2 + rule("V1.c")) / 2
-                               + rule("M1.b") + T.PIN_W / 2 - cols[j].l / 2)
+                               + rule("M1.b") + T.PIN_W / 2 - cols[j].span / 2)
+                # a narrow device's contacted diffusion is widened to hold its
+                # contact (a dog-bone, CONT_W high): the widened Activ keeps
+                # Gat.d from the field poly of a narrow neighbour gate
+                if any(_dogbone(stick, i, r) is not None and getattr(cols[j], r) is not None
+                       and _gate_w(cols[j], r) < _dogbone(stick, i, r) - 1e-9
+                       for r in ("n", "p")):
+                    base = max(base, a / 2 + c + rule("Gat.d"))
                 halves.append(base)
         out.append((snap(halves[0] + col.space), snap(halves[1] + col.space)))
     return out
@@ -763,13 +833,13 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
                     # contacted: both reach across it; the wider one stops
                     # Gat.d short of the narrower gate's poly (its end cap)
                     if w > w2:
-                        edge = xs[k] - side * (cols[k].l / 2 + rule("Gat.d"))
+                        edge = xs[k] - side * (cols[k].span / 2 + rule("Gat.d"))
                     else:
                         continue
                 elif w > w2:
-                    edge = xs[i] + side * (col.l / 2 + rule("Act.c"))
+                    edge = xs[i] + side * (col.span / 2 + rule("Act.c"))
                 else:
-                    edge = xs[k] - side * cols[k].l / 2
+                    edge = xs[k] - side * cols[k].span / 2
                 if side < 0:
                     xl = edge
                 else:
@@ -785,10 +855,12 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
             ws = _dev_width(stick, i, row)
             if not ws:
                 raise StickError(f"{stick.name}: stick: contacted column {i} has no device")
-            y0, y1 = _row_y(row, min(ws))
             cx = xs[i]
+            bone = _dogbone(stick, i, row)
+            y0, y1 = _row_y(row, bone if bone is not None else min(ws))
             # a strap that stays in its row keeps M1.b from middle Metal1 of
             # other nets within M1.b of its column: its contacts move away
+            # (a dog-bone moves with them, towards the rail)
             ys = _cont_ys(y0, y1)
             if ys and not _strap_middle(col)[0 if row == "n" else 1]:
                 near = [b for n_, b, _ in mid_m1 if n_ != net and
@@ -801,6 +873,8 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
                     lim = max(b.top for b in near) + m1b
                     if ys[0] - a / 2 - endc < lim - 1e-9:
                         ys = _cont_ys(round(lim + endc - c_enc, 4), y1)
+            if bone is not None:
+                d.box("Activ", cx - a / 2 - c_enc, y0, cx + a / 2 + c_enc, y1)
             if not ys:
                 raise StickError(f"{stick.name}: stick: column {i} ({row}MOS) has no room "
                                  f"for a contact")
@@ -853,10 +927,17 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
         if not isinstance(col, (Gate, Jump)):
             continue
         cx = xs[i]
-        gl = col.l
         for y0, y1, lvl, net, cont in ((s0, s1, lv, n_, c_) for s0, s1, n_, lv, c_ in _gate_segs(col)):
             if isinstance(col, Gate):
-                d.box("GatPoly", cx - gl / 2, y0, cx + gl / 2, y1)
+                ln_, lp_ = col.length("n"), col.length("p")
+                if abs(ln_ - lp_) < 1e-9 or not (y0 < T.LEVELS["LI"] < y1):
+                    # one device's poly (a split half: its own row's length)
+                    gl = col.length("p") if y0 >= T.LEVELS["LI"] else col.length("n")
+                    d.box("GatPoly", cx - gl / 2, y0, cx + gl / 2, y1)
+                else:  # one poly line over both rows: each row at its own length,
+                    # the step at the middle level (off Activ)
+                    d.box("GatPoly", cx - ln_ / 2, y0, cx + ln_ / 2, T.LEVELS["LI"])
+                    d.box("GatPoly", cx - lp_ / 2, T.LEVELS["LI"], cx + lp_ / 2, y1)
             if not cont:
                 continue
             ly_ = T.LEVELS[lvl]

@@ -149,6 +149,18 @@ def _family_table(cell):
         last = f"p{m}" if m % 2 == 1 else f"q{m}"  # an even number of inversions to Z
         e.update(_inv("O", last, "Z", int(p["fo"]), "wno", "wpo", "lo"))
         return e
+    if f == "quietdly":  # input stage (starved when wns is given), weak output
+        e = {"MNO_0": ("sg13_lv_nmos", "Z", "N1", "VSS", "VSS", "wno", "lo"),
+             "MPO_0": ("sg13_lv_pmos", "Z", "N1", "VDD", "VDD", "wpo", "lpo")}
+        if "wns" in p:
+            e.update({"MNI_0": ("sg13_lv_nmos", "N1", "A", "in0", "VSS", "wn", "l"),
+                      "MNSI_0": ("sg13_lv_nmos", "in0", "VBN", "VSS", "VSS", "wns", "ls"),
+                      "MPI_0": ("sg13_lv_pmos", "N1", "A", "ip0", "VDD", "wp", "lp"),
+                      "MPSI_0": ("sg13_lv_pmos", "ip0", "VBP", "VDD", "VDD", "wps", "ls")})
+        else:
+            e.update({"MNI_0": ("sg13_lv_nmos", "N1", "A", "VSS", "VSS", "wn", "l"),
+                      "MPI_0": ("sg13_lv_pmos", "N1", "A", "VDD", "VDD", "wp", "lp")})
+        return e
     if f == "se2diff":
         fo = int(p["fo"])
         return {**_inv("I", "A", "X", 1, "wni", "wpi", L_MIN),

@@ -73,6 +73,37 @@ def test_objective_is_lexicographic():
     assert f(_res(1e6)) < f(_res(300, ok=False))  # infeasible is worst
 
 
+def _qres(d_typ, vdd=40.0, vss=40.0, e=40.0, a=20.0, slow_vdd=30.0):
+    """A sizing result of ct_dly200_x1 at 10 fF (size's energy: rise + fall)."""
+    c = lambda d, i, j, en: {"delay_ps": d, "ipeak_vdd_uA": i, "ipeak_vss_uA": j,  # noqa: E731
+                             "ipeak_uA": max(i, j), "energy_fJ": en}
+    return {"feasible": True, "area_um2": a,
+            "corners": {"typ": c(d_typ, vdd, vss, e), "slow": c(180.0, slow_vdd, 30.0, 30.0)}}
+
+
+def test_quiet_objective_targets_before_peak_before_energy():
+    """A hold-fix cell is sized against the spec's targets (synthetic kit numbers
+    of tests/cases/quiet_kit_metrics.json: typ peak limits 50 / 60 uA, slow VDD
+    39 uA, energy 24 / 19 fJ per transition, area 21.77 um2)."""
+    kits = {k: v for k, v in json.loads((ROOT / "tests/cases/quiet_kit_metrics.json")
+                                        .read_text()).items() if not k.startswith("_")}
+    from creeptune import spec
+    q = {"cell": "ct_dly200_x1", "load": 10.0,
+         "answers": spec.holdfix_answers("ct_dly200_x1", kits)}
+    f = lambda r: size.objective(r, 200.0, "typ", None, q)  # noqa: E731
+    ok = f(_qres(200.0))
+    assert all(v.met for v in size.quiet_rows(_qres(200.0), q))
+    # just past a target (typ VDD peak limit 50 uA; slow VDD 39 uA; area 21.77)
+    # costs more than any peak or energy inside the targets
+    assert f(_qres(200.0, vdd=50.01)) > f(_qres(200.0, vdd=49.99, e=47.9))
+    assert f(_qres(200.0, slow_vdd=39.01)) > f(_qres(200.0, slow_vdd=38.99, e=47.9))
+    assert f(_qres(200.0, a=21.78)) > f(_qres(200.0, a=21.77, e=47.9))
+    assert f(_qres(200.0, vdd=45.0)) > ok  # then peak
+    assert f(_qres(200.0, vdd=39.0, e=47.9)) < ok  # 22 % less peak beats 20 % more energy
+    assert f(_qres(200.0)) < f(_qres(209.0))  # nearer the window's centre
+    assert f(_qres(211.0, vdd=1.0, e=1.0, a=1.0)) > f(_qres(209.0, vdd=50.01))  # window first
+
+
 def test_write_sizes_keeps_format(tmp_path):
     p = tmp_path / "sizes.json"
     text = ('{\n  "a": {"wn": 0.5, "l": 0.13},\n  "ct_csinv_x1": {"wn": 0.5, "wp": 0.8},\n'

@@ -82,6 +82,10 @@ def select_care(nbits: int) -> str:
     return " & ".join(f"(S{b}^S{b}B)" for b in range(nbits))
 
 
+# hold-fix cells drawn as quiet two-stage delays (cells/quietdly.py)
+QUIET_DLY = ("ct_dly200_x1", "ct_dly400_x1")
+
+
 def load_sizes() -> dict[str, dict[str, float]]:
     return json.loads(SIZES_FILE.read_text())
 
@@ -106,11 +110,19 @@ def all_cells() -> dict[str, Cell]:
             verilog=("reg z_q, zn_q;\n"
                      "always @* if (CLK) begin z_q = ~AN; zn_q = ~A; end  // holds while CLK = 0\n"
                      "assign Z = z_q;\nassign ZN = zn_q;")))
-    # hold-fix delays: about N ps at typ, 10 fF, stated bias
+    # hold-fix delays: about N ps at typ, 10 fF (x1) / 20 fF (x2), stated bias;
+    # the quiet ones (a small starved input stage, a weak plain output:
+    # cells/quietdly.py) are the family "quietdly", the others "holdfix"
+    # (starved differential chains, cells/holdfix.py)
     for n in (100, 200, 400, 800):
         for x in (1, 2):
-            cells.append(Cell(f"{PREFIX}dly{n}_x{x}", "holdfix", "logic",
-                              [Pin("A", "input"), Pin("Z", "output")] + BIAS + SUPPLY,
+            name = f"{PREFIX}dly{n}_x{x}"
+            fam = "quietdly" if name in QUIET_DLY else "holdfix"
+            # bias pins where a device uses them: every holdfix cell; a quietdly
+            # cell whose input stage is starved (its sizes give wns)
+            bias = BIAS if fam == "holdfix" or "wns" in sizes.get(name, {}) else []
+            cells.append(Cell(name, fam, "logic",
+                              [Pin("A", "input"), Pin("Z", "output")] + bias + SUPPLY,
                               function={"Z": "A"}))
     # slew-limited buffers between single-ended and differential logic (no bias)
     for x in (1, 2, 4):

@@ -69,8 +69,9 @@ class Builder:
     # ------------------------------------------------------------ stages
     def stage(self, inp: str, out: str, k: int, *, wn: float, wp: float, l: float,
               wns: float | None = None, wps: float | None = None, ls: float | None = None,
-              name: str = "s") -> None:
-        """Append a stage of k fingers, inp -> out; starved when wns is given."""
+              name: str = "s", lp: float | None = None) -> None:
+        """Append a stage of k fingers, inp -> out; starved when wns is given;
+        ``lp``: the pMOS input device's length when it differs from ``l``."""
         if k < 1:
             raise ValueError(f"builder: stage {name} needs at least one finger")
         starved = wns is not None
@@ -88,7 +89,7 @@ class Builder:
                 elif item == "int":
                     self.add(Diff(f"{name}n{f}", f"{name}p{f}", cn=False, cp=False))
                 else:
-                    gates.append(self.add(Gate(inp, inp, wn=wn, wp=wp, l=l)))
+                    gates.append(self.add(Gate(inp, inp, wn=wn, wp=wp, l=l, lp=lp)))
             if f % 2 == 0:
                 outs.append(self.add(Diff(out, out)))
             else:

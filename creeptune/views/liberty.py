@@ -1164,6 +1164,25 @@ def compare(ref: str, new: str, rel: float = REL_TOL, abs_tol: float = ABS_TOL) 
     return probs
 
 
+_CELL_GROUP = re.compile(r"^  cell \((\S+)\) \{\n.*?^  \}\n", re.S | re.M)
+
+
+def splice(full: str, part: str) -> tuple[str, list[str]]:
+    """``full`` with each cell group of ``part`` put in its place (a cell that
+    ``full`` lacks is inserted in name order; the header stays ``full``'s):
+    re-characterising a few changed cells gives the text a full run gives,
+    since every cell's groups come from its own simulations only."""
+    new = {m.group(1): m.group(0) for m in _CELL_GROUP.finditer(part)}
+    if not new:
+        raise LibertyError("liberty: splice: the partial file has no cell group")
+    old = {m.group(1): m.group(0) for m in _CELL_GROUP.finditer(full)}
+    groups = dict(old, **new)
+    first = _CELL_GROUP.search(full)
+    head = full[:first.start()] if first else full[:full.rstrip().rfind("}")]
+    tail = full[full.rfind("\n}") + 1:]
+    return head + "".join(groups[n] for n in sorted(groups)) + tail, sorted(new)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="creeptune.views.liberty", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -1172,6 +1191,10 @@ def main(argv=None) -> int:
     a1.add_argument("--out", default=str(BUILD / "views" / "lib"))
     a1.add_argument("--cells", default="")
     a1.add_argument("--jobs", type=int, default=0)
+    a3 = sp.add_parser("splice", help="replace the groups of some cells in committed "
+                                         ".lib files by those of a partial run")
+    a3.add_argument("part", help="folder of a `characterise --cells` run")
+    a3.add_argument("into", help="folder of the full .lib files (views/lib)")
     a2 = sp.add_parser("compare")
     a2.add_argument("ref")
     a2.add_argument("new")
@@ -1181,6 +1204,14 @@ def main(argv=None) -> int:
         lib = all_cells()
         cells = [lib[n] for n in a.cells.split(",")] if a.cells else list(lib.values())
         characterise(cells, Path(a.out), jobs=a.jobs or None)
+        return 0
+    if a.cmd == "splice":
+        for corner in CORNERS:
+            f = f"{LIB_NAMES[corner]}.lib"
+            full = Path(a.into) / f
+            text, names = splice(full.read_text(), (Path(a.part) / f).read_text())
+            full.write_text(text, encoding="utf-8", newline="\n")
+            print(f"{full}: {', '.join(names)} replaced")
         return 0
     p = compare(Path(a.ref).read_text(), Path(a.new).read_text(), a.rel)
     for x in p[:50]:

@@ -22,7 +22,7 @@ module ct_block (input IN, input IN2, input IN3, input CLK, input CLKB,
   wire h1, h2, h3, h4, h5, h6, h7;
   ct_dly100_x1 h100a (.A(IN2), .Z(h1), .VBN(VBN), .VBP(VBP));
   ct_dly100_x2 h100b (.A(h1), .Z(h2), .VBN(VBN), .VBP(VBP));
-  ct_dly200_x1 h200a (.A(h2), .Z(h3), .VBN(VBN), .VBP(VBP));
+  ct_dly200_x1 h200a (.A(h2), .Z(h3));
   ct_dly200_x2 h200b (.A(h3), .Z(h4), .VBN(VBN), .VBP(VBP));
   ct_dly400_x1 h400a (.A(h4), .Z(h5), .VBN(VBN), .VBP(VBP));
   ct_dly400_x2 h400b (.A(h5), .Z(h6), .VBN(VBN), .VBP(VBP));

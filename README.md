@@ -137,6 +137,10 @@ measured delays in [docs/delay_stages.md](docs/delay_stages.md).
   thread); our GDS merged into the routed DEF passes the kit DRC, and a flat kit
   LVS against OpenROAD's `write_cdl` plus our CDL (flat, because tapless cells
   reach VDD/VSS bulk only through the taps).  Results in `build/results/block.json`.
+* **Quietness beside the kit** (`python -m creeptune.kitcompare --test`): the
+  hold-fix and buffer targets of `creeptune/spec.py` (see
+  [below](#quietness-beside-the-kit)); a miss is listed in the not-met list,
+  printed last; a target without a verdict fails the step.
 * **Damaged copies** (`tests/test_damage.py`): built at run time from the real
   sources, each must be caught: a Metal1 spacing cut (DRC), the only contact of a
   gate removed (LVS, extraction+simulation), inputs A/AN swapped (LVS and
@@ -150,14 +154,54 @@ measured delays in [docs/delay_stages.md](docs/delay_stages.md).
 
 ## Quietness beside the kit
 
-`make kit-compare` runs the same bench (driven by a kit inv_1, 2 fF and 10 fF,
-typ/slow/fast, extracted netlists; kit cells extracted from the kit GDS into
-`build/kit/`) on our stages, hold-fix delays and buffers and on the nearest kit
-cell; the committed summary with each target met / not met is
-[reports/kit_compare.md](reports/kit_compare.md).  Today most targets are **not**
-met: the hold-fix cells peak at 0.57-1.57x the kit dlygate (target 0.25x) and
-take 1.8-5.8x its area (rerun after the sizing loop); se2diff_x1/x2 and diff2se_x1
-meet the buffer target.
+The quiet targets live in one place, `creeptune/spec.py` (plain data and pure
+functions that the kit comparison uses and the sizing loop can import):
+
+* **Hold-fix cells** `ct_dly<N>_x<d>`, at typ and slow, x1 cells loaded with
+  10 fF and x2 cells with 20 fF (the kit cell measured at the same load):
+  * delay (mean of the rise and fall 50 % delays) within +-5 % of N ps at typ;
+  * peak |I| on **each** of VDD and VSS <= max(0.25 x the kit answer's peak on
+    the same rail, 1.3 x the physical floor C*VDD/(2*delay)), with C the load,
+    VDD the corner's supply (typ 1.20 V, slow 1.08 V, `sim.CORNERS`) and delay
+    the cell's own at that corner and load;
+  * energy per output transition <= 1.0 x the kit answer;
+  * area <= 1.5 x the kit answer.
+
+  The **kit answer** for N: the one of `sg13g2_dlygate4sd1_1`, `sd2_1`, `sd3_1`
+  whose typ delay at the cell's load is nearest N; when N is beyond 1.5 x the
+  sd3 delay, a chain of k = round(N / d(sd3)) sd3 cells (peak of one; delay,
+  energy and area k times).  Delays at 2 fF and 50 fF are reported beside the
+  kit answer's (information, no target).
+* **Buffers** `ct_se2diff_x*`, `ct_diff2se_x*`: peak max(|I(VDD)|, |I(VSS)|)
+  <= 0.5 x that of the kit buffer (`sg13g2_buf_1/2/4/8`) of nearest typ delay
+  at 10 fF, at typ and slow.
+
+The bench (`creeptune/kitcompare.py`): extracted netlists on both sides (kit
+cells extracted from the kit GDS with kpex into `build/kit/`; a failed
+extraction is an error), driven by a kit inv_1, stated bias.  `make test` runs
+it as `python -m creeptune.kitcompare --test` (typ and slow, the loads above)
+and writes `build/reports/kit_compare.md` (every limit with its arithmetic,
+every measurement), `kit_compare.json` and `png/peak_vs_kit.png`; it never
+rewrites committed files.  `make kit-compare` runs the same plus the fast
+corner and the csinv stages (information) and rewrites the committed summary
+[reports/kit_compare.md](reports/kit_compare.md).
+
+## The not-met list
+
+`build/reports/unmet.md` (and `unmet.json`), written by the kit comparison and
+printed at the very end of `make test`: one row per target **not met** -- cell
+(or `CI`), target, corner, measured value, limit, and the arithmetic of the
+limit (e.g. `at 10 fF: 1.3 x 10 fF x 1.20 V / (2 x 200.0 ps) = 39.0 uA;
+0.25 x 195.5 uA (sg13g2_dlygate4sd2_1 VSS) = 48.9 uA; limit 48.9 uA`: the
+floor first, then the kit-bound value, the larger is the limit).  The quiet targets come first,
+then the CI budget row (the budget and its last measured value, with where it
+was measured, are in `creeptune/spec.py`; update that value after a new
+clean-clone run).  A row met is not listed; the full list of verdicts, met or
+not, is in `build/reports/kit_compare.md`.  A listed miss does not fail
+`make test`; a target that gets no verdict at all (a bench that did not run, a
+missing cell, extracted netlist or layout, a NaN) fails the kit-compare step
+with an error naming the cell and the step, and `unmet.md` then says
+"NO LIST".
 
 ## CI
 
@@ -230,6 +274,7 @@ creeptune/        kit.py template.py sticks.py layout.py arrays.py
                   cells/ (families, sizes.json)  schematics.py netlist_export.py
                   checks/ (drc lvs pex xor lefcheck resim libsta mono)  sim.py  flow.py
                   report.py render.py damage.py block.py size.py views/
+                  spec.py (targets, CI budget) kitcompare.py unmet.py
 openroad/         block.tcl tracks.tcl (the OpenROAD script of the test block)
 tests/            unit tests; tests/cases/ our own inputs, tests/fixtures/ taken from elsewhere
 views/            committed LEF, Liberty, Verilog, CDL
