@@ -104,10 +104,10 @@ block: netlist gds
 	$(TOOLS) -m creeptune.block
 
 # sizing loop (creeptune.size): `make size CELL=ct_csinv_x1 TARGET=300p [CORNER=typ]
-# [MAXEVALS=32]` writes the chosen sizes to creeptune/cells/sizes.json and
+# [MAXEVALS=32] [POLISH=24]` writes the chosen sizes to creeptune/cells/sizes.json and
 # reports/size_<cell>.md; `make bench-size` times it (reports/bench_size.md)
 size: venvs
-	$(TOOLS) -m creeptune.size $(CELL) --target-delay $(TARGET) $(if $(CORNER),--corner $(CORNER)) $(if $(MAXEVALS),--maxevals $(MAXEVALS))
+	$(TOOLS) -m creeptune.size $(CELL) --target-delay $(TARGET) $(if $(CORNER),--corner $(CORNER)) $(if $(MAXEVALS),--maxevals $(MAXEVALS)) --polish $(or $(POLISH),24)
 bench-size: venvs
 	$(TOOLS) -m creeptune.bench_size
 

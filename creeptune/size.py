@@ -1,7 +1,7 @@
 """The sizing loop: choose a cell's free sizes for a target delay.
 
     python -m creeptune.size CELL --target-delay 300p [--corner typ]
-                             [--maxevals N] [--jobs N] [--seed S] [--no-write]
+                             [--maxevals N] [--polish N] [--jobs N] [--seed S] [--no-write]
     make size CELL=ct_csinv_x1 TARGET=300p
 
 Sizable cell: its family module (``creeptune/cells/<family>.py``) has
@@ -43,8 +43,10 @@ no gradient, handles the grid directly (parameters are integer grid indices,
 evaluations; the initial population holds the starting sizes, the two
 extreme corners of the box (which also show whether the target is reachable
 at all) and an interpolated guess between them, the rest Latin hypercube.
-``polish`` is off (L-BFGS-B on a gridded, noisy objective only burns
-evaluations).  Seeded: same inputs, same run.
+scipy's ``polish`` is off (L-BFGS-B on a gridded, noisy objective only burns
+evaluations); ``--polish N`` instead spends up to N evaluations on a grid
+pattern search around DE's best point (DE finds the delay window but tunes
+poorly inside it).  Seeded: same inputs, same run.
 
 Errors (unknown cell / corner, no BOUNDS, bad or unreachable target) print
 ``<cell>: size: ...`` and exit 2; nothing outside build/size is touched
@@ -90,6 +92,10 @@ W_T, EXCESS_CAP = 1000.0, 8.0
 # equal otherwise, the one nearer the centre (its delay moves least out of
 # the window with the next extraction or model change)
 W_D = 20.0
+# a quiet target met by less than MARGIN of its limit costs up to W_M (at the
+# limit): of two cells inside the targets, the one with room to spare (the
+# spec's limits are unchanged; this is the loop's preference only)
+W_M, MARGIN = 50.0, 0.03
 MISS_BASE, MISS_SLOPE, MISS_CAP, INFEASIBLE = 1e4, 1e5, 50.0, 1e7
 # first transient window of the delay bench (fixed, so cached results do not
 # depend on the target): cells up to ~600 ps settle in one run; the bench grows
@@ -387,6 +393,8 @@ def objective(res: dict, target_ps: float, corner: str, ref: dict | None,
             r = v.measured / v.limit
             if not v.met:
                 excess += 1.0 + (r - 1.0)
+            elif r > 1.0 - MARGIN:
+                off += W_M * (r - (1.0 - MARGIN)) / MARGIN
             worst[kind] = max(worst[kind], r)
         return (W_T * min(excess, EXCESS_CAP) + W_I * worst["peak"] + W_E * worst["energy"]
                 + W_A * worst["area"] + off)
@@ -429,6 +437,7 @@ class Sizer:
         self.window_ps = WINDOW_PS
         self.gen_best: list[float] = []
         self.quiet: dict | None = None  # set_quiet: the spec's targets for this cell
+        self.polish_evals = 0  # evaluations of the pattern search after DE (polish)
 
     # -- cache
     def _save_cache(self):
@@ -620,11 +629,49 @@ class Sizer:
                 maxiter=gens, seed=seed, polish=False, updating="deferred",
                 workers=self.fmap, tol=0.0, atol=0.0,
                 callback=self._stop)
+        pol = self.polish()
         fbest, hbest = min((self.f(r), h) for h, r in self.seen.items())
         return {"start": r0, "start_hash": phash(self.cell, start), "best": self.seen[hbest],
                 "best_hash": hbest, "f_best": fbest, "f_start": self.f(r0), "span": span,
-                "evals": len(self.seen), "fresh": self.fresh,
+                "evals": len(self.seen), "fresh": self.fresh, "polish": pol,
                 "met": fbest < MISS_BASE, "seconds": time.time() - self.t0, "npop": npop}
+
+    def polish(self) -> dict:
+        """A grid pattern search around the best point after DE (which finds the
+        window but tunes poorly inside a narrow one): each round evaluates every
+        parameter one step up and down at once, moves to the best if it improves
+        the objective, else halves the steps; it ends when the steps are one grid
+        unit and nothing improves, or after ``self.polish_evals`` evaluations.
+        Starts at 1/16 of each parameter's range.  Deterministic."""
+        sp = self.space
+        used, rounds = 0, 0
+        steps = [max(1, (hi - lo) // 16) for lo, hi in zip(sp.lo, sp.hi)]
+        while used < self.polish_evals:
+            fbest, hbest = min((self.f(r), h) for h, r in self.seen.items())
+            if fbest >= MISS_BASE:
+                break  # nothing in the window to tune
+            x0 = sp.index(self.seen[hbest]["params"])
+            cands = []
+            for i, st in enumerate(steps):
+                for sgn in (-1, 1):
+                    x = list(x0)
+                    x[i] = min(sp.hi[i], max(sp.lo[i], x0[i] + sgn * st))
+                    if x != x0:
+                        cands.append(sp.params(x))
+            cands = [c for c in cands if phash(self.cell, c) not in self.seen]
+            cands = cands[:self.polish_evals - used]
+            if cands:
+                self.maxevals = max(self.maxevals, len(self.seen) + len(cands))
+                self.run_batch(cands)
+                used += len(cands)
+                rounds += 1
+            fnew = min(self.f(r) for r in self.seen.values())
+            if fnew < fbest:
+                continue
+            if all(st == 1 for st in steps):
+                break
+            steps = [max(1, st // 2) for st in steps]
+        return {"evals": used, "rounds": rounds}
 
     def close(self):
         self.pool.shutdown(wait=True)
@@ -789,7 +836,8 @@ def write_report(cell: Cell, target: float, corner: str, out: dict, kit: dict | 
         lines.append(f"| {n} | {s['params'][n]} | {b['params'][n]} | {f(lo)} .. {f(hi)} |")
     for k, src in space.tied.items():
         lines.append(f"| {k} | {s['params'].get(k)} | {b['params'].get(k)} | = {src} |")
-    inside = (f"inside {W_D:g} x |d/T - 1| / {TOL:g} + "
+    inside = (f"inside {W_D:g} x |d/T - 1| / {TOL:g} + {W_M:g} x (r - {1 - MARGIN:g}) / "
+              f"{MARGIN:g} per target met with r = measured/limit > {1 - MARGIN:g} + "
               f"{W_T:g} x min(sum over the quiet targets missed of 1 + relative excess, "
               f"{EXCESS_CAP:g}) + {W_I:g} x worst peak/limit + {W_E:g} x worst energy/limit + "
               f"{W_A:g} x area/limit (peak on each rail and energy at typ and slow)"
@@ -802,7 +850,9 @@ def write_report(cell: Cell, target: float, corner: str, out: dict, kit: dict | 
               f"infeasible {INFEASIBLE:g}; delay outside the window {MISS_BASE:g} + "
               f"{MISS_SLOPE:g} x min(|ln(d/T)|, {MISS_CAP:g}); {inside}.", "",
               f"Search: scipy differential_evolution on the grid (integrality), population "
-              f"{out['npop']}, polish off, each generation evaluated in parallel; "
+              f"{out['npop']}, scipy's polish off, each generation evaluated in parallel, then "
+              f"a grid pattern search ({out['polish']['evals']} evaluations, "
+              f"{out['polish']['rounds']} rounds); "
               f"{out['evals']} evaluations ({out['fresh']} run, {out['evals'] - out['fresh']} "
               f"from the cache), wall time {out['seconds']:.0f} s "
               f"({rate:.1f} evaluations/min).  Delay at {c} over the box: fastest corner "
@@ -821,6 +871,9 @@ def main(argv=None) -> int:
     ap.add_argument("--target-delay", required=True, help="e.g. 300p, 1.2n")
     ap.add_argument("--corner", default="typ")
     ap.add_argument("--maxevals", type=int, default=32)
+    ap.add_argument("--polish", type=int, default=0,
+                    help="evaluations of the grid pattern search after DE (0: none; "
+                         "`make size` gives 24)")
     ap.add_argument("--jobs", type=int, default=flow.jobs_default())
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--no-write", action="store_true",
@@ -851,6 +904,7 @@ def main(argv=None) -> int:
             raise SizeError(a.cell, "--maxevals must be at least 3 (start and the two box corners)")
         space_of(cell)
         sizer = Sizer(cell, target, a.corner, a.maxevals, max(1, a.jobs))
+        sizer.polish_evals = max(0, a.polish)
         if spec.is_holdfix(cell.name):  # sized against the spec's quiet targets
             sizer.set_quiet(kit_metrics(cell, _corners(a.corner)))
         out = sizer.run(seed=a.seed)

@@ -99,7 +99,8 @@ def test_quiet_objective_targets_before_peak_before_energy():
     assert f(_qres(200.0, slow_vdd=39.01)) > f(_qres(200.0, slow_vdd=38.99, e=47.9))
     assert f(_qres(200.0, a=21.78)) > f(_qres(200.0, a=21.77, e=47.9))
     assert f(_qres(200.0, vdd=45.0)) > ok  # then peak
-    assert f(_qres(200.0, vdd=39.0, e=47.9)) < ok  # 22 % less peak beats 20 % more energy
+    assert f(_qres(200.0, vdd=49.9)) > f(_qres(200.0, vdd=48.4)) + 40  # room to spare
+    assert f(_qres(200.0, vdd=39.0, e=46.0)) < ok  # 22 % less peak beats 15 % more energy
     assert f(_qres(200.0)) < f(_qres(209.0))  # nearer the window's centre
     assert f(_qres(211.0, vdd=1.0, e=1.0, a=1.0)) > f(_qres(209.0, vdd=50.01))  # window first
 

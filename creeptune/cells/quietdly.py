@@ -46,11 +46,11 @@ def starved(cell) -> bool:
 def BOUNDS(cell) -> dict:
     """Free parameters of the sizing loop (creeptune.size), um, 0.01 um grid.
 
-    The input devices stay Act.a wide (their gate charge goes through the
-    cell's rails).  A plain input stage (short delays) has free lengths up to
-    0.45 um (its own current is limited only by them; longer, its gate charge
-    spikes the rails); a starved one has minimum lengths and free starve
-    devices, up to 1.30 um long.  The output stage: widths up to CONT_W (wider
+    A plain input stage (short delays) has free widths up to 0.40 um and
+    lengths up to 0.45 um: its own current is limited only by them, its gate
+    charge goes through the cell's rails, and the sooner it turns the output
+    on, the weaker the output may be for the same delay.  A starved one has
+    Act.a x Gat.a input devices and free starve devices, up to 1.30 um long.  The output stage: widths up to CONT_W (wider
     only adds current), nMOS length up to 0.80 um (plain) / 1.00 um (starved),
     pMOS up to 0.50 um (a pMOS of Act.a width and 0.5 um is already weaker than
     the nMOS at its longest).  Beyond these the first sizing runs found only
@@ -59,12 +59,13 @@ def BOUNDS(cell) -> dict:
     if starved(cell):
         b.update({"wns": (_WMIN, 1.00), "wps": (_WMIN, 1.00), "ls": (_LMIN, 1.30),
                   "lo": (_LMIN, 1.00)})
-    else:
-        b.update({"l": (_LMIN, 0.45), "lp": (_LMIN, 0.45), "lo": (_LMIN, 0.80)})
+    else:  # the input widths too: a stronger input stage turns the output on sooner
+        b.update({"l": (_LMIN, 0.45), "lp": (_LMIN, 0.45), "lo": (_LMIN, 0.80),
+                  "wn": (_WMIN, 0.40), "wp": (_WMIN, 0.40)})
     return b
 
 
-_FASTER_HIGH = ("wns", "wps", "wno", "wpo")
+_FASTER_HIGH = ("wn", "wp", "wns", "wps", "wno", "wpo")
 
 
 def EXTREMES(names, lo, hi):
