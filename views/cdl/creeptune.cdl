@@ -251,23 +251,15 @@ MNO_1 Z p1 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
 MPO_1 Z p1 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
 .ENDS
 
-* ct_dly200_x1 (holdfix) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* ct_dly200_x1 (quietdly) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
 * creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
 
-.SUBCKT ct_dly200_x1 A Z VBN VBP VDD VSS
-*.PININFO A:I Z:O VBN:I VBP:I VDD:B VSS:B
-MNI_0 AN A VSS VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
-MPI_0 AN A VDD VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
-MNP1_0 p1 A p1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
-MNSP1_0 p1n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
-MPP1_0 p1 A p1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
-MPSP1_0 p1p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
-MNQ1_0 q1 AN q1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
-MNSQ1_0 q1n0 VBN VSS VSS sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
-MPQ1_0 q1 AN q1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
-MPSQ1_0 q1p0 VBP VDD VDD sg13_lv_pmos W=1u L=0.13u ng=1 m=1
-MNO_0 Z p1 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
-MPO_0 Z p1 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+.SUBCKT ct_dly200_x1 A Z VDD VSS
+*.PININFO A:I Z:O VDD:B VSS:B
+MNI_0 N1 A VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
+MPI_0 N1 A VDD VDD sg13_lv_pmos W=0.25u L=0.13u ng=1 m=1
+MNO_0 Z N1 VSS VSS sg13_lv_nmos W=0.17u L=0.37u ng=1 m=1
+MPO_0 Z N1 VDD VDD sg13_lv_pmos W=0.2u L=0.13u ng=1 m=1
 .ENDS
 
 * ct_dly200_x2 (holdfix) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
@@ -291,31 +283,17 @@ MNO_1 Z p1 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
 MPO_1 Z p1 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
 .ENDS
 
-* ct_dly400_x1 (holdfix) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* ct_dly400_x1 (quietdly) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
 * creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
 
 .SUBCKT ct_dly400_x1 A Z VBN VBP VDD VSS
 *.PININFO A:I Z:O VBN:I VBP:I VDD:B VSS:B
-MNI_0 AN A VSS VSS sg13_lv_nmos W=0.4u L=0.13u ng=1 m=1
-MPI_0 AN A VDD VDD sg13_lv_pmos W=0.6u L=0.13u ng=1 m=1
-MNP1_0 p1 A p1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
-MNSP1_0 p1n0 VBN VSS VSS sg13_lv_nmos W=0.55u L=0.13u ng=1 m=1
-MPP1_0 p1 A p1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
-MPSP1_0 p1p0 VBP VDD VDD sg13_lv_pmos W=0.85u L=0.13u ng=1 m=1
-MNP2_0 p2 p1 p2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
-MNSP2_0 p2n0 VBN VSS VSS sg13_lv_nmos W=0.55u L=0.13u ng=1 m=1
-MPP2_0 p2 p1 p2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
-MPSP2_0 p2p0 VBP VDD VDD sg13_lv_pmos W=0.85u L=0.13u ng=1 m=1
-MNQ1_0 q1 AN q1n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
-MNSQ1_0 q1n0 VBN VSS VSS sg13_lv_nmos W=0.55u L=0.13u ng=1 m=1
-MPQ1_0 q1 AN q1p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
-MPSQ1_0 q1p0 VBP VDD VDD sg13_lv_pmos W=0.85u L=0.13u ng=1 m=1
-MNQ2_0 q2 q1 q2n0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=1 m=1
-MNSQ2_0 q2n0 VBN VSS VSS sg13_lv_nmos W=0.55u L=0.13u ng=1 m=1
-MPQ2_0 q2 q1 q2p0 VDD sg13_lv_pmos W=0.45u L=0.13u ng=1 m=1
-MPSQ2_0 q2p0 VBP VDD VDD sg13_lv_pmos W=0.85u L=0.13u ng=1 m=1
-MNO_0 Z q2 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
-MPO_0 Z q2 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNI_0 N1 A in0 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
+MNSI_0 in0 VBN VSS VSS sg13_lv_nmos W=0.63u L=0.74u ng=1 m=1
+MPI_0 N1 A ip0 VDD sg13_lv_pmos W=0.15u L=0.13u ng=1 m=1
+MPSI_0 ip0 VBP VDD VDD sg13_lv_pmos W=0.7u L=0.74u ng=1 m=1
+MNO_0 Z N1 VSS VSS sg13_lv_nmos W=0.16u L=0.38u ng=1 m=1
+MPO_0 Z N1 VDD VDD sg13_lv_pmos W=0.18u L=0.17u ng=1 m=1
 .ENDS
 
 * ct_dly400_x2 (holdfix) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b

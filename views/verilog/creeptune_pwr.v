@@ -118,11 +118,9 @@ module ct_dly100_x2 (A, Z, VBN, VBP, VDD, VSS);
   assign Z = A;
 endmodule
 
-module ct_dly200_x1 (A, Z, VBN, VBP, VDD, VSS);
+module ct_dly200_x1 (A, Z, VDD, VSS);
   input A;
   output Z;
-  input VBN;
-  input VBP;
   inout VDD;
   inout VSS;
   assign Z = A;
