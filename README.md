@@ -67,7 +67,8 @@ tracks across its full width.
 | `ct_csinv_x1` | differential current-starved inverter stage: A->ZN, AN->Z, bias VBN/VBP | all checks pass |
 | `ct_csinv_x2`, `ct_csinv_x4` | the same stage with 2 / 4 starved fingers per device | all checks pass |
 | `ct_c2mos_x1`, `ct_c2mos_x2` | differential C2MOS latch stage: transparent while CLK = 1, holds while CLK = 0 (bias unused) | all checks pass |
-| `ct_dly{100,200,400,800}_x{1,2}` | hold-fix delays A->Z: starved differential chains, output inverter, bias VBN/VBP | all checks pass; sized by the loop (`reports/size_<cell>.md`): dly100_x2 101 ps (6 fingers), dly200 204 ps, dly400 399 / 401 ps, dly800 824 / 815 ps at typ; dly100_x1 cannot reach 100 ps (fastest drawable point 110.7 ps), kept at 123 ps |
+| `ct_dly200_x1`, `ct_dly400_x1` | quiet hold-fix delays A->Z ([docs/quiet_holdfix.md](docs/quiet_holdfix.md)): a small input stage (dly200: plain; dly400: starved, bias VBN/VBP) and a weak long-channel output inverter, no bias on the output | all checks pass; every quiet target met at typ and slow: 201.8 / 402.1 ps at 10 fF, peak 0.24x / 0.20x the kit dlygate4sd2 / sd3, energy 0.41x / 0.32x, area 1.00x / 1.19x |
+| `ct_dly{100,800}_x1`, `ct_dly{100,200,400,800}_x2` | hold-fix delays A->Z: starved differential chains, output inverter, bias VBN/VBP | all checks pass; quiet targets not met (rows of the not-met list; issue "Quiet hold-fix cells (2 of 2)"); sized for delay by the loop (`reports/size_<cell>.md`) at 10 fF: dly100_x2 101 ps, dly200_x2 204 ps, dly400_x2 401 ps, dly800 824 / 815 ps; dly100_x1 cannot reach 100 ps (fastest drawable point 110.7 ps), kept at 123 ps |
 | `ct_se2diff_x{1,2,4}`, `ct_diff2se_x{1,2,4}` | slew-limited buffers A->Z,ZN and A,AN->Z (bias unused) | all checks pass |
 | `ct_tgmux2_x1`, `ct_tgmux4_x1` | transmission-gate tap multiplexers, differential data: Z = D<code>, ZN = D<code>N; selects S0/S0B (S1/S1B) as complementary pins, static (no Liberty arcs from them); not break-before-make (model 'x' while S<i> = S<i>B) | all checks pass |
 | `ct_tgmux8_x1` | 8:1 of the same kind, 36.96 um: two 4:1 groups (S0, S1) and a 2:1 section (S2) in one cell; code = 4*S2 + 2*S1 + S0 | all checks pass |
@@ -82,6 +83,10 @@ compiler additions in [docs/tap_mux.md](docs/tap_mux.md).
 
 The delay-stage family (issue 3): design, stick-compiler additions, sizes and
 measured delays in [docs/delay_stages.md](docs/delay_stages.md).
+
+The quiet hold-fix cells (issue 13): why a weak output, the two topologies,
+the delay at 2 / 10 / 50 fF beside the kit's, the stick compiler's narrow and
+long devices, in [docs/quiet_holdfix.md](docs/quiet_holdfix.md).
 
 ## How a cell is made
 
@@ -130,7 +135,10 @@ measured delays in [docs/delay_stages.md](docs/delay_stages.md).
   shape; Liberty regenerated and compared (structure exact, numbers within 1 %),
   one arc per cell re-simulated within 10 %, OpenSTA reads every Liberty
   ([docs/liberty.md](docs/liberty.md)).  `make views` / `make liberty-update`
-  rewrite the committed views after a cell changes.
+  rewrite the committed views after a cell changes; `make liberty-cells
+  CELLS=a,b` re-characterises only those cells and splices their groups into
+  `views/lib` (a cell's groups come from its own simulations only, so the
+  result equals a full run's, which `make test` checks).
 * **Block** (`make block`): OpenROAD places and routes `tests/cases/block.v`
   (every row cell; taps from `tapcell`, fills from `filler_placement`, Metal1
   rails plus Metal4 straps, bias nets routed as dont_touch signal nets, one
@@ -250,11 +258,20 @@ is extracted with klayout-pex and simulated at typ and slow.  It writes the size
 back to `creeptune/cells/sizes.json` and a report to `reports/size_<cell>.md`;
 `make bench-size` measures it (`reports/bench_size.md`).
 
+A hold-fix cell (`ct_dly<N>_x<d>`) is sized at its spec load (10 fF x1, 20 fF
+x2) against the quiet targets of `creeptune/spec.py`: inside the delay window
+a target missed costs more than anything met, then the worst peak / limit,
+energy, area; `--polish N` adds a grid pattern search after DE
+([docs/quiet_holdfix.md](docs/quiet_holdfix.md)).  Other families are sized
+against their starting point (peak, energy, area).
+
 Every hold-fix and stage cell has been through the loop (`reports/size_<cell>.md`,
 target and reasoning in each): csinv_x1 300 ps, csinv_x2 200 ps and csinv_x4
-145 ps (the sized x1 at 10/N fF), c2mos_x1 120 ps, c2mos_x2 80 ps, dly<N> N ps.
-The hold-fix finger count is a free integer parameter (1..6); c2mos has BOUNDS.
-ct_dly100_x1 cannot reach 100 ps (fastest drawable point 110.7 ps; sizes kept).
+145 ps (the sized x1 at 10/N fF), c2mos_x1 120 ps, c2mos_x2 80 ps, dly<N> N ps
+(ct_dly200_x1 and ct_dly400_x1 against the quiet targets, the other six before
+them, for delay only).  The starved hold-fix finger count is a free integer
+parameter (1..6); c2mos has BOUNDS.  ct_dly100_x1 cannot reach 100 ps (fastest
+drawable point 110.7 ps; sizes kept): a row of the not-met list.
 
 ## Reading the reports
 
