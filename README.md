@@ -215,9 +215,11 @@ with an error naming the cell and the step, and `unmet.md` then says
 
 `.ci/run` = `make venvs` + `make test`, each timed.
 
-**The 60-minute budget on 2 cores is not met** (issue 8 stays open).  Clean
-clone of this commit with `taskset -c 0,1` (a 6-core clean-clone run beside it
-on the other cores):
+The 60-minute budget on 2 cores is not met: it is a row of the not-met list
+(`creeptune/spec.py` holds the budget and the last measured value with where
+it was measured).  The table below is of an earlier commit (28 cells, before
+the kit comparison joined `make test`): a clean clone with `taskset -c 0,1`,
+a 6-core clean-clone run beside it on the other cores:
 
 | step | 2 cores | 6 cores |
 |---|---:|---:|
