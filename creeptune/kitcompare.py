@@ -103,7 +103,7 @@ def kit_cell_obj(kit_cell: str) -> tuple[Cell, str, str]:
     pins = sim.subckt_pins(sim.KIT_STDCELL_SPICE, kit_cell)
     outs = [p for p in pins if p in ("X", "Y", "Q", "Z")]
     ins = [p for p in pins if p not in ("VDD", "VSS") and p not in outs]
-    inverting = kit_cell.startswith(("sg13g2_inv", "sg13g2_nand", "sg13g2_nor"))
+    inverting = kit_cell.startswith(("sg13g2_inv", "sg13g2_nand", "sg13g2_nor", "sg13g2_einvn"))
     cell = Cell(kit_cell, "kit", "logic", [Pin(i, "input") for i in ins]
                 + [Pin(o, "output") for o in outs] + SUPPLY,
                 function={outs[0]: ("~" if inverting else "") + ins[0]})

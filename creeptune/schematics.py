@@ -30,7 +30,7 @@ from hdl21.prefix import µ
 from ihp_hdl21.pdk_data import IhpMosParams
 from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
 
-from .cells import Cell
+from .cells import Cell, quiet_starved
 from .kit import rule
 
 __all__ = [
@@ -306,7 +306,7 @@ def quietdly(cell: Cell, flavour: Flavour | str = Flavour.CDL) -> h.Module:
     Devices MNI_0, MPI_0 (MNSI_0, MPSI_0), MNO_0, MPO_0."""
     if cell.family != "quietdly":
         raise NetlistError(cell.name, f"family is '{cell.family}', not 'quietdly'")
-    starve = "wns" in cell.params
+    starve = quiet_starved(cell.params)
     for k in ("wn", "wp", "l", "lp", "wno", "wpo", "lo", "lpo") + \
             (("wns", "wps", "ls") if starve else ()):
         _size(cell, k)

@@ -74,7 +74,7 @@ from pathlib import Path
 from . import flow
 from . import spec
 from . import template as T
-from .cells import SIZES_FILE, SUPPLY, Cell, Pin, all_cells
+from .cells import SIZES_FILE, Cell, all_cells
 
 STEP = "size"
 EVAL_VERSION = 1  # bump when an evaluation would give other numbers
@@ -164,6 +164,23 @@ class Space:
             i = int(round(v)) if s is None else int(round(v / s))
             out.append(min(hi, max(lo, i)))
         return out
+
+
+def extremes(cell: Cell, sp: "Space") -> tuple[dict, dict]:
+    """(fast, slow) corners of the box: widths max / lengths min and back.
+
+    A family may define ``EXTREMES(space_names, lo, hi) -> (fast_idx, slow_idx)``.
+    """
+    mod = family_module(cell)
+    if hasattr(mod, "EXTREMES"):
+        fast, slow = mod.EXTREMES(sp.names, sp.lo, sp.hi)
+    else:
+        fast, slow = [], []
+        for n, lo, hi in zip(sp.names, sp.lo, sp.hi):
+            faster_high = n.lower().startswith("w") or n.lower() in ("nf", "ng", "m")
+            fast.append(hi if faster_high else lo)
+            slow.append(lo if faster_high else hi)
+    return sp.params(fast), sp.params(slow)
 
 
 def family_module(cell: Cell):
@@ -387,7 +404,7 @@ def objective(res: dict, target_ps: float, corner: str, ref: dict | None,
     if quiet is not None:
         excess, worst = 0.0, {"peak": 0.0, "energy": 0.0, "area": 0.0}
         for v in quiet_rows(res, quiet):
-            kind = v.target.split()[0]
+            kind = spec.target_kind(v)
             if kind not in worst:
                 continue  # the delay rows: the window above
             r = v.measured / v.limit
@@ -488,14 +505,16 @@ class Sizer:
                  f"{' (cache)' if cached else ''} {h}: {what} {fs} | "
                  f"{time.time() - self.t0:.0f} s", flush=True)
 
-    def run_batch(self, plist: list[dict]) -> list[dict]:
-        """Evaluate distinct new points in parallel, within the budget; None = not run."""
+    def run_batch(self, plist: list[dict], budget: int | None = None) -> list[dict]:
+        """Evaluate distinct new points in parallel, within the budget (default
+        maxevals distinct points in all); None = not run."""
+        budget = self.maxevals if budget is None else budget
         hashes = [phash(self.cell, p) for p in plist]
         todo, seen_now = [], set()
         for h, p in zip(hashes, plist):
             if h in self.seen or h in seen_now:
                 continue
-            if len(self.seen) + len(todo) >= self.maxevals:
+            if len(self.seen) + len(todo) >= budget:
                 continue
             seen_now.add(h)
             todo.append(p)
@@ -525,21 +544,7 @@ class Sizer:
 
     # -- the steps
     def extremes(self) -> tuple[dict, dict]:
-        """(fast, slow) corners of the box: widths max / lengths min and back.
-
-        A family may define ``EXTREMES(space_names, lo, hi) -> (fast_idx, slow_idx)``.
-        """
-        sp = self.space
-        mod = family_module(self.cell)
-        if hasattr(mod, "EXTREMES"):
-            fast, slow = mod.EXTREMES(sp.names, sp.lo, sp.hi)
-        else:
-            fast, slow = [], []
-            for n, lo, hi, s in zip(sp.names, sp.lo, sp.hi, sp.step):
-                faster_high = n.lower().startswith("w") or n.lower() in ("nf", "ng", "m")
-                fast.append(hi if faster_high else lo)
-                slow.append(lo if faster_high else hi)
-        return sp.params(fast), sp.params(slow)
+        return extremes(self.cell, self.space)
 
     def _delay(self, r: dict | None) -> float | None:
         return r["corners"][self.corner]["delay_ps"] if r and r.get("feasible") else None
@@ -661,8 +666,7 @@ class Sizer:
             cands = [c for c in cands if phash(self.cell, c) not in self.seen]
             cands = cands[:self.polish_evals - used]
             if cands:
-                self.maxevals = max(self.maxevals, len(self.seen) + len(cands))
-                self.run_batch(cands)
+                self.run_batch(cands, budget=len(self.seen) + len(cands))
                 used += len(cands)
                 rounds += 1
             fnew = min(self.f(r) for r in self.seen.values())
@@ -681,9 +685,10 @@ class Sizer:
 def kit_reference(kit_cell: str, corners: list[str], log=print, load_fF: float = LOAD_FF) -> dict:
     """The nearest kit cell, extracted from the kit GDS with kpex (2.5D CC, its LVS
     against the kit CDL must match), same bench as ours at ``load_fF``; cached in
-    build/size/kit/<cell>_<load>fF/."""
-    from .checks.common import STDCELL_CDL, STDCELL_GDS
-    from .checks.pex import run_pex
+    build/size/kit/<cell>_<load>fF/.  The kit cell and its extraction are the kit
+    comparison's (kitcompare.kit_cell_obj, kitcompare.extract_kit: build/kit/)."""
+    from .checks.common import STDCELL_GDS
+    from .kitcompare import extract_kit, gds_area, kit_cell_obj
     from . import sim
     out = build_root() / "kit" / f"{kit_cell}_{load_fF:g}fF"
     cf = out / "result.json"
@@ -692,16 +697,10 @@ def kit_reference(kit_cell: str, corners: list[str], log=print, load_fF: float =
         if all(c in r.get("corners", {}) for c in corners) and r.get("v") == EVAL_VERSION:
             return r
     out.mkdir(parents=True, exist_ok=True)
-    pins = sim.subckt_pins(sim.KIT_STDCELL_SPICE, kit_cell)
-    ins = [p for p in pins if p not in ("VDD", "VSS") and p not in ("X", "Y", "Q", "Z")]
-    outs = [p for p in pins if p in ("X", "Y", "Q", "Z")]
-    inverting = kit_cell.startswith(("sg13g2_inv", "sg13g2_nand", "sg13g2_nor", "sg13g2_einvn"))
-    cell = Cell(kit_cell, "kit", "logic", [Pin(i, "input") for i in ins]
-                + [Pin(o, "output") for o in outs] + SUPPLY,
-                function={outs[0]: ("~" if inverting else "") + ins[0]})
+    cell, inp, outp = kit_cell_obj(kit_cell)
     res = {"cell": kit_cell, "v": EVAL_VERSION, "corners": {}}
     try:
-        net = run_pex(STDCELL_GDS, STDCELL_CDL, kit_cell, out / "pex", threads=1)
+        net = extract_kit(kit_cell)
         res["netlist"] = "extracted (kpex 2.5D CC from the kit GDS)"
     except Exception as e:  # fall back to the schematic netlist, labelled
         log(f"[size] kit {kit_cell}: extraction failed ({e}); schematic-level numbers")
@@ -709,16 +708,11 @@ def kit_reference(kit_cell: str, corners: list[str], log=print, load_fF: float =
         net.write_text(sim.slice_subckt(sim.KIT_STDCELL_SPICE, kit_cell))
         res["netlist"] = "schematic (kit SPICE, no parasitics)"
     for c in corners:
-        d = sim.delay(net, cell, c, out / "sim" / c, inp=ins[0], out=outs[0],
+        d = sim.delay(net, cell, c, out / "sim" / c, inp=inp, out=outp,
                       driver="inv", load_fF=load_fF)
         res["corners"][c] = _metrics(d)
     res["load_fF"] = load_fF
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(STDCELL_GDS))
-    kc = ly.cell(kit_cell)
-    bb = kc.dbbox_per_layer(ly.find_layer(189, 4)) if ly.find_layer(189, 4) is not None else kc.dbbox()
-    res["area_um2"] = round(bb.width() * bb.height(), 4)
+    res["area_um2"] = gds_area(STDCELL_GDS, kit_cell)
     cf.write_text(json.dumps(res, indent=1, sort_keys=True))
     return res
 

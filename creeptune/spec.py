@@ -288,6 +288,11 @@ def quiet_verdicts(name: str, ours: dict, answers: dict[str, dict]) -> list[Verd
     return rows
 
 
+def target_kind(v: Verdict) -> str:
+    """'delay', 'peak', 'energy' or 'area': what a quiet_verdicts row limits."""
+    return v.target.split()[0]
+
+
 def buffer_answer(name: str, ours: dict, kits: dict) -> str:
     """The kit buffer of nearest typ delay at BUFFER.load_fF to the cell's own."""
     kk = key("typ", BUFFER.load_fF)

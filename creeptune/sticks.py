@@ -248,7 +248,7 @@ def _dev_width(stick: Stick, i: int, row: str) -> list[float]:
         if 0 <= j < len(stick.cols) and isinstance(stick.cols[j], Gate):
             g = stick.cols[j]
             if getattr(g, row) is not None:
-                ws.append(g.wn if row == "n" else g.wp)
+                ws.append(_gate_w(g, row))
     return ws
 
 
@@ -601,9 +601,9 @@ def _col_widths(stick: Stick) -> list[tuple[float, float]]:
                 # a narrow device's contacted diffusion is widened to hold its
                 # contact (a dog-bone, CONT_W high): the widened Activ keeps
                 # Gat.d from the field poly of a narrow neighbour gate
-                if any(_dogbone(stick, i, r) is not None and getattr(cols[j], r) is not None
-                       and _gate_w(cols[j], r) < _dogbone(stick, i, r) - 1e-9
-                       for r in ("n", "p")):
+                bones = {r: _dogbone(stick, i, r) for r in ("n", "p")}
+                if any(d is not None and getattr(cols[j], r) is not None
+                       and _gate_w(cols[j], r) < d - 1e-9 for r, d in bones.items()):
                     base = max(base, a / 2 + c + rule("Gat.d"))
                 halves.append(base)
         out.append((snap(halves[0] + col.space), snap(halves[1] + col.space)))

@@ -24,8 +24,8 @@ def _variants():
     for base, tag in (("ct_dly200_x1", "plain"), ("ct_dly400_x1", "starved")):
         c = lib[base]
         sp = size.space_of(c)
-        fast, slow = size.family_module(c).EXTREMES(sp.names, sp.lo, sp.hi)
-        for corner, params in (("fast", sp.params(fast)), ("slow", sp.params(slow))):
+        fast, slow = size.extremes(c, sp)
+        for corner, params in (("fast", fast), ("slow", slow)):
             name = f"ct_qtest_{tag}_{corner}"
             out[name] = dataclasses.replace(c, name=name, params=params)
     return out

@@ -192,7 +192,7 @@ def test_holdfix_fingers_are_a_count():
     assert sp.step[i] is None and sp.lo[i] >= 1
     p = sp.params([(lo + hi) // 2 for lo, hi in zip(sp.lo, sp.hi)])
     assert isinstance(p["fingers"], int) and p["stages"] == cell.params["stages"]
-    fast, slow = size.Sizer.extremes(type("S", (), {"space": sp, "cell": cell})())
+    fast, slow = size.extremes(cell, sp)
     assert fast["fingers"] == sp.hi[i] and slow["fingers"] == sp.lo[i]
     assert fast["wns"] > slow["wns"] and fast["l"] < slow["l"]
 
@@ -204,6 +204,6 @@ def test_c2mos_is_sizable():
     sp = size.space_of(cell)
     assert sp.names == ["l", "lc", "wn", "wnc", "wp", "wpc"] and not sp.tied
     assert sp.index(cell.params) == sp.index(sp.params(sp.index(cell.params)))
-    fast, slow = size.Sizer.extremes(type("S", (), {"space": sp, "cell": cell})())
+    fast, slow = size.extremes(cell, sp)
     assert fast["wnc"] > slow["wnc"] and fast["lc"] < slow["lc"]
     assert "c2mos" in size.KIT_NEAREST

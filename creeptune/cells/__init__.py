@@ -86,6 +86,12 @@ def select_care(nbits: int) -> str:
 QUIET_DLY = ("ct_dly200_x1", "ct_dly400_x1")
 
 
+def quiet_starved(params: dict) -> bool:
+    """Is a quiet delay's input stage current-starved (VBN/VBP pins)?  When its
+    sizes give the starve devices (``wns``); else it is a plain inverter."""
+    return "wns" in params
+
+
 def load_sizes() -> dict[str, dict[str, float]]:
     return json.loads(SIZES_FILE.read_text())
 
@@ -120,7 +126,7 @@ def all_cells() -> dict[str, Cell]:
             fam = "quietdly" if name in QUIET_DLY else "holdfix"
             # bias pins where a device uses them: every holdfix cell; a quietdly
             # cell whose input stage is starved (its sizes give wns)
-            bias = BIAS if fam == "holdfix" or "wns" in sizes.get(name, {}) else []
+            bias = BIAS if fam == "holdfix" or quiet_starved(sizes.get(name, {})) else []
             cells.append(Cell(name, fam, "logic",
                               [Pin("A", "input"), Pin("Z", "output")] + bias + SUPPLY,
                               function={"Z": "A"}))

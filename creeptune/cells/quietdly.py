@@ -29,6 +29,7 @@ from __future__ import annotations
 from .. import template as T
 from ..kit import rule
 from ..sticks import CONT_W
+from . import quiet_starved
 from .builder import Builder
 
 SIZE_PARAMS = ("wn", "wp", "l", "lp", "wns", "wps", "ls", "wno", "wpo", "lo", "lpo")
@@ -38,9 +39,8 @@ _LMIN = rule("Gat.a")
 
 
 def starved(cell) -> bool:
-    """A starved input stage (VBN/VBP pins) when the sizes give its starve
-    devices (``wns``); else a plain inverter and no bias pins."""
-    return "wns" in cell.params
+    """A starved input stage (VBN/VBP pins): cells.quiet_starved."""
+    return quiet_starved(cell.params)
 
 
 def BOUNDS(cell) -> dict:
@@ -63,16 +63,6 @@ def BOUNDS(cell) -> dict:
         b.update({"l": (_LMIN, 0.45), "lp": (_LMIN, 0.45), "lo": (_LMIN, 0.80),
                   "wn": (_WMIN, 0.40), "wp": (_WMIN, 0.40)})
     return b
-
-
-_FASTER_HIGH = ("wn", "wp", "wns", "wps", "wno", "wpo")
-
-
-def EXTREMES(names, lo, hi):
-    """(fastest, slowest) corner of BOUNDS: wide and short, narrow and long."""
-    fast = [hi[i] if n in _FASTER_HIGH else lo[i] for i, n in enumerate(names)]
-    slow = [lo[i] if n in _FASTER_HIGH else hi[i] for i, n in enumerate(names)]
-    return fast, slow
 
 
 def stick(cell):
