@@ -12,7 +12,7 @@ NL := .venv-netlist/bin/python
 TOOLS := .venv-tools/bin/python
 FLOW := $(TOOLS) -m creeptune.flow
 
-.PHONY: all venvs netlist gds drc lvs pex sim mono xor report views views-check liberty liberty-update liberty-check liberty-cells block test unit size bench-size kit-compare clean
+.PHONY: all venvs netlist gds drc lvs pex sim mono xor report views views-check liberty liberty-update liberty-check liberty-cells block test unit size bench-size bench-ci kit-compare clean
 all: venvs
 	$(FLOW) all
 
@@ -74,29 +74,34 @@ liberty-cells: pex
 	$(TOOLS) -m creeptune.views.liberty characterise --cells $(CELLS) --out build/views/lib_cells
 	$(TOOLS) -m creeptune.views.liberty splice build/views/lib_cells views/lib
 
+# pytest: one xdist worker per core (os.sched_getaffinity), each pinned to its
+# core; the longest tests first; the damage table once all have run
+# (tests/conftest.py)
 unit: venvs
 	$(NL) -m unittest discover -s tests -p "test_schematics.py"
-	$(TOOLS) -m pytest -q --durations=12 tests
+	$(TOOLS) -m pytest -q --durations=12 -n auto --dist loadgroup tests
 
 # the unit tests run after the sign-off steps so that the tests needing their
 # outputs (extracted netlists, regenerated Liberty) run rather than skip; the
 # kit comparison fails only when a quiet target has no verdict; the last line
-# prints the not-met list (quiet targets, then the CI budget)
+# prints the not-met list (quiet targets, then the CI budget).  Each step
+# prints its wall time as "== time <step>: <s> s" (.ci/run sums them up).
+timed = s=$$(date +%s); $(2); rc=$$?; echo "== time $(1): $$(( $$(date +%s) - s )) s"; exit $$rc
 test: venvs
-	$(FLOW) netlist
-	$(FLOW) gds
-	$(FLOW) drc
-	$(FLOW) lvs
-	$(FLOW) pex
-	$(FLOW) sim
-	$(FLOW) mono
-	$(FLOW) xor
-	$(FLOW) views-check
-	$(FLOW) liberty-check
-	$(MAKE) --no-print-directory unit
-	$(TOOLS) -m creeptune.block
-	$(TOOLS) -m creeptune.kitcompare --test
-	$(FLOW) report
+	@$(call timed,netlist,$(FLOW) netlist)
+	@$(call timed,gds,$(FLOW) gds)
+	@$(call timed,drc,$(FLOW) drc)
+	@$(call timed,lvs,$(FLOW) lvs)
+	@$(call timed,pex,$(FLOW) pex)
+	@$(call timed,sim,$(FLOW) sim)
+	@$(call timed,mono,$(FLOW) mono)
+	@$(call timed,xor,$(FLOW) xor)
+	@$(call timed,views-check,$(FLOW) views-check)
+	@$(call timed,liberty-check,$(FLOW) liberty-check)
+	@$(call timed,unit,$(MAKE) --no-print-directory unit)
+	@$(call timed,block,$(TOOLS) -m creeptune.block)
+	@$(call timed,kit-compare,$(TOOLS) -m creeptune.kitcompare --test)
+	@$(call timed,report,$(FLOW) report)
 	@$(TOOLS) -m creeptune.unmet
 
 # place and route tests/cases/block.v, merged GDS through the kit DRC and LVS
@@ -110,6 +115,12 @@ size: venvs
 	$(TOOLS) -m creeptune.size $(CELL) --target-delay $(TARGET) $(if $(CORNER),--corner $(CORNER)) $(if $(MAXEVALS),--maxevals $(MAXEVALS)) --polish $(or $(POLISH),24)
 bench-size: venvs
 	$(TOOLS) -m creeptune.bench_size
+
+# CI benchmark: this commit's .ci/run against the previous commit's (BASE=rev),
+# clean clones on 2 cores each, side by side when the machine has 4 or more;
+# writes the ratio to reports/bench_ci.md (creeptune.bench_ci)
+bench-ci: venvs
+	$(TOOLS) -m creeptune.bench_ci $(if $(BASE),--base $(BASE))
 
 # our cells vs the nearest kit cells, same bench, targets from creeptune/spec.py.
 # make test runs `kitcompare --test` (the targets' corners and loads; writes

@@ -7,8 +7,10 @@ Every damage returns a :class:`Verdict`: which checks ran, which failed
 from __future__ import annotations
 
 import dataclasses
+import json
 import re
 import shutil
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -358,7 +360,8 @@ def liberty_delay_halved(work: Path, lib: Path, cell: str = "ct_csinv_x1") -> Ve
     bad = Path(work) / "liberty_halved" / Path(lib).name
     bad.parent.mkdir(parents=True, exist_ok=True)
     bad.write_text(halve_liberty_table(Path(lib).read_text(), cell, out, inp, "cell_rise"))
-    rows = resim.run_resim([bad], cells=[c])
+    # its own run folder: the flow's resim folder is shared with other callers
+    rows = resim.run_resim([bad], cells=[c], work=bad.parent / "runs")
     v = Verdict(f"Liberty cell_rise {inp}->{out} halved", cell, ["resim"])
     v.results["resim"] = "FAIL (caught)" if rows and not all(r.passed for r in rows) else "pass"
     return v
@@ -372,3 +375,64 @@ def write_table(verdicts: list[Verdict], out: Path) -> str:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("# Damaged copies\n\n" + text)
     return text
+
+
+# ------------------------------------------------------ verdicts across workers
+# The damage tests may run in different processes (pytest-xdist workers): each
+# writes its verdict as one JSON file into a folder; the table is assembled
+# from the folder once every test has run (tests/conftest.py, or
+# `python -m creeptune.damage table`).
+def verdict_dir(build: Path) -> Path:
+    return Path(build) / "damage" / "verdicts"
+
+
+def clear_verdicts(folder: Path) -> None:
+    """Forget the verdicts of an earlier run (called before a test run starts)."""
+    if Path(folder).exists():
+        shutil.rmtree(folder)
+
+
+def save_verdict(v: Verdict, folder: Path, key: str, order: int) -> Path:
+    """One verdict as ``folder/<key>.json``; ``order`` places its table row."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    p = folder / f"{key}.json"
+    tmp = p.with_suffix(".tmp")
+    tmp.write_text(json.dumps({"key": key, "order": order, "verdict": dataclasses.asdict(v)},
+                              indent=1, sort_keys=True))
+    tmp.replace(p)  # whole or absent, never half written
+    return p
+
+
+def load_verdicts(folder: Path) -> list[Verdict]:
+    """Every verdict saved in ``folder``, in table order (order, then key)."""
+    recs = [json.loads(p.read_text()) for p in Path(folder).glob("*.json")]
+    recs.sort(key=lambda r: (r["order"], r["key"]))
+    return [Verdict(**r["verdict"]) for r in recs]
+
+
+def table_from(folder: Path, out: Path) -> tuple[str, list[Verdict]]:
+    """Assemble ``out`` (build/reports/damage.md) from the saved verdicts."""
+    verdicts = load_verdicts(folder)
+    return write_table(verdicts, out), verdicts
+
+
+def main(argv=None) -> int:
+    """``python -m creeptune.damage table``: rebuild and print the table from the
+    verdicts of the last test run; exit 1 when a damaged copy was not caught."""
+    import argparse
+
+    from .flow import BUILD
+    ap = argparse.ArgumentParser(prog="creeptune.damage")
+    ap.add_argument("command", choices=["table"])
+    ap.parse_args(argv)
+    if not load_verdicts(verdict_dir(BUILD)):
+        print(f"no verdicts in {verdict_dir(BUILD)} (run tests/test_damage.py)", file=sys.stderr)
+        return 1
+    text, verdicts = table_from(verdict_dir(BUILD), BUILD / "reports" / "damage.md")
+    print(text, end="")
+    return 0 if all(v.caught for v in verdicts) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -105,11 +105,13 @@ def lvs_context(c: Cell) -> Path:
 
 
 # ----------------------------------------------------------------- steps
-def step_netlist(cells: list[Cell]) -> dict:
+def step_netlist(cells: list[Cell], jobs: int) -> dict:
+    """One netlist-venv process per cell (hdl21 lives in its own venv), cells
+    in parallel."""
     if not NETLIST_PY.exists():
         raise RuntimeError(f"netlist: the netlist venv is missing ({NETLIST_PY}); run `make venvs`")
-    out = {}
-    for c in cells:
+
+    def one(c: Cell) -> tuple[str, dict]:
         r = subprocess.run(
             [str(NETLIST_PY), "-m", "creeptune.netlist_export", "--cell", c.name,
              "--cdl", str(cdl(c.name)), "--spice", str(BUILD / "spice" / f"{c.name}.spice")],
@@ -118,8 +120,9 @@ def step_netlist(cells: list[Cell]) -> dict:
         ok = r.returncode == 0
         msg = (r.stdout + r.stderr).strip()
         save("netlist", c.name, {"ok": ok, "msg": msg[-2000:]})
-        out[c.name] = {"ok": ok, "msg": msg if not ok else ""}
-    return out
+        return c.name, {"ok": ok, "msg": msg if not ok else ""}
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        return dict(ex.map(one, cells))
 
 
 def step_gds(cells: list[Cell]) -> dict:
@@ -225,14 +228,33 @@ def _sim_one(c: Cell) -> dict:
             arc = REPORT_ARC.get(c.family)
             if arc:
                 d = sim.delay(net, c, corner, work / f"{corner}_dly", inp=arc[0], out=arc[1],
-                              driver="inv", load_fF=10)
+                              driver="inv", load_fF=REPORT_LOAD_FF)
                 res[corner]["delay"] = {
                     k: getattr(d, k) for k in (
                         "inp", "out", "load_fF", "tpd_rise_ps", "tpd_fall_ps", "trans_rise_ps",
                         "trans_fall_ps", "energy_rise_fJ", "energy_fall_fJ", "ipeak_vdd_uA",
-                        "ipeak_vss_uA", "didt_vdd_mA_per_ns", "didt_vss_mA_per_ns")}
+                        "ipeak_vss_uA", "didt_vdd_mA_per_ns", "didt_vss_mA_per_ns",
+                        "runtime_s")}
         res["ok"] &= res[corner]["passed"]
     return res
+
+
+REPORT_LOAD_FF = 10.0  # the report arc's load (kit inv_1 driver, stated bias)
+
+
+def report_delay(c: Cell, corner: str) -> dict | None:
+    """The sim step's report-arc measurement of ``c`` at ``corner`` (the bench
+    ``sim.delay(net, c, corner, inp, out, driver="inv", load_fF=REPORT_LOAD_FF)``),
+    or None when there is none newer than the extracted netlist.  The kit
+    comparison takes it instead of running the same bench again."""
+    p, net = result_path("sim", c.name), pex_netlist(c)
+    if not (p.exists() and net.exists()) or p.stat().st_mtime < net.stat().st_mtime:
+        return None
+    d = (json.loads(p.read_text()).get(corner) or {}).get("delay")
+    arc = REPORT_ARC.get(c.family)
+    if not d or not arc or (d["inp"], d["out"], d["load_fF"]) != (*arc, REPORT_LOAD_FF):
+        return None
+    return d
 
 
 def _xor_one(c: Cell) -> dict:
@@ -359,9 +381,11 @@ STEPS = {"mono": _mono_one, "drc": _drc_one, "lvs": _lvs_one, "pex": _pex_one, "
 
 
 def run_parallel(step: str, fn, cells: list[Cell], jobs: int, extra=()) -> dict:
-    """Run fn on every cell; failures are recorded, never raised."""
+    """Run fn on every cell; failures are recorded, never raised.  The
+    ``extra`` items (the abutment array: one long run) start first, so that
+    they do not trail alone at the end."""
     out: dict[str, dict] = {}
-    items = [(c.name, fn, c) for c in cells] + list(extra)
+    items = list(extra) + [(c.name, fn, c) for c in cells]
     t0 = time.time()
     done = 0
 
@@ -413,7 +437,7 @@ def main(argv=None) -> int:
     for st in steps:
         t0 = time.time()
         if st == "netlist":
-            res = step_netlist(cells)
+            res = step_netlist(cells, a.jobs)
             for n, r in res.items():
                 if not r["ok"]:
                     print(f"[netlist] {n}: FAIL {r['msg']}")

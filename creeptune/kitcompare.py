@@ -16,7 +16,9 @@ everything goes to build/kit/<cell>/.  A failing extraction (or kpex LVS
 mismatch) is an error: no schematic-level fallback.
 
 Bench: ``sim.delay`` on the report arc (flow.REPORT_ARC; kit cells A->X/Y),
-driven by a kit inv_1 (driver='inv'), stated bias (sim.BIAS).  Per cell: area
+driven by a kit inv_1 (driver='inv'), stated bias (sim.BIAS); where the flow's
+sim step already ran that bench (our cells at its 10 fF load,
+``flow.report_delay``) its numbers are taken, not simulated again.  Per cell: area
 (prBoundary), delay (mean of the rise and fall 50 % delays), output transition
 (mean 20-80 %), energy per transition (mean of the rise and fall VDD energies),
 peak |I| on VDD and on VSS, peak |dI/dt| (max of both rails).  ``flow.jobs_default()``
@@ -29,7 +31,8 @@ kit-compare) also the fast corner, buffers at 2 fF and the csinv stages beside
 the kit inverters (information, no target).
 
 Outputs: build/reports/kit_compare.md (+ .json, + png/peak_vs_kit.png) and the
-not-met list build/reports/unmet.md (+ .json, ``creeptune.unmet``).  Only
+not-met list build/reports/unmet.md (+ .json, ``creeptune.unmet``: the targets
+not met, the CI row, then every ``spec.NOT_BUILT`` row).  Only
 without ``--test``: the committed summary reports/kit_compare.md.  A target
 without a verdict (extraction or bench failed, netlist or GDS missing, NaN)
 fails the step with the cell and the step named; a target not met does not.
@@ -136,6 +139,11 @@ def gds_area(gds: Path, cell: str) -> float:
 
 # ------------------------------------------------------------------ bench
 def metrics(d) -> dict:
+    """The comparison's numbers of a sim.delay result (or of the dict of its
+    fields that the flow's sim step saves)."""
+    if isinstance(d, dict):
+        from types import SimpleNamespace
+        d = SimpleNamespace(**{"runtime_s": 0.0, **d})
     return {"delay_ps": 0.5 * (d.tpd_rise_ps + d.tpd_fall_ps),
             "tpd_rise_ps": d.tpd_rise_ps, "tpd_fall_ps": d.tpd_fall_ps,
             "trans_ps": 0.5 * (d.trans_rise_ps + d.trans_fall_ps),
@@ -232,7 +240,11 @@ def measure(p: dict, lib: dict, jobs: int, t0: float) -> tuple[dict, dict, list[
         def submit_sims(n):
             e = entries[n]
             for c, l in sorted(p["runs"][n], key=lambda r: -_cost(n, *r)):
-                fut[ex.submit(run_one, n, e["cell"], e["net"], e["inp"], e["out"], c, l)] = \
+                # the sim step ran this very bench (report arc, inv driver): take it
+                saved = None if e["kit"] or l != flow.REPORT_LOAD_FF else \
+                    flow.report_delay(e["cell"], c)
+                fut[ex.submit(metrics, saved) if saved else
+                    ex.submit(run_one, n, e["cell"], e["net"], e["inp"], e["out"], c, l)] = \
                     ("sim", n, c, l)
 
         for n in sorted((n for n in entries), key=lambda n: -_cost(n, "slow", 50.0)):
@@ -335,7 +347,8 @@ def main(argv=None) -> int:
     bad = unmet.write(rows, nt, rep, source)
     write_outputs(p, data, answers, rows, seconds, mode)
     log(f"[{STEP}] done in {seconds:.0f} s: {nt - sum(not r.met for r in rows)}/{nt} quiet "
-        f"targets met; {len(bad)} row(s) in build/reports/unmet.md")
+        f"targets met; {len(bad) + len(spec.NOT_BUILT)} row(s) in build/reports/unmet.md "
+        f"({len(bad)} target(s) incl. CI, {len(spec.NOT_BUILT)} not built or known faults)")
     if not a.test:
         print((rep / "unmet.md").read_text(), end="", flush=True)
     return 0

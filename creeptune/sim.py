@@ -25,12 +25,13 @@ from __future__ import annotations
 
 import functools
 import itertools
+import math
 import os
 import re
 import shutil
 import subprocess
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -614,6 +615,64 @@ def leakage_check(netlist, cell: Cell, corner: str, workdir, *, bias=None,
 
 
 # --------------------------------------------------------------------------- delay
+#: breakpoint pitch of a fine span / the widest gap asked between the time
+#: points there (after a breakpoint ngspice steps 0.1, 0.2, 0.4 ... of the
+#: pitch and stops at the next one: gaps up to 0.52 x the pitch measured on
+#: the kit inverter, so at most 0.84 x the gap asked; every run checks it)
+BREAK_PER_GAP = 1.6
+
+
+@dataclass(frozen=True)
+class FineSpans:
+    """Where a transient must be sampled finely: per input edge of
+    :func:`delay` (first the rising input, then the falling), a span
+    ``(start_ps, end_ps)`` counted from that edge's input ramp start, in
+    which no two time points lie more than ``gap_ps`` apart; the ``tstep_ps``
+    of the run is the max step elsewhere.
+
+    Forced by breakpoints: a PWL source of its own (0 V throughout, into a
+    resistor, driving nothing) with a corner every ``BREAK_PER_GAP x gap_ps``
+    over each span.  ngspice's tolerances are unchanged; a breakpoint only
+    cuts the step (and the integration order) where it lies."""
+    gap_ps: float
+    spans_ps: tuple[tuple[float, float], tuple[float, float]]
+    pitch_per_gap: float = BREAK_PER_GAP
+
+    SOURCE = "Vct_fine ct_fine 0"  # the breakpoint source (every delay deck has one)
+    NONE = [(0.0, 0.0), (1.0, 0.0)]  # its PWL without spans: no corner in the run
+
+    def corners_s(self, edge_starts_s) -> list[float]:
+        pitch = self.pitch_per_gap * self.gap_ps * 1e-12
+        ts: list[float] = []
+        for t0, (a, b) in zip(edge_starts_s, self.spans_ps):
+            lo, hi = t0 + max(0.0, a) * 1e-12, t0 + b * 1e-12
+            n = max(1, math.ceil((hi - lo) / pitch))
+            ts += [lo + k * (hi - lo) / n for k in range(n + 1)]
+        return sorted(ts)
+
+    def points(self, edge_starts_s) -> list[tuple[float, float]]:
+        """The breakpoint source's PWL points."""
+        pts = [(0.0, 0.0)]
+        for x in self.corners_s(edge_starts_s):
+            if x > pts[-1][0] + 1e-14:  # PWL times strictly increasing
+                pts.append((x, 0.0))
+        return pts
+
+    def widest_gap_ps(self, t_s, edge_starts_s) -> float:
+        """The widest gap between time points ``t_s`` inside any span."""
+        g = 0.0
+        for t0, (a, b) in zip(edge_starts_s, self.spans_ps):
+            lo, hi = t0 + max(0.0, a) * 1e-12, t0 + b * 1e-12
+            inside = t_s[(t_s >= lo) & (t_s <= hi)]
+            if len(inside) > 1:
+                g = max(g, float(np.max(np.diff(inside))) * 1e12)
+        return g
+
+    def covers(self, edge: int, a_ps: float, b_ps: float) -> bool:
+        lo, hi = self.spans_ps[edge]
+        return lo <= a_ps and b_ps <= hi
+
+
 @dataclass
 class EdgeMeasure:
     input_edge: str  # "rise" | "fall" (of the driven input)
@@ -634,6 +693,9 @@ class EdgeMeasure:
     # |V(out) at the window end - V(out) at the window start|: the swing the
     # load charge of the energies above corresponds to (V)
     out_swing_V: float = 0.0
+    # the output's 20 % and 80 % crossings, from the edge's input ramp start
+    out20_ps: float = 0.0
+    out80_ps: float = 0.0
 
 
 @dataclass
@@ -758,15 +820,204 @@ def _max_didt(t, i, a, b, dt, tau):
     return float(np.max(np.abs(y1 - y0)) / tau)
 
 
+@dataclass(frozen=True)
+class DelayPoint:
+    """One run of :func:`delay`: load, input slew, window (half period) and max
+    time step (all in fF / ps), optional fine spans."""
+    load_fF: float
+    slew_ps: float
+    window_ps: float
+    tstep_ps: float
+    fine: FineSpans | None = None
+
+
+class _DelayBench:
+    """The circuit of a :func:`delay` bench (cell, corner, arc, driver, bias);
+    :meth:`lines` writes its deck for one :class:`DelayPoint`, :meth:`measure`
+    reads a run of it."""
+
+    def __init__(self, netlist, cell: Cell, corner: str, inp: str, out: str, driver: str,
+                 bias, didt_ps: float, settle_tol: float):
+        _, self.vdd, _ = corner_params(corner)
+        if driver not in ("ideal", "inv"):
+            raise ValueError(f"driver must be 'ideal' or 'inv', not '{driver}'")
+        if inp not in cell.inputs:
+            raise ValueError(f"{cell.name}: '{inp}' is not a signal input ({cell.inputs})")
+        if out not in cell.outputs or out not in cell.function:
+            raise ValueError(f"{cell.name}: '{out}' is not an output with a function")
+        self.cell, self.corner, self.inp, self.out, self.driver = cell, corner, inp, out, driver
+        self.bias, self.didt_ps, self.settle_tol = bias, didt_ps, settle_tol
+        self.comp = complement_of(cell, inp)
+        self.side, self.sense = _sensitize(cell, inp, out, self.comp)
+        self.netlist = Path(netlist).resolve()
+        self.pw, self.gn = _rail_pins(cell)
+        self.t1 = 20e-12 + (50e-12 if driver == "inv" else 0.0)
+        self.name = _safe(f"{cell.name}_delay_{inp}_{out}_{corner}_{driver}")
+        self.probes = [f"v({_net(inp)})", f"v({_net(out)})",
+                       f"i(vsup_{self.pw.lower()})", f"i(vsup_{self.gn.lower()})"]
+        # the driven inputs: (pin, rises first); a kit inv_1 inverts the ramp
+        self.driven = [(inp, True)] + ([(self.comp, False)] if self.comp else [])
+
+    def times(self, p: DelayPoint) -> tuple[float, float, float]:
+        """(first edge, second edge, stop) in s."""
+        W = p.window_ps * 1e-12
+        return self.t1, self.t1 + W, self.t1 + 2 * W
+
+    def waves(self, p: DelayPoint) -> dict[str, list[tuple[float, float]]]:
+        """PWL points of each driven source (Vin_<pin>)."""
+        t1, t2, _ = self.times(p)
+        ramp = p.slew_ps / 0.6 * 1e-12
+        out = {}
+        for name, rising in self.driven:
+            rising ^= self.driver == "inv"
+            lo, hi = (0.0, self.vdd) if rising else (self.vdd, 0.0)
+            out[name] = [(0, lo), (t1, lo), (t1 + ramp, hi), (t2, hi), (t2 + ramp, lo)]
+        return out
+
+    def fine_points(self, p: DelayPoint) -> list[tuple[float, float]]:
+        t1, t2, _ = self.times(p)
+        return p.fine.points((t1, t2)) if p.fine else FineSpans.NONE
+
+    def lines(self, p: DelayPoint, fine_source: bool = False) -> list[str]:
+        """The deck for one point (no .control); the fine spans' source when
+        the point has spans or ``fine_source`` (a batch alters it)."""
+        vdd = self.vdd
+        hdr, _ = _header(self.cell, self.corner, "delay")
+        lines = hdr + [f".include {self.netlist}"]
+        if self.driver == "inv":
+            lines.append(slice_subckt(KIT_STDCELL_SPICE, "sg13g2_inv_1", "ct_sim_drv_inv"))
+            lines.append(f"Vdrv_sup drv_vdd 0 DC {vdd}")
+            ports = subckt_pins(KIT_STDCELL_SPICE, "sg13g2_inv_1")
+        lines += _supplies_and_bias(self.cell, vdd, bias_for(self.corner, self.bias))
+        for name, wave in self.waves(p).items():
+            if self.driver == "ideal":
+                lines.append(f"Vin_{name} {_net(name)} 0 {_pwl(wave)}")
+            else:
+                src = f"drv_in_{_net(name)}"
+                lines.append(f"Vin_{name} {src} 0 {_pwl(wave)}")
+                nets = {"y": _net(name), "a": src, "vdd": "drv_vdd", "vss": "0"}
+                lines.append(f"Xdrv_{name} " + " ".join(nets[q.lower()] for q in ports)
+                             + " ct_sim_drv_inv")
+        for name, val in self.side.items():
+            lines.append(f"Vin_{name} {_net(name)} 0 DC {vdd if val else 0}")
+        if p.fine or fine_source:
+            lines.append(f"{FineSpans.SOURCE} {_pwl(self.fine_points(p))}")
+            lines.append("Rct_fine ct_fine 0 1k")
+        lines.append(f"Cload {_net(self.out)} 0 {p.load_fF}f")
+        lines.append(instance_line(self.netlist, self.cell))
+        return lines
+
+    def run_lines(self, p: DelayPoint, f: str) -> list[str]:
+        """.control lines of one transient of point p, written to file f."""
+        _, _, tstop = self.times(p)
+        dt = p.tstep_ps * 1e-12
+        return [f"tran {dt:.4e} {tstop:.6e} 0 {dt:.4e}", f"wrdata {f} " + " ".join(self.probes)]
+
+    def alter_lines(self, p: DelayPoint) -> list[str]:
+        """.control lines that turn the deck of another point into p's."""
+        out = [f"alter cload = {p.load_fF}e-15"]
+        for name, wave in self.waves(p).items():
+            out.append(f"alter @vin_{name.lower()}[pwl] = [ {_pwl_values(wave)} ]")
+        out.append(f"alter @{FineSpans.SOURCE.split()[0].lower()}[pwl] = "
+                   f"[ {_pwl_values(self.fine_points(p))} ]")
+        return out
+
+    def read(self, path: Path, p: DelayPoint):
+        """A run's wrdata array; SimError if it stopped early or a fine span
+        was sampled coarser than asked."""
+        a = read_wrdata(path, len(self.probes), cell=self.cell.name, step="delay")
+        t1, t2, tstop = self.times(p)
+        if a[-1, 0] < tstop * 0.999:
+            raise SimError(self.cell.name, "delay", f"transient stopped at {a[-1, 0]:.3e} s "
+                                                   f"of {tstop:.3e} s")
+        if p.fine:
+            g = p.fine.widest_gap_ps(a[:, 0], (t1, t2))
+            if g > p.fine.gap_ps * (1 + 1e-6):
+                raise SimError(self.cell.name, "delay", f"a fine span was sampled {g:.3f} ps "
+                                                       f"apart, more than {p.fine.gap_ps:.3f} ps")
+        return a
+
+    def settled(self, a, p: DelayPoint) -> bool:
+        """Does the output settle at its rail before each next edge?"""
+        t1, t2, tstop = self.times(p)
+        t, vout = a[:, 0], a[:, 2]
+        first = self.vdd if self.sense == "positive" else 0.0
+        return all(abs(np.interp(te, t, vout) - rail) <= self.settle_tol * self.vdd
+                   for te, rail in ((t1, self.vdd - first), (t2, first),
+                                    (tstop, self.vdd - first)))
+
+    def measure(self, a, p: DelayPoint, runs: int, t_start: float) -> DelayResult:
+        t1, t2, tstop = self.times(p)
+        edges = [self._edge(a, p, ws, we, in_rise)
+                 for ws, we, in_rise in ((t1, t2, True), (t2, tstop, False))]
+        er = next(e for e in edges if e.output_edge == "rise")
+        ef = next(e for e in edges if e.output_edge == "fall")
+        return DelayResult(
+            cell=self.cell.name, corner=self.corner, inp=self.inp, out=self.out,
+            complement=self.comp, side_inputs=self.side, sense=self.sense, load_fF=p.load_fF,
+            slew_ps=p.slew_ps, driver=self.driver, vdd=self.vdd,
+            tpd_rise_ps=er.tpd_ps, tpd_fall_ps=ef.tpd_ps,
+            trans_rise_ps=er.out_slew_ps, trans_fall_ps=ef.out_slew_ps,
+            energy_rise_fJ=er.energy_vdd_fJ, energy_fall_fJ=ef.energy_vdd_fJ,
+            ipeak_vdd_uA=max(e.ipeak_vdd_uA for e in edges),
+            ipeak_vss_uA=max(e.ipeak_vss_uA for e in edges),
+            didt_vdd_mA_per_ns=max(e.didt_vdd_mA_per_ns for e in edges),
+            didt_vss_mA_per_ns=max(e.didt_vss_mA_per_ns for e in edges),
+            edges=edges, window_ps=p.window_ps, tstep_ps=p.tstep_ps,
+            runtime_s=time.monotonic() - t_start, runs=runs)
+
+    def _edge(self, a, p: DelayPoint, ws: float, we: float, in_rise: bool) -> EdgeMeasure:
+        """The measurements of one input edge's window [ws, we]."""
+        vdd, name = self.vdd, self.cell.name
+        t, vin, vout = a[:, 0], a[:, 1], a[:, 2]
+        i_vdd, i_vss = -a[:, 3], a[:, 4]
+        dt = p.tstep_ps * 1e-12
+        tau = max(self.didt_ps * 1e-12, dt)
+        out_rise = in_rise == (self.sense == "positive")
+        ti = _first_cross(t, vin, 0.5 * vdd, in_rise, ws)
+        to = _first_cross(t, vout, 0.5 * vdd, out_rise, ti if ti is not None else ws)
+        if ti is None or to is None or to > we or ti > we:
+            raise SimError(name, "delay", f"no 50% crossing for the "
+                                          f"{'rise' if in_rise else 'fall'} input edge")
+
+        def span(v, rising):
+            a20 = _first_cross(t, v, 0.2 * vdd if rising else 0.8 * vdd, rising, ws)
+            a80 = _first_cross(t, v, 0.8 * vdd if rising else 0.2 * vdd, rising, ws)
+            if a20 is None or a80 is None or a80 > we:
+                raise SimError(name, "delay", "no 20-80% crossing")
+            return float(a20), float(a80)
+        i20, i80 = span(vin, in_rise)
+        o20, o80 = span(vout, out_rise)
+        m = (t >= ws) & (t <= we)
+        return EdgeMeasure(
+            input_edge="rise" if in_rise else "fall",
+            output_edge="rise" if out_rise else "fall",
+            t_in50_ps=float(ti) * 1e12, t_out50_ps=float(to) * 1e12, tpd_ps=float(to - ti) * 1e12,
+            in_slew_ps=(i80 - i20) * 1e12, out_slew_ps=(o80 - o20) * 1e12,
+            energy_vdd_fJ=vdd * _integrate(t, i_vdd, ws, we) * 1e15,
+            ipeak_vdd_uA=float(np.max(np.abs(i_vdd[m]))) * 1e6,
+            ipeak_vss_uA=float(np.max(np.abs(i_vss[m]))) * 1e6,
+            didt_vdd_mA_per_ns=_max_didt(t, i_vdd, ws, we, dt, tau) * 1e-6,
+            didt_vss_mA_per_ns=_max_didt(t, i_vss, ws, we, dt, tau) * 1e-6,
+            energy_vss_fJ=vdd * _integrate(t, i_vss, ws, we) * 1e15,
+            out_swing_V=abs(float(np.interp(we, t, vout) - np.interp(ws, t, vout))),
+            out20_ps=(o20 - ws) * 1e12, out80_ps=(o80 - ws) * 1e12)
+
+
+def _pwl_values(points: list[tuple[float, float]]) -> str:
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
 def _pwl(points: list[tuple[float, float]]) -> str:
-    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+    return f"PWL({_pwl_values(points)})"
 
 
 def delay(netlist, cell: Cell, corner: str, workdir, inp: str, out: str, *,
           load_fF: float = 10.0, slew_ps: float = 50.0, driver: str = "ideal",
           bias=None, tstep_ps: float | None = None, window_ps: float | None = None,
           max_window_ps: float = 500_000.0, didt_ps: float = 2.0, settle_tol: float = 0.02,
-          step_grows: bool = False, timeout: float = DEFAULT_TIMEOUT_S) -> DelayResult:
+          step_grows: bool = False, fine: FineSpans | None = None,
+          timeout: float = DEFAULT_TIMEOUT_S) -> DelayResult:
     """Transient bench from *inp* to *out* with a *load_fF* capacitor on *out*.
 
     The input rises, then falls, one window apart; a differential partner (AN of
@@ -787,133 +1038,93 @@ def delay(netlist, cell: Cell, corner: str, workdir, inp: str, out: str, *,
     until the output settles within ``settle_tol`` of VDD of its rail before the
     next edge, so edges always pair correctly; SimError past ``max_window_ps``.
     ``step_grows``: a given ``tstep_ps`` grows x4 with the window (coarse
-    sizing runs); otherwise it stays.
+    sizing runs); otherwise it stays.  ``fine``: time spans (after each
+    input edge) sampled at most ``fine.gap_ps`` apart, ``tstep_ps`` being the
+    max step elsewhere (:class:`FineSpans`).
     """
-    section, vdd, temp = corner_params(corner)
-    if driver not in ("ideal", "inv"):
-        raise ValueError(f"driver must be 'ideal' or 'inv', not '{driver}'")
-    if inp not in cell.inputs:
-        raise ValueError(f"{cell.name}: '{inp}' is not a signal input ({cell.inputs})")
-    if out not in cell.outputs or out not in cell.function:
-        raise ValueError(f"{cell.name}: '{out}' is not an output with a function")
-    comp = complement_of(cell, inp)
-    side, sense = _sensitize(cell, inp, out, comp)
-    netlist = Path(netlist).resolve()
-    pw, gn = _rail_pins(cell)
+    bench = _DelayBench(netlist, cell, corner, inp, out, driver, bias, didt_ps, settle_tol)
     t_start = time.monotonic()
-    ramp = slew_ps / 0.6 * 1e-12
-    W = (window_ps * 1e-12) if window_ps else max(400e-12, 10 * ramp + 200e-12)
-    W0 = W
-    runs = 0
-    drv_text = slice_subckt(KIT_STDCELL_SPICE, "sg13g2_inv_1", "ct_sim_drv_inv") \
-        if driver == "inv" else ""
-    if driver == "inv":
-        drv_ports = subckt_pins(KIT_STDCELL_SPICE, "sg13g2_inv_1")
+    ramp_ps = slew_ps / 0.6
+    W0 = window_ps if window_ps else max(400.0, 10 * ramp_ps + 200.0)
+    W, runs = W0, 0
+    f = f"{bench.name}.txt"
     while True:
         runs += 1
-        dt = (tstep_ps * 1e-12 * (W / W0 if step_grows else 1.0)) if tstep_ps \
-            else (0.25e-12 if W <= 4e-9 else W / 16000)
-        t1 = 20e-12 + (50e-12 if driver == "inv" else 0.0)
-        t2 = t1 + W
-        tstop = t2 + W
-
-        def wave(rising_first: bool) -> str:
-            lo, hi = (0.0, vdd) if rising_first else (vdd, 0.0)
-            return _pwl([(0, lo), (t1, lo), (t1 + ramp, hi), (t2, hi), (t2 + ramp, lo)])
-
-        hdr, _ = _header(cell, corner, "delay")
-        lines = hdr + [f".include {netlist}"]
-        if drv_text:
-            lines.append(drv_text)
-            lines.append(f"Vdrv_sup drv_vdd 0 DC {vdd}")
-        lines += _supplies_and_bias(cell, vdd, bias_for(corner, bias))
-        driven = [(inp, True)] + ([(comp, False)] if comp else [])
-        for name, rising in driven:
-            if driver == "ideal":
-                lines.append(f"Vin_{name} {_net(name)} 0 {wave(rising)}")
-            else:
-                src = f"drv_in_{_net(name)}"
-                lines.append(f"Vin_{name} {src} 0 {wave(not rising)}")
-                nets = {"y": _net(name), "a": src, "vdd": "drv_vdd", "vss": "0"}
-                lines.append(f"Xdrv_{name} " + " ".join(nets[p.lower()] for p in drv_ports)
-                             + " ct_sim_drv_inv")
-        for name, val in side.items():
-            lines.append(f"Vin_{name} {_net(name)} 0 DC {vdd if val else 0}")
-        lines.append(f"Cload {_net(out)} 0 {load_fF}f")
-        lines.append(instance_line(netlist, cell))
-        name = _safe(f"{cell.name}_delay_{inp}_{out}_{corner}_{driver}")
-        f = f"{name}.txt"
-        probes = [f"v({_net(inp)})", f"v({_net(out)})",
-                  f"i(vsup_{pw.lower()})", f"i(vsup_{gn.lower()})"]
-        body = [f"tran {dt:.4e} {tstop:.6e} 0 {dt:.4e}", f"wrdata {f} " + " ".join(probes)]
-        deck = "\n".join(lines + _control(body)) + "\n"
-        run_deck(deck, workdir, name, cell=cell.name, step="delay", outputs=[f],
+        dt = (tstep_ps * (W / W0 if step_grows else 1.0)) if tstep_ps \
+            else (0.25 if W <= 4000 else W / 16000)
+        p = DelayPoint(load_fF, slew_ps, W, dt, fine)
+        deck = "\n".join(bench.lines(p) + _control(bench.run_lines(p, f))) + "\n"
+        run_deck(deck, workdir, bench.name, cell=cell.name, step="delay", outputs=[f],
                  timeout=timeout)
-        a = read_wrdata(Path(workdir) / f, len(probes), cell=cell.name, step="delay")
-        t, vin, vout = a[:, 0], a[:, 1], a[:, 2]
-        i_vdd, i_vss = -a[:, 3], a[:, 4]
-        if t[-1] < tstop * 0.999:
-            raise SimError(cell.name, "delay", f"transient stopped at {t[-1]:.3e} s "
-                                               f"of {tstop:.3e} s")
-        # does the output settle at its rail before each next edge?
-        out_first = vdd if sense == "positive" else 0.0
-        out_second = vdd - out_first
-        settled = all(abs(np.interp(te, t, vout) - rail) <= settle_tol * vdd
-                      for te, rail in ((t1, out_second), (t2, out_first),
-                                       (tstop, out_second)))
-        if settled:
-            break
-        if W * 4 > max_window_ps * 1e-12:
+        a = bench.read(Path(workdir) / f, p)
+        if bench.settled(a, p):
+            return bench.measure(a, p, runs, t_start)
+        if W * 4 > max_window_ps:
             raise SimError(cell.name, "delay",
                            f"{inp}->{out} output did not settle within "
-                           f"{W * 1e12:.0f} ps windows (max {max_window_ps:.0f} ps)")
+                           f"{W:.0f} ps windows (max {max_window_ps:.0f} ps)")
         W *= 4
 
-    tau = max(didt_ps * 1e-12, dt)
-    edges = []
-    for k, (ws, we, in_rise) in enumerate(((t1, t2, True), (t2, tstop, False))):
-        out_rise = in_rise == (sense == "positive")
-        ti = _first_cross(t, vin, 0.5 * vdd, in_rise, ws)
-        to = _first_cross(t, vout, 0.5 * vdd, out_rise, ti if ti is not None else ws)
-        if ti is None or to is None or to > we or ti > we:
-            raise SimError(cell.name, "delay", f"no 50% crossing for the "
-                                               f"{'rise' if in_rise else 'fall'} input edge")
 
-        def slew(v, rising):
-            a20 = _first_cross(t, v, 0.2 * vdd if rising else 0.8 * vdd, rising, ws)
-            a80 = _first_cross(t, v, 0.8 * vdd if rising else 0.2 * vdd, rising, ws)
-            if a20 is None or a80 is None or a80 > we:
-                raise SimError(cell.name, "delay", "no 20-80% crossing")
-            return float(a80 - a20) * 1e12
+def delay_batch(netlist, cell: Cell, corner: str, workdir, inp: str, out: str,
+                points: list[DelayPoint], *, settle_tol: float = 0.02, bias=None,
+                max_window_ps: float = 500_000.0, step_grows: bool = False,
+                timeout: float = DEFAULT_TIMEOUT_S) -> list[DelayResult]:
+    """:func:`delay` (``driver='ideal'``) at each of ``points``, several
+    transients per ngspice process: the model library and the netlist are
+    read once, and between the transients ``alter`` sets the load, the input
+    ramps and the fine spans.
 
-        m = (t >= ws) & (t <= we)
-        edges.append(EdgeMeasure(
-            input_edge="rise" if in_rise else "fall",
-            output_edge="rise" if out_rise else "fall",
-            t_in50_ps=float(ti) * 1e12, t_out50_ps=float(to) * 1e12, tpd_ps=float(to - ti) * 1e12,
-            in_slew_ps=slew(vin, in_rise), out_slew_ps=slew(vout, out_rise),
-            energy_vdd_fJ=vdd * _integrate(t, i_vdd, ws, we) * 1e15,
-            ipeak_vdd_uA=float(np.max(np.abs(i_vdd[m]))) * 1e6,
-            ipeak_vss_uA=float(np.max(np.abs(i_vss[m]))) * 1e6,
-            didt_vdd_mA_per_ns=_max_didt(t, i_vdd, ws, we, dt, tau) * 1e-6,
-            didt_vss_mA_per_ns=_max_didt(t, i_vss, ws, we, dt, tau) * 1e-6,
-            energy_vss_fJ=vdd * _integrate(t, i_vss, ws, we) * 1e15,
-            out_swing_V=abs(float(np.interp(we, t, vout) - np.interp(ws, t, vout))),
-        ))
-    er = next(e for e in edges if e.output_edge == "rise")
-    ef = next(e for e in edges if e.output_edge == "fall")
-    return DelayResult(
-        cell=cell.name, corner=corner, inp=inp, out=out, complement=comp,
-        side_inputs=side, sense=sense, load_fF=load_fF, slew_ps=slew_ps, driver=driver,
-        vdd=vdd, tpd_rise_ps=er.tpd_ps, tpd_fall_ps=ef.tpd_ps,
-        trans_rise_ps=er.out_slew_ps, trans_fall_ps=ef.out_slew_ps,
-        energy_rise_fJ=er.energy_vdd_fJ, energy_fall_fJ=ef.energy_vdd_fJ,
-        ipeak_vdd_uA=max(e.ipeak_vdd_uA for e in edges),
-        ipeak_vss_uA=max(e.ipeak_vss_uA for e in edges),
-        didt_vdd_mA_per_ns=max(e.didt_vdd_mA_per_ns for e in edges),
-        didt_vss_mA_per_ns=max(e.didt_vss_mA_per_ns for e in edges),
-        edges=edges, window_ps=W * 1e12, tstep_ps=dt * 1e12,
-        runtime_s=time.monotonic() - t_start, runs=runs)
+    Gives what ``delay(..., load_fF, slew_ps, window_ps=, tstep_ps=, fine=,
+    step_grows=)`` gives for each point: the points whose output has not
+    settled go on together in the next process with their windows x4 (and
+    their steps, with ``step_grows``).  When a process fails, its points are
+    run alone in :func:`delay`, so that an error names its point."""
+    bench = _DelayBench(netlist, cell, corner, inp, out, "ideal", bias, 2.0, settle_tol)
+    t_start = time.monotonic()
+    cur, runs = list(points), [0] * len(points)
+    done: list[DelayResult | None] = [None] * len(points)
+    todo = list(range(len(points)))
+    while todo:
+        try:
+            arrays = _delay_batch_run(bench, [cur[k] for k in todo], workdir, timeout)
+        except SimError:
+            for k in todo:
+                p = cur[k]
+                r = delay(netlist, cell, corner, workdir, inp, out, load_fF=p.load_fF,
+                          slew_ps=p.slew_ps, window_ps=p.window_ps, tstep_ps=p.tstep_ps,
+                          fine=p.fine, settle_tol=settle_tol, bias=bias,
+                          max_window_ps=max_window_ps, step_grows=step_grows, timeout=timeout)
+                done[k] = replace(r, runs=r.runs + runs[k])
+            break
+        left = []
+        for k, a in zip(todo, arrays):
+            runs[k] += 1
+            if bench.settled(a, cur[k]):
+                done[k] = bench.measure(a, cur[k], runs[k], t_start)
+                continue
+            if cur[k].window_ps * 4 > max_window_ps:
+                raise SimError(cell.name, "delay",
+                               f"{inp}->{out} output did not settle within "
+                               f"{cur[k].window_ps:.0f} ps windows (max {max_window_ps:.0f} ps)")
+            cur[k] = replace(cur[k], window_ps=cur[k].window_ps * 4,
+                             tstep_ps=cur[k].tstep_ps * (4 if step_grows else 1))
+            left.append(k)
+        todo = left
+    return done
+
+
+def _delay_batch_run(bench: _DelayBench, points: list[DelayPoint], workdir,
+                     timeout: float) -> list:
+    """One ngspice process running ``points`` in turn; their wrdata arrays."""
+    files = [f"{bench.name}_b{k}.txt" for k in range(len(points))]
+    body = []
+    for k, (p, f) in enumerate(zip(points, files)):
+        body += (bench.alter_lines(p) if k else []) + bench.run_lines(p, f) + ["destroy all"]
+    lines = bench.lines(points[0], fine_source=len(points) > 1)
+    run_deck("\n".join(lines + _control(body)) + "\n", workdir, f"{bench.name}_batch",
+             cell=bench.cell.name, step="delay", outputs=files, timeout=timeout * len(points))
+    return [bench.read(Path(workdir) / f, p) for p, f in zip(points, files)]
 
 
 # --------------------------------------------------------------------------- latch

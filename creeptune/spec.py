@@ -1,4 +1,5 @@
-"""The project's promises in one place: the quiet targets and the CI budget.
+"""The project's promises in one place: the quiet targets, the CI budget and
+what of the brief is not built yet.
 
 Plain data and small pure functions (no simulation, no files).  The kit
 comparison (``creeptune.kitcompare``) and the not-met list (``creeptune.unmet``)
@@ -11,6 +12,11 @@ Data
               energy and area limits, loads, the kit cells that answer them.
 ``BUFFER``    ``ct_se2diff_x*`` / ``ct_diff2se_x*``: peak limit against the kit buffer.
 ``CI``        the CI budget and its last measured value, with provenance.
+``NOT_BUILT`` the parts of the brief not built yet and the known faults, one
+              :class:`NotBuilt` row each (part, status, reason, issue); the
+              not-met list carries every one of them.  A row leaves when its
+              work lands and its check passes (tests/test_unmet.py ties the
+              rows it can to facts of the committed files).
 
 Metrics
 -------
@@ -43,6 +49,7 @@ Functions
 ``verdicts(name, ours, kits) -> [Verdict]``               either group
 ``ci_verdict() -> Verdict``
 ``unmet(rows) -> [Verdict]``    rows not met, then the CI row when not met
+                                (the NOT_BUILT rows follow them in the list)
 ``describe() -> [str]``         the targets in words (reports)
 
 A ``Verdict`` is a row ``(cell, target, corner, measured, limit, unit, met,
@@ -99,6 +106,55 @@ class CIBudget:
 HOLDFIX = HoldFixSpec()
 BUFFER = BufferSpec()
 CI = CIBudget()
+
+
+class NotBuilt(NamedTuple):
+    """A part of the brief not built yet, or a known fault of what is built."""
+    part: str
+    status: str        # NOT_BUILT_STATUS or KNOWN_FAULT
+    reason: str
+    issue: str         # the issue(s) it is tracked in
+
+
+NOT_BUILT_STATUS = "not built"
+KNOWN_FAULT = "known fault"
+
+# Release 2 first, then the kit rows (template v2), then the Liberty faults of
+# issue 20 in the issue's order.  Every row is listed in build/reports/unmet.md.
+NOT_BUILT: tuple[NotBuilt, ...] = (
+    NotBuilt("BiCMOS push-pull stage (npn13G2)", NOT_BUILT_STATUS,
+             "release 2, not started: no cell uses the kit's npn13G2", "release 2"),
+    NotBuilt("Monte Carlo delay spread", NOT_BUILT_STATUS,
+             "release 2, not started: no step runs the kit's mismatch or statistical "
+             "model sections (mos_tt_mismatch, mos_tt_stat, ...)", "release 2"),
+    NotBuilt("Template v2: cells in the kit's rows", NOT_BUILT_STATUS,
+             "initialize_floorplan refuses our ct_site 0.48 x 5.04 um beside the kit's "
+             "CoreSite 0.48 x 3.78 um (IFP-0054): our cells cannot sit in the kit's rows "
+             "beside kit cells", "14, 17, 18"),
+    NotBuilt("Liberty: multi-output internal power booked twice", KNOWN_FAULT,
+             "each output's internal_power table books the whole cell's energy for the "
+             "edge: Z + ZN sum to 1.8-2.6 x the energy measured with both outputs loaded "
+             "(ct_se2diff_*; ct_csinv_*, ct_c2mos_* when A/AN are driven as a pair)", "20"),
+    NotBuilt("Liberty: TG mux data-pin capacitance", KNOWN_FAULT,
+             "ct_tgmux2_x1 D0 13.5 fF includes 7 fF of bench load seen through the on "
+             "gate; D1 is characterised deselected (2.16 fF vs 13.5 fF selected); the "
+             "same in ct_tgmux4_x1 and ct_tgmux8_x1", "20"),
+    NotBuilt("Liberty: leakage includes the shunt", KNOWN_FAULT,
+             "the leakage bench keeps ngspice's rshunt: cell_leakage_power +6-22 %, "
+             "4.5 x on ct_tgmux2_x1", "20"),
+    NotBuilt("Liberty: C2MOS CLK arc energy", KNOWN_FAULT,
+             "the CLK-rise arcs subtract C*VDD*|dV|/2 where the file header says "
+             "C*VDD^2/2", "20"),
+    NotBuilt("Liberty: C2MOS CLK-fall energy", KNOWN_FAULT,
+             "the CLK-fall window's energy is booked nowhere (no internal_power on CLK)",
+             "20"),
+    NotBuilt("Liberty: limits contradict the tables", KNOWN_FAULT,
+             "max_transition 1 ns while output transition table values exceed it at "
+             "every corner; no default_max_capacitance", "20"),
+    NotBuilt("Liberty: fF units", KNOWN_FAULT,
+             "capacitive_load_unit (1, ff) where the kit uses (1, pf): an SDC read with "
+             "ours first is 1000 x off", "20"),
+)
 
 _HOLDFIX_RE = re.compile(r"^ct_dly(\d+)_x(\d+)$")
 _BUFFER_RE = re.compile(r"^ct_(se2diff|diff2se)_x\d+$")

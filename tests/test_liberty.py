@@ -62,6 +62,55 @@ def test_estimate_is_bilinear_in_the_pilots():
         assert dt == pytest.approx(L._step_ps(50 + 5 * ld, 90 + 10 * ld))
 
 
+def test_fine_spans_around_the_estimated_edges():
+    """A span covers the estimated 20-80 % crossings, one transition and the
+    slack each side; a run is accepted only when its own edges, widened by
+    their transition, lie inside (just inside passes, just outside redoes)."""
+    pilots = [{"edges": [(100.0 + 10 * k, 140.0 + 10 * k), (200.0, 260.0)]} for k in range(4)]
+    # at the first pilot's corner the estimate is that pilot's edges
+    assert L._edges_estimate(L.SLEWS_NS[0], L.LOADS_FF[0], pilots) == \
+        [(100.0, 140.0), (200.0, 260.0)]
+    spans = L._spans([(100.0, 140.0), (200.0, 260.0)], 0.05, L.SPAN_MIN_PS)
+    pad0, pad1 = 40.0 + L.SPAN_MIN_PS, 60.0 + max(L.SPAN_MIN_PS, 0.05 * 260.0)
+    assert spans == ((100.0 - pad0, 140.0 + pad0), (200.0 - pad1, 260.0 + pad1))
+    assert L._spans([(10.0, 60.0)], 0.0, 20.0) == ((0.0, 130.0),)  # not before the ramp
+    fine = sim.FineSpans(2.0, ((60.0, 180.0), (140.0, 320.0)))
+    assert L._spans_ok(fine, [(100.0, 140.0), (200.0, 260.0)])  # 60..180, 140..320: inside
+    assert not L._spans_ok(fine, [(100.01, 140.01), (200.0, 260.0)])  # 180.01 > 180
+    assert not L._spans_ok(fine, [(100.0, 140.0), (199.99, 260.0)])  # 139.98 < 140
+    assert L._spans_ok(None, [(0.0, 1e9)])  # no spans: the step everywhere
+    assert L._fine_of(2.0, [(100.0, 140.0)], (0.0, 20.0), 10.0, True).gap_ps == 2.0
+    assert L._fine_of(10.0, [(100.0, 140.0)], (0.0, 20.0), 10.0, True) is None  # step = cap
+    assert L._fine_of(2.0, [(100.0, 140.0)], (0.0, 20.0), 10.0, False) is None
+
+
+def test_fine_run_redoes_a_run_outside_its_spans():
+    """_fine_run accepts the planned run only when the step and the spans fit
+    its own edges; otherwise it redoes it with spans on the measured edges."""
+    calls = []
+
+    def fn(w, dt, grows, fine=None):
+        calls.append((w, dt, fine))
+        return {"tr_min_ps": 40.0, "tpd_min_ps": 500.0, "window_ps": w,
+                "edges": [(300.0, 340.0), (300.0, 340.0)]}
+    plan = (1000.0, 2.0, [(100.0, 140.0), (100.0, 140.0)], (0.0, 20.0))  # edges mis-estimated
+    r = L._fine_run(fn, plan, "x", cap=10.0, spans=True)
+    assert r["tries"] == 2 and len(calls) == 2
+    assert calls[0][1] == 10.0 and calls[1][2].covers(0, 260.0, 380.0)
+    calls.clear()
+    good = (1000.0, 2.0, [(300.0, 340.0), (300.0, 340.0)], (0.0, 20.0))
+    assert L._fine_run(fn, good, "x", cap=10.0, spans=True)["tries"] == 1 and len(calls) == 1
+    calls.clear()
+    first = fn(1000.0, 10.0, False)  # made in a batch: not run again
+    calls.clear()
+    assert L._fine_run(fn, good, "x", cap=10.0, spans=True, first=first)["tries"] == 1
+    assert not calls
+
+    def clk(w, dt, grows):  # a bench without spans (the latch's enable arcs)
+        return {"tr_min_ps": 40.0, "tpd_min_ps": 500.0, "window_ps": w}
+    assert L._fine_run(clk, (1000.0, 2.0, None, (0.0, 20.0)), "x")["tries"] == 1
+
+
 def test_valid_vectors_keep_pairs_complementary():
     c = all_cells()["ct_csinv_x1"]
     assert L.valid_vectors(c) == [{"A": 0, "AN": 1}, {"A": 1, "AN": 0}]
@@ -269,15 +318,18 @@ need_sim = pytest.mark.skipif(
 @have_libs
 @need_sim
 def test_resim_passes_on_committed_and_fails_on_halved_delay(tmp_path):
+    """The re-simulation check on one cell: its committed table passes, the
+    same table with cell_rise halved fails.  (Every cell of every committed
+    file is re-simulated by `flow liberty-check`, which make test runs.)"""
     typ = LIBS[0]
-    rows = resim.run_resim([typ])
-    assert rows and all(r.passed for r in rows), "\n".join(r.line() for r in rows)
     c = all_cells()["ct_csinv_x1"]
+    rows = resim.run_resim([typ], cells=[c], work=tmp_path / "ok")
+    assert len(rows) == 1 and rows[0].passed, rows[0].line()
     inp, out, _ = L.arcs(c)[0]
     bad = tmp_path / typ.name
     bad.write_text(halve_liberty_table(typ.read_text(), c.name, out, inp, "cell_rise"))
     assert L.compare(typ.read_text(), bad.read_text()), "damage must change numbers"
-    rows = resim.run_resim([bad], cells=[c])
+    rows = resim.run_resim([bad], cells=[c], work=tmp_path / "bad")
     assert len(rows) == 1 and not rows[0].passed
     assert rows[0].errors["cell_rise"] < -0.4 and abs(rows[0].errors["cell_fall"]) <= 0.1
 

@@ -4,6 +4,7 @@ from __future__ import annotations
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from creeptune import sim
@@ -147,6 +148,64 @@ def test_delay_window_grows_for_big_load(inv_netlist, tmp_path):
     assert r.runs > 1
     assert r.tpd_rise_ps < r.window_ps / 2
     assert r.tpd_rise_ps > 500
+
+
+def test_fine_spans_sample_finely_only_there(inv_netlist, tmp_path):
+    """A fine span is sampled at most gap_ps apart; elsewhere the run keeps
+    its own max step; the numbers match a run at the fine step everywhere."""
+    fine = sim.FineSpans(1.0, ((0.0, 150.0), (0.0, 150.0)))
+    r = sim.delay(inv_netlist, inv_cell(), "typ", tmp_path / "w", "A", "Y", load_fF=10,
+                  slew_ps=50, tstep_ps=20.0, window_ps=600, fine=fine)
+    ref = sim.delay(inv_netlist, inv_cell(), "typ", tmp_path / "r", "A", "Y", load_fF=10,
+                    slew_ps=50, tstep_ps=1.0, window_ps=600)
+    for q in ("tpd_rise_ps", "tpd_fall_ps", "trans_rise_ps", "trans_fall_ps"):
+        assert getattr(r, q) == pytest.approx(getattr(ref, q), rel=2e-3), q
+    t = sim.read_wrdata(next((tmp_path / "w").glob("*.txt")), 4, cell="c", step="s")[:, 0]
+    t1, t2 = 20e-12, 20e-12 + 600e-12
+    assert fine.widest_gap_ps(t, (t1, t2)) <= 1.0
+    quiet = t[(t > t1 + 200e-12) & (t < t2)]  # after the first span: the 20 ps step
+    assert np.max(np.diff(quiet)) * 1e12 > 10.0
+    # measured edges lie in their spans; just outside is not covered
+    e = r.edges[0]
+    assert fine.covers(0, e.out20_ps, e.out80_ps)
+    assert fine.covers(0, 0.0, 150.0) and not fine.covers(0, 0.0, 150.01)
+    assert not fine.covers(1, -0.01, 10.0)
+
+
+def test_fine_span_sampled_too_coarsely_raises(inv_netlist, tmp_path):
+    """The bench checks the gaps it asked for: breakpoints 2.0 gaps apart
+    leave gaps of 1.04 gap here (ngspice steps 0.1, 0.2, 0.4 .. of the pitch,
+    up to 0.52 of it), 1.6 apart (sim.BREAK_PER_GAP) 0.84 gap."""
+    wide = sim.FineSpans(1.0, ((0.0, 150.0), (0.0, 150.0)), pitch_per_gap=2.0)
+    with pytest.raises(sim.SimError, match="fine span was sampled"):
+        sim.delay(inv_netlist, inv_cell(), "typ", tmp_path / "w", "A", "Y", load_fF=10,
+                  slew_ps=50, tstep_ps=20.0, window_ps=600, fine=wide)
+
+
+def test_delay_batch_equals_delay(inv_netlist, tmp_path):
+    """Several points in one ngspice process give what delay() gives for
+    each; a point that does not settle grows its window as delay() does."""
+    pts = [sim.DelayPoint(10.0, 50.0, 600.0, 2.0),
+           sim.DelayPoint(3.0, 200.0, 800.0, 2.0, sim.FineSpans(0.5, ((0, 300), (0, 300)))),
+           sim.DelayPoint(500.0, 50.0, 400.0, 5.0)]  # 500 fF: not settled in 400 ps
+    got = sim.delay_batch(inv_netlist, inv_cell(), "typ", tmp_path / "b", "A", "Y", pts)
+    for p, b in zip(pts, got):
+        a = sim.delay(inv_netlist, inv_cell(), "typ", tmp_path / "a", "A", "Y",
+                      load_fF=p.load_fF, slew_ps=p.slew_ps, window_ps=p.window_ps,
+                      tstep_ps=p.tstep_ps, fine=p.fine)
+        assert (b.runs, b.window_ps) == (a.runs, a.window_ps)
+        for q in ("tpd_rise_ps", "tpd_fall_ps", "trans_rise_ps", "trans_fall_ps",
+                  "energy_rise_fJ", "energy_fall_fJ"):
+            assert getattr(b, q) == pytest.approx(getattr(a, q), rel=1e-6), q
+    assert got[2].runs > 1
+
+
+def test_delay_batch_failure_names_the_point(inv_netlist, tmp_path):
+    """A process that fails is redone point by point: the error is a point's."""
+    pts = [sim.DelayPoint(10.0, 50.0, 600.0, 2.0), sim.DelayPoint(10.0, 50.0, 600.0, 2.0,
+           sim.FineSpans(1.0, ((0, 150), (0, 150)), pitch_per_gap=2.0))]
+    with pytest.raises(sim.SimError, match="sg13g2_inv_1: delay: a fine span"):
+        sim.delay_batch(inv_netlist, inv_cell(), "typ", tmp_path / "b", "A", "Y", pts)
 
 
 def test_leakage_and_tie(tmp_path):

@@ -290,13 +290,24 @@ def test_unmet_list(tmp_path):
     bad = unmet.write(rows, len(rows), tmp_path, "test")
     assert bad == failing + [ci]
     md = (tmp_path / "unmet.md").read_text()
-    body = [l for l in md.splitlines() if l.startswith("| ") and not l.startswith("| cell")]
+    lines = md.splitlines()
+    head = lines.index("| cell | target | corner | measured | limit | arithmetic of the limit |")
+    end = lines.index("", head)  # the targets table ends at the first blank line
+    body = lines[head + 2:end]
+    assert all(l.startswith("| ") for l in body)
     assert len(body) == len(failing) + 1
     assert body[-1].startswith("| CI | CI budget (2 cores) | - | 4184 s | 3600 s |")
     assert "| ct_dly200_x1 | peak VSS | typ | 61.0 uA | 60.0 uA |" in body[0]
+    # after the CI row: every NotBuilt row of the spec, in its own table
+    nb = lines[lines.index("| part | status | reason | issue |") + 2:]
+    nb = nb[:nb.index("")] if "" in nb else nb
+    assert nb == ["| " + " | ".join(x.replace("|", "\\|") for x in b) + " |"
+                  for b in spec.NOT_BUILT]
+    assert lines.index("| part | status | reason | issue |") > end
     js = json.loads((tmp_path / "unmet.json").read_text())
     assert [r["cell"] for r in js["rows"]] == ["ct_dly200_x1"] * 2 + ["ct_se2diff_x1"] * 2 + ["CI"]
     assert js["rows"][0]["arithmetic"] == failing[0].arithmetic
+    assert [spec.NotBuilt(**b) for b in js["not_built"]] == list(spec.NOT_BUILT)
 
 
 def test_unmet_all_met_keeps_ci_row():
@@ -391,3 +402,66 @@ def test_step_fails_without_verdict(tmp_path, monkeypatch, capsys):
     assert not (tmp_path / "reports" / "kit_compare.md").exists()
     assert not (tmp_path / "root").exists()
     assert unmet.main() == 1
+
+
+def test_step_passes_with_rows_listed(tmp_path, monkeypatch):
+    """Targets missed and the spec's NotBuilt rows listed: the step and the
+    printing of the list both exit 0; the list carries every row."""
+    from creeptune import flow, kitcompare
+    monkeypatch.setattr(kitcompare, "BUILD", tmp_path)
+    monkeypatch.setattr(flow, "BUILD", tmp_path)
+    monkeypatch.setattr(flow, "ROOT", tmp_path / "root")
+    d = _data()
+    d["ct_dly200_x1"]["area_um2"] = 30.0  # one target not met
+    monkeypatch.setattr(kitcompare, "measure", lambda p, lib, jobs, t0: (d, {}, []))
+    monkeypatch.setattr(kitcompare, "plan", lambda test, lib: _plan())
+    assert kitcompare.main(["--test", "--jobs", "1"]) == 0
+    md = (tmp_path / "reports" / "unmet.md").read_text()
+    assert "| ct_dly200_x1 | area | - | 30.00 um2 |" in md
+    ci = not spec.ci_verdict().met
+    assert ("| CI | CI budget (2 cores) |" in md) is ci
+    for b in spec.NOT_BUILT:
+        assert f"| {b.part} | {b.status} |" in md
+    assert md.splitlines()[2].startswith(f"{1 + ci + len(spec.NOT_BUILT)} row(s): 1 of ")
+    assert unmet.main() == 0
+
+
+def test_report_delay_taken_from_the_sim_step_only_when_current(tmp_path, monkeypatch):
+    """The kit comparison takes the sim step's report-arc run of our cell at
+    10 fF (the same bench) only when it is newer than the extracted netlist
+    and of the same arc and load; else it simulates."""
+    import os
+    from creeptune import flow, kitcompare
+    from creeptune.cells import all_cells
+    monkeypatch.setattr(flow, "BUILD", tmp_path)
+    c = all_cells()["ct_dly200_x1"]
+    net = flow.pex_netlist(c)
+    net.parent.mkdir(parents=True)
+    net.write_text("* netlist\n")
+    d = {"inp": "A", "out": "Z", "load_fF": 10.0, "tpd_rise_ps": 190.0, "tpd_fall_ps": 210.0,
+         "trans_rise_ps": 50.0, "trans_fall_ps": 60.0, "energy_rise_fJ": 20.0,
+         "energy_fall_fJ": 10.0, "ipeak_vdd_uA": 40.0, "ipeak_vss_uA": 45.0,
+         "didt_vdd_mA_per_ns": 1.0, "didt_vss_mA_per_ns": 2.0}
+    flow.save("sim", c.name, {"ok": True, "typ": {"passed": True, "delay": d}})
+    res = flow.result_path("sim", c.name)
+    os.utime(net, (1000, 1000))
+    os.utime(res, (1001, 1001))
+    assert flow.report_delay(c, "typ") == d and flow.report_delay(c, "slow") is None
+    os.utime(net, (1002, 1002))  # the netlist is newer: the saved run is stale
+    assert flow.report_delay(c, "typ") is None
+    os.utime(res, (1003, 1003))
+    assert flow.report_delay(c, "typ") == d
+    flow.save("sim", c.name, {"ok": True, "typ": {"delay": {**d, "load_fF": 20.0}}})
+    assert flow.report_delay(c, "typ") is None  # another load: not the same bench
+    flow.save("sim", c.name, {"ok": True, "typ": {"delay": d}})
+
+    def no_sim(*a, **k):
+        raise AssertionError("simulated although the sim step's run was there")
+    monkeypatch.setattr(kitcompare, "run_one", no_sim)
+    monkeypatch.setattr(kitcompare, "gds_area", lambda g, n: 26.6)
+    monkeypatch.setattr(flow, "gds", lambda n: net)
+    p = {"holdfix": [c.name], "buffer": [], "stage": [], "corners": ("typ",),
+         "runs": {c.name: [("typ", 10.0)]}, "kit": []}
+    data, _, errors = kitcompare.measure(p, all_cells(), 1, 0.0)
+    assert not errors and data[c.name]["typ_10fF"]["delay_ps"] == 200.0
+    assert data[c.name]["typ_10fF"]["energy_fJ"] == 15.0

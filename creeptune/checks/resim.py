@@ -98,7 +98,10 @@ def resim_one(c: Cell, corner: str, tables: dict, net: Path, work: Path) -> Resi
 
 
 def run_resim(lib_files: list[Path], build: Path = L.BUILD, jobs: int | None = None,
-              cells: list[Cell] | None = None) -> list[ResimRow]:
+              cells: list[Cell] | None = None, work: Path | None = None) -> list[ResimRow]:
+    """Re-simulate one arc per cell of each Liberty file; the ngspice runs go
+    to ``work/<lib stem>/<cell>`` (default ``build/runs/resim``), so callers
+    that may run at the same time (the damage suite, the flow) pass their own."""
     # latches: their first arc is the data arc AN->Z, simulated while
     # transparent (sim.delay holds the enable at 1, its complement at 0)
     cells = [c for c in (cells or all_cells().values()) if c.kind in ("logic", "latch")]
@@ -114,7 +117,7 @@ def run_resim(lib_files: list[Path], build: Path = L.BUILD, jobs: int | None = N
                 raise FileNotFoundError(f"{c.name}: resim: no extracted netlist {net}")
             when = L.when_string(mode) if mode else None
             todo.append((c, corner, lib_arc(lib, c.name, inp, out, when), net,
-                         build / "runs" / "resim" / Path(f).stem / c.name))
+                         Path(work or build / "runs" / "resim") / Path(f).stem / c.name))
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         return list(ex.map(lambda a: resim_one(*a), todo))
 

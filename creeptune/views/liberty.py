@@ -329,13 +329,18 @@ def _pilot_keys(base: tuple) -> tuple:
     return tuple(base + (si, li) for si in (0, ls) for li in (0, ll))
 
 
+def _bilinear_weights(slew_ns: float, load_fF: float) -> tuple[float, ...]:
+    """Weights of the four pilots (_pilot_keys order) at (slew, load)."""
+    fs = (slew_ns - SLEWS_NS[0]) / (SLEWS_NS[-1] - SLEWS_NS[0])
+    fl = (load_fF - LOADS_FF[0]) / (LOADS_FF[-1] - LOADS_FF[0])
+    return ((1 - fs) * (1 - fl), (1 - fs) * fl, fs * (1 - fl), fs * fl)
+
+
 def _estimate(slew_ns: float, load_fF: float, pilots: list[dict],
               cap: float = TSTEP_MAX_PS) -> tuple[float, float]:
     """(window, step) in ps for a point, from the four pilots' delays and
     transitions interpolated bilinearly in (slew, load)."""
-    fs = (slew_ns - SLEWS_NS[0]) / (SLEWS_NS[-1] - SLEWS_NS[0])
-    fl = (load_fF - LOADS_FF[0]) / (LOADS_FF[-1] - LOADS_FF[0])
-    w = ((1 - fs) * (1 - fl), (1 - fs) * fl, fs * (1 - fl), fs * fl)
+    w = _bilinear_weights(slew_ns, load_fF)
 
     def at(f):
         return sum(wi * f(p) for wi, p in zip(w, pilots))
@@ -346,51 +351,132 @@ def _estimate(slew_ns: float, load_fF: float, pilots: list[dict],
     return _window_for(slew_ns, tpd, trmax), _step_ps(trmin, tpdmin, cap)
 
 
-def _search(fn, slew_ns: float, cap: float = TSTEP_MAX_PS) -> tuple[float, float]:
-    """(window, step) in ps for a pilot: coarse runs (step = window / 400,
-    the window x4 until the output settles), then fitted to what they measured."""
+# Fine spans (sim.FineSpans): the step rule above is needed only where the
+# output switches; elsewhere the run takes the family's cap (the step today's
+# rule gives every point whose edges are slow).  Each output edge's span is
+# where the pilots put its 20-80 % crossings, widened on each side by one
+# 20-80 % time (the curved ends of the edge) plus SPAN_EST_FRAC of the
+# edge's distance from its input ramp (the pilots' interpolation error) or
+# SPAN_MIN_PS; a run whose own edge is not inside its span so widened by one
+# transition is redone with the span on the edge it measured.
+SPAN_EST_FRAC = 0.05
+SPAN_MIN_PS = 20.0
+
+
+def _edges_estimate(slew_ns: float, load_fF: float, pilots: list[dict]) -> list[tuple]:
+    """Per output edge (window order), (20 %, 80 %) crossing offsets in ps
+    from the input ramp start, interpolated bilinearly from the pilots."""
+    w = _bilinear_weights(slew_ns, load_fF)
+    return [tuple(sum(wi * p["edges"][k][j] for wi, p in zip(w, pilots)) for j in (0, 1))
+            for k in range(len(pilots[0]["edges"]))]
+
+
+def _spans(edges: list[tuple], slack_frac: float, slack_min_ps: float) -> tuple:
+    """A fine span around each (a20, a80): one transition each side plus slack."""
+    out = []
+    for a, b in edges:
+        lo, hi = min(a, b), max(a, b)
+        pad = (hi - lo) + max(slack_min_ps, slack_frac * hi)
+        out.append((max(0.0, lo - pad), hi + pad))
+    return tuple(out)
+
+
+def _spans_ok(fine, edges: list[tuple]) -> bool:
+    """Is every measured edge, widened by its own transition, inside its span?"""
+    if fine is None:
+        return True
+    return all(fine.covers(k, max(0.0, min(a, b) - abs(b - a)), max(a, b) + abs(b - a))
+               for k, (a, b) in enumerate(edges))
+
+
+def _search_start(slew_ns: float) -> tuple[float, float]:
+    """(window, step) in ps of a pilot's first search run."""
     w = slew_ns / 0.6 * 1e3 + SEARCH_START_PS
-    d = fn(w, w / SEARCH_STEPS, True)
+    return w, w / SEARCH_STEPS
+
+
+def _searched(d: dict, slew_ns: float, cap: float) -> tuple:
+    """A pilot's plan (window, step, edges, slack) from its search run ``d``
+    (coarse: step = window / 400, the window x4 until the output settled)."""
     return (_window_for(slew_ns, d["tpd_max_ps"], d["tr_max_ps"]),
-            _step_ps(d["tr_min_ps"], d["tpd_min_ps"], cap))
+            _step_ps(d["tr_min_ps"], d["tpd_min_ps"], cap), d.get("edges"),
+            (0.0, SPAN_MIN_PS))
 
 
-def _fine_run(fn, slew_ns: float, load_fF: float, dep: list[dict] | None, what: str,
-              cap: float = TSTEP_MAX_PS) -> dict:
-    """Run a bench ``fn(window_ps, step_ps, step_grows)`` at the window and step
-    estimated from the pilots (or searched, for a pilot); redo it at a finer
-    step if its own output transition asks for one (at most twice)."""
-    w, dt = _estimate(slew_ns, load_fF, dep, cap) if dep else _search(fn, slew_ns, cap)
-    for _ in range(3):
-        d = fn(w, dt, False)
-        if _step_ok(dt, d["tr_min_ps"], d["tpd_min_ps"], cap):
+def _planned(slew_ns: float, load_fF: float, dep: list[dict], cap: float,
+             spans: bool) -> tuple:
+    """A point's plan (window, step, edges, slack), from the pilots."""
+    w, dt = _estimate(slew_ns, load_fF, dep, cap)
+    edges = _edges_estimate(slew_ns, load_fF, dep) if spans else None
+    return w, dt, edges, (SPAN_EST_FRAC, SPAN_MIN_PS)
+
+
+def _fine_of(dt: float, edges, slack: tuple, cap: float, spans: bool):
+    """The run's fine spans (None: the step everywhere)."""
+    return sim.FineSpans(dt, _spans(edges, *slack)) if spans and dt < cap else None
+
+
+def _fine_run(fn, plan: tuple, what: str, cap: float = TSTEP_MAX_PS, spans: bool = False,
+              first: dict | None = None) -> dict:
+    """Run a bench ``fn(window_ps, step_ps, step_grows, fine)`` at a ``plan``
+    (window, step, edges, slack: :func:`_planned` from the pilots, or
+    :func:`_searched` for a pilot); redo it at a finer step if its own output
+    transition asks for one (at most twice).
+
+    ``spans``: the bench measures its output edges (``edges``) and takes the
+    step only in fine spans around them (``fine``, a sim.FineSpans), ``cap``
+    elsewhere; a run whose edges fall outside their spans is redone with the
+    spans on the edges it measured.  ``first``: the run at the plan, already
+    made (in a batch)."""
+    w, dt, edges, slack = plan
+    for tries in range(1, 4):
+        fine = _fine_of(dt, edges, slack, cap, spans)
+        if tries == 1 and first is not None:
+            d = first
+        else:
+            d = fn(w, cap if fine else dt, False, fine) if spans else fn(w, dt, False)
+        if (_step_ok(dt, d["tr_min_ps"], d["tpd_min_ps"], cap)
+                and _spans_ok(fine, d.get("edges"))):
             d["step_ps"] = dt
+            d["fine"] = fine
+            d["tries"] = tries
             return d
         dt, w = _step_ps(d["tr_min_ps"], d["tpd_min_ps"], cap), d["window_ps"]
+        edges, slack = d.get("edges"), (0.0, SPAN_MIN_PS)
     raise LibertyError(f"{what}: step {dt:.2f} ps still too coarse for transition "
                        f"{d['tr_min_ps']:.2f} ps / delay {d['tpd_min_ps']:.2f} ps")
 
 
+def _arc_run(d: sim.DelayResult) -> dict:
+    """What _fine_run reads of an arc run."""
+    return {"d": d, "tpd_max_ps": max(d.tpd_rise_ps, d.tpd_fall_ps),
+            "tpd_min_ps": min(abs(d.tpd_rise_ps), abs(d.tpd_fall_ps)),
+            "tr_max_ps": max(d.trans_rise_ps, d.trans_fall_ps),
+            "tr_min_ps": min(d.trans_rise_ps, d.trans_fall_ps),
+            "window_ps": d.window_ps,
+            "edges": [(e.out20_ps, e.out80_ps) for e in d.edges]}
+
+
 def _arc_point(c: Cell, net: Path, corner: str, inp: str, out: str, slew_ns: float,
-               load_fF: float, work: Path, dep: list[dict] | None = None) -> dict:
-    def run(w_ps, dt_ps, grows):
-        d = sim.delay(net, c, corner, work, inp, out, load_fF=load_fF,
-                      slew_ps=slew_ns * 1e3, driver="ideal", tstep_ps=dt_ps, window_ps=w_ps,
-                      settle_tol=SETTLE_TOL, step_grows=grows)
-        return {"d": d, "tpd_max_ps": max(d.tpd_rise_ps, d.tpd_fall_ps),
-                "tpd_min_ps": min(abs(d.tpd_rise_ps), abs(d.tpd_fall_ps)),
-                "tr_max_ps": max(d.trans_rise_ps, d.trans_fall_ps),
-                "tr_min_ps": min(d.trans_rise_ps, d.trans_fall_ps),
-                "window_ps": d.window_ps}
-    r = _fine_run(run, slew_ns, load_fF, dep, f"{c.name}: liberty {inp}->{out} @ {corner}",
-                  _step_cap(c))
+               load_fF: float, work: Path, plan: tuple,
+               first: sim.DelayResult | None = None) -> dict:
+    """One table point of an arc at its ``plan``; ``first``: the run at the
+    plan, made in the arc's batch (:func:`_arc_runs`)."""
+    def run(w_ps, dt_ps, grows, fine=None):
+        return _arc_run(sim.delay(net, c, corner, work, inp, out, load_fF=load_fF,
+                                  slew_ps=slew_ns * 1e3, driver="ideal", tstep_ps=dt_ps,
+                                  window_ps=w_ps, settle_tol=SETTLE_TOL, step_grows=grows,
+                                  fine=fine))
+    r = _fine_run(run, plan, f"{c.name}: liberty {inp}->{out} @ {corner}", _step_cap(c),
+                  spans=True, first=_arc_run(first) if first else None)
     d = r["d"]
     vdd = d.vdd
     res = {"tpd_rise_ns": d.tpd_rise_ps * 1e-3, "tpd_fall_ns": d.tpd_fall_ps * 1e-3,
            "tr_rise_ns": d.trans_rise_ps * 1e-3, "tr_fall_ns": d.trans_fall_ps * 1e-3,
            "sense": d.sense, "window_ps": d.window_ps, "step_ps": r["step_ps"],
            "runs": d.runs, "tpd_max_ps": r["tpd_max_ps"], "tpd_min_ps": r["tpd_min_ps"],
-           "tr_max_ps": r["tr_max_ps"], "tr_min_ps": r["tr_min_ps"]}
+           "tr_max_ps": r["tr_max_ps"], "tr_min_ps": r["tr_min_ps"], "edges": r["edges"],
+           "spans_ps": r["fine"].spans_ps if r["fine"] else None, "tries": r["tries"]}
     for e in d.edges:
         # rail-averaged supply energy minus the load's share; the load charge is
         # C * (the swing actually seen over the window), so a tail not yet
@@ -398,6 +484,52 @@ def _arc_point(c: Cell, net: Path, corner: str, inp: str, out: str, slew_ns: flo
         res[f"int_{e.output_edge}_fJ"] = (0.5 * (e.energy_vdd_fJ + e.energy_vss_fJ)
                                           - 0.5 * load_fF * vdd * e.out_swing_V)
     return res
+
+
+def _arc_pilots(c: Cell, net: Path, corner: str, inp: str, out: str,
+                points: list[tuple[tuple, float, float, Path]], work: Path,
+                dep: list[dict] | None = None) -> dict:
+    """The four pilots of an arc: a search (coarse runs, the window x4 until
+    the output settles), then their plans' runs (:func:`_arc_runs`).
+
+    ``dep``: the pilots of the cell's previous arc at this corner (same
+    order), whose windows start the search; without, it starts at the ramp +
+    SEARCH_START_PS (the cell's first arc)."""
+    cap = _step_cap(c)
+    starts = [(d["window_ps"], d["window_ps"] / SEARCH_STEPS) for d in dep] if dep else \
+        [_search_start(s) for _, s, _, _ in points]
+    found = sim.delay_batch(net, c, corner, work, inp, out,
+                            [sim.DelayPoint(ld, s * 1e3, w, dt)
+                             for (_, s, ld, _), (w, dt) in zip(points, starts)],
+                            settle_tol=SETTLE_TOL, step_grows=True)
+    plans = [_searched(_arc_run(d), s, cap) for (_, s, _, _), d in zip(points, found)]
+    return _arc_runs(c, net, corner, inp, out, points, plans, work)
+
+
+def _arc_rest(c: Cell, net: Path, corner: str, inp: str, out: str,
+              points: list[tuple[tuple, float, float, Path]], work: Path,
+              dep: list[dict]) -> dict:
+    """The other points of an arc, each planned from the arc's four pilots
+    ``dep`` (:func:`_planned`), run as :func:`_arc_runs`."""
+    plans = [_planned(s, ld, dep, _step_cap(c), True) for _, s, ld, _ in points]
+    return _arc_runs(c, net, corner, inp, out, points, plans, work)
+
+
+def _arc_runs(c: Cell, net: Path, corner: str, inp: str, out: str,
+              points: list[tuple[tuple, float, float, Path]], plans: list[tuple],
+              work: Path) -> dict:
+    """Points of one arc at their plans: the runs in one ngspice process
+    (sim.delay_batch), then each point on its own as :func:`_arc_point` (a
+    run its own edges do not accept is redone there).  ``points``: (key,
+    slew, load, work folder); returns {key: point result}."""
+    cap = _step_cap(c)
+    runs = []
+    for (_, s, ld, _), (w, dt, edges, slack) in zip(points, plans):
+        fine = _fine_of(dt, edges, slack, cap, True)
+        runs.append(sim.DelayPoint(ld, s * 1e3, w, cap if fine else dt, fine))
+    firsts = sim.delay_batch(net, c, corner, work, inp, out, runs, settle_tol=SETTLE_TOL)
+    return {key: _arc_point(c, net, corner, inp, out, s, ld, pw, plan, first=d)
+            for (key, s, ld, pw), plan, d in zip(points, plans, firsts)}
 
 
 def _sources(c: Cell, vdd: float, vec: dict[str, int], ramps: dict[str, str]) -> list[str]:
@@ -625,7 +757,8 @@ def _clk_point(c: Cell, net: Path, corner: str, slew_ns: float, load_fF: float, 
                    tpd_min_ps=min(abs(x) for x in tpds))
         return res
 
-    return _fine_run(run, slew_ns, load_fF, dep, f"{c.name}: liberty clkarc @ {corner}")
+    return _fine_run(run, _planned(slew_ns, load_fF, dep, TSTEP_MAX_PS, False),
+                     f"{c.name}: liberty clkarc @ {corner}")
 
 
 def _constraint(c: Cell, net: Path, corner: str, kind: str, rising: bool, work: Path) -> dict:
@@ -690,7 +823,8 @@ class Task:
     cost: float  # rough relative runtime, for ordering
     fn: object
     args: tuple
-    needs: tuple = ()  # keys of tasks whose results are passed as dep=[...]
+    needs: tuple = ()  # keys of results passed as dep=[...]
+    provides: tuple = ()  # a batch: the keys of the results it returns ({key: result})
 
 
 def make_tasks(cells: list[Cell], build: Path, work: Path) -> list[Task]:
@@ -714,19 +848,30 @@ def make_tasks(cells: list[Cell], build: Path, work: Path) -> list[Task]:
             for i in c.inputs:
                 tasks.append(Task((c.name, corner, "pincap", i), 2 * wt, _pin_cap,
                                   (c, net, corner, i, w / f"pincap_{i}")))
+            seed: tuple = ()
             for inp, out, _ in arcs(c):
                 for mi, mode in enumerate(arc_modes(c, inp, out)):
                     cm = mode_cell(c, out, mode)
                     pilots = _pilot_keys((c.name, corner, "arc", inp, out, mi))
+                    sfx = f"_m{mi}" if mode else ""
+                    first, rest = [], []
                     for si, s in enumerate(SLEWS_NS):
                         for li, ld in enumerate(LOADS_FF):
                             key = (c.name, corner, "arc", inp, out, mi, si, li)
-                            pilot = key in pilots
-                            tag = f"{inp}_{out}_{si}_{li}" + (f"_m{mi}" if mode else "")
-                            tasks.append(Task(key, wt * (100 if pilot else 1 + s + ld / 50),
-                                              _arc_point, (cm, net, corner, inp, out, s, ld,
-                                                           w / tag),
-                                              () if pilot else pilots))
+                            pw = w / f"{inp}_{out}_{si}_{li}{sfx}"
+                            (first if key in pilots else rest).append((key, s, ld, pw))
+                    # the pilots first (their search starts from the previous
+                    # arc's pilots), then the rest from them
+                    tasks.append(Task((c.name, corner, "pilots", inp, out, mi), wt * 400,
+                                      _arc_pilots, (cm, net, corner, inp, out, first,
+                                                    w / f"{inp}_{out}_pilots{sfx}"),
+                                      seed, provides=pilots))
+                    tasks.append(Task((c.name, corner, "arcs", inp, out, mi),
+                                      wt * sum(1 + s + ld / 50 for _, s, ld, _ in rest),
+                                      _arc_rest, (cm, net, corner, inp, out, rest,
+                                                  w / f"{inp}_{out}_batch{sfx}"),
+                                      pilots, provides=tuple(k for k, *_ in rest)))
+                    seed = pilots
             if c.kind == "latch":
                 inp, out, _ = arcs(c)[0]
                 pilots = _pilot_keys((c.name, corner, "arc", inp, out, 0))
@@ -761,7 +906,7 @@ def run_tasks(tasks: list[Task], jobs: int, log=print) -> dict:
                     waiting.remove(t)
                 elif any(k in failed for k in t.needs):
                     errors.append(f"{t.key}: not run, {t.needs} failed")
-                    failed.add(t.key)
+                    failed.update((t.key,) + t.provides)
                     waiting.remove(t)
 
         submit_ready()
@@ -770,12 +915,13 @@ def run_tasks(tasks: list[Task], jobs: int, log=print) -> dict:
             t = running.pop(fu)
             n += 1
             try:
-                res[t.key], secs = fu.result()
+                r, secs = fu.result()
+                res.update(r if t.provides else {t.key: r})
                 spent[(t.key[0], t.key[2])] = spent.get((t.key[0], t.key[2]), 0.0) + secs
                 st = "ok"
             except Exception as e:  # named, collected, raised below
                 errors.append(f"{t.key}: {e}")
-                failed.add(t.key)
+                failed.update((t.key,) + t.provides)
                 st = "FAIL"
             if st != "ok" or n % 20 == 0 or n == len(tasks):
                 log(f"[liberty] {n}/{len(tasks)} {' '.join(map(str, t.key))}: {st} "
