@@ -618,7 +618,8 @@ def leakage_check(netlist, cell: Cell, corner: str, workdir, *, bias=None,
 #: breakpoint pitch of a fine span / the widest gap asked between the time
 #: points there (after a breakpoint ngspice steps 0.1, 0.2, 0.4 ... of the
 #: pitch and stops at the next one: gaps up to 0.52 x the pitch measured on
-#: the kit inverter, so at most 0.84 x the gap asked; every run checks it)
+#: the kit inverter, so at most 0.84 x the gap asked; every run reports the
+#: widest, DelayResult.fine_gap_ps: ngspice can skip a breakpoint)
 BREAK_PER_GAP = 1.6
 
 
@@ -726,6 +727,10 @@ class DelayResult:
     tstep_ps: float
     runtime_s: float
     runs: int
+    # with fine spans: the widest gap between time points inside them (ps);
+    # ngspice can skip a breakpoint (rare), so the caller compares it with
+    # the gap it asked for
+    fine_gap_ps: float | None = None
 
 
 def complement_of(cell: Cell, inp: str) -> str | None:
@@ -923,18 +928,12 @@ class _DelayBench:
         return out
 
     def read(self, path: Path, p: DelayPoint):
-        """A run's wrdata array; SimError if it stopped early or a fine span
-        was sampled coarser than asked."""
+        """A run's wrdata array; SimError if it stopped early."""
         a = read_wrdata(path, len(self.probes), cell=self.cell.name, step="delay")
-        t1, t2, tstop = self.times(p)
+        _, _, tstop = self.times(p)
         if a[-1, 0] < tstop * 0.999:
             raise SimError(self.cell.name, "delay", f"transient stopped at {a[-1, 0]:.3e} s "
                                                    f"of {tstop:.3e} s")
-        if p.fine:
-            g = p.fine.widest_gap_ps(a[:, 0], (t1, t2))
-            if g > p.fine.gap_ps * (1 + 1e-6):
-                raise SimError(self.cell.name, "delay", f"a fine span was sampled {g:.3f} ps "
-                                                       f"apart, more than {p.fine.gap_ps:.3f} ps")
         return a
 
     def settled(self, a, p: DelayPoint) -> bool:
@@ -964,7 +963,8 @@ class _DelayBench:
             didt_vdd_mA_per_ns=max(e.didt_vdd_mA_per_ns for e in edges),
             didt_vss_mA_per_ns=max(e.didt_vss_mA_per_ns for e in edges),
             edges=edges, window_ps=p.window_ps, tstep_ps=p.tstep_ps,
-            runtime_s=time.monotonic() - t_start, runs=runs)
+            runtime_s=time.monotonic() - t_start, runs=runs,
+            fine_gap_ps=p.fine.widest_gap_ps(a[:, 0], (t1, t2)) if p.fine else None)
 
     def _edge(self, a, p: DelayPoint, ws: float, we: float, in_rise: bool) -> EdgeMeasure:
         """The measurements of one input edge's window [ws, we]."""

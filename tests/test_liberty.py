@@ -106,6 +106,21 @@ def test_fine_run_redoes_a_run_outside_its_spans():
     assert L._fine_run(fn, good, "x", cap=10.0, spans=True, first=first)["tries"] == 1
     assert not calls
 
+    # ngspice skipped a breakpoint: the span sampled coarser than asked (just
+    # past the gap) -> redone with the step everywhere; just inside -> kept
+    def skipped(gap):
+        def f(w, dt, grows, fine=None):
+            calls.append((w, dt, fine))
+            return {"tr_min_ps": 40.0, "tpd_min_ps": 500.0, "window_ps": w,
+                    "edges": [(300.0, 340.0), (300.0, 340.0)],
+                    "fine_gap_ps": gap if fine else None}
+        return f
+    calls.clear()
+    r = L._fine_run(skipped(2.0001), good, "x", cap=10.0, spans=True)
+    assert r["tries"] == 2 and r["fine"] is None and calls[1][1:] == (L._step_ps(40.0, 500.0), None)
+    calls.clear()
+    assert L._fine_run(skipped(2.0), good, "x", cap=10.0, spans=True)["tries"] == 1
+
     def clk(w, dt, grows):  # a bench without spans (the latch's enable arcs)
         return {"tr_min_ps": 40.0, "tpd_min_ps": 500.0, "window_ps": w}
     assert L._fine_run(clk, (1000.0, 2.0, None, (0.0, 20.0)), "x")["tries"] == 1

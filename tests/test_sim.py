@@ -172,14 +172,18 @@ def test_fine_spans_sample_finely_only_there(inv_netlist, tmp_path):
     assert not fine.covers(1, -0.01, 10.0)
 
 
-def test_fine_span_sampled_too_coarsely_raises(inv_netlist, tmp_path):
-    """The bench checks the gaps it asked for: breakpoints 2.0 gaps apart
-    leave gaps of 1.04 gap here (ngspice steps 0.1, 0.2, 0.4 .. of the pitch,
-    up to 0.52 of it), 1.6 apart (sim.BREAK_PER_GAP) 0.84 gap."""
-    wide = sim.FineSpans(1.0, ((0.0, 150.0), (0.0, 150.0)), pitch_per_gap=2.0)
-    with pytest.raises(sim.SimError, match="fine span was sampled"):
-        sim.delay(inv_netlist, inv_cell(), "typ", tmp_path / "w", "A", "Y", load_fF=10,
-                  slew_ps=50, tstep_ps=20.0, window_ps=600, fine=wide)
+def test_fine_span_sampled_too_coarsely_is_reported(inv_netlist, tmp_path):
+    """Every run reports the widest gap inside its spans: breakpoints 2.0 gaps
+    apart leave 1.04 gap here (ngspice steps 0.1, 0.2, 0.4 .. of the pitch,
+    up to 0.52 of it), 1.6 apart (sim.BREAK_PER_GAP) at most 0.84 gap."""
+    def widest(ppg):
+        f = sim.FineSpans(1.0, ((0.0, 150.0), (0.0, 150.0)), pitch_per_gap=ppg)
+        return sim.delay(inv_netlist, inv_cell(), "typ", tmp_path / "w", "A", "Y", load_fF=10,
+                         slew_ps=50, tstep_ps=20.0, window_ps=600, fine=f).fine_gap_ps
+    assert widest(2.0) > 1.0
+    assert widest(sim.BREAK_PER_GAP) <= 0.9
+    assert sim.delay(inv_netlist, inv_cell(), "typ", tmp_path / "w", "A", "Y",
+                     load_fF=10, slew_ps=50, tstep_ps=2.0, window_ps=600).fine_gap_ps is None
 
 
 def test_delay_batch_equals_delay(inv_netlist, tmp_path):
@@ -194,18 +198,23 @@ def test_delay_batch_equals_delay(inv_netlist, tmp_path):
                       load_fF=p.load_fF, slew_ps=p.slew_ps, window_ps=p.window_ps,
                       tstep_ps=p.tstep_ps, fine=p.fine)
         assert (b.runs, b.window_ps) == (a.runs, a.window_ps)
+        # within ngspice's reltol (1e-3): a batch deck carries the spans'
+        # source (to alter it), a lone run without spans does not; measured 5e-5
         for q in ("tpd_rise_ps", "tpd_fall_ps", "trans_rise_ps", "trans_fall_ps",
                   "energy_rise_fJ", "energy_fall_fJ"):
-            assert getattr(b, q) == pytest.approx(getattr(a, q), rel=1e-6), q
+            assert getattr(b, q) == pytest.approx(getattr(a, q), rel=1e-3), q
     assert got[2].runs > 1
 
 
-def test_delay_batch_failure_names_the_point(inv_netlist, tmp_path):
-    """A process that fails is redone point by point: the error is a point's."""
-    pts = [sim.DelayPoint(10.0, 50.0, 600.0, 2.0), sim.DelayPoint(10.0, 50.0, 600.0, 2.0,
-           sim.FineSpans(1.0, ((0, 150), (0, 150)), pitch_per_gap=2.0))]
-    with pytest.raises(sim.SimError, match="sg13g2_inv_1: delay: a fine span"):
-        sim.delay_batch(inv_netlist, inv_cell(), "typ", tmp_path / "b", "A", "Y", pts)
+def test_delay_batch_failure_is_redone_point_by_point(inv_netlist, tmp_path):
+    """A process that fails is redone point by point: the error is a point's
+    own run (its deck, not the batch's)."""
+    pts = [sim.DelayPoint(10.0, 50.0, 600.0, 2.0), sim.DelayPoint(10.0, 50.0, 600.0, 0.001)]
+    with pytest.raises(sim.SimError, match="timed out") as e:
+        sim.delay_batch(inv_netlist, inv_cell(), "typ", tmp_path / "b", "A", "Y", pts,
+                        timeout=2.0)
+    assert "sg13g2_inv_1: delay:" in str(e.value) and "_batch.sp" not in str(e.value)
+    assert (tmp_path / "b" / "sg13g2_inv_1_delay_A_Y_typ_ideal_batch.sp").exists()
 
 
 def test_leakage_and_tie(tmp_path):

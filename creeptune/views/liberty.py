@@ -429,13 +429,16 @@ def _fine_run(fn, plan: tuple, what: str, cap: float = TSTEP_MAX_PS, spans: bool
     spans on the edges it measured.  ``first``: the run at the plan, already
     made (in a batch)."""
     w, dt, edges, slack = plan
+    use_spans = spans
     for tries in range(1, 4):
-        fine = _fine_of(dt, edges, slack, cap, spans)
+        fine = _fine_of(dt, edges, slack, cap, use_spans)
         if tries == 1 and first is not None:
             d = first
         else:
             d = fn(w, cap if fine else dt, False, fine) if spans else fn(w, dt, False)
-        if (_step_ok(dt, d["tr_min_ps"], d["tpd_min_ps"], cap)
+        sampled = fine is None or d.get("fine_gap_ps") is None or \
+            d["fine_gap_ps"] <= fine.gap_ps * (1 + 1e-6)
+        if (_step_ok(dt, d["tr_min_ps"], d["tpd_min_ps"], cap) and sampled
                 and _spans_ok(fine, d.get("edges"))):
             d["step_ps"] = dt
             d["fine"] = fine
@@ -443,6 +446,7 @@ def _fine_run(fn, plan: tuple, what: str, cap: float = TSTEP_MAX_PS, spans: bool
             return d
         dt, w = _step_ps(d["tr_min_ps"], d["tpd_min_ps"], cap), d["window_ps"]
         edges, slack = d.get("edges"), (0.0, SPAN_MIN_PS)
+        use_spans = use_spans and sampled  # a skipped breakpoint: the step everywhere
     raise LibertyError(f"{what}: step {dt:.2f} ps still too coarse for transition "
                        f"{d['tr_min_ps']:.2f} ps / delay {d['tpd_min_ps']:.2f} ps")
 
@@ -453,7 +457,7 @@ def _arc_run(d: sim.DelayResult) -> dict:
             "tpd_min_ps": min(abs(d.tpd_rise_ps), abs(d.tpd_fall_ps)),
             "tr_max_ps": max(d.trans_rise_ps, d.trans_fall_ps),
             "tr_min_ps": min(d.trans_rise_ps, d.trans_fall_ps),
-            "window_ps": d.window_ps,
+            "window_ps": d.window_ps, "fine_gap_ps": d.fine_gap_ps,
             "edges": [(e.out20_ps, e.out80_ps) for e in d.edges]}
 
 
@@ -492,9 +496,9 @@ def _arc_pilots(c: Cell, net: Path, corner: str, inp: str, out: str,
     """The four pilots of an arc: a search (coarse runs, the window x4 until
     the output settles), then their plans' runs (:func:`_arc_runs`).
 
-    ``dep``: the pilots of the cell's previous arc at this corner (same
-    order), whose windows start the search; without, it starts at the ramp +
-    SEARCH_START_PS (the cell's first arc)."""
+    ``dep``: the pilots of the cell's first arc at this corner (same order),
+    whose windows start the search; without (the first arc itself), it starts
+    at the ramp + SEARCH_START_PS."""
     cap = _step_cap(c)
     starts = [(d["window_ps"], d["window_ps"] / SEARCH_STEPS) for d in dep] if dep else \
         [_search_start(s) for _, s, _, _ in points]
@@ -860,8 +864,8 @@ def make_tasks(cells: list[Cell], build: Path, work: Path) -> list[Task]:
                             key = (c.name, corner, "arc", inp, out, mi, si, li)
                             pw = w / f"{inp}_{out}_{si}_{li}{sfx}"
                             (first if key in pilots else rest).append((key, s, ld, pw))
-                    # the pilots first (their search starts from the previous
-                    # arc's pilots), then the rest from them
+                    # the pilots first (their search starts from the pilots of
+                    # the cell's first arc), then the rest from them
                     tasks.append(Task((c.name, corner, "pilots", inp, out, mi), wt * 400,
                                       _arc_pilots, (cm, net, corner, inp, out, first,
                                                     w / f"{inp}_{out}_pilots{sfx}"),
@@ -871,7 +875,7 @@ def make_tasks(cells: list[Cell], build: Path, work: Path) -> list[Task]:
                                       _arc_rest, (cm, net, corner, inp, out, rest,
                                                   w / f"{inp}_{out}_batch{sfx}"),
                                       pilots, provides=tuple(k for k, *_ in rest)))
-                    seed = pilots
+                    seed = seed or pilots
             if c.kind == "latch":
                 inp, out, _ = arcs(c)[0]
                 pilots = _pilot_keys((c.name, corner, "arc", inp, out, 0))

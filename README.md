@@ -134,7 +134,8 @@ long devices, in [docs/quiet_holdfix.md](docs/quiet_holdfix.md).
   `views/` ([docs/views.md](docs/views.md)); every LEF pin lies on its GDS pin
   shape; Liberty regenerated and compared (structure exact, numbers within 1 %),
   one arc per cell re-simulated within 10 %, OpenSTA reads every Liberty
-  ([docs/liberty.md](docs/liberty.md)).  `make views` / `make liberty-update`
+  ([docs/liberty.md](docs/liberty.md); each arc's points run as two batches of
+  transients, the step rule applied only around the output edges).  `make views` / `make liberty-update`
   rewrite the committed views after a cell changes; `make liberty-cells
   CELLS=a,b` re-characterises only those cells and splices their groups into
   `views/lib` (a cell's groups come from its own simulations only, so the
@@ -156,9 +157,13 @@ long devices, in [docs/quiet_holdfix.md](docs/quiet_holdfix.md).
   simulation); on the PDL, select bits S0/S1 swapped (LVS and the monotonicity
   check on the copy's own extraction) and the bias contact removed; a LEF pin
   moved 1 um off its shape (the LEF-vs-GDS check); a Liberty cell_rise table
-  halved (the re-simulation check).  All nine rows in one table,
-  `build/reports/damage.md`, printed by the test run; the suite fails if any
-  copy passes.
+  halved (the re-simulation check).  The copies run in parallel with the
+  other unit tests (each saves its verdict); all nine rows in one table,
+  `build/reports/damage.md`, printed at the end of the test run; the suite
+  fails if any copy passes.
+* **Unit tests** (`make unit`): pytest with pytest-xdist, one worker per core of
+  the process's affinity, each pinned to its own core (the tools a test starts
+  then run one at a time), the longest tests first (`tests/conftest.py`).
 
 ## Quietness beside the kit
 
@@ -197,19 +202,33 @@ corner and the csinv stages (information) and rewrites the committed summary
 ## The not-met list
 
 `build/reports/unmet.md` (and `unmet.json`), written by the kit comparison and
-printed at the very end of `make test`: one row per target **not met** -- cell
-(or `CI`), target, corner, measured value, limit, and the arithmetic of the
-limit (e.g. `at 10 fF: 1.3 x 10 fF x 1.20 V / (2 x 200.0 ps) = 39.0 uA;
+printed at the very end of `make test`, lists everything of the brief not met
+or not built, in two tables.  The first has one row per target **not met** --
+cell (or `CI`), target, corner, measured value, limit, and the arithmetic of
+the limit (e.g. `at 10 fF: 1.3 x 10 fF x 1.20 V / (2 x 200.0 ps) = 39.0 uA;
 0.25 x 195.5 uA (sg13g2_dlygate4sd2_1 VSS) = 48.9 uA; limit 48.9 uA`: the
-floor first, then the kit-bound value, the larger is the limit).  The quiet targets come first,
-then the CI budget row (the budget and its last measured value, with where it
-was measured, are in `creeptune/spec.py`; update that value after a new
-clean-clone run).  A row met is not listed; the full list of verdicts, met or
-not, is in `build/reports/kit_compare.md`.  A listed miss does not fail
-`make test`; a target that gets no verdict at all (a bench that did not run, a
-missing cell, extracted netlist or layout, a NaN) fails the kit-compare step
-with an error naming the cell and the step, and `unmet.md` then says
-"NO LIST".
+floor first, then the kit-bound value, the larger is the limit): the quiet
+targets, then the CI budget row (the budget and its last measured value, with
+the commit and machine it was measured on, are in `creeptune/spec.py`; update
+that value after a new clean-clone run).  The second has every row of
+`spec.NOT_BUILT`: the parts of the brief not built yet (release 2's BiCMOS
+push-pull stage on npn13G2 and the Monte Carlo delay spread; cells in the
+kit's rows, template v2) and the known faults of the Liberty views (issue 20:
+multi-output power booked twice, the TG mux pin capacitance, leakage with the
+shunt, the C2MOS CLK power, limits against the tables, fF units), each with
+its reason and issue.  The list is empty only when every target is met and
+the whole brief is built, and then says so.  A row leaves it when its work
+lands and its check passes: `tests/test_unmet.py` ties each row it can to a
+fact of the committed files (the kit's CoreSite against `template.py`, the
+units, limits, TG mux pin capacitances and C2MOS clock power of `views/lib`,
+the leakage deck's `rshunt`, npn13G2 in the cells, a mismatch model section
+in a step) and fails both when a row outlives its fact and when a row is gone
+while its fact is there.  A met target is not listed; the full list of
+verdicts, met or not, is in `build/reports/kit_compare.md`.  A listed row does
+not fail `make test`; a target that gets no verdict at all (a bench that did
+not run, a missing cell, extracted netlist or layout, a NaN) fails the
+kit-compare step with an error naming the cell and the step, and `unmet.md`
+then says "NO LIST".
 
 ## CI
 

@@ -162,10 +162,11 @@ latch cells within the 1 % of `liberty-check`; resim of AN -> Z passes within
 All points of all cells and corners (arc points, pin and bias capacitance,
 leakage) go to one thread pool of ngspice processes sized by
 `os.sched_getaffinity` (`OMP_NUM_THREADS=1`, `set num_threads=1`), progress
-printed every 20 runs, the big cells' runs first (ordered by the size of the
+printed every 20 tasks, the big cells' tasks first (ordered by the size of the
 extracted netlist, so they do not trail at the end), and at the end the
-simulation seconds per cell and bench (arc, clk, constraint, pincap, biascap,
-leak).
+simulation seconds per cell and bench (pilots, arcs, clk, constraint, pincap,
+biascap, leak).  An arc is two tasks: its four pilots, then its 21 other
+points, each a batch of transients in one ngspice process (below).
 
 **Pilots, windows and the step rule.**  Each arc first runs its four pilot
 points: smallest and largest slew x smallest and largest load.  A pilot finds
@@ -221,6 +222,46 @@ setup/hold bisections), every other cell under 110 s.  Building the task
 list took 60 s of Python (the Verilog evaluator re-tokenised each expression
 half a million times); with the tokens cached and arcs computed once per cell,
 7 s.
+
+**Fine spans and batches (issue 24).**  Two changes cut the cost without
+touching a table point, a corner, an arc, ngspice's tolerances or the step
+rule above:
+
+* *The step rule only where the output switches* (`sim.FineSpans`).  The rule's
+  step is what the output edge needs; the rest of a window (most of a PDL's
+  5-12 ns) is sampled at the family's cap (10 ps; 20 ps for the pass
+  networks), which is the step the rule gives every point whose edges are
+  slow.  Each output edge gets a span from the pilots (its 20-80 %
+  crossings interpolated bilinearly, widened by one transition and by
+  max(20 ps, 5 % of the edge's distance from its input ramp) each side), in
+  which a PWL source of its own (0 V into 1 kohm, driving nothing) puts a
+  breakpoint every 1.6 steps: after a breakpoint ngspice steps 0.1, 0.2,
+  0.4 ... of the pitch, so no two time points there lie more than 0.84 steps
+  apart (measured up to 0.52 x the pitch; every run checks its spans'
+  widest gap and fails if it is wider than asked).  A run whose own edges,
+  widened by their transition, are not inside their spans is redone with
+  the spans on the edges it measured (2.4 % of the points of the 5-cell
+  sample below, all at c2mos fast; the median margin was 52 ps).
+* *Batches* (`sim.delay_batch`).  The 21 other points of an arc run in one
+  ngspice process: the kit model library and the netlist are read once (0.25 s
+  for csinv_x1, 0.6 s plus a 0.4 s operating point for ct_pdl3_x1), and
+  `alter` sets the load, the input ramps and the spans between the
+  transients.  Each point gives what `sim.delay` alone gives for it (same
+  numbers to the last digit in the tests; a point that has not settled goes
+  on with the window x4 in the next process of its batch).  The four pilots
+  are a batch too (their search runs, then their fitted runs), and their
+  search starts from the windows of the pilots of the cell's first arc at
+  that corner (the first arc itself: the ramp + 0.8 ns, as before).
+
+Measured on five cells (csinv_x1, tgmux4_x1, pdl2_x1, c2mos_x1, dly100_x1;
+1467 simulations), both runs side by side on 2 cores each (`taskset`,
+`--jobs 2`): **1118 s before, 767 s after** (simulation seconds 2224 ->
+1521): pdl2 1077 -> 659 s, tgmux4 693 -> 520 s, c2mos 264 -> 232 s (the
+setup/hold bisections, unchanged, are 138 s of it), dly100 88 -> 57 s,
+csinv 104 -> 55 s.  The regenerated tables of those cells stay within
+0.54 % of the committed ones (the largest, csinv_x1 AN->Z rise_power at
+0.02 ns / 3 fF: 4.818 fJ against the committed 4.844 fJ and a 0.25 ps
+reference of 4.821 fJ).
 
 **Tried and taken out: two runs per bench.**  A first run with steps up to
 50 ps (`trtol=0.2`) found the output's 20/50/80 % crossings; a second run put a
