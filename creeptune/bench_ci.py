@@ -57,12 +57,18 @@ def run_ci(src: Path, cores: list[int], log: Path) -> dict:
     with log.open("w") as f:
         rc = subprocess.run(["taskset", "-c", ",".join(map(str, cores)), "bash", ".ci/run"],
                             cwd=src, env=env, stdout=f, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
+    total, steps = parse(log.read_text(errors="replace"))
+    return {"rc": rc, "total_s": total or time.monotonic() - t0, "steps": steps,
+            "log": str(log)}
+
+
+def parse(text: str) -> tuple[float | None, dict[str, float]]:
+    """(CI total in s or None, {step: s}) of a `.ci/run` log: this repository's
+    step lines, or the flow's own where an older commit has no others."""
     m = _TOTAL.search(text)
     steps = {k: float(v) for k, v in _STEP.findall(text)} or \
         {k: float(v) for k, v in _FLOW.findall(text)}
-    return {"rc": rc, "total_s": float(m.group(1)) if m else time.monotonic() - t0,
-            "steps": steps, "log": str(log)}
+    return (float(m.group(1)) if m else None), steps
 
 
 def report(base: str, head: str, cores: int, side_by_side: bool, res: dict) -> str:

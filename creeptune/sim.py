@@ -638,6 +638,14 @@ class FineSpans:
     gap_ps: float
     spans_ps: tuple[tuple[float, float], tuple[float, float]]
     pitch_per_gap: float = BREAK_PER_GAP
+    lead_ps: float = 0.0  # and a span (0, lead_ps) at each edge: its input side
+
+    def _all(self):
+        """Every span of each edge: (edge index, lo, hi) in ps."""
+        for k, (a, b) in enumerate(self.spans_ps):
+            if self.lead_ps > 0:
+                yield k, 0.0, self.lead_ps
+            yield k, max(0.0, a), b
 
     SOURCE = "Vct_fine ct_fine 0"  # the breakpoint source (every delay deck has one)
     NONE = [(0.0, 0.0), (1.0, 0.0)]  # its PWL without spans: no corner in the run
@@ -645,8 +653,8 @@ class FineSpans:
     def corners_s(self, edge_starts_s) -> list[float]:
         pitch = self.pitch_per_gap * self.gap_ps * 1e-12
         ts: list[float] = []
-        for t0, (a, b) in zip(edge_starts_s, self.spans_ps):
-            lo, hi = t0 + max(0.0, a) * 1e-12, t0 + b * 1e-12
+        for k, a, b in self._all():
+            lo, hi = edge_starts_s[k] + a * 1e-12, edge_starts_s[k] + b * 1e-12
             n = max(1, math.ceil((hi - lo) / pitch))
             ts += [lo + k * (hi - lo) / n for k in range(n + 1)]
         return sorted(ts)
@@ -662,8 +670,8 @@ class FineSpans:
     def widest_gap_ps(self, t_s, edge_starts_s) -> float:
         """The widest gap between time points ``t_s`` inside any span."""
         g = 0.0
-        for t0, (a, b) in zip(edge_starts_s, self.spans_ps):
-            lo, hi = t0 + max(0.0, a) * 1e-12, t0 + b * 1e-12
+        for k, a, b in self._all():
+            lo, hi = edge_starts_s[k] + a * 1e-12, edge_starts_s[k] + b * 1e-12
             inside = t_s[(t_s >= lo) & (t_s <= hi)]
             if len(inside) > 1:
                 g = max(g, float(np.max(np.diff(inside))) * 1e12)

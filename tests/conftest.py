@@ -32,9 +32,9 @@ if ROOT not in sys.path:  # creeptune, as the Makefile's PYTHONPATH gives it
 
 # test files whose tests share a module fixture worth keeping on one worker:
 # test_views.py the views built from scratch (75 s).  Not test_size.py: its
-# two long runs (test_unreachable_target[1p], test_small_run_improves) go to
-# two workers, each computing the three bracket evaluations it needs in its
-# own build folder (~125 s of CPU twice; the wall time ~250 s less)
+# two long runs (test_unreachable_target, test_small_run_improves) go to two
+# workers, each computing the three bracket evaluations it needs in its own
+# build folder (~125 s of CPU twice; the wall time ~250 s less)
 GROUPED = ("tests/test_views.py",)
 
 # first the tests that take longest (node id prefixes), longest first; the

@@ -79,9 +79,11 @@ def test_fine_spans_around_the_estimated_edges():
     assert not L._spans_ok(fine, [(100.01, 140.01), (200.0, 260.0)])  # 180.01 > 180
     assert not L._spans_ok(fine, [(100.0, 140.0), (199.99, 260.0)])  # 139.98 < 140
     assert L._spans_ok(None, [(0.0, 1e9)])  # no spans: the step everywhere
-    assert L._fine_of(2.0, [(100.0, 140.0)], (0.0, 20.0), 10.0, True).gap_ps == 2.0
-    assert L._fine_of(10.0, [(100.0, 140.0)], (0.0, 20.0), 10.0, True) is None  # step = cap
-    assert L._fine_of(2.0, [(100.0, 140.0)], (0.0, 20.0), 10.0, False) is None
+    f = L._fine_of(2.0, [(100.0, 140.0)], (0.0, 20.0), 10.0, True, 0.06)
+    assert f.gap_ps == 2.0 and f.lead_ps == pytest.approx(100.0 + 3 * 40.0)  # ramp + 3 tr
+    assert L._fine_of(2.0, [(100.0, 105.0)], (0.0, 20.0), 10.0, True, 0.0).lead_ps == 20.0
+    assert L._fine_of(10.0, [(100.0, 140.0)], (0.0, 20.0), 10.0, True, 0.06) is None  # = cap
+    assert L._fine_of(2.0, [(100.0, 140.0)], (0.0, 20.0), 10.0, False, 0.06) is None
 
 
 def test_fine_run_redoes_a_run_outside_its_spans():

@@ -170,6 +170,13 @@ def test_fine_spans_sample_finely_only_there(inv_netlist, tmp_path):
     assert fine.covers(0, e.out20_ps, e.out80_ps)
     assert fine.covers(0, 0.0, 150.0) and not fine.covers(0, 0.0, 150.01)
     assert not fine.covers(1, -0.01, 10.0)
+    # the input-side span (lead_ps) is sampled finely as well
+    lead = sim.FineSpans(1.0, ((300.0, 400.0), (300.0, 400.0)), lead_ps=100.0)
+    sim.delay(inv_netlist, inv_cell(), "typ", tmp_path / "l", "A", "Y", load_fF=10,
+              slew_ps=50, tstep_ps=20.0, window_ps=600, fine=lead)
+    t = sim.read_wrdata(next((tmp_path / "l").glob("*.txt")), 4, cell="c", step="s")[:, 0]
+    head = t[(t >= t1) & (t <= t1 + 100e-12)]
+    assert np.max(np.diff(head)) * 1e12 <= 1.0 and lead.widest_gap_ps(t, (t1, t2)) <= 1.0
 
 
 def test_fine_span_sampled_too_coarsely_is_reported(inv_netlist, tmp_path):

@@ -153,6 +153,7 @@ needs_tools = pytest.mark.skipif(
 
 
 @needs_tools
+@pytest.mark.xdist_group("size_brackets")  # both targets on one worker: one build folder
 @pytest.mark.parametrize("target", ["1p", "1000n"])
 def test_unreachable_target(build, target):
     """Out of reach over the whole box: exit 2, named; the 3 bracket evaluations
@@ -164,7 +165,10 @@ def test_unreachable_target(build, target):
 
 
 @needs_tools
-def test_small_run_improves(build):
+def test_small_run_improves(tmp_path):
+    """A short run (its own build folder: it may run on another worker than
+    the bracket tests above, make unit runs pytest-xdist) lowers the cost."""
+    build = tmp_path / "build"
     r = run_size(build, CELL, "--target-delay", "300p", "--maxevals", "6")
     assert r.returncode in (0, 1), r.stdout + r.stderr  # 1: target not met in 6 evaluations
     last = json.loads((build / "size" / CELL / "last_run.json").read_text())

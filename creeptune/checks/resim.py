@@ -5,7 +5,8 @@ For one arc per logic cell and latch (the first of
 transparent)
 and every corner file given, simulate the extracted netlist at a point
 *between* table points (geometric mean of the 3rd and 4th index values of
-both axes) with the characterisation bench, and compare cell_rise/cell_fall
+both axes) with the characterisation bench at a 1 ps step where the output
+switches (:func:`simulate`), and compare cell_rise/cell_fall
 with the Liberty table interpolated bilinearly (as STA does).  Pass iff every
 delay agrees within :data:`TOL` (10 %) of the simulated value.  Output
 transitions are reported alongside, not judged.
@@ -82,13 +83,37 @@ def first_arc(c: Cell) -> tuple[str, str, dict | None]:
     return inp, out, L.arc_modes(c, inp, out)[0]
 
 
+def simulate(c: Cell, corner: str, net: Path, work: Path, inp: str, out: str,
+             slew_ns: float, load_fF: float) -> sim.DelayResult:
+    """The bench at a TSTEP_PS (1 ps) step wherever the output switches.
+
+    A coarse run finds the window (the liberty pilots' search: step = window /
+    400, the window x4 until the output settles) and the output edges; the
+    run at that window then takes TSTEP_PS in a fine span around each edge
+    and the family's cap elsewhere.  Where its own edges are not inside their
+    spans, or ngspice sampled a span coarser than asked, it is redone at
+    TSTEP_PS everywhere."""
+    def run(w, dt, **kw):
+        return sim.delay(net, c, corner, work, inp, out, load_fF=load_fF, slew_ps=slew_ns * 1e3,
+                         driver="ideal", tstep_ps=dt, window_ps=w, settle_tol=L.SETTLE_TOL, **kw)
+    w0, dt0 = L._search_start(slew_ns)
+    found = run(w0, dt0, step_grows=True)
+    edges = [(e.out20_ps, e.out80_ps) for e in found.edges]
+    fine = sim.FineSpans(L.TSTEP_PS, L._spans(edges, 0.0, L.SPAN_MIN_PS),
+                         lead_ps=L._lead_ps(slew_ns, edges))
+    d = run(found.window_ps, L._step_cap(c), fine=fine)
+    if d.fine_gap_ps > L.TSTEP_PS * (1 + 1e-6) or \
+            not L._spans_ok(fine, [(e.out20_ps, e.out80_ps) for e in d.edges]):
+        d = run(d.window_ps, L.TSTEP_PS)
+    return d
+
+
 def resim_one(c: Cell, corner: str, tables: dict, net: Path, work: Path) -> ResimRow:
     inp, out, mode = first_arc(c)
     c = L.mode_cell(c, out, mode)
     i1, i2, _ = tables["cell_rise"]
     slew, load = check_point(i1, i2)
-    d = sim.delay(net, c, corner, work, inp, out, load_fF=load, slew_ps=slew * 1e3,
-                  driver="ideal", tstep_ps=L.TSTEP_PS, settle_tol=L.SETTLE_TOL)
+    d = simulate(c, corner, net, work, inp, out, slew, load)
     s = {"cell_rise": d.tpd_rise_ps * 1e-3, "cell_fall": d.tpd_fall_ps * 1e-3,
          "rise_transition": d.trans_rise_ps * 1e-3, "fall_transition": d.trans_fall_ps * 1e-3}
     lv = {k: L.bilinear(*tables[k], slew, load) for k in s}

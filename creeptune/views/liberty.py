@@ -361,6 +361,12 @@ def _estimate(slew_ns: float, load_fF: float, pilots: list[dict],
 # transition is redone with the span on the edge it measured.
 SPAN_EST_FRAC = 0.05
 SPAN_MIN_PS = 20.0
+# ... and each edge has a second span on its input side, from its ramp start
+# to the ramp end + SPAN_LEAD_TR output transitions: a cell's first stages
+# switch there, and a fast inner stage sampled at the cap is what moves the
+# numbers (se2diff_x2 at fast, 0.02 ns, 1 fF: internal energy +1.25 % with
+# the output span alone, -0.01 % with both, against a 0.25 ps step)
+SPAN_LEAD_TR = 3
 
 
 def _edges_estimate(slew_ns: float, load_fF: float, pilots: list[dict]) -> list[tuple]:
@@ -411,13 +417,23 @@ def _planned(slew_ns: float, load_fF: float, dep: list[dict], cap: float,
     return w, dt, edges, (SPAN_EST_FRAC, SPAN_MIN_PS)
 
 
-def _fine_of(dt: float, edges, slack: tuple, cap: float, spans: bool):
+def _lead_ps(slew_ns: float, edges) -> float:
+    """The span on the input side of each edge: its ramp and SPAN_LEAD_TR
+    output transitions (at least SPAN_MIN_PS) after it, where a cell's first
+    stages switch."""
+    tr = max(abs(b - a) for a, b in edges)
+    return slew_ns / 0.6 * 1e3 + max(SPAN_MIN_PS, SPAN_LEAD_TR * tr)
+
+
+def _fine_of(dt: float, edges, slack: tuple, cap: float, spans: bool, slew_ns: float):
     """The run's fine spans (None: the step everywhere)."""
-    return sim.FineSpans(dt, _spans(edges, *slack)) if spans and dt < cap else None
+    if not spans or dt >= cap:
+        return None
+    return sim.FineSpans(dt, _spans(edges, *slack), lead_ps=_lead_ps(slew_ns, edges))
 
 
 def _fine_run(fn, plan: tuple, what: str, cap: float = TSTEP_MAX_PS, spans: bool = False,
-              first: dict | None = None) -> dict:
+              first: dict | None = None, slew_ns: float = 0.0) -> dict:
     """Run a bench ``fn(window_ps, step_ps, step_grows, fine)`` at a ``plan``
     (window, step, edges, slack: :func:`_planned` from the pilots, or
     :func:`_searched` for a pilot); redo it at a finer step if its own output
@@ -427,11 +443,11 @@ def _fine_run(fn, plan: tuple, what: str, cap: float = TSTEP_MAX_PS, spans: bool
     step only in fine spans around them (``fine``, a sim.FineSpans), ``cap``
     elsewhere; a run whose edges fall outside their spans is redone with the
     spans on the edges it measured.  ``first``: the run at the plan, already
-    made (in a batch)."""
+    made (in a batch); ``slew_ns``: the input slew (the spans' input side)."""
     w, dt, edges, slack = plan
     use_spans = spans
     for tries in range(1, 4):
-        fine = _fine_of(dt, edges, slack, cap, use_spans)
+        fine = _fine_of(dt, edges, slack, cap, use_spans, slew_ns)
         if tries == 1 and first is not None:
             d = first
         else:
@@ -472,7 +488,7 @@ def _arc_point(c: Cell, net: Path, corner: str, inp: str, out: str, slew_ns: flo
                                   window_ps=w_ps, settle_tol=SETTLE_TOL, step_grows=grows,
                                   fine=fine))
     r = _fine_run(run, plan, f"{c.name}: liberty {inp}->{out} @ {corner}", _step_cap(c),
-                  spans=True, first=_arc_run(first) if first else None)
+                  spans=True, first=_arc_run(first) if first else None, slew_ns=slew_ns)
     d = r["d"]
     vdd = d.vdd
     res = {"tpd_rise_ns": d.tpd_rise_ps * 1e-3, "tpd_fall_ns": d.tpd_fall_ps * 1e-3,
@@ -529,7 +545,7 @@ def _arc_runs(c: Cell, net: Path, corner: str, inp: str, out: str,
     cap = _step_cap(c)
     runs = []
     for (_, s, ld, _), (w, dt, edges, slack) in zip(points, plans):
-        fine = _fine_of(dt, edges, slack, cap, True)
+        fine = _fine_of(dt, edges, slack, cap, True, s)
         runs.append(sim.DelayPoint(ld, s * 1e3, w, cap if fine else dt, fine))
     firsts = sim.delay_batch(net, c, corner, work, inp, out, runs, settle_tol=SETTLE_TOL)
     return {key: _arc_point(c, net, corner, inp, out, s, ld, pw, plan, first=d)
@@ -866,12 +882,16 @@ def make_tasks(cells: list[Cell], build: Path, work: Path) -> list[Task]:
                             (first if key in pilots else rest).append((key, s, ld, pw))
                     # the pilots first (their search starts from the pilots of
                     # the cell's first arc), then the rest from them
-                    tasks.append(Task((c.name, corner, "pilots", inp, out, mi), wt * 400,
+                    # cost (order only): a batch's points; the pilots' counts
+                    # the batch waiting on them too, so that a big cell's batch
+                    # starts before a small cell's pilots
+                    rest_cost = wt * sum(1 + s + ld / 50 for _, s, ld, _ in rest)
+                    tasks.append(Task((c.name, corner, "pilots", inp, out, mi),
+                                      wt * 10 + rest_cost,
                                       _arc_pilots, (cm, net, corner, inp, out, first,
                                                     w / f"{inp}_{out}_pilots{sfx}"),
                                       seed, provides=pilots))
-                    tasks.append(Task((c.name, corner, "arcs", inp, out, mi),
-                                      wt * sum(1 + s + ld / 50 for _, s, ld, _ in rest),
+                    tasks.append(Task((c.name, corner, "arcs", inp, out, mi), rest_cost,
                                       _arc_rest, (cm, net, corner, inp, out, rest,
                                                   w / f"{inp}_{out}_batch{sfx}"),
                                       pilots, provides=tuple(k for k, *_ in rest)))

@@ -227,21 +227,30 @@ half a million times); with the tokens cached and arcs computed once per cell,
 touching a table point, a corner, an arc, ngspice's tolerances or the step
 rule above:
 
-* *The step rule only where the output switches* (`sim.FineSpans`).  The rule's
-  step is what the output edge needs; the rest of a window (most of a PDL's
+* *The step rule only where the cell switches* (`sim.FineSpans`).  The rule's
+  step is what the cell's edges need; the rest of a window (most of a PDL's
   5-12 ns) is sampled at the family's cap (10 ps; 20 ps for the pass
   networks), which is the step the rule gives every point whose edges are
-  slow.  Each output edge gets a span from the pilots (its 20-80 %
-  crossings interpolated bilinearly, widened by one transition and by
-  max(20 ps, 5 % of the edge's distance from its input ramp) each side), in
-  which a PWL source of its own (0 V into 1 kohm, driving nothing) puts a
-  breakpoint every 1.6 steps: after a breakpoint ngspice steps 0.1, 0.2,
-  0.4 ... of the pitch, so no two time points there lie more than 0.84 steps
-  apart (measured up to 0.52 x the pitch; every run checks its spans'
-  widest gap and fails if it is wider than asked).  A run whose own edges,
-  widened by their transition, are not inside their spans is redone with
-  the spans on the edges it measured (2.4 % of the points of the 5-cell
-  sample below, all at c2mos fast; the median margin was 52 ps).
+  slow.  Each input edge gets two spans: its input side (the ramp and three
+  output transitions after it, at least 20 ps: a cell's first stages switch
+  there) and its output edge (the 20-80 % crossings the pilots give,
+  interpolated bilinearly, widened by one transition and by max(20 ps, 5 %
+  of the edge's distance from its input ramp) each side).  In them a PWL
+  source of its own (0 V into 1 kohm, driving nothing) puts a breakpoint
+  every 1.6 steps: after a breakpoint ngspice steps 0.1, 0.2, 0.4 ... of the
+  pitch, so no two time points there lie more than 0.84 steps apart
+  (measured up to 0.52 x the pitch).  Every run reports the widest gap in its
+  spans; a run whose spans were sampled coarser than asked (ngspice skipped a
+  breakpoint: once in the library) is redone with the step everywhere, and a
+  run whose own output edges, widened by their transition, are not inside
+  their spans is redone with the spans on the edges it measured.  The input
+  side matters: with the output span alone, fast inner stages sampled at the
+  cap moved the internal energy of the buffers at fast by up to 1.25 % and
+  the delay of dly400_x2 by 0.14 %; with both spans, eight points of the
+  cells with the fastest inner stages and of the PDLs (se2diff_x2,
+  diff2se_x4, dly100_x1, dly200_x1, dly400_x2 and dly800_x1 at fast, pdl3 at
+  typ, pdl2 at fast; smallest slew) are within 0.04 % (energy), 0.03 % (delay)
+  and 0.08 % (transition) of a 0.25 ps step.
 * *Batches* (`sim.delay_batch`).  The 21 other points of an arc run in one
   ngspice process: the kit model library and the netlist are read once (0.25 s
   for csinv_x1, 0.6 s plus a 0.4 s operating point for ct_pdl3_x1), and
@@ -253,15 +262,17 @@ rule above:
   search starts from the windows of the pilots of the cell's first arc at
   that corner (the first arc itself: the ramp + 0.8 ns, as before).
 
-Measured on five cells (csinv_x1, tgmux4_x1, pdl2_x1, c2mos_x1, dly100_x1;
-1467 simulations), both runs side by side on 2 cores each (`taskset`,
-`--jobs 2`): **1118 s before, 767 s after** (simulation seconds 2224 ->
-1521): pdl2 1077 -> 659 s, tgmux4 693 -> 520 s, c2mos 264 -> 232 s (the
-setup/hold bisections, unchanged, are 138 s of it), dly100 88 -> 57 s,
-csinv 104 -> 55 s.  The regenerated tables of those cells stay within
-0.54 % of the committed ones (the largest, csinv_x1 AN->Z rise_power at
-0.02 ns / 3 fF: 4.818 fJ against the committed 4.844 fJ and a 0.25 ps
-reference of 4.821 fJ).
+Measured (output spans only, before the input side was added) on five
+cells (csinv_x1, tgmux4_x1, pdl2_x1, c2mos_x1, dly100_x1; 1467
+simulations), both runs side by side on 2 cores each (`taskset`, `--jobs
+2`): 1118 s before, 767 s after (simulation seconds 2224 -> 1521): pdl2
+1077 -> 659 s, tgmux4 693 -> 520 s, c2mos 264 -> 232 s (the setup/hold
+bisections, unchanged, are 138 s of it), dly100 88 -> 57 s, csinv 104 ->
+55 s.  The whole library then matched the committed tables within 1 %
+except four fast-corner internal energies of the buffers (up to 1.27 %,
+the inner-stage error above), which the input-side span removed.  The CI
+figures of this commit: README, "CI"; the accuracy against a 0.5 ps step:
+reports/liberty_accuracy.md (`python -m creeptune.checks.libref`).
 
 **Tried and taken out: two runs per bench.**  A first run with steps up to
 50 ps (`trtol=0.2`) found the output's 20/50/80 % crossings; a second run put a
