@@ -80,6 +80,8 @@ _FATAL = re.compile(
 class SimError(RuntimeError):
     """A bench could not produce trustworthy data (names the cell and step)."""
 
+    op_failed = False  # the run found no operating point (run_deck retries once)
+
     def __init__(self, cell: str, step: str, msg: str):
         self.cell = cell
         self.step = step
@@ -109,13 +111,36 @@ def sim_env() -> dict[str, str]:
     return env
 
 
+# an operating point that none of ngspice's aids (gmin and source stepping,
+# the pseudo-transient) found: seen on ct_pdl3_x1 at slow in one CI run out of
+# several, with the nodes of the same layout numbered otherwise by kpex
+_OP_FAILED = re.compile(r"operating point could not be simulated", re.IGNORECASE)
+OP_RETRY_OPTION = ".option noopiter"
+
+
 def run_deck(deck: str, workdir: Path | str, name: str, *, cell: str, step: str,
              outputs: list[str], timeout: float = DEFAULT_TIMEOUT_S) -> str:
     """Write ``name.sp`` into *workdir*, run ngspice there, return its log.
 
     Raises SimError when ngspice is missing, exits non-zero, times out, prints a
     fatal message, or any of *outputs* (wrdata files) is missing or has no data.
+    A run whose operating point was not found is run once more with
+    OP_RETRY_OPTION (straight to gmin stepping: another path to the same
+    solution, the tolerances unchanged); if that fails too, SimError.
     """
+    try:
+        return _run_deck(deck, workdir, name, cell=cell, step=step, outputs=outputs,
+                         timeout=timeout)
+    except SimError as e:
+        if not e.op_failed:
+            raise
+    first, _, rest = deck.partition("\n")
+    return _run_deck(f"{first}\n{OP_RETRY_OPTION}\n{rest}", workdir, f"{name}_opretry",
+                     cell=cell, step=step, outputs=outputs, timeout=timeout)
+
+
+def _run_deck(deck: str, workdir: Path | str, name: str, *, cell: str, step: str,
+              outputs: list[str], timeout: float) -> str:
     wd = Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
     init = wd / ".spiceinit"
@@ -143,8 +168,10 @@ def run_deck(deck: str, workdir: Path | str, name: str, *, cell: str, step: str,
         raise SimError(cell, step, f"ngspice exited {p.returncode} ({deck_path}):\n{tail}")
     m = _FATAL.search(log)
     if m:
-        raise SimError(cell, step, f"ngspice reported '{m.group(0).strip()}' "
-                                   f"({deck_path}):\n{tail}")
+        e = SimError(cell, step, f"ngspice reported '{m.group(0).strip()}' "
+                                 f"({deck_path}):\n{tail}")
+        e.op_failed = bool(_OP_FAILED.search(log))
+        raise e
     for o in outputs:
         f = wd / o
         if not f.exists() or f.stat().st_size == 0:

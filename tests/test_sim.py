@@ -339,3 +339,43 @@ def test_input_states_exhaustive_then_walking():
         for d in data:  # alone high and alone low
             assert any(v[d] == 1 and sum(v[x] for x in data) == 1 for v in mine)
             assert any(v[d] == 0 and sum(v[x] for x in data) == 15 for v in mine)
+
+
+def test_operating_point_not_found_is_retried_once(tmp_path, monkeypatch):
+    """A run whose operating point ngspice did not find runs once more with
+    OP_RETRY_OPTION (same deck otherwise); a second failure is an error."""
+    decks = []
+
+    def fake(retry_converges):
+        def run(cmd, cwd, **kw):
+            deck = (Path(cwd) / cmd[-1]).read_text()
+            decks.append(deck)
+            ok = retry_converges and ".option noopiter" in deck
+            (Path(cwd) / "out.txt").write_text("time v(z)\n0 1\n")
+            log = "done\n" if ok else ("Error: The operating point could not be "
+                                       "simulated successfully.\n")
+            return type("P", (), {"returncode": 0, "stdout": log, "stderr": ""})()
+        return run
+    monkeypatch.setattr(sim.subprocess, "run", fake(True))
+    deck = "* title\nV1 a 0 1\n.end\n"
+    sim.run_deck(deck, tmp_path, "d", cell="c", step="s", outputs=["out.txt"])
+    assert decks == [deck, "* title\n.option noopiter\nV1 a 0 1\n.end\n"]
+    decks.clear()  # the retry fails too: the error, after one retry
+    monkeypatch.setattr(sim.subprocess, "run", fake(False))
+    with pytest.raises(sim.SimError, match="operating point"):
+        sim.run_deck(deck, tmp_path, "d", cell="c", step="s", outputs=["out.txt"])
+    assert len(decks) == 2
+
+
+def test_other_fatal_messages_are_not_retried(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(cmd, cwd, **kw):
+        calls.append(cmd)
+        (Path(cwd) / "out.txt").write_text("time v(z)\n0 1\n")
+        return type("P", (), {"returncode": 0, "stdout": "Error: unknown subckt x\n",
+                              "stderr": ""})()
+    monkeypatch.setattr(sim.subprocess, "run", fake)
+    with pytest.raises(sim.SimError, match="unknown subckt"):
+        sim.run_deck("* t\n.end\n", tmp_path, "d", cell="c", step="s", outputs=["out.txt"])
+    assert len(calls) == 1
