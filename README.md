@@ -14,6 +14,9 @@ make        # creates the venvs if missing, builds every cell, runs sign-off, wr
 make test   # the test suite: unit tests, then every sign-off check (CI runs this via .ci/run)
 ```
 
+`make bench-ci` compares this commit's CI time with the previous commit's
+(see [CI](#ci)).
+
 Needs the tools on PATH (klayout, ngspice, openroad, sta), the kit at
 `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT=/opt/pdk`), `/opt/eda/bin/python` (for the
 kit's `run_drc.py`/`run_lvs.py`) and Python 3.11 and 3.12.  The Makefile sets
@@ -23,7 +26,7 @@ two venvs from pinned requirements:
 * `.venv-netlist` (Python 3.11): `hdl21`, `ihp-hdl21` (`requirements-netlist.txt`;
   hdl21 pins `pydantic<2.7`, so it lives alone);
 * `.venv-tools` (Python 3.12): `klayout`, `klayout-pex`, `scipy`, `numpy`,
-  `matplotlib`, `pytest` (`requirements-tools.txt`).
+  `matplotlib`, `pytest`, `pytest-xdist` (`requirements-tools.txt`).
 
 Everything generated goes to the ignored `build/` folder:
 `build/gds/<cell>.gds`, `build/cdl/<cell>.cdl`, `build/spice/<cell>.spice`,
@@ -232,43 +235,44 @@ then says "NO LIST".
 
 ## CI
 
-`.ci/run` = `make venvs` + `make test`, each timed.
+`.ci/run` = `make venvs` + `make test`; every step of `make test` prints
+`== time <step>: <s> s`, and `.ci/run` prints them all again at the end with
+the total.  `make bench-ci [BASE=rev]` runs this commit's `.ci/run` and a base
+commit's on clean clones, 2 cores each (`taskset`), side by side when the
+machine has 4 or more cores, and writes the ratio of the totals to
+`reports/bench_ci.md` (a ratio, not a timed test).
 
-The 60-minute budget on 2 cores is not met: it is a row of the not-met list
-(`creeptune/spec.py` holds the budget and the last measured value with where
-it was measured).  The table below is of an earlier commit (28 cells, before
-the kit comparison joined `make test`): a clean clone with `taskset -c 0,1`,
-a 6-core clean-clone run beside it on the other cores:
+The 60-minute budget on 2 cores is **not met**: a row of the not-met list
+(`creeptune/spec.py` holds the budget, the last measured value and where it
+was measured).  Measured for issue 24 (`make bench-ci BASE=9937bdf`, both clean
+clones side by side on cores 0-1 and 2-3 of an 8-core machine; see
+`reports/bench_ci.md`):
 
-| step | 2 cores | 6 cores |
-|---|---:|---:|
-| venvs | 67 s | 63 s |
-| netlist + gds | 48 s | 46 s |
-| drc (31 contexts incl. the abutment array) | 296 s | 172 s |
-| lvs | 56 s | 23 s |
-| pex | 155 s | 60 s |
-| sim | 180 s | 63 s |
-| mono | 66 s | 23 s |
-| liberty-check (5604 simulations, 8712 s of simulation) | ~4400 s (projected: 1280 of 5604 tasks, the biggest first, in 1629 s) | 1516 s |
-| unit tests (207 pytest + 11 unittest) | 530 s (previous commit) | 309 s |
-| block (route, DRC, LVS) | 104 s (previous commit) | 96 s |
-| **total** | **~95 min (projected)** | **2383 s** |
+STEP_TABLE
 
-Everything but the Liberty takes about 25 min on 2 cores; the Liberty
-regeneration alone needs about 70 min there.  It is 46 % `ct_pdl3_x1` (600
-`when`-arc points of 5-12 ns windows with a 45-70 ps output edge) and 24 %
-`ct_tgmux8_x1`.  This commit's step rule (the step follows each point's own
-output edge and delay, [docs/liberty.md](docs/liberty.md)) and the 5 ps step of
-the capacitance benches took the library from 1969 s to 1404 s wall on the
-same number of workers, more accurately (0.5 ps reference: timing within
-0.31 %, energy within 0.18 %).  Earlier 2-core runs: 4734 s before the 3-bit PDL
-and the 8:1 multiplexer (28 cells), liberty-check 3382 s of it.
+The base commit's CI failed at its sim step in that run (an operating point of
+`ct_pdl3_x1` at slow that ngspice did not find, with kpex's other node
+numbering of the same layout; this commit retries such a run once with
+`.option noopiter`), so its later steps were run by hand on the same cores
+right after, beside the head's Liberty; the base's Liberty was not run again
+(the issue measured it at 3230 s on 2 cores).  Two CI runs side by side slow
+each other: the DRC of one cell between taps took 26-33 s there against
+8 s alone.
 
-Still open, in the order of what they would save: a step that is fine only
-around the output edge of the long PDL windows (breakpoints from the pilots,
-ngspice's tolerances unchanged; the earlier two-run bench failed on a tighter
-reltol, not on the breakpoints), several points per ngspice process (0.17 s of
-model parsing per run, ~950 s of CPU), and the damage suite's serial runs.
+What this issue changed (docs/liberty.md, "Fine spans and batches"):
+each arc's points run as two batches of transients (pilots, then the other
+21) in one ngspice process each; the step rule applies only around each edge
+(its input side and its output edge, forced by breakpoints), the family's cap
+elsewhere; pilot searches start from the cell's first arc; the kit comparison
+takes the sim step's identical runs; the re-simulation check runs at 1 ps
+where the output switches instead of everywhere; unit tests and the damage
+copies run on pytest-xdist, one pinned worker per core; the DRC starts the
+abutment array first; netlists export in parallel.
+
+Still open, in the order of what they would save: DRC of every cell context
+in one KLayout run (each `run_drc.py` pays the deck's start-up), the PDLs'
+windows (1.5 x the delay, most of it sampled at the 10 ps cap), pin
+capacitances in batches, a sizing-loop test that evaluates fewer candidates.
 
 ## Sizing loop
 
@@ -310,11 +314,14 @@ results are in `build/results/<step>/<cell>.json`, tool logs under `build/runs/`
 ```
 creeptune/        kit.py template.py sticks.py layout.py arrays.py
                   cells/ (families, sizes.json)  schematics.py netlist_export.py
-                  checks/ (drc lvs pex xor lefcheck resim libsta mono)  sim.py  flow.py
+                  checks/ (drc lvs pex xor lefcheck resim libsta mono libref)  sim.py  flow.py
                   report.py render.py damage.py block.py size.py views/
-                  spec.py (targets, CI budget) kitcompare.py unmet.py
+                  spec.py (targets, CI budget, what is not built) kitcompare.py unmet.py
+                  bench_ci.py (make bench-ci)
 openroad/         block.tcl tracks.tcl (the OpenROAD script of the test block)
-tests/            unit tests; tests/cases/ our own inputs, tests/fixtures/ taken from elsewhere
+tests/            unit tests (conftest.py: pytest-xdist workers); tests/cases/ our own inputs,
+                  tests/fixtures/ taken from elsewhere
+reports/          committed short reports (kit comparison, sizing runs, CI benchmark, Liberty accuracy)
 views/            committed LEF, Liberty, Verilog, CDL
 docs/references/  the reference documents the project came from (copied, with INDEX.md)
 ```
