@@ -98,9 +98,10 @@ class BufferSpec:
 class CIBudget:
     limit_s: float = 3600.0
     cores: int = 2
-    measured_s: float = 4184.0
-    provenance: str = ("`.ci/run` on a clean clone of 9ec8aa2, `taskset -c 0,1`, "
-                       "empty HOME (issue 21)")
+    measured_s: float = 4575.0
+    provenance: str = ("`.ci/run` on a clean clone of 9937bdf, `taskset -c 0,1`, "
+                       "empty HOME (issue 24's measurement; the later commits of "
+                       "issue 24 not yet measured cleanly on 2 cores)")
 
 
 HOLDFIX = HoldFixSpec()

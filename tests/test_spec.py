@@ -283,8 +283,9 @@ def test_unmet_list(tmp_path):
         ("ct_se2diff_x1", "peak max(VDD, VSS)", "typ"),
         ("ct_se2diff_x1", "peak max(VDD, VSS)", "slow")]
     ci = spec.ci_verdict()
-    assert (ci.cell, ci.measured, ci.limit, ci.unit, ci.met) == ("CI", 4184.0, 3600.0, "s", False)
-    assert "9ec8aa2" in ci.arithmetic and "taskset -c 0,1" in ci.arithmetic
+    assert (ci.cell, ci.measured, ci.limit, ci.unit, ci.met) == \
+        ("CI", spec.CI.measured_s, 3600.0, "s", False)  # the last measured value is a miss
+    assert spec.CI.provenance in ci.arithmetic and "taskset -c 0,1" in ci.arithmetic
     assert spec.unmet(rows) == failing + [ci]
 
     bad = unmet.write(rows, len(rows), tmp_path, "test")
@@ -296,7 +297,8 @@ def test_unmet_list(tmp_path):
     body = lines[head + 2:end]
     assert all(l.startswith("| ") for l in body)
     assert len(body) == len(failing) + 1
-    assert body[-1].startswith("| CI | CI budget (2 cores) | - | 4184 s | 3600 s |")
+    assert body[-1].startswith(f"| CI | CI budget (2 cores) | - | {spec.CI.measured_s:.0f} s "
+                               "| 3600 s |")
     assert "| ct_dly200_x1 | peak VSS | typ | 61.0 uA | 60.0 uA |" in body[0]
     # after the CI row: every NotBuilt row of the spec, in its own table
     nb = lines[lines.index("| part | status | reason | issue |") + 2:]

@@ -121,7 +121,7 @@ def report(rows, step: float, raw: str) -> str:
     L_ = ["| cell | corner | slew ns | load fF | step ps | spans | quantity | reference | "
           "this run | % | committed | % |", "|---|---|---:|---:|---:|---|---|---:|---:|---:|---:|---:|"]
     for (cell, corner, si, li), new, lib, ref in rows:
-        for _, q in QUANTITIES:
+        for name, q in QUANTITIES:
             if q not in lib:
                 continue  # a pass network has no internal_power
             en, el = _rel(new[q], ref[q]), _rel(lib[q], ref[q])
@@ -130,7 +130,7 @@ def report(rows, step: float, raw: str) -> str:
                 if abs(e) > abs(worst[w][q][0]):
                     worst[w][q] = (e, where)
             L_.append(f"| {cell} | {corner} | {L.SLEWS_NS[si]:g} | {L.LOADS_FF[li]:g} | "
-                      f"{new['step_ps']:.2f} | {'yes' if new.get('spans_ps') else 'no'} | {q} | "
+                      f"{new['step_ps']:.2f} | {'yes' if new.get('spans_ps') else 'no'} | {name} | "
                       f"{ref[q]:.5g} | {new[q]:.5g} | {en:+.3f} | {lib[q]:.4g} | {el:+.3f} |")
     head = ["# Liberty tables against a fine-step reference", "",
             f"`python -m creeptune.checks.libref`: {len(rows)} table points (first arc of each "
@@ -139,9 +139,9 @@ def report(rows, step: float, raw: str) -> str:
             "(4 significant digits).", "",
             "| quantity | worst, this run | where | worst, committed | where |",
             "|---|---:|---|---:|---|"]
-    for _, q in QUANTITIES:
+    for name, q in QUANTITIES:
         (en, wn), (el, wl) = worst["new"][q], worst["lib"][q]
-        head.append(f"| {q} | {en:+.3f} % | {wn} | {el:+.3f} % | {wl} |")
+        head.append(f"| {name} | {en:+.3f} % | {wn} | {el:+.3f} % | {wl} |")
     return "\n".join(head + ["", "Every point:", ""] + L_) + "\n"
 
 

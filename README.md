@@ -242,22 +242,39 @@ commit's on clean clones, 2 cores each (`taskset`), side by side when the
 machine has 4 or more cores, and writes the ratio of the totals to
 `reports/bench_ci.md` (a ratio, not a timed test).
 
-The 60-minute budget on 2 cores is **not met**: a row of the not-met list
-(`creeptune/spec.py` holds the budget, the last measured value and where it
-was measured).  Measured for issue 24 (`make bench-ci BASE=9937bdf`, both clean
-clones side by side on cores 0-1 and 2-3 of an 8-core machine; see
-`reports/bench_ci.md`):
+The 60-minute budget on 2 cores is **not met** as far as measured: a row of
+the not-met list (`creeptune/spec.py` holds the budget, the last measured
+value and where it was measured: 4575 s on 9937bdf, the issue's clean-clone
+run).  This commit's 2-core time was **not measured cleanly**: the
+side-by-side `make bench-ci BASE=9937bdf` run of issue 24 shared the machine
+with stray simulation processes of the session (one of them on the base's two
+cores) and was stopped.  What was measured:
 
-STEP_TABLE
+| step | 2 cores, head beside the base (cores 2-3) | 6 cores, clean clone (final run) |
+|---|---:|---:|
+| venvs | 115 s | 117 s |
+| netlist + gds | 41 s | 29 s |
+| drc (31 contexts, the abutment array first) | 480 s | 207 s |
+| lvs | 95 s | 43 s |
+| pex | 265 s | 121 s |
+| sim | 224 s | 140 s |
+| mono | 100 s | 51 s |
+| xor + views-check | 4 s | 3 s |
+| liberty (975 tasks: batches, pilots, capacitances, leakage) | not finished (stopped) | 2483 s (14694 s of simulation; two stray runs shared two of its cores for ~40 min) |
 
-The base commit's CI failed at its sim step in that run (an operating point of
-`ct_pdl3_x1` at slow that ngspice did not find, with kpex's other node
-numbering of the same layout; this commit retries such a run once with
-`.option noopiter`), so its later steps were run by hand on the same cores
-right after, beside the head's Liberty; the base's Liberty was not run again
-(the issue measured it at 3230 s on 2 cores).  Two CI runs side by side slow
-each other: the DRC of one cell between taps took 26-33 s there against
-8 s alone.
+That run's liberty-check found one number 1.03 % off the committed tables (a
+fast-corner internal energy; the new sampling is nearer the reference where
+the two differ, reports/liberty_accuracy.md): `views/lib` is regenerated from
+that run (OpenSTA reads all three files without warnings).
+
+The Liberty alone, both versions side by side on 2 cores each on five cells
+(csinv_x1, tgmux4_x1, pdl2_x1, c2mos_x1, dly100_x1): 1118 s before, 767 s
+after (0.69), measured before the input-side spans were added (they cost more
+steps where the first stages switch, and removed a 1.25 % energy error).
+The base commit's CI failed at its sim step in the bench run (an operating
+point of `ct_pdl3_x1` at slow that ngspice did not find, with kpex's other
+node numbering of the same layout); this commit retries such a run once with
+`.option noopiter`.
 
 What this issue changed (docs/liberty.md, "Fine spans and batches"):
 each arc's points run as two batches of transients (pilots, then the other
