@@ -98,12 +98,11 @@ def simulate(c: Cell, corner: str, net: Path, work: Path, inp: str, out: str,
                          driver="ideal", tstep_ps=dt, window_ps=w, settle_tol=L.SETTLE_TOL, **kw)
     w0, dt0 = L._search_start(slew_ns)
     found = run(w0, dt0, step_grows=True)
-    edges = [(e.out20_ps, e.out80_ps) for e in found.edges]
+    edges = L._edges(found)
     fine = sim.FineSpans(L.TSTEP_PS, L._spans(edges, 0.0, L.SPAN_MIN_PS),
                          lead_ps=L._lead_ps(slew_ns, edges))
     d = run(found.window_ps, L._step_cap(c), fine=fine)
-    if d.fine_gap_ps > L.TSTEP_PS * (1 + 1e-6) or \
-            not L._spans_ok(fine, [(e.out20_ps, e.out80_ps) for e in d.edges]):
+    if not (L._sampled(fine, d.fine_gap_ps) and L._spans_ok(fine, L._edges(d))):
         d = run(d.window_ps, L.TSTEP_PS)
     return d
 

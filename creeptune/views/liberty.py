@@ -387,6 +387,17 @@ def _spans(edges: list[tuple], slack_frac: float, slack_min_ps: float) -> tuple:
     return tuple(out)
 
 
+def _edges(d: sim.DelayResult) -> list[tuple[float, float]]:
+    """The (20 %, 80 %) times in ps of each output edge of a run."""
+    return [(e.out20_ps, e.out80_ps) for e in d.edges]
+
+
+def _sampled(fine, gap_ps: float | None) -> bool:
+    """Did ngspice sample the fine spans at their pitch?  (A widest gap above
+    it means a skipped breakpoint: the run is redone with the step everywhere.)"""
+    return fine is None or gap_ps is None or gap_ps <= fine.gap_ps * (1 + 1e-6)
+
+
 def _spans_ok(fine, edges: list[tuple]) -> bool:
     """Is every measured edge, widened by its own transition, inside its span?"""
     if fine is None:
@@ -452,8 +463,7 @@ def _fine_run(fn, plan: tuple, what: str, cap: float = TSTEP_MAX_PS, spans: bool
             d = first
         else:
             d = fn(w, cap if fine else dt, False, fine) if spans else fn(w, dt, False)
-        sampled = fine is None or d.get("fine_gap_ps") is None or \
-            d["fine_gap_ps"] <= fine.gap_ps * (1 + 1e-6)
+        sampled = _sampled(fine, d.get("fine_gap_ps"))
         if (_step_ok(dt, d["tr_min_ps"], d["tpd_min_ps"], cap) and sampled
                 and _spans_ok(fine, d.get("edges"))):
             d["step_ps"] = dt
@@ -474,7 +484,7 @@ def _arc_run(d: sim.DelayResult) -> dict:
             "tr_max_ps": max(d.trans_rise_ps, d.trans_fall_ps),
             "tr_min_ps": min(d.trans_rise_ps, d.trans_fall_ps),
             "window_ps": d.window_ps, "fine_gap_ps": d.fine_gap_ps,
-            "edges": [(e.out20_ps, e.out80_ps) for e in d.edges]}
+            "edges": _edges(d)}
 
 
 def _arc_point(c: Cell, net: Path, corner: str, inp: str, out: str, slew_ns: float,
