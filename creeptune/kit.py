@@ -64,6 +64,7 @@ _RULES = {
     "M1.b": ("M1_b", "min Metal1 space"),
     "M1.c1": ("M1_c1", "min Metal1 endcap enclosure of Cont"),
     "M1.d": ("M1_d", "min Metal1 area"),
+    "M1.e": ("M1_e", "min Metal1 space to a wide (> M1.e_w) Metal1, such as a 0.44 rail"),
     "V1.a": ("V1_a", "Via1 size (fixed)"),
     "V1.b": ("V1_b", "min Via1 space"),
     "V1.c": ("V1_c", "min Metal1 enclosure of Via1"),

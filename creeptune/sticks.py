@@ -91,11 +91,11 @@ class Jump:
 
     @property
     def l(self) -> float:  # poly width of the column, for the placement
-        return T.PAD
+        return t.PAD
 
     @property
     def span(self) -> float:
-        return T.PAD
+        return t.PAD
 
 
 @dataclass(frozen=True)
@@ -199,6 +199,12 @@ class Stick:
     m2bars: list[M2Bar] = field(default_factory=list)
     buses: list[Bus] = field(default_factory=list)
     m1risers: list[M1Riser] = field(default_factory=list)
+    template: object = None  # the row template (template.Template); None: v1
+
+
+def _t(stick) -> "T.Template":
+    """The template a stick is drawn on."""
+    return stick.template or T.V1
 
 
 def _ltype(name: str) -> tuple[int, int]:
@@ -266,6 +272,7 @@ def _contact_depth(stick: Stick, i: int, row: str) -> float:
     more when its strap stays in its row under a Metal1 bar of another net on
     the row's middle level (LN / LP, e.g. a bias bar over a supply column):
     the contact then keeps M1.b from the bar."""
+    t = _t(stick)
     col = stick.cols[i]
     net = getattr(col, row)
     depth = CONT_W
@@ -274,7 +281,7 @@ def _contact_depth(stick: Stick, i: int, row: str) -> float:
     lvl = "LN" if row == "n" else "LP"
     for w in stick.wires:
         if w.level == lvl and w.net != net and w.c0 <= i <= w.c1:
-            gap = (T.LN - T.N_TOP) if row == "n" else (T.P_BOT - T.LP)
+            gap = (t.LN - t.N_TOP) if row == "n" else (t.P_BOT - t.LP)
             need = round(_wire_half(w) + rule("M1.b") + rule("M1.c1") - rule("Cnt.c")
                          - gap + CONT_W, 4)
             depth = max(depth, need)
@@ -297,13 +304,14 @@ def _dogbone(stick: Stick, i: int, row: str) -> float | None:
     return depth if min(ws) < depth - 1e-9 else None
 
 
-def _row_y(row: str, w: float) -> tuple[float, float]:
+def _row_y(t, row: str, w: float) -> tuple[float, float]:
     if row == "n":
-        return (round(T.N_TOP - w, 4), T.N_TOP)
-    return (T.P_BOT, round(T.P_BOT + w, 4))
+        return (round(t.N_TOP - w, 4), t.N_TOP)
+    return (t.P_BOT, round(t.P_BOT + w, 4))
 
 
 def _check(stick: Stick):
+    t = _t(stick)
     name = stick.name
     cols = stick.cols
     if stick.sites is None and not cols:
@@ -314,7 +322,7 @@ def _check(stick: Stick):
                     isinstance(cols[j], Diff) for j in (i - 1, i + 1)):
                 raise StickError(f"{name}: stick: gate column {i} must sit between diffusions")
         if isinstance(c, Gate):
-            for row, w, wmax in (("n", c.wn, T.WN_MAX), ("p", c.wp, T.WP_MAX)):
+            for row, w, wmax in (("n", c.wn, t.WN_MAX), ("p", c.wp, t.WP_MAX)):
                 if getattr(c, row) is not None:
                     if not (rule("Act.a") <= w <= wmax + 1e-9):
                         raise StickError(
@@ -324,11 +332,11 @@ def _check(stick: Stick):
                 if lg is not None and lg < rule("Gat.a") - 1e-9:
                     raise StickError(f"{name}: stick: column {i} L={lg} below Gat.a")
             for lvl, cont in _gate_pad_levels(c):
-                if lvl not in (T.LEVELS if cont else T.POLY_LEVELS):
+                if lvl not in (t.LEVELS if cont else t.POLY_LEVELS):
                     raise StickError(f"{name}: stick: column {i} pad on level {lvl} "
                                      f"({'contacted' if cont else 'poly only'}) not allowed")
-            for row, bus, pad, cont, ok in (("n", c.n_bus, c.n_pad, c.n_cont, T.SEL_BELOW),
-                                            ("p", c.p_bus, c.p_pad, c.p_cont, T.SEL_ABOVE)):
+            for row, bus, pad, cont, ok in (("n", c.n_bus, c.n_pad, c.n_cont, t.SEL_BELOW),
+                                            ("p", c.p_bus, c.p_pad, c.p_cont, t.SEL_ABOVE)):
                 if bus is None:
                     continue
                 if c.n == c.p or getattr(c, row) is None or not cont or \
@@ -337,11 +345,11 @@ def _check(stick: Stick):
                     raise StickError(f"{name}: stick: column {i} {row}MOS bus stub needs a split "
                                      f"gate, a contacted pad on {'LN' if row == 'n' else 'LP'} "
                                      f"and a bus y in {ok}")
-            segs = _gate_segs(c)
+            segs = _gate_segs(t, c)
             if len(segs) == 2 and segs[0][1] + rule("Gat.b") > segs[1][0] + 1e-9:
                 raise StickError(f"{name}: stick: column {i} split gate halves closer than Gat.b")
         elif isinstance(c, Jump):
-            if c.level not in T.LEVELS:
+            if c.level not in t.LEVELS:
                 raise StickError(f"{name}: stick: jump {i} on unknown level {c.level}")
             for j in (i - 1, i + 1):
                 if not (cols[j].cn and cols[j].cp):
@@ -354,11 +362,11 @@ def _check(stick: Stick):
         else:
             raise StickError(f"{name}: stick: column {i} is neither Diff, Gate nor Jump")
     for w in stick.wires:
-        if w.level not in T.LEVELS:
+        if w.level not in t.LEVELS:
             raise StickError(f"{name}: stick: wire on unknown level {w.level}")
         if not (0 <= w.c0 <= w.c1 < len(cols)):
             raise StickError(f"{name}: stick: wire {w} outside the columns")
-        if w.thin and w.net in T.BIAS_TRACKS:
+        if w.thin and w.net in t.BIAS_TRACKS:
             raise StickError(f"{name}: stick: a bias wire cannot be thin (it holds a Via1)")
     for r in stick.risers:
         if (r.col is None) == (r.lead is None):
@@ -383,21 +391,21 @@ def _check(stick: Stick):
             raise StickError(f"{name}: stick: bus {b} needs one start (c0, lead0 or the left "
                              f"edge) and an end (c1 inside the columns or the right edge)")
     for r in stick.m1risers:
-        if not 0 <= r.lead < stick.lead or not any(abs(r.lo - y) < 1e-6 for y in T.SEL_BELOW) \
-                or not any(abs(r.hi - y) < 1e-6 for y in T.SEL_ABOVE):
+        if not 0 <= r.lead < stick.lead or not any(abs(r.lo - y) < 1e-6 for y in t.SEL_BELOW) \
+                or not any(abs(r.hi - y) < 1e-6 for y in t.SEL_ABOVE):
             raise StickError(f"{name}: stick: Metal1 riser {r} needs a lead-in position and "
-                             f"bus y in {T.SEL_BELOW} / {T.SEL_ABOVE}")
+                             f"bus y in {t.SEL_BELOW} / {t.SEL_ABOVE}")
     for b in stick.bridges:
-        if b.level not in T.POLY_LEVELS:
+        if b.level not in t.POLY_LEVELS:
             raise StickError(f"{name}: stick: bridge on unknown level {b.level}")
         if not (0 <= b.c0 < b.c1 < len(cols)):
             raise StickError(f"{name}: stick: bridge {b} outside the columns")
-        y0, y1 = _bridge_y(b)
+        y0, y1 = _bridge_y(t, b)
         for j in range(b.c0, b.c1 + 1):
             col = cols[j]
             if not isinstance(col, (Gate, Jump)):
                 continue
-            for s0, s1, net, _, _ in _gate_segs(col):
+            for s0, s1, net, _, _ in _gate_segs(t, col):
                 if net == b.net:
                     continue
                 if s0 < y1 + rule("Gat.b") - 1e-9 and s1 > y0 - rule("Gat.b") + 1e-9:
@@ -407,7 +415,7 @@ def _check(stick: Stick):
             col = cols[j]
             if not isinstance(col, (Gate, Jump)) or not any(
                     net == b.net and s0 <= y0 + 1e-9 and s1 >= y1 - 1e-9
-                    for s0, s1, net, _, _ in _gate_segs(col)):
+                    for s0, s1, net, _, _ in _gate_segs(t, col)):
                 raise StickError(f"{name}: stick: bridge {b.net} end column {j} has no "
                                  f"{b.net} poly on {b.level}")
 
@@ -423,30 +431,30 @@ def _gate_pad_levels(c: Gate) -> list[tuple[str, bool]]:
     return out
 
 
-def _gate_segs(c) -> list[tuple[float, float, str, str, bool]]:
+def _gate_segs(t, c) -> list[tuple[float, float, str, str, bool]]:
     """Poly of a gate or jump column: (y0, y1, net, pad level, contacted)."""
     if isinstance(c, Jump):
-        y = T.LEVELS[c.level]
-        return [(round(y - T.PAD / 2, 4), round(y + T.PAD / 2, 4), c.net, c.level, True)]
+        y = t.LEVELS[c.level]
+        return [(round(y - t.PAD / 2, 4), round(y + t.PAD / 2, 4), c.net, c.level, True)]
     ext = rule("Gat.c")
-    yb = round(T.N_TOP - c.wn - ext, 4) if c.n is not None else None
-    yt = round(T.P_BOT + c.wp + ext, 4) if c.p is not None else None
+    yb = round(t.N_TOP - c.wn - ext, 4) if c.n is not None else None
+    yt = round(t.P_BOT + c.wp + ext, 4) if c.p is not None else None
     if c.n is not None and c.n == c.p:
         return [(yb, yt, c.n, c.pad, c.cont)]
     segs = []
     if c.n is not None:
-        y = T.POLY_LEVELS[c.n_pad]
-        top = y + T.PAD / 2 if c.n_cont else max(y + rule("Gat.a") / 2, T.N_TOP + ext)
+        y = t.POLY_LEVELS[c.n_pad]
+        top = y + t.PAD / 2 if c.n_cont else max(y + rule("Gat.a") / 2, t.N_TOP + ext)
         segs.append((yb, round(top, 4), c.n, c.n_pad, c.n_cont))
     if c.p is not None:
-        y = T.POLY_LEVELS[c.p_pad]
-        bot = y - T.PAD / 2 if c.p_cont else min(y - rule("Gat.a") / 2, T.P_BOT - ext)
+        y = t.POLY_LEVELS[c.p_pad]
+        bot = y - t.PAD / 2 if c.p_cont else min(y - rule("Gat.a") / 2, t.P_BOT - ext)
         segs.append((round(bot, 4), yt, c.p, c.p_pad, c.p_cont))
     return segs
 
 
-def _bridge_y(b: Bridge) -> tuple[float, float]:
-    y = T.POLY_LEVELS[b.level]
+def _bridge_y(t, b: Bridge) -> tuple[float, float]:
+    y = t.POLY_LEVELS[b.level]
     return round(y - rule("Gat.a") / 2, 4), round(y + rule("Gat.a") / 2, 4)
 
 
@@ -456,7 +464,7 @@ def _lone_half() -> float:
     return max(a / 2 + endc, snap(rule("M1.d") / rule("M1.a") / 2) + 0.005, 0.30)
 
 
-def _stub(c: Gate, row: str):
+def _stub(t, c: Gate, row: str):
     """(bus y, Via1 y, Metal1 y-range, Metal2 y-range) of a gate half's stub,
     or None.  The Metal1 runs from the pad (its M1.c1 cap) over the gate to
     Via1; the Metal2 pad (Mn.d area) runs from Via1 to the bus's Via2 and on,
@@ -464,31 +472,31 @@ def _stub(c: Gate, row: str):
     bus = c.n_bus if row == "n" else c.p_bus
     if bus is None:
         return None
-    return _stub_at(bus, row)
+    return _stub_at(t, bus, row)
 
 
-def _stub_at(bus: float, row: str):
+def _stub_at(t, bus: float, row: str):
     """_stub for a bus below (row 'n', from LN) or above (row 'p', from LP)."""
     hv = rule("V1.a") / 2 + rule("V1.c1")  # Via1/Via2 half + endcap
     cap = rule("Cnt.a") / 2 + rule("M1.c1")
     m2len = snap(rule("M2.d") / rule("M2.a"))
     if row == "n":
-        v1 = max(bus, T.STUB_V1_MIN)
-        m1 = (round(v1 - hv, 4), round(T.LN + cap, 4))
+        v1 = max(bus, t.STUB_V1_MIN)
+        m1 = (round(v1 - hv, 4), round(t.LN + cap, 4))
         top = round(v1 + hv, 4)
         m2 = (round(min(bus - hv, top - m2len), 4), top)
     else:
-        v1 = min(bus, T.STUB_V1_MAX)
-        m1 = (round(T.LP - cap, 4), round(v1 + hv, 4))
+        v1 = min(bus, t.STUB_V1_MAX)
+        m1 = (round(t.LP - cap, 4), round(v1 + hv, 4))
         bot = round(v1 - hv, 4)
         m2 = (bot, round(max(bus + hv, bot + m2len), 4))
     return bus, v1, m1, m2
 
 
-def _seg_stub(col, lvl: str):
+def _seg_stub(t, col, lvl: str):
     """The stub of the gate half whose pad is on ``lvl``, or None."""
     if isinstance(col, Gate) and col.n != col.p and lvl in ("LN", "LP"):
-        return _stub(col, "n" if lvl == "LN" else "p")
+        return _stub(t, col, "n" if lvl == "LN" else "p")
     return None
 
 
@@ -506,28 +514,30 @@ def _covered(stick: Stick, level: str, i: int) -> bool:
 
 def _pad_m1_y(stick: Stick, i: int) -> list[tuple[str, float, float]]:
     """(net, y0, y1) of the Metal1 over the contacted pads of gate/jump column i."""
+    t = _t(stick)
     col = stick.cols[i]
     if not isinstance(col, (Gate, Jump)):
         return []
     out = []
-    for _, _, net, lvl, cont in _gate_segs(col):
+    for _, _, net, lvl, cont in _gate_segs(t, col):
         if not cont:
             continue
-        st = _seg_stub(col, lvl)
+        st = _seg_stub(t, col, lvl)
         if st:
             out.append((net, *st[2]))
             continue
-        y = T.LEVELS[lvl]
+        y = t.LEVELS[lvl]
         h = (rule("Cnt.a") / 2 + rule("M1.c1")) if _covered(stick, lvl, i) else _lone_half()
         out.append((net, y - h, y + h))
     return out
 
 
 def _wire_m1_y(stick: Stick, i: int) -> list[tuple[str, float, float]]:
+    t = _t(stick)
     out = []
     for w in stick.wires:
         if w.c0 <= i <= w.c1:
-            y, h = T.LEVELS[w.level], _wire_half(w)
+            y, h = t.LEVELS[w.level], _wire_half(w)
             out.append((w.net, y - h, y + h))
     return out
 
@@ -557,10 +567,11 @@ def _strap_middle(c: Diff) -> tuple[bool, bool]:
 
 def _col_widths(stick: Stick) -> list[tuple[float, float]]:
     """(left half, right half) width of each column around its centre line."""
+    t = _t(stick)
     a, f, c = rule("Cnt.a"), rule("Cnt.f"), rule("Cnt.c")
-    # a strap next to a gate pad (a pin, T.PIN_W wide) keeps M1.b:
+    # a strap next to a gate pad (a pin, t.PIN_W wide) keeps M1.b:
     # centre-to-centre = pin/2 + M1.b + strap/2
-    wide = T.PIN_W / 2 + rule("M1.b") + rule("M1.a") / 2
+    wide = t.PIN_W / 2 + rule("M1.b") + rule("M1.a") / 2
     out = []
     cols = stick.cols
     for i, col in enumerate(cols):
@@ -582,7 +593,7 @@ def _col_widths(stick: Stick) -> list[tuple[float, float]]:
                 # (a gate longer than the pad: its own poly edge keeps Gat.b)
                 gl = cols[j].span
                 other = cols[i - 1 if j == i + 1 else i + 1]
-                pitch = max(T.PAD, gl) / 2 + max(T.PAD, other.span) / 2 + rule("Gat.b")
+                pitch = max(t.PAD, gl) / 2 + max(t.PAD, other.span) / 2 + rule("Gat.b")
                 half = (pitch - gl / 2 - other.span / 2) / 2
                 if _width_step(cols[i - 1], cols[i + 1]):
                     # the wider device's Activ ends Act.c past its gate, Gat.d
@@ -597,7 +608,7 @@ def _col_widths(stick: Stick) -> list[tuple[float, float]]:
                     base = max(base, wide - cols[j].span / 2)
                 if col.via:  # a Via1 landing (Via1-wide Metal1) beside the pad Metal1
                     base = max(base, 2 * (rule("V1.a") / 2 + rule("V1.c")) / 2
-                               + rule("M1.b") + T.PIN_W / 2 - cols[j].span / 2)
+                               + rule("M1.b") + t.PIN_W / 2 - cols[j].span / 2)
                 # a narrow device's contacted diffusion is widened to hold its
                 # contact (a dog-bone, CONT_W high): the widened Activ keeps
                 # Gat.d from the field poly of a narrow neighbour gate
@@ -647,6 +658,7 @@ def compile_stick(stick) -> kdb.Layout:
 
 
 def _compile_sections(sec: Sections) -> kdb.Layout:
+    t = _t(sec.parts[0]) if sec.parts else T.V1
     if len(sec.parts) < 2:
         raise StickError(f"{sec.name}: stick: sections need two parts or more")
     ly = kdb.Layout()
@@ -666,10 +678,10 @@ def _compile_sections(sec: Sections) -> kdb.Layout:
         src = pl.top_cell()
         pw = src.dbbox_per_layer(pl.find_layer(*bnd)).width()
         if k in sec.flip:  # mirrored about its own vertical centre line
-            t = kdb.DTrans(kdb.DTrans.M90, kdb.DVector(x0 + pw, 0))
+            tr = kdb.DTrans(kdb.DTrans.M90, kdb.DVector(x0 + pw, 0))
             xs = [round(pw - x, 4) for x in xs]
         else:
-            t = kdb.DTrans(kdb.DVector(x0, 0))
+            tr = kdb.DTrans(kdb.DVector(x0, 0))
         for li in pl.layer_indexes():
             info = pl.get_info(li)
             if (info.layer, info.datatype) == tuple(bnd):
@@ -677,24 +689,24 @@ def _compile_sections(sec: Sections) -> kdb.Layout:
             dst = top.shapes(ly.layer(info.layer, info.datatype))
             for sh in src.shapes(li).each():
                 if not sh.is_text():
-                    dst.insert(sh.dbox.transformed(t))
+                    dst.insert(sh.dbox.transformed(tr))
                 elif k in sec.flip:  # a label moves with its part but stays readable
                     tx = sh.dtext
                     at = kdb.DPoint(tx.trans.disp.x, tx.trans.disp.y)
-                    dst.insert(tx.moved(t * at - at))
+                    dst.insert(tx.moved(tr * at - at))
                 else:
-                    dst.insert(sh.dtext.transformed(t))
+                    dst.insert(sh.dtext.transformed(tr))
         xs_of.append([round(x + x0, 4) for x in xs])
         x0 = round(x0 + pw, 4)
     d = _Drawer(ly, top, sec.omit)
-    d.box("prBoundary", 0, 0, x0, T.HEIGHT)
+    d.box("prBoundary", 0, 0, x0, t.HEIGHT)
     m1 = kdb.Region(top.begin_shapes_rec(ly.layer(*LAYERS["Metal1"])))
     m1w = rule("M1.a")
     for k, ln in enumerate(sec.links):
         if not (0 <= ln.p0 < ln.p1 < len(sec.parts)):
             raise StickError(f"{sec.name}: stick: link {ln} between unknown parts")
         xa, xb = xs_of[ln.p0][ln.c0], xs_of[ln.p1][ln.c1]
-        y = T.LEVELS[ln.level]
+        y = t.LEVELS[ln.level]
         bar = kdb.DBox(xa, y - m1w / 2, xb, y + m1w / 2)
         # the bar may touch Metal1 only at its two ends (the columns it joins)
         keep = kdb.DBox(xa + m1w / 2 + rule("M1.b"), y - m1w / 2 - rule("M1.b"),
@@ -706,12 +718,13 @@ def _compile_sections(sec: Sections) -> kdb.Layout:
 
 
 def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
+    t = _t(stick)
     _check(stick)
     ly = kdb.Layout()
     ly.dbu = DBU
     top = ly.create_cell(stick.name)
     d = _Drawer(ly, top, stick.omit)
-    H = T.HEIGHT
+    H = t.HEIGHT
     cols = stick.cols
 
     # --- x placement
@@ -726,38 +739,38 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
         xs.append(x)
     if cols:
         span = xs[-1] + halves[-1][1]
-        edge = T.ACT_EDGE
+        edge = t.ACT_EDGE
         if any(isinstance(c, Gate) and c.p is not None for c in cols):
-            edge = max(edge, T.P_ACT_EDGE)  # the pMOS row reaches the column span
+            edge = max(edge, t.P_ACT_EDGE)  # the pMOS row reaches the column span
         need = span + 2 * edge
-        sites = int(math.ceil(need / T.SITE_W - 1e-9))
+        sites = int(math.ceil(need / t.SITE_W - 1e-9))
     else:
         span, sites = 0.0, 0
     if stick.sites is not None:
         if stick.sites < sites:
             raise StickError(f"{stick.name}: stick: needs {sites} sites, fixed at {stick.sites}")
         sites = stick.sites
-    lead_w = round(stick.lead * T.SITE_W, 4)
-    W = round(sites * T.SITE_W + lead_w, 4)
+    lead_w = round(stick.lead * t.SITE_W, 4)
+    W = round(sites * t.SITE_W + lead_w, 4)
     off = snap(lead_w + (W - lead_w - span) / 2, up=False)
     xs = [round(v + off, 4) for v in xs]
 
     # --- template: boundary, rails, wells, bias tracks
     d.box("prBoundary", 0, 0, W, H)
-    d.box("Metal1", 0, -T.RAIL_IN, W, T.RAIL_IN)
-    d.box("Metal1", 0, H - T.RAIL_IN, W, H + T.RAIL_IN)
-    d.box("NWell", 0, T.WELL_Y, W, H)
+    d.box("Metal1", 0, -t.RAIL_IN, W, t.RAIL_IN)
+    d.box("Metal1", 0, H - t.RAIL_IN, W, H + t.RAIL_IN)
+    d.box("NWell", 0, t.WELL_Y, W, H)
     if not stick.ties:  # a tap's NWell tie is N+ Activ: no pSD over it
-        d.box("pSD", 0, T.WELL_Y, W, H)
+        d.box("pSD", 0, t.WELL_Y, W, H)
     pins: list[tuple[str, str, kdb.DBox]] = [
-        ("Metal1", "VSS", kdb.DBox(0, -T.RAIL_IN, W, T.RAIL_IN)),
-        ("Metal1", "VDD", kdb.DBox(0, H - T.RAIL_IN, W, H + T.RAIL_IN)),
+        ("Metal1", "VSS", kdb.DBox(0, -t.RAIL_IN, W, t.RAIL_IN)),
+        ("Metal1", "VDD", kdb.DBox(0, H - t.RAIL_IN, W, H + t.RAIL_IN)),
     ]
-    for net, y in T.BIAS_TRACKS.items():
-        d.box(T.BIAS_LAYER, 0, y - T.BIAS_W / 2, W, y + T.BIAS_W / 2)
+    for net, y in t.BIAS_TRACKS.items():
+        d.box(t.BIAS_LAYER, 0, y - t.BIAS_W / 2, W, y + t.BIAS_W / 2)
 
     if stick.ties:
-        _draw_ties(d, W, stick.inner)
+        _draw_ties(d, t, W, stick.inner)
 
     a = rule("Cnt.a")
     c_enc = rule("Cnt.c")
@@ -775,22 +788,22 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
         if not isinstance(col, (Gate, Jump)):
             continue
         cx = xs[i]
-        for _, _, net, lvl, cont in _gate_segs(col):
+        for _, _, net, lvl, cont in _gate_segs(t, col):
             if not cont:
                 continue
-            y = T.LEVELS[lvl]
-            st = _seg_stub(col, lvl)
+            y = t.LEVELS[lvl]
+            st = _seg_stub(t, col, lvl)
             if st:
-                mid_m1.append((net, kdb.DBox(cx - T.PIN_W / 2, st[2][0], cx + T.PIN_W / 2,
+                mid_m1.append((net, kdb.DBox(cx - t.PIN_W / 2, st[2][0], cx + t.PIN_W / 2,
                                              st[2][1]), "stub"))
             elif _covered(stick, lvl, i):
                 mid_m1.append((net, kdb.DBox(cx - m1w / 2, y - hb, cx + m1w / 2, y + hb), "cap"))
             else:
                 hl = _lone_half()
-                mid_m1.append((net, kdb.DBox(cx - T.PIN_W / 2, y - hl, cx + T.PIN_W / 2, y + hl),
+                mid_m1.append((net, kdb.DBox(cx - t.PIN_W / 2, y - hl, cx + t.PIN_W / 2, y + hl),
                                "lone"))
     for w in stick.wires:
-        y, h = T.LEVELS[w.level], _wire_half(w)
+        y, h = t.LEVELS[w.level], _wire_half(w)
         mid_m1.append((w.net, kdb.DBox(xs[w.c0] - m1w / 2, y - h, xs[w.c1] + m1w / 2, y + h),
                        "wire"))
 
@@ -807,7 +820,7 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
             if not isinstance(col, Gate) or getattr(col, row) is None:
                 continue
             w = col.wn if row == "n" else col.wp
-            y0, y1 = _row_y(row, w)
+            y0, y1 = _row_y(t, row, w)
             xl = xs[i - 1] - (halves[i - 1][0] if i - 1 == 0 else 0)
             xr = xs[i + 1] + (halves[i + 1][1] if i + 1 == len(cols) - 1 else 0)
             # the shared diffusion belongs half to each device; a contacted one
@@ -857,7 +870,7 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
                 raise StickError(f"{stick.name}: stick: contacted column {i} has no device")
             cx = xs[i]
             bone = _dogbone(stick, i, row)
-            y0, y1 = _row_y(row, bone if bone is not None else min(ws))
+            y0, y1 = _row_y(t, row, bone if bone is not None else min(ws))
             # a strap that stays in its row keeps M1.b from middle Metal1 of
             # other nets within M1.b of its column: its contacts move away
             # (a dog-bone moves with them, towards the rail)
@@ -893,7 +906,7 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
                 st = H
             lvl = col.n_to if row == "n" else col.p_to
             if lvl is not None:
-                ly_ = T.LEVELS[lvl]
+                ly_ = t.LEVELS[lvl]
                 if row == "n":
                     st = max(st, ly_ + a / 2 + endc)
                 else:
@@ -927,26 +940,26 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
         if not isinstance(col, (Gate, Jump)):
             continue
         cx = xs[i]
-        for y0, y1, lvl, net, cont in ((s0, s1, lv, n_, c_) for s0, s1, n_, lv, c_ in _gate_segs(col)):
+        for y0, y1, lvl, net, cont in ((s0, s1, lv, n_, c_) for s0, s1, n_, lv, c_ in _gate_segs(t, col)):
             if isinstance(col, Gate):
                 ln_, lp_ = col.length("n"), col.length("p")
-                if abs(ln_ - lp_) < 1e-9 or not (y0 < T.LEVELS["LI"] < y1):
+                if abs(ln_ - lp_) < 1e-9 or not (y0 < t.LEVELS["LI"] < y1):
                     # one device's poly (a split half: its own row's length)
-                    gl = col.length("p") if y0 >= T.LEVELS["LI"] else col.length("n")
+                    gl = col.length("p") if y0 >= t.LEVELS["LI"] else col.length("n")
                     d.box("GatPoly", cx - gl / 2, y0, cx + gl / 2, y1)
                 else:  # one poly line over both rows: each row at its own length,
                     # the step at the middle level (off Activ)
-                    d.box("GatPoly", cx - ln_ / 2, y0, cx + ln_ / 2, T.LEVELS["LI"])
-                    d.box("GatPoly", cx - lp_ / 2, T.LEVELS["LI"], cx + lp_ / 2, y1)
+                    d.box("GatPoly", cx - ln_ / 2, y0, cx + ln_ / 2, t.LEVELS["LI"])
+                    d.box("GatPoly", cx - lp_ / 2, t.LEVELS["LI"], cx + lp_ / 2, y1)
             if not cont:
                 continue
-            ly_ = T.LEVELS[lvl]
-            d.box("GatPoly", cx - T.PAD / 2, ly_ - T.PAD / 2, cx + T.PAD / 2, ly_ + T.PAD / 2)
+            ly_ = t.LEVELS[lvl]
+            d.box("GatPoly", cx - t.PAD / 2, ly_ - t.PAD / 2, cx + t.PAD / 2, ly_ + t.PAD / 2)
             d.box("Cont", cx - a / 2, ly_ - a / 2, cx + a / 2, ly_ + a / 2, key=f"gcont:{i}:{lvl}")
-            st = _seg_stub(col, lvl)
+            st = _seg_stub(t, col, lvl)
             if st:
                 bus, v1y, (m0, m1_), (n0, n1) = st
-                d.box("Metal1", cx - T.PIN_W / 2, m0, cx + T.PIN_W / 2, m1_)
+                d.box("Metal1", cx - t.PIN_W / 2, m0, cx + t.PIN_W / 2, m1_)
                 d.box("Via1", cx - v / 2, v1y - v / 2, cx + v / 2, v1y + v / 2, key=f"stubv1:{i}:{lvl}")
                 d.box("Metal2", cx - m2w / 2, n0, cx + m2w / 2, n1)
                 d.box("Via2", cx - v / 2, bus - v / 2, cx + v / 2, bus + v / 2, key=f"stubv2:{i}:{lvl}")
@@ -957,38 +970,38 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
             else:
                 # a lone pad: a vertical Metal1 strip of at least M1.d area (a pin)
                 hl = _lone_half()
-                b = d.box("Metal1", cx - T.PIN_W / 2, ly_ - hl, cx + T.PIN_W / 2, ly_ + hl)
+                b = d.box("Metal1", cx - t.PIN_W / 2, ly_ - hl, cx + t.PIN_W / 2, ly_ + hl)
                 pins.append(("Metal1", net, b))
 
     # --- wires: horizontal Metal1 bars on a level; bias bars drop a Via1
     v = rule("V1.a")
     for k, w in enumerate(stick.wires):
-        ly_ = T.LEVELS[w.level]
+        ly_ = t.LEVELS[w.level]
         h = _wire_half(w)
         b = d.box("Metal1", xs[w.c0] - m1w / 2, ly_ - h, xs[w.c1] + m1w / 2, ly_ + h)
-        if w.net not in T.BIAS_TRACKS:  # a bias net's pin and label sit on its Metal3 track
+        if w.net not in t.BIAS_TRACKS:  # a bias net's pin and label sit on its Metal3 track
             pins.append(("Metal1", w.net, b))
-        if w.net in T.BIAS_TRACKS:
-            if abs(T.BIAS_TRACKS[w.net] - ly_) > 1e-6:
+        if w.net in t.BIAS_TRACKS:
+            if abs(t.BIAS_TRACKS[w.net] - ly_) > 1e-6:
                 raise StickError(f"{stick.name}: stick: bias wire {w.net} not on its track")
             vx = snap((xs[w.c0] + xs[w.c1]) / 2, up=False)
             # bar -> Via1 -> Metal2 landing pad -> Via2 -> Metal3 bias track
             d.box("Via1", vx - v / 2, ly_ - v / 2, vx + v / 2, ly_ + v / 2, key=f"via:{w.net}:{k}")
-            hx = T.BIAS_M2_PAD[0] / 2
-            hy = T.BIAS_M2_PAD[1] / 2
+            hx = t.BIAS_M2_PAD[0] / 2
+            hy = t.BIAS_M2_PAD[1] / 2
             d.box("Metal2", vx - hx, ly_ - hy, vx + hx, ly_ + hy, key=f"m2pad:{w.net}:{k}")
             d.box("Via2", vx - v / 2, ly_ - v / 2, vx + v / 2, ly_ + v / 2, key=f"via2:{w.net}:{k}")
             # the bias pin: the stretch of the Metal3 track over this bar (the
             # rest of the track is obstruction that joins neighbours by abutment)
-            pins.append((T.BIAS_LAYER, w.net, kdb.DBox(b.left, ly_ - T.BIAS_W / 2,
-                                                       b.right, ly_ + T.BIAS_W / 2)))
+            pins.append((t.BIAS_LAYER, w.net, kdb.DBox(b.left, ly_ - t.BIAS_W / 2,
+                                                       b.right, ly_ + t.BIAS_W / 2)))
 
     # --- Metal2 risers and bars, Metal3 buses (tap multiplexers)
     hv = v / 2 + rule("V1.c1")  # via half + endcap
     m2len = snap(rule("M2.d") / m2w)
 
     def lead_x(k: int) -> float:
-        return round(T.LEAD_X0 + k * T.SITE_W, 4)
+        return round(t.LEAD_X0 + k * t.SITE_W, 4)
 
     def land(x, y, key):  # Via1 onto Metal1: a Via1-wide Metal1 landing under it
         hw = v / 2 + rule("V1.c")
@@ -1009,7 +1022,7 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
             d.box("Via2", x - v / 2, y - v / 2, x + v / 2, y + v / 2, key=f"riserv2:{r.net}:{k}:{y}")
     for k, r in enumerate(stick.m1risers):
         x = lead_x(r.lead)
-        (_, v_lo, _, m2_lo), (_, v_hi, _, m2_hi) = _stub_at(r.lo, "n"), _stub_at(r.hi, "p")
+        (_, v_lo, _, m2_lo), (_, v_hi, _, m2_hi) = _stub_at(t, r.lo, "n"), _stub_at(t, r.hi, "p")
         hw = v / 2 + rule("V1.c")
         d.box("Metal1", x - hw, v_lo - hv, x + hw, v_hi + hv, key=f"m1riser:{r.net}:{k}")
         for y, (n0, n1), bus in ((v_lo, m2_lo, r.lo), (v_hi, m2_hi, r.hi)):
@@ -1025,19 +1038,19 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
     for k, b in enumerate(stick.buses):
         x0 = 0.0 if b.left_edge else (xs[b.c0] if b.c0 is not None else lead_x(b.lead0)) - hv
         x1 = W if b.right_edge else xs[b.c1] + hv
-        box = kdb.DBox(x0, b.y - T.BUS_W / 2, x1, b.y + T.BUS_W / 2)
+        box = kdb.DBox(x0, b.y - t.BUS_W / 2, x1, b.y + t.BUS_W / 2)
         d.box("Metal3", box.left, box.bottom, box.right, box.top, key=f"bus:{b.net}:{k}")
         if b.pin:
             # the pin: one site of the bus at its start (over the lead-in
             # riser), the rest is obstruction, like a bias pin: a router gets
             # a few access points instead of one per track crossing
             pins.append(("Metal3", b.net, kdb.DBox(box.left, box.bottom,
-                                                   min(box.right, box.left + T.SITE_W + 2 * hv),
+                                                   min(box.right, box.left + t.SITE_W + 2 * hv),
                                                    box.top)))
 
     # --- bridges: poly bars between the centre lines of their end columns
     for b in stick.bridges:
-        y0, y1 = _bridge_y(b)
+        y0, y1 = _bridge_y(t, b)
         d.box("GatPoly", xs[b.c0], y0, xs[b.c1], y1)
 
     # --- pins and labels
@@ -1045,7 +1058,7 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
     return ly, xs
 
 
-def _draw_ties(d: _Drawer, W: float, inner: bool = False):
+def _draw_ties(d: _Drawer, t, W: float, inner: bool = False):
     """Substrate tie under VSS (P+ in pSD) and NWell tie under VDD (N+).
 
     ``inner`` (a tie inside a cell): the tap cell's substrate tie pSD reaches
@@ -1054,23 +1067,23 @@ def _draw_ties(d: _Drawer, W: float, inner: bool = False):
     pSD.d inside the part (from the neighbouring sections' N+ Activ), with the
     Activ pSD.c1 inside it."""
     a, c, endc = rule("Cnt.a"), rule("Cnt.c"), rule("M1.c1")
-    H = T.HEIGHT
+    H = t.HEIGHT
     x0, x1 = rule("NW.e"), W - rule("NW.e")  # NWell tie keeps NW.e inside the cell
     if inner:
         sy0 = round(rule("pSD.b") + rule("pSD.c1"), 4)
-        sy1 = round(sy0 + T.TIE_ACT_W, 4)
+        sy1 = round(sy0 + t.TIE_ACT_W, 4)
         d.box("Activ", x0, sy0, x1, sy1)
         d.box("pSD", rule("pSD.d"), rule("pSD.b"), W - rule("pSD.d"),
               round(sy1 + rule("pSD.c1"), 4))
     else:
         # substrate tie: Activ above the rail edge margin, pSD over it (pSD.c1)
-        sy0 = T.ACT_EDGE
-        sy1 = round(sy0 + T.TIE_ACT_W, 4)
+        sy0 = t.ACT_EDGE
+        sy1 = round(sy0 + t.TIE_ACT_W, 4)
         d.box("Activ", x0, sy0, x1, sy1)
-        d.box("pSD", 0, 0, W, T.TAP_PSD_TOP)
+        d.box("pSD", 0, 0, W, t.TAP_PSD_TOP)
     # NWell tie: NW.e below the top edge
     ny1 = round(H - rule("NW.e"), 4)
-    ny0 = round(ny1 - T.TIE_ACT_W, 4)
+    ny0 = round(ny1 - t.TIE_ACT_W, 4)
     d.box("Activ", x0, ny0, x1, ny1)
     n = max(1, _ncont(x1 - x0))
     span = n * a + (n - 1) * rule("Cnt.b")
@@ -1089,8 +1102,9 @@ def _draw_ties(d: _Drawer, W: float, inner: bool = False):
 
 def _pins(d: _Drawer, stick: Stick, pins):
     """Pin shapes (datatype 2) and one label (datatype 25) per pin net."""
+    t = _t(stick)
     # bias nets are pins only of cells that connect to them (a Wire on the track)
-    wanted = set(stick.pins) | {"VDD", "VSS"} | {w.net for w in stick.wires if w.net in T.BIAS_TRACKS}
+    wanted = set(stick.pins) | {"VDD", "VSS"} | {w.net for w in stick.wires if w.net in t.BIAS_TRACKS}
     done = set()
     for layer, net, b in pins:
         if net not in wanted or b is None:
@@ -1099,7 +1113,7 @@ def _pins(d: _Drawer, stick: Stick, pins):
         if net not in done:
             done.add(net)
             if net in ("VDD", "VSS"):
-                x, y = b.center().x, (0.0 if net == "VSS" else T.HEIGHT)
+                x, y = b.center().x, (0.0 if net == "VSS" else t.HEIGHT)
             else:
                 x, y = b.center().x, b.center().y
             d.text(layer + ".text", net, round(x, 3), round(y, 3))
