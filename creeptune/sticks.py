@@ -759,18 +759,24 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
     d.box("prBoundary", 0, 0, W, H)
     d.box("Metal1", 0, -t.RAIL_IN, W, t.RAIL_IN)
     d.box("Metal1", 0, H - t.RAIL_IN, W, H + t.RAIL_IN)
-    d.box("NWell", 0, t.WELL_Y, W, H)
+    d.box("NWell", -t.NW_OUT, t.NW_Y0, W + t.NW_OUT, t.NW_Y1)
     if not stick.ties:  # a tap's NWell tie is N+ Activ: no pSD over it
-        d.box("pSD", 0, t.WELL_Y, W, H)
+        d.box("pSD", -t.PSD_OUT, t.PSD_Y0, W + t.PSD_OUT, t.PSD_Y1)
     pins: list[tuple[str, str, kdb.DBox]] = [
         ("Metal1", "VSS", kdb.DBox(0, -t.RAIL_IN, W, t.RAIL_IN)),
         ("Metal1", "VDD", kdb.DBox(0, H - t.RAIL_IN, W, H + t.RAIL_IN)),
     ]
+    biased = {w.net for w in stick.wires if w.net in t.BIAS_TRACKS}
     for net, y in t.BIAS_TRACKS.items():
-        d.box(t.BIAS_LAYER, 0, y - t.BIAS_W / 2, W, y + t.BIAS_W / 2)
+        if t.BIAS_ALL_CELLS or net in biased:
+            d.box(t.BIAS_LAYER, 0, y - t.BIAS_W / 2, W, y + t.BIAS_W / 2)
+            if t.BIAS_PIN_FULL:  # the whole track is the pin
+                pins.append((t.BIAS_LAYER, net, kdb.DBox(0, y - t.BIAS_W / 2, W, y + t.BIAS_W / 2)))
 
     if stick.ties:
         _draw_ties(d, t, W, stick.inner)
+    if t.FRAME_TIES:
+        _draw_frame_ties(d, t, W, sites + stick.lead)
 
     a = rule("Cnt.a")
     c_enc = rule("Cnt.c")
@@ -895,15 +901,19 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
                 d.box("Cont", cx - a / 2, cy - a / 2, cx + a / 2, cy + a / 2,
                       key=f"cont:{row}:{i}:{k}")
             sb, st = ys[0] - a / 2 - endc, ys[-1] + a / 2 + endc
-            if st - sb < m1_min_len:  # grow towards the rail (away from the middle)
-                if row == "n":
-                    sb = snap(st - m1_min_len, up=False)
-                else:
-                    st = snap(sb + m1_min_len)
             if row == "n" and net == "VSS":
                 sb = 0.0
-            if row == "p" and net == "VDD":
+            elif row == "p" and net == "VDD":
                 st = H
+            elif st - sb < m1_min_len:  # grow towards the rail (away from the
+                # middle), keeping M1.e from it, then away from it
+                lo, hi = t.RAIL_IN + rule("M1.e"), H - t.RAIL_IN - rule("M1.e")
+                if row == "n":
+                    sb = max(snap(st - m1_min_len, up=False), lo)
+                    st = max(st, snap(sb + m1_min_len))
+                else:
+                    st = min(snap(sb + m1_min_len), hi)
+                    sb = min(sb, snap(st - m1_min_len, up=False))
             lvl = col.n_to if row == "n" else col.p_to
             if lvl is not None:
                 ly_ = t.LEVELS[lvl]
@@ -991,10 +1001,12 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
             hy = t.BIAS_M2_PAD[1] / 2
             d.box("Metal2", vx - hx, ly_ - hy, vx + hx, ly_ + hy, key=f"m2pad:{w.net}:{k}")
             d.box("Via2", vx - v / 2, ly_ - v / 2, vx + v / 2, ly_ + v / 2, key=f"via2:{w.net}:{k}")
-            # the bias pin: the stretch of the Metal3 track over this bar (the
-            # rest of the track is obstruction that joins neighbours by abutment)
-            pins.append((t.BIAS_LAYER, w.net, kdb.DBox(b.left, ly_ - t.BIAS_W / 2,
-                                                       b.right, ly_ + t.BIAS_W / 2)))
+            # v1: the bias pin is the stretch of the Metal3 track over this bar
+            # (the rest of the track is obstruction that joins neighbours by
+            # abutment); v2: the whole track (above)
+            if not t.BIAS_PIN_FULL:
+                pins.append((t.BIAS_LAYER, w.net, kdb.DBox(b.left, ly_ - t.BIAS_W / 2,
+                                                           b.right, ly_ + t.BIAS_W / 2)))
 
     # --- Metal2 risers and bars, Metal3 buses (tap multiplexers)
     hv = v / 2 + rule("V1.c1")  # via half + endcap
@@ -1098,6 +1110,22 @@ def _draw_ties(d: _Drawer, t, W: float, inner: bool = False):
             d.box("Metal1", mx0, 0, mx1, cy + a / 2 + endc)
         else:
             d.box("Metal1", mx0, cy - a / 2 - endc, mx1, H)
+
+
+def _draw_frame_ties(d: _Drawer, t, W: float, sites: int):
+    """The kit frame's ties, in every v2 cell: a substrate tie (P+ Activ in
+    pSD) under VSS and an NWell tie (N+ Activ) under VDD, each a full-width
+    Activ strip centred on its rail with one Cont per site on the site's
+    centre line, under the rail's Metal1 (which encloses it)."""
+    a = rule("Cnt.a")
+    d.box("Activ", 0, t.SUB_TIE_ACT[0], W, t.SUB_TIE_ACT[1])
+    d.box("pSD", -t.PSD_OUT, t.SUB_TIE_PSD[0], W + t.PSD_OUT, t.SUB_TIE_PSD[1])
+    d.box("Activ", 0, t.NW_TIE_ACT[0], W, t.NW_TIE_ACT[1])
+    for key, (y0, y1) in (("vss", t.SUB_TIE_ACT), ("vdd", t.NW_TIE_ACT)):
+        cy = round((y0 + y1) / 2, 4)
+        for k in range(sites):
+            cx = round((k + 0.5) * t.SITE_W, 4)
+            d.box("Cont", cx - a / 2, cy - a / 2, cx + a / 2, cy + a / 2, key=f"tie:{key}:{k}")
 
 
 def _pins(d: _Drawer, stick: Stick, pins):

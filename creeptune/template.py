@@ -239,11 +239,13 @@ _V2_MID = _middle(round(3 * TRACK_H, 3))
 V2 = Template(
     NAME="v2", SITE="ct_site2", SITE_W=SITE_W, HEIGHT=KIT_HEIGHT, TRACK_H=TRACK_H,
     RAIL_W=KIT_RAIL_W, **_V2_MID,
-    # the lowest / highest Activ of a contacted diffusion: its strap's Metal1
-    # keeps the wide-metal space M1.e from the rail (and Activ clears the
-    # ties by Act.b, pSD by pSD.d: both smaller)
-    N_BOT_MIN=round(KIT_RAIL_W / 2 + rule("M1.e") + rule("M1.c1") - rule("Cnt.c"), 3),
-    P_TOP_MAX=round(KIT_HEIGHT - KIT_RAIL_W / 2 - rule("M1.e") - rule("M1.c1") + rule("Cnt.c"), 3),
+    # the lowest / highest Activ of a device row: a contacted diffusion's
+    # strap keeps the wide-metal space M1.e from the rail, and every gate
+    # keeps pSD.j from the substrate tie's pSD / pSD.i inside the pMOS pSD
+    N_BOT_MIN=round(max(KIT_RAIL_W / 2 + rule("M1.e") + rule("M1.c1") - rule("Cnt.c"),
+                        KIT_SUB_TIE_PSD[1] + rule("pSD.j")), 3),
+    P_TOP_MAX=round(min(KIT_HEIGHT - KIT_RAIL_W / 2 - rule("M1.e") - rule("M1.c1") + rule("Cnt.c"),
+                        KIT_PSD[1] - rule("pSD.i")), 3),
     NW_Y0=KIT_NW[0], NW_Y1=KIT_NW[1], NW_OUT=KIT_NW[2],
     PSD_Y0=KIT_PSD[0], PSD_Y1=KIT_PSD[1], PSD_OUT=KIT_PSD[2],
     FRAME_TIES=True, SUB_TIE_ACT=KIT_SUB_TIE, SUB_TIE_PSD=KIT_SUB_TIE_PSD,

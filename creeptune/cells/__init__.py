@@ -42,6 +42,8 @@ class Cell:
     care: str | None = None
     # select inputs held static (configuration): no timing arcs from them
     static: tuple[str, ...] = ()
+    # the row template it is drawn on (creeptune.template: "v1" or "v2")
+    template: str = "v1"
 
     def pin(self, name: str) -> Pin:
         for p in self.pins:
@@ -105,7 +107,7 @@ def all_cells() -> dict[str, Cell]:
             f"{PREFIX}csinv_x{x}", "csinv", "logic",
             [Pin("A", "input"), Pin("AN", "input"), Pin("Z", "output"), Pin("ZN", "output")]
             + BIAS + SUPPLY,
-            function={"Z": "~AN", "ZN": "~A"}))
+            function={"Z": "~AN", "ZN": "~A"}, template="v2"))
     # differential C2MOS stage: a latch, transparent while CLK = 1 (CLKB = ~CLK)
     for x in (1, 2):
         cells.append(Cell(
@@ -158,9 +160,9 @@ def all_cells() -> dict[str, Cell]:
             + BIAS + SUPPLY,
             function={"Z": "A"}, care=select_care(nb), static=tuple(sels)))
     cells.append(Cell(f"{PREFIX}tieh", "tie", "tie", [Pin("Z", "output")] + SUPPLY,
-                      function={"Z": "1'b1"}))
+                      function={"Z": "1'b1"}, template="v2"))
     cells.append(Cell(f"{PREFIX}tiel", "tie", "tie", [Pin("Z", "output")] + SUPPLY,
-                      function={"Z": "1'b0"}))
+                      function={"Z": "1'b0"}, template="v2"))
     cells.append(Cell(f"{PREFIX}tap", "tap", "tap", SUPPLY, sites=2))
     for n in (1, 2, 4):
         cells.append(Cell(f"{PREFIX}fill_{n}", "fill", "fill", SUPPLY, sites=n))

@@ -21,7 +21,7 @@ SIZE_PARAMS = ("wn", "wp", "wns", "wps", "l", "ls")
 # contact.  Lengths: up to 0.30, beyond which the stick compiler's fixed gate
 # pitch breaks Gat.b (seen for l >= 0.40 or ls >= 0.50 and some pairs between).
 BOUNDS = {
-    "wn": (0.40, T.WN_MAX), "wp": (0.40, T.WP_MAX),
+    "wn": (0.40, T.V2.WN_MAX), "wp": (0.40, T.V2.WP_MAX),
     "l": (0.13, 0.30), "ls": (0.13, 0.30),
 }
 # Each starve device shares an uncontacted diffusion (n1/p1) with its inverter
