@@ -95,13 +95,29 @@ def load(step: str, name: str) -> dict | None:
 
 
 def drc_context(c: Cell) -> tuple[Path, str]:
+    """(GDS, top) the cell's DRC runs on: v1, between two taps (the tap
+    alone); v2, between kit cells (creeptune.kitarrays.between_kit)."""
     if c.kind == "tap":
         return gds(c.name), c.name
+    if T.of(c) is T.V2:
+        return BUILD / "drc_ctx" / f"{c.name}_kit.gds", f"{c.name}_kit"
     return BUILD / "drc_ctx" / f"{c.name}_taps.gds", f"{c.name}_taps"
 
 
 def lvs_context(c: Cell) -> Path:
+    """The layout LVS and kpex read: a v1 cell is tapless (its row between
+    taps, flattened); a v2 cell carries its own ties (the cell itself)."""
+    if T.of(c) is T.V2:
+        return gds(c.name)
     return BUILD / "lvs_ctx" / f"{c.name}.gds"
+
+
+def v1_cells(lib: dict[str, Cell]) -> list[str]:
+    return sorted(n for n, c in lib.items() if T.of(c) is T.V1)
+
+
+def v2_cells(lib: dict[str, Cell]) -> list[str]:
+    return sorted(n for n, c in lib.items() if T.of(c) is T.V2)
 
 
 # ----------------------------------------------------------------- steps
@@ -127,6 +143,7 @@ def step_netlist(cells: list[Cell], jobs: int) -> dict:
 
 def step_gds(cells: list[Cell]) -> dict:
     from .arrays import abutment_array, between_taps, lvs_context as mk_lvs
+    from .kitarrays import between_kit, kit_arrays
     from .layout import build_gds
     out = {}
     for c in cells:
@@ -138,6 +155,9 @@ def step_gds(cells: list[Cell]) -> dict:
         if not gds(need).exists():
             build_gds(lib[need], gds(need))
     for c in cells:
+        if T.of(c) is T.V2:
+            between_kit(c.name, BUILD / "gds", drc_context(c)[0])
+            continue
         if c.kind != "tap":
             between_taps(c.name, BUILD / "gds", drc_context(c)[0])
         if c.kind in ("logic", "tie", "latch"):
@@ -145,7 +165,10 @@ def step_gds(cells: list[Cell]) -> dict:
     for c in lib.values():
         if not gds(c.name).exists():
             build_gds(c, gds(c.name))
-    abutment_array(sorted(lib), BUILD / "gds", BUILD / "drc_ctx" / f"{ABUT}.gds", ABUT)
+    # the v1 abutment array (v1 cells: one row height); the v2 cells beside
+    # the kit's (creeptune.kitarrays)
+    abutment_array(v1_cells(lib), BUILD / "gds", BUILD / "drc_ctx" / f"{ABUT}.gds", ABUT)
+    kit_arrays(v2_cells(lib), BUILD / "gds", BUILD / "drc_ctx")
     return out
 
 
@@ -163,6 +186,19 @@ def _drc_array(_: Cell | None = None) -> dict:
     pairs = apart.read_text().split("\n") if apart.exists() else []
     return {"ok": r.clean, "context": ABUT, "counts": r.counts,
             "pairs_wider_than_tap_span": [p for p in pairs if p]}
+
+
+def _kit_array_items() -> list:
+    """run_parallel extras: one DRC per kit-abutment array (creeptune.kitarrays)."""
+    from .kitarrays import array_tops
+
+    def drc_of(top):
+        def run(_=None) -> dict:
+            from .checks.drc import run_drc
+            r = run_drc(BUILD / "drc_ctx" / f"{top}.gds", top, BUILD / "runs" / "drc" / top)
+            return {"ok": r.clean, "context": top, "counts": r.counts}
+        return run
+    return [(top, drc_of(top), None) for top in array_tops(v2_cells(all_cells()))]
 
 
 def _lvs_one(c: Cell) -> dict:
@@ -462,7 +498,8 @@ def main(argv=None) -> int:
                 return 2
             res = run_parallel(st, STEPS[st], pdl, a.jobs)
         else:
-            extra = [(ABUT, _drc_array, None)] if st == "drc" and not a.cells else []
+            extra = [(ABUT, _drc_array, None)] + _kit_array_items() \
+                if st == "drc" and not a.cells else []
             res = run_parallel(st, STEPS[st], cells, a.jobs, extra)
         bad = [n for n, r in res.items() if not r.get("ok")]
         print(f"== {st}: {len(res) - len(bad)}/{len(res)} ok in {time.time() - t0:.1f} s", flush=True)

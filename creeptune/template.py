@@ -116,7 +116,7 @@ TIE_ACT_W = 0.30  # height of a tie's Activ strip (Cont + 2 Cnt.c + margin)
 INNER_TIE_SITES = 3
 
 
-@dataclass(frozen=True)
+@dataclass(frozen=True, eq=False)
 class Template:
     """One row template: the numbers the stick compiler, the views and the
     checks use (the module-level names of the same spelling are v1's)."""
