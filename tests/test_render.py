@@ -58,3 +58,30 @@ def test_cli(cell_gds, tmp_path):
                  "--width", "200"]) == 0
     assert {p.name for p in out.glob("*.png")} == {f"{CELL}.png", "template.png"}
     _check_png(out / f"{CELL}.png", width=200)
+
+
+def test_render_template_v2(tmp_path):
+    """v2's picture: a PNG, and the dimensions drawn are T.V2's numbers."""
+    from creeptune import template as T
+
+    def num(v):
+        return f"{v:.3f}".rstrip("0").rstrip(".")
+
+    labels = {}
+    png = render_template_png(tmp_path / "template_v2.png", dpi=60, t=T.V2, labels=labels)
+    _check_png(png)
+    assert labels["WN_MAX"] == f"WN_MAX {num(T.V2.WN_MAX)}"
+    assert labels["WP_MAX"] == f"WP_MAX {num(T.V2.WP_MAX)}"
+    assert labels["RAIL_W"].startswith(f"RAIL_W {num(T.V2.RAIL_W)}\n")
+    assert labels["SITE_W"] == f"SITE_W {num(T.V2.SITE_W)}"
+    assert labels["TRACK_H"] == f"TRACK_H {num(T.V2.TRACK_H)}"
+    assert labels["NW_OUT"] == f"NW_OUT {num(T.V2.NW_OUT)}"
+    assert labels["PSD_OUT"] == f"PSD_OUT {num(T.V2.PSD_OUT)}"
+    for key in ("HEIGHT", "LN", "LI", "LP", "NW_Y0", "NW_Y1", "PSD_Y0", "PSD_Y1"):
+        assert labels[key].startswith(f"{num(getattr(T.V2, key))}  "), key
+    assert T.V2.WN_MAX != T.V1.WN_MAX and T.V2.HEIGHT != T.V1.HEIGHT  # not v1's numbers
+    # v1 draws none of the kit frame's extras
+    v1 = {}
+    render_template_png(tmp_path / "template.png", dpi=60, labels=v1)
+    assert v1["WN_MAX"] == f"WN_MAX {num(T.V1.WN_MAX)}"
+    assert not {"TRACK_H", "NW_OUT", "PSD_OUT", "NW_Y0"} & set(v1)
