@@ -35,25 +35,32 @@ KIT_MAP = KIT / "libs.tech/klayout/tech/sg13g2.map"
 
 
 def run_openroad(out: Path, lef: Path, libs: list[Path], cdl: Path, timeout=1800) -> dict:
-    out.mkdir(parents=True, exist_ok=True)
-    env = {**kit_env(), "CT_TECH_LEF": str(TECH_LEF), "CT_LEF": str(lef),
+    env = {"CT_TECH_LEF": str(TECH_LEF), "CT_LEF": str(lef),
            "CT_LIBS": " ".join(str(l) for l in libs), "CT_VERILOG": str(VERILOG),
            "CT_TOP": TOP, "CT_OUT": str(out), "CT_TAP": "ct_tap",
            "CT_FILLS": "ct_fill_4 ct_fill_2 ct_fill_1", "CT_TAP_DIST": "30",
            "CT_TRACKS": str(TRACKS), "CT_CDL": str(cdl)}
+    return openroad(TCL, out, env, TOP, timeout)
+
+
+def openroad(tcl: Path, out: Path, env_vars: dict[str, str], top: str, timeout=1800) -> dict:
+    """Run an OpenROAD script (inputs in ``env_vars``) in ``out``; it prints
+    CT_ROUTE_DRVS and CT_DONE.  Router violations, area and warnings back."""
+    out.mkdir(parents=True, exist_ok=True)
+    env = {**kit_env(), **env_vars}
     log = out / "openroad.log"
     try:
         with open(log, "w") as f:
-            r = subprocess.run(["openroad", "-exit", "-no_init", str(TCL)], cwd=out, env=env,
+            r = subprocess.run(["openroad", "-exit", "-no_init", str(tcl)], cwd=out, env=env,
                                stdout=f, stderr=subprocess.STDOUT, timeout=timeout)
     except FileNotFoundError as e:
-        raise CheckError(TOP, "openroad", "openroad not found on PATH") from e
+        raise CheckError(top, "openroad", "openroad not found on PATH") from e
     except subprocess.TimeoutExpired as e:
-        raise CheckError(TOP, "openroad", f"timed out after {timeout} s") from e
+        raise CheckError(top, "openroad", f"timed out after {timeout} s") from e
     text = log.read_text()
     if r.returncode != 0 or "CT_DONE" not in text:
         tail = "\n".join(text.splitlines()[-15:])
-        raise CheckError(TOP, "openroad", f"failed (rc {r.returncode}); log {log}:\n{tail}")
+        raise CheckError(top, "openroad", f"failed (rc {r.returncode}); log {log}:\n{tail}")
     m = re.search(r"CT_ROUTE_DRVS (\d+)", text)
     area = re.search(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", text)
     warnings = [l for l in text.splitlines() if l.startswith("[WARNING")]
@@ -63,8 +70,11 @@ def run_openroad(out: Path, lef: Path, libs: list[Path], cdl: Path, timeout=1800
             "warnings": warnings, "log": str(log)}
 
 
-def merge_gds(def_path: Path, lef_files: list[Path], cell_gds: list[Path], out: Path) -> Path:
-    """Read the routed DEF (vias and wires from the LEF), put our cells' GDS in."""
+def merge_gds(def_path: Path, lef_files: list[Path], cell_gds: list[Path], out: Path,
+              top_name: str = TOP, library_gds: list[Path] = ()) -> Path:
+    """Read the routed DEF (vias and wires from the LEF), put our cells' GDS in
+    (``cell_gds``: one file per cell, named after it) and the cells of the
+    ``library_gds`` files (e.g. the kit's, many cells per file)."""
     opt = kdb.LoadLayoutOptions()
     cfg = opt.lefdef_config
     cfg.map_file = str(KIT_MAP)
@@ -72,33 +82,41 @@ def merge_gds(def_path: Path, lef_files: list[Path], cell_gds: list[Path], out: 
     cfg.read_lef_with_def = False
     ly = kdb.Layout()
     ly.read(str(def_path), opt)
-    top = ly.cell(TOP)
+    top = ly.cell(top_name)
     if top is None:
-        raise CheckError(TOP, "merge", f"no cell {TOP} in {def_path}")
+        raise CheckError(top_name, "merge", f"no cell {top_name} in {def_path}")
     names = {p.stem for p in cell_gds}
+    for p in library_gds:
+        lib = kdb.Layout()
+        lib.read(str(p))
+        names |= {c.name for c in lib.each_cell()}
+    placed = set()
     for c in ly.each_cell():
         if c.name in names:
             c.clear()
-    for p in cell_gds:
+            placed.add(c.name)
+    for p in [*cell_gds, *library_gds]:
         ly.read(str(p))
     for c in ly.each_cell():
-        if c.name in names and c.is_empty():
-            raise CheckError(TOP, "merge", f"cell {c.name} has no GDS")
+        if c.name in placed and c.is_empty():
+            raise CheckError(top_name, "merge", f"cell {c.name} has no GDS")
     out_ly = kdb.Layout()
     out_ly.dbu = ly.dbu
-    t = out_ly.create_cell(TOP)
+    t = out_ly.create_cell(top_name)
     t.copy_tree(top)
     return write_gds(out_ly, out)
 
 
-def lvs_layout(merged: Path, def_path: Path, out: Path) -> Path:
+def lvs_layout(merged: Path, def_path: Path, out: Path, top_name: str = TOP,
+               row_height: float | None = None) -> Path:
     """The merged block for a flat LVS: our cells' own labels removed (flattened
     they would rename the block's nets, e.g. ``IN`` to ``A|IN``), VDD and VSS
-    labelled on the first row's rails (the block's supply ports)."""
+    labelled on the first row's rails (the block's supply ports; rows
+    ``row_height`` um high, default the v1 template's)."""
     from .kit import LAYERS
     ly = kdb.Layout()
     ly.read(str(merged))
-    top = ly.cell(TOP)
+    top = ly.cell(top_name)
     texts = [ly.find_layer(*LAYERS[n]) for n in ("Metal1.text", "Metal2.text", "Metal3.text")]
     for c in ly.each_cell():
         if c.cell_index() != top.cell_index():
@@ -107,10 +125,10 @@ def lvs_layout(merged: Path, def_path: Path, out: Path) -> Path:
                     c.shapes(li).clear()
     m = re.search(r"^ROW \S+ \S+ (\d+) (\d+) (\S+)", def_path.read_text(), re.M)
     if not m:
-        raise CheckError(TOP, "lvs", f"no ROW in {def_path}")
+        raise CheckError(top_name, "lvs", f"no ROW in {def_path}")
     x, y, orient = int(m.group(1)), int(m.group(2)), m.group(3)
     from . import template as T
-    h = int(round(T.HEIGHT / ly.dbu))
+    h = int(round((T.HEIGHT if row_height is None else row_height) / ly.dbu))
     vss_y, vdd_y = (y, y + h) if orient == "N" else (y + h, y)
     li = ly.layer(*LAYERS["Metal1.text"])
     top.shapes(li).insert(kdb.Text("VSS", kdb.Trans(kdb.Vector(x + 100, vss_y))))
@@ -118,12 +136,16 @@ def lvs_layout(merged: Path, def_path: Path, out: Path) -> Path:
     return write_gds(ly, out)
 
 
-def run_sta(out: Path, libs: list[Path], tag: str) -> dict:
-    """OpenSTA on the routed netlist with one Liberty corner: the worst path."""
+V1_CONSTRAINTS = ("set_load 0.010 [all_outputs]", "set_input_transition 0.1 [all_inputs]")
+
+
+def run_sta(out: Path, libs: list[Path], tag: str, top_name: str = TOP,
+            constraints: tuple[str, ...] = V1_CONSTRAINTS) -> dict:
+    """OpenSTA on the routed netlist (``out/block.v``) with one Liberty corner
+    and ``constraints`` (Tcl lines): the worst path."""
     tcl = out / f"sta_{tag}.tcl"
     lines = [f"read_liberty {l}" for l in libs]
-    lines += [f"read_verilog {out / 'block.v'}", f"link_design {TOP}",
-              "set_load 0.010 [all_outputs]", "set_input_transition 0.1 [all_inputs]",
+    lines += [f"read_verilog {out / 'block.v'}", f"link_design {top_name}", *constraints,
               "report_checks -unconstrained -path_delay max -digits 4", "exit"]
     tcl.write_text("\n".join(lines) + "\n")
     log = out / f"sta_{tag}.log"
@@ -132,12 +154,13 @@ def run_sta(out: Path, libs: list[Path], tag: str) -> dict:
                            stderr=subprocess.STDOUT, timeout=600)
     text = log.read_text()
     if r.returncode != 0:
-        raise CheckError(TOP, "sta", f"sta failed (rc {r.returncode}), log {log}")
+        raise CheckError(top_name, "sta", f"sta failed (rc {r.returncode}), log {log}")
     warn = [l for l in text.splitlines() if re.search(r"warning|error", l, re.I)]
     m = re.search(r"^\s*([\d.]+)\s+data arrival time", text, re.M)
     path = [l.strip() for l in text.splitlines() if re.match(r"^\s*Startpoint|^\s*Endpoint", l)]
+    sl = re.search(r"^\s*(-?[\d.]+)\s+slack", text, re.M)
     return {"arrival_ns": float(m.group(1)) if m else None, "path": path, "warnings": warn,
-            "log": str(log)}
+            "slack_ns": float(sl.group(1)) if sl else None, "log": str(log)}
 
 
 def instance_count(def_path: Path) -> dict[str, int]:

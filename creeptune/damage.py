@@ -16,6 +16,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from . import template as T
 from .arrays import between_taps, lvs_context
 from .cells import Cell, get_cell
 from .checks.common import CheckError
@@ -57,9 +58,20 @@ def _workdir(base: Path, tag: str, src_gds: Path) -> Path:
     return w
 
 
+def _lvs_ctx(w: Path, c: Cell) -> Path:
+    """The layout LVS and kpex read, as the flow makes it (flow.lvs_context):
+    a v1 cell's row between taps, flattened; a v2 cell itself (own ties)."""
+    out = w / "lvs" / f"{c.name}.gds"
+    if T.of(c) is T.V2:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(w / "gds" / f"{c.name}.gds", out)
+        return out
+    return lvs_context(c.name, w / "gds", out)
+
+
 def _run_lvs(w: Path, c: Cell, cdl: Path) -> str:
     from .checks.lvs import run_lvs
-    ctx = lvs_context(c.name, w / "gds", w / "lvs" / f"{c.name}.gds")
+    ctx = _lvs_ctx(w, c)
     try:
         r = run_lvs(ctx, cdl, c.name, w / "runs" / "lvs")
     except CheckError as e:
@@ -69,8 +81,14 @@ def _run_lvs(w: Path, c: Cell, cdl: Path) -> str:
 
 def _run_drc(w: Path, c: Cell) -> tuple[str, dict]:
     from .checks.drc import run_drc
-    ctx = between_taps(c.name, w / "gds", w / "drc" / f"{c.name}_taps.gds")
-    r = run_drc(ctx, f"{c.name}_taps", w / "runs" / "drc")
+    if T.of(c) is T.V2:  # the flow's v2 context: between kit cells
+        from .kitarrays import between_kit
+        top = f"{c.name}_kit"
+        ctx = between_kit(c.name, w / "gds", w / "drc" / f"{top}.gds")
+    else:
+        top = f"{c.name}_taps"
+        ctx = between_taps(c.name, w / "gds", w / "drc" / f"{top}.gds")
+    r = run_drc(ctx, top, w / "runs" / "drc")
     return ("pass" if r.clean else f"FAIL ({r.counts})"), r.counts
 
 
@@ -80,7 +98,7 @@ def _run_pex_sim(w: Path, c: Cell, cdl: Path) -> tuple[str, str]:
     from .checks.pex import run_pex
     ctx = w / "lvs" / f"{c.name}.gds"
     if not ctx.exists():
-        lvs_context(c.name, w / "gds", ctx)
+        _lvs_ctx(w, c)
     try:
         net = run_pex(ctx, cdl, c.name, w / "runs" / "pex", threads=1)
     except CheckError as e:
@@ -215,7 +233,10 @@ def inner_node_cut(base: Path, src_gds: Path, cdl: Path, cell="ct_csinv_x1") -> 
         xm = (xg0 + xg1) // 2
         half = int(round(0.025 / ly.dbu))
         act = kdb.Region(top.shapes(li_act))
-        cut = kdb.Region(kdb.Box(xm - half, 0, xm + half, int(round(2.52 / ly.dbu))))
+        t = T.of(c)  # the nMOS row only (not a v2 cell's substrate tie)
+        y0 = t.SUB_TIE_ACT[1] + rule("Act.b") / 2 if t.FRAME_TIES else 0.0
+        cut = kdb.Region(kdb.Box(xm - half, int(round(y0 / ly.dbu)), xm + half,
+                                 int(round(t.LI / ly.dbu))))
         top.shapes(li_act).clear()
         top.shapes(li_act).insert(act - cut)
     _edit_gds(g, cell, fn)

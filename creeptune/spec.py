@@ -12,6 +12,8 @@ Data
               energy and area limits, loads, the kit cells that answer them.
 ``BUFFER``    ``ct_se2diff_x*`` / ``ct_diff2se_x*``: peak limit against the kit buffer.
 ``CI``        the CI budget and its last measured value, with provenance.
+``MIXED_BLOCK`` the mixed block's timing constraints (tests/cases/mixed_block.sdc
+              reads them; ``creeptune.mixblock`` passes them in).
 ``NOT_BUILT`` the parts of the brief not built yet and the known faults, one
               :class:`NotBuilt` row each (part, status, reason, issue); the
               not-met list carries every one of them.  A row leaves when its
@@ -104,9 +106,25 @@ class CIBudget:
                        "issue 24 not yet measured cleanly on 2 cores)")
 
 
+@dataclass(frozen=True)
+class MixedBlockSpec:
+    """Constraints of the mixed block (tests/cases/mixed_block.v: kit flip-flops
+    and inverters around our v2 cells).  ns and pF: the kit's Liberty is read
+    first, so its units are the SDC's.  ``static_ports`` (the bias) are false
+    paths."""
+    clock_port: str = "CLK"
+    clock_period_ns: float = 5.0
+    input_delay_ns: float = 1.0
+    output_delay_ns: float = 1.0
+    input_transition_ns: float = 0.1
+    load_pF: float = 0.010
+    static_ports: tuple[str, ...] = ("VBN", "VBP")
+
+
 HOLDFIX = HoldFixSpec()
 BUFFER = BufferSpec()
 CI = CIBudget()
+MIXED_BLOCK = MixedBlockSpec()
 
 
 class NotBuilt(NamedTuple):
@@ -129,9 +147,10 @@ NOT_BUILT: tuple[NotBuilt, ...] = (
              "release 2, not started: no step runs the kit's mismatch or statistical "
              "model sections (mos_tt_mismatch, mos_tt_stat, ...)", "release 2"),
     NotBuilt("Template v2: cells in the kit's rows", NOT_BUILT_STATUS,
-             "initialize_floorplan refuses our ct_site 0.48 x 5.04 um beside the kit's "
-             "CoreSite 0.48 x 3.78 um (IFP-0054): our cells cannot sit in the kit's rows "
-             "beside kit cells", "14, 17, 18"),
+             "template v2 (ct_site2, 0.48 x 3.78 um) holds the tie cells and ct_csinv_*; "
+             "the other families are still drawn on ct_site 0.48 x 5.04 um, which "
+             "initialize_floorplan refuses beside the kit's CoreSite (IFP-0054): those "
+             "cells cannot sit in the kit's rows beside kit cells", "17, 18"),
     NotBuilt("Liberty: multi-output internal power booked twice", KNOWN_FAULT,
              "each output's internal_power table books the whole cell's energy for the "
              "edge: Z + ZN sum to 1.8-2.6 x the energy measured with both outputs loaded "

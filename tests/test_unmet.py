@@ -12,11 +12,9 @@ a check of its own, which then joins CHECKS.
 """
 from __future__ import annotations
 
-import importlib.util
 import json
 import math
 import re
-import sys
 from pathlib import Path
 
 import pytest
@@ -100,12 +98,16 @@ def kit_core_site() -> tuple[float, float]:
     return float(m.group(1)), float(m.group(2))
 
 
-def template_v2_missing(tmpl) -> str:
-    """Not built while our site (template SITE_W x HEIGHT) is not the kit's CoreSite."""
+def template_v2_missing(templates: dict, cells: dict) -> str:
+    """Not built while a cell is drawn on a template (``templates``: name ->
+    Template) whose site is not the kit's CoreSite (today: the v1 cells)."""
     w, h = kit_core_site()
-    if math.isclose(tmpl.SITE_W, w, abs_tol=1e-6) and math.isclose(tmpl.HEIGHT, h, abs_tol=1e-6):
+    off = sorted(n for n, c in cells.items()
+                 if not math.isclose(templates[c.template].HEIGHT, h, abs_tol=1e-6)
+                 or not math.isclose(templates[c.template].SITE_W, w, abs_tol=1e-6))
+    if not off:
         return ""
-    return f"{tmpl.SITE} {tmpl.SITE_W:g} x {tmpl.HEIGHT:g} um, kit CoreSite {w:g} x {h:g} um"
+    return f"{len(off)} cells ({off[0]}, ...) not on a {w:g} x {h:g} um site"
 
 
 _UNIT = re.compile(r"capacitive_load_unit\s*\(\s*([\d.]+)\s*,\s*(\w+)\s*\)")
@@ -262,25 +264,12 @@ def leakage_deck(tmp_path: Path, monkeypatch, name: str = "ct_tgmux2_x1") -> str
     return decks[0]
 
 
-def load_template(path: Path):
-    """A template.py (planted or real) as a module of the creeptune package."""
-    name = f"creeptune._planted_{path.stem}_{abs(hash(str(path)))}"
-    s = importlib.util.spec_from_file_location(name, path)
-    m = importlib.util.module_from_spec(s)
-    sys.modules[name] = m
-    try:
-        s.loader.exec_module(m)
-    finally:
-        del sys.modules[name]
-    return m
-
-
 # part -> the fact on the committed files (a description, "" when gone);
 # the shunt check needs tmp_path and monkeypatch (the deck is captured)
 CHECKS = {
     BICMOS: lambda **_: bicmos_missing(bicmos_paths()),
     MONTE_CARLO: lambda **_: monte_carlo_missing(monte_carlo_paths()),
-    TEMPLATE_V2: lambda **_: template_v2_missing(template),
+    TEMPLATE_V2: lambda **_: template_v2_missing(template.TEMPLATES, all_cells()),
     TG_PINCAP: lambda **_: tg_pincap_fault(LIBS),
     SHUNT: lambda tmp_path, monkeypatch: shunt_fault(leakage_deck(tmp_path, monkeypatch)),
     C2MOS_FALL: lambda **_: c2mos_fall_fault(LIBS),
@@ -441,15 +430,18 @@ def test_monte_carlo_scan_leaves_out_the_rows_own_reason():
     assert ROOT / "creeptune" / "sim.py" in monte_carlo_paths()
 
 
-@pytest.mark.parametrize("height,fault", [(3.78, False), (3.785, True), (5.04, True)])
-def test_template_v2_just_past(tmp_path, height, fault):
+@pytest.mark.parametrize("height,on_v1,fault", [(3.78, 0, False), (3.785, 0, True),
+                                                 (3.78, 1, True)])
+def test_template_v2_just_past(height, on_v1, fault):
+    """Every cell on v2 at the kit's height: built; v2 0.005 um off, or one
+    cell left on v1: not built."""
     assert kit_core_site() == (0.48, 3.78)
-    p = tmp_path / "template.py"
-    p.write_text((ROOT / "creeptune" / "template.py").read_text()
-                 + f"\nHEIGHT = {height!r}  # planted\n")
-    t = load_template(p)
-    assert t.HEIGHT == height and t.SITE_W == template.SITE_W
-    (assert_fault if fault else assert_fixed)(TEMPLATE_V2, template_v2_missing(t))
+    from dataclasses import replace
+    cells = {n: replace(c, template="v2") for n, c in all_cells().items()}
+    for n in sorted(cells)[:on_v1]:
+        cells[n] = replace(cells[n], template="v1")
+    tpls = {"v1": template.V1, "v2": replace(template.V2, HEIGHT=height)}
+    (assert_fault if fault else assert_fixed)(TEMPLATE_V2, template_v2_missing(tpls, cells))
 
 
 @pytest.mark.parametrize("unit,fault", [("(1, pf)", False), ("(1,PF)", False),
