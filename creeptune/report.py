@@ -22,7 +22,7 @@ def _verdict(r) -> str:
 
 
 def collect(build: Path) -> dict:
-    out = {"template": T.describe(), "cells": {}}
+    out = {"template": {t.NAME: T.describe(t) for t in T.TEMPLATES.values()}, "cells": {}}
     names = sorted(all_cells()) + ["ct_abut"]
     for n in names:
         out["cells"][n] = {s: _load(build, s, n) for s in STEPS}
@@ -94,7 +94,7 @@ def write_report(build: Path) -> Path:
         for n, m in mono.items():
             _mono_png(n, m["delays_ps"], rep / "png" / f"mono_{n}.png")
     lines += ["", "Pictures: `png/<cell>.png` (layout, kit colours), `png/template.png` "
-              "(the template, dimensioned)."]
+              "(template v1, dimensioned), `png/template_v2.png` (template v2)."]
     _pngs(build, rep / "png")
     out = rep / "summary.md"
     out.write_text("\n".join(lines) + "\n")
@@ -131,3 +131,4 @@ def _pngs(build: Path, out: Path):
     for g in sorted((build / "gds").glob("*.gds")):
         render_cell_png(g, g.stem, out / f"{g.stem}.png")
     render_template_png(out / "template.png")
+    render_template_png(out / "template_v2.png", t=T.V2)

@@ -282,10 +282,28 @@ def _metrics(d) -> dict:
             "ipeak_uA": max(d.ipeak_vdd_uA, d.ipeak_vss_uA)}
 
 
+def _contexts(cand: Cell, gdir: Path, work: Path) -> tuple[Path, str, Path]:
+    """(DRC layout, its top, LVS/kpex layout) of a candidate whose GDS is in
+    ``gdir``, as the flow makes them (flow.drc_context / lvs_context): a v1
+    cell between taps (built here with the fills), a v2 cell between kit
+    cells and, for LVS, alone (its own ties)."""
+    from .arrays import between_taps, lvs_context
+    from .layout import build_gds
+    name = cand.name
+    if T.of(cand) is T.V2:
+        from .kitarrays import between_kit
+        top = f"{name}_kit"
+        return between_kit(name, gdir, work / "drc_ctx" / f"{top}.gds"), top, gdir / f"{name}.gds"
+    lib = all_cells()
+    for need in ("ct_tap", "ct_fill_1", "ct_fill_2", "ct_fill_4"):
+        build_gds(lib[need], gdir / f"{need}.gds")
+    return (between_taps(name, gdir, work / "drc_ctx" / f"{name}_taps.gds"), f"{name}_taps",
+            lvs_context(name, gdir, work / "lvs_ctx" / f"{name}.gds"))
+
+
 def evaluate(cell: Cell, params: dict, work: Path, corners: list[str],
              window_ps: float | None = None) -> dict:
     """Sign-off chain + simulation of one candidate; never raises."""
-    from .arrays import between_taps, lvs_context
     from .checks.drc import run_drc
     from .checks.lvs import run_lvs
     from .checks.pex import run_pex
@@ -312,9 +330,6 @@ def evaluate(cell: Cell, params: dict, work: Path, corners: list[str],
         step = "gds"
         cand = Cell(**{**cell.__dict__, "params": params})
         gdir = work / "gds"
-        lib = all_cells()
-        for need in ("ct_tap", "ct_fill_1", "ct_fill_2", "ct_fill_4"):
-            build_gds(lib[need], gdir / f"{need}.gds")
         build_gds(cand, gdir / f"{name}.gds")
         import klayout.db as kdb
         ly = kdb.Layout()
@@ -323,13 +338,12 @@ def evaluate(cell: Cell, params: dict, work: Path, corners: list[str],
         bb = top.dbbox_per_layer(ly.find_layer(189, 4))
         res["width_um"] = round(bb.width(), 4)
         res["area_um2"] = round(bb.width() * bb.height(), 4)
-        drc_gds = between_taps(name, gdir, work / "drc_ctx" / f"{name}_taps.gds")
-        lvs_gds = lvs_context(name, gdir, work / "lvs_ctx" / f"{name}.gds")
+        drc_gds, drc_top, lvs_gds = _contexts(cand, gdir, work)
 
         # DRC, LVS and pex are independent tool runs: run them side by side
         step = "drc/lvs/pex"
         with ThreadPoolExecutor(max_workers=3) as ex:
-            fd = ex.submit(run_drc, drc_gds, f"{name}_taps", work / "drc")
+            fd = ex.submit(run_drc, drc_gds, drc_top, work / "drc")
             fl = ex.submit(run_lvs, lvs_gds, cdl, name, work / "lvs")
             fp = ex.submit(run_pex, lvs_gds, cdl, name, work / "pex", threads=1)
             for f in (fd, fl, fp):  # wait for all before judging any

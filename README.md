@@ -33,10 +33,47 @@ Everything generated goes to the ignored `build/` folder:
 `build/pex/<cell>.spice`, `build/reports/`.  One step at a time:
 `.venv-tools/bin/python -m creeptune.flow {netlist,gds,drc,lvs,pex,sim,mono,xor,report} [--cells a,b]`.
 
-## The template
+## The templates
 
 All numbers live in `creeptune/template.py`; the kit's layers and rules (read from
 the kit's `sg13g2_tech_mod.json`, under the kit's rule names) in `creeptune/kit.py`.
+A cell names its template (`Cell.template` in `creeptune/cells/__init__.py`).
+Two exist while the library moves (issues "Template v2", 1 to 3 of 3):
+
+* **v2** (`ct_site2`, the kit's row height): the tie cells and the
+  current-starved stages `ct_csinv_x*`; our cells sit in the kit's rows,
+  interleaved with kit cells.
+* **v1** (`ct_site`, 5.04 um): every other family, until it moves; v1 cells
+  cannot share rows with kit cells (OpenROAD refuses a 5.04 um site beside the
+  kit's 3.78 um CoreSite, IFP-0054).
+
+### Template v2
+
+![template v2](docs/template_v2.png)
+
+| quantity | value | why |
+|---|---|---|
+| SITE | `ct_site2`, 0.48 x 3.78 um, SYMMETRY Y; macros SYMMETRY X Y | the kit's CoreSite size: `initialize_floorplan` makes rows of both sites at the same y and the placer interleaves our cells and the kit's; 3.78 = 9 tracks of 0.42, so flipped rows keep the Metal1/Metal3 tracks |
+| Metal1 rails | VSS at y=0, VDD at y=3.78, 0.44 wide, centred on the edge | the kit's rails (its LEF), so ours and the kit's join by abutment |
+| ties | every cell: a substrate tie under VSS (Activ y -0.15..0.15, full width, pSD -0.18..0.18 reaching 0.07 past the sides) and an NWell tie under VDD (N+ Activ 3.63..3.93); one Cont per site on the site's centre line, under the rail | the kit's cells carry theirs the same way: no tap cell in a mixed row, and every device is well inside LU.a / LU.b of a tie |
+| NWell | y 1.75 .. 4.17, 0.24 past the left and right edges | the kit's edges at the boundary, so the wells of neighbours merge without a notch (the kit's flip-flop sits at 1.74: the kit-abutment arrays check it) |
+| pSD over the pMOS row | y 1.76 .. 3.60, 0.07 past the sides | the kit's; 0.03 short of the NWell tie's N+ Activ |
+| levels LN / LI / LP | y 1.26 / 1.68 / 2.10 (Metal1/Metal3 tracks 3, 4, 5) | the v1 middle (bias pads on LN and LP, input pads on LI, poly-only levels BN 1.175 / BP 2.185) moved down as far as the nMOS row allows: above LN it stays clear of the NWell (NW.c), the pMOS row starts inside NWell and pSD |
+| bias tracks | Metal3, 0.20 wide, VBN at y=1.26, VBP at y=2.10 (on the 0.42 grid, never on a rail); drawn only in cells whose devices use bias, where the whole track across the cell is the pin | kit cells have no Metal3, so a track cannot run through a mixed row by abutment: the router joins the pins (bias nets as dont_touch signal nets); a cell without bias leaves Metal3 to the router |
+| input pins | Metal1 pads 0.21 wide on LI (y=1.68) | as in v1 |
+| nMOS Activ | y 0.48 .. 1.04: width up to 0.56 | bottom: pSD.j (0.30) from the substrate tie's pSD, and a strap's Metal1 M1.e (0.22) from the rail; top: Cnt.e from the LN pads |
+| pMOS Activ | y 2.32 .. 3.30: width up to 0.98 | top: pSD.i (0.30) inside the pSD edge at 3.60; bottom: Cnt.e from the LP pads |
+
+The frame (rails, ties, NWell and pSD edges) is the kit's interface, read from
+its LEF and GDS; `tests/test_template.py` reads them again and compares.  No kit
+cell is copied or traced: everything inside the frame comes from the stick
+compiler.  **No v2 tap and no v2 fill:** every v2 cell carries its own ties, so
+no row (mixed, or of our cells only) needs a tap (the kit has none, and the
+ORFS platform's tapcell step only cuts rows); the kit's fills
+(`sg13g2_fill_1/2/4/8`, `sg13g2_decap_4/8`) have the same frame and fill any
+width from one site, so a v2 fill would only duplicate them.
+
+### Template v1
 
 ![template](docs/template.png)
 
