@@ -100,6 +100,7 @@ test: venvs
 	@$(call timed,liberty-check,$(FLOW) liberty-check)
 	@$(call timed,unit,$(MAKE) --no-print-directory unit)
 	@$(call timed,block,$(TOOLS) -m creeptune.block)
+	@$(call timed,mixblock,$(TOOLS) -m creeptune.mixblock)
 	@$(call timed,kit-compare,$(TOOLS) -m creeptune.kitcompare --test)
 	@$(call timed,report,$(FLOW) report)
 	@$(TOOLS) -m creeptune.unmet
@@ -107,6 +108,11 @@ test: venvs
 # place and route tests/cases/block.v, merged GDS through the kit DRC and LVS
 block: netlist gds
 	$(TOOLS) -m creeptune.block
+
+# kit cells and our v2 cells in the same rows: place and route
+# tests/cases/mixed_block.v, placement check from the DEF, kit DRC and LVS
+mixblock: netlist gds
+	$(TOOLS) -m creeptune.mixblock
 
 # sizing loop (creeptune.size): `make size CELL=ct_csinv_x1 TARGET=300p [CORNER=typ]
 # [MAXEVALS=32] [POLISH=24]` writes the chosen sizes to creeptune/cells/sizes.json and

@@ -25,7 +25,8 @@ KIT_ROW = KIT_NEIGHBOURS  # the cells of the kit rows, in turn
 ROW_KINDS = {"even": ("N", "FN"), "odd": ("FS", "S")}
 ORIENTS = ("N", "FN", "FS", "S")
 GROUP = 3  # v2 cells per array
-ROW_W = 80.0  # target row width (um); a row ends at a kit cell at most one pair past it
+# row widths tried, in sites (0.48 um): 24 .. 120 um
+ROW_W_RANGE = (50, 251)
 PREFIX = "ct_kitabut_"
 EPS = 1e-4
 
@@ -133,14 +134,19 @@ def _cut(seq: Row, width: dict[str, float], limit: float, cut_at) -> list[Row]:
     return rows
 
 
-def _pair_rows(names: list[str], index: int, parts: int, width, limit) -> list[tuple[str, Row]]:
+def _pair_piece(names: list[str], index: int, parts: int) -> list[str]:
     """Part ``index`` of ``parts`` of a sequence in which every ordered pair
-    of v2 cells sits side by side, in rows between two kit inv_1 cells,
-    alternately even and odd rows."""
+    of v2 cells sits side by side (consecutive parts share one cell)."""
     seq = pair_sequence(sorted(set(names)))
     step = -(-(len(seq) - 1) // parts)
     piece = seq[index * step: (index + 1) * step + 1]
-    if len(piece) < 2:
+    return piece if len(piece) > 1 else []
+
+
+def _pair_rows(piece: list[str], width, limit) -> list[tuple[str, Row]]:
+    """``piece`` in rows between two kit inv_1 cells, alternately even and
+    odd rows."""
+    if not piece:
         return []
     wrap = 2 * width[CONTEXT_KIT]
     rows = _cut([(n, "N") for n in piece], width, limit - wrap, lambda e: True)
@@ -152,15 +158,26 @@ def _pair_rows(names: list[str], index: int, parts: int, width, limit) -> list[t
     return out
 
 
-def plan(names: list[str], width: dict[str, float]) -> dict[str, list[tuple[str, Row]]]:
-    """top -> its rows with v2 cells, (kind, row), before padding and stacking."""
+def plan(names: list[str], width: dict[str, float]) -> dict[str, list[Row]]:
+    """top -> its rows bottom-up, stacked and padded: of the row widths
+    ROW_W_RANGE allows, the one that gives the array the least area (the kit
+    DRC's time grows with it), the narrower of equals."""
     groups = _groups(names)
-    is_kit = lambda e: e[0].startswith("sg13g2_")  # noqa: E731
     out = {}
-    for i, (top, group) in enumerate(zip(array_tops(names), groups)):
-        rows = [(kind, r) for kind in ROW_KINDS
-                for r in _cut(_kit_sequence(group, kind), width, ROW_W, is_kit)]
-        out[top] = rows + _pair_rows(names, i, len(groups), width, ROW_W)
+    for i, top in enumerate(array_tops(names)):
+        seqs = [(kind, _kit_sequence(groups[i], kind)) for kind in ROW_KINDS]
+        piece = _pair_piece(names, i, len(groups))
+        best = None
+        for n in range(*ROW_W_RANGE):
+            limit = round(n * T.V2.SITE_W, 4)
+            rows = [(kind, r) for kind, seq in seqs
+                    for r in _cut(seq, width, limit, lambda e: _is_kit(e[0]))]
+            rows += _pair_rows(piece, width, limit)
+            area = len(_order([k for k, _ in rows])) * max(
+                sum(width[c] for c, _ in r) for _, r in rows)
+            if best is None or area < best[0] - EPS:
+                best = (area, rows)
+        out[top] = stack(best[1], width)
     return out
 
 
@@ -190,25 +207,31 @@ def _kit_row(index: int, width: dict[str, float], total: float, own: str) -> Row
     return _pad(row, width, total, own)
 
 
-def stack(rows: list[tuple[str, Row]], width: dict[str, float]) -> list[Row]:
-    """Rows bottom-up, y = 3.78 k: a kit row, then the rows with v2 cells,
-    each followed by a kit row; row k is even (N / FN) or odd (FS / S) by k,
-    and an extra kit row switches parity between the kinds.  Every row is
-    padded to the widest, so the kit rows share the whole rail."""
-    total = max(sum(width[n] for n, _ in r) for _, r in rows)
-    out: list[Row] = []
-
-    def add_kit():
-        out.append(_kit_row(len(out), width, total, ("N", "FS")[len(out) % 2]))
-    add_kit()
-    for kind in ROW_KINDS:
-        for k, r in rows:
+def _order(kinds: list[str]) -> list[int | None]:
+    """Bottom-up, the index of the row with v2 cells each row holds (None:
+    a kit row): a kit row, then each such row followed by a kit row, the
+    odd kind first; an extra kit row switches parity between the kinds."""
+    out: list[int | None] = [None]
+    for kind in ("odd", "even"):
+        for i, k in enumerate(kinds):
             if k != kind:
                 continue
             if ROW_KINDS[kind] != ROW_KINDS[("even", "odd")[len(out) % 2]]:
-                add_kit()
-            out.append(_pad(r, width, total, ROW_KINDS[kind][0]))
-            add_kit()
+                out.append(None)
+            out += [i, None]
+    return out
+
+
+def stack(rows: list[tuple[str, Row]], width: dict[str, float]) -> list[Row]:
+    """Rows bottom-up, y = 3.78 k (:func:`_order`): row k is even (N / FN)
+    or odd (FS / S) by k, each row with v2 cells between two kit rows.
+    Every row is padded to the widest, so the kit rows share whole rails."""
+    total = max(sum(width[n] for n, _ in r) for _, r in rows)
+    out: list[Row] = []
+    for k, i in enumerate(_order([kind for kind, _ in rows])):
+        own = ("N", "FS")[k % 2]
+        out.append(_kit_row(k, width, total, own) if i is None
+                   else _pad(rows[i][1], width, total, own))
     return out
 
 
@@ -216,12 +239,13 @@ def kit_arrays(names: list[str], gds_dir: Path, out_dir: Path) -> list[Path]:
     """Write the kit-abutment arrays of the v2 cells ``names``:
     ``out_dir/<top>.gds`` for each of :func:`array_tops`."""
     out = []
-    for top_name, rows in plan(names, _widths(names, gds_dir)).items():
+    width = _widths(names, gds_dir)
+    for top_name, rows in plan(names, width).items():
         ly = kdb.Layout()
         ly.dbu = DBU
         top = ly.create_cell(top_name)
         cells = _cells(ly, names, gds_dir)
-        for k, row in enumerate(stack(rows, {n: _boundary_w(c) for n, c in cells.items()})):
+        for k, row in enumerate(rows):
             _place(top, [(cells[n], o) for n, o in row], round(k * T.V2.HEIGHT, 4))
         out.append(write_gds(ly, Path(out_dir) / f"{top_name}.gds"))
     return out

@@ -10,7 +10,7 @@ Then, from the routed DEF:
 
 * the rows' sequences of masters; the placement check passes only when some
   row holds our cells (``ct_*``) and kit cells (``sg13g2_*``) interleaved, fill
-  cells not counted (:func:`mixed_rows`);
+  and decap cells not counted (:func:`mixed_rows`);
 * router violations (0 required);
 * our GDS and the kit's merged into the DEF: kit DRC ``--no_density`` clean;
 * kit LVS (``run_lvs.py``, verdict from its log) against OpenROAD's
@@ -43,6 +43,9 @@ KIT_LEF = KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 KIT_LIB = KIT / "libs.ref/sg13g2_stdcell/lib"
 KIT_SITE = "CoreSite"
 KIT_FILLS = ("sg13g2_fill_8", "sg13g2_fill_4", "sg13g2_fill_2", "sg13g2_fill_1")
+# physical-only cells the placement check does not count (an ORFS flow fills
+# with the decaps too)
+NOT_COUNTED = frozenset(KIT_FILLS) | {"sg13g2_decap_4", "sg13g2_decap_8"}
 BIAS_NETS = ("VBN", "VBP")
 OURS, KITS = "ct_", "sg13g2_"
 CORNER_FILES = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
@@ -106,7 +109,7 @@ def interleaved(masters: list[str], ignore: frozenset[str] = frozenset()) -> boo
     return runs >= 3
 
 
-def mixed_rows(rows: list[Row], ignore: frozenset[str] = frozenset(KIT_FILLS)) -> list[float]:
+def mixed_rows(rows: list[Row], ignore: frozenset[str] = NOT_COUNTED) -> list[float]:
     """The y of every row holding ours and kit cells interleaved."""
     return [r.y for r in rows if interleaved(r.masters, ignore)]
 
@@ -119,11 +122,11 @@ def placement_check(def_path: Path) -> dict:
                       "mixed": r.y in mixed} for r in rows]}
 
 
-def row_text(r: dict, ignore=frozenset(KIT_FILLS)) -> str:
+def row_text(r: dict, ignore=NOT_COUNTED) -> str:
     seq = [n for n in r["masters"] if n not in ignore]
     fills = len(r["masters"]) - len(seq)
     return (f"y={r['y']:7.2f} {'MIXED ' if r['mixed'] else '      '}"
-            f"{' '.join(seq) or '(empty)'}  [+{fills} fill]")
+            f"{' '.join(seq) or '(empty)'}  [+{fills} fill/decap]")
 
 
 # ----------------------------------------------------------------- inputs
@@ -234,11 +237,13 @@ def lvs(out: Path, gds: Path, cdl: Path) -> dict:
 
 
 def summary(res: dict) -> list[str]:
-    lines = [f"[mixblock] rows (bottom up; fills counted, not listed):"]
-    lines += [f"  {row_text(r)}" for r in res.get("placement", {}).get("rows", [])]
-    pl = res.get("placement", {})
-    lines.append(f"[mixblock] placement: {'ok' if pl.get('ok') else 'FAIL'}: rows mixing ours "
-                 f"and the kit's (interleaved) at y = {pl.get('mixed_rows_y')}")
+    lines = []
+    pl = res.get("placement")
+    if pl:
+        lines.append("[mixblock] rows of the routed DEF (bottom up; fill cells counted, not listed):")
+        lines += [f"  {row_text(r)}" for r in pl["rows"]]
+        lines.append(f"[mixblock] placement: {'ok' if pl['ok'] else 'FAIL'}: rows mixing ours "
+                     f"and the kit's (interleaved) at y = {pl['mixed_rows_y']} um")
     if "drvs" in res:
         lines.append(f"[mixblock] router violations: {res['drvs']}")
     for c, st in res.get("sta", {}).items():

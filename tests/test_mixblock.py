@@ -31,7 +31,14 @@ def test_side_by_side_is_rejected_and_fills_do_not_count():
     r = check("mixrows_adjacent.def")
     assert not r["ok"]
     row = r["rows"][0]["masters"]
-    assert M.interleaved(row, frozenset()) and not M.interleaved(row, frozenset(M.KIT_FILLS))
+    assert M.interleaved(row, frozenset()) and not M.interleaved(row, M.NOT_COUNTED)
+
+
+def test_decaps_do_not_count():
+    row = M.Row(0.0, ["CoreSite", "ct_site2"], ["ct_csinv_x1", "sg13g2_decap_8", "ct_tieh"])
+    assert M.mixed_rows([row]) == []
+    row.masters[1] = "sg13g2_inv_1"
+    assert M.mixed_rows([row]) == [0.0]
 
 
 def test_one_row_mixed_once_passes():

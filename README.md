@@ -104,8 +104,8 @@ tracks across its full width.
 
 | cell | what | status |
 |---|---|---|
-| `ct_csinv_x1` | differential current-starved inverter stage: A->ZN, AN->Z, bias VBN/VBP | all checks pass |
-| `ct_csinv_x2`, `ct_csinv_x4` | the same stage with 2 / 4 starved fingers per device | all checks pass |
+| `ct_csinv_x1` | differential current-starved inverter stage: A->ZN, AN->Z, bias VBN/VBP; **template v2** | all checks pass, in the kit's rows (kit-abutment arrays, mixed block) |
+| `ct_csinv_x2`, `ct_csinv_x4` | the same stage with 2 / 4 starved fingers per device; **template v2** | all checks pass, in the kit's rows |
 | `ct_c2mos_x1`, `ct_c2mos_x2` | differential C2MOS latch stage: transparent while CLK = 1, holds while CLK = 0 (bias unused) | all checks pass |
 | `ct_dly200_x1`, `ct_dly400_x1` | quiet hold-fix delays A->Z ([docs/quiet_holdfix.md](docs/quiet_holdfix.md)): a small input stage (dly200: plain; dly400: starved, bias VBN/VBP) and a weak long-channel output inverter, no bias on the output | all checks pass; every quiet target met at typ and slow: 201.8 / 402.1 ps at 10 fF, peak 0.24x / 0.20x the kit dlygate4sd2 / sd3, energy 0.41x / 0.32x, area 1.00x / 1.19x |
 | `ct_dly{100,800}_x1`, `ct_dly{100,200,400,800}_x2` | hold-fix delays A->Z: starved differential chains, output inverter, bias VBN/VBP | all checks pass; quiet targets not met (rows of the not-met list; issue "Quiet hold-fix cells (2 of 2)"); sized for delay by the loop (`reports/size_<cell>.md`) at 10 fF: dly100_x2 101 ps, dly200_x2 204 ps, dly400_x2 401 ps, dly800 824 / 815 ps; dly100_x1 cannot reach 100 ps (fastest drawable point 110.7 ps), kept at 123 ps |
@@ -114,9 +114,9 @@ tracks across its full width.
 | `ct_tgmux8_x1` | 8:1 of the same kind, 36.96 um: two 4:1 groups (S0, S1) and a 2:1 section (S2) in one cell; code = 4*S2 + 2*S1 + S0 | all checks pass |
 | `ct_pdl2_x1` | 2-bit programmable delay line A->Z: starved chain tapped every 2 stages, one TG stack per tap onto a Metal3 bus, two-inverter output buffer; bias VBN/VBP; selects S0/S0B, S1/S1B | all checks pass; monotonic at typ and slow (`mono`) |
 | `ct_pdl3_x1` | 3-bit programmable delay line A->Z, 48.48 um: the 2-bit line (S0, S1), a tie, a 1-bit coarse line (S2, taps 10 stages apart) in one cell; code = 4*S2 + 2*S1 + S0 | all checks pass; monotonic at typ and slow, max abs DNL 0.40 LSB at typ (`mono`) |
-| `ct_tieh`, `ct_tiel` | tie-high / tie-low (no gate on a rail) | all checks pass |
-| `ct_tap` | substrate + NWell tie, 2 sites; also the row endcap | all checks pass |
-| `ct_fill_1`, `ct_fill_2`, `ct_fill_4` | fill, 1/2/4 sites | all checks pass |
+| `ct_tieh`, `ct_tiel` | tie-high / tie-low (no gate on a rail); **template v2** | all checks pass, in the kit's rows |
+| `ct_tap` | v1 only: substrate + NWell tie, 2 sites; also the row endcap (v2 cells carry their own ties) | all checks pass |
+| `ct_fill_1`, `ct_fill_2`, `ct_fill_4` | v1 only: fill, 1/2/4 sites (v2 rows take the kit's fills) | all checks pass |
 
 The tap multiplexers and the PDL (issue 4): design, select wiring and stick
 compiler additions in [docs/tap_mux.md](docs/tap_mux.md).
@@ -148,15 +148,21 @@ long devices, in [docs/quiet_holdfix.md](docs/quiet_holdfix.md).
 ## Sign-off checks (`make test`)
 
 * **DRC**: the kit's `run_drc.py --no_density` with the extra rules on; zero errors
-  required.  `ct_tap` alone; every other cell between two taps 30 um apart
+  required.  v1: `ct_tap` alone; every other v1 cell between two taps 30 um apart
   (filled with fill cells; a cell wider than that, with its own tie, between
-  two abutting taps); an abutment array in which every ordered pair of
-  cells sits side by side, in N and FS rows sharing rails.
+  two abutting taps); an abutment array in which every ordered pair of v1
+  cells sits side by side, in N and FS rows sharing rails.  v2: each cell
+  between two kit `sg13g2_inv_1` (`creeptune/kitarrays.py`), and the
+  **kit-abutment arrays**: every v2 cell beside `sg13g2_fill_1`,
+  `sg13g2_decap_4`, `sg13g2_inv_1`, `sg13g2_dfrbpq_1` and `sg13g2_tiehi` on
+  both sides, in N, FN, FS and S, under and over kit rows sharing the rails
+  (the kit's GDS is instanced into `build/` only).
 * **LVS**: the kit's `run_lvs.py` against the hand-written CDL, verdict read from
-  the log.  Logic and tie cells are tapless, so their bulks connect only through a
+  the log.  v1 logic and tie cells are tapless, so their bulks connect only through a
   tap: LVS runs on the cell between its taps (the DRC context, flattened).  Tap
   and fill cells have no devices (the kit extractor writes an empty netlist for
-  them); they are checked inside every other cell's context.
+  them); they are checked inside every other cell's context.  A v2 cell carries
+  its own ties: LVS (and kpex) run on the cell alone.
 * **Extraction + simulation**: klayout-pex 2.5D (CC) with the CDL; the step fails
   when kpex's own LVS does not match.  ngspice on the extracted netlist at typ
   (mos_tt, 1.20 V, 25 C) and slow (mos_ss, 1.08 V, 125 C): every input vector's
