@@ -24,10 +24,12 @@ KIT_ROW = KIT_NEIGHBOURS  # the cells of the kit rows, in turn
 # cells, odd rows (mirrored, VSS above) FS / S cells; the first is the row's own
 ROW_KINDS = {"even": ("N", "FN"), "odd": ("FS", "S")}
 ORIENTS = ("N", "FN", "FS", "S")
-GROUP = 3  # v2 cells per array
-# row widths tried, in sites (0.48 um): 24 .. 120 um
-ROW_W_RANGE = (50, 251)
+GROUP = 3  # v2 cells per kit-neighbour array
+PAIRS = 450  # ordered pairs of v2 cells per pair array
+# row widths tried, in sites (0.48 um): 24 .. 240 um in steps of 0.96 um
+ROW_W_RANGE = (50, 501, 2)
 PREFIX = "ct_kitabut_"
+PAIR_PREFIX = "ct_kitpairs_"
 EPS = 1e-4
 
 
@@ -93,11 +95,24 @@ def _groups(names: list[str]) -> list[list[str]]:
     return [s[i:i + GROUP] for i in range(0, len(s), GROUP)]
 
 
+def _arrays(names: list[str]) -> list[tuple[str, list[str], list[str]]]:
+    """(top, the cells whose kit-neighbour rows it holds, its piece of the
+    pair sequence) of every array: one per GROUP cells, then one per PAIRS
+    ordered pairs of cells (consecutive pieces share one cell)."""
+    out = [(PREFIX + g[0].removeprefix("ct_"), g, []) for g in _groups(names)]
+    seq = pair_sequence(sorted(set(names))) if names else []
+    parts = -(-(len(seq) - 1) // PAIRS)
+    step = -(-(len(seq) - 1) // parts) if parts else 0
+    for i in range(parts):
+        out.append((f"{PAIR_PREFIX}{i}", [], seq[i * step:(i + 1) * step + 1]))
+    return out
+
+
 def array_tops(names: list[str]) -> list[str]:
     """Top cell names of the kit-abutment arrays of ``names`` (file
-    ``build/drc_ctx/<top>.gds`` each): one per GROUP v2 cells, named after
-    the group's first cell; the same names give the same tops."""
-    return [PREFIX + g[0].removeprefix("ct_") for g in _groups(names)]
+    ``build/drc_ctx/<top>.gds`` each): ``ct_kitabut_<first cell>`` per GROUP
+    cells, ``ct_kitpairs_<i>`` per PAIRS pairs; the same names, the same tops."""
+    return [top for top, _, _ in _arrays(names)]
 
 
 def _kit_sequence(group: list[str], kind: str) -> Row:
@@ -134,15 +149,6 @@ def _cut(seq: Row, width: dict[str, float], limit: float, cut_at) -> list[Row]:
     return rows
 
 
-def _pair_piece(names: list[str], index: int, parts: int) -> list[str]:
-    """Part ``index`` of ``parts`` of a sequence in which every ordered pair
-    of v2 cells sits side by side (consecutive parts share one cell)."""
-    seq = pair_sequence(sorted(set(names)))
-    step = -(-(len(seq) - 1) // parts)
-    piece = seq[index * step: (index + 1) * step + 1]
-    return piece if len(piece) > 1 else []
-
-
 def _pair_rows(piece: list[str], width, limit) -> list[tuple[str, Row]]:
     """``piece`` in rows between two kit inv_1 cells, alternately even and
     odd rows."""
@@ -162,11 +168,9 @@ def plan(names: list[str], width: dict[str, float]) -> dict[str, list[Row]]:
     """top -> its rows bottom-up, stacked and padded: of the row widths
     ROW_W_RANGE allows, the one that gives the array the least area (the kit
     DRC's time grows with it), the narrower of equals."""
-    groups = _groups(names)
     out = {}
-    for i, top in enumerate(array_tops(names)):
-        seqs = [(kind, _kit_sequence(groups[i], kind)) for kind in ROW_KINDS]
-        piece = _pair_piece(names, i, len(groups))
+    for top, group, piece in _arrays(names):
+        seqs = [(kind, _kit_sequence(group, kind)) for kind in ROW_KINDS if group]
         best = None
         for n in range(*ROW_W_RANGE):
             limit = round(n * T.V2.SITE_W, 4)

@@ -47,20 +47,27 @@ def test_cell_on_site_grid_with_rails_and_bias(name, tmp_path):
     ly.read(str(build_gds(c, tmp_path / "c.gds")))
     top = ly.cell(name)
     bnd = top.dbbox_per_layer(ly.find_layer(*LAYERS["prBoundary"]))
-    assert abs(bnd.height() - T.HEIGHT) < 1e-6
-    assert abs(bnd.width() / T.SITE_W - round(bnd.width() / T.SITE_W)) < 1e-6
+    t = T.of(c)
+    assert abs(bnd.height() - t.HEIGHT) < 1e-6
+    assert abs(bnd.width() / t.SITE_W - round(bnd.width() / t.SITE_W)) < 1e-6
     texts = set()
     for lname in ("Metal1.text", "Metal3.text"):
         li = ly.find_layer(*LAYERS[lname])
         if li is not None:
             texts |= {s.text.string for s in top.shapes(li).each() if s.is_text()}
     assert {p.name for p in c.pins} <= texts
-    # both bias tracks run across the full width on their layer
-    m2 = kdb.Region(top.begin_shapes_rec(ly.find_layer(*LAYERS[T.BIAS_LAYER]))).merged()
-    for y in T.BIAS_TRACKS.values():
+    # v1: both bias tracks run across the full width on their layer, in every
+    # cell; v2: only in cells with bias pins (there the whole track is the pin)
+    li = ly.find_layer(*LAYERS[t.BIAS_LAYER])
+    m3 = kdb.Region() if li is None else kdb.Region(top.begin_shapes_rec(li)).merged()
+    pins = {p.name for p in c.pins}
+    for net, y in t.BIAS_TRACKS.items():
         probe = kdb.Region(kdb.Box(0, int(round(y * 1000)) - 1, int(round(bnd.width() * 1000)),
                                    int(round(y * 1000)) + 1))
-        assert (probe - m2).is_empty()
+        if t.BIAS_ALL_CELLS or net in pins:
+            assert (probe - m3).is_empty()
+        else:
+            assert (probe & m3).is_empty()
 
 
 def test_width_outside_template_is_an_error():
@@ -86,7 +93,7 @@ def test_gate_at_row_end_is_an_error():
 def test_width_changes_geometry(tmp_path):
     c = get_cell("ct_csinv_x1")
     a = build_gds(c, tmp_path / "a.gds")
-    c.params["wn"] = round(c.params["wn"] + 0.1, 3)
+    c.params["wn"] = round(c.params["wn"] - 0.1, 3)
     b = build_gds(c, tmp_path / "b.gds")
     assert _md5(a) != _md5(b)
 
@@ -297,17 +304,19 @@ def test_sections_link_refuses_to_cross_metal1():
 
 
 def test_untied_reach_of_cells(tmp_path):
-    """arrays._untied: a plain cell is untied across its width, the tap not at
-    all, ct_pdl3_x1 only from each edge to its own tie."""
+    """arrays._untied: a plain v1 cell is untied across its width, the tap
+    and a v2 cell (ties in every cell) not at all, ct_pdl3_x1 only from each
+    edge to its own tie."""
     from creeptune.arrays import _untied
     out = {}
-    for name in ("ct_csinv_x1", "ct_tap", "ct_pdl3_x1"):
+    for name in ("ct_c2mos_x1", "ct_tap", "ct_csinv_x1", "ct_pdl3_x1"):
         ly = kdb.Layout()
         ly.read(str(build_gds(get_cell(name), tmp_path / f"{name}.gds")))
         out[name] = (_untied(ly.top_cell()), ly.top_cell().dbbox().width())
-    (l, r), w = out["ct_csinv_x1"]
+    (l, r), w = out["ct_c2mos_x1"]
     assert l == r == pytest.approx(w)
     assert out["ct_tap"][0] == (0.0, 0.0)
+    assert out["ct_csinv_x1"][0] == (0.0, 0.0)
     (l, r), w = out["ct_pdl3_x1"]
     assert 0 < l < 25 and 0 < r < 25 and l + r < w - 1.0  # the tie: 3 sites
 
