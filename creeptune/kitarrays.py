@@ -1,6 +1,63 @@
 """DRC context layouts of v2 cells beside the kit's own cells.
 
-(docstring placeholder)
+A v2 cell (creeptune.template.V2) sits in the kit's rows: same height, same
+rails, NWell and implant edges at its boundary, its own ties.  Its contexts
+are therefore built with kit cells around it, instanced from the kit's GDS
+(``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds``) into files under
+``build/`` only: the kit's layout is never copied into the repository.
+
+* :func:`between_kit`: ``sg13g2_inv_1 | CELL | sg13g2_inv_1`` in one N row,
+  the cell's DRC context.
+* :func:`kit_arrays` / :func:`array_tops`: the kit-abutment arrays, which the
+  flow's drc step runs the kit DRC on (one run per array);
+  :func:`check_arrays` reads them back and checks what follows.
+
+The kit-abutment arrays
+-----------------------
+Rows are stacked as a placer stacks them: row k at y = 3.78 k, even rows
+(VSS below) hold N / FN cells, odd rows (mirrored, VSS above) FS / S cells,
+so every two neighbouring rows share a rail.  Every row with a v2 cell has a
+row of kit cells only right below and right above it (the five kit cells in
+turn); every row is padded with kit decap_4 / fill_1 to the array's width,
+so those kit rows share the whole of both rails.  Kit cells are instances.
+
+* ``ct_kitabut_<cell>``, one per GROUP (3) v2 cells, sorted, named after the
+  first: for each cell V and each orientation, ``fill_1 V decap_4 V inv_1 V
+  dfrbpq_1 V tiehi V`` (then the next V's sequence, from fill_1 again): each
+  of the five kit cells (KIT_NEIGHBOURS) left and right of V.  V is N and FN
+  in even rows, FS and S in odd rows; the kit cells keep the row's own
+  orientation (N, FS), so V meets them with each of its two edges against
+  each of theirs, as a placer that mirrors cells within a row (both LEFs
+  say SYMMETRY X Y) can put them.  40 V-kit junctions per cell, each V
+  instance giving two: the least a cell can take.
+* ``ct_kitpairs_<i>``, one per PAIRS (450) ordered pairs of v2 cells: an
+  Eulerian circuit of all of them (every cell beside every other and
+  itself, both ways round, once), cut into pieces of about equal width, in
+  rows between two kit inv_1 cells, alternately even and odd.  Kept apart
+  from the kit-neighbour arrays, so that each of those holds only its own
+  GROUP cells: the kit DRC pays for every distinct cell in an array, and a
+  piece of the circuit holds nearly all of them.
+
+A row is cut only where a cell repeats (a kit cell in the kit-neighbour
+rows), the repeated cell ending one row and starting the next, so no pair
+is lost at a cut.  Per array, the row width (ROW_W_RANGE) is the one that
+gives the least area.
+
+Why this size: the kit DRC (its extra deck about 3/4 of the time) costs
+~45 CPU s per run plus a part growing with the area and the distinct cells
+in the array.  The area is the least these neighbours take: 40 V-kit
+junctions per cell and n^2 V-V ones, two per V instance, twice over for the
+kit rows between, plus padding.  Measured (CPU s of one DRC run each,
+2026-12-17, a loaded machine: wall 1.5-2.5x that): the eight v2 cells
+(csinv_x1/x2/x4, fill2_1/2/4, tieh, tiel) give ct_kitabut_csinv_x1
+(22 rows x 63.36 um) 73 s, ct_kitabut_fill2_1 (26 x 26.88) 52 s,
+ct_kitabut_tieh (18 x 26.4) 46 s, ct_kitpairs_0 (14 x 39.36) 55 s.  The
+kit-neighbour arrays grow linearly with the cells, the pair arrays with
+their square: 30 stand-in cells of the v1 library's widths (mean 9 um, up
+to 48.5 um) gave kit-neighbour arrays of 76 s (1.1 mm of row) to 135 s
+(4.8 mm) and two pair arrays of 226 s (~10 mm each): ~22 CPU minutes in
+12 arrays (8 of the kit-neighbour ones estimated between those two), ~11
+min on two cores.
 """
 from __future__ import annotations
 
@@ -95,17 +152,30 @@ def _groups(names: list[str]) -> list[list[str]]:
     return [s[i:i + GROUP] for i in range(0, len(s), GROUP)]
 
 
-def _arrays(names: list[str]) -> list[tuple[str, list[str], list[str]]]:
-    """(top, the cells whose kit-neighbour rows it holds, its piece of the
-    pair sequence) of every array: one per GROUP cells, then one per PAIRS
-    ordered pairs of cells (consecutive pieces share one cell)."""
-    out = [(PREFIX + g[0].removeprefix("ct_"), g, []) for g in _groups(names)]
-    seq = pair_sequence(sorted(set(names))) if names else []
-    parts = -(-(len(seq) - 1) // PAIRS)
-    step = -(-(len(seq) - 1) // parts) if parts else 0
-    for i in range(parts):
-        out.append((f"{PAIR_PREFIX}{i}", [], seq[i * step:(i + 1) * step + 1]))
+def _arrays(names: list[str]) -> list[tuple[str, list[str], int | None]]:
+    """(top, the cells whose kit-neighbour rows it holds, which part of the
+    pair sequence it holds) of every array: one per GROUP cells, then one
+    per PAIRS ordered pairs of cells."""
+    out = [(PREFIX + g[0].removeprefix("ct_"), g, None) for g in _groups(names)]
+    n = len(set(names))
+    out += [(f"{PAIR_PREFIX}{i}", [], i) for i in range(-(-n * n // PAIRS))]
     return out
+
+
+def _pair_pieces(names: list[str], parts: int, width: dict[str, float]) -> list[list[str]]:
+    """A sequence in which every ordered pair of ``names`` sits side by side
+    (an Eulerian circuit), cut into ``parts`` pieces of about equal width;
+    consecutive pieces share one cell, so no pair is lost at a cut."""
+    seq = pair_sequence(sorted(set(names))) if parts else []
+    total = sum(width[n] for n in seq)
+    pieces, cur, w = [], [], 0.0
+    for n in seq:
+        cur.append(n)
+        w += width[n]
+        if w >= total * (len(pieces) + 1) / parts - EPS and len(pieces) < parts - 1:
+            pieces.append(cur)
+            cur = [n]
+    return pieces + [cur]
 
 
 def array_tops(names: list[str]) -> list[str]:
@@ -169,7 +239,10 @@ def plan(names: list[str], width: dict[str, float]) -> dict[str, list[Row]]:
     ROW_W_RANGE allows, the one that gives the array the least area (the kit
     DRC's time grows with it), the narrower of equals."""
     out = {}
-    for top, group, piece in _arrays(names):
+    arrays = _arrays(names)
+    pieces = _pair_pieces(names, sum(part is not None for *_, part in arrays), width)
+    for top, group, part in arrays:
+        piece = [] if part is None else pieces[part]
         seqs = [(kind, _kit_sequence(group, kind)) for kind in ROW_KINDS if group]
         best = None
         for n in range(*ROW_W_RANGE):
@@ -220,7 +293,7 @@ def _order(kinds: list[str]) -> list[int | None]:
         for i, k in enumerate(kinds):
             if k != kind:
                 continue
-            if ROW_KINDS[kind] != ROW_KINDS[("even", "odd")[len(out) % 2]]:
+            if kind != ("even", "odd")[len(out) % 2]:
                 out.append(None)
             out += [i, None]
     return out

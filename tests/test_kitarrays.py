@@ -11,7 +11,6 @@ judged are the ones these tests judge (skipped when build/ has none).
 """
 from __future__ import annotations
 
-import shutil
 from pathlib import Path
 
 import klayout.db as kdb
@@ -20,7 +19,7 @@ import pytest
 from creeptune import kitarrays as K
 from creeptune.cells import all_cells
 from creeptune.flow import BUILD, load, v2_cells
-from creeptune.kit import STDCELL_GDS
+from creeptune.kit import LAYERS, STDCELL_GDS
 from creeptune.layout import build_gds
 
 NAMES = v2_cells(all_cells())
@@ -136,7 +135,7 @@ def _first(cell, pred) -> kdb.Instance:
 
 def _neighbour(cell, inst) -> kdb.Instance:
     """The instance whose boundary ends where ``inst``'s begins, same row."""
-    li = cell.layout().find_layer(189, 4)
+    li = cell.layout().find_layer(*LAYERS["prBoundary"])
     box = lambda i: i.cell.dbbox_per_layer(li).transformed(i.dcplx_trans)  # noqa: E731
     b = box(inst)
     return _first(cell, lambda i: abs(box(i).bottom - b.bottom) < 1e-4
@@ -184,7 +183,7 @@ def test_damage_kit_row_flipped_caught(arrays, tmp_path):
     """A kit cell of an odd row placed N (not mirrored): it no longer shares
     the rails; caught as a wrong orientation."""
     def flip(ly, top):
-        li = ly.find_layer(189, 4)
+        li = ly.find_layer(*LAYERS["prBoundary"])
         inst = _first(top, lambda i: i.cell.name.startswith("sg13g2_") and round(
             i.cell.dbbox_per_layer(li).transformed(i.dcplx_trans).bottom / 3.78) % 2 == 1)
         t = inst.dcplx_trans
