@@ -172,23 +172,20 @@ def masters_cdl(out: Path) -> Path:
     return p
 
 
-def bias_masters() -> list[str]:
-    """The v2 cells with bias pins.  Their LEF pin is the whole bias track, so
-    two of them side by side would touch pin to pin: the router counts that
-    as a connection, its own connectivity check (DRT-0206) does not.  They get
-    one site of placement padding on the right, so no two of them abut."""
+def v2_logic(lib=None) -> list[str]:
+    """The v2 cells the design instantiates: all but the fills (filler
+    placement fills a mixed row with the kit's fills; ours serve rows of our
+    site alone, checked in the kit-abutment arrays)."""
     from .cells import all_cells
     from .flow import v2_cells
-    lib = all_cells()
-    return [n for n in v2_cells(lib) if {p.name for p in lib[n].pins} & set(BIAS_NETS)]
+    lib = lib or all_cells()
+    return [n for n in v2_cells(lib) if lib[n].kind != "fill"]
 
 
 def v2_missing(def_path: Path) -> list[str]:
-    """The v2 cells (creeptune.flow.v2_cells) the routed block does not use."""
-    from .cells import all_cells
-    from .flow import v2_cells
+    """The v2 cells of :func:`v2_logic` the routed block does not use."""
     used = B.instance_count(def_path)
-    return [n for n in v2_cells(all_cells()) if n not in used]
+    return [n for n in v2_logic() if n not in used]
 
 
 # ----------------------------------------------------------------- steps
@@ -197,7 +194,7 @@ def route(out: Path, lef: Path, cdl: Path) -> dict:
            "CT_LIBS": " ".join(str(p) for p in libs("typ")), "CT_VERILOG": str(VERILOG),
            "CT_TOP": TOP, "CT_SDC": str(SDC), "CT_OUT": str(out), "CT_SITE": KIT_SITE,
            "CT_ADDITIONAL_SITES": T.V2.SITE, "CT_FILLS": " ".join(KIT_FILLS),
-           "CT_BIAS_NETS": " ".join(BIAS_NETS), "CT_PAD_MASTERS": " ".join(bias_masters()),
+           "CT_BIAS_NETS": " ".join(BIAS_NETS),
            "CT_TRACKS": str(B.TRACKS),
            "CT_CDL": str(cdl), **sdc_env()}
     return B.openroad(TCL, out, env, TOP)

@@ -766,12 +766,9 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
         ("Metal1", "VSS", kdb.DBox(0, -t.RAIL_IN, W, t.RAIL_IN)),
         ("Metal1", "VDD", kdb.DBox(0, H - t.RAIL_IN, W, H + t.RAIL_IN)),
     ]
-    biased = {w.net for w in stick.wires if w.net in t.BIAS_TRACKS}
-    for net, y in t.BIAS_TRACKS.items():
-        if t.BIAS_ALL_CELLS or net in biased:
+    if t.BIAS_ALL_CELLS:
+        for net, y in t.BIAS_TRACKS.items():
             d.box(t.BIAS_LAYER, 0, y - t.BIAS_W / 2, W, y + t.BIAS_W / 2)
-            if t.BIAS_PIN_FULL:  # the whole track is the pin
-                pins.append((t.BIAS_LAYER, net, kdb.DBox(0, y - t.BIAS_W / 2, W, y + t.BIAS_W / 2)))
 
     if stick.ties:
         _draw_ties(d, t, W, stick.inner)
@@ -985,6 +982,7 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
 
     # --- wires: horizontal Metal1 bars on a level; bias bars drop a Via1
     v = rule("V1.a")
+    local_bias: dict[str, tuple[float, float]] = {}  # v2: net -> x-range of its bars
     for k, w in enumerate(stick.wires):
         ly_ = t.LEVELS[w.level]
         h = _wire_half(w)
@@ -1001,12 +999,20 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
             hy = t.BIAS_M2_PAD[1] / 2
             d.box("Metal2", vx - hx, ly_ - hy, vx + hx, ly_ + hy, key=f"m2pad:{w.net}:{k}")
             d.box("Via2", vx - v / 2, ly_ - v / 2, vx + v / 2, ly_ + v / 2, key=f"via2:{w.net}:{k}")
-            # v1: the bias pin is the stretch of the Metal3 track over this bar
-            # (the rest of the track is obstruction that joins neighbours by
-            # abutment); v2: the whole track (above)
-            if not t.BIAS_PIN_FULL:
+            # the bias pin: the stretch of the Metal3 track over this bar (v1:
+            # the rest of the track is obstruction that joins neighbours by
+            # abutment; v2: only the stretch is drawn, off the cell edges)
+            if t.BIAS_LOCAL:  # one stretch per net over all its bars, below
+                a0, a1 = local_bias.get(w.net, (b.left, b.right))
+                local_bias[w.net] = (min(a0, b.left), max(a1, b.right))
+            else:
                 pins.append((t.BIAS_LAYER, w.net, kdb.DBox(b.left, ly_ - t.BIAS_W / 2,
                                                            b.right, ly_ + t.BIAS_W / 2)))
+    for net, (x0, x1) in sorted(local_bias.items()):
+        y = t.BIAS_TRACKS[net]
+        x0, x1 = _bias_stretch(t, x0, x1, W, stick.name)
+        d.box(t.BIAS_LAYER, x0, y - t.BIAS_W / 2, x1, y + t.BIAS_W / 2)
+        pins.append((t.BIAS_LAYER, net, kdb.DBox(x0, y - t.BIAS_W / 2, x1, y + t.BIAS_W / 2)))
 
     # --- Metal2 risers and bars, Metal3 buses (tap multiplexers)
     hv = v / 2 + rule("V1.c1")  # via half + endcap
@@ -1110,6 +1116,20 @@ def _draw_ties(d: _Drawer, t, W: float, inner: bool = False):
             d.box("Metal1", mx0, 0, mx1, cy + a / 2 + endc)
         else:
             d.box("Metal1", mx0, cy - a / 2 - endc, mx1, H)
+
+
+def _bias_stretch(t, x0: float, x1: float, W: float, name: str) -> tuple[float, float]:
+    """x-range of a v2 bias pin over a bar [x0, x1]: at least Mn.d / Mn.a
+    long (grown about its centre), half Mn.b inside the cell edges."""
+    keep = snap(rule("M2.b") / 2)
+    need = snap(rule("M2.d") / t.BIAS_W)
+    if x1 - x0 < need:
+        c = (x0 + x1) / 2
+        x0, x1 = snap(c - need / 2, up=False), snap(c + need / 2)
+    x0, x1 = max(x0, keep), min(x1, round(W - keep, 4))
+    if x1 - x0 < need - 1e-9:
+        raise StickError(f"{name}: stick: no room for a {need} um bias pin in {W} um")
+    return round(x0, 4), round(x1, 4)
 
 
 def _draw_frame_ties(d: _Drawer, t, W: float, sites: int):

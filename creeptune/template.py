@@ -149,10 +149,14 @@ class Template:
     SUB_TIE_ACT: tuple = ()
     SUB_TIE_PSD: tuple = ()
     NW_TIE_ACT: tuple = ()
-    # bias tracks: in every cell, pinned over the bias bar only (v1); or only
-    # in cells whose devices use bias, the whole track the pin (v2)
+    # bias tracks: across every cell, pinned over the bias bar only, joined by
+    # abutment (v1, BIAS_ALL_CELLS); or (v2, BIAS_LOCAL) a Metal3 stretch of
+    # the track over each bias bar only, all of it the pin, kept half Mn.b off
+    # the cell edges: kit cells break a track anyway, and the pins of two
+    # abutting bias cells must not touch (the router's connectivity check,
+    # DRT-0206, fails on full-width pins that meet)
     BIAS_ALL_CELLS: bool = True
-    BIAS_PIN_FULL: bool = False
+    BIAS_LOCAL: bool = False
     SEL_BELOW: tuple = ()
     SEL_ABOVE: tuple = ()
     STUB_V1_MIN: float | None = None
@@ -249,7 +253,7 @@ V2 = Template(
     NW_Y0=KIT_NW[0], NW_Y1=KIT_NW[1], NW_OUT=KIT_NW[2],
     PSD_Y0=KIT_PSD[0], PSD_Y1=KIT_PSD[1], PSD_OUT=KIT_PSD[2],
     FRAME_TIES=True, SUB_TIE_ACT=KIT_SUB_TIE, SUB_TIE_PSD=KIT_SUB_TIE_PSD,
-    NW_TIE_ACT=KIT_NW_TIE, BIAS_ALL_CELLS=False, BIAS_PIN_FULL=True)
+    NW_TIE_ACT=KIT_NW_TIE, BIAS_ALL_CELLS=False, BIAS_LOCAL=True)
 
 TEMPLATES = {"v1": V1, "v2": V2}
 

@@ -4,7 +4,7 @@
 # every row y, and the placer interleaves the cells of both.
 # Inputs from the environment: CT_TECH_LEF CT_KIT_LEF CT_LEF CT_LIBS (kit first:
 # its units are the SDC's) CT_VERILOG CT_TOP CT_SDC (its CT_MB_* values)
-# CT_OUT (folder) CT_SITE CT_ADDITIONAL_SITES CT_FILLS CT_BIAS_NETS CT_PAD_MASTERS
+# CT_OUT (folder) CT_SITE CT_ADDITIONAL_SITES CT_FILLS CT_BIAS_NETS
 # CT_TRACKS CT_CDL (the masters' CDL for write_cdl)
 set out $::env(CT_OUT)
 set_thread_count 1
@@ -40,13 +40,6 @@ pdngen
 
 # bias nets: ordinary signal nets, never buffered or resized
 set_dont_touch [get_nets $::env(CT_BIAS_NETS)]
-# cells with bias pins (CT_PAD_MASTERS): one site of padding on the right, so
-# no two of them abut (their bias pins span the cell: abutting pins would
-# count as connected for the router but not for its connectivity check)
-if {$::env(CT_PAD_MASTERS) ne ""} {
-  set_placement_padding -masters $::env(CT_PAD_MASTERS) -right 1
-}
-
 global_placement -skip_initial_place -density 0.7
 detailed_placement
 check_placement -verbose

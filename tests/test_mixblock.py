@@ -78,14 +78,9 @@ def test_design_uses_every_v2_cell_and_kit_cells():
     from creeptune.cells import all_cells
     from creeptune.flow import v2_cells
     masters = set(re.findall(r"^\s*(\w+)\s+\w+\s*\(", M.VERILOG.read_text(), re.M))
-    assert set(v2_cells(all_cells())) <= masters
+    assert set(M.v2_logic()) <= masters
+    assert set(v2_cells(all_cells())) - set(M.v2_logic()) == {"ct_fill2_1", "ct_fill2_2", "ct_fill2_4"}
     assert {"sg13g2_dfrbpq_1", "sg13g2_inv_1"} <= masters
-
-
-def test_bias_masters_are_v2_cells_with_bias_pins():
-    b = M.bias_masters()
-    assert {"ct_csinv_x1", "ct_csinv_x2", "ct_csinv_x4"} <= set(b)
-    assert "ct_tieh" not in b and "ct_tiel" not in b
 
 
 def test_sdc_reads_exactly_the_spec_values():

@@ -57,15 +57,21 @@ def test_cell_on_site_grid_with_rails_and_bias(name, tmp_path):
             texts |= {s.text.string for s in top.shapes(li).each() if s.is_text()}
     assert {p.name for p in c.pins} <= texts
     # v1: both bias tracks run across the full width on their layer, in every
-    # cell; v2: only in cells with bias pins (there the whole track is the pin)
+    # cell; v2: a stretch of the track in cells with that bias pin only, off
+    # both cell edges (abutting bias cells' pins never touch)
     li = ly.find_layer(*LAYERS[t.BIAS_LAYER])
     m3 = kdb.Region() if li is None else kdb.Region(top.begin_shapes_rec(li)).merged()
     pins = {p.name for p in c.pins}
+    w = int(round(bnd.width() * 1000))
     for net, y in t.BIAS_TRACKS.items():
-        probe = kdb.Region(kdb.Box(0, int(round(y * 1000)) - 1, int(round(bnd.width() * 1000)),
-                                   int(round(y * 1000)) + 1))
-        if t.BIAS_ALL_CELLS or net in pins:
+        yy = int(round(y * 1000))
+        probe = kdb.Region(kdb.Box(0, yy - 1, w, yy + 1))
+        if t.BIAS_ALL_CELLS:
             assert (probe - m3).is_empty()
+        elif net in pins:
+            assert not (probe & m3).is_empty()
+            edges = kdb.Region(kdb.Box(0, yy - 1, 100, yy + 1)) + kdb.Region(kdb.Box(w - 100, yy - 1, w, yy + 1))
+            assert (edges & m3).is_empty()
         else:
             assert (probe & m3).is_empty()
 

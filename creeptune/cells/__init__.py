@@ -166,6 +166,11 @@ def all_cells() -> dict[str, Cell]:
     cells.append(Cell(f"{PREFIX}tap", "tap", "tap", SUPPLY, sites=2))
     for n in (1, 2, 4):
         cells.append(Cell(f"{PREFIX}fill_{n}", "fill", "fill", SUPPLY, sites=n))
+    # v2 fills (ct_site2): rows of our site alone cannot take the kit's fills
+    # (CoreSite masters in ct_site2 rows fail check_placement); like the kit's,
+    # they carry the frame's ties, so they are also the tap of such rows
+    for n in (1, 2, 4):
+        cells.append(Cell(f"{PREFIX}fill2_{n}", "fill", "fill", SUPPLY, sites=n, template="v2"))
     out = {}
     for c in cells:
         if c.name in sizes:

@@ -104,7 +104,7 @@ def lef_text(cells: dict[str, Cell], gds_dir: Path) -> str:
          "# from build/gds; do not edit (`make views` rewrites it).",
          "# Bias pins (VBN, VBP): USE SIGNAL, PROPERTY creeptuneUse \"bias\"; on ct_site (v1) the pin",
          "# is the stretch of the Metal3 bias track over the cell's bias contact, the rest is OBS;",
-         "# on ct_site2 (v2, the kit's row height) the whole track across the cell is the pin.",
+         "# on ct_site2 (v2, the kit's row height) only that stretch is drawn: the pin, off the edges.",
          "VERSION 5.7 ;",
          'BUSBITCHARS "[]" ;',
          'DIVIDERCHAR "/" ;',

@@ -48,9 +48,8 @@ thread) and reuses the OpenROAD runner, GDS merge, LVS layout and STA of
    platform's own `make_tracks.tcl` puts Metal3 on 0.48, which does not fit.
 4. Power: Metal1 followpin rails 0.44 wide, a Metal4/Metal5 core ring; no tap
    cells (both kinds of cell carry their ties).
-5. VBN, VBP: ordinary signal nets with `set_dont_touch`.  The cells with bias
-   pins get one site of placement padding on the right
-   (`set_placement_padding -masters <those cells> -right 1`), see below.
+5. VBN, VBP: ordinary signal nets with `set_dont_touch`; the router joins
+   every cell's bias pins (see below).
 6. Global placement, detailed placement, kit fill cells
    (`sg13g2_fill_8/4/2/1`), global and detailed route (end iteration 64);
    the DEF is written before any parasitic extraction.
@@ -77,18 +76,17 @@ Then, from `build/mixblock/block.def`:
 Results: `build/mixblock/report.json` (rows, router violations, DRC counts, LVS
 verdict and logs, STA), a short summary on stdout.
 
-## Why the padding: bias pins that span the cell
+## Bias pins: a stretch of the track, off the cell edges
 
-A v2 cell's bias pin is the whole Metal3 track across the cell.  Two such cells
-side by side touch pin to pin.  In the first run (no padding), the detailed
-router treated that contact as a connection and left a trunk on VBN/VBP
-reaching three cells only through the abutment with a fourth.  Its own
-connectivity check then failed (`DRT-0206 checkConnectivity error`,
-`VBN 3 pin not visited`).  With one site of padding to the right of every cell
-with bias pins, no two of them abut.  The router then reaches every bias pin
-itself: 0 violations, DRC clean, LVS match.  A v1 cell does not hit this,
-because its pin is only the stretch over the bias contact and the rest of the
-track is OBS.
+A v2 cell's bias pin is the stretch of its Metal3 track over the cell's bias
+bar, half a Metal3 space inside the cell edges; nothing else of the track is
+drawn (kit cells break any track through a mixed row).  A first version drew
+the whole track across the cell as the pin: two such cells side by side
+touched pin to pin, the detailed router treated the contact as a connection
+and left VBN reaching three cells only through the abutment with a fourth, and
+its own connectivity check failed (`DRT-0206 checkConnectivity error`,
+`VBN 3 pin not visited`).  With pins off the edges, bias cells may abut: the
+router reaches every pin itself.
 
 ## Using our library in an ORFS design (config.mk)
 
@@ -108,20 +106,14 @@ export MAKE_TRACKS          = $(CREEPTUNE)/openroad/tracks.tcl
 # the resizer never picks our cells (it took ct_dly200_x1 as a port buffer)
 export DONT_USE_CELLS      += ct_*
 export DONT_BUFFER_PORTS    = 1
-# bias nets dont_touch, no two bias cells abutting.  The padding is not kept in
-# the ODB: every stage that runs detailed placement sets it again
+# bias nets dont_touch
 export PRE_GLOBAL_PLACE_TCL = $(DESIGN_HOME)/<your design>/bias.tcl
-export PRE_DETAIL_PLACE_TCL = $(PRE_GLOBAL_PLACE_TCL)
-export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(PRE_GLOBAL_PLACE_TCL)
-export PRE_CTS_TCL          = $(PRE_GLOBAL_PLACE_TCL)
-export PRE_GLOBAL_ROUTE_TCL = $(PRE_GLOBAL_PLACE_TCL)
 ```
 
-`bias.tcl` holds the design's bias nets and the cells with bias pins:
+`bias.tcl` holds the design's bias nets:
 
 ```tcl
 set_dont_touch [get_nets {VBN VBP}]
-set_placement_padding -masters {ct_csinv_x1 ct_csinv_x2 ct_csinv_x4} -right 1
 ```
 
 The platform does not read `ADDITIONAL_LIBS`, so give all three corner
