@@ -91,11 +91,11 @@ class Jump:
 
     @property
     def l(self) -> float:  # poly width of the column, for the placement
-        return t.PAD
+        return T.PAD  # the same in every template
 
     @property
     def span(self) -> float:
-        return t.PAD
+        return T.PAD  # the same in every template
 
 
 @dataclass(frozen=True)
@@ -311,11 +311,19 @@ def _row_y(t, row: str, w: float) -> tuple[float, float]:
 
 
 def _check(stick: Stick):
+    """Refuse a stick that cannot be drawn (StickError naming the cell)."""
     t = _t(stick)
-    name = stick.name
-    cols = stick.cols
-    if stick.sites is None and not cols:
-        raise StickError(f"{name}: stick: no columns and no fixed width")
+    if stick.sites is None and not stick.cols:
+        raise StickError(f"{stick.name}: stick: no columns and no fixed width")
+    _check_columns(stick, t)
+    _check_wiring(stick, t)
+    _check_bridges(stick, t)
+
+
+def _check_columns(stick: Stick, t):
+    """Gates between diffusions, widths and lengths in the template, pad
+    levels, bus stubs, split halves; jumps; diffusion breaks."""
+    name, cols = stick.name, stick.cols
     for i, c in enumerate(cols):
         if isinstance(c, (Gate, Jump)):
             if not (0 < i < len(cols) - 1) or not all(
@@ -361,6 +369,11 @@ def _check(stick: Stick):
                         raise StickError(f"{name}: stick: diffusion {i} at a break must be contacted")
         else:
             raise StickError(f"{name}: stick: column {i} is neither Diff, Gate nor Jump")
+
+
+def _check_wiring(stick: Stick, t):
+    """Wires, risers, Metal2 bars, buses and Metal1 risers inside the cell."""
+    name, cols = stick.name, stick.cols
     for w in stick.wires:
         if w.level not in t.LEVELS:
             raise StickError(f"{name}: stick: wire on unknown level {w.level}")
@@ -395,6 +408,11 @@ def _check(stick: Stick):
                 or not any(abs(r.hi - y) < 1e-6 for y in t.SEL_ABOVE):
             raise StickError(f"{name}: stick: Metal1 riser {r} needs a lead-in position and "
                              f"bus y in {t.SEL_BELOW} / {t.SEL_ABOVE}")
+
+
+def _check_bridges(stick: Stick, t):
+    """Bridges on a poly level, crossing no other net's poly, ending on their net."""
+    name, cols = stick.name, stick.cols
     for b in stick.bridges:
         if b.level not in t.POLY_LEVELS:
             raise StickError(f"{name}: stick: bridge on unknown level {b.level}")
@@ -717,16 +735,50 @@ def _compile_sections(sec: Sections) -> kdb.Layout:
     return ly
 
 
+@dataclass
+class _Ctx:
+    """What the steps of :func:`_compile_one` share: the stick, its template,
+    the drawer, the columns' x (centre lines, half widths), the cell width,
+    the pin shapes so far, the middle region's Metal1 and the diffusion straps."""
+    stick: Stick
+    t: object
+    d: _Drawer
+    xs: list = field(default_factory=list)
+    halves: list = field(default_factory=list)
+    sites: int = 0
+    W: float = 0.0
+    pins: list = field(default_factory=list)  # (layer, net, DBox)
+    mid_m1: list = field(default_factory=list)  # (net, DBox, kind)
+    straps: dict = field(default_factory=dict)  # (column, row) -> DBox
+
+
 def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
+    """Draw one stick: place its columns, then the template frame, the middle
+    Metal1, Activ and straps per row, gates, wires, Metal2/3, bridges, pins."""
     t = _t(stick)
     _check(stick)
     ly = kdb.Layout()
     ly.dbu = DBU
     top = ly.create_cell(stick.name)
-    d = _Drawer(ly, top, stick.omit)
-    H = t.HEIGHT
-    cols = stick.cols
+    ctx = _Ctx(stick, t, _Drawer(ly, top, stick.omit))
+    ctx.xs, ctx.halves, ctx.sites, ctx.W = _place_columns(stick, t)
+    _draw_frame(ctx)
+    ctx.mid_m1 = _middle_m1(ctx)
+    for row in ("n", "p"):
+        _draw_activ(ctx, row)
+        _draw_straps(ctx, row)
+    _join_straps(ctx)
+    _draw_gates(ctx)
+    _draw_wires(ctx)
+    _draw_metal23(ctx)
+    _draw_bridges(ctx)
+    _pins(ctx.d, stick, ctx.pins)
+    return ly, ctx.xs
 
+
+def _place_columns(stick: Stick, t) -> tuple[list, list, int, float]:
+    """(column centre lines, (left, right) half widths, sites, cell width)."""
+    cols = stick.cols
     # --- x placement
     halves = _col_widths(stick)
     xs = []
@@ -754,7 +806,13 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
     W = round(sites * t.SITE_W + lead_w, 4)
     off = snap(lead_w + (W - lead_w - span) / 2, up=False)
     xs = [round(v + off, 4) for v in xs]
+    return xs, halves, sites, W
 
+
+def _draw_frame(ctx: _Ctx):
+    """The template: boundary, rails, wells, bias tracks, ties."""
+    stick, t, d, cols, H = ctx.stick, ctx.t, ctx.d, ctx.stick.cols, ctx.t.HEIGHT
+    xs, halves, W, pins = ctx.xs, ctx.halves, ctx.W, ctx.pins
     # --- template: boundary, rails, wells, bias tracks
     d.box("prBoundary", 0, 0, W, H)
     d.box("Metal1", 0, -t.RAIL_IN, W, t.RAIL_IN)
@@ -762,10 +820,10 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
     d.box("NWell", -t.NW_OUT, t.NW_Y0, W + t.NW_OUT, t.NW_Y1)
     if not stick.ties:  # a tap's NWell tie is N+ Activ: no pSD over it
         d.box("pSD", -t.PSD_OUT, t.PSD_Y0, W + t.PSD_OUT, t.PSD_Y1)
-    pins: list[tuple[str, str, kdb.DBox]] = [
+    pins.extend([
         ("Metal1", "VSS", kdb.DBox(0, -t.RAIL_IN, W, t.RAIL_IN)),
         ("Metal1", "VDD", kdb.DBox(0, H - t.RAIL_IN, W, H + t.RAIL_IN)),
-    ]
+    ])
     if t.BIAS_ALL_CELLS:
         for net, y in t.BIAS_TRACKS.items():
             d.box(t.BIAS_LAYER, 0, y - t.BIAS_W / 2, W, y + t.BIAS_W / 2)
@@ -773,20 +831,21 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
     if stick.ties:
         _draw_ties(d, t, W, stick.inner)
     if t.FRAME_TIES:
-        _draw_frame_ties(d, t, W, sites + stick.lead)
+        _draw_frame_ties(d, t, W, ctx.sites + stick.lead)
 
-    a = rule("Cnt.a")
-    c_enc = rule("Cnt.c")
-    endc = rule("M1.c1")
-    m1w = rule("M1.a")
-    m1b = rule("M1.b")
+
+def _middle_m1(ctx: _Ctx) -> list[tuple[str, kdb.DBox, str]]:
+    """(net, box, kind) of the Metal1 of the middle region (pads, caps,
+    bars), computed first so that the diffusion straps keep M1.b from it."""
+    stick, t, d, cols, H = ctx.stick, ctx.t, ctx.d, ctx.stick.cols, ctx.t.HEIGHT
+    xs, halves, W, pins = ctx.xs, ctx.halves, ctx.W, ctx.pins
+    a, c_enc, endc, m1w, m1b = (rule("Cnt.a"), rule("Cnt.c"), rule("M1.c1"),
+                                rule("M1.a"), rule("M1.b"))
     m1_min_len = rule("M1.d") / m1w
     hb = a / 2 + endc  # half height of a bar or cap over a contact
-    straps: dict[tuple[int, str], kdb.DBox] = {}
-
     # --- Metal1 of the middle region (pads, caps, bars), computed first so
     # that the diffusion straps below them keep M1.b
-    mid_m1: list[tuple[str, kdb.DBox, str]] = []  # (net, box, kind)
+    mid_m1: list[tuple[str, kdb.DBox, str]] = []
     for i, col in enumerate(cols):
         if not isinstance(col, (Gate, Jump)):
             continue
@@ -809,118 +868,141 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
         y, h = t.LEVELS[w.level], _wire_half(w)
         mid_m1.append((w.net, kdb.DBox(xs[w.c0] - m1w / 2, y - h, xs[w.c1] + m1w / 2, y + h),
                        "wire"))
+    return mid_m1
 
-    def act_ext(i: int, side: int) -> float:
-        """How far a contacted diffusion's Activ reaches past its centre line."""
-        j = i + side
-        if 0 <= j < len(cols) and isinstance(cols[j], Gate):
-            return halves[i][0 if side < 0 else 1]
-        return a / 2 + c_enc  # row end, diffusion break or jump
 
-    # --- Activ: one box per device, spanning to the centres of its diffusions
-    for row in ("n", "p"):
-        for i, col in enumerate(cols):
-            if not isinstance(col, Gate) or getattr(col, row) is None:
-                continue
-            w = col.wn if row == "n" else col.wp
-            y0, y1 = _row_y(t, row, w)
-            xl = xs[i - 1] - (halves[i - 1][0] if i - 1 == 0 else 0)
-            xr = xs[i + 1] + (halves[i + 1][1] if i + 1 == len(cols) - 1 else 0)
-            # the shared diffusion belongs half to each device; a contacted one
-            # is covered fully by the narrower rule (both devices reach its far edge)
-            if isinstance(cols[i - 1], Diff) and (cols[i - 1].cn if row == "n" else cols[i - 1].cp):
-                xl = xs[i - 1] - act_ext(i - 1, -1)
-            if isinstance(cols[i + 1], Diff) and (cols[i + 1].cn if row == "n" else cols[i + 1].cp):
-                xr = xs[i + 1] + act_ext(i + 1, +1)
-            # an uncontacted diffusion shared with a device of another width:
-            # the wider Activ ends Act.c past its own gate, the narrower one
-            # runs to the wider gate's edge (the step stays off both gates)
-            for side in (-1, 1):
-                j, k = i + side, i + 2 * side
-                if not (0 <= k < len(cols)) or not isinstance(cols[k], Gate):
-                    continue
-                dj = cols[j]
-                if not isinstance(dj, Diff) or getattr(cols[k], row) is None:
-                    continue
-                w2 = cols[k].wn if row == "n" else cols[k].wp
-                if abs(w2 - w) < 1e-9:
-                    continue
-                if dj.cn if row == "n" else dj.cp:
-                    # contacted: both reach across it; the wider one stops
-                    # Gat.d short of the narrower gate's poly (its end cap)
-                    if w > w2:
-                        edge = xs[k] - side * (cols[k].span / 2 + rule("Gat.d"))
-                    else:
-                        continue
-                elif w > w2:
-                    edge = xs[i] + side * (col.span / 2 + rule("Act.c"))
-                else:
-                    edge = xs[k] - side * cols[k].span / 2
-                if side < 0:
-                    xl = edge
-                else:
-                    xr = edge
-            d.box("Activ", xl, y0, xr, y1)
-        # --- contacts and Metal1 straps of diffusion columns
-        for i, col in enumerate(cols):
-            if not isinstance(col, Diff):
-                continue
-            net = getattr(col, row)
-            if net is None or not (col.cn if row == "n" else col.cp):
-                continue
-            ws = _dev_width(stick, i, row)
-            if not ws:
-                raise StickError(f"{stick.name}: stick: contacted column {i} has no device")
-            cx = xs[i]
-            bone = _dogbone(stick, i, row)
-            y0, y1 = _row_y(t, row, bone if bone is not None else min(ws))
-            # a strap that stays in its row keeps M1.b from middle Metal1 of
-            # other nets within M1.b of its column: its contacts move away
-            # (a dog-bone moves with them, towards the rail)
-            ys = _cont_ys(y0, y1)
-            if ys and not _strap_middle(col)[0 if row == "n" else 1]:
-                near = [b for n_, b, _ in mid_m1 if n_ != net and
-                        b.left < cx + m1w / 2 + m1b - 1e-9 and b.right > cx - m1w / 2 - m1b + 1e-9]
-                if row == "n" and near:
-                    lim = min(b.bottom for b in near) - m1b
-                    if ys[-1] + a / 2 + endc > lim + 1e-9:
-                        ys = _cont_ys(y0, round(lim - endc + c_enc, 4))
-                elif row == "p" and near:
-                    lim = max(b.top for b in near) + m1b
-                    if ys[0] - a / 2 - endc < lim - 1e-9:
-                        ys = _cont_ys(round(lim + endc - c_enc, 4), y1)
-            if bone is not None:
-                d.box("Activ", cx - a / 2 - c_enc, y0, cx + a / 2 + c_enc, y1)
-            if not ys:
-                raise StickError(f"{stick.name}: stick: column {i} ({row}MOS) has no room "
-                                 f"for a contact")
-            for k, cy in enumerate(ys):
-                d.box("Cont", cx - a / 2, cy - a / 2, cx + a / 2, cy + a / 2,
-                      key=f"cont:{row}:{i}:{k}")
-            sb, st = ys[0] - a / 2 - endc, ys[-1] + a / 2 + endc
-            if row == "n" and net == "VSS":
-                sb = 0.0
-            elif row == "p" and net == "VDD":
-                st = H
-            elif st - sb < m1_min_len:  # grow towards the rail (away from the
-                # middle), keeping M1.e from it, then away from it
-                lo, hi = t.RAIL_IN + rule("M1.e"), H - t.RAIL_IN - rule("M1.e")
-                if row == "n":
-                    sb = max(snap(st - m1_min_len, up=False), lo)
-                    st = max(st, snap(sb + m1_min_len))
-                else:
-                    st = min(snap(sb + m1_min_len), hi)
-                    sb = min(sb, snap(st - m1_min_len, up=False))
-            lvl = col.n_to if row == "n" else col.p_to
-            if lvl is not None:
-                ly_ = t.LEVELS[lvl]
-                if row == "n":
-                    st = max(st, ly_ + a / 2 + endc)
-                else:
-                    sb = min(sb, ly_ - a / 2 - endc)
-            straps[(i, row)] = kdb.DBox(cx - m1w / 2, sb, cx + m1w / 2, st)
+def _act_ext(ctx: _Ctx, i: int, side: int) -> float:
+    """How far a contacted diffusion's Activ reaches past its centre line."""
+    cols, halves = ctx.stick.cols, ctx.halves
+    a, c_enc = rule("Cnt.a"), rule("Cnt.c")
+    j = i + side
+    if 0 <= j < len(cols) and isinstance(cols[j], Gate):
+        return halves[i][0 if side < 0 else 1]
+    return a / 2 + c_enc  # row end, diffusion break or jump
 
-    # pass-through straps join nMOS and pMOS drains
+
+def _draw_activ(ctx: _Ctx, row: str):
+    """Activ of a row: one box per device, spanning to the centres of its diffusions."""
+    stick, t, d, cols, H = ctx.stick, ctx.t, ctx.d, ctx.stick.cols, ctx.t.HEIGHT
+    xs, halves, W, pins = ctx.xs, ctx.halves, ctx.W, ctx.pins
+    for i, col in enumerate(cols):
+        if not isinstance(col, Gate) or getattr(col, row) is None:
+            continue
+        w = col.wn if row == "n" else col.wp
+        y0, y1 = _row_y(t, row, w)
+        xl = xs[i - 1] - (halves[i - 1][0] if i - 1 == 0 else 0)
+        xr = xs[i + 1] + (halves[i + 1][1] if i + 1 == len(cols) - 1 else 0)
+        # the shared diffusion belongs half to each device; a contacted one
+        # is covered fully by the narrower rule (both devices reach its far edge)
+        if isinstance(cols[i - 1], Diff) and (cols[i - 1].cn if row == "n" else cols[i - 1].cp):
+            xl = xs[i - 1] - _act_ext(ctx, i - 1, -1)
+        if isinstance(cols[i + 1], Diff) and (cols[i + 1].cn if row == "n" else cols[i + 1].cp):
+            xr = xs[i + 1] + _act_ext(ctx, i + 1, +1)
+        # an uncontacted diffusion shared with a device of another width:
+        # the wider Activ ends Act.c past its own gate, the narrower one
+        # runs to the wider gate's edge (the step stays off both gates)
+        for side in (-1, 1):
+            j, k = i + side, i + 2 * side
+            if not (0 <= k < len(cols)) or not isinstance(cols[k], Gate):
+                continue
+            dj = cols[j]
+            if not isinstance(dj, Diff) or getattr(cols[k], row) is None:
+                continue
+            w2 = cols[k].wn if row == "n" else cols[k].wp
+            if abs(w2 - w) < 1e-9:
+                continue
+            if dj.cn if row == "n" else dj.cp:
+                # contacted: both reach across it; the wider one stops
+                # Gat.d short of the narrower gate's poly (its end cap)
+                if w > w2:
+                    edge = xs[k] - side * (cols[k].span / 2 + rule("Gat.d"))
+                else:
+                    continue
+            elif w > w2:
+                edge = xs[i] + side * (col.span / 2 + rule("Act.c"))
+            else:
+                edge = xs[k] - side * cols[k].span / 2
+            if side < 0:
+                xl = edge
+            else:
+                xr = edge
+        d.box("Activ", xl, y0, xr, y1)
+
+
+def _draw_straps(ctx: _Ctx, row: str):
+    """Contacts and Metal1 straps of a row's diffusion columns."""
+    stick, t, d, cols, H = ctx.stick, ctx.t, ctx.d, ctx.stick.cols, ctx.t.HEIGHT
+    xs, halves, W, pins = ctx.xs, ctx.halves, ctx.W, ctx.pins
+    a, c_enc, endc, m1w, m1b = (rule("Cnt.a"), rule("Cnt.c"), rule("M1.c1"),
+                                rule("M1.a"), rule("M1.b"))
+    m1_min_len = rule("M1.d") / m1w
+    hb = a / 2 + endc  # half height of a bar or cap over a contact
+    mid_m1, straps = ctx.mid_m1, ctx.straps
+    for i, col in enumerate(cols):
+        if not isinstance(col, Diff):
+            continue
+        net = getattr(col, row)
+        if net is None or not (col.cn if row == "n" else col.cp):
+            continue
+        ws = _dev_width(stick, i, row)
+        if not ws:
+            raise StickError(f"{stick.name}: stick: contacted column {i} has no device")
+        cx = xs[i]
+        bone = _dogbone(stick, i, row)
+        y0, y1 = _row_y(t, row, bone if bone is not None else min(ws))
+        # a strap that stays in its row keeps M1.b from middle Metal1 of
+        # other nets within M1.b of its column: its contacts move away
+        # (a dog-bone moves with them, towards the rail)
+        ys = _cont_ys(y0, y1)
+        if ys and not _strap_middle(col)[0 if row == "n" else 1]:
+            near = [b for n_, b, _ in mid_m1 if n_ != net and
+                    b.left < cx + m1w / 2 + m1b - 1e-9 and b.right > cx - m1w / 2 - m1b + 1e-9]
+            if row == "n" and near:
+                lim = min(b.bottom for b in near) - m1b
+                if ys[-1] + a / 2 + endc > lim + 1e-9:
+                    ys = _cont_ys(y0, round(lim - endc + c_enc, 4))
+            elif row == "p" and near:
+                lim = max(b.top for b in near) + m1b
+                if ys[0] - a / 2 - endc < lim - 1e-9:
+                    ys = _cont_ys(round(lim + endc - c_enc, 4), y1)
+        if bone is not None:
+            d.box("Activ", cx - a / 2 - c_enc, y0, cx + a / 2 + c_enc, y1)
+        if not ys:
+            raise StickError(f"{stick.name}: stick: column {i} ({row}MOS) has no room "
+                             f"for a contact")
+        for k, cy in enumerate(ys):
+            d.box("Cont", cx - a / 2, cy - a / 2, cx + a / 2, cy + a / 2,
+                  key=f"cont:{row}:{i}:{k}")
+        sb, st = ys[0] - a / 2 - endc, ys[-1] + a / 2 + endc
+        if row == "n" and net == "VSS":
+            sb = 0.0
+        elif row == "p" and net == "VDD":
+            st = H
+        elif st - sb < m1_min_len:  # grow towards the rail (away from the
+            # middle), keeping M1.e from it, then away from it
+            lo, hi = t.RAIL_IN + rule("M1.e"), H - t.RAIL_IN - rule("M1.e")
+            if row == "n":
+                sb = max(snap(st - m1_min_len, up=False), lo)
+                st = max(st, snap(sb + m1_min_len))
+            else:
+                st = min(snap(sb + m1_min_len), hi)
+                sb = min(sb, snap(st - m1_min_len, up=False))
+        lvl = col.n_to if row == "n" else col.p_to
+        if lvl is not None:
+            ly_ = t.LEVELS[lvl]
+            if row == "n":
+                st = max(st, ly_ + a / 2 + endc)
+            else:
+                sb = min(sb, ly_ - a / 2 - endc)
+        straps[(i, row)] = kdb.DBox(cx - m1w / 2, sb, cx + m1w / 2, st)
+
+
+def _join_straps(ctx: _Ctx):
+    """Pass-through straps join nMOS and pMOS drains; draw every strap;
+    a strap or middle Metal1 touching another net is a stick error."""
+    stick, t, d, cols, H = ctx.stick, ctx.t, ctx.d, ctx.stick.cols, ctx.t.HEIGHT
+    xs, halves, W, pins = ctx.xs, ctx.halves, ctx.W, ctx.pins
+    mid_m1, straps = ctx.mid_m1, ctx.straps
     for i, col in enumerate(cols):
         if isinstance(col, Diff) and all(_strap_middle(col)) and col.n == col.p \
                 and (i, "n") in straps and (i, "p") in straps:
@@ -940,9 +1022,17 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
             if n1 != n2 and b1.overlaps(b2):
                 raise StickError(f"{stick.name}: stick: {k1} of {n1} touches {k2} of {n2}")
 
+
+def _draw_gates(ctx: _Ctx):
+    """Gates and jumps: poly lines, pads, contacts, select-bus stubs."""
+    stick, t, d, cols, H = ctx.stick, ctx.t, ctx.d, ctx.stick.cols, ctx.t.HEIGHT
+    xs, halves, W, pins = ctx.xs, ctx.halves, ctx.W, ctx.pins
+    a, c_enc, endc, m1w, m1b = (rule("Cnt.a"), rule("Cnt.c"), rule("M1.c1"),
+                                rule("M1.a"), rule("M1.b"))
+    m1_min_len = rule("M1.d") / m1w
+    hb = a / 2 + endc  # half height of a bar or cap over a contact
     v = rule("V1.a")
     m2w = rule("M2.a")
-    # --- gates and jumps: poly lines, pads, contacts
     for i, col in enumerate(cols):
         if not isinstance(col, (Gate, Jump)):
             continue
@@ -980,7 +1070,15 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
                 b = d.box("Metal1", cx - t.PIN_W / 2, ly_ - hl, cx + t.PIN_W / 2, ly_ + hl)
                 pins.append(("Metal1", net, b))
 
-    # --- wires: horizontal Metal1 bars on a level; bias bars drop a Via1
+
+def _draw_wires(ctx: _Ctx):
+    """Wires: horizontal Metal1 bars on a level; bias bars drop a Via1."""
+    stick, t, d, cols, H = ctx.stick, ctx.t, ctx.d, ctx.stick.cols, ctx.t.HEIGHT
+    xs, halves, W, pins = ctx.xs, ctx.halves, ctx.W, ctx.pins
+    a, c_enc, endc, m1w, m1b = (rule("Cnt.a"), rule("Cnt.c"), rule("M1.c1"),
+                                rule("M1.a"), rule("M1.b"))
+    m1_min_len = rule("M1.d") / m1w
+    hb = a / 2 + endc  # half height of a bar or cap over a contact
     v = rule("V1.a")
     local_bias: dict[str, tuple[float, float]] = {}  # v2: net -> x-range of its bars
     for k, w in enumerate(stick.wires):
@@ -1014,7 +1112,16 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
         d.box(t.BIAS_LAYER, x0, y - t.BIAS_W / 2, x1, y + t.BIAS_W / 2)
         pins.append((t.BIAS_LAYER, net, kdb.DBox(x0, y - t.BIAS_W / 2, x1, y + t.BIAS_W / 2)))
 
-    # --- Metal2 risers and bars, Metal3 buses (tap multiplexers)
+
+def _draw_metal23(ctx: _Ctx):
+    """Metal2 risers and bars, Metal3 buses (tap multiplexers)."""
+    stick, t, d, cols, H = ctx.stick, ctx.t, ctx.d, ctx.stick.cols, ctx.t.HEIGHT
+    xs, halves, W, pins = ctx.xs, ctx.halves, ctx.W, ctx.pins
+    a, c_enc, endc, m1w, m1b = (rule("Cnt.a"), rule("Cnt.c"), rule("M1.c1"),
+                                rule("M1.a"), rule("M1.b"))
+    m1_min_len = rule("M1.d") / m1w
+    hb = a / 2 + endc  # half height of a bar or cap over a contact
+    v, m2w = rule("V1.a"), rule("M2.a")
     hv = v / 2 + rule("V1.c1")  # via half + endcap
     m2len = snap(rule("M2.d") / m2w)
 
@@ -1066,14 +1173,16 @@ def _compile_one(stick: Stick) -> tuple[kdb.Layout, list[float]]:
                                                    min(box.right, box.left + t.SITE_W + 2 * hv),
                                                    box.top)))
 
-    # --- bridges: poly bars between the centre lines of their end columns
+
+def _draw_bridges(ctx: _Ctx):
+    """Bridges: poly bars between the centre lines of their end columns."""
+    stick, t, d, cols, H = ctx.stick, ctx.t, ctx.d, ctx.stick.cols, ctx.t.HEIGHT
+    xs, halves, W, pins = ctx.xs, ctx.halves, ctx.W, ctx.pins
     for b in stick.bridges:
         y0, y1 = _bridge_y(t, b)
         d.box("GatPoly", xs[b.c0], y0, xs[b.c1], y1)
 
-    # --- pins and labels
-    _pins(d, stick, pins)
-    return ly, xs
+
 
 
 def _draw_ties(d: _Drawer, t, W: float, inner: bool = False):
