@@ -14,7 +14,8 @@ except those the family ties to a free one (``TIED = {param: source}``).
 One evaluation (its own folder ``build/size/<cell>/<hash>/``, hash of the
 snapped parameters) runs the whole sign-off chain on the candidate:
 netlist (hdl21 in .venv-netlist, ``--params``) -> layout (stick compiler,
-DRC and LVS contexts) -> kit DRC between taps -> kit LVS in context ->
+DRC and LVS contexts) -> kit DRC in context (v1 between taps, v2 between kit
+cells) -> kit LVS (v1 in context, v2 the cell alone) ->
 klayout-pex 2.5D -> ngspice ``sim.delay`` on the extracted netlist (the
 report arc, driven by a kit inv_1, 10 fF, stated bias) at typ and slow (and
 the chosen corner).  Metrics: delay = mean of the rise and fall 50 %
@@ -812,6 +813,13 @@ def _quiet_table(out: dict, quiet: dict) -> list[str]:
     return L
 
 
+def _contexts_said(cell: Cell) -> str:
+    """Where a candidate's DRC and LVS ran (:func:`_contexts`), in words."""
+    if T.of(cell) is T.V2:
+        return f"between kit cells, template {T.V2.NAME}) and kit LVS (the cell alone, its own ties"
+    return "between taps) and kit LVS (in context"
+
+
 def write_report(cell: Cell, target: float, corner: str, out: dict, kit: dict | None,
                  space: Space, quiet: dict | None = None) -> str:
     c = corner
@@ -823,8 +831,8 @@ def write_report(cell: Cell, target: float, corner: str, out: dict, kit: dict | 
              f"{'met' if out['met'] else 'NOT MET'}.", "",
              f"Bench: arc {'->'.join(flow.REPORT_ARC[cell.family])}, driven by a kit "
              f"sg13g2_inv_1, {load_of(cell):g} fF load, stated bias (sim.BIAS), on the extracted "
-             f"netlist (kpex 2.5D CC) of a candidate that passed kit DRC (between taps) and "
-             f"kit LVS (in context).  Delay = mean of the rise and fall 50 % delays; energy = "
+             f"netlist (kpex 2.5D CC) of a candidate that passed kit DRC ({_contexts_said(cell)}).  "
+             f"Delay = mean of the rise and fall 50 % delays; energy = "
              f"energy from VDD of one output rise plus one fall; energy and peak |I| at {c}.", "",
              f"| | delay typ | delay slow | energy ({c}) | peak I VDD ({c}) | "
              f"peak I VSS ({c}) | area |",

@@ -1,28 +1,28 @@
 # Sizing ct_csinv_x1
 
-Target delay **300 ps +-5 % at typ**: met.
+Target delay **400 ps +-5 % at typ**: met.
 
-Bench: arc A->Z, driven by a kit sg13g2_inv_1, 10 fF load, stated bias (sim.BIAS), on the extracted netlist (kpex 2.5D CC) of a candidate that passed kit DRC (between taps) and kit LVS (in context).  Delay = mean of the rise and fall 50 % delays; energy = energy from VDD of one output rise plus one fall; energy and peak |I| at typ.
+Bench: arc A->Z, driven by a kit sg13g2_inv_1, 10 fF load, stated bias (sim.BIAS), on the extracted netlist (kpex 2.5D CC) of a candidate that passed kit DRC (between kit cells, template v2) and kit LVS (the cell alone, its own ties).  Delay = mean of the rise and fall 50 % delays; energy = energy from VDD of one output rise plus one fall; energy and peak |I| at typ.
 
 | | delay typ | delay slow | energy (typ) | peak I VDD (typ) | peak I VSS (typ) | area |
 |---|---:|---:|---:|---:|---:|---:|
-| before (sizes.json) | 423.2 | 498.0 | 21.28 | 24.7 | 30.6 | 14.52 |
-| after | 302.5 | 351.5 | 24.55 | 32.1 | 51.9 | 14.52 |
+| before (sizes.json) | 375.3 | 438.4 | 22.60 | 28.0 | 37.6 | 10.89 |
+| after | 399.2 | 465.9 | 21.58 | 23.8 | 31.9 | 10.89 |
 | kit sg13g2_inv_1 (extracted) | 47.0 | 74.7 | 18.62 | 208.7 | 233.7 | 5.44 |
 
 Units: ps, ps, fJ, uA, uA, um2.
 
 | param | before | after | bounds |
 |---|---:|---:|---|
-| l | 0.13 | 0.15 | 0.13 .. 0.3 |
-| ls | 0.13 | 0.14 | 0.13 .. 0.3 |
-| wn | 0.5 | 0.94 | 0.4 .. 1.26 |
-| wp | 0.8 | 1.04 | 0.4 .. 1.34 |
-| wns | 0.5 | 0.94 | = wn |
-| wps | 0.8 | 1.04 | = wp |
+| l | 0.15 | 0.13 | 0.13 .. 0.3 |
+| ls | 0.14 | 0.15 | 0.13 .. 0.3 |
+| wn | 0.56 | 0.52 | 0.4 .. 0.56 |
+| wp | 0.98 | 0.85 | 0.4 .. 0.98 |
+| wns | 0.56 | 0.52 | = wn |
+| wps | 0.98 | 0.85 | = wp |
 
-Objective 44414 (before) -> 182.2 (after): infeasible 1e+07; delay outside the window 10000 + 100000 x min(|ln(d/T)|, 50); inside 100 I/I0 + 10 E/E0 + 1 A/A0 (I = max of both rails' peak; 0 = the starting sizes).
+Objective 16384 (before) -> 96.358 (after): infeasible 1e+07; delay outside the window 10000 + 100000 x min(|ln(d/T)|, 50); inside 20 x |d/T - 1| / 0.05 + 100 I/I0 + 10 E/E0 + 1 A/A0 (I = max of both rails' peak; 0 = the starting sizes).
 
-Search: scipy differential_evolution on the grid (integrality), population 8, polish off, each generation evaluated in parallel; 32 evaluations (32 run, 0 from the cache), wall time 190 s (10.1 evaluations/min).  Delay at typ over the box: fastest corner 237.7 ps, slowest corner 864.8 ps.
+Search: scipy differential_evolution on the grid (integrality), population 8, scipy's polish off, each generation evaluated in parallel, then a grid pattern search (24 evaluations, 4 rounds); 56 evaluations (53 run, 3 from the cache), wall time 1671 s (1.9 evaluations/min).  Delay at typ over the box: fastest corner 373.0 ps, slowest corner 865.0 ps.
 
 Kit cell sg13g2_inv_1: extracted (kpex 2.5D CC from the kit GDS), same bench and corners.
