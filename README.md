@@ -187,11 +187,19 @@ long devices, in [docs/quiet_holdfix.md](docs/quiet_holdfix.md).
   `views/lib` (a cell's groups come from its own simulations only, so the
   result equals a full run's, which `make test` checks).
 * **Block** (`make block`): OpenROAD places and routes `tests/cases/block.v`
-  (every row cell; taps from `tapcell`, fills from `filler_placement`, Metal1
+  (every v1 row cell; taps from `tapcell`, fills from `filler_placement`, Metal1
   rails plus Metal4 straps, bias nets routed as dont_touch signal nets, one
   thread); our GDS merged into the routed DEF passes the kit DRC, and a flat kit
   LVS against OpenROAD's `write_cdl` plus our CDL (flat, because tapless cells
   reach VDD/VSS bulk only through the taps).  Results in `build/results/block.json`.
+* **Mixed block** (`make mixblock`, [docs/mixed_block.md](docs/mixed_block.md)):
+  kit flip-flops and inverters driving every v2 cell (`tests/cases/mixed_block.v`,
+  bias from ports, SDC values from `spec.MIXED_BLOCK`), placed by OpenROAD on
+  rows of both sites that `initialize_floorplan` makes itself (no hand-made
+  floorplan, no tap cells; Metal1/3/5 tracks on 0.42, bias nets dont_touch,
+  the kit's fills); the routed DEF must hold a row where our cells and the
+  kit's interleave (read from the DEF), 0 router violations, the merged GDS
+  (ours and the kit's) clean in kit DRC and matching in kit LVS.
 * **Quietness beside the kit** (`python -m creeptune.kitcompare --test`): the
   hold-fix and buffer targets of `creeptune/spec.py` (see
   [below](#quietness-beside-the-kit)); a miss is listed in the not-met list,
