@@ -120,27 +120,41 @@ The platform does not read `ADDITIONAL_LIBS`, so give all three corner
 variables.  A core narrower than ~100 um fails the platform's PDN (`PDN-0185`).
 
 **How far these lines were checked (2026-12-17, ORFS at `/opt/orfs/flow`,
-OpenROAD 26Q2).**  The run used the lines above on `tests/cases/mixed_block.v`,
-with the platform copied outside `$FLOW_HOME`: `PLATFORM_DIR` pointed at the
-copy and `WORK_HOME` was under `build/`.  The design lines were `DIE_AREA 0 0
-150 150`, `CORE_AREA 25 25 125 125`, `PLACE_DENSITY 0.3` and `NUM_CORES 1`.
-The SDC was `mixed_block.sdc` with the spec's numbers written in.  The LEF was
-the regenerated one (`build/views`, with `ct_site2`): the committed
-`views/lef` was still the v1 one then.  Results:
+OpenROAD 26Q2, bias pins inside the cell edges, no placement padding).**  The
+run used the lines above on `tests/cases/mixed_block.v`, with the platform
+copied outside `$FLOW_HOME`: `PLATFORM_DIR` pointed at the copy and
+`WORK_HOME` was under `build/`.  The design lines were `DIE_AREA 0 0 150 150`,
+`CORE_AREA 25 25 125 125`, `PLACE_DENSITY 0.3` and `NUM_CORES 1`.  The SDC was
+`mixed_block.sdc` with the spec's numbers written in.  The cells were those of
+commit 42c2a7f (`build/gds`), and the LEF was the one regenerated from them
+(`build/views/lef`).  Results:
 
-* `make ... finish` ran through;
-* Metal1/3/5 tracks were on 0.42 in the DEF;
-* detailed routing ended with 0 violations;
+* `make ... finish` ran through in 137 s (ORFS's stage log: 51 s);
+* Metal1/3/5 tracks were on 0.42 in `6_final.def`;
+* detailed routing ended with 0 violations (3 after the first iteration);
 * one row mixed our cells and the kit's, interleaved
-  (`sg13g2_inv_1 ct_csinv_x1 ct_csinv_x4 sg13g2_dfrbpq_1`, fills and decaps
-  left out);
-* ORFS's `6_final.gds`: kit DRC `--no_density` clean;
-* kit LVS (OpenROAD `write_cdl` of `6_final.odb` plus our CDL and the kit's,
-  `run_lvs.py`, flat) matched.
+  (`sg13g2_inv_1 ct_csinv_x1 ct_csinv_x4 sg13g2_dfrbpq_1` at y = 86.94 um,
+  fills and decaps left out);
+* bias cells abutted once, in that row: `ct_csinv_x1` (`s5`) against
+  `ct_csinv_x4` (`s4`), both N, at x = 92.64 um.  With full-width pins this
+  pair had stopped routing at `DRT-0206`.  The other two bias cells sat
+  against kit cells, fills or decaps;
+* VBN and VBP reached all four starved stages unbuffered.  Apart from fills
+  and decaps, the only cells
+  the flow added were three `sg13g2_buf_4` in the clock tree;
+* ORFS's `6_final.gds`: kit DRC `--no_density`, extra rules on: clean
+  (0 items);
+* kit LVS: OpenROAD `write_cdl -include_fillers` of `6_final.odb` plus our
+  CDL and the kit's, and `run_lvs.py` (flat).  The layout was prepared as
+  `creeptune.mixblock` does: the cells' own labels removed, VDD/VSS labelled
+  on the first row.  Result: "Congratulations! Netlists match."
 
-The same run without the padding hooks after `PRE_GLOBAL_PLACE_TCL` failed.
-Detailed placement put `ct_csinv_x1` against `ct_csinv_x4`, and detailed
-routing stopped at `DRT-0206`.  That is why all five hooks are listed.
+The same lines with the committed `views/lef/creeptune.lef` failed.  That
+file was still from 814ce10, so its bias pins span the whole cell and it
+lacks `ct_fill2_*`.  Detailed routing (`5_2_route`) stopped at
+`[ERROR DRT-0206] checkConnectivity error` (`VBN 3 pin not visited`).  The
+LEF must come from the same cells as the GDS: run `make views`, which
+regenerates `build/views` and copies it into `views/`.
 
 ORFS's own `make lvs` fails as installed: use the kit's `run_lvs.py`, as
 `creeptune.mixblock` does.
