@@ -140,8 +140,8 @@ commit 42c2a7f (`build/gds`), and the LEF was the one regenerated from them
   pair had stopped routing at `DRT-0206`.  The other two bias cells sat
   against kit cells, fills or decaps;
 * VBN and VBP reached all four starved stages unbuffered.  Apart from fills
-  and decaps, the only cells
-  the flow added were three `sg13g2_buf_4` in the clock tree;
+  and decaps, the only cells the flow added were three `sg13g2_buf_4` in the
+  clock tree;
 * ORFS's `6_final.gds`: kit DRC `--no_density`, extra rules on: clean
   (0 items);
 * kit LVS: OpenROAD `write_cdl -include_fillers` of `6_final.odb` plus our
