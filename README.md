@@ -128,6 +128,33 @@ The quiet hold-fix cells (issue 13): why a weak output, the two topologies,
 the delay at 2 / 10 / 50 fF beside the kit's, the stick compiler's narrow and
 long devices, in [docs/quiet_holdfix.md](docs/quiet_holdfix.md).
 
+## Using the library in an ORFS design
+
+The lines a user adds to a design's `config.mk` (platform `ihp-sg13g2`; the v2
+cells sit in the kit's rows; checked through ORFS `finish` with route, kit DRC
+and kit LVS clean, [docs/mixed_block.md](docs/mixed_block.md)):
+
+```make
+export CREEPTUNE ?= /path/to/creeptune
+export ADDITIONAL_LEFS      = $(CREEPTUNE)/views/lef/creeptune.lef
+export ADDITIONAL_TYP_LIBS  = $(CREEPTUNE)/views/lib/creeptune_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(CREEPTUNE)/views/lib/creeptune_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(CREEPTUNE)/views/lib/creeptune_fast_1p32V_m40C.lib
+export ADDITIONAL_GDS       = $(wildcard $(CREEPTUNE)/build/gds/ct_*.gds)
+export ADDITIONAL_SITES     = ct_site2
+# Metal1/3/5 on 0.42 (the platform's make_tracks.tcl puts Metal3 on 0.48)
+export MAKE_TRACKS          = $(CREEPTUNE)/openroad/tracks.tcl
+# the resizer never picks our cells (it took ct_dly200_x1 as a port buffer)
+export DONT_USE_CELLS      += ct_*
+export DONT_BUFFER_PORTS    = 1
+# bias nets dont_touch
+export PRE_GLOBAL_PLACE_TCL = $(DESIGN_HOME)/<your design>/bias.tcl
+```
+
+with `bias.tcl` holding `set_dont_touch [get_nets {VBN VBP}]` (the design's
+bias nets).  `ADDITIONAL_GDS` needs `make gds` (GDS is built, never committed).
+The platform reads no `ADDITIONAL_LIBS`: give the three corner variables.
+
 ## How a cell is made
 
 1. `creeptune/cells/__init__.py` lists the cells (pins, kind, Verilog function);
