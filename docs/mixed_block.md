@@ -149,12 +149,11 @@ commit 42c2a7f (`build/gds`), and the LEF was the one regenerated from them
   `creeptune.mixblock` does: the cells' own labels removed, VDD/VSS labelled
   on the first row.  Result: "Congratulations! Netlists match."
 
-The same lines with the committed `views/lef/creeptune.lef` failed.  That
-file was still from 814ce10, so its bias pins span the whole cell and it
-lacks `ct_fill2_*`.  Detailed routing (`5_2_route`) stopped at
-`[ERROR DRT-0206] checkConnectivity error` (`VBN 3 pin not visited`).  The
-LEF must come from the same cells as the GDS: run `make views`, which
-regenerates `build/views` and copies it into `views/`.
+The same lines with the LEF of commit 814ce10 (bias pins across the whole
+cell) failed: detailed routing (`5_2_route`) stopped at `[ERROR DRT-0206]
+checkConnectivity error` (`VBN 3 pin not visited`).  The LEF must come from
+the same cells as the GDS (`make views` rewrites `views/` from `build/`;
+`make test` fails when the committed views differ from the regenerated ones).
 
 ORFS's own `make lvs` fails as installed: use the kit's `run_lvs.py`, as
 `creeptune.mixblock` does.
