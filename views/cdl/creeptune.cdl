@@ -36,14 +36,14 @@ MPC2 p2 CLKB VDD VDD sg13_lv_pmos W=1.28u L=0.13u ng=1 m=1
 
 .SUBCKT ct_csinv_x1 A AN Z ZN VBN VBP VDD VSS
 *.PININFO A:I AN:I Z:O ZN:O VBN:I VBP:I VDD:B VSS:B
-MN1 ZN A n1 VSS sg13_lv_nmos W=0.56u L=0.15u ng=1 m=1
-MNS1 n1 VBN VSS VSS sg13_lv_nmos W=0.56u L=0.14u ng=1 m=1
-MP1 ZN A p1 VDD sg13_lv_pmos W=0.98u L=0.15u ng=1 m=1
-MPS1 p1 VBP VDD VDD sg13_lv_pmos W=0.98u L=0.14u ng=1 m=1
-MN2 Z AN n2 VSS sg13_lv_nmos W=0.56u L=0.15u ng=1 m=1
-MNS2 n2 VBN VSS VSS sg13_lv_nmos W=0.56u L=0.14u ng=1 m=1
-MP2 Z AN p2 VDD sg13_lv_pmos W=0.98u L=0.15u ng=1 m=1
-MPS2 p2 VBP VDD VDD sg13_lv_pmos W=0.98u L=0.14u ng=1 m=1
+MN1 ZN A n1 VSS sg13_lv_nmos W=0.52u L=0.13u ng=1 m=1
+MNS1 n1 VBN VSS VSS sg13_lv_nmos W=0.52u L=0.15u ng=1 m=1
+MP1 ZN A p1 VDD sg13_lv_pmos W=0.85u L=0.13u ng=1 m=1
+MPS1 p1 VBP VDD VDD sg13_lv_pmos W=0.85u L=0.15u ng=1 m=1
+MN2 Z AN n2 VSS sg13_lv_nmos W=0.52u L=0.13u ng=1 m=1
+MNS2 n2 VBN VSS VSS sg13_lv_nmos W=0.52u L=0.15u ng=1 m=1
+MP2 Z AN p2 VDD sg13_lv_pmos W=0.85u L=0.13u ng=1 m=1
+MPS2 p2 VBP VDD VDD sg13_lv_pmos W=0.85u L=0.15u ng=1 m=1
 .ENDS
 
 * ct_csinv_x2 (csinv) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
@@ -51,22 +51,22 @@ MPS2 p2 VBP VDD VDD sg13_lv_pmos W=0.98u L=0.14u ng=1 m=1
 
 .SUBCKT ct_csinv_x2 A AN Z ZN VBN VBP VDD VSS
 *.PININFO A:I AN:I Z:O ZN:O VBN:I VBP:I VDD:B VSS:B
-MN1_0 ZN A h1n0 VSS sg13_lv_nmos W=0.56u L=0.16u ng=1 m=1
-MNS1_0 h1n0 VBN VSS VSS sg13_lv_nmos W=0.56u L=0.16u ng=1 m=1
-MP1_0 ZN A h1p0 VDD sg13_lv_pmos W=0.98u L=0.16u ng=1 m=1
-MPS1_0 h1p0 VBP VDD VDD sg13_lv_pmos W=0.98u L=0.16u ng=1 m=1
-MN1_1 ZN A h1n1 VSS sg13_lv_nmos W=0.56u L=0.16u ng=1 m=1
-MNS1_1 h1n1 VBN VSS VSS sg13_lv_nmos W=0.56u L=0.16u ng=1 m=1
-MP1_1 ZN A h1p1 VDD sg13_lv_pmos W=0.98u L=0.16u ng=1 m=1
-MPS1_1 h1p1 VBP VDD VDD sg13_lv_pmos W=0.98u L=0.16u ng=1 m=1
-MN2_0 Z AN h2n0 VSS sg13_lv_nmos W=0.56u L=0.16u ng=1 m=1
-MNS2_0 h2n0 VBN VSS VSS sg13_lv_nmos W=0.56u L=0.16u ng=1 m=1
-MP2_0 Z AN h2p0 VDD sg13_lv_pmos W=0.98u L=0.16u ng=1 m=1
-MPS2_0 h2p0 VBP VDD VDD sg13_lv_pmos W=0.98u L=0.16u ng=1 m=1
-MN2_1 Z AN h2n1 VSS sg13_lv_nmos W=0.56u L=0.16u ng=1 m=1
-MNS2_1 h2n1 VBN VSS VSS sg13_lv_nmos W=0.56u L=0.16u ng=1 m=1
-MP2_1 Z AN h2p1 VDD sg13_lv_pmos W=0.98u L=0.16u ng=1 m=1
-MPS2_1 h2p1 VBP VDD VDD sg13_lv_pmos W=0.98u L=0.16u ng=1 m=1
+MN1_0 ZN A h1n0 VSS sg13_lv_nmos W=0.53u L=0.13u ng=1 m=1
+MNS1_0 h1n0 VBN VSS VSS sg13_lv_nmos W=0.53u L=0.15u ng=1 m=1
+MP1_0 ZN A h1p0 VDD sg13_lv_pmos W=0.74u L=0.13u ng=1 m=1
+MPS1_0 h1p0 VBP VDD VDD sg13_lv_pmos W=0.74u L=0.15u ng=1 m=1
+MN1_1 ZN A h1n1 VSS sg13_lv_nmos W=0.53u L=0.13u ng=1 m=1
+MNS1_1 h1n1 VBN VSS VSS sg13_lv_nmos W=0.53u L=0.15u ng=1 m=1
+MP1_1 ZN A h1p1 VDD sg13_lv_pmos W=0.74u L=0.13u ng=1 m=1
+MPS1_1 h1p1 VBP VDD VDD sg13_lv_pmos W=0.74u L=0.15u ng=1 m=1
+MN2_0 Z AN h2n0 VSS sg13_lv_nmos W=0.53u L=0.13u ng=1 m=1
+MNS2_0 h2n0 VBN VSS VSS sg13_lv_nmos W=0.53u L=0.15u ng=1 m=1
+MP2_0 Z AN h2p0 VDD sg13_lv_pmos W=0.74u L=0.13u ng=1 m=1
+MPS2_0 h2p0 VBP VDD VDD sg13_lv_pmos W=0.74u L=0.15u ng=1 m=1
+MN2_1 Z AN h2n1 VSS sg13_lv_nmos W=0.53u L=0.13u ng=1 m=1
+MNS2_1 h2n1 VBN VSS VSS sg13_lv_nmos W=0.53u L=0.15u ng=1 m=1
+MP2_1 Z AN h2p1 VDD sg13_lv_pmos W=0.74u L=0.13u ng=1 m=1
+MPS2_1 h2p1 VBP VDD VDD sg13_lv_pmos W=0.74u L=0.15u ng=1 m=1
 .ENDS
 
 * ct_csinv_x4 (csinv) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
@@ -74,38 +74,38 @@ MPS2_1 h2p1 VBP VDD VDD sg13_lv_pmos W=0.98u L=0.16u ng=1 m=1
 
 .SUBCKT ct_csinv_x4 A AN Z ZN VBN VBP VDD VSS
 *.PININFO A:I AN:I Z:O ZN:O VBN:I VBP:I VDD:B VSS:B
-MN1_0 ZN A h1n0 VSS sg13_lv_nmos W=0.56u L=0.16u ng=1 m=1
-MNS1_0 h1n0 VBN VSS VSS sg13_lv_nmos W=0.56u L=0.13u ng=1 m=1
-MP1_0 ZN A h1p0 VDD sg13_lv_pmos W=0.98u L=0.16u ng=1 m=1
-MPS1_0 h1p0 VBP VDD VDD sg13_lv_pmos W=0.98u L=0.13u ng=1 m=1
-MN1_1 ZN A h1n1 VSS sg13_lv_nmos W=0.56u L=0.16u ng=1 m=1
-MNS1_1 h1n1 VBN VSS VSS sg13_lv_nmos W=0.56u L=0.13u ng=1 m=1
-MP1_1 ZN A h1p1 VDD sg13_lv_pmos W=0.98u L=0.16u ng=1 m=1
-MPS1_1 h1p1 VBP VDD VDD sg13_lv_pmos W=0.98u L=0.13u ng=1 m=1
-MN1_2 ZN A h1n2 VSS sg13_lv_nmos W=0.56u L=0.16u ng=1 m=1
-MNS1_2 h1n2 VBN VSS VSS sg13_lv_nmos W=0.56u L=0.13u ng=1 m=1
-MP1_2 ZN A h1p2 VDD sg13_lv_pmos W=0.98u L=0.16u ng=1 m=1
-MPS1_2 h1p2 VBP VDD VDD sg13_lv_pmos W=0.98u L=0.13u ng=1 m=1
-MN1_3 ZN A h1n3 VSS sg13_lv_nmos W=0.56u L=0.16u ng=1 m=1
-MNS1_3 h1n3 VBN VSS VSS sg13_lv_nmos W=0.56u L=0.13u ng=1 m=1
-MP1_3 ZN A h1p3 VDD sg13_lv_pmos W=0.98u L=0.16u ng=1 m=1
-MPS1_3 h1p3 VBP VDD VDD sg13_lv_pmos W=0.98u L=0.13u ng=1 m=1
-MN2_0 Z AN h2n0 VSS sg13_lv_nmos W=0.56u L=0.16u ng=1 m=1
-MNS2_0 h2n0 VBN VSS VSS sg13_lv_nmos W=0.56u L=0.13u ng=1 m=1
-MP2_0 Z AN h2p0 VDD sg13_lv_pmos W=0.98u L=0.16u ng=1 m=1
-MPS2_0 h2p0 VBP VDD VDD sg13_lv_pmos W=0.98u L=0.13u ng=1 m=1
-MN2_1 Z AN h2n1 VSS sg13_lv_nmos W=0.56u L=0.16u ng=1 m=1
-MNS2_1 h2n1 VBN VSS VSS sg13_lv_nmos W=0.56u L=0.13u ng=1 m=1
-MP2_1 Z AN h2p1 VDD sg13_lv_pmos W=0.98u L=0.16u ng=1 m=1
-MPS2_1 h2p1 VBP VDD VDD sg13_lv_pmos W=0.98u L=0.13u ng=1 m=1
-MN2_2 Z AN h2n2 VSS sg13_lv_nmos W=0.56u L=0.16u ng=1 m=1
-MNS2_2 h2n2 VBN VSS VSS sg13_lv_nmos W=0.56u L=0.13u ng=1 m=1
-MP2_2 Z AN h2p2 VDD sg13_lv_pmos W=0.98u L=0.16u ng=1 m=1
-MPS2_2 h2p2 VBP VDD VDD sg13_lv_pmos W=0.98u L=0.13u ng=1 m=1
-MN2_3 Z AN h2n3 VSS sg13_lv_nmos W=0.56u L=0.16u ng=1 m=1
-MNS2_3 h2n3 VBN VSS VSS sg13_lv_nmos W=0.56u L=0.13u ng=1 m=1
-MP2_3 Z AN h2p3 VDD sg13_lv_pmos W=0.98u L=0.16u ng=1 m=1
-MPS2_3 h2p3 VBP VDD VDD sg13_lv_pmos W=0.98u L=0.13u ng=1 m=1
+MN1_0 ZN A h1n0 VSS sg13_lv_nmos W=0.52u L=0.16u ng=1 m=1
+MNS1_0 h1n0 VBN VSS VSS sg13_lv_nmos W=0.52u L=0.13u ng=1 m=1
+MP1_0 ZN A h1p0 VDD sg13_lv_pmos W=0.85u L=0.16u ng=1 m=1
+MPS1_0 h1p0 VBP VDD VDD sg13_lv_pmos W=0.85u L=0.13u ng=1 m=1
+MN1_1 ZN A h1n1 VSS sg13_lv_nmos W=0.52u L=0.16u ng=1 m=1
+MNS1_1 h1n1 VBN VSS VSS sg13_lv_nmos W=0.52u L=0.13u ng=1 m=1
+MP1_1 ZN A h1p1 VDD sg13_lv_pmos W=0.85u L=0.16u ng=1 m=1
+MPS1_1 h1p1 VBP VDD VDD sg13_lv_pmos W=0.85u L=0.13u ng=1 m=1
+MN1_2 ZN A h1n2 VSS sg13_lv_nmos W=0.52u L=0.16u ng=1 m=1
+MNS1_2 h1n2 VBN VSS VSS sg13_lv_nmos W=0.52u L=0.13u ng=1 m=1
+MP1_2 ZN A h1p2 VDD sg13_lv_pmos W=0.85u L=0.16u ng=1 m=1
+MPS1_2 h1p2 VBP VDD VDD sg13_lv_pmos W=0.85u L=0.13u ng=1 m=1
+MN1_3 ZN A h1n3 VSS sg13_lv_nmos W=0.52u L=0.16u ng=1 m=1
+MNS1_3 h1n3 VBN VSS VSS sg13_lv_nmos W=0.52u L=0.13u ng=1 m=1
+MP1_3 ZN A h1p3 VDD sg13_lv_pmos W=0.85u L=0.16u ng=1 m=1
+MPS1_3 h1p3 VBP VDD VDD sg13_lv_pmos W=0.85u L=0.13u ng=1 m=1
+MN2_0 Z AN h2n0 VSS sg13_lv_nmos W=0.52u L=0.16u ng=1 m=1
+MNS2_0 h2n0 VBN VSS VSS sg13_lv_nmos W=0.52u L=0.13u ng=1 m=1
+MP2_0 Z AN h2p0 VDD sg13_lv_pmos W=0.85u L=0.16u ng=1 m=1
+MPS2_0 h2p0 VBP VDD VDD sg13_lv_pmos W=0.85u L=0.13u ng=1 m=1
+MN2_1 Z AN h2n1 VSS sg13_lv_nmos W=0.52u L=0.16u ng=1 m=1
+MNS2_1 h2n1 VBN VSS VSS sg13_lv_nmos W=0.52u L=0.13u ng=1 m=1
+MP2_1 Z AN h2p1 VDD sg13_lv_pmos W=0.85u L=0.16u ng=1 m=1
+MPS2_1 h2p1 VBP VDD VDD sg13_lv_pmos W=0.85u L=0.13u ng=1 m=1
+MN2_2 Z AN h2n2 VSS sg13_lv_nmos W=0.52u L=0.16u ng=1 m=1
+MNS2_2 h2n2 VBN VSS VSS sg13_lv_nmos W=0.52u L=0.13u ng=1 m=1
+MP2_2 Z AN h2p2 VDD sg13_lv_pmos W=0.85u L=0.16u ng=1 m=1
+MPS2_2 h2p2 VBP VDD VDD sg13_lv_pmos W=0.85u L=0.13u ng=1 m=1
+MN2_3 Z AN h2n3 VSS sg13_lv_nmos W=0.52u L=0.16u ng=1 m=1
+MNS2_3 h2n3 VBN VSS VSS sg13_lv_nmos W=0.52u L=0.13u ng=1 m=1
+MP2_3 Z AN h2p3 VDD sg13_lv_pmos W=0.85u L=0.16u ng=1 m=1
+MPS2_3 h2p3 VBP VDD VDD sg13_lv_pmos W=0.85u L=0.13u ng=1 m=1
 .ENDS
 
 * ct_diff2se_x1 (diff2se) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
@@ -411,6 +411,27 @@ MNO_0 Z q4 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
 MPO_0 Z q4 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
 MNO_1 Z q4 VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
 MPO_1 Z q4 VDD VDD sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+.ENDS
+
+* ct_fill2_1 (fill) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_fill2_1 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS
+
+* ct_fill2_2 (fill) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_fill2_2 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS
+
+* ct_fill2_4 (fill) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b
+* creeptune, from the hand-written hdl21 schematic (creeptune.schematics)
+
+.SUBCKT ct_fill2_4 VDD VSS
+*.PININFO VDD:B VSS:B
 .ENDS
 
 * ct_fill_1 (fill) -- CDL for LVS, M devices sg13_lv_nmos/pmos d g s b

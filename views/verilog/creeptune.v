@@ -124,6 +124,15 @@ module ct_dly800_x2 (A, Z);
   assign Z = A;
 endmodule
 
+module ct_fill2_1 ();
+endmodule
+
+module ct_fill2_2 ();
+endmodule
+
+module ct_fill2_4 ();
+endmodule
+
 module ct_fill_1 ();
 endmodule
 

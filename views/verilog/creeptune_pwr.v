@@ -176,6 +176,21 @@ module ct_dly800_x2 (A, Z, VBN, VBP, VDD, VSS);
   assign Z = A;
 endmodule
 
+module ct_fill2_1 (VDD, VSS);
+  inout VDD;
+  inout VSS;
+endmodule
+
+module ct_fill2_2 (VDD, VSS);
+  inout VDD;
+  inout VSS;
+endmodule
+
+module ct_fill2_4 (VDD, VSS);
+  inout VDD;
+  inout VSS;
+endmodule
+
 module ct_fill_1 (VDD, VSS);
   inout VDD;
   inout VSS;
