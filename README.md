@@ -104,8 +104,8 @@ tracks across its full width.
 
 | cell | what | status |
 |---|---|---|
-| `ct_csinv_x1` | differential current-starved inverter stage: A->ZN, AN->Z, bias VBN/VBP; **template v2** | all checks pass, in the kit's rows (kit-abutment arrays, mixed block) |
-| `ct_csinv_x2`, `ct_csinv_x4` | the same stage with 2 / 4 starved fingers per device; **template v2** | all checks pass, in the kit's rows |
+| `ct_csinv_x1` | differential current-starved inverter stage: A->ZN, AN->Z, bias VBN/VBP; **template v2** | all checks pass, in the kit's rows (kit-abutment arrays, mixed block); sized on v2 for 400 ps at 10 fF (v1's 300 ps is out of reach in the 3.78 um row: fastest drawable 373 ps) |
+| `ct_csinv_x2`, `ct_csinv_x4` | the same stage with 2 / 4 starved fingers per device; **template v2** | all checks pass, in the kit's rows; sized on v2 for 250 / 170 ps (fastest drawable 225 / 154 ps; v1 had 200 / 145) |
 | `ct_c2mos_x1`, `ct_c2mos_x2` | differential C2MOS latch stage: transparent while CLK = 1, holds while CLK = 0 (bias unused) | all checks pass |
 | `ct_dly200_x1`, `ct_dly400_x1` | quiet hold-fix delays A->Z ([docs/quiet_holdfix.md](docs/quiet_holdfix.md)): a small input stage (dly200: plain; dly400: starved, bias VBN/VBP) and a weak long-channel output inverter, no bias on the output | all checks pass; every quiet target met at typ and slow: 201.8 / 402.1 ps at 10 fF, peak 0.24x / 0.20x the kit dlygate4sd2 / sd3, energy 0.41x / 0.32x, area 1.00x / 1.19x |
 | `ct_dly{100,800}_x1`, `ct_dly{100,200,400,800}_x2` | hold-fix delays A->Z: starved differential chains, output inverter, bias VBN/VBP | all checks pass; quiet targets not met (rows of the not-met list; issue "Quiet hold-fix cells (2 of 2)"); sized for delay by the loop (`reports/size_<cell>.md`) at 10 fF: dly100_x2 101 ps, dly200_x2 204 ps, dly400_x2 401 ps, dly800 824 / 815 ps; dly100_x1 cannot reach 100 ps (fastest drawable point 110.7 ps), kept at 123 ps |

@@ -168,8 +168,8 @@ sequential) check pass at typ and slow, distinct from every kit cell.
 
 | cell | W (um) | typ tpd r/f (ps) | typ trans r/f | typ Ipk VDD/VSS (uA) | slow tpd r/f | slow trans r/f | slow Ipk VDD/VSS |
 |---|---|---|---|---|---|---|---|
-| `ct_csinv_x2` | 5.28 | 235/267 | 257/270 | 46/53 | 281/316 | 299/312 | 35/35 |
-| `ct_csinv_x4` | 9.60 | 154/183 | 164/169 | 87/84 | 187/222 | 189/195 | 67/64 |
+| `ct_csinv_x2` (v2) | 5.28 | 287/212 | 313/213 | 39/54 | 327/260 | 348/255 | 31/40 |
+| `ct_csinv_x4` (v2) | 9.60 | 156/184 | 163/168 | 90/93 | 189/222 | 188/192 | 69/67 |
 | `ct_c2mos_x1` | 2.88 | 131/115 | 157/121 | 78/86 | 207/190 | 245/204 | 45/47 |
 | `ct_c2mos_x2` | 2.88 | 81/74 | 89/65 | 145/161 | 129/119 | 139/107 | 85/91 |
 | `ct_dly100_x1` | 10.08 | 116/131 | 68/61 | 202/199 | 175/193 | 104/98 | 121/122 |
@@ -191,6 +191,10 @@ Measured in the working tree of the time (Metal3 bias tracks, 0.21 um input
 pins, in progress elsewhere); with the committed Metal2 tracks and 0.16 um pins
 every delay and peak current is within 1 %, and dly100 / dly800 / se2diff_x4 /
 diff2se_x4 are 0.48 um narrower.
+
+The csinv rows are the template-v2 cells (3.78 um rows, re-sized by the loop
+for 250 / 170 ps; `reports/size_ct_csinv_x*.md`), measured by `make` of the
+commit that moved them.
 
 The x2 / x4 buffers are measured at the same 10 fF as the rest, so their edges
 are faster and their peaks higher than at their rated 20 / 40 fF.
