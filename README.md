@@ -67,11 +67,12 @@ Two exist while the library moves (issues "Template v2", 1 to 3 of 3):
 The frame (rails, ties, NWell and pSD edges) is the kit's interface, read from
 its LEF and GDS; `tests/test_template.py` reads them again and compares.  No kit
 cell is copied or traced: everything inside the frame comes from the stick
-compiler.  **No v2 tap and no v2 fill:** every v2 cell carries its own ties, so
-no row (mixed, or of our cells only) needs a tap (the kit has none, and the
-ORFS platform's tapcell step only cuts rows); the kit's fills
-(`sg13g2_fill_1/2/4/8`, `sg13g2_decap_4/8`) have the same frame and fill any
-width from one site, so a v2 fill would only duplicate them.
+compiler.  **Fills and taps on v2:** `ct_fill2_1/2/4` fill rows of our site
+(a block of our cells alone: the kit's CoreSite fills there fail
+`check_placement`, "Placed in rows check failed"); like the kit's fills they
+carry the frame's ties, so they are also the tap of such a row.  A mixed row
+takes the kit's fills (`sg13g2_fill_*`, `sg13g2_decap_*`), which have the same
+frame.  No cell needs a tap cell: every v2 cell carries its own ties.
 
 ### Template v1
 
@@ -116,7 +117,8 @@ tracks across its full width.
 | `ct_pdl3_x1` | 3-bit programmable delay line A->Z, 48.48 um: the 2-bit line (S0, S1), a tie, a 1-bit coarse line (S2, taps 10 stages apart) in one cell; code = 4*S2 + 2*S1 + S0 | all checks pass; monotonic at typ and slow, max abs DNL 0.40 LSB at typ (`mono`) |
 | `ct_tieh`, `ct_tiel` | tie-high / tie-low (no gate on a rail); **template v2** | all checks pass, in the kit's rows |
 | `ct_tap` | v1 only: substrate + NWell tie, 2 sites; also the row endcap (v2 cells carry their own ties) | all checks pass |
-| `ct_fill_1`, `ct_fill_2`, `ct_fill_4` | v1 only: fill, 1/2/4 sites (v2 rows take the kit's fills) | all checks pass |
+| `ct_fill_1`, `ct_fill_2`, `ct_fill_4` | v1 only: fill, 1/2/4 sites | all checks pass |
+| `ct_fill2_1`, `ct_fill2_2`, `ct_fill2_4` | **template v2** fill, 1/2/4 sites, with the frame's ties (the fill and tap of rows of our site alone; mixed rows take the kit's fills) | all checks pass |
 
 The tap multiplexers and the PDL (issue 4): design, select wiring and stick
 compiler additions in [docs/tap_mux.md](docs/tap_mux.md).
