@@ -12,7 +12,7 @@ NL := .venv-netlist/bin/python
 TOOLS := .venv-tools/bin/python
 FLOW := $(TOOLS) -m creeptune.flow
 
-.PHONY: all venvs netlist gds drc lvs pex sim mono xor report views views-check liberty liberty-update liberty-check liberty-cells block test unit size bench-size bench-ci kit-compare clean
+.PHONY: all venvs netlist gds drc lvs pex sim mono xor report views views-check liberty liberty-update liberty-check liberty-cells block mixblock test unit size bench-size bench-ci kit-compare clean
 all: venvs
 	$(FLOW) all
 
