@@ -169,7 +169,9 @@ def test_small_run_improves(tmp_path):
     """A short run (its own build folder: it may run on another worker than
     the bracket tests above, make unit runs pytest-xdist) lowers the cost."""
     build = tmp_path / "build"
-    r = run_size(build, CELL, "--target-delay", "300p", "--maxevals", "6")
+    # a target the box reaches (v2: 373 .. 864 ps) away from the committed
+    # sizes' 400 ps, so the start point is outside its window
+    r = run_size(build, CELL, "--target-delay", "500p", "--maxevals", "6")
     assert r.returncode in (0, 1), r.stdout + r.stderr  # 1: target not met in 6 evaluations
     last = json.loads((build / "size" / CELL / "last_run.json").read_text())
     assert last["evals"] <= 6
@@ -181,7 +183,7 @@ def test_small_run_improves(tmp_path):
     for h, res in cache.items():
         assert (build / "size" / CELL / h / "result.json").exists()
     # a re-run is served from the cache
-    r2 = run_size(build, CELL, "--target-delay", "300p", "--maxevals", "6")
+    r2 = run_size(build, CELL, "--target-delay", "500p", "--maxevals", "6")
     again = json.loads((build / "size" / CELL / "last_run.json").read_text())
     assert "(cache)" in r2.stdout and again["fresh"] == 0
     assert again["f_best"] == last["f_best"]
