@@ -322,56 +322,40 @@ commit's on clean clones, 2 cores each (`taskset`), side by side when the
 machine has 4 or more cores, and writes the ratio of the totals to
 `reports/bench_ci.md` (a ratio, not a timed test).
 
-The 60-minute budget on 2 cores is **not met** as far as measured: a row of
-the not-met list (`creeptune/spec.py` holds the budget, the last measured
-value and where it was measured: 4575 s on 9937bdf, the issue's clean-clone
-run).  This commit's 2-core time was **not measured cleanly**: the
-side-by-side `make bench-ci BASE=9937bdf` run of issue 24 shared the machine
-with stray simulation processes of the session (one of them on the base's two
-cores) and was stopped.  What was measured:
+The 60-minute budget on 2 cores is **not met**: a row of the not-met list
+(`creeptune/spec.py` holds the budget, the last complete 2-core measurement
+and where it was made: 4575 s on 9937bdf, the issue's clean-clone run).
+Measured on 2026-12-17 (clean clones, empty HOME):
 
-| step | 2 cores, head beside the base (cores 2-3) | 6 cores, clean clone (final run) |
+| step | 6 cores, 4489f12, quiet machine | 2 cores, 4489f12 (cores 6-7; the 6-core run beside it until its unit step) |
 |---|---:|---:|
-| venvs | 115 s | 117 s |
-| netlist + gds | 41 s | 29 s |
-| drc (31 contexts, the abutment array first) | 480 s | 207 s |
-| lvs | 95 s | 43 s |
-| pex | 265 s | 121 s |
-| sim | 224 s | 140 s |
-| mono | 100 s | 51 s |
-| xor + views-check | 4 s | 3 s |
-| liberty (975 tasks: batches, pilots, capacitances, leakage) | not finished (stopped) | 2483 s (14694 s of simulation; two stray runs shared two of its cores for ~40 min) |
+| venvs | 108 s | 154 s |
+| netlist + gds | 19 s | 56 s |
+| drc (38 runs: v1 contexts, v1 array, v2 contexts, 4 kit-abutment arrays) | 279 s | 893 s |
+| lvs | 53 s | 136 s |
+| pex | 128 s | 290 s |
+| sim | 96 s | 182 s |
+| mono | 48 s | 94 s |
+| xor + views-check | 5 s | 4 s |
+| liberty-check | 2534 s (generation 2416 s; **14261 s of simulation** in 975 tasks) | stopped (would need >= 7100 s) |
+| unit | 308 s (one test failed: fixed since) | - |
+| block / mixblock / kit-compare | 148 / 72 / 128 s (run apart after the unit failure) | - |
 
-That run's liberty-check found one number 1.03 % off the committed tables (a
-fast-corner internal energy; the new sampling is nearer the reference where
-the two differ, reports/liberty_accuracy.md): `views/lib` is regenerated from
-that run (OpenSTA reads all three files without warnings).
-
-The Liberty alone, both versions side by side on 2 cores each on five cells
-(csinv_x1, tgmux4_x1, pdl2_x1, c2mos_x1, dly100_x1): 1118 s before, 767 s
-after (0.69), measured before the input-side spans were added (they cost more
-steps where the first stages switch, and removed a 1.25 % energy error).
-The base commit's CI failed at its sim step in the bench run (an operating
-point of `ct_pdl3_x1` at slow that ngspice did not find, with kpex's other
-node numbering of the same layout); this commit retries such a run once with
-`.option noopiter`.
-
-What this issue changed (docs/liberty.md, "Fine spans and batches"):
-each arc's points run as two batches of transients (pilots, then the other
-21) in one ngspice process each; the step rule applies only around each edge
-(its input side and its output edge, forced by breakpoints), the family's cap
-elsewhere; pilot searches start from the cell's first arc; the kit comparison
-takes the sim step's identical runs; the re-simulation check runs at 1 ps
-where the output switches instead of everywhere; unit tests and the damage
-copies run on pytest-xdist, one pinned worker per core; the DRC starts the
-abutment array first; netlists export in parallel.
-
-Still open, in the order of what they would save: DRC of every cell context
-in one KLayout run (each `run_drc.py` pays the deck's start-up), the PDLs'
-windows (1.5 x the delay, most of it sampled at the 10 ps cap), pin
-capacitances in batches, a sizing-loop test that evaluates fewer candidates.
+The Liberty's simulation work is the budget's problem: on 2 cores its 14261
+CPU seconds alone take about two hours, and the other steps about 50
+minutes.  An A/B run of `ct_pdl2_x1` (all three corners, the same extracted
+netlist, quiet cores) gave 910 s of simulation for 9937bdf (one point per
+run), 930 s for this commit (batches, fine spans) and 695 s for this commit
+without the input-side ("lead") spans: the batches and output-edge spans
+saved what the lead spans (the whole input ramp sampled at the fine pitch,
+1.5-4 ns for the slow slews) cost again.  `ct_pdl3_x1` (49 %) and
+`ct_tgmux8_x1` (22 %) are 71 % of the simulation; a 6-core run ends on a
+tail of single `ct_pdl3_x1` / `ct_pdl2_x1` arc batches (21 transients of
+6-13 ns each, one process).  The 60-minute budget on 2 cores needs the
+Liberty's simulation work cut several-fold, not a better schedule.
 
 ## Sizing loop
+
 
 `make size CELL=ct_csinv_x1 TARGET=300p` re-sizes a cell with scipy's
 differential evolution on a grid-snapped space; every candidate is regenerated
