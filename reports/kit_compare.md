@@ -9,7 +9,7 @@ Bench: `sim.delay` on extracted netlists on both sides (ours: build/pex; kit: kp
 * Hold-fix cells ct_dly<N>_x<d>, corners typ/slow, load: x1 cells 10 fF, x2 cells 20 fF (the kit cell measured at the same load): delay within +-5 % of N ps at typ; peak |I| on each of VDD and VSS <= max(0.25 x the kit answer's peak on the same rail, 1.3 x C*VDD/(2*delay)) (C = the load, VDD = the corner's supply, delay = the cell's own at that corner and load); energy per transition <= 1 x the kit answer; area <= 1.5 x the kit answer.  Delay at 2 and 50 fF shown beside the kit's, no target.
 * Kit answer for N: the one of sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd2_1, sg13g2_dlygate4sd3_1 whose typ delay at the cell's load is nearest N; for N > 1.5 x the sg13g2_dlygate4sd3_1 delay, a chain of k = round(N / that delay) sg13g2_dlygate4sd3_1: delay, energy and area k times, peak of one.
 * Buffers ct_se2diff_x*, ct_diff2se_x*: peak max(VDD, VSS) <= 0.5 x the kit buffer (sg13g2_buf_1, sg13g2_buf_2, sg13g2_buf_4, sg13g2_buf_8) of nearest typ delay at 10 fF, corners typ/slow.
-* CI: 3600 s on 2 cores; last measured 4184 s (`.ci/run` on a clean clone of 9ec8aa2, `taskset -c 0,1`, empty HOME (issue 21)).
+* CI: 3600 s on 2 cores; last measured 4575 s (`.ci/run` on a clean clone of 9937bdf, `taskset -c 0,1`, empty HOME (issue 24's measurement; the later commits of issue 24 not yet measured cleanly on 2 cores)).
 
 ## Hold-fix cells
 
@@ -158,14 +158,14 @@ Delay at other loads beside the kit answer's (the same kit cell / chain; informa
 
 | cell | kit cell (nearest typ delay) | corner | delay ps (kit) | Ipk VDD uA (kit) | Ipk VSS uA (kit) | energy fJ (kit) | area um2 (kit) |
 |---|---|---|---:|---:|---:|---:|---:|
-| ct_csinv_x1 | sg13g2_inv_1 | typ | 301 (47) | 32 (209) | 52 (234) | 12.2 (9.3) | 14.5 (5.4) |
-| ct_csinv_x1 | sg13g2_inv_1 | slow | 352 (75) | 26 (119) | 37 (128) | 10.0 (7.6) | 14.5 (5.4) |
-| ct_csinv_x1 | sg13g2_inv_1 | fast | 234 (32) | 45 (352) | 63 (385) | 14.8 (11.2) | 14.5 (5.4) |
-| ct_csinv_x2 | sg13g2_inv_1 | typ | 201 (47) | 53 (209) | 80 (234) | 14.7 (9.3) | 26.6 (5.4) |
-| ct_csinv_x2 | sg13g2_inv_1 | slow | 237 (75) | 43 (119) | 60 (128) | 12.0 (7.6) | 26.6 (5.4) |
-| ct_csinv_x2 | sg13g2_inv_1 | fast | 155 (32) | 73 (352) | 110 (385) | 17.8 (11.2) | 26.6 (5.4) |
-| ct_csinv_x4 | sg13g2_inv_1 | typ | 152 (47) | 108 (209) | 105 (234) | 19.9 (9.3) | 48.4 (5.4) |
-| ct_csinv_x4 | sg13g2_inv_1 | slow | 185 (75) | 82 (119) | 80 (128) | 16.2 (7.6) | 48.4 (5.4) |
-| ct_csinv_x4 | sg13g2_inv_1 | fast | 115 (32) | 159 (352) | 145 (385) | 24.2 (11.2) | 48.4 (5.4) |
+| ct_csinv_x1 | sg13g2_inv_1 | typ | 399 (47) | 24 (209) | 32 (234) | 10.8 (9.3) | 10.9 (5.4) |
+| ct_csinv_x1 | sg13g2_inv_1 | slow | 465 (75) | 19 (119) | 23 (128) | 8.8 (7.6) | 10.9 (5.4) |
+| ct_csinv_x1 | sg13g2_inv_1 | fast | 307 (32) | 33 (352) | 38 (385) | 13.0 (11.2) | 10.9 (5.4) |
+| ct_csinv_x2 | sg13g2_inv_1 | typ | 250 (47) | 39 (209) | 54 (234) | 12.6 (9.3) | 20.0 (5.4) |
+| ct_csinv_x2 | sg13g2_inv_1 | slow | 293 (75) | 31 (119) | 40 (128) | 10.2 (7.6) | 20.0 (5.4) |
+| ct_csinv_x2 | sg13g2_inv_1 | fast | 191 (32) | 55 (352) | 72 (385) | 15.2 (11.2) | 20.0 (5.4) |
+| ct_csinv_x4 | sg13g2_inv_1 | typ | 170 (47) | 90 (209) | 93 (234) | 18.3 (9.3) | 36.3 (5.4) |
+| ct_csinv_x4 | sg13g2_inv_1 | slow | 205 (75) | 69 (119) | 67 (128) | 14.9 (7.6) | 36.3 (5.4) |
+| ct_csinv_x4 | sg13g2_inv_1 | fast | 128 (32) | 133 (352) | 123 (385) | 22.2 (11.2) | 36.3 (5.4) |
 
 41 of 84 targets met; 5 of 14 cells meet all theirs (ct_dly200_x1, ct_dly400_x1, ct_se2diff_x1, ct_se2diff_x2, ct_diff2se_x1).  The not-met list: build/reports/unmet.md.
