@@ -60,10 +60,10 @@ Then, from `build/mixblock/block.def`:
   by x.  It passes only when at least one row holds our cells (`ct_*`) and kit
   cells (`sg13g2_*`) interleaved: a kit cell between two of ours, or one of
   ours between two kit cells (three or more runs of one kind), kit fill and
-  decap cells not counted.  Planted cases in `tests/cases/`: `mixrows_none.def` (kit cells
-  and ours in separate rows) and `mixrows_adjacent.def` (ours then kit cells in
-  one row, a kit fill between two of ours) are rejected; `mixrows_once.def`
-  (one row: kit, ours, kit) passes.
+  decap cells not counted.  Planted placements (`tests/test_mixblock.py`, written as DEF into a
+  temporary folder): kit cells and ours in separate rows, and ours then kit
+  cells in one row with a kit fill between two of ours, are rejected; one row
+  of kit, ours, kit passes.
 * **Router**: 0 violations (`detailed_route_num_drvs`).
 * **DRC**: our GDS (`build/gds`) and the kit's (`sg13g2_stdcell.gds`) merged into
   the routed DEF (KLayout's DEF reader, the kit's layer map); the kit's
