@@ -33,18 +33,24 @@ from .sticks import write_gds
 TAP = "ct_tap"
 
 
-def _load(layout: kdb.Layout, gds_dir: Path, name: str) -> kdb.Cell:
+def copy_cell(layout: kdb.Layout, gds: Path, name: str, what: str) -> kdb.Cell:
+    """Cell ``name`` of the file ``gds`` copied (with its subcells) into
+    ``layout``, once; ``what`` names the step in the error."""
     c = layout.cell(name)
     if c is not None:
         return c
     src = kdb.Layout()
-    src.read(str(Path(gds_dir) / f"{name}.gds"))
+    src.read(str(gds))
     sc = src.cell(name)
     if sc is None:
-        raise FileNotFoundError(f"{name}: drc-context: no cell {name} in {gds_dir}/{name}.gds")
+        raise FileNotFoundError(f"{name}: {what}: no cell {name} in {gds}")
     dst = layout.create_cell(name)
     dst.copy_tree(sc)
     return dst
+
+
+def _load(layout: kdb.Layout, gds_dir: Path, name: str) -> kdb.Cell:
+    return copy_cell(layout, Path(gds_dir) / f"{name}.gds", name, "drc-context")
 
 
 def _boundary_w(cell: kdb.Cell) -> float:

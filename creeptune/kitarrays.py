@@ -67,7 +67,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import template as T
-from .arrays import _boundary_w, _load, pair_sequence
+from .arrays import _boundary_w, _load, copy_cell, pair_sequence
 from .kit import DBU, LAYERS, STDCELL_GDS
 from .sticks import write_gds
 
@@ -92,17 +92,7 @@ EPS = 1e-4
 
 def load_kit(layout: kdb.Layout, name: str) -> kdb.Cell:
     """Kit cell ``name`` copied (with its subcells) into ``layout``."""
-    c = layout.cell(name)
-    if c is not None:
-        return c
-    src = kdb.Layout()
-    src.read(str(STDCELL_GDS))
-    sc = src.cell(name)
-    if sc is None:
-        raise FileNotFoundError(f"{name}: kit cell not in {STDCELL_GDS}")
-    dst = layout.create_cell(name)
-    dst.copy_tree(sc)
-    return dst
+    return copy_cell(layout, STDCELL_GDS, name, "kit cell")
 
 
 def _trans(orient: str, x: float, y: float, w: float) -> kdb.DCplxTrans:

@@ -735,6 +735,13 @@ def _compile_sections(sec: Sections) -> kdb.Layout:
     return ly
 
 
+# the rule values the drawing steps share: contact size, Activ enclosure of a
+# contact, Metal1 endcap, width, space and shortest length, and the half
+# height of a bar or cap over a contact
+_DRAW_RULES = (rule("Cnt.a"), rule("Cnt.c"), rule("M1.c1"), rule("M1.a"), rule("M1.b"),
+               rule("M1.d") / rule("M1.a"), rule("Cnt.a") / 2 + rule("M1.c1"))
+
+
 @dataclass
 class _Ctx:
     """What the steps of :func:`_compile_one` share: the stick, its template,
@@ -839,10 +846,7 @@ def _middle_m1(ctx: _Ctx) -> list[tuple[str, kdb.DBox, str]]:
     bars), computed first so that the diffusion straps keep M1.b from it."""
     stick, t, d, cols, H = ctx.stick, ctx.t, ctx.d, ctx.stick.cols, ctx.t.HEIGHT
     xs, halves, W, pins = ctx.xs, ctx.halves, ctx.W, ctx.pins
-    a, c_enc, endc, m1w, m1b = (rule("Cnt.a"), rule("Cnt.c"), rule("M1.c1"),
-                                rule("M1.a"), rule("M1.b"))
-    m1_min_len = rule("M1.d") / m1w
-    hb = a / 2 + endc  # half height of a bar or cap over a contact
+    a, c_enc, endc, m1w, m1b, m1_min_len, hb = _DRAW_RULES
     # --- Metal1 of the middle region (pads, caps, bars), computed first so
     # that the diffusion straps below them keep M1.b
     mid_m1: list[tuple[str, kdb.DBox, str]] = []
@@ -933,10 +937,7 @@ def _draw_straps(ctx: _Ctx, row: str):
     """Contacts and Metal1 straps of a row's diffusion columns."""
     stick, t, d, cols, H = ctx.stick, ctx.t, ctx.d, ctx.stick.cols, ctx.t.HEIGHT
     xs, halves, W, pins = ctx.xs, ctx.halves, ctx.W, ctx.pins
-    a, c_enc, endc, m1w, m1b = (rule("Cnt.a"), rule("Cnt.c"), rule("M1.c1"),
-                                rule("M1.a"), rule("M1.b"))
-    m1_min_len = rule("M1.d") / m1w
-    hb = a / 2 + endc  # half height of a bar or cap over a contact
+    a, c_enc, endc, m1w, m1b, m1_min_len, hb = _DRAW_RULES
     mid_m1, straps = ctx.mid_m1, ctx.straps
     for i, col in enumerate(cols):
         if not isinstance(col, Diff):
@@ -1027,10 +1028,7 @@ def _draw_gates(ctx: _Ctx):
     """Gates and jumps: poly lines, pads, contacts, select-bus stubs."""
     stick, t, d, cols, H = ctx.stick, ctx.t, ctx.d, ctx.stick.cols, ctx.t.HEIGHT
     xs, halves, W, pins = ctx.xs, ctx.halves, ctx.W, ctx.pins
-    a, c_enc, endc, m1w, m1b = (rule("Cnt.a"), rule("Cnt.c"), rule("M1.c1"),
-                                rule("M1.a"), rule("M1.b"))
-    m1_min_len = rule("M1.d") / m1w
-    hb = a / 2 + endc  # half height of a bar or cap over a contact
+    a, c_enc, endc, m1w, m1b, m1_min_len, hb = _DRAW_RULES
     v = rule("V1.a")
     m2w = rule("M2.a")
     for i, col in enumerate(cols):
@@ -1075,10 +1073,7 @@ def _draw_wires(ctx: _Ctx):
     """Wires: horizontal Metal1 bars on a level; bias bars drop a Via1."""
     stick, t, d, cols, H = ctx.stick, ctx.t, ctx.d, ctx.stick.cols, ctx.t.HEIGHT
     xs, halves, W, pins = ctx.xs, ctx.halves, ctx.W, ctx.pins
-    a, c_enc, endc, m1w, m1b = (rule("Cnt.a"), rule("Cnt.c"), rule("M1.c1"),
-                                rule("M1.a"), rule("M1.b"))
-    m1_min_len = rule("M1.d") / m1w
-    hb = a / 2 + endc  # half height of a bar or cap over a contact
+    a, c_enc, endc, m1w, m1b, m1_min_len, hb = _DRAW_RULES
     v = rule("V1.a")
     local_bias: dict[str, tuple[float, float]] = {}  # v2: net -> x-range of its bars
     for k, w in enumerate(stick.wires):
@@ -1117,10 +1112,7 @@ def _draw_metal23(ctx: _Ctx):
     """Metal2 risers and bars, Metal3 buses (tap multiplexers)."""
     stick, t, d, cols, H = ctx.stick, ctx.t, ctx.d, ctx.stick.cols, ctx.t.HEIGHT
     xs, halves, W, pins = ctx.xs, ctx.halves, ctx.W, ctx.pins
-    a, c_enc, endc, m1w, m1b = (rule("Cnt.a"), rule("Cnt.c"), rule("M1.c1"),
-                                rule("M1.a"), rule("M1.b"))
-    m1_min_len = rule("M1.d") / m1w
-    hb = a / 2 + endc  # half height of a bar or cap over a contact
+    a, c_enc, endc, m1w, m1b, m1_min_len, hb = _DRAW_RULES
     v, m2w = rule("V1.a"), rule("M2.a")
     hv = v / 2 + rule("V1.c1")  # via half + endcap
     m2len = snap(rule("M2.d") / m2w)
