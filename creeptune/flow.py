@@ -10,7 +10,10 @@ is removed):
     gds      layout of every cell through the stick compiler, plus the DRC and
              LVS context layouts and the abutment array
     drc      kit run_drc.py --no_density (extra rules on): tap alone, every
-             other cell between two taps TAP_PITCH apart, the abutment array
+             other v1 cell between two taps TAP_PITCH apart, every v2 cell
+             between kit cells, all of these in one run (a DRC sheet, each
+             context 50 um from the next, a verdict per cell); the abutment
+             arrays, a run each
     lvs      kit run_lvs.py, each cell against its hand-written CDL, in context
     pex      klayout-pex 2.5D (its own LVS must match)
     sim      ngspice on the extracted netlist at typ and slow: logic vs the
@@ -57,6 +60,7 @@ BUILD = Path(os.environ.get("CT_BUILD", ROOT / "build"))
 NETLIST_PY = Path(os.environ.get("CT_NETLIST_PY", ROOT / ".venv-netlist/bin/python"))
 CORNERS_SIGNOFF = ("typ", "slow")
 ABUT = "ct_abut"
+DRC_SHEET = "ct_drc_sheet"  # every cell's DRC context in one run (step_drc)
 
 # the arc each logic cell is characterised on in the report
 REPORT_ARC = {"csinv": ("A", "Z"), "c2mos": ("A", "Z"), "holdfix": ("A", "Z"),
@@ -172,11 +176,34 @@ def step_gds(cells: list[Cell]) -> dict:
     return out
 
 
-def _drc_one(c: Cell) -> dict:
-    from .checks.drc import run_drc
-    path, top = drc_context(c)
-    r = run_drc(path, top, BUILD / "runs" / "drc" / c.name)
-    return {"ok": r.clean, "context": top, "counts": r.counts}
+def step_drc(cells: list[Cell], jobs: int, arrays: bool) -> dict:
+    """Every cell in its context (:func:`drc_context`), all of them in one
+    run on a DRC sheet (checks.drc.run_drc_sheet: the deck's fixed cost
+    once, not per cell), and with ``arrays`` the abutment arrays (a run
+    each) beside it; a verdict per cell and per array."""
+    from .checks.drc import run_drc_sheet
+
+    def sheet(_=None) -> dict:
+        res = run_drc_sheet([(c.name, *drc_context(c)) for c in cells],
+                            BUILD / "runs" / "drc" / DRC_SHEET, DRC_SHEET)
+        return {"ok": all(r.clean for r in res.values()), "context": DRC_SHEET,
+                "cells": {n: {"ok": r.clean, "context": drc_context(lib[n])[1],
+                              "counts": r.counts, "sheet": DRC_SHEET} for n, r in res.items()}}
+    lib = {c.name: c for c in cells}
+    extra = [(DRC_SHEET, sheet, None)]
+    if arrays:
+        extra += [(ABUT, _drc_array, None)] + _kit_array_items()
+    res = run_parallel("drc", None, [], jobs, extra)
+    done = res.pop(DRC_SHEET)
+    for c in cells:  # the sheet's verdict, cell by cell (its error on each when it gave none)
+        r = done["cells"][c.name] if "cells" in done else \
+            {"ok": False, "context": drc_context(c)[1], "error": done.get("error")}
+        save("drc", c.name, r)
+        res[c.name] = r
+        print(f"[drc] {c.name}: {'ok' if r['ok'] else 'FAIL'} (on {DRC_SHEET})", flush=True)
+        if not r["ok"]:
+            print("   ", r.get("error") or r.get("counts"), flush=True)
+    return res
 
 
 def _drc_array(_: Cell | None = None) -> dict:
@@ -413,7 +440,7 @@ def _mono_one(c: Cell) -> dict:
             "max_abs_dnl_typ": {e: res["typ"][e].max_abs_dnl for e in res["typ"]}}
 
 
-STEPS = {"mono": _mono_one, "drc": _drc_one, "lvs": _lvs_one, "pex": _pex_one, "sim": _sim_one, "xor": _xor_one}
+STEPS = {"mono": _mono_one, "lvs": _lvs_one, "pex": _pex_one, "sim": _sim_one, "xor": _xor_one}
 
 
 def run_parallel(step: str, fn, cells: list[Cell], jobs: int, extra=()) -> dict:
@@ -497,10 +524,10 @@ def main(argv=None) -> int:
                 print("error: mono runs on PDL cells only", file=sys.stderr)
                 return 2
             res = run_parallel(st, STEPS[st], pdl, a.jobs)
+        elif st == "drc":
+            res = step_drc(cells, a.jobs, arrays=not a.cells)
         else:
-            extra = [(ABUT, _drc_array, None)] + _kit_array_items() \
-                if st == "drc" and not a.cells else []
-            res = run_parallel(st, STEPS[st], cells, a.jobs, extra)
+            res = run_parallel(st, STEPS[st], cells, a.jobs)
         bad = [n for n, r in res.items() if not r.get("ok")]
         print(f"== {st}: {len(res) - len(bad)}/{len(res)} ok in {time.time() - t0:.1f} s", flush=True)
         failed += [f"{st}:{n}" for n in bad]

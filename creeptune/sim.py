@@ -72,7 +72,7 @@ _FATAL = re.compile(
     r"Unknown model type|could not find a valid modelname|unknown subckt|"
     r"^\s*Error\b|^\s*ERROR\b|Timestep too small|simulation\(s\) aborted|"
     r"doAnalyses:|Simulation interrupted|no such vector|singular matrix|"
-    r"incomplete or empty netlist",
+    r"incomplete or empty netlist|^\s*alter:",
     re.IGNORECASE | re.MULTILINE,
 )
 
@@ -459,16 +459,18 @@ class LogicResult:
 
 
 def _dc_vectors(netlist, cell: Cell, corner: str, workdir, step: str,
-                vectors: list[dict[str, int]], probes: list[str], bias, timeout):
-    """Operating point per input vector; returns (vdd, [values per vector])."""
+                vectors: list[dict[str, int]], probes: list[str], bias, timeout,
+                options: tuple[str, ...] = ()):
+    """Operating point per input vector; returns (vdd, [values per vector]).
+    ``options``: deck lines after the header (OP_RETRY_OPTION for a redo)."""
     netlist = Path(netlist).resolve()
     hdr, vdd = _header(cell, corner, step)
-    lines = hdr + [f".include {netlist}"]
+    lines = hdr + list(options) + [f".include {netlist}"]
     lines += _supplies_and_bias(cell, vdd, bias_for(corner, bias))
     for i in cell.inputs:
         lines.append(f"Vin_{i} {_net(i)} 0 DC 0")
     lines.append(instance_line(netlist, cell))
-    name = _safe(f"{cell.name}_{step}_{corner}")
+    name = _safe(f"{cell.name}_{step}_{corner}" + ("_opretry" if options else ""))
     files, body = [], []
     for k, vec in enumerate(vectors):
         for i in cell.inputs:
@@ -656,52 +658,72 @@ class FineSpans:
     :func:`delay` (first the rising input, then the falling), a span
     ``(start_ps, end_ps)`` counted from that edge's input ramp start, in
     which no two time points lie more than ``gap_ps`` apart; the ``tstep_ps``
-    of the run is the max step elsewhere.
+    of the run is the max step elsewhere.  ``lead_ps``: a span ``(0,
+    lead_ps)`` at each edge as well (its input side), sampled at
+    ``lead_gap_ps`` (``gap_ps`` if not given).
 
-    Forced by breakpoints: a PWL source of its own (0 V throughout, into a
-    resistor, driving nothing) with a corner every ``BREAK_PER_GAP x gap_ps``
-    over each span.  ngspice's tolerances are unchanged; a breakpoint only
-    cuts the step (and the integration order) where it lies."""
+    Forced by breakpoints: PWL sources of their own (0 V throughout, each into
+    a resistor, driving nothing) with a corner every ``BREAK_PER_GAP x gap``
+    over each span, at most CORNERS_PER_SOURCE corners per source (ngspice's
+    ``alter`` takes a vector of at most ~1000 numbers).  ngspice's
+    tolerances are unchanged; a breakpoint only cuts the step (and the
+    integration order) where it lies."""
     gap_ps: float
     spans_ps: tuple[tuple[float, float], tuple[float, float]]
     pitch_per_gap: float = BREAK_PER_GAP
-    lead_ps: float = 0.0  # and a span (0, lead_ps) at each edge: its input side
+    lead_ps: float = 0.0
+    lead_gap_ps: float | None = None
 
     def _all(self):
-        """Every span of each edge: (edge index, lo, hi) in ps."""
+        """Every span of each edge: (edge index, lo, hi, gap) in ps; a lead
+        span that overlaps its edge's output span is merged with it at the
+        finer gap (two interleaved breakpoint grids would double the points)."""
         for k, (a, b) in enumerate(self.spans_ps):
-            if self.lead_ps > 0:
-                yield k, 0.0, self.lead_ps
-            yield k, max(0.0, a), b
+            a = max(0.0, a)
+            if self.lead_ps <= 0:
+                yield k, a, b, self.gap_ps
+                continue
+            lead_gap = self.lead_gap_ps or self.gap_ps
+            if a <= self.lead_ps:
+                yield k, 0.0, max(b, self.lead_ps), min(self.gap_ps, lead_gap)
+            else:
+                yield k, 0.0, self.lead_ps, lead_gap
+                yield k, a, b, self.gap_ps
 
-    SOURCE = "Vct_fine ct_fine 0"  # the breakpoint source (every delay deck has one)
-    NONE = [(0.0, 0.0), (1.0, 0.0)]  # its PWL without spans: no corner in the run
+    SOURCE = "Vct_fine"  # the breakpoint sources: Vct_fine0, Vct_fine1, ...
+    CORNERS_PER_SOURCE = 400
+    NONE = [(0.0, 0.0), (1.0, 0.0)]  # a source's PWL without corners in the run
 
     def corners_s(self, edge_starts_s) -> list[float]:
-        pitch = self.pitch_per_gap * self.gap_ps * 1e-12
         ts: list[float] = []
-        for k, a, b in self._all():
+        for k, a, b, gap in self._all():
+            pitch = self.pitch_per_gap * gap * 1e-12
             lo, hi = edge_starts_s[k] + a * 1e-12, edge_starts_s[k] + b * 1e-12
             n = max(1, math.ceil((hi - lo) / pitch))
-            ts += [lo + k * (hi - lo) / n for k in range(n + 1)]
+            ts += [lo + j * (hi - lo) / n for j in range(n + 1)]
         return sorted(ts)
 
-    def points(self, edge_starts_s) -> list[tuple[float, float]]:
-        """The breakpoint source's PWL points."""
-        pts = [(0.0, 0.0)]
+    def chunks(self, edge_starts_s) -> list[list[tuple[float, float]]]:
+        """The breakpoint sources' PWL points: the corners in time order, at
+        most CORNERS_PER_SOURCE to a source."""
+        xs: list[float] = []
         for x in self.corners_s(edge_starts_s):
-            if x > pts[-1][0] + 1e-14:  # PWL times strictly increasing
-                pts.append((x, 0.0))
-        return pts
+            if x > (xs[-1] if xs else 0.0) + 1e-14:  # PWL times strictly increasing
+                xs.append(x)
+        n = self.CORNERS_PER_SOURCE
+        return [[(0.0, 0.0)] + [(x, 0.0) for x in xs[i:i + n]]
+                for i in range(0, max(1, len(xs)), n)]
 
     def widest_gap_ps(self, t_s, edge_starts_s) -> float:
-        """The widest gap between time points ``t_s`` inside any span."""
+        """The widest gap between time points ``t_s`` inside any span, in
+        units of ``gap_ps`` (a lead span's gap scaled by gap_ps / lead_gap_ps):
+        at most ``gap_ps`` when every span is sampled as asked."""
         g = 0.0
-        for k, a, b in self._all():
+        for k, a, b, gap in self._all():
             lo, hi = edge_starts_s[k] + a * 1e-12, edge_starts_s[k] + b * 1e-12
             inside = t_s[(t_s >= lo) & (t_s <= hi)]
             if len(inside) > 1:
-                g = max(g, float(np.max(np.diff(inside))) * 1e12)
+                g = max(g, float(np.max(np.diff(inside))) * 1e12 * self.gap_ps / gap)
         return g
 
     def covers(self, edge: int, a_ps: float, b_ps: float) -> bool:
@@ -914,13 +936,23 @@ class _DelayBench:
             out[name] = [(0, lo), (t1, lo), (t1 + ramp, hi), (t2, hi), (t2 + ramp, lo)]
         return out
 
-    def fine_points(self, p: DelayPoint) -> list[tuple[float, float]]:
+    def fine_chunks(self, p: DelayPoint, n: int) -> list[list[tuple[float, float]]]:
+        """The ``n`` breakpoint sources' PWL points of point p (FineSpans.NONE
+        for a source p does not need)."""
         t1, t2, _ = self.times(p)
-        return p.fine.points((t1, t2)) if p.fine else FineSpans.NONE
+        got = p.fine.chunks((t1, t2)) if p.fine else []
+        if len(got) > n:
+            raise ValueError(f"{self.cell.name}: {len(got)} breakpoint sources needed, "
+                             f"{n} in the deck")
+        return got + [FineSpans.NONE] * (n - len(got))
 
-    def lines(self, p: DelayPoint, fine_source: bool = False) -> list[str]:
-        """The deck for one point (no .control); the fine spans' source when
-        the point has spans or ``fine_source`` (a batch alters it)."""
+    def n_sources(self, points: list[DelayPoint]) -> int:
+        """Breakpoint sources a deck running ``points`` needs."""
+        return max(len(p.fine.chunks(self.times(p)[:2])) if p.fine else 0 for p in points)
+
+    def lines(self, p: DelayPoint, n_fine: int = 0) -> list[str]:
+        """The deck for one point (no .control), with ``n_fine`` breakpoint
+        sources (a batch alters them; :meth:`n_sources`)."""
         vdd = self.vdd
         hdr, _ = _header(self.cell, self.corner, "delay")
         lines = hdr + [f".include {self.netlist}"]
@@ -940,9 +972,9 @@ class _DelayBench:
                              + " ct_sim_drv_inv")
         for name, val in self.side.items():
             lines.append(f"Vin_{name} {_net(name)} 0 DC {vdd if val else 0}")
-        if p.fine or fine_source:
-            lines.append(f"{FineSpans.SOURCE} {_pwl(self.fine_points(p))}")
-            lines.append("Rct_fine ct_fine 0 1k")
+        for j, pts in enumerate(self.fine_chunks(p, n_fine)):
+            lines.append(f"{FineSpans.SOURCE}{j} ct_fine{j} 0 {_pwl(pts)}")
+            lines.append(f"Rct_fine{j} ct_fine{j} 0 1k")
         lines.append(f"Cload {_net(self.out)} 0 {p.load_fF}f")
         lines.append(instance_line(self.netlist, self.cell))
         return lines
@@ -953,13 +985,14 @@ class _DelayBench:
         dt = p.tstep_ps * 1e-12
         return [f"tran {dt:.4e} {tstop:.6e} 0 {dt:.4e}", f"wrdata {f} " + " ".join(self.probes)]
 
-    def alter_lines(self, p: DelayPoint) -> list[str]:
-        """.control lines that turn the deck of another point into p's."""
+    def alter_lines(self, p: DelayPoint, n_fine: int) -> list[str]:
+        """.control lines that turn the deck of another point into p's (a
+        deck with ``n_fine`` breakpoint sources)."""
         out = [f"alter cload = {p.load_fF}e-15"]
         for name, wave in self.waves(p).items():
             out.append(f"alter @vin_{name.lower()}[pwl] = [ {_pwl_values(wave)} ]")
-        out.append(f"alter @{FineSpans.SOURCE.split()[0].lower()}[pwl] = "
-                   f"[ {_pwl_values(self.fine_points(p))} ]")
+        for j, pts in enumerate(self.fine_chunks(p, n_fine)):
+            out.append(f"alter @{FineSpans.SOURCE.lower()}{j}[pwl] = [ {_pwl_values(pts)} ]")
         return out
 
     def read(self, path: Path, p: DelayPoint):
@@ -1088,7 +1121,8 @@ def delay(netlist, cell: Cell, corner: str, workdir, inp: str, out: str, *,
         dt = (tstep_ps * (W / W0 if step_grows else 1.0)) if tstep_ps \
             else (0.25 if W <= 4000 else W / 16000)
         p = DelayPoint(load_fF, slew_ps, W, dt, fine)
-        deck = "\n".join(bench.lines(p) + _control(bench.run_lines(p, f))) + "\n"
+        deck = "\n".join(bench.lines(p, bench.n_sources([p]))
+                         + _control(bench.run_lines(p, f))) + "\n"
         run_deck(deck, workdir, bench.name, cell=cell.name, step="delay", outputs=[f],
                  timeout=timeout)
         a = bench.read(Path(workdir) / f, p)
@@ -1153,10 +1187,12 @@ def _delay_batch_run(bench: _DelayBench, points: list[DelayPoint], workdir,
                      timeout: float) -> list:
     """One ngspice process running ``points`` in turn; their wrdata arrays."""
     files = [f"{bench.name}_b{k}.txt" for k in range(len(points))]
+    n_fine = bench.n_sources(points)
     body = []
     for k, (p, f) in enumerate(zip(points, files)):
-        body += (bench.alter_lines(p) if k else []) + bench.run_lines(p, f) + ["destroy all"]
-    lines = bench.lines(points[0], fine_source=len(points) > 1)
+        body += ((bench.alter_lines(p, n_fine) if k else []) + bench.run_lines(p, f)
+                 + ["destroy all"])
+    lines = bench.lines(points[0], n_fine)
     run_deck("\n".join(lines + _control(body)) + "\n", workdir, f"{bench.name}_batch",
              cell=bench.cell.name, step="delay", outputs=files, timeout=timeout * len(points))
     return [bench.read(Path(workdir) / f, p) for p, f in zip(points, files)]

@@ -6,7 +6,7 @@
 * each worker is pinned to its own core(s) and so is every tool it starts
   (DRC, LVS, kpex, ngspice): the pools sized from ``os.sched_getaffinity``
   (flow.jobs_default, resim, mono, the sizing loop) run one job at a time, and
-  a test that starts a fixed number of tools at once (test_quiet_layout's four
+  a test that starts a fixed number of tools at once (test_quiet_layout's two
   DRC runs) shares only its own core: workers never compete for a core;
 * the tests sharing a costly module fixture (a build folder) stay on one
   worker (an ``xdist_group`` per file); every other test is scheduled alone;
@@ -43,7 +43,7 @@ GROUPED = ("tests/test_views.py",)
 LONGEST_FIRST = (
     "tests/test_size.py::test_small_run_improves",  # 216 s
     "tests/test_size.py::test_unreachable_target",  # 214 s, then cached
-    "tests/test_quiet_layout.py::test_long_narrow_devices_drc_clean",  # 155 s
+    "tests/test_quiet_layout.py::test_long_narrow_devices_drc_clean",  # 23 s (a sheet + the array)
     "tests/test_size.py",
     "tests/test_views.py",  # 84 s (75 s of it the module fixture)
     "tests/test_damage.py::test_pdl_selects_swapped",  # 78 s

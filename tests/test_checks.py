@@ -185,3 +185,50 @@ def test_kit_equal_other_cell_differs(tmp_path):
     ly.cell("sg13g2_inv_1").shapes(ly.layer(8, 0)).insert(kdb.DBox(0.2, 1.5, 0.3, 1.7))
     ly.write(str(gds))
     assert "sg13g2_inv_1" not in kit_equal(gds, "sg13g2_inv_1")
+
+
+# --- DRC sheets -------------------------------------------------------------
+
+def _nmos(ly: kdb.Layout, name: str, m1_gap: float | None = None, tie: bool = True) -> kdb.Cell:
+    """An nMOS (Activ, GatPoly across it), with a substrate tie 5 um away
+    (Activ under pSD) unless ``tie`` is False, and two Metal1 boxes
+    ``m1_gap`` apart."""
+    c = ly.create_cell(name)
+    c.shapes(ly.layer(1, 0)).insert(kdb.DBox(0, 0, 1.0, 0.6))
+    c.shapes(ly.layer(5, 0)).insert(kdb.DBox(0.4, -0.25, 0.53, 0.85))
+    if tie:
+        c.shapes(ly.layer(1, 0)).insert(kdb.DBox(5.0, 0, 5.6, 0.6))
+        c.shapes(ly.layer(14, 0)).insert(kdb.DBox(4.7, -0.3, 5.9, 0.9))
+    if m1_gap is not None:
+        m1 = ly.layer(8, 0)
+        c.shapes(m1).insert(kdb.DBox(0, 2.0, 1.0, 3.0))
+        c.shapes(m1).insert(kdb.DBox(1.0 + m1_gap, 2.0, 2.0 + m1_gap, 3.0))
+    return c
+
+
+@slow
+@needs_kit
+def test_drc_sheet_attributes_each_marker_to_its_layout(tmp_path):
+    """One flat run over a sheet gives each layout its own verdict: Metal1
+    0.17 um apart (M1.b 0.18) fails, 0.18 apart passes beside it; a tieless
+    nMOS fails latch-up (LU.b) between two tied ones 50 um away, and they
+    pass: no layout's tie counts for another."""
+    from creeptune.checks.drc import SHEET_GAP, run_drc_sheet
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    cases = {"inside": _nmos(ly, "inside", 0.18), "past": _nmos(ly, "past", 0.17),
+             "tied_a": _nmos(ly, "tied_a"), "untied": _nmos(ly, "untied", tie=False),
+             "tied_b": _nmos(ly, "tied_b")}
+    gds = tmp_path / "cases.gds"
+    ly.write(str(gds))
+    assert SHEET_GAP >= 2 * 20.0  # LU.a / LU.b reach 20 um
+    res = run_drc_sheet([(n, gds, n) for n in cases], tmp_path / "sheet", "ct_sheet_test")
+    assert res["past"].counts.get("M1.b", 0) >= 1
+    assert "M1.b" not in res["inside"].counts
+    assert any(k.startswith("LU") for k in res["untied"].counts)
+    for n in ("inside", "past", "tied_a", "tied_b"):
+        assert not any(k.startswith("LU") for k in res[n].counts), (n, res[n].counts)
+    # each verdict as the layout's own run gives it
+    for n in ("past", "untied", "tied_a"):
+        alone = run_drc(gds, n, tmp_path / f"alone_{n}", run_mode="flat")
+        assert set(alone.counts) == set(res[n].counts), (n, alone.counts, res[n].counts)

@@ -82,8 +82,46 @@ def test_fine_spans_around_the_estimated_edges():
     f = L._fine_of(2.0, [(100.0, 140.0)], (0.0, 20.0), 10.0, True, 0.06)
     assert f.gap_ps == 2.0 and f.lead_ps == pytest.approx(100.0 + 3 * 40.0)  # ramp + 3 tr
     assert L._fine_of(2.0, [(100.0, 105.0)], (0.0, 20.0), 10.0, True, 0.0).lead_ps == 20.0
+    # the input-side span: at the step, at most LEAD_POINTS gaps; none once
+    # that gap reaches the cap (ramp 1380 ps + 3 tr = 1500 ps: 10 ps = the cap)
+    assert f.lead_gap_ps == 2.0  # 220 ps / 150 < the step
+    wide = L._fine_of(2.0, [(100.0, 140.0)], (0.0, 20.0), 10.0, True, 0.4)
+    assert wide.lead_gap_ps == pytest.approx(wide.lead_ps / L.LEAD_POINTS) and wide.lead_ps > 0
+    assert L._fine_of(2.0, [(100.0, 140.0)], (0.0, 20.0), 10.0, True, 0.828).lead_ps == 0.0
+    assert L._fine_of(2.0, [(100.0, 140.0)], (0.0, 20.0), 10.0, True, 0.8279).lead_ps > 0
     assert L._fine_of(10.0, [(100.0, 140.0)], (0.0, 20.0), 10.0, True, 0.06) is None  # = cap
     assert L._fine_of(2.0, [(100.0, 140.0)], (0.0, 20.0), 10.0, False, 0.06) is None
+
+
+def test_edges_planned_from_a_reference_arc(tmp_path):
+    """An arc with an earlier arc to the same output and sense plans its
+    edges from that arc's run at the same point, shifted by the pilots'
+    differences; its rest batch waits for that arc's pilots and points."""
+    corners = [(L.SLEWS_NS[0], L.LOADS_FF[0]), (L.SLEWS_NS[0], L.LOADS_FF[-1]),
+               (L.SLEWS_NS[-1], L.LOADS_FF[0]), (L.SLEWS_NS[-1], L.LOADS_FF[-1])]
+
+    def pilots(shift):
+        return [{"tpd_max_ps": 900.0, "tpd_min_ps": 800.0, "tr_max_ps": 40.0, "tr_min_ps": 30.0,
+                 "edges": [(100 + shift + 5 * ld, 140 + shift + 6 * ld),
+                           (200 + shift + 5 * ld, 230 + shift + 6 * ld)]} for s, ld in corners]
+    ref_point = {"edges": [(1000.0, 1040.0), (2000.0, 2030.0)]}  # far from the pilots' plane
+    w, dt, edges, slack = L._planned_ref(0.16, 9.0, pilots(700.0), pilots(0.0), ref_point, 10.0)
+    assert edges == [pytest.approx((1700.0, 1740.0)), pytest.approx((2700.0, 2730.0))]
+    assert slack == (L.SPAN_REF_FRAC, L.SPAN_MIN_PS)
+    assert (w, dt) == L._estimate(0.16, 9.0, pilots(700.0), 10.0)
+    c = all_cells()["ct_pdl2_x1"]
+    tasks = {t.key: t for t in L.make_tasks([c], tmp_path, tmp_path / "w")}
+    rest0 = tasks[(c.name, "typ", "arcs", "A", "Z", 0)]
+    rest2 = tasks[(c.name, "typ", "arcs", "A", "Z", 2)]
+    p0 = L._pilot_keys((c.name, "typ", "arc", "A", "Z", 0))
+    p2 = L._pilot_keys((c.name, "typ", "arc", "A", "Z", 2))
+    assert rest0.needs == p0  # the reference arc: its own pilots only
+    assert rest2.needs == p2 + p0 + rest0.provides and len(rest0.provides) == 21
+    m = all_cells()["ct_tgmux2_x1"]  # Z and ZN: one reference arc each
+    tm = {t.key: t for t in L.make_tasks([m], tmp_path, tmp_path / "w")}
+    assert len(tm[(m.name, "typ", "arcs", "D0", "Z", 0)].needs) == 4
+    assert len(tm[(m.name, "typ", "arcs", "D0N", "ZN", 0)].needs) == 4
+    assert len(tm[(m.name, "typ", "arcs", "D1", "Z", 0)].needs) == 4 + 4 + 21
 
 
 def test_fine_run_redoes_a_run_outside_its_spans():
@@ -428,3 +466,29 @@ def test_equal_selects_are_undefined_states():
     assert sim.defined(m2, {**base, "S0": 1, "S0B": 0})
     assert all(sim.defined(m2, v) for v in L.valid_vectors(m2))
     assert sim.complement_of(m2, "S0") == "S0B" and sim.complement_of(m2, "D0") == "D0N"
+
+
+def test_leakage_redoes_a_wrong_operating_point(monkeypatch, tmp_path):
+    """A state whose VDD source takes current in (leakage below zero) is a
+    wrong operating point: the states are redone with sim.OP_RETRY_OPTION;
+    still below zero is an error naming the cell, corner and state; zero
+    itself is a leakage."""
+    c = all_cells()["ct_csinv_x1"]
+    calls = []
+
+    def fake(currents):
+        def dc(net, cell, corner, work, step, vecs, probes, bias, timeout, options=()):
+            calls.append(options)
+            return 1.2, [np.array([currents[len(calls) - 1]])] * len(vecs)
+        return dc
+    monkeypatch.setattr(sim, "_dc_vectors", fake([+1e-12, -2e-9]))
+    r = L._leakage(c, tmp_path / "n.spice", "slow", tmp_path)
+    assert calls == [(), (sim.OP_RETRY_OPTION,)] and r["mean_pW"] == pytest.approx(2400.0)
+    calls.clear()
+    monkeypatch.setattr(sim, "_dc_vectors", fake([0.0, 0.0]))
+    assert L._leakage(c, tmp_path / "n.spice", "slow", tmp_path)["mean_pW"] == 0.0
+    assert calls == [()]
+    calls.clear()
+    monkeypatch.setattr(sim, "_dc_vectors", fake([+1e-12, +1e-12]))
+    with pytest.raises(L.LibertyError, match="ct_csinv_x1: liberty: leakage at slow"):
+        L._leakage(c, tmp_path / "n.spice", "slow", tmp_path)

@@ -12,7 +12,7 @@ import pytest
 from creeptune import size
 from creeptune.arrays import abutment_array, between_taps
 from creeptune.cells import all_cells
-from creeptune.checks.drc import run_drc
+from creeptune.checks.drc import run_drc, run_drc_sheet
 from creeptune.kit import rule
 from creeptune.layout import build_gds, stick_of
 from creeptune.sticks import CONT_W, Gate
@@ -49,12 +49,14 @@ def test_long_narrow_devices_drc_clean(tmp_path):
         build_gds(lib[need], gdir / f"{need}.gds")
     for n, c in v.items():
         build_gds(c, gdir / f"{n}.gds")
-    jobs = [(between_taps(n, gdir, tmp_path / "ctx" / f"{n}_taps.gds"), f"{n}_taps")
-            for n in v]
-    jobs.append((abutment_array(sorted(v), gdir, tmp_path / "ctx" / "ct_qabut.gds",
-                                top_name="ct_qabut"), "ct_qabut"))
-    with ThreadPoolExecutor(max_workers=4) as ex:
-        res = list(ex.map(lambda j: run_drc(j[0], j[1], tmp_path / "drc" / j[1]), jobs))
-    bad = {r.cell: r.counts for r in res if not r.clean}
+    # as the flow's drc step: the contexts on one DRC sheet, the array alone
+    ctx = [(n, between_taps(n, gdir, tmp_path / "ctx" / f"{n}_taps.gds"), f"{n}_taps")
+           for n in v]
+    arr = abutment_array(sorted(v), gdir, tmp_path / "ctx" / "ct_qabut.gds", top_name="ct_qabut")
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        sheet = ex.submit(run_drc_sheet, ctx, tmp_path / "drc" / "sheet", "ct_qsheet")
+        array = ex.submit(run_drc, arr, "ct_qabut", tmp_path / "drc" / "ct_qabut")
+        res = {**sheet.result(), "ct_qabut": array.result()}
+    bad = {n: r.counts for n, r in res.items() if not r.clean}
     assert not bad, f"DRC errors: {bad}"
     assert len(res) == len(v) + 1

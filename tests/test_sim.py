@@ -213,6 +213,35 @@ def test_delay_batch_equals_delay(inv_netlist, tmp_path):
     assert got[2].runs > 1
 
 
+def test_delay_batch_long_spans_every_point_sampled(inv_netlist, tmp_path):
+    """A point whose spans need more breakpoints than one ``alter`` takes
+    (~1000 numbers) gets them on several sources: each point of a batch is
+    sampled at its own gap, the lead span at its own; a failed ``alter``
+    is an error, never a run with the previous point's breakpoints."""
+    many = sim.FineSpans(0.4, ((0.0, 500.0), (0.0, 500.0)))  # 2 x 782 corners
+    assert len(many.chunks((20e-12, 620e-12))) == 4
+    assert all(len(c) <= sim.FineSpans.CORNERS_PER_SOURCE + 1
+               for c in many.chunks((20e-12, 620e-12)))
+    lead = sim.FineSpans(0.5, ((300.0, 400.0), (300.0, 400.0)), lead_ps=200.0, lead_gap_ps=4.0)
+    pts = [sim.DelayPoint(10.0, 50.0, 600.0, 20.0, sim.FineSpans(2.0, ((0, 150), (0, 150)))),
+           sim.DelayPoint(10.0, 50.0, 600.0, 20.0, many),
+           sim.DelayPoint(10.0, 50.0, 600.0, 20.0, lead)]
+    got = sim.delay_batch(inv_netlist, inv_cell(), "typ", tmp_path / "b", "A", "Y", pts)
+    assert got[0].fine_gap_ps <= 2.0 and got[1].fine_gap_ps <= 0.4
+    assert got[2].fine_gap_ps <= 0.5  # the lead span's gaps count as gap x 0.5 / 4
+    t = sim.read_wrdata(tmp_path / "b" / "sg13g2_inv_1_delay_A_Y_typ_ideal_b2.txt", 4,
+                        cell="c", step="s")[:, 0]
+    head = t[(t >= 20e-12) & (t <= 220e-12)]
+    assert 2.0 < np.max(np.diff(head)) * 1e12 <= 4.0  # the lead span at its own gap
+    assert lead.widest_gap_ps(t, (20e-12, 620e-12)) <= 0.5
+    deck = (tmp_path / "b" / "sg13g2_inv_1_delay_A_Y_typ_ideal_batch.sp").read_text()
+    assert "alter @vct_fine3[pwl]" in deck
+    with pytest.raises(sim.SimError, match="alter"):  # one alter past ngspice's limit
+        sim.run_deck(deck.replace("alter @vct_fine0[pwl] = [", "alter @vct_fine0[pwl] = [ "
+                                  + " ".join(["1e-9 0"] * 600)), tmp_path / "x", "x",
+                     cell="c", step="s", outputs=[])
+
+
 def test_delay_batch_failure_is_redone_point_by_point(inv_netlist, tmp_path):
     """A process that fails is redone point by point: the error is a point's
     own run (its deck, not the batch's)."""

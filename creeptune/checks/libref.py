@@ -31,7 +31,9 @@ from ..views import liberty as L
 
 ROOT = Path(__file__).resolve().parents[2]
 REPORT = ROOT / "reports" / "liberty_accuracy.md"
-# (cell, corner, slew index, load index) of the first arc (first mode)
+# (cell, corner, slew index, load index[, arc index, mode index]): the first
+# arc's first mode unless given; the last four are arcs whose output-edge
+# spans are planned from a reference arc (liberty._planned_ref)
 POINTS = (
     ("ct_csinv_x1", "typ", 0, 0), ("ct_csinv_x1", "slow", 4, 4), ("ct_csinv_x1", "fast", 0, 1),
     ("ct_c2mos_x1", "typ", 0, 4), ("ct_c2mos_x1", "fast", 2, 2),
@@ -42,19 +44,29 @@ POINTS = (
     ("ct_tgmux8_x1", "slow", 4, 4), ("ct_tgmux8_x1", "typ", 0, 1),
     ("ct_pdl2_x1", "fast", 0, 0), ("ct_pdl2_x1", "slow", 1, 1),
     ("ct_pdl3_x1", "typ", 0, 1), ("ct_pdl3_x1", "slow", 4, 4), ("ct_pdl3_x1", "fast", 1, 0),
+    ("ct_pdl3_x1", "typ", 0, 1, 0, 7), ("ct_pdl3_x1", "fast", 2, 2, 0, 5),
+    ("ct_pdl2_x1", "slow", 3, 1, 0, 3), ("ct_tgmux8_x1", "typ", 1, 2, 5, 0),
 )
+
+
+def _arc(pt: tuple) -> tuple:
+    """(cell, input, output, mode, mode index) of a point of POINTS."""
+    c = all_cells()[pt[0]]
+    ai, mi = pt[4:6] if len(pt) > 4 else (0, 0)
+    inp, out, _ = L.arcs(c)[ai]
+    return c, inp, out, L.arc_modes(c, inp, out)[mi], mi
+
+
 QUANTITIES = (("cell_rise", "tpd_rise_ns"), ("cell_fall", "tpd_fall_ns"),
               ("rise_transition", "tr_rise_ns"), ("fall_transition", "tr_fall_ns"),
               ("rise_power", "int_rise_fJ"), ("fall_power", "int_fall_fJ"))
 
 
-def reference(cell: str, corner: str, si: int, li: int, window_ps: float, step_ps: float,
-              work: Path) -> dict:
+def reference(pt: tuple, window_ps: float, step_ps: float, work: Path) -> dict:
     """The point at a uniform step over the given window (the bench of
     liberty._arc_point, without its step rule)."""
-    c = all_cells()[cell]
-    inp, out, _ = L.arcs(c)[0]
-    mode = L.arc_modes(c, inp, out)[0]
+    _, corner, si, li = pt[:4]
+    c, inp, out, mode, _ = _arc(pt)
     cm = L.mode_cell(c, out, mode)
     load = L.LOADS_FF[li]
     d = sim.delay(L.netlist_of(c, L.BUILD), cm, corner, work, inp, out, load_fF=load,
@@ -68,20 +80,19 @@ def reference(cell: str, corner: str, si: int, li: int, window_ps: float, step_p
     return r
 
 
-def committed(cell: str, corner: str, si: int, li: int) -> dict:
+def committed(pt: tuple) -> dict:
     """The committed table values of the point (views/lib)."""
-    c = all_cells()[cell]
-    inp, out, _ = L.arcs(c)[0]
-    mode = L.arc_modes(c, inp, out)[0]
+    cell, corner, si, li = pt[:4]
+    c, inp, out, mode, _ = _arc(pt)
     lib = L.parse((L.COMMITTED / f"{L.LIB_NAMES[corner]}.lib").read_text())
     pin = L.find(L.find(lib, "cell", cell)[0], "pin", out)[0]
     when = L.when_string(mode) if mode else None
     r = {}
     for grp in ("timing", "internal_power"):
-        g = [t for t in L.find(pin, grp) if t["attrs"].get("related_pin") == inp
-             and t["attrs"].get("when") == when][0]
-        for name, q in QUANTITIES:
-            t = L.find(g, name)
+        gs = [t for t in L.find(pin, grp) if t["attrs"].get("related_pin") == inp
+              and t["attrs"].get("when") == when]
+        for name, q in QUANTITIES if gs else ():  # a pass network has no internal_power
+            t = L.find(gs[0], name)
             if t:
                 r[q] = float(L.table(t[0])[2][si, li])
     return r
@@ -97,13 +108,12 @@ def main(argv=None) -> int:
     raw = json.loads(Path(a.raw).read_text())
 
     def one(pt):
-        cell, corner, si, li = pt
-        c = all_cells()[cell]
-        inp, out, _ = L.arcs(c)[0]
-        new = raw[" ".join(map(str, (cell, corner, "arc", inp, out, 0, si, li)))]
-        ref = reference(cell, corner, si, li, new["window_ps"], a.step,
-                        L.BUILD / "runs" / "libref" / f"{cell}_{corner}_{si}_{li}")
-        return pt, new, committed(cell, corner, si, li), ref
+        cell, corner, si, li = pt[:4]
+        _, inp, out, _, mi = _arc(pt)
+        new = raw[" ".join(map(str, (cell, corner, "arc", inp, out, mi, si, li)))]
+        ref = reference(pt, new["window_ps"], a.step, L.BUILD / "runs" / "libref"
+                        / f"{cell}_{corner}_{si}_{li}_{inp}_{out}_{mi}")
+        return pt, new, committed(pt), ref
     with ThreadPoolExecutor(max_workers=a.jobs) as ex:
         rows = list(ex.map(one, POINTS))
     text = report(rows, a.step, a.raw)
@@ -120,7 +130,10 @@ def report(rows, step: float, raw: str) -> str:
     worst = {w: {q: (0.0, "") for _, q in QUANTITIES} for w in ("new", "lib")}
     L_ = ["| cell | corner | slew ns | load fF | step ps | spans | quantity | reference | "
           "this run | % | committed | % |", "|---|---|---:|---:|---:|---|---|---:|---:|---:|---:|---:|"]
-    for (cell, corner, si, li), new, lib, ref in rows:
+    for pt, new, lib, ref in rows:
+        corner, si, li = pt[1:4]
+        _, inp, out, _, mi = _arc(pt)
+        cell = f"{pt[0]} {inp}->{out}" + (f" m{mi}" if mi else "")
         for name, q in QUANTITIES:
             if q not in lib:
                 continue  # a pass network has no internal_power
@@ -133,8 +146,8 @@ def report(rows, step: float, raw: str) -> str:
                       f"{new['step_ps']:.2f} | {'yes' if new.get('spans_ps') else 'no'} | {name} | "
                       f"{ref[q]:.5g} | {new[q]:.5g} | {en:+.3f} | {lib[q]:.4g} | {el:+.3f} |")
     head = ["# Liberty tables against a fine-step reference", "",
-            f"`python -m creeptune.checks.libref`: {len(rows)} table points (first arc of each "
-            f"cell; the point's own window) re-run at a uniform {step:g} ps step, against this "
+            f"`python -m creeptune.checks.libref`: {len(rows)} table points (the first arc of "
+            f"each cell, and arcs planned from it; the point's own window) re-run at a uniform {step:g} ps step, against this "
             f"characterisation run ({Path(raw).name}) and the committed views/lib "
             "(4 significant digits).", "",
             "| quantity | worst, this run | where | worst, committed | where |",

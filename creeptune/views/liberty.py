@@ -341,14 +341,10 @@ def _estimate(slew_ns: float, load_fF: float, pilots: list[dict],
     """(window, step) in ps for a point, from the four pilots' delays and
     transitions interpolated bilinearly in (slew, load)."""
     w = _bilinear_weights(slew_ns, load_fF)
-
-    def at(f):
-        return sum(wi * f(p) for wi, p in zip(w, pilots))
-    tpd = at(lambda p: p["tpd_max_ps"])
-    trmax = at(lambda p: p["tr_max_ps"])
-    trmin = at(lambda p: p["tr_min_ps"])
-    tpdmin = at(lambda p: p["tpd_min_ps"])
-    return _window_for(slew_ns, tpd, trmax), _step_ps(trmin, tpdmin, cap)
+    q = {k: sum(wi * p[k] for wi, p in zip(w, pilots))
+         for k in ("tpd_max_ps", "tr_max_ps", "tr_min_ps", "tpd_min_ps")}
+    return (_window_for(slew_ns, q["tpd_max_ps"], q["tr_max_ps"]),
+            _step_ps(q["tr_min_ps"], q["tpd_min_ps"], cap))
 
 
 # Fine spans (sim.FineSpans): the step rule above is needed only where the
@@ -365,8 +361,25 @@ SPAN_MIN_PS = 20.0
 # to the ramp end + SPAN_LEAD_TR output transitions: a cell's first stages
 # switch there, and a fast inner stage sampled at the cap is what moves the
 # numbers (se2diff_x2 at fast, 0.02 ns, 1 fF: internal energy +1.25 % with
-# the output span alone, -0.01 % with both, against a 0.25 ps step)
+# the output span alone, -0.01 % with both, against a 0.25 ps step).  That
+# span is sampled at the point's step but with at most LEAD_POINTS gaps (no
+# span once that gap reaches the cap): a slow ramp's first stage switches
+# slowly, and at the step a 1 ns ramp took 6x the run's other points
+# (pdl3 at fast: 15.4 s against 2.5 s, delays within 0.01 %).  Against a
+# 0.5 ps step at 0.06-0.4 ns slews (se2diff_x2/x4, dly100_x1, diff2se_x1,
+# c2mos_x1 at fast): within 0.09 % with 150 gaps, 0.25 % without the span.
 SPAN_LEAD_TR = 3
+LEAD_POINTS = 150
+
+# An arc whose cell has an earlier arc to the same output with the same sense
+# (a PDL's codes, a multiplexer's data inputs) plans its edges from that
+# reference arc's measured edges at the same point, shifted by the pilots'
+# differences interpolated bilinearly: the two paths differ by a stretch of
+# chain or a TG stack, nearly the same at every point (the plan's error,
+# measured on the 441 / 189 / 945 such points of pdl3 / pdl2 / tgmux8:
+# 3 / 9 / 2 ps, against up to 40 / 47 / 119 ps from the pilots alone).  Its
+# spans then take SPAN_REF_FRAC of the edge's distance from the ramp.
+SPAN_REF_FRAC = 0.005
 
 
 def _edges_estimate(slew_ns: float, load_fF: float, pilots: list[dict]) -> list[tuple]:
@@ -428,6 +441,19 @@ def _planned(slew_ns: float, load_fF: float, dep: list[dict], cap: float,
     return w, dt, edges, (SPAN_EST_FRAC, SPAN_MIN_PS)
 
 
+def _planned_ref(slew_ns: float, load_fF: float, dep: list[dict], ref_pilots: list[dict],
+                 ref_point: dict, cap: float) -> tuple:
+    """A point's plan from its arc's pilots ``dep`` (window, step) and, for the
+    edges, the reference arc's run at the point ``ref_point`` shifted by the
+    pilots' differences (``dep`` minus ``ref_pilots``, bilinear)."""
+    w, dt = _estimate(slew_ns, load_fF, dep, cap)
+    own = _edges_estimate(slew_ns, load_fF, dep)
+    ref = _edges_estimate(slew_ns, load_fF, ref_pilots)
+    edges = [tuple(r + o - rp for r, o, rp in zip(re, oe, rpe))
+             for re, oe, rpe in zip(ref_point["edges"], own, ref)]
+    return w, dt, edges, (SPAN_REF_FRAC, SPAN_MIN_PS)
+
+
 def _lead_ps(slew_ns: float, edges) -> float:
     """The span on the input side of each edge: its ramp and SPAN_LEAD_TR
     output transitions (at least SPAN_MIN_PS) after it, where a cell's first
@@ -437,10 +463,16 @@ def _lead_ps(slew_ns: float, edges) -> float:
 
 
 def _fine_of(dt: float, edges, slack: tuple, cap: float, spans: bool, slew_ns: float):
-    """The run's fine spans (None: the step everywhere)."""
+    """The run's fine spans (None: the step everywhere): around each output
+    edge at the step ``dt``; on its input side (:func:`_lead_ps`) at
+    ``dt`` or LEAD_POINTS gaps over the span, whichever is coarser, and not at
+    all once that reaches the ``cap``."""
     if not spans or dt >= cap:
         return None
-    return sim.FineSpans(dt, _spans(edges, *slack), lead_ps=_lead_ps(slew_ns, edges))
+    lead = _lead_ps(slew_ns, edges)
+    gap = max(dt, lead / LEAD_POINTS)
+    return sim.FineSpans(dt, _spans(edges, *slack), lead_ps=lead if gap < cap else 0.0,
+                         lead_gap_ps=gap)
 
 
 def _fine_run(fn, plan: tuple, what: str, cap: float = TSTEP_MAX_PS, spans: bool = False,
@@ -540,8 +572,17 @@ def _arc_rest(c: Cell, net: Path, corner: str, inp: str, out: str,
               points: list[tuple[tuple, float, float, Path]], work: Path,
               dep: list[dict]) -> dict:
     """The other points of an arc, each planned from the arc's four pilots
-    ``dep`` (:func:`_planned`), run as :func:`_arc_runs`."""
-    plans = [_planned(s, ld, dep, _step_cap(c), True) for _, s, ld, _ in points]
+    (``dep[:4]``, :func:`_planned`) or, when ``dep`` goes on with the
+    reference arc's four pilots and its runs at ``points`` (in that order),
+    with the edges from the reference (:func:`_planned_ref`); run as
+    :func:`_arc_runs`."""
+    cap = _step_cap(c)
+    own, ref_pilots, ref_points = dep[:4], dep[4:8], dep[8:]
+    if ref_points:
+        plans = [_planned_ref(s, ld, own, ref_pilots, rp, cap)
+                 for (_, s, ld, _), rp in zip(points, ref_points)]
+    else:
+        plans = [_planned(s, ld, own, cap, True) for _, s, ld, _ in points]
     return _arc_runs(c, net, corner, inp, out, points, plans, work)
 
 
@@ -645,11 +686,26 @@ def _bias_cap(c: Cell, net: Path, corner: str, pin: str, work: Path) -> dict:
 
 
 def _leakage(c: Cell, net: Path, corner: str, work: Path) -> dict:
+    """Leakage (pW) per valid input state: the operating point's VDD supply
+    current.  A state whose VDD source takes current in (below zero) is not
+    a cell's operating point but a wrong one of the solver (seen on ct_pdl3_x1
+    at slow, one select state: +48 uA into VDD after failed gmin stepping,
+    -4.65 nA with .option noopiter): the states are redone with
+    sim.OP_RETRY_OPTION, and a state still below zero is an error."""
     pw, _ = sim._rail_pins(c)
     vecs = valid_vectors(c) if c.inputs else [{}]
-    vdd, vals = sim._dc_vectors(net, c, corner, work, "lib_leak", vecs,
-                                [f"i(vsup_{pw.lower()})"], None, sim.DEFAULT_TIMEOUT_S)
-    per = [(v, -float(x[0]) * vdd * 1e12) for v, x in zip(vecs, vals)]  # pW
+    per: list = []
+    for options in ((), (sim.OP_RETRY_OPTION,)):
+        vdd, vals = sim._dc_vectors(net, c, corner, work, "lib_leak", vecs,
+                                    [f"i(vsup_{pw.lower()})"], None, sim.DEFAULT_TIMEOUT_S,
+                                    options)
+        per = [(v, -float(x[0]) * vdd * 1e12) for v, x in zip(vecs, vals)]  # pW
+        bad = [when_string(v) for v, p in per if p < 0]
+        if not bad:
+            break
+    else:
+        raise LibertyError(f"{c.name}: liberty: leakage at {corner}: the VDD source takes "
+                           f"current in at {', '.join(bad)} (no operating point)")
     return {"states": [[when_string(v), p] for v, p in per],
             "mean_pW": float(np.mean([p for _, p in per]))}
 
@@ -879,7 +935,8 @@ def make_tasks(cells: list[Cell], build: Path, work: Path) -> list[Task]:
                 tasks.append(Task((c.name, corner, "pincap", i), 2 * wt, _pin_cap,
                                   (c, net, corner, i, w / f"pincap_{i}")))
             seed: tuple = ()
-            for inp, out, _ in arcs(c):
+            refs: dict = {}  # (output, sense) -> the reference arc's (pilot keys, rest keys)
+            for inp, out, sense in arcs(c):
                 for mi, mode in enumerate(arc_modes(c, inp, out)):
                     cm = mode_cell(c, out, mode)
                     pilots = _pilot_keys((c.name, corner, "arc", inp, out, mi))
@@ -901,10 +958,13 @@ def make_tasks(cells: list[Cell], build: Path, work: Path) -> list[Task]:
                                       _arc_pilots, (cm, net, corner, inp, out, first,
                                                     w / f"{inp}_{out}_pilots{sfx}"),
                                       seed, provides=pilots))
+                    rest_keys = tuple(k for k, *_ in rest)
+                    ref = refs.setdefault((out, sense), (pilots, rest_keys))
+                    needs = pilots if ref[0] == pilots else pilots + ref[0] + ref[1]
                     tasks.append(Task((c.name, corner, "arcs", inp, out, mi), rest_cost,
                                       _arc_rest, (cm, net, corner, inp, out, rest,
                                                   w / f"{inp}_{out}_batch{sfx}"),
-                                      pilots, provides=tuple(k for k, *_ in rest)))
+                                      needs, provides=rest_keys))
                     seed = seed or pilots
             if c.kind == "latch":
                 inp, out, _ = arcs(c)[0]

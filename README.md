@@ -185,7 +185,12 @@ The platform reads no `ADDITIONAL_LIBS`: give the three corner variables.
   **kit-abutment arrays**: every v2 cell beside `sg13g2_fill_1`,
   `sg13g2_decap_4`, `sg13g2_inv_1`, `sg13g2_dfrbpq_1` and `sg13g2_tiehi` on
   both sides, in N, FN, FS and S, under and over kit rows sharing the rails
-  (the kit's GDS is instanced into `build/` only).
+  (the kit's GDS is instanced into `build/` only).  The cells' contexts run
+  together, flat, on one **DRC sheet** (each context 50 um from the next,
+  more than twice the latch-up rules' 20 um; every marker goes to the
+  context that holds it, one marker outside all of them fails the step):
+  the deck's fixed cost (~7 s of a small cell's ~8 s) is paid once, 14 s
+  for the 33 contexts instead of ~500 s.  The arrays run one by one.
 * **LVS**: the kit's `run_lvs.py` against the hand-written CDL, verdict read from
   the log.  v1 logic and tie cells are tapless, so their bulks connect only through a
   tap: LVS runs on the cell between its taps (the DRC context, flattened).  Tap
@@ -324,35 +329,54 @@ machine has 4 or more cores, and writes the ratio of the totals to
 
 The 60-minute budget on 2 cores is **not met**: a row of the not-met list
 (`creeptune/spec.py` holds the budget, the last complete 2-core measurement
-and where it was made: 4575 s on 9937bdf, the issue's clean-clone run).
-Measured on 2026-12-17 (clean clones, empty HOME):
+and where it was made).  The Liberty step is most of it.
 
-| step | 6 cores, 4489f12, quiet machine | 2 cores, 4489f12 (cores 6-7; the 6-core run beside it until its unit step) |
-|---|---:|---:|
-| venvs | 108 s | 154 s |
-| netlist + gds | 19 s | 56 s |
-| drc (38 runs: v1 contexts, v1 array, v2 contexts, 4 kit-abutment arrays) | 279 s | 893 s |
-| lvs | 53 s | 136 s |
-| pex | 128 s | 290 s |
-| sim | 96 s | 182 s |
-| mono | 48 s | 94 s |
-| xor + views-check | 5 s | 4 s |
-| liberty-check | 2534 s (generation 2416 s; **14261 s of simulation** in 975 tasks) | stopped (would need >= 7100 s) |
-| unit | 308 s (one test failed: fixed since) | - |
-| block / mixblock / kit-compare | 148 / 72 / 128 s (run apart after the unit failure) | - |
+What the Liberty characterisation costs (`make liberty`, 975 tasks, 6 cores,
+the same extracted netlists, 2026-12-17; user CPU seconds of the whole step):
 
-The Liberty's simulation work is the budget's problem: on 2 cores its 14261
-CPU seconds alone take about two hours, and the other steps about 50
-minutes.  An A/B run of `ct_pdl2_x1` (all three corners, the same extracted
-netlist, quiet cores) gave 910 s of simulation for 9937bdf (one point per
-run), 930 s for this commit (batches, fine spans) and 695 s for this commit
-without the input-side ("lead") spans: the batches and output-edge spans
-saved what the lead spans (the whole input ramp sampled at the fine pitch,
-1.5-4 ns for the slow slews) cost again.  `ct_pdl3_x1` (49 %) and
-`ct_tgmux8_x1` (22 %) are 71 % of the simulation; a 6-core run ends on a
-tail of single `ct_pdl3_x1` / `ct_pdl2_x1` arc batches (21 transients of
-6-13 ns each, one process).  The 60-minute budget on 2 cores needs the
-Liberty's simulation work cut several-fold, not a better schedule.
+| commit | CPU | ct_pdl3_x1 | ct_tgmux8_x1 | ct_pdl2_x1 | ct_tgmux4_x1 |
+|---|---:|---:|---:|---:|---:|
+| b1dc034 | 6783 s | 2999 s | 1568 s | 529 s | 417 s |
+| this commit | 5246 s (-23 %) | 2281 s | 1201 s | 414 s | 324 s |
+
+(per-cell figures: the step's own summary, seconds of simulation.)  What
+changed, each measured before it went in:
+
+- **A batch kept the previous point's breakpoints.**  ngspice's `alter`
+  takes a vector of at most ~1000 numbers; a point with more fine-span
+  corners got "alter: too many args", ran with the previous point's
+  breakpoints, failed its sampling check and was redone alone at the fine
+  step everywhere (188 batch processes; 116 of the 600 `ct_pdl3_x1` points).
+  The corners now go to several breakpoint sources of at most 400 each, and
+  an `alter` error fails the run (`sim.FineSpans`).
+- **The input-side ("lead") span** is sampled at the point's step but with
+  at most 150 gaps, and not at all once that gap reaches the cap: a 1 ns
+  ramp took 6x the run's other points (`ct_pdl3_x1` at fast: 15.4 s against
+  2.5 s, delays within 0.01 %).  Against a 0.5 ps step at 0.06-0.4 ns
+  slews (se2diff_x2/x4, dly100_x1, diff2se_x1, c2mos_x1 at fast) within
+  0.09 %; without the span 0.25 %.
+- **A lead span overlapping its output span is merged with it** (two
+  interleaved breakpoint grids doubled the points of a TG multiplexer's runs).
+- **Edges planned from a reference arc**: a PDL's codes and a multiplexer's
+  data inputs plan their output-edge spans from the first arc to the same
+  output (its run at the same point, shifted by the pilots' differences):
+  3 / 9 / 2 ps plan error on `ct_pdl3_x1` / `ct_pdl2_x1` / `ct_tgmux8_x1`
+  against up to 40 / 47 / 119 ps from the pilots alone, so the spans are
+  narrower.
+
+Tried and not taken: a pass network's window from the output's settling
+time (`ct_tgmux4_x1` fall delays moved 1.4 %: its TG stacks' inner nodes
+settle for nanoseconds after the output); a 20 ps step cap on the PDLs
+(delays +0.13 %, energies +0.2 % against the reference); PDL codes derived
+from code 0 plus the pilots' offsets (transitions off by up to 1.1 %); a
+source forcing steps through ngspice's truncation-error control (irregular
+step sizes).  The regenerated tables are within 0.85 % of the previous
+ones (`liberty-check`'s compare: 1 %).  `reports/liberty_accuracy.md` gives
+24 points against a uniform 0.5 ps step (four of them on arcs planned from a
+reference): delays within 0.16 %, transitions 0.12 %, internal energy 0.38 %
+but for one point, `ct_c2mos_x1` AN->Z at typ, 0.02 ns, 50 fF, +0.81 %: a
+point whose output is slow enough for the 10 ps cap everywhere, so no span
+samples its fast first stage (the same value at b1dc034).
 
 ## Sizing loop
 
