@@ -955,7 +955,14 @@ class _DelayBench:
         sources (a batch alters them; :meth:`n_sources`)."""
         vdd = self.vdd
         hdr, _ = _header(self.cell, self.corner, "delay")
-        lines = hdr + [f".include {self.netlist}"]
+        # the transient starts from an operating point found by gmin stepping
+        # straight away: the default path (Newton, then gmin and source
+        # stepping after it fails) left floating TG-stack nodes of
+        # ct_pdl3_x1 at slow up to 2.0 V, where they happened to land with
+        # the extraction's node numbering: the first edge's energy moved by up
+        # to 1.6 % between two extractions of the same layout, and back to
+        # within 0.01 % with this (and 0.37 s against 1.27 s for the point)
+        lines = hdr + [OP_RETRY_OPTION, f".include {self.netlist}"]
         if self.driver == "inv":
             lines.append(slice_subckt(KIT_STDCELL_SPICE, "sg13g2_inv_1", "ct_sim_drv_inv"))
             lines.append(f"Vdrv_sup drv_vdd 0 DC {vdd}")

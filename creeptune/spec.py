@@ -100,10 +100,10 @@ class BufferSpec:
 class CIBudget:
     limit_s: float = 3600.0
     cores: int = 2
-    measured_s: float = 4575.0
-    provenance: str = ("`.ci/run` on a clean clone of 9937bdf, `taskset -c 0,1`, "
-                       "empty HOME (issue 24's measurement; the later commits of "
-                       "issue 24 not yet measured cleanly on 2 cores)")
+    measured_s: float = 3390.0
+    provenance: str = ("`.ci/run` on a clean clone of 9256814, `taskset` 2 cores, empty "
+                       "HOME, 2026-12-17 (`make bench-ci`: beside b1dc034's run on two "
+                       "other cores of the same machine; reports/bench_ci.md)")
 
 
 @dataclass(frozen=True)

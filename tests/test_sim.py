@@ -236,6 +236,7 @@ def test_delay_batch_long_spans_every_point_sampled(inv_netlist, tmp_path):
     assert lead.widest_gap_ps(t, (20e-12, 620e-12)) <= 0.5
     deck = (tmp_path / "b" / "sg13g2_inv_1_delay_A_Y_typ_ideal_batch.sp").read_text()
     assert "alter @vct_fine3[pwl]" in deck
+    assert deck.splitlines()[4] == sim.OP_RETRY_OPTION  # the operating point by gmin stepping
     with pytest.raises(sim.SimError, match="alter"):  # one alter past ngspice's limit
         sim.run_deck(deck.replace("alter @vct_fine0[pwl] = [", "alter @vct_fine0[pwl] = [ "
                                   + " ".join(["1e-9 0"] * 600)), tmp_path / "x", "x",

@@ -268,7 +268,13 @@ def test_missing_buffer_corner():
 
 
 # ------------------------------------------------------------------ the not-met list
-def test_unmet_list(tmp_path):
+# a CI measurement one second past the budget (the spec's own value is met)
+CI_MISS = spec.CIBudget(measured_s=3601.0, provenance="`.ci/run` on a clean clone of abc1234, "
+                        "`taskset -c 0,1`, empty HOME")
+
+
+def test_unmet_list(tmp_path, monkeypatch):
+    monkeypatch.setattr(spec, "CI", CI_MISS)
     bad200 = dly200()
     bad200["typ_10fF"]["ipeak_vss_uA"] = 61.0
     bad200["area_um2"] = 30.0
@@ -284,7 +290,7 @@ def test_unmet_list(tmp_path):
         ("ct_se2diff_x1", "peak max(VDD, VSS)", "slow")]
     ci = spec.ci_verdict()
     assert (ci.cell, ci.measured, ci.limit, ci.unit, ci.met) == \
-        ("CI", spec.CI.measured_s, 3600.0, "s", False)  # the last measured value is a miss
+        ("CI", 3601.0, 3600.0, "s", False)  # one second past the budget: a miss
     assert spec.CI.provenance in ci.arithmetic and "taskset -c 0,1" in ci.arithmetic
     assert spec.unmet(rows) == failing + [ci]
 
@@ -312,9 +318,17 @@ def test_unmet_list(tmp_path):
     assert [spec.NotBuilt(**b) for b in js["not_built"]] == list(spec.NOT_BUILT)
 
 
-def test_unmet_all_met_keeps_ci_row():
+def test_unmet_all_met_keeps_ci_row(monkeypatch):
+    """Every target met: the list holds the CI row while it misses (one second
+    past the budget), nothing once it is met (at the budget, and the spec's
+    own measurement)."""
     rows = spec.verdicts("ct_dly200_x1", dly200(), KITS)
+    monkeypatch.setattr(spec, "CI", CI_MISS)
     assert spec.unmet(rows) == [spec.ci_verdict()]
+    monkeypatch.setattr(spec, "CI", spec.CIBudget(measured_s=3600.0))
+    assert spec.unmet(rows) == []
+    monkeypatch.undo()
+    assert spec.CI.measured_s <= spec.CI.limit_s and spec.unmet(rows) == []
 
 
 # ------------------------------------------------------------------ kit comparison bookkeeping

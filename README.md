@@ -327,9 +327,30 @@ commit's on clean clones, 2 cores each (`taskset`), side by side when the
 machine has 4 or more cores, and writes the ratio of the totals to
 `reports/bench_ci.md` (a ratio, not a timed test).
 
-The 60-minute budget on 2 cores is **not met**: a row of the not-met list
-(`creeptune/spec.py` holds the budget, the last complete 2-core measurement
-and where it was made).  The Liberty step is most of it.
+The 60-minute budget on 2 cores is **met**: `make bench-ci` on 2026-12-17
+ran 9256814 (this work) and b1dc034 side by side, clean clones, empty HOME,
+2 cores each: **3390 s** (56.5 min, exit 0) against b1dc034's run, which
+stopped after 3640 s at its `liberty-check` (a wrong operating point, fixed
+here: see below).  `creeptune/spec.py` keeps the budget and this measurement
+(the not-met list's CI row is gone while it holds); `reports/bench_ci.md` has
+the ratio.  The aim of 45 minutes is not reached.
+
+| step (2 cores) | b1dc034 | 9256814 |
+|---|---:|---:|
+| venvs | 79 s | 77 s |
+| netlist + gds | 30 s | 32 s |
+| drc | 359 s | 127 s |
+| lvs | 58 s | 65 s |
+| pex | 125 s | 130 s |
+| sim | 114 s | 115 s |
+| mono | 51 s | 54 s |
+| xor + views-check | 1 s | 1 s |
+| liberty-check (generation, compare, resim, OpenSTA) | 2823 s (failed) | 2211 s (generation 2113 s) |
+| unit (345 tests, damage suite) | - | 309 s |
+| block / mixblock / kit-compare / report | - | 58 / 35 / 169 / 7 s |
+| **total** | (3640 s, stopped) | **3390 s** |
+
+The Liberty step is still two thirds of it.
 
 What the Liberty characterisation costs (`make liberty`, 975 tasks, 6 cores,
 the same extracted netlists, 2026-12-17; user CPU seconds of the whole step):
@@ -337,9 +358,11 @@ the same extracted netlists, 2026-12-17; user CPU seconds of the whole step):
 | commit | CPU | ct_pdl3_x1 | ct_tgmux8_x1 | ct_pdl2_x1 | ct_tgmux4_x1 |
 |---|---:|---:|---:|---:|---:|
 | b1dc034 | 6783 s | 2999 s | 1568 s | 529 s | 417 s |
-| this commit | 5246 s (-23 %) | 2281 s | 1201 s | 414 s | 324 s |
+| 9256814 | 5246 s (-23 %) | 2281 s | 1201 s | 414 s | 324 s |
+| this commit (8 cores) | 3875 s (-43 %) | 1638 s | 958 s | 318 s | 243 s |
 
-(per-cell figures: the step's own summary, seconds of simulation.)  What
+(per-cell figures: the step's own summary, seconds of simulation; the last
+row on 8 cores of the same machine, the operating point by gmin stepping.)  What
 changed, each measured before it went in:
 
 - **A batch kept the previous point's breakpoints.**  ngspice's `alter`
@@ -363,6 +386,15 @@ changed, each measured before it went in:
   3 / 9 / 2 ps plan error on `ct_pdl3_x1` / `ct_pdl2_x1` / `ct_tgmux8_x1`
   against up to 40 / 47 / 119 ps from the pilots alone, so the spans are
   narrower.
+
+- **The delay bench's operating point by gmin stepping** (`.option
+  noopiter`): the default path left floating TG-stack nodes of `ct_pdl3_x1`
+  at slow up to 2.0 V, where they landed with the extraction's node
+  numbering, so one code's first-edge energy moved by up to 1.6 % between
+  two extractions of the same layout (b1dc034's bench-ci run failed its
+  compare on it); now within 0.01 %.  The leakage bench redoes a state whose
+  VDD source takes current in the same way (`ct_pdl3_x1` at slow read
+  -1.6e8 pW in that run).
 
 Tried and not taken: a pass network's window from the output's settling
 time (`ct_tgmux4_x1` fall delays moved 1.4 %: its TG stacks' inner nodes
