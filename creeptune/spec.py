@@ -100,10 +100,12 @@ class BufferSpec:
 class CIBudget:
     limit_s: float = 3600.0
     cores: int = 2
-    measured_s: float = 3390.0
-    provenance: str = ("`.ci/run` on a clean clone of 9256814, `taskset` 2 cores, empty "
-                       "HOME, 2026-12-17 (`make bench-ci`: beside b1dc034's run on two "
-                       "other cores of the same machine; reports/bench_ci.md)")
+    measured_s: float = 4085.0
+    provenance: str = ("238721e, `.ci/run` on a clean clone, `taskset -c 0,1`, empty HOME, "
+                       "2026-12-17: 3506 s up to and with liberty-check (3059 s; it stopped "
+                       "there on a leakage compare miss, fixed since) + 579 s for the steps "
+                       "after it as measured on 9256814, whose whole run took 3390 s "
+                       "(reports/bench_ci.md)")
 
 
 @dataclass(frozen=True)

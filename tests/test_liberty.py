@@ -469,10 +469,11 @@ def test_equal_selects_are_undefined_states():
 
 
 def test_leakage_redoes_a_wrong_operating_point(monkeypatch, tmp_path):
-    """A state whose VDD source takes current in (leakage below zero) is a
-    wrong operating point: the states are redone with sim.OP_RETRY_OPTION;
-    still below zero is an error naming the cell, corner and state; zero
-    itself is a leakage."""
+    """The states' operating points by gmin stepping (sim.OP_RETRY_OPTION);
+    a state whose VDD source takes current in (leakage below zero) is a
+    wrong operating point: the states are redone by the default path; still
+    below zero is an error naming the cell, corner and state; zero itself is
+    a leakage."""
     c = all_cells()["ct_csinv_x1"]
     calls = []
 
@@ -483,11 +484,11 @@ def test_leakage_redoes_a_wrong_operating_point(monkeypatch, tmp_path):
         return dc
     monkeypatch.setattr(sim, "_dc_vectors", fake([+1e-12, -2e-9]))
     r = L._leakage(c, tmp_path / "n.spice", "slow", tmp_path)
-    assert calls == [(), (sim.OP_RETRY_OPTION,)] and r["mean_pW"] == pytest.approx(2400.0)
+    assert calls == [(sim.OP_RETRY_OPTION,), ()] and r["mean_pW"] == pytest.approx(2400.0)
     calls.clear()
     monkeypatch.setattr(sim, "_dc_vectors", fake([0.0, 0.0]))
     assert L._leakage(c, tmp_path / "n.spice", "slow", tmp_path)["mean_pW"] == 0.0
-    assert calls == [()]
+    assert calls == [(sim.OP_RETRY_OPTION,)]
     calls.clear()
     monkeypatch.setattr(sim, "_dc_vectors", fake([+1e-12, +1e-12]))
     with pytest.raises(L.LibertyError, match="ct_csinv_x1: liberty: leakage at slow"):

@@ -687,15 +687,17 @@ def _bias_cap(c: Cell, net: Path, corner: str, pin: str, work: Path) -> dict:
 
 def _leakage(c: Cell, net: Path, corner: str, work: Path) -> dict:
     """Leakage (pW) per valid input state: the operating point's VDD supply
-    current.  A state whose VDD source takes current in (below zero) is not
-    a cell's operating point but a wrong one of the solver (seen on ct_pdl3_x1
-    at slow, one select state: +48 uA into VDD after failed gmin stepping,
-    -4.65 nA with .option noopiter): the states are redone with
-    sim.OP_RETRY_OPTION, and a state still below zero is an error."""
+    current, the operating point found by gmin stepping (sim.OP_RETRY_OPTION,
+    as the delay bench): ngspice's default path lands floating TG-stack
+    nodes where the extraction's node numbering puts them (ct_pdl3_x1 at
+    slow: one state 3184 pW in one run, 3228 pW in another, and once a wrong
+    operating point, +48 uA into VDD).  A state whose VDD source takes current
+    in (below zero) is redone by the default path; still below zero is an
+    error."""
     pw, _ = sim._rail_pins(c)
     vecs = valid_vectors(c) if c.inputs else [{}]
     per: list = []
-    for options in ((), (sim.OP_RETRY_OPTION,)):
+    for options in ((sim.OP_RETRY_OPTION,), ()):
         vdd, vals = sim._dc_vectors(net, c, corner, work, "lib_leak", vecs,
                                     [f"i(vsup_{pw.lower()})"], None, sim.DEFAULT_TIMEOUT_S,
                                     options)

@@ -327,28 +327,33 @@ commit's on clean clones, 2 cores each (`taskset`), side by side when the
 machine has 4 or more cores, and writes the ratio of the totals to
 `reports/bench_ci.md` (a ratio, not a timed test).
 
-The 60-minute budget on 2 cores is **met**: `make bench-ci` on 2026-12-17
-ran 9256814 (this work) and b1dc034 side by side, clean clones, empty HOME,
-2 cores each: **3390 s** (56.5 min, exit 0) against b1dc034's run, which
-stopped after 3640 s at its `liberty-check` (a wrong operating point, fixed
-here: see below).  `creeptune/spec.py` keeps the budget and this measurement
-(the not-met list's CI row is gone while it holds); `reports/bench_ci.md` has
-the ratio.  The aim of 45 minutes is not reached.
+The 60-minute budget on 2 cores was **met by 9256814** and is **not met by
+the commits after it**.  `make bench-ci` on 2026-12-17 ran 9256814 and b1dc034
+side by side (clean clones, empty HOME, 2 cores each): **3390 s** (56.5 min,
+exit 0) against b1dc034's run, which stopped after 3640 s at its
+`liberty-check` (a wrong operating point, fixed since: see below).
+238721e then took every delay bench's operating point by gmin stepping (the
+numbers no longer depend on kpex's node numbering): its clean-clone run on
+2 cores spent 3059 s in `liberty-check` (2211 s on 9256814) and stopped there
+on a leakage compare miss (the leakage bench now uses the same operating
+point).  `creeptune/spec.py` keeps the budget and that measurement, 4085 s
+(3506 s measured + 579 s for the later steps as measured on 9256814), so
+the not-met list has its CI row again; `reports/bench_ci.md` has the ratio.
 
-| step (2 cores) | b1dc034 | 9256814 |
-|---|---:|---:|
-| venvs | 79 s | 77 s |
-| netlist + gds | 30 s | 32 s |
-| drc | 359 s | 127 s |
-| lvs | 58 s | 65 s |
-| pex | 125 s | 130 s |
-| sim | 114 s | 115 s |
-| mono | 51 s | 54 s |
-| xor + views-check | 1 s | 1 s |
-| liberty-check (generation, compare, resim, OpenSTA) | 2823 s (failed) | 2211 s (generation 2113 s) |
-| unit (345 tests, damage suite) | - | 309 s |
-| block / mixblock / kit-compare / report | - | 58 / 35 / 169 / 7 s |
-| **total** | (3640 s, stopped) | **3390 s** |
+| step (2 cores) | b1dc034 | 9256814 | 238721e |
+|---|---:|---:|---:|
+| venvs | 79 s | 77 s | 52 s |
+| netlist + gds | 30 s | 32 s | 18 s |
+| drc | 359 s | 127 s | 82 s |
+| lvs | 58 s | 65 s | 46 s |
+| pex | 125 s | 130 s | 106 s |
+| sim | 114 s | 115 s | 95 s |
+| mono | 51 s | 54 s | 46 s |
+| xor + views-check | 1 s | 1 s | 2 s |
+| liberty-check (generation, compare, resim, OpenSTA) | 2823 s (failed) | 2211 s (generation 2113 s) | 3059 s (failed) |
+| unit (345 tests, damage suite) | - | 309 s | - |
+| block / mixblock / kit-compare / report | - | 58 / 35 / 169 / 7 s | - |
+| **total** | (3640 s, stopped) | **3390 s** | (3506 s, stopped) |
 
 The Liberty step is still two thirds of it.
 
@@ -359,10 +364,13 @@ the same extracted netlists, 2026-12-17; user CPU seconds of the whole step):
 |---|---:|---:|---:|---:|---:|
 | b1dc034 | 6783 s | 2999 s | 1568 s | 529 s | 417 s |
 | 9256814 | 5246 s (-23 %) | 2281 s | 1201 s | 414 s | 324 s |
-| this commit (8 cores) | 3875 s (-43 %) | 1638 s | 958 s | 318 s | 243 s |
+| 238721e (8 cores) | 3875 s | 1638 s | 958 s | 318 s | 243 s |
 
-(per-cell figures: the step's own summary, seconds of simulation; the last
-row on 8 cores of the same machine, the operating point by gmin stepping.)  What
+(per-cell figures: the step's own summary, seconds of simulation.  The last
+row ran on 8 cores of an otherwise idle machine, with the operating point by
+gmin stepping: not comparable with the 6-core rows, whose machine had two
+more cores busy.  One batch of `ct_pdl2_x1` at fast, alone on a core: 21 s
+with the gmin-stepping operating point, 32 s without.)  What
 changed, each measured before it went in:
 
 - **A batch kept the previous point's breakpoints.**  ngspice's `alter`
